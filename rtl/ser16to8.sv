@@ -1,0 +1,58 @@
+// 16:8 serialiser and word clock divider on ck2.
+//
+// wclk_o is ck2 divided by two, and the core launches one word on each of its
+// rising edges. We capture that word on the next rising edge of ck2, half a
+// word clock later, which gives the core 500 ps to settle and keeps the
+// latency near 0.8 ns. d_o then carries word[7:0] for one ck2 cycle and
+// word[15:8] for the next, launched on the falling edge of ck2 so that the 8:4
+// mux sees both halves for a full ck2 high or low phase.
+
+module ser16to8 (
+  input  logic        ck2_i,
+  input  logic        rst_ni,
+  input  logic [15:0] word_i,
+  output logic [7:0]  d_o,
+  output logic        wclk_o
+);
+
+  logic        wclk_q;
+  logic [15:0] word_q;
+  logic [7:0]  half_d;
+  logic [7:0]  d_q;
+
+  // Word clock
+  always_ff @(posedge ck2_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      wclk_q <= 1'b0;
+    end else begin
+      wclk_q <= ~wclk_q;
+    end
+  end
+
+  // Word capture, one ck2 edge after the word clock rose
+  always_ff @(posedge ck2_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      word_q <= '0;
+    end else if (wclk_q) begin
+      word_q <= word_i;
+    end
+  end
+
+  // Half-word select
+  always_comb begin
+    half_d = wclk_q ? word_q[15:8] : word_q[7:0];
+  end
+
+  // Falling-edge launch
+  always_ff @(negedge ck2_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      d_q <= '0;
+    end else begin
+      d_q <= half_d;
+    end
+  end
+
+  assign d_o    = d_q;
+  assign wclk_o = wclk_q;
+
+endmodule

@@ -1,0 +1,205 @@
+"""Known-answer tests of the lane measurements."""
+
+import numpy as np
+import pytest
+
+import measure
+from measure import UI, MeasureError
+
+STEP = 0.25e-12
+
+
+def nrz(bits, amplitude, delay, edge, jitter=None, t_stop=None):
+    """Differential NRZ with linear edges centred on the bit boundaries plus jitter."""
+    t_stop = t_stop or delay + (len(bits) + 1) * UI
+    time = np.arange(0.0, t_stop, STEP)
+    value = np.full_like(time, amplitude if bits[0] else -amplitude)
+    for n in range(1, len(bits)):
+        if bits[n] == bits[n - 1]:
+            continue
+        shift = jitter[n] if jitter is not None else 0.0
+        centre = delay + n * UI + shift
+        target = amplitude if bits[n] else -amplitude
+        ramp = np.clip((time - centre) / edge + 0.5, 0.0, 1.0)
+        after = time >= centre - edge / 2
+        value[after] = -target + 2 * target * ramp[after]
+    return time, value
+
+
+def alternating_jitter(count, size):
+    return np.array([size if n % 2 else -size for n in range(count)])
+
+
+@pytest.fixture
+def stream():
+    sent = measure.prbs7(300)
+    delay = 131.0e-12
+    jitter = alternating_jitter(len(sent), 5e-12)
+    time, value = nrz(sent, 0.1, delay, 10e-12, jitter)
+    return sent, delay, time, value
+
+
+def test_prbs7_period_and_balance():
+    bits = measure.prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+    assert not np.array_equal(bits[:127], np.roll(bits[:127], 1))
+
+
+def test_eye_of_known_stream(stream):
+    sent, delay, time, value = stream
+    result = measure.check_bits(time, value, sent, 1e-9, 1e-9 + 140 * UI)
+    assert result["bit_errors"] == 0
+    assert result["bits_checked"] == 138
+    assert result["eye_height"] == pytest.approx(0.2, abs=0.002)
+    # boundaries are closed by the +-5 ps of jitter: open 1 - 10/62.5
+    assert result["eye_width_ui"] == pytest.approx(1 - 10e-12 / UI, abs=0.02)
+    # first checked bit sits on a bit centre of the delayed stream
+    centre = (result["t_first"] - delay) / UI % 1.0
+    assert centre == pytest.approx(0.5, abs=0.1)
+    assert result["offset"] == round((1e-9 - delay) / UI)
+
+
+def test_half_amplitude_halves_height(stream):
+    sent, delay, time, value = stream
+    full = measure.check_bits(time, value, sent, 1e-9, 1e-9 + 140 * UI)
+    half = measure.check_bits(time, value / 2, sent, 1e-9, 1e-9 + 140 * UI)
+    assert half["eye_height"] == pytest.approx(full["eye_height"] / 2, rel=0.02)
+
+
+def test_inverted_polarity_fails(stream):
+    sent, _, time, value = stream
+    result = measure.check_bits(time, -value, sent, 1e-9, 1e-9 + 140 * UI)
+    assert result["bit_errors"] > 20
+
+
+def test_wider_jitter_narrows_eye():
+    sent = measure.prbs7(300)
+    time, value = nrz(sent, 0.1, 131e-12, 10e-12, alternating_jitter(300, 10e-12))
+    result = measure.check_bits(time, value, sent, 1e-9, 1e-9 + 140 * UI)
+    assert result["eye_width_ui"] == pytest.approx(1 - 20e-12 / UI, abs=0.02)
+
+
+def test_eye_width_edges():
+    # open over two whole steps plus half a step at each crossing
+    assert measure.eye_width(np.array([-1.0, 1.0, 1.0, 1.0, -1.0])) == pytest.approx(3 / 5)
+    assert measure.eye_width(np.array([-1.0, 3.0, 1.0, -3.0, -1.0])) == pytest.approx((0.75 + 1.25) / 5)
+    assert measure.eye_width(np.array([-1.0, -1.0])) == 0.0
+    assert measure.eye_width(np.array([1.0, 2.0, 1.0])) == pytest.approx(1.0 * 3 / 3)
+
+
+def test_latency_crossing(stream):
+    sent, delay, time, value = stream
+    n = next(i for i in range(20, 100) if sent[i] != sent[i - 1])
+    found = measure.first_bit_crossing(time, value, delay + UI / 2, n, sent)
+    expected = delay + n * UI + alternating_jitter(len(sent), 5e-12)[n]
+    assert found == pytest.approx(expected, abs=0.5e-12)
+    repeat = next(i for i in range(20, 100) if sent[i] == sent[i - 1])
+    with pytest.raises(MeasureError):
+        measure.first_bit_crossing(time, value, delay + UI / 2, repeat, sent)
+
+
+def clock_and_data(edges, changes, t_stop=2e-9):
+    time = np.arange(0.0, t_stop, STEP)
+    clock = np.zeros_like(time)
+    for edge in edges:
+        clock[(time >= edge) & (time < edge + 100e-12)] = 1.0
+    data = np.zeros_like(time)
+    level = 0.0
+    for change in changes:
+        level = 1.0 - level
+        data[time >= change] = level
+    return time, clock, data
+
+
+def test_handoff_margins_pick_worst_in_both_orders():
+    edges = [500e-12, 1000e-12]
+    time, clock, data = clock_and_data(edges, [480e-12, 530e-12, 970e-12, 1011e-12])
+    setup, hold = measure.handoff_margins(time, clock, data, 0.5, 100e-12)
+    assert setup == pytest.approx(20e-12, abs=0.5e-12)
+    assert hold == pytest.approx(11e-12, abs=0.5e-12)
+    time, clock, data = clock_and_data(edges, [470e-12, 512e-12, 985e-12, 1040e-12])
+    setup, hold = measure.handoff_margins(time, clock, data, 0.5, 100e-12)
+    assert setup == pytest.approx(15e-12, abs=0.5e-12)
+    assert hold == pytest.approx(12e-12, abs=0.5e-12)
+
+
+def rails(skews, t_stop=1e-9):
+    time = np.arange(0.0, t_stop, STEP)
+    plus = np.zeros_like(time)
+    minus = np.ones_like(time)
+    for i, skew in enumerate(skews):
+        t = 100e-12 + i * 200e-12
+        level = 1.0 if i % 2 == 0 else 0.0
+        plus[time >= t + skew] = level
+        minus[time >= t] = 1.0 - level
+    return time, plus, minus
+
+
+def test_crossing_skew_signed_worst_in_both_orders():
+    time, plus, minus = rails([3e-12, -5e-12, 1e-12])
+    assert measure.crossing_skew(time, plus, minus, 0.5, 0.0) == pytest.approx(-5e-12, abs=0.5e-12)
+    time, plus, minus = rails([-2e-12, 4e-12, 1e-12])
+    assert measure.crossing_skew(time, plus, minus, 0.5, 0.0) == pytest.approx(4e-12, abs=0.5e-12)
+
+
+def pulses(spans, t_stop=1e-9):
+    time = np.arange(0.0, t_stop, STEP)
+    wave = np.zeros_like(time)
+    for start, stop in spans:
+        wave[(time >= start) & (time < stop)] = 1.0
+    return time, wave
+
+
+def test_toggle_gap_and_overlap():
+    time, tp = pulses([(100e-12, 160e-12), (400e-12, 460e-12)])
+    _, tn = pulses([(170e-12, 230e-12), (470e-12, 520e-12)])
+    assert measure.toggle_gap(time, tp, tn, 0.5, 0.0) == pytest.approx(10e-12, abs=0.5e-12)
+    _, tn = pulses([(155e-12, 215e-12)])
+    assert measure.toggle_gap(time, tp, tn, 0.5, 0.0) == pytest.approx(-5e-12, abs=0.5e-12)
+
+
+def test_rz_glitch_finds_low_rail_peak():
+    time, clock = pulses([(100e-12, 225e-12), (350e-12, 475e-12)])
+    _, rail_p = pulses([(110e-12, 230e-12)])
+    _, rail_n = pulses([(360e-12, 480e-12)])
+    rail_n = rail_n + 0.08 * ((time > 150e-12) & (time < 160e-12))
+    rail_p = rail_p + 0.03 * ((time > 400e-12) & (time < 410e-12))
+    assert measure.rz_glitch(time, rail_p, rail_n, clock, 0.5, 0.0) == pytest.approx(0.08)
+
+
+def test_crossings_interpolate_and_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(time, value, 0.25, 1) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(time, value, 0.25, -1) == pytest.approx([1.75])
+
+
+def test_wrdata_reading(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(rxp) v(rxn)\n 0 0.1 0.2\n 1e-12 0.3 0.4\n")
+    data = measure.read_wrdata(good, ["time", "v(rxp)"])
+    assert data["v(rxp)"] == pytest.approx([0.1, 0.3])
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_wrdata(tmp_path / "absent.txt", ["time"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" time v(rxp)\n 0 0.1\n 1e-12 nan-ish\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        measure.read_wrdata(garbled, ["time"])
+    short = tmp_path / "short.txt"
+    short.write_text(" time v(rxp)\n 0 0.1\n 1e-12\n")
+    with pytest.raises(MeasureError, match="short"):
+        measure.read_wrdata(short, ["time"])
+    with pytest.raises(MeasureError, match="lacks"):
+        measure.read_wrdata(good, ["time", "v(txp)"])
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(MeasureError, match="empty"):
+        measure.read_wrdata(empty, ["time"])
+
+
+def test_truncated_run_fails():
+    time = np.linspace(0, 5e-9, 100)
+    with pytest.raises(MeasureError, match="stopped"):
+        measure.check_complete(time, 10e-9)
+    measure.check_complete(time, 5e-9)
