@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
+export PDK_ROOT ?= /opt/pdk
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
@@ -10,9 +11,13 @@ CELL_NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all cells check lane clean
+CONFIG := signoff/toggletx.toml
 
-all: cells
+.PHONY: all build cells test lane check clean
+
+all: build
+
+build: cells rtl
 
 cells: $(CELL_NETLISTS)
 
@@ -21,6 +26,21 @@ build/cells/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/prim/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(abspath $(@D)) $<
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; rm -f $@; exit 1; }
+
+include flow/rtl.mk
+
+test: build rtl-test
+	$(PYTHON) -m pytest -q tests
+
+# transistor lane at typical, with its eye plot
+lane: build
+	signoff sim $(CONFIG) lane --corner tt --at wirescale=1
+	cp build/signoff/toggletx.sim.lane/spec/lane/tt/eye.png doc/plots/eye_lane_tt.png
+
+check: test
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 clean:
 	rm -rf build

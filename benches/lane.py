@@ -138,7 +138,7 @@ def build_deck(env, settings, sent, word_times, t_stop):
         "set wr_vecnames",
         "option numdgt=7",
         "run",
-        "linearize 0.5p",
+        "linearize",
         f"wrdata lane.txt {probes}",
         "echo lane_transient_done",
         ".endc",
@@ -158,7 +158,8 @@ def run_ngspice(folder, deck):
                                 stderr=subprocess.STDOUT)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     text = (folder / "lane.log").read_text(errors="replace")
-    if result.returncode != 0 or "lane_transient_done" not in text:
+    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or "lane_transient_done" not in text or errors:
         tail = "\n".join(text.splitlines()[-15:])
         raise MeasureError(f"ngspice did not finish the lane (exit {result.returncode}):\n{tail}")
     return cpu
