@@ -105,3 +105,16 @@ def trapezoid(time, start, rise, width, fall, level=1.0):
     """Samples of a ngspice PULSE with one period (width is the flat top)."""
     corners = [start, start + rise, start + rise + width, start + rise + width + fall]
     return np.interp(time, corners, [0.0, level, level, 0.0], left=0.0, right=0.0)
+
+
+def peak(time, signal):
+    """Time and height of the largest sample, refined by a parabola through three samples."""
+    signal = np.asarray(signal)
+    index = int(np.argmax(signal))
+    if index == 0 or index == len(signal) - 1:
+        raise ValueError("the peak lies at the edge of the record")
+    # argmax takes the first of equal samples, so the curvature is negative
+    before, top, after = signal[index - 1:index + 2]
+    offset = 0.5 * (before - after) / (before - 2 * top + after)
+    step = time[index + 1] - time[index]
+    return time[index] + offset * step, top - 0.25 * (before - after) * offset

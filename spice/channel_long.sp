@@ -5,11 +5,13 @@ xp in_p out_p channel_long_line
 xn in_n out_n channel_long_line
 .ends
 
-* Each line is 20 lossy sections of 7.5 ps, 150 ps in all, and 850 ps of
-* lossless 50 ohm line. The R-L pairs have corners from 20 MHz to 12.5 GHz
-* and make R grow as sqrt(f) above 30 MHz. The R-C pairs have corners from
-* 1 to 43 GHz and make G grow as f. We keep the lossy part short because the
-* lane simulates through it, and the T line is used because LTRA stalls.
+* Each line is a lossy ladder of 20 pi sections of 7.5 ps (150 ps) followed
+* by 850 ps of lossless 50 ohm T line, which adds delay only. Per line the
+* ladder has 6 ohm at DC, and 106 ohm series resistance and 22 mS shunt
+* conductance at 8 GHz, so about 65% of the loss is skin effect. The R-L
+* pairs make R grow as sqrt(f) from 30 MHz to about 20 GHz, and the R-C pairs
+* make G grow as f from 1 GHz up. We keep the ladder short because the lane
+* simulates through it, and use the T line because LTRA stalls there.
 
 .subckt channel_long_line in out
 xin in channel_long_shunt frac=0.5
@@ -36,7 +38,7 @@ x20 19 20 channel_long_section frac=0.5
 t1 20 0 out 0 z0=50 td=850p rel=10
 .ends
 
-* Series impedance of one section, shunt admittance at its far end
+* Series arm of one section, then its shunt arm (half of it at the ladder ends)
 .subckt channel_long_section a b frac=1
 r0 a s0 0.3
 l0 s0 s1 304.7p

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from spice_ac import apply_transfer, read_table, run_ngspice, trapezoid
+from spice_ac import apply_transfer, peak, read_table, run_ngspice, trapezoid
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 1e-12
@@ -60,16 +60,16 @@ def responses(tmp_path_factory):
 
 
 def test_peak_height(responses):
-    _, from_tran, from_ac = responses
-    assert from_tran.max() == pytest.approx(from_ac.max(), rel=0.02)
+    time, from_tran, from_ac = responses
+    assert peak(time, from_tran)[1] == pytest.approx(peak(time, from_ac)[1], rel=0.01)
 
 
 def test_peak_time(responses):
     time, from_tran, from_ac = responses
-    assert abs(time[np.argmax(from_tran)] - time[np.argmax(from_ac)]) <= 2e-12
+    assert peak(time, from_tran)[0] == pytest.approx(peak(time, from_ac)[0], abs=0.5e-12)
 
 
 def test_waveform_rms(responses):
     _, from_tran, from_ac = responses
     error = np.sqrt(np.mean((from_tran - from_ac) ** 2))
-    assert error <= 0.01 * from_ac.max()
+    assert error <= 0.005 * from_ac.max()
