@@ -25,10 +25,10 @@ PROBES = {
     "txn": "v(txn)",
     "rxp": "v(rxp)",
     "rxn": "v(rxn)",
-    "tp": "v(xtx.xser.tp)",
-    "tn": "v(xtx.xser.tn)",
-    "sp": "v(xtx.xser.sp)",
-    "sn": "v(xtx.xser.sn)",
+    "tp": "v(xtx.tp)",
+    "tn": "v(xtx.tn)",
+    "sp": "v(xtx.sp)",
+    "sn": "v(xtx.sn)",
 }
 for k, phase in enumerate(("0", "90", "180", "270")):
     PROBES[f"ck{k}"] = f"v(xtx.xser.ck4_{phase}_l)"
@@ -76,7 +76,8 @@ def build_deck(env, settings, sent, word_times, t_stop):
             raise MeasureError(f"{path} is missing; run make first")
         lines.append(f".include {full}")
 
-    lines += ["", "* supplies", "vdd vdd 0 {vdd}", "vvss vss 0 0"]
+    # the slice powers up from zero, because an operating point of the whole lane does not converge
+    lines += ["", "* supplies", "vdd vdd 0 pwl(0 0 200p {vdd})", "vvss vss 0 0"]
 
     # clocks from bench sources with real edges through a source impedance
     lines.append("* clocks")
@@ -131,8 +132,8 @@ def build_deck(env, settings, sent, word_times, t_stop):
 
     probes = " ".join(PROBES.values())
     lines += [
-        f".tran 0.5p {t_stop:.6e}",
-        ".option method=gear maxord=2",
+        f".tran 0.5p {t_stop:.6e} uic",
+        ".option method=gear maxord=2 rshunt=1e9",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -203,7 +204,7 @@ def main():
     t_word0 = first + 250e-12 + 500e-12 * np.ceil((release - first) / 500e-12)
     checked = stream["checked_bits"]
     margin = 300e-12
-    settle = (stream["latency_bound_ns"] + stream["channel_delay_ns"]) * 1e-9 + 2e-9
+    settle = (stream["latency_bound_ns"] + stream["channel_delay_ns"] + stream["settle_ns"]) * 1e-9
     t_stop = t_word0 + settle + (checked + 4) * UI + margin
     words = int(np.ceil((t_stop - t_word0) / 1e-9)) + 1
     word_times = t_word0 + 1e-9 * np.arange(words)
