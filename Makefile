@@ -27,7 +27,7 @@ build/cells/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/prim/*.sym)
 	$(XSCHEM) -o $(abspath $(@D)) $<
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; rm -f $@; exit 1; }
 
--include flow/rtl.mk
+include flow/rtl.mk
 
 test: build rtl-test
 	$(PYTHON) -m pytest -q tests

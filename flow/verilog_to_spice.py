@@ -11,6 +11,8 @@ SUPPLY_PINS = {"VDD": "vdd", "VSS": "vss"}
 TIE_CELLS = {1: ("TIEHIx1_ASAP7_75t_R", "H"), 0: ("TIELOx1_ASAP7_75t_R", "L")}
 WIRE_LOAD = "{cwire*wirescale*cscale}"
 RESERVED_NETS = {"0", "gnd", "vdd", "vss", "eq"}
+SHORT_RESISTANCE = 1.0
+MIN_RESISTANCE = 1.0
 
 
 class ConversionError(Exception):
@@ -46,6 +48,23 @@ class Module:
     ranges: dict = field(default_factory=dict)
     instances: list = field(default_factory=list)
     assigns: list = field(default_factory=list)
+
+
+class NetMap:
+    """Union-find over net names."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, key):
+        self.parent.setdefault(key, key)
+        while self.parent[key] != key:
+            self.parent[key] = self.parent[self.parent[key]]
+            key = self.parent[key]
+        return key
+
+    def union(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
 
 
 # Verilog reader
@@ -215,7 +234,7 @@ def parse_body(parser, module):
             module.assigns.append((lhs, fit(rhs, len(lhs))))
         elif keyword in ("reg", "supply0", "supply1", "tri"):
             raise ConversionError(f"{keyword} in a gate-level netlist")
-        elif parser.peek() == "(" or (parser.peek() and parser.peek() not in ";="):
+        elif parser.peek() not in (None, ";", "=", "(", "#"):
             instance = Instance(keyword, parser.take())
             parser.take("(")
             while parser.peek() != ")":
@@ -266,7 +285,6 @@ class KitCell:
     name: str
     pins: list
     body: list
-    children: set
 
 
 def read_kit(path):
@@ -282,15 +300,58 @@ def read_kit(path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            current = KitCell(words[1], words[2:], [], set())
+            current = KitCell(words[1], words[2:], [])
         elif keyword == ".ends":
             cells[current.name] = current
             current = None
         elif current is not None:
-            if keyword.startswith("x"):
-                current.children.add(words[-1])
             current.body.append(line)
     return cells, header
+
+
+def node_count(words):
+    kind = words[0][0].lower()
+    if kind in ("r", "c"):
+        return 2
+    if kind == "m":
+        return 4
+    if kind == "x":
+        return len(words) - 2
+    raise ConversionError(f"unexpected element {words[0]} in the kit netlist")
+
+
+def short_small_resistors(cell, threshold):
+    """Merge the nodes of every resistor under the threshold into one.
+
+    The kit extraction keeps resistors down to 10 micro-ohm, and their huge
+    conductances stall Newton at the default abstol (a flop then needs tens of
+    iterations a time step). A resistor between two cell pins cannot be merged
+    and is kept at MIN_RESISTANCE or above.
+    """
+    nets = NetMap()
+    ports = {pin.lower() for pin in cell.pins}
+    elements = [line.split() for line in cell.body]
+    for words in elements:
+        if words[0][0].lower() != "r" or spice_number(words[3]) >= threshold:
+            continue
+        first, second = nets.find(words[1].lower()), nets.find(words[2].lower())
+        if first in ports and second in ports:
+            continue
+        if second in ports:
+            nets.union(first, second)
+        else:
+            nets.union(second, first)
+    body = []
+    for words in elements:
+        count = node_count(words)
+        nodes = [nets.find(node.lower()) for node in words[1:1 + count]]
+        kind = words[0][0].lower()
+        if kind in ("r", "c") and nodes[0] == nodes[1]:
+            continue
+        if kind == "r" and spice_number(words[3]) < MIN_RESISTANCE:
+            words[3] = f"{MIN_RESISTANCE:g}"
+        body.append(" ".join([words[0]] + nodes + words[1 + count:]))
+    return KitCell(cell.name, cell.pins, body)
 
 
 def convert_element(line):
@@ -306,35 +367,40 @@ def convert_element(line):
     return " ".join(words)
 
 
-def cell_closure(cells, names):
-    needed = []
-    pending = list(names)
-    while pending:
-        name = pending.pop()
-        if name in needed:
+def flatten(cells, name):
+    """Inline the parasitic subcircuits of a kit cell into the cell itself."""
+    cell = cells[name]
+    body = []
+    for index, line in enumerate(cell.body):
+        words = line.split()
+        if words[0][0].lower() != "x":
+            body.append(line)
             continue
+        child = flatten(cells, words[-1])
+        mapping = dict(zip((pin.lower() for pin in child.pins), words[1:-1]))
+        prefix = f"p{index}_"
+        for child_line in child.body:
+            parts = child_line.split()
+            count = node_count(parts)
+            nodes = [mapping.get(node.lower(), prefix + node) for node in parts[1:1 + count]]
+            element = parts[0][0] + prefix + parts[0][1:]
+            body.append(" ".join([element] + nodes + parts[1 + count:]))
+    return KitCell(cell.name, cell.pins, body)
+
+
+def write_cells(cells, header, names, kit_path, threshold=SHORT_RESISTANCE):
+    for name in names:
         if name not in cells:
             raise ConversionError(f"cell {name} is not in the kit netlist")
-        needed.append(name)
-        pending.extend(sorted(cells[name].children))
-    return needed
-
-
-def write_cells(cells, header, names, kit_path):
-    ordered = []
-    for name in cell_closure(cells, names):
-        ordered.append(name)
-    # Children first, so that each definition precedes its use
-    ordered.sort(key=lambda name: (not name.startswith("PM_"), name))
     lines = header + [
         "",
         f"* ASAP7 cells copied from {kit_path}.",
-        "* M devices renamed to N for the OSDI model, W dropped,",
-        "* parasitic R and C scaled by rscale and cscale.",
+        "* Parasitic subcircuits inlined, M devices renamed to N for the OSDI model,",
+        f"* W dropped, resistors under {threshold:g} ohm shorted, R and C scaled by rscale and cscale.",
         "",
     ]
-    for name in ordered:
-        cell = cells[name]
+    for name in sorted(names):
+        cell = short_small_resistors(flatten(cells, name), threshold)
         lines.append(f".subckt {name} {' '.join(cell.pins)}")
         lines.extend(convert_element(line) for line in cell.body)
         lines.append(".ends")
@@ -369,23 +435,6 @@ def sanitize(name, index):
     if text[0].isdigit():
         text = "n" + text
     return text
-
-
-class NetMap:
-    """Union of nets joined by assigns, each class with one SPICE name."""
-
-    def __init__(self):
-        self.parent = {}
-
-    def find(self, key):
-        self.parent.setdefault(key, key)
-        while self.parent[key] != key:
-            self.parent[key] = self.parent[self.parent[key]]
-            key = self.parent[key]
-        return key
-
-    def union(self, first, second):
-        self.parent[self.find(first)] = self.find(second)
 
 
 def build_subckt(module, cells, subckt_name):
@@ -500,6 +549,8 @@ def main(argv=None):
     parser.add_argument("--name", help="subcircuit name, the module name by default")
     parser.add_argument("--deck", action="append", default=[],
                         help="other SPICE file whose kit cells are copied too")
+    parser.add_argument("--short-below", type=float, default=SHORT_RESISTANCE, metavar="OHMS",
+                        help="short kit parasitic resistors under this value")
     args = parser.parse_args(argv)
 
     try:
@@ -508,13 +559,14 @@ def main(argv=None):
         subckt, used, _ = build_subckt(module, cells, args.name or module.name)
         for deck in args.deck:
             used |= cells_in_deck(Path(deck).read_text(), cells)
+        library = write_cells(cells, header, sorted(used), args.kit, args.short_below)
     except ConversionError as error:
         print(f"verilog_to_spice: {error}", file=sys.stderr)
         return 1
 
     title = f"* {args.name or module.name}, synthesised from {Path(args.netlist).name} onto ASAP7 cells\n"
     Path(args.out).write_text(title + subckt)
-    Path(args.cells_out).write_text(write_cells(cells, header, sorted(used), args.kit) + "\n")
+    Path(args.cells_out).write_text(library + "\n")
     return 0
 
 

@@ -1,11 +1,10 @@
 // 16:8 serialiser and word clock divider on ck2.
 //
 // wclk_o is ck2 divided by two, and the core launches one word on each of its
-// rising edges. We capture that word on the next rising edge of ck2, half a
-// word clock later, which gives the core 500 ps to settle and keeps the
-// latency near 0.8 ns. d_o then carries word[7:0] for one ck2 cycle and
-// word[15:8] for the next, launched on the falling edge of ck2 so that the 8:4
-// mux sees both halves for a full ck2 high or low phase.
+// rising edges. We capture the word on the next rising edge of ck2, half a word
+// clock later, which gives the core 500 ps to settle and keeps the latency well
+// under 1 ns. d_o then carries word[7:0] for one ck2 cycle and word[15:8] for
+// the next, launched on the falling edge of ck2 for the 8:4 mux.
 
 module ser16to8 (
   input  logic        ck2_i,
@@ -16,6 +15,7 @@ module ser16to8 (
 );
 
   logic        wclk_q;
+  logic        high_q;
   logic [15:0] word_q;
   logic [7:0]  half_d;
   logic [7:0]  d_q;
@@ -29,6 +29,16 @@ module ser16to8 (
     end
   end
 
+  // high_q always equals wclk_q. The half-word select has only half a ck2 cycle,
+  // so it gets its own lightly loaded copy instead of the wclk_o net.
+  always_ff @(posedge ck2_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      high_q <= 1'b0;
+    end else begin
+      high_q <= ~high_q;
+    end
+  end
+
   // Word capture, one ck2 edge after the word clock rose
   always_ff @(posedge ck2_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -39,9 +49,7 @@ module ser16to8 (
   end
 
   // Half-word select
-  always_comb begin
-    half_d = wclk_q ? word_q[15:8] : word_q[7:0];
-  end
+  assign half_d = high_q ? word_q[15:8] : word_q[7:0];
 
   // Falling-edge launch
   always_ff @(negedge ck2_i or negedge rst_ni) begin
