@@ -132,7 +132,8 @@ def build_deck(env, settings, sent, word_times, t_stop):
 
     probes = " ".join(PROBES.values())
     lines += [
-        f".tran 0.5p {t_stop:.6e} uic",
+        # the 2 ps ceiling on the step sets the run time; edges are still followed by the error control
+        f".tran 1p {t_stop:.6e} 0 2p uic",
         ".option method=gear maxord=2 rshunt=1e9",
         ".control",
         "set wr_singlescale",
