@@ -10,12 +10,22 @@ from pathlib import Path
 CONFIG = "signoff/toggletx.toml"
 BENCH = "boost_tb"
 TARGET_DB = 7.0
+STEP_DB = 0.13
+MAX_RUNS = 8
 FIGURES = ["boost_code0_db", "boost_full_db", "boost_full_fall_db", "push_full_db", "pull_full_db",
-           "push_delay_ps", "pull_delay_ps", "push_current_ma", "pull_current_ma",
-           "replica_push_ua", "replica_pull_ua"]
+           "main_rise_ps", "push_delay_ps", "pull_delay_ps", "boost_align_ps", "push_current_ma",
+           "pull_current_ma", "replica_push_ua", "replica_pull_ua"]
+COLUMNS = ["boost_code0_db", "boost_full_db", "boost_full_fall_db", "push_full_db", "pull_full_db",
+           "main_rise_ps", "push_delay_ps", "pull_delay_ps", "boost_align_ps", "replica_push_ua",
+           "replica_pull_ua"]
+
+
+RUNS = {}
 
 
 def simulate(corner, bcalp, bcaln, out_root):
+    if (corner, bcalp, bcaln) in RUNS:
+        return RUNS[corner, bcalp, bcaln]
     out = out_root / f"{corner}_p{bcalp}_n{bcaln}"
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner,
                "--at", f"bcalp={bcalp}", "--at", f"bcaln={bcaln}", "--out", str(out)]
@@ -31,49 +41,52 @@ def simulate(corner, bcalp, bcaln, out_root):
             sys.exit(f"{name} missing or failed in {logs[0]}")
         values[name] = float(match.group(1))
     print(f"{corner} bcal_p={bcalp} bcal_n={bcaln}: push {values['push_full_db']:.2f} dB, "
-          f"pull {values['pull_full_db']:.2f} dB", flush=True)
+          f"pull {values['pull_full_db']:.2f} dB, alignment {values['boost_align_ps']:.1f} ps", flush=True)
+    RUNS[corner, bcalp, bcaln] = values
     return values
 
 
-def search(out_root):
-    # both codes are bisected together, since push on the P pad hardly sees bcal_n and pull hardly sees bcal_p
-    low = {"p": 0, "n": 0}
-    high = {"p": 31, "n": 31}
+def search(out_root, start):
+    # Both codes move together, since push on the P pad hardly sees bcal_n and pull hardly sees bcal_p.
+    # Each run steps a code by its distance from the target over the step of about 0.13 dB, and the
+    # search ends when every code has a run on each side of the target.
     seen = {"p": {}, "n": {}}
-    while high["p"] - low["p"] > 1 or high["n"] - low["n"] > 1:
-        code = {side: (low[side] + high[side]) // 2 for side in "pn"}
+    code = dict(start)
+    for _ in range(MAX_RUNS):
         values = simulate("tt", code["p"], code["n"], out_root)
-        for side, name in (("p", "push_full_db"), ("n", "pull_full_db")):
-            seen[side][code[side]] = values[name]
-            if high[side] - low[side] > 1:
-                if values[name] < TARGET_DB:
-                    low[side] = code[side]
-                else:
-                    high[side] = code[side]
-
-    # the ends of each bracket that were never run are run once
-    while True:
-        missing = {side: next((c for c in (low[side], high[side]) if c not in seen[side]), None) for side in "pn"}
-        if missing["p"] is None and missing["n"] is None:
+        seen["p"][code["p"]] = values["push_full_db"]
+        seen["n"][code["n"]] = values["pull_full_db"]
+        done = True
+        for side in "pn":
+            below = [c for c, db in seen[side].items() if db < TARGET_DB]
+            above = [c for c, db in seen[side].items() if db >= TARGET_DB]
+            if below and above and min(above) - max(below) == 1:
+                continue
+            if not above and max(seen[side]) == 31 or not below and min(seen[side]) == 0:
+                continue
+            done = False
+            db = seen[side][code[side]]
+            step = round((TARGET_DB - db) / STEP_DB)
+            if step == 0:
+                step = 1 if db < TARGET_DB else -1
+            target = min(31, max(0, code[side] + step))
+            if below and above:
+                target = min(max(target, max(below) + 1), min(above) - 1)
+            while target in seen[side]:
+                target += 1 if db < TARGET_DB else -1
+            code[side] = min(31, max(0, target))
+        if done:
             break
-        code = {side: missing[side] if missing[side] is not None else low[side] for side in "pn"}
-        values = simulate("tt", code["p"], code["n"], out_root)
-        seen["p"].setdefault(code["p"], values["push_full_db"])
-        seen["n"].setdefault(code["n"], values["pull_full_db"])
-
-    return {side: min((low[side], high[side]), key=lambda c: abs(seen[side][c] - TARGET_DB)) for side in "pn"}
+    else:
+        sys.exit(f"no bracket around {TARGET_DB} dB after {MAX_RUNS} runs")
+    return {side: min(seen[side], key=lambda c: abs(seen[side][c] - TARGET_DB)) for side in "pn"}
 
 
 def write_table(path, codes, results):
-    rows = ["| Corner | boost_code0_db | boost_full_db | boost_full_fall_db | push_full_db | pull_full_db "
-            "| push_delay_ps | pull_delay_ps | replica_push_ua | replica_pull_ua |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+    rows = ["| Corner | " + " | ".join(COLUMNS) + " |", "|---" * (len(COLUMNS) + 1) + "|"]
     for corner, values in results.items():
-        rows.append(f"| {corner} | " + " | ".join(f"{values[name]:.2f}" if name.endswith("db") else f"{values[name]:.1f}"
-                                                for name in ("boost_code0_db", "boost_full_db", "boost_full_fall_db",
-                                                             "push_full_db", "pull_full_db", "push_delay_ps",
-                                                             "pull_delay_ps", "replica_push_ua", "replica_pull_ua"))
-                    + " |")
+        cells = [f"{values[name]:.2f}" if name.endswith("db") else f"{values[name]:.1f}" for name in COLUMNS]
+        rows.append(f"| {corner} | " + " | ".join(cells) + " |")
     table = "\n".join(rows)
     text = path.read_text()
     begin, end = "<!-- results begin -->", "<!-- results end -->"
@@ -91,6 +104,8 @@ def main():
     parser.add_argument("--out", default="build/boost_sweep", help="folder for the runs")
     parser.add_argument("--codes", nargs=2, type=int, metavar=("BCALP", "BCALN"),
                         help="skip the search and check these codes")
+    parser.add_argument("--start", nargs=2, type=int, default=(15, 13), metavar=("BCALP", "BCALN"),
+                        help="codes of the first run of the search")
     parser.add_argument("--doc", default="doc/boost_codes.md", help="document whose results table is rewritten")
     args = parser.parse_args()
 
@@ -98,7 +113,7 @@ def main():
     if args.codes:
         codes = {"p": args.codes[0], "n": args.codes[1]}
     else:
-        codes = search(out_root)
+        codes = search(out_root, {"p": args.start[0], "n": args.start[1]})
 
     results = {corner: simulate(corner, codes["p"], codes["n"], out_root) for corner in ("tt", "ss", "ff")}
     write_table(Path(args.doc), codes, results)
