@@ -48,11 +48,11 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l10 lab=in}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l11 lab=gate_stack0}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l12 lab=vss}
 T {1 fin: about FO4 into the second NAND2, keeps the load on in small} 60 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 0 160 0 0 {name=Nen_down0 model=nmos_rvt nfin=1}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l13 lab=gate_stack0}
-C {devices/lab_pin.sym} -20 160 0 0 {name=l14 lab=en0}
-C {devices/lab_pin.sym} 20 190 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 20 160 0 1 {name=l16 lab=vss}
+C {prim/nfet.sym} 0 200 0 0 {name=Nen_down0 model=nmos_rvt nfin=1}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l13 lab=gate_stack0}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=en0}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l16 lab=vss}
 T {static input at the bottom of the stack} 60 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 400 -100 0 0 {name=Ngate_up0 model=pmos_rvt nfin=1}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l17 lab=force0}
@@ -72,11 +72,11 @@ C {devices/lab_pin.sym} 380 100 0 0 {name=l26 lab=gate0}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l27 lab=force_stack0}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l28 lab=vss}
 T {1 fin: about FO4 into the buffer} 460 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 400 160 0 0 {name=Nforce_down0 model=nmos_rvt nfin=1}
-C {devices/lab_pin.sym} 420 130 0 1 {name=l29 lab=force_stack0}
-C {devices/lab_pin.sym} 380 160 0 0 {name=l30 lab=forceb0}
-C {devices/lab_pin.sym} 420 190 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 420 160 0 1 {name=l32 lab=vss}
+C {prim/nfet.sym} 400 200 0 0 {name=Nforce_down0 model=nmos_rvt nfin=1}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l29 lab=force_stack0}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l30 lab=forceb0}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l32 lab=vss}
 T {static input at the bottom of the stack} 460 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 800 -100 0 0 {name=Nbuffer_up0 model=pmos_rvt nfin=1}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l33 lab=buffer0}
@@ -139,11 +139,11 @@ C {devices/lab_pin.sym} 1380 100 0 0 {name=l70 lab=in}
 C {devices/lab_pin.sym} 1420 130 0 1 {name=l71 lab=gate_stack1}
 C {devices/lab_pin.sym} 1420 100 0 1 {name=l72 lab=vss}
 T {1 fin: about FO4 into the second NAND2, keeps the load on in small} 1460 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 1400 160 0 0 {name=Nen_down1 model=nmos_rvt nfin=1}
-C {devices/lab_pin.sym} 1420 130 0 1 {name=l73 lab=gate_stack1}
-C {devices/lab_pin.sym} 1380 160 0 0 {name=l74 lab=en1}
-C {devices/lab_pin.sym} 1420 190 0 1 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 1420 160 0 1 {name=l76 lab=vss}
+C {prim/nfet.sym} 1400 200 0 0 {name=Nen_down1 model=nmos_rvt nfin=1}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l73 lab=gate_stack1}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l74 lab=en1}
+C {devices/lab_pin.sym} 1420 230 0 1 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 1420 200 0 1 {name=l76 lab=vss}
 T {static input at the bottom of the stack} 1460 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 1800 -100 0 0 {name=Ngate_up1 model=pmos_rvt nfin=1}
 C {devices/lab_pin.sym} 1820 -130 0 1 {name=l77 lab=force1}
@@ -163,11 +163,11 @@ C {devices/lab_pin.sym} 1780 100 0 0 {name=l86 lab=gate1}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l87 lab=force_stack1}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l88 lab=vss}
 T {1 fin: about FO4 into the buffer} 1860 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 1800 160 0 0 {name=Nforce_down1 model=nmos_rvt nfin=1}
-C {devices/lab_pin.sym} 1820 130 0 1 {name=l89 lab=force_stack1}
-C {devices/lab_pin.sym} 1780 160 0 0 {name=l90 lab=forceb1}
-C {devices/lab_pin.sym} 1820 190 0 1 {name=l91 lab=vss}
-C {devices/lab_pin.sym} 1820 160 0 1 {name=l92 lab=vss}
+C {prim/nfet.sym} 1800 200 0 0 {name=Nforce_down1 model=nmos_rvt nfin=1}
+C {devices/lab_pin.sym} 1820 170 0 1 {name=l89 lab=force_stack1}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l90 lab=forceb1}
+C {devices/lab_pin.sym} 1820 230 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 1820 200 0 1 {name=l92 lab=vss}
 T {static input at the bottom of the stack} 1860 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 2200 -100 0 0 {name=Nbuffer_up1 model=pmos_rvt nfin=1}
 C {devices/lab_pin.sym} 2220 -130 0 1 {name=l93 lab=buffer1}
@@ -230,11 +230,11 @@ C {devices/lab_pin.sym} 2780 100 0 0 {name=l130 lab=in}
 C {devices/lab_pin.sym} 2820 130 0 1 {name=l131 lab=gate_stack2}
 C {devices/lab_pin.sym} 2820 100 0 1 {name=l132 lab=vss}
 T {1 fin: about FO4 into the second NAND2, keeps the load on in small} 2860 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 2800 160 0 0 {name=Nen_down2 model=nmos_rvt nfin=1}
-C {devices/lab_pin.sym} 2820 130 0 1 {name=l133 lab=gate_stack2}
-C {devices/lab_pin.sym} 2780 160 0 0 {name=l134 lab=en2}
-C {devices/lab_pin.sym} 2820 190 0 1 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 2820 160 0 1 {name=l136 lab=vss}
+C {prim/nfet.sym} 2800 200 0 0 {name=Nen_down2 model=nmos_rvt nfin=1}
+C {devices/lab_pin.sym} 2820 170 0 1 {name=l133 lab=gate_stack2}
+C {devices/lab_pin.sym} 2780 200 0 0 {name=l134 lab=en2}
+C {devices/lab_pin.sym} 2820 230 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 2820 200 0 1 {name=l136 lab=vss}
 T {static input at the bottom of the stack} 2860 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 3200 -100 0 0 {name=Ngate_up2 model=pmos_rvt nfin=1}
 C {devices/lab_pin.sym} 3220 -130 0 1 {name=l137 lab=force2}
@@ -254,11 +254,11 @@ C {devices/lab_pin.sym} 3180 100 0 0 {name=l146 lab=gate2}
 C {devices/lab_pin.sym} 3220 130 0 1 {name=l147 lab=force_stack2}
 C {devices/lab_pin.sym} 3220 100 0 1 {name=l148 lab=vss}
 T {1 fin: about FO4 into the buffer} 3260 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 3200 160 0 0 {name=Nforce_down2 model=nmos_rvt nfin=1}
-C {devices/lab_pin.sym} 3220 130 0 1 {name=l149 lab=force_stack2}
-C {devices/lab_pin.sym} 3180 160 0 0 {name=l150 lab=forceb2}
-C {devices/lab_pin.sym} 3220 190 0 1 {name=l151 lab=vss}
-C {devices/lab_pin.sym} 3220 160 0 1 {name=l152 lab=vss}
+C {prim/nfet.sym} 3200 200 0 0 {name=Nforce_down2 model=nmos_rvt nfin=1}
+C {devices/lab_pin.sym} 3220 170 0 1 {name=l149 lab=force_stack2}
+C {devices/lab_pin.sym} 3180 200 0 0 {name=l150 lab=forceb2}
+C {devices/lab_pin.sym} 3220 230 0 1 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 3220 200 0 1 {name=l152 lab=vss}
 T {static input at the bottom of the stack} 3260 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 3600 -100 0 0 {name=Nbuffer_up2 model=pmos_rvt nfin=2}
 C {devices/lab_pin.sym} 3620 -130 0 1 {name=l153 lab=buffer2}
@@ -321,11 +321,11 @@ C {devices/lab_pin.sym} 4180 100 0 0 {name=l190 lab=in}
 C {devices/lab_pin.sym} 4220 130 0 1 {name=l191 lab=gate_stack3}
 C {devices/lab_pin.sym} 4220 100 0 1 {name=l192 lab=vss}
 T {1 fin: about FO4 into the second NAND2, keeps the load on in small} 4260 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 4200 160 0 0 {name=Nen_down3 model=nmos_rvt nfin=1}
-C {devices/lab_pin.sym} 4220 130 0 1 {name=l193 lab=gate_stack3}
-C {devices/lab_pin.sym} 4180 160 0 0 {name=l194 lab=en3}
-C {devices/lab_pin.sym} 4220 190 0 1 {name=l195 lab=vss}
-C {devices/lab_pin.sym} 4220 160 0 1 {name=l196 lab=vss}
+C {prim/nfet.sym} 4200 200 0 0 {name=Nen_down3 model=nmos_rvt nfin=1}
+C {devices/lab_pin.sym} 4220 170 0 1 {name=l193 lab=gate_stack3}
+C {devices/lab_pin.sym} 4180 200 0 0 {name=l194 lab=en3}
+C {devices/lab_pin.sym} 4220 230 0 1 {name=l195 lab=vss}
+C {devices/lab_pin.sym} 4220 200 0 1 {name=l196 lab=vss}
 T {static input at the bottom of the stack} 4260 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 4600 -100 0 0 {name=Ngate_up3 model=pmos_rvt nfin=1}
 C {devices/lab_pin.sym} 4620 -130 0 1 {name=l197 lab=force3}
@@ -345,11 +345,11 @@ C {devices/lab_pin.sym} 4580 100 0 0 {name=l206 lab=gate3}
 C {devices/lab_pin.sym} 4620 130 0 1 {name=l207 lab=force_stack3}
 C {devices/lab_pin.sym} 4620 100 0 1 {name=l208 lab=vss}
 T {1 fin: about FO4 into the buffer} 4660 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 4600 160 0 0 {name=Nforce_down3 model=nmos_rvt nfin=1}
-C {devices/lab_pin.sym} 4620 130 0 1 {name=l209 lab=force_stack3}
-C {devices/lab_pin.sym} 4580 160 0 0 {name=l210 lab=forceb3}
-C {devices/lab_pin.sym} 4620 190 0 1 {name=l211 lab=vss}
-C {devices/lab_pin.sym} 4620 160 0 1 {name=l212 lab=vss}
+C {prim/nfet.sym} 4600 200 0 0 {name=Nforce_down3 model=nmos_rvt nfin=1}
+C {devices/lab_pin.sym} 4620 170 0 1 {name=l209 lab=force_stack3}
+C {devices/lab_pin.sym} 4580 200 0 0 {name=l210 lab=forceb3}
+C {devices/lab_pin.sym} 4620 230 0 1 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 4620 200 0 1 {name=l212 lab=vss}
 T {static input at the bottom of the stack} 4660 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 5000 -100 0 0 {name=Nbuffer_up3 model=pmos_rvt nfin=4}
 C {devices/lab_pin.sym} 5020 -130 0 1 {name=l213 lab=buffer3}
@@ -412,11 +412,11 @@ C {devices/lab_pin.sym} 5580 100 0 0 {name=l250 lab=in}
 C {devices/lab_pin.sym} 5620 130 0 1 {name=l251 lab=gate_stack4}
 C {devices/lab_pin.sym} 5620 100 0 1 {name=l252 lab=vss}
 T {1 fin: about FO4 into the second NAND2, keeps the load on in small} 5660 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 5600 160 0 0 {name=Nen_down4 model=nmos_rvt nfin=1}
-C {devices/lab_pin.sym} 5620 130 0 1 {name=l253 lab=gate_stack4}
-C {devices/lab_pin.sym} 5580 160 0 0 {name=l254 lab=en4}
-C {devices/lab_pin.sym} 5620 190 0 1 {name=l255 lab=vss}
-C {devices/lab_pin.sym} 5620 160 0 1 {name=l256 lab=vss}
+C {prim/nfet.sym} 5600 200 0 0 {name=Nen_down4 model=nmos_rvt nfin=1}
+C {devices/lab_pin.sym} 5620 170 0 1 {name=l253 lab=gate_stack4}
+C {devices/lab_pin.sym} 5580 200 0 0 {name=l254 lab=en4}
+C {devices/lab_pin.sym} 5620 230 0 1 {name=l255 lab=vss}
+C {devices/lab_pin.sym} 5620 200 0 1 {name=l256 lab=vss}
 T {static input at the bottom of the stack} 5660 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 6000 -100 0 0 {name=Ngate_up4 model=pmos_rvt nfin=3}
 C {devices/lab_pin.sym} 6020 -130 0 1 {name=l257 lab=force4}
@@ -436,11 +436,11 @@ C {devices/lab_pin.sym} 5980 100 0 0 {name=l266 lab=gate4}
 C {devices/lab_pin.sym} 6020 130 0 1 {name=l267 lab=force_stack4}
 C {devices/lab_pin.sym} 6020 100 0 1 {name=l268 lab=vss}
 T {3 fin: about FO4 into the buffer} 6060 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 6000 160 0 0 {name=Nforce_down4 model=nmos_rvt nfin=3}
-C {devices/lab_pin.sym} 6020 130 0 1 {name=l269 lab=force_stack4}
-C {devices/lab_pin.sym} 5980 160 0 0 {name=l270 lab=forceb4}
-C {devices/lab_pin.sym} 6020 190 0 1 {name=l271 lab=vss}
-C {devices/lab_pin.sym} 6020 160 0 1 {name=l272 lab=vss}
+C {prim/nfet.sym} 6000 200 0 0 {name=Nforce_down4 model=nmos_rvt nfin=3}
+C {devices/lab_pin.sym} 6020 170 0 1 {name=l269 lab=force_stack4}
+C {devices/lab_pin.sym} 5980 200 0 0 {name=l270 lab=forceb4}
+C {devices/lab_pin.sym} 6020 230 0 1 {name=l271 lab=vss}
+C {devices/lab_pin.sym} 6020 200 0 1 {name=l272 lab=vss}
 T {static input at the bottom of the stack} 6060 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 6400 -100 0 0 {name=Nbuffer_up4 model=pmos_rvt nfin=8}
 C {devices/lab_pin.sym} 6420 -130 0 1 {name=l273 lab=buffer4}
@@ -503,11 +503,11 @@ C {devices/lab_pin.sym} 6980 100 0 0 {name=l310 lab=in}
 C {devices/lab_pin.sym} 7020 130 0 1 {name=l311 lab=gate_stack5}
 C {devices/lab_pin.sym} 7020 100 0 1 {name=l312 lab=vss}
 T {2 fin: about FO4 into the second NAND2, keeps the load on in small} 7060 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 7000 160 0 0 {name=Nen_down5 model=nmos_rvt nfin=2}
-C {devices/lab_pin.sym} 7020 130 0 1 {name=l313 lab=gate_stack5}
-C {devices/lab_pin.sym} 6980 160 0 0 {name=l314 lab=en5}
-C {devices/lab_pin.sym} 7020 190 0 1 {name=l315 lab=vss}
-C {devices/lab_pin.sym} 7020 160 0 1 {name=l316 lab=vss}
+C {prim/nfet.sym} 7000 200 0 0 {name=Nen_down5 model=nmos_rvt nfin=2}
+C {devices/lab_pin.sym} 7020 170 0 1 {name=l313 lab=gate_stack5}
+C {devices/lab_pin.sym} 6980 200 0 0 {name=l314 lab=en5}
+C {devices/lab_pin.sym} 7020 230 0 1 {name=l315 lab=vss}
+C {devices/lab_pin.sym} 7020 200 0 1 {name=l316 lab=vss}
 T {static input at the bottom of the stack} 7060 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 7400 -100 0 0 {name=Ngate_up5 model=pmos_rvt nfin=5}
 C {devices/lab_pin.sym} 7420 -130 0 1 {name=l317 lab=force5}
@@ -527,11 +527,11 @@ C {devices/lab_pin.sym} 7380 100 0 0 {name=l326 lab=gate5}
 C {devices/lab_pin.sym} 7420 130 0 1 {name=l327 lab=force_stack5}
 C {devices/lab_pin.sym} 7420 100 0 1 {name=l328 lab=vss}
 T {5 fin: about FO4 into the buffer} 7460 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 7400 160 0 0 {name=Nforce_down5 model=nmos_rvt nfin=5}
-C {devices/lab_pin.sym} 7420 130 0 1 {name=l329 lab=force_stack5}
-C {devices/lab_pin.sym} 7380 160 0 0 {name=l330 lab=forceb5}
-C {devices/lab_pin.sym} 7420 190 0 1 {name=l331 lab=vss}
-C {devices/lab_pin.sym} 7420 160 0 1 {name=l332 lab=vss}
+C {prim/nfet.sym} 7400 200 0 0 {name=Nforce_down5 model=nmos_rvt nfin=5}
+C {devices/lab_pin.sym} 7420 170 0 1 {name=l329 lab=force_stack5}
+C {devices/lab_pin.sym} 7380 200 0 0 {name=l330 lab=forceb5}
+C {devices/lab_pin.sym} 7420 230 0 1 {name=l331 lab=vss}
+C {devices/lab_pin.sym} 7420 200 0 1 {name=l332 lab=vss}
 T {static input at the bottom of the stack} 7460 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 7800 -100 0 0 {name=Nbuffer_up5 model=pmos_rvt nfin=16}
 C {devices/lab_pin.sym} 7820 -130 0 1 {name=l333 lab=buffer5}
@@ -594,11 +594,11 @@ C {devices/lab_pin.sym} 8380 100 0 0 {name=l370 lab=in}
 C {devices/lab_pin.sym} 8420 130 0 1 {name=l371 lab=gate_stack6}
 C {devices/lab_pin.sym} 8420 100 0 1 {name=l372 lab=vss}
 T {4 fin: about FO4 into the second NAND2, keeps the load on in small} 8460 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 8400 160 0 0 {name=Nen_down6 model=nmos_rvt nfin=4}
-C {devices/lab_pin.sym} 8420 130 0 1 {name=l373 lab=gate_stack6}
-C {devices/lab_pin.sym} 8380 160 0 0 {name=l374 lab=en6}
-C {devices/lab_pin.sym} 8420 190 0 1 {name=l375 lab=vss}
-C {devices/lab_pin.sym} 8420 160 0 1 {name=l376 lab=vss}
+C {prim/nfet.sym} 8400 200 0 0 {name=Nen_down6 model=nmos_rvt nfin=4}
+C {devices/lab_pin.sym} 8420 170 0 1 {name=l373 lab=gate_stack6}
+C {devices/lab_pin.sym} 8380 200 0 0 {name=l374 lab=en6}
+C {devices/lab_pin.sym} 8420 230 0 1 {name=l375 lab=vss}
+C {devices/lab_pin.sym} 8420 200 0 1 {name=l376 lab=vss}
 T {static input at the bottom of the stack} 8460 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 8800 -100 0 0 {name=Ngate_up6 model=pmos_rvt nfin=11}
 C {devices/lab_pin.sym} 8820 -130 0 1 {name=l377 lab=force6}
@@ -618,11 +618,11 @@ C {devices/lab_pin.sym} 8780 100 0 0 {name=l386 lab=gate6}
 C {devices/lab_pin.sym} 8820 130 0 1 {name=l387 lab=force_stack6}
 C {devices/lab_pin.sym} 8820 100 0 1 {name=l388 lab=vss}
 T {11 fin: about FO4 into the buffer} 8860 90 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 8800 160 0 0 {name=Nforce_down6 model=nmos_rvt nfin=11}
-C {devices/lab_pin.sym} 8820 130 0 1 {name=l389 lab=force_stack6}
-C {devices/lab_pin.sym} 8780 160 0 0 {name=l390 lab=forceb6}
-C {devices/lab_pin.sym} 8820 190 0 1 {name=l391 lab=vss}
-C {devices/lab_pin.sym} 8820 160 0 1 {name=l392 lab=vss}
+C {prim/nfet.sym} 8800 200 0 0 {name=Nforce_down6 model=nmos_rvt nfin=11}
+C {devices/lab_pin.sym} 8820 170 0 1 {name=l389 lab=force_stack6}
+C {devices/lab_pin.sym} 8780 200 0 0 {name=l390 lab=forceb6}
+C {devices/lab_pin.sym} 8820 230 0 1 {name=l391 lab=vss}
+C {devices/lab_pin.sym} 8820 200 0 1 {name=l392 lab=vss}
 T {static input at the bottom of the stack} 8860 150 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 9200 -100 0 0 {name=Nbuffer_up6 model=pmos_rvt nfin=32}
 C {devices/lab_pin.sym} 9220 -130 0 1 {name=l393 lab=buffer6}
