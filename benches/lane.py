@@ -199,10 +199,12 @@ def main():
     stream = settings["stream"]
     clocks = settings["clocks"]
 
-    # words change 250 ps after a ck2 rising edge, so either divider phase samples them cleanly
+    # The divider's first wclk edge follows the first ck2 edge after reset, late by the
+    # word-clock net's delay (up to about 250 ps at ss). Words change 700 ps after that
+    # ck2 edge, halfway between two wclk edges at every corner.
     first = clocks["ck2_first_rise_ps"] * 1e-12
     release = stream["reset_release_ns"] * 1e-9
-    t_word0 = first + 250e-12 + 500e-12 * np.ceil((release - first) / 500e-12)
+    t_word0 = first + 500e-12 * np.ceil((release - first) / 500e-12) + 700e-12
     checked = stream["checked_bits"]
     margin = 300e-12
     settle = (stream["latency_bound_ns"] + stream["channel_delay_ns"] + stream["settle_ns"]) * 1e-9
