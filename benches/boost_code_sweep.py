@@ -6,22 +6,19 @@ steady amplitude a = 100 mV and the transition bit at a + (g - 1) a, so the
 sweep shows which emphasis the long channel wants, before the model exists.
 """
 
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
+import chain
 import measure
 from measure import UI
 
 ROOT = Path(__file__).resolve().parent.parent
-AMPLITUDE = 0.1
-EDGE = 15e-12
-DELAY = 100e-12
-# boost code against emphasis: full code is designed for 7 dB, and the dB steps
-# follow the current, so the transition gain is linear in code
+# boost code against emphasis: full code is designed for 7 dB, and the boost
+# current is linear in code, so the transition gain is too
 FULL_CODE_GAIN = 10 ** (7 / 20)
 CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 
@@ -30,58 +27,11 @@ def transition_gain(code):
     return 1 + (FULL_CODE_GAIN - 1) * code / 31
 
 
-def pwl(values):
-    points = [f"0 {values[0]:.5f}"]
-    for n in range(1, len(values)):
-        t = DELAY + n * UI
-        points.append(f"{t:.6e} {values[n - 1]:.5f}")
-        points.append(f"{t + EDGE:.6e} {values[n]:.5f}")
-    return " ".join(points)
-
-
 def eye_at(code, channel, folder):
     bits = measure.prbs7(300)
-    level = np.where(bits > 0, 1.0, -1.0)
-    swing = np.full(len(bits), AMPLITUDE)
-    swing[1:][bits[1:] != bits[:-1]] = AMPLITUDE * transition_gain(code)
-    drive = level * swing
-    t_stop = DELAY + len(bits) * UI
-    deck = f"""behavioural transmitter, boost code {code}, {channel} channel
-.include {ROOT}/spice/channel_{channel}.sp
-vp sp 0 pwl({pwl(0.35 + 2 * drive)})
-vn sn 0 pwl({pwl(0.35 - 2 * drive)})
-rp sp txp 50
-rn sn txn 50
-cpadtp txp 0 150f
-cpadtn txn 0 150f
-x1 txp txn rxp rxn channel_{channel}
-cpadrp rxp 0 150f
-cpadrn rxn 0 150f
-rtp rxp rxcm 50
-rtn rxn rxcm 50
-ccm rxcm 0 10p
-.tran 0.5p {t_stop:.6e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-linearize
-wrdata sweep.txt v(rxp) v(rxn)
-echo sweep_done
-.endc
-.end
-"""
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "sweep.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
-    if run.returncode != 0 or "sweep_done" not in run.stdout or "Error" in run.stdout + run.stderr:
-        raise measure.MeasureError(f"ngspice failed at code {code}:\n{run.stdout[-1500:]}")
-    data = measure.read_wrdata(folder / "sweep.txt", ["time", "v(rxp)", "v(rxn)"])
-    measure.check_complete(data["time"], t_stop)
-    rx = data["v(rxp)"] - data["v(rxn)"]
-    t_end = t_stop - 2 * UI
-    return measure.check_bits(data["time"], rx, bits, t_end - 130 * UI, t_end)
+    time, _, rx = chain.run(chain.emphasised(bits, transition_gain(code)), channel, folder)
+    t_end = time[-1] - 2 * UI
+    return measure.check_bits(time, rx, bits, t_end - 130 * UI, t_end)
 
 
 def main():
