@@ -56,7 +56,7 @@ def bits_to_pwl(name, node, levels, times, vdd, edge, source_ohm):
     return lines
 
 
-def build_deck(env, settings, sent, word_times, t_stop, bias):
+def build_deck(env, settings, sent, word_times, t_stop):
     vdd = float(env["SIGNOFF_VDD"])
     clocks, codes, stream = settings["clocks"], settings["codes"], settings["stream"]
     edge = clocks["edge_ps"] * 1e-12
@@ -130,10 +130,6 @@ def build_deck(env, settings, sent, word_times, t_stop, bias):
         "cterm rxcm 0 10p",
     ]
 
-    # The bias lines start at their operating point: from zero, the decoupling of
-    # VEQP and VEQN charges through the 1/16 replica for several ns.
-    lines.append(f".ic v(xtx.veqp)={bias[0]:.5f} v(xtx.veqn)={bias[1]:.5f}")
-
     probes = " ".join(PROBES.values())
     lines += [
         # the 2 ps ceiling on the step sets the run time; edges are still followed by the error control
@@ -169,37 +165,6 @@ def run_ngspice(folder, deck):
         tail = "\n".join(text.splitlines()[-15:])
         raise MeasureError(f"ngspice did not finish the lane (exit {result.returncode}):\n{tail}")
     return cpu
-
-
-def bias_point(env, codes, folder):
-    """VEQP and VEQN of boost_bias alone at the corner, from an operating point."""
-    def tie(value):
-        return " ".join("vdd" if (value >> b) & 1 else "vss" for b in range(5))
-
-    deck = "\n".join([
-        "boost bias operating point",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        "vdd vdd 0 {vdd}",
-        "vvss vss 0 0",
-        f"xbias vdd vss {tie(codes['bcal_p'])} {tie(codes['bcal_n'])} veqp veqn boost_bias",
-        ".option rshunt=1e9",
-        ".control",
-        "op",
-        "print v(veqp) v(veqn)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    (folder / "bias.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=folder, capture_output=True, text=True)
-    values = {}
-    for line in result.stdout.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in ("v(veqp)", "v(veqn)"):
-            values[parts[0].strip()] = float(parts[1])
-    if result.returncode != 0 or len(values) != 2:
-        raise MeasureError(f"operating point of boost_bias failed:\n{result.stdout[-1500:]}")
-    return values["v(veqp)"], values["v(veqn)"]
 
 
 def eye_plot(path, time, diff, t_first, corner, result):
@@ -248,11 +213,7 @@ def main():
     word_times = t_word0 + 1e-9 * np.arange(words)
     sent = measure.prbs7(16 * words, SEED_ALL_ONES)
 
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
-    bias = bias_point(env, settings["codes"], folder)
-    deck = build_deck(env, settings, sent, word_times, t_stop, bias)
+    deck = build_deck(env, settings, sent, word_times, t_stop)
     cpu = run_ngspice(folder, deck)
 
     data = measure.read_wrdata(folder / "lane.txt", ["time"] + list(PROBES.values()))
