@@ -172,12 +172,12 @@ def eye_plot(path, time, diff, t_first, corner, result):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=80)
     start = t_first - UI
     for n in range(result["bits_checked"] - 2):
         t0 = start + n * UI
         window = (time >= t0) & (time <= t0 + 2 * UI)
-        ax.plot((time[window] - t0) / 1e-12, diff[window] * 1e3, color="tab:blue", lw=0.5, alpha=0.4)
+        ax.plot((time[window] - t0) / 1e-12, diff[window] * 1e3, color="tab:blue", lw=0.6, antialiased=False)
     ax.axvline(UI / 1e-12, color="k", lw=0.5, ls=":")
     ax.set_xlabel("time (ps)")
     ax.set_ylabel("receiver input, differential (mV)")
