@@ -86,7 +86,7 @@ The pending list (signoff/pending, printed at the end of every CI run) holds eve
 
 ## Run time
 
-The lane simulates 252 bits (15.75 ns) in 630 to 730 CPU seconds, 2.5 to 2.9 CPU s a simulated bit, one ngspice thread a corner. `signoff run` starts the four lane runs (tt, ss, ff and ss with doubled wires) side by side, and the whole of `bash .ci/run` took 751 s of wall time on the 8-core machine, most of it those lane runs. On a 2-core machine expect about twice that.
+The lane simulates 252 bits (15.75 ns) in 605 to 730 CPU seconds, 2.4 to 2.9 CPU s a simulated bit, one ngspice thread a corner. `signoff run` starts the four lane runs (tt, ss, ff and ss with doubled wires) side by side, and the whole of `bash .ci/run` took 751 s and, on the final commit, 733 s of wall time on the 8-core machine, most of it those lane runs. On a 2-core machine expect about twice that.
 
 ## Layout of the repository
 
