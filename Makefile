@@ -35,7 +35,7 @@ test: build rtl-test
 # transistor lane at typical, with its eye plot
 lane: build
 	signoff sim $(CONFIG) lane --corner tt --at wirescale=1
-	cp build/signoff/toggletx.sim.lane/spec/lane/tt/eye.png doc/plots/eye_lane_tt.png
+	cp build/signoff/toggletx.sim.lane/spec/lane/tt_wirescale_1.0/eye.png doc/plots/eye_lane_tt.png
 
 check: test
 	signoff run $(CONFIG)

@@ -107,15 +107,15 @@ def build_deck(env, settings, sent, word_times, t_stop):
     lines.append(f"xrtl vdd vss ck2 rst_n {word} {d} wclk ser16to8")
 
     # static codes
-    def tie(prefix, value, width):
+    def tie(value, width):
         return " ".join("vdd" if (value >> b) & 1 else "vss" for b in range(width))
 
     lines.append("* analog slice with fixed codes")
     lines.append(f"xtx vdd vss {d} ck2 ck2b ck4_0 ck4_90 ck4_180 ck4_270")
-    lines.append(f"+ {tie('pcode', codes['pcode'], 7)}")
-    lines.append(f"+ {tie('ncode', codes['ncode'], 7)}")
-    lines.append(f"+ {tie('boost', codes['boost'], 5)}")
-    lines.append(f"+ {tie('bcalp', codes['bcal_p'], 5)} {tie('bcaln', codes['bcal_n'], 5)}")
+    lines.append(f"+ {tie(codes['pcode'], 7)}")
+    lines.append(f"+ {tie(codes['ncode'], 7)}")
+    lines.append(f"+ {tie(codes['boost'], 5)}")
+    lines.append(f"+ {tie(codes['bcal_p'], 5)} {tie(codes['bcal_n'], 5)}")
     lines.append("+ txp txn tx_analog")
 
     lines += [

@@ -38,8 +38,8 @@ item stands on the pending list.
      - Impedance misses 10% with a 6-bit code and chopped averaging.
      - blocks output_impedance
      - 7-bit pcode and ncode near 80 at tt, offset trim before the searches,
-       no chopping. Built: seven binary groups of identical legs, code 80 at
-       tt from the documented sweep.
+       no chopping. Built: seven binary groups of identical legs, codes 83
+       and 81 at tt from the documented sweep (driver_tb, schematic).
      - zout bench at every corner with 10 seeds (not built yet)
    * - 4
      - The model's all-pattern eye is compared with the 127-bit transistor
