@@ -1,0 +1,140 @@
+"""Calibration tables: reader, replica nodes and comparator rule on a hand-made table."""
+
+import json
+from pathlib import Path
+
+import pytest
+
+import calibration
+from calibration import TableError
+
+CASE = Path(__file__).parent / "cases" / "model_calibration_tt.json"
+
+
+@pytest.fixture
+def tables():
+    return calibration.load_tables(CASE)
+
+
+def write(tmp_path, change):
+    raw = json.loads(CASE.read_text())
+    change(raw)
+    path = tmp_path / "tables.json"
+    path.write_text(json.dumps(raw))
+    return path
+
+
+def test_reads_every_key(tables):
+    assert tables["corner"] == "tt"
+    assert len(tables["pull_up_ohm"]) == 128
+    assert tables["pull_up_ohm"][64] == pytest.approx(800.0)
+    assert tables["pull_down_ohm"][64] == pytest.approx(800.0)
+    assert tables["comparator_offset_v"]["high"] == -0.006
+
+
+def test_pull_up_node(tables):
+    # 800 ohm against 800 ohm halves the supply; code 0 is 4000 ohm, so 0.7 * 800 / 4800
+    assert calibration.pull_up_node_v(tables, 64) == pytest.approx(0.35)
+    assert calibration.pull_up_node_v(tables, 0) == pytest.approx(0.7 / 6)
+    assert calibration.pull_up_node_v(tables, 127) > calibration.pull_up_node_v(tables, 126)
+
+
+def test_pull_down_node(tables):
+    # pull-up 800 ohm (code 64) over pull-down 4000 ohm (code 4): 0.7 * 4000 / 4800
+    assert calibration.pull_down_node_v(tables, 64, 64) == pytest.approx(0.35)
+    assert calibration.pull_down_node_v(tables, 64, 4) == pytest.approx(0.7 * 4000 / 4800)
+    assert calibration.pull_down_node_v(tables, 0, 64) == pytest.approx(0.7 * 800 / 4800)
+
+
+def test_boost_nodes_and_taps(tables):
+    assert calibration.push_node_v(tables, 20) == pytest.approx(0.50)
+    assert calibration.pull_node_v(tables, 20) == pytest.approx(0.20)
+    assert calibration.tap_v(tables, "high") == 0.5
+    assert calibration.tap_v(tables, "low") == 0.2
+    with pytest.raises(ValueError, match="tap level"):
+        calibration.tap_v(tables, "top")
+
+
+def test_comparator_rule(tables):
+    # mid: offset 4 mV, 4 mV a code, so trim 17 leaves zero and trim 18 leaves -4 mV
+    assert calibration.comparator_offset_v(tables, 16, "mid") == pytest.approx(0.004)
+    assert calibration.comparator_offset_v(tables, 18, "mid") == pytest.approx(-0.004)
+    assert calibration.comparator(tables, 0.35, 0.35, 16, "mid") == 1
+    assert calibration.comparator(tables, 0.35, 0.35, 18, "mid") == 0
+    assert calibration.comparator(tables, 0.353, 0.35, 18, "mid") == 0
+    assert calibration.comparator(tables, 0.355, 0.35, 18, "mid") == 1
+
+    # high: offset -6 mV, so an input 5 mV above the tap still reads 0 at trim 16
+    assert calibration.comparator(tables, 0.505, 0.5, 16, "high") == 0
+    assert calibration.comparator(tables, 0.505, 0.5, 14, "high") == 1
+
+    # swapped inputs flip the decision away from the offset
+    assert calibration.comparator(tables, 0.22, 0.2, 16, "low") == 1
+    assert calibration.comparator(tables, 0.2, 0.22, 16, "low") == 0
+
+
+@pytest.mark.parametrize("call", [
+    lambda t: calibration.pull_up_node_v(t, 128),
+    lambda t: calibration.pull_down_node_v(t, 64, -1),
+    lambda t: calibration.push_node_v(t, 32),
+    lambda t: calibration.pull_node_v(t, 3.0),
+    lambda t: calibration.comparator(t, 0.3, 0.3, 32, "mid"),
+    lambda t: calibration.comparator(t, 0.3, 0.3, 16, "peak"),
+])
+def test_codes_out_of_range(tables, call):
+    with pytest.raises(ValueError):
+        call(tables)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(TableError, match="absent.json.*cannot read"):
+        calibration.load_tables(tmp_path / "absent.json")
+
+
+def test_truncated_file(tmp_path):
+    path = tmp_path / "cut.json"
+    path.write_text(CASE.read_text()[:700])
+    with pytest.raises(TableError, match="cut.json.*not valid JSON"):
+        calibration.load_tables(path)
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text(CASE.read_text().replace("800.0", "8OO.0", 1))
+    with pytest.raises(TableError, match="garbled.json.*not valid JSON"):
+        calibration.load_tables(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda raw: raw.pop("tap_high_v"), "'tap_high_v' is missing"),
+    (lambda raw: raw.pop("generator"), "'generator' is missing"),
+    (lambda raw: raw["pull_up_ohm"].pop(), "'pull_up_ohm' holds 127 values, expected 128"),
+    (lambda raw: raw.update(push_node_v=raw["push_node_v"] + [0.6]), "'push_node_v' holds 33"),
+    (lambda raw: raw["pull_down_ohm"].__setitem__(5, "800"), "'pull_down_ohm'.*index 5"),
+    (lambda raw: raw["pull_down_ohm"].__setitem__(7, None), "'pull_down_ohm'.*index 7"),
+    (lambda raw: raw.update(vdd="0.7"), "'vdd' must be a finite number"),
+    (lambda raw: raw.update(vdd=True), "'vdd' must be a finite number"),
+    (lambda raw: raw.update(rext_ohm=0), "'rext_ohm' must be positive"),
+    (lambda raw: raw["pull_up_ohm"].__setitem__(9, -1.0), "'pull_up_ohm'.*code 9"),
+    (lambda raw: raw["comparator_offset_v"].pop("low"), "'comparator_offset_v' lacks level 'low'"),
+    (lambda raw: raw.update(comparator_trim_step_v=[0.004] * 3), "'comparator_trim_step_v' must be an object"),
+    (lambda raw: raw.update(corner=""), "'corner' must be a non-empty string"),
+])
+def test_bad_key(tmp_path, change, message):
+    path = write(tmp_path, change)
+    with pytest.raises(TableError, match=f"tables.json: key {message}"):
+        calibration.load_tables(path)
+
+
+def test_infinite_value(tmp_path):
+    path = tmp_path / "tables.json"
+    path.write_text(CASE.read_text().replace('"tap_mid_v": 0.35', '"tap_mid_v": Infinity'))
+    with pytest.raises(TableError, match="'tap_mid_v' must be a finite number"):
+        calibration.load_tables(path)
+
+
+def test_not_an_object(tmp_path):
+    path = tmp_path / "list.json"
+    path.write_text("[1, 2, 3]")
+    with pytest.raises(TableError, match="list.json.*JSON object"):
+        calibration.load_tables(path)
