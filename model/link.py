@@ -1,0 +1,480 @@
+"""Link model: driver pulse through the channel, PRBS eye as the lane takes it, statistical eye and bathtub."""
+
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy.special import ndtr
+
+import calibration
+from spice_ac import read_table, run_ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+import measure  # noqa: E402
+
+UI = measure.UI
+Z0 = 100.0
+PHASES = 4
+TARGET_BER = 1e-12
+CHANNELS = ("long", "short")
+LANE_SETTINGS = ROOT / "benches" / "lane.toml"
+
+
+class ParameterError(ValueError):
+    pass
+
+
+# Parameter file
+
+def _finite_list(path, key, value, length=None, minimum=2):
+    if not isinstance(value, list) or any(isinstance(x, bool) or not isinstance(x, (int, float))
+                                          for x in value):
+        raise ParameterError(f"{path}: key {key!r} must be a list of numbers")
+    if length is not None and len(value) != length:
+        raise ParameterError(f"{path}: key {key!r} holds {len(value)} values, expected {length}")
+    if len(value) < minimum:
+        raise ParameterError(f"{path}: key {key!r} holds {len(value)} values, at least {minimum} needed")
+    array = np.array(value, dtype=float)
+    if not np.all(np.isfinite(array)):
+        raise ParameterError(f"{path}: key {key!r} has a value that is not finite")
+    return array
+
+
+def _positive(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value <= 0:
+        raise ParameterError(f"{path}: key {key!r} must be a positive number, found {value!r}")
+    return float(value)
+
+
+def _section(path, raw, key):
+    if key not in raw:
+        raise ParameterError(f"{path}: key {key!r} is missing")
+    if not isinstance(raw[key], dict) or not raw[key]:
+        raise ParameterError(f"{path}: key {key!r} must be a non-empty object")
+    return raw[key]
+
+
+def load_parameters(path):
+    """Read the model parameters of one corner; raises ParameterError naming the file and key."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ParameterError(f"{path}: cannot read model parameters: {error.strerror or error}") from None
+    try:
+        raw = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path}: not valid JSON (truncated or garbled) at line {error.lineno}: "
+                             f"{error.msg}") from None
+    if not isinstance(raw, dict):
+        raise ParameterError(f"{path}: model parameters must be a JSON object")
+
+    for key in ("generator", "corner", "calibration"):
+        if not isinstance(raw.get(key), str) or not raw[key]:
+            raise ParameterError(f"{path}: key {key!r} is missing or not a string")
+    params = {"path": str(path), "generator": raw["generator"], "corner": raw["corner"]}
+    for key in ("ui_s", "cpad_f", "rjrms_s", "vnoise_v"):
+        if key not in raw:
+            raise ParameterError(f"{path}: key {key!r} is missing")
+        params[key] = _positive(path, key, raw[key])
+
+    # calibration tables sit beside the parameter file
+    try:
+        params["tables"] = calibration.load_tables(path.parent / raw["calibration"])
+    except calibration.TableError as error:
+        raise ParameterError(f"{path}: key 'calibration': {error}") from None
+
+    codes = _section(path, raw, "codes")
+    params["codes"] = {}
+    for name, count in (("pcode", 128), ("ncode", 128), ("bcal_p", 32), ("bcal_n", 32)):
+        value = codes.get(name)
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < count:
+            raise ParameterError(f"{path}: key 'codes.{name}' must be an integer from 0 to {count - 1}")
+        params["codes"][name] = value
+
+    # driver pulse responses at the pad
+    pulse = _section(path, raw, "pulse")
+    step = _positive(path, "pulse.step_s", pulse.get("step_s"))
+    boost = pulse.get("boost")
+    if not isinstance(boost, dict) or not boost:
+        raise ParameterError(f"{path}: key 'pulse.boost' is missing or empty")
+    params["step_s"] = step
+    params["pulses"] = {}
+    for code, samples in boost.items():
+        if not code.isdigit() or not 0 <= int(code) < 32:
+            raise ParameterError(f"{path}: key 'pulse.boost.{code}' is not a boost code from 0 to 31")
+        params["pulses"][int(code)] = _finite_list(path, f"pulse.boost.{code}", samples, minimum=8)
+    lengths = {len(p) for p in params["pulses"].values()}
+    if len(lengths) != 1:
+        raise ParameterError(f"{path}: key 'pulse.boost' has pulses of different lengths {sorted(lengths)}")
+
+    # channel S21 from ngspice ac
+    channels = _section(path, raw, "channels")
+    params["channels"] = {}
+    for name in CHANNELS:
+        if name not in channels or not isinstance(channels[name], dict):
+            raise ParameterError(f"{path}: key 'channels.{name}' is missing")
+        entry = channels[name]
+        for part in ("frequency_hz", "s21_re", "s21_im"):
+            if part not in entry:
+                raise ParameterError(f"{path}: key 'channels.{name}.{part}' is missing")
+        freq = _finite_list(path, f"channels.{name}.frequency_hz", entry["frequency_hz"])
+        count = len(freq)
+        real = _finite_list(path, f"channels.{name}.s21_re", entry["s21_re"], count)
+        imag = _finite_list(path, f"channels.{name}.s21_im", entry["s21_im"], count)
+        if freq[0] != 0.0 or np.any(np.diff(freq) <= 0):
+            raise ParameterError(f"{path}: key 'channels.{name}.frequency_hz' must start at 0 Hz "
+                                 "and increase")
+        params["channels"][name] = (freq, real + 1j * imag)
+
+    # edge offsets of the four phases, one set for each mismatch seed
+    offsets = raw.get("phase_offsets_ps", {"ideal": [0.0, 0.0, 0.0, 0.0]})
+    if not isinstance(offsets, dict) or not offsets:
+        raise ParameterError(f"{path}: key 'phase_offsets_ps' must be a non-empty object of seeds")
+    params["phase_offsets"] = {
+        seed: _finite_list(path, f"phase_offsets_ps.{seed}", values, PHASES) * 1e-12
+        for seed, values in offsets.items()
+    }
+    return params
+
+
+def driver_impedance(params):
+    """Pull-up and pull-down resistance of the driver at the calibrated codes (replica over 16)."""
+    tables, codes = params["tables"], params["codes"]
+    return (float(tables["pull_up_ohm"][codes["pcode"]]) / 16,
+            float(tables["pull_down_ohm"][codes["ncode"]]) / 16)
+
+
+# Channel S21 from ngspice
+
+CHANNEL_DECK = """channel S21 for the link model
+.include {root}/spice/channel_long.sp
+.include {root}/spice/channel_short.sp
+vlp lsp 0 dc 0 ac 1
+vln lsn 0 dc 0 ac 1 180
+rlsp lsp lip 50
+rlsn lsn lin 50
+xlong lip lin lop lon channel_long
+rlop lop 0 50
+rlon lon 0 50
+vsp ssp 0 dc 0 ac 1
+vsn ssn 0 dc 0 ac 1 180
+rssp ssp sip 50
+rssn ssn sin 50
+xshort sip sin sop son channel_short
+rsop sop 0 50
+rson son 0 50
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin {points} 0 {stop}
+let long = v(lop) - v(lon)
+let short = v(sop) - v(son)
+wrdata s21.txt long short
+.endc
+.end
+"""
+
+
+def channel_s21(folder, stop_hz=50e9, points=2001):
+    """S21 of both channel ladders, 100 ohm differential, as the parameter file's channels entry."""
+    run_ngspice(CHANNEL_DECK.format(root=ROOT, points=points, stop=f"{stop_hz:.6g}"), folder, "s21")
+    freq, vectors = read_table(Path(folder) / "s21.txt", complex_values=True)
+    return {name: {"frequency_hz": freq.tolist(), "s21_re": vectors[name].real.tolist(),
+                   "s21_im": vectors[name].imag.tolist()} for name in CHANNELS}
+
+
+# Link pulse response
+
+def interpolate_s21(freq, s21, f):
+    """S21 at the bins f, from magnitude and unwrapped phase; zero above the sweep."""
+    magnitude = np.interp(f, freq, np.abs(s21), right=0.0)
+    phase = np.interp(f, freq, np.unwrap(np.angle(s21)))
+    return magnitude * np.exp(1j * phase)
+
+
+def receiver_gain(f, cpad):
+    """Voltage across the bench receiver (100 ohm with cpad on each line) per unit of S21.
+
+    The receiver is 100 ohm in parallel with cpad / 2 differentially, so the
+    reflection gain 1 + gamma against the 100 ohm reference is 1 / (1 + j w R C / 2).
+    """
+    return 1.0 / (1.0 + 1j * np.pi * f * Z0 * cpad / 2)
+
+
+def link_pulse(params, channel, boost_code, record=16e-9):
+    """Differential pulse response at the receiver input: (time, volts)."""
+    if channel not in params["channels"]:
+        raise KeyError(f"no channel {channel!r} in {params['path']}")
+    if boost_code not in params["pulses"]:
+        raise KeyError(f"no pulse response for boost code {boost_code} in {params['path']}, "
+                       f"only {sorted(params['pulses'])}")
+    step = params["step_s"]
+    pad = params["pulses"][boost_code]
+
+    # the record holds the channel delay and tail, so the circular convolution does not wrap
+    points = 1 << int(np.ceil(np.log2(len(pad) + record / step)))
+    f = np.fft.rfftfreq(points, step)
+    freq, s21 = params["channels"][channel]
+    h = interpolate_s21(freq, s21, f) * receiver_gain(f, params["cpad_f"])
+    v_rx = np.fft.irfft(np.fft.rfft(pad, points) * h, points)
+    return np.arange(points) * step, v_rx
+
+
+def trim_pulse(time, pulse, fraction=1e-4, margin=2):
+    """Cut the pulse to where it exceeds fraction of its peak, with margin UI either side."""
+    above = np.flatnonzero(np.abs(pulse) > fraction * np.abs(pulse).max())
+    step = time[1] - time[0]
+    pad = int(np.ceil(margin * UI / step))
+    first = max(above[0] - pad, 0)
+    last = min(above[-1] + pad, len(pulse) - 1)
+    return time[first:last + 1], pulse[first:last + 1]
+
+
+def pulse_centre(time, pulse):
+    """Middle of the samples at the pulse's largest magnitude (a flat top counts as one peak).
+
+    The magnitude is used so that a pulse of the wrong sign is centred and fails
+    the eye, rather than being sampled where it is zero.
+    """
+    size = np.abs(pulse)
+    top = np.flatnonzero(size >= size.max() * (1 - 1e-9))
+    return 0.5 * (time[top[0]] + time[top[-1]])
+
+
+# PRBS eye, as the transistor lane takes it
+
+def lane_checked_bits():
+    return tomllib.loads(LANE_SETTINGS.read_text())["stream"]["checked_bits"]
+
+
+def superpose(time, pulse, bits, offsets=(0.0,) * PHASES, ui=UI):
+    """Waveform of the bit stream (0/1) with bit n sent as +-pulse launched at n*ui + offset[n % 4]."""
+    step = time[1] - time[0]
+    grid = np.arange(int(np.ceil((len(bits) * ui + time[-1] + max(offsets)) / step))) * step
+    wave = np.zeros(len(grid))
+    span = time[-1] - time[0]
+    for n, bit in enumerate(bits):
+        start = n * ui + offsets[n % PHASES] + time[0]
+        window = (grid >= start) & (grid <= start + span)
+        sign = 1.0 if bit else -1.0
+        wave[window] += sign * np.interp(grid[window] - n * ui - offsets[n % PHASES], time, pulse)
+    return grid, wave
+
+
+def prbs_eye(time, pulse, offsets=(0.0,) * PHASES, checked_bits=None, ui=UI):
+    """Eye of the PRBS7 stream that the lane sends, with the lane's bit checker.
+
+    The stream, its alignment and the best-phase rule are those of the
+    transistor lane, so the height is comparable with the lane's eye_height_mv.
+    """
+    checked = lane_checked_bits() if checked_bits is None else checked_bits
+    time, pulse = trim_pulse(np.asarray(time), np.asarray(pulse))
+    span = int(np.ceil((time[-1] - time[0]) / ui)) + 1
+    count = 2 * span + checked + 8
+    sent = measure.prbs7(count, lane.SEED_ALL_ONES)
+    grid, wave = superpose(time, pulse, sent, offsets, ui)
+
+    # the window ends where every bit in it has all of its neighbours
+    t_peak = pulse_centre(time, pulse)
+    t_end = t_peak + (count - span - 2) * ui
+    t_begin = t_end - (checked + 2) * ui
+    result = measure.check_bits(grid, wave, sent, t_begin, t_end, ui)
+    result["eye_height_mv"] = result["eye_height"] * 1e3
+    result["time"], result["wave"] = grid, wave
+    return result
+
+
+# Statistical eye
+
+def _sign_patterns(count):
+    index = np.arange(1 << count)[:, None]
+    return np.where((index >> np.arange(count)) & 1, 1.0, -1.0)
+
+
+def sampled_taps(time, pulse, t_sample, offsets, ui=UI):
+    """Cursor and ISI taps seen by a bit of each phase when sampled at t_sample.
+
+    Returns an array (phase, sample time, tap) with tap index k meaning the bit
+    k UI earlier; tap k = 0 is the cursor. Bit n launches at n*ui + offset[n % 4].
+    """
+    before = int(np.ceil((time[-1] - t_sample.min()) / ui)) + 1
+    after = int(np.ceil((t_sample.max() - time[0]) / ui)) + 1
+    k = np.arange(-after, before + 1)
+    taps = np.empty((PHASES, len(t_sample), len(k)))
+    for q in range(PHASES):
+        delta = np.asarray(offsets)[(q - k) % PHASES]
+        at = t_sample[:, None] + k[None, :] * ui - delta[None, :]
+        taps[q] = np.interp(at, time, pulse, left=0.0, right=0.0)
+    return taps, k
+
+
+def error_probability(cursor, isi, noise, exact_taps=12):
+    """Probability that cursor + sum(b_k h_k) + noise falls below zero, b_k equally likely +-1.
+
+    The largest exact_taps ISI terms of each row are taken over all their
+    patterns. The rest are lumped into a Gaussian of the same variance, which
+    is close for many small terms and overstates the far tail.
+    """
+    order = np.argsort(-np.abs(isi), axis=1)
+    ranked = np.take_along_axis(isi, order, axis=1)
+    major, minor = ranked[:, :exact_taps], ranked[:, exact_taps:]
+    sigma = np.sqrt(noise ** 2 + np.sum(minor ** 2, axis=1))
+    levels = cursor[:, None] + major @ _sign_patterns(major.shape[1]).T
+    with np.errstate(divide="ignore", invalid="ignore"):
+        tail = ndtr(-levels / sigma[:, None])
+    # without noise the decision is a step, and a level of exactly zero is a coin toss
+    exact = np.where(levels < 0, 1.0, np.where(levels == 0, 0.5, 0.0))
+    tail = np.where(sigma[:, None] > 0, tail, exact)
+    return tail.mean(axis=1)
+
+
+def jitter_convolve(edges, ber, rj):
+    """Spread a BER that is constant across each cell by Gaussian jitter of the sampling instant."""
+    centres = 0.5 * (edges[:-1] + edges[1:])
+    if rj == 0:
+        return ber.copy()
+    bounds = edges.copy()
+    bounds[0], bounds[-1] = -np.inf, np.inf
+    upper = (bounds[None, 1:] - centres[:, None]) / rj
+    lower = (bounds[None, :-1] - centres[:, None]) / rj
+    # the weight of a cell as the difference of the smaller tails, to keep 1e-15 weights exact
+    weight = np.where(lower >= 0, ndtr(-lower) - ndtr(-upper), ndtr(upper) - ndtr(lower))
+    return weight @ ber
+
+
+def statistical_eye(time, pulse, rj, noise, offsets=(0.0,) * PHASES, ui=UI, phases=128,
+                    exact_taps=12):
+    """BER against sampling time over all patterns, with Gaussian jitter and noise.
+
+    Bit n uses the pulse launched at n*ui + offset[n % 4]. The BER of each
+    phase is taken over two UI of sampling times around the pulse peak, and
+    the four are averaged, as every bit is sampled at the same point of its UI.
+    """
+    time, pulse = trim_pulse(np.asarray(time, dtype=float), np.asarray(pulse, dtype=float))
+    offsets = np.asarray(offsets, dtype=float)
+    t_centre = pulse_centre(time, pulse)
+    edges = t_centre + (np.arange(2 * phases + 1) - phases) * ui / phases
+    t_sample = 0.5 * (edges[:-1] + edges[1:])
+
+    taps, k = sampled_taps(time, pulse, t_sample, offsets, ui)
+    ber_phase = np.empty((PHASES, len(t_sample)))
+    for q in range(PHASES):
+        cursor = taps[q][:, k == 0][:, 0]
+        isi = taps[q][:, k != 0]
+        ber_phase[q] = error_probability(cursor, isi, noise, exact_taps)
+    ber_voltage = ber_phase.mean(axis=0)
+    return {
+        "time": t_sample - t_centre,
+        "edges": edges - t_centre,
+        "ber_phase": ber_phase,
+        "ber_voltage": ber_voltage,
+        "ber": jitter_convolve(edges, ber_voltage, rj),
+        "rj": rj,
+        "noise": noise,
+        "offsets": offsets,
+        "ui": ui,
+    }
+
+
+def eye_width_at_ber(eye, target=TARGET_BER):
+    """Open width in UI around the lowest BER, crossings interpolated in log BER.
+
+    Returns (width, left, right) with left and right in seconds from the pulse peak.
+    """
+    t, ber = eye["time"], eye["ber"]
+    best = int(np.argmin(ber))
+    if ber[best] >= target:
+        return 0.0, float(t[best]), float(t[best])
+    log_ber = np.log10(np.maximum(ber, 1e-300))
+    log_target = math.log10(target)
+
+    def crossing(step):
+        i = best
+        while 0 <= i + step < len(t):
+            j = i + step
+            if ber[j] >= target:
+                fraction = (log_target - log_ber[i]) / (log_ber[j] - log_ber[i])
+                return t[i] + fraction * (t[j] - t[i])
+            i = j
+        return t[i]
+
+    left, right = crossing(-1), crossing(1)
+    return float((right - left) / eye["ui"]), float(left), float(right)
+
+
+def worst_seed_eye(time, pulse, phase_offsets, rj, noise, target=TARGET_BER, **options):
+    """Statistical eye of every seed's offsets; returns the narrowest at target and all widths."""
+    widths, eyes = {}, {}
+    for seed, offsets in phase_offsets.items():
+        eyes[seed] = statistical_eye(time, pulse, rj, noise, offsets, **options)
+        widths[seed] = eye_width_at_ber(eyes[seed], target)[0]
+    worst = min(widths, key=lambda seed: (widths[seed], seed))
+    return worst, eyes[worst], widths
+
+
+def channel_eye(params, channel, boost_code, target=TARGET_BER, **options):
+    time, pulse = link_pulse(params, channel, boost_code)
+    worst, eye, widths = worst_seed_eye(time, pulse, params["phase_offsets"], params["rjrms_s"],
+                                        params["vnoise_v"], target, **options)
+    return {"seed": worst, "eye": eye, "widths": widths, "width_ui": widths[worst]}
+
+
+def best_boost_code(params, channel, target=TARGET_BER, **options):
+    """Boost code with the widest worst-seed eye at target; ties go to the lower code."""
+    widths = {code: channel_eye(params, channel, code, target, **options)["width_ui"]
+              for code in sorted(params["pulses"])}
+    best = max(widths, key=lambda code: (widths[code], -code))
+    return best, widths
+
+
+def model_figures(params, boost_long, boost_short=None, target=TARGET_BER):
+    """Figures of the model bench: 1e-12 widths of both channels and what the eye assumed."""
+    if boost_short is None:
+        boost_short, _ = best_boost_code(params, "short", target)
+    long = channel_eye(params, "long", boost_long, target)
+    short = channel_eye(params, "short", boost_short, target)
+    return {
+        "eye_width_1e12_ui": long["width_ui"],
+        "short_eye_width_1e12_ui": short["width_ui"],
+        "rj_ps_rms": params["rjrms_s"] * 1e12,
+        "noise_mv_rms": params["vnoise_v"] * 1e3,
+        "long_worst_seed": long["seed"],
+        "short_worst_seed": short["seed"],
+        "short_boost_code": boost_short,
+    }
+
+
+# Bathtub plot
+
+def plot_bathtub(path, eyes, title, target=TARGET_BER):
+    """Bathtub curves of named statistical eyes, log10 BER against sampling time in UI."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for label, eye in eyes.items():
+        width = eye_width_at_ber(eye, target)[0]
+        axes.plot(eye["time"] / eye["ui"], np.log10(np.maximum(eye["ber"], 1e-30)),
+                  label=f"{label}, {width:.3f} UI at {target:.0e}")
+    axes.axhline(math.log10(target), color="gray", linestyle="--", linewidth=1)
+    axes.set_xlim(-1, 1)
+    axes.set_ylim(-18, 0)
+    axes.set_xlabel("Sampling time from the pulse peak (UI)")
+    axes.set_ylabel("log10 BER")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)

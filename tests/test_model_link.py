@@ -1,0 +1,325 @@
+"""Link model: known pulse responses with eyes and bathtubs worked by hand."""
+
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.special import ndtr, ndtri
+
+import link
+from link import UI, ParameterError
+from spice_ac import trapezoid
+
+CASE = Path(__file__).parent / "cases" / "model_params_tt.json"
+CALIBRATION = CASE.parent / "model_calibration_tt.json"
+
+# fine steps so that a rectangle's edges sit far from every sampling point
+STEP = UI / 1250
+PAD_STEP = 0.5e-12
+
+
+def rectangle(height=1.0, post=0.0):
+    """One UI at height centred on t = 0, then one UI at post."""
+    i = np.arange(-3000, 3001)
+    pulse = np.where(np.abs(i) < 625, height, 0.0)
+    pulse[(i > 625) & (i < 1875)] = post
+    # edge samples halfway, so that a run of equal bits adds up without a notch
+    pulse[i == -625] = height / 2
+    pulse[i == 625] = (height + post) / 2
+    pulse[i == 1875] = post / 2
+    return i * STEP, pulse
+
+
+def tent(zero):
+    """Falls linearly from 1 at its centre through 0 at +-zero, and stops at +-UI/2."""
+    t = np.arange(-2500, 2501) * UI / 125
+    return t, np.where(np.abs(t) < UI / 2, 1 - np.abs(t) / zero, 0.0)
+
+
+def q_inverse(probability):
+    return float(ndtri(1 - probability))
+
+
+# Parameter file
+
+def test_parameters(tmp_path):
+    params = link.load_parameters(CASE)
+    assert sorted(params["pulses"]) == [0, 31]
+    assert params["rjrms_s"] == 0.5e-12 and params["vnoise_v"] == 1e-3
+    assert params["phase_offsets"]["seed_1"][3] == pytest.approx(-1.25e-12)
+    # code 64 of the hand-made table is 800 ohm, and the driver is 16 replicas
+    assert link.driver_impedance(params) == (50.0, 50.0)
+
+
+def test_offsets_default_to_ideal(tmp_path):
+    raw = json.loads(CASE.read_text())
+    del raw["phase_offsets_ps"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(raw))
+    (tmp_path / "model_calibration_tt.json").write_text(CALIBRATION.read_text())
+    assert list(link.load_parameters(path)["phase_offsets"]) == ["ideal"]
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(ParameterError, match="absent.json: cannot read model parameters"):
+        link.load_parameters(tmp_path / "absent.json")
+
+
+def test_truncated_file(tmp_path):
+    path = tmp_path / "cut.json"
+    path.write_text(CASE.read_text()[:900])
+    with pytest.raises(ParameterError, match="cut.json: not valid JSON"):
+        link.load_parameters(path)
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text(CASE.read_text().replace('"ui_s": 6.25e-11', '"ui_s": 6.25e-1l'))
+    with pytest.raises(ParameterError, match="garbled.json: not valid JSON"):
+        link.load_parameters(path)
+
+
+def edit(raw, key, value):
+    *parents, last = key.split(".")
+    for part in parents:
+        raw = raw[part]
+    if value is None:
+        del raw[last]
+    else:
+        raw[last] = value
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("channels", None, "'channels' is missing"),
+    ("vnoise_v", None, "'vnoise_v' is missing"),
+    ("rjrms_s", -5e-13, "'rjrms_s' must be a positive number"),
+    ("channels.short", None, "'channels.short' is missing"),
+    ("channels.long.s21_im", [0.0, 0.0], "'channels.long.s21_im' holds 2 values, expected 3"),
+    ("channels.long.frequency_hz", [1e6, 8e9, 40e9],
+     "'channels.long.frequency_hz' must start at 0 Hz"),
+    ("pulse.boost.31", [0.1] * 20, "'pulse.boost' has pulses of different lengths"),
+    ("pulse.boost.0", [0.1] * 23 + ["x"], "'pulse.boost.0' must be a list of numbers"),
+    ("pulse.boost.40", [0.0] * 24, "'pulse.boost.40' is not a boost code"),
+    ("pulse.step_s", None, "'pulse.step_s' must be a positive number"),
+    ("codes.pcode", 128, "'codes.pcode' must be an integer from 0 to 127"),
+    ("phase_offsets_ps.seed_1", [1.0, 2.0, 3.0], "'phase_offsets_ps.seed_1' holds 3 values, expected 4"),
+    ("calibration", "absent.json", "'calibration':.*absent.json: cannot read"),
+])
+def test_bad_key(tmp_path, key, value, message):
+    raw = json.loads(CASE.read_text())
+    edit(raw, key, value)
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(raw))
+    (tmp_path / "model_calibration_tt.json").write_text(CALIBRATION.read_text())
+    with pytest.raises(ParameterError, match=f"params.json: key {message}"):
+        link.load_parameters(path)
+
+
+def test_not_finite(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(CASE.read_text().replace('"s21_re": [0.9,', '"s21_re": [NaN,'))
+    (tmp_path / "model_calibration_tt.json").write_text(CALIBRATION.read_text())
+    with pytest.raises(ParameterError, match="'channels.long.s21_re' has a value that is not finite"):
+        link.load_parameters(path)
+
+
+# Link pulse
+
+def flat_channel(gain, delay, cpad=0.0):
+    # swept to the FFT's Nyquist frequency, so that no band edge rings
+    freq = np.linspace(0, 1e12, 20001)
+    s21 = gain * np.exp(-2j * np.pi * freq * delay)
+    pad = trapezoid(np.arange(600) * PAD_STEP, 20e-12, 10e-12, 52.5e-12, 10e-12, 0.1)
+    return {"path": "flat", "step_s": PAD_STEP, "pulses": {0: pad}, "cpad_f": cpad,
+            "channels": {"long": (freq, s21)}}, pad
+
+
+def test_link_pulse_gain_and_delay():
+    # 14.25 dB flat with 1 ns of delay: the pad pulse, scaled and 2000 samples later
+    gain = 10 ** (-14.25 / 20)
+    params, pad = flat_channel(gain, 2000 * PAD_STEP)
+    _, v_rx = link.link_pulse(params, "long", 0)
+    assert v_rx[2000:2000 + len(pad)] == pytest.approx(gain * pad, abs=1e-6 * gain * pad.max())
+    assert np.abs(v_rx[:1900]).max() < 1e-6 * gain * pad.max()
+
+
+def test_receiver_pads_slow_the_edge():
+    # 100 ohm with 75 fF across it, fed from the 100 ohm line, is a 3.75 ps time
+    # constant, so the DC level holds and the 8 GHz gain is 1 / |1 + j 0.1885| = 0.9827
+    assert abs(link.receiver_gain(0.0, 150e-15)) == 1.0
+    assert abs(link.receiver_gain(8e9, 150e-15)) == pytest.approx(0.9827, abs=1e-4)
+    params, pad = flat_channel(1.0, 0.0, cpad=150e-15)
+    _, v_rx = link.link_pulse(params, "long", 0)
+    assert v_rx.sum() == pytest.approx(pad.sum(), rel=1e-6)
+
+    # 5 ps up the 10 ps ramp to 0.1 V the pad is at 50 mV, and the receiver at
+    # 0.1 (5 - 3.75 (1 - exp(-5 / 3.75))) / 10 = 22.4 mV
+    assert pad[50] == pytest.approx(0.05)
+    assert v_rx[50] == pytest.approx(0.0224, abs=2e-4)
+
+
+def test_link_pulse_unknown_code():
+    params, _ = flat_channel(1.0, 0.0)
+    with pytest.raises(KeyError, match="boost code 7"):
+        link.link_pulse(params, "long", 7)
+
+
+# PRBS eye
+
+@pytest.mark.parametrize("post", [0.25, -0.25])
+def test_two_tap_eye_height(post):
+    # cursor 1 and post-cursor a: ones lie at 1 +- a, zeros at -1 +- a, so the
+    # height is (1 - |a|) - (-1 + |a|) = 2 (1 - |a|) = 1.5 for either sign
+    time, pulse = rectangle(1.0, post)
+    result = link.prbs_eye(time, pulse)
+    assert result["bits_checked"] == 128
+    assert result["bit_errors"] == 0
+    assert result["eye_height"] == pytest.approx(1.5, abs=1e-9)
+    assert result["eye_height_mv"] == pytest.approx(1500, abs=1e-6)
+
+
+def test_all_ones_level():
+    # a run of ones settles at the sum of the taps, 1 + 0.25
+    time, pulse = rectangle(1.0, 0.25)
+    grid, wave = link.superpose(time, pulse, np.ones(20, dtype=int))
+    middle = (grid > 5 * UI) & (grid < 15 * UI)
+    assert wave[middle] == pytest.approx(1.25)
+    grid, wave = link.superpose(time, pulse, np.zeros(20, dtype=int))
+    assert wave[middle] == pytest.approx(-1.25)
+
+
+def test_swapped_polarity():
+    time, pulse = rectangle(1.0, 0.25)
+    result = link.prbs_eye(time, -pulse)
+    assert result["bit_errors"] > 0
+    assert result["eye_height"] < 0
+    eye = link.statistical_eye(time, -pulse, rj=0.5e-12, noise=1e-3)
+    centre = np.argmin(np.abs(eye["time"]))
+    assert eye["ber"][centre] == pytest.approx(1.0)
+    assert link.eye_width_at_ber(eye)[0] == 0.0
+
+
+def test_phase_offset_narrows_prbs_eye():
+    # a tent crossing zero at +-0.4 UI has no ISI and an eye of 0.8 UI; a phase
+    # launched 4 ps late keeps its own eye 0.8 UI wide, so their overlap loses 4 ps
+    time, pulse = tent(0.4 * UI)
+    ideal = link.prbs_eye(time, pulse)
+    late = link.prbs_eye(time, pulse, offsets=(0.0, 4e-12, 0.0, 0.0))
+    assert ideal["eye_width_ui"] == pytest.approx(0.8, abs=1e-9)
+    assert late["eye_width_ui"] == pytest.approx(0.8 - 4e-12 / UI, abs=1e-9)
+    assert late["bit_errors"] == 0
+
+
+def test_prbs_stream_is_the_lane_one():
+    assert link.lane_checked_bits() == 128
+    time, pulse = rectangle(1.0)
+    result = link.prbs_eye(time, pulse)
+    sent = link.measure.prbs7(300, link.lane.SEED_ALL_ONES)
+    decided = np.interp(result["t_first"] + UI * np.arange(128), result["time"], result["wave"]) > 0
+    assert np.array_equal(decided, sent[result["offset"]:result["offset"] + 128] > 0)
+
+
+# Statistical eye
+
+def test_gaussian_jitter_width():
+    # A clean one-UI rectangle fails only where the sampling instant crosses an
+    # edge into a neighbour that differs, which half of them do. At one edge the
+    # BER is 0.5 Q(x / rj), so the 1e-12 point sits Q^-1(2e-12) = 6.94 rj inside
+    # each edge (not the 7.03 of Q^-1(1e-12)): width = 1 UI - 2 * 6.94 rj.
+    time, pulse = rectangle()
+    for rj in (0.5e-12, 1e-12):
+        eye = link.statistical_eye(time, pulse, rj=rj, noise=0.0)
+        width, left, right = link.eye_width_at_ber(eye)
+        assert width == pytest.approx(1 - 2 * rj * q_inverse(2e-12) / UI, abs=5e-4)
+        assert left == pytest.approx(-right, abs=1e-15)
+    assert q_inverse(2e-12) == pytest.approx(6.937, abs=1e-3)
+    assert q_inverse(1e-12) == pytest.approx(7.035, abs=1e-3)
+
+
+def test_two_tap_noise_ber():
+    # at the UI centre a one lies at 1 + a or 1 - a with equal odds
+    time, pulse = rectangle(1.0, 0.25)
+    sigma = 0.2
+    eye = link.statistical_eye(time, pulse, rj=0.0, noise=sigma)
+    centre = np.argmin(np.abs(eye["time"]))
+    expected = 0.5 * (ndtr(-0.75 / sigma) + ndtr(-1.25 / sigma))
+    assert eye["ber"][centre] == pytest.approx(expected, rel=1e-6)
+
+
+def test_phase_offset_narrows_statistical_eye():
+    # Phase 1 launched T/16 late. Worked by hand over the four phases:
+    # near the left edge the BER is 0.1875 Q((t - L) / rj) with L = -T/2 + T/16
+    # (phase 1 sees nothing there, phase 2 sees itself and its late neighbour),
+    # near the right edge it is 0.4375 Q((T/2 - t) / rj).
+    time, pulse = rectangle()
+    rj, delta = 0.5e-12, UI / 16
+    eye = link.statistical_eye(time, pulse, rj=rj, noise=0.0, offsets=(0.0, delta, 0.0, 0.0))
+    width, left, right = link.eye_width_at_ber(eye)
+    assert left == pytest.approx(-UI / 2 + delta + rj * q_inverse(1e-12 / 0.1875), abs=0.05e-12)
+    assert right == pytest.approx(UI / 2 - rj * q_inverse(1e-12 / 0.4375), abs=0.05e-12)
+
+    # the same offset on every phase only moves the eye
+    moved = link.statistical_eye(time, pulse, rj=rj, noise=0.0, offsets=(delta,) * 4)
+    ideal = link.statistical_eye(time, pulse, rj=rj, noise=0.0)
+    assert link.eye_width_at_ber(moved)[0] == pytest.approx(link.eye_width_at_ber(ideal)[0], abs=1e-9)
+    assert width < link.eye_width_at_ber(ideal)[0] - 0.06
+
+
+def test_lumped_taps_match_enumeration():
+    # ten large taps are enumerated either way; six of about 2 mV are either
+    # enumerated too or lumped into the 10 mV noise, which must not lower the BER
+    rng = np.random.default_rng(20261220)
+    row = np.hstack([rng.normal(0, 0.05, 10), rng.normal(0, 0.002, 6)])
+    isi = np.tile(row, (3, 1))
+    cursor = np.array([0.43, 0.44, 0.45])
+    exact = link.error_probability(cursor, isi, 0.01, exact_taps=16)
+    lumped = link.error_probability(cursor, isi, 0.01, exact_taps=10)
+    assert 1e-13 < exact[0] < 1e-10
+    assert np.all(lumped >= exact)
+    assert np.all(lumped < 2 * exact)
+
+
+def test_closed_eye_width():
+    eye = {"time": np.linspace(-1, 1, 5) * UI, "ber": np.full(5, 1e-3), "ui": UI}
+    assert link.eye_width_at_ber(eye)[0] == 0.0
+
+
+@pytest.mark.parametrize("order", [("narrow", "wide"), ("wide", "narrow")])
+def test_worst_seed(order):
+    time, pulse = rectangle()
+    sets = {"narrow": (0.0, 3e-12, 0.0, 0.0), "wide": (0.0, 1e-12, 0.0, 0.0)}
+    offsets = {seed: sets[seed] for seed in order}
+    worst, eye, widths = link.worst_seed_eye(time, pulse, offsets, rj=0.5e-12, noise=0.0)
+    assert worst == "narrow"
+    assert widths["narrow"] < widths["wide"]
+    assert np.array_equal(eye["offsets"], sets["narrow"])
+
+
+@pytest.mark.parametrize("codes", [(0, 31), (31, 0)])
+def test_best_boost_code(codes):
+    # the boosted pulse carries the larger cursor into the same flat channel
+    params = link.load_parameters(CASE)
+    pulses = params["pulses"]
+    params["pulses"] = {code: pulses[code] for code in codes}
+    best, widths = link.best_boost_code(params, "long")
+    assert best == 31
+    assert widths[31] > widths[0]
+
+
+def test_model_figures():
+    params = link.load_parameters(CASE)
+    figures = link.model_figures(params, boost_long=31)
+    assert figures["rj_ps_rms"] == pytest.approx(0.5)
+    assert figures["noise_mv_rms"] == pytest.approx(1.0)
+    assert figures["short_boost_code"] in (0, 31)
+    assert 0 < figures["eye_width_1e12_ui"] < 1
+
+
+def test_bathtub_plot(tmp_path):
+    time, pulse = rectangle()
+    eye = link.statistical_eye(time, pulse, rj=0.5e-12, noise=0.0)
+    path = tmp_path / "bathtub.png"
+    link.plot_bathtub(path, {"rectangle": eye}, "bathtub of a clean rectangle")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
