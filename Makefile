@@ -13,7 +13,7 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc \
 
 CONFIG := signoff/toggletx.toml
 
-.PHONY: all build cells test lane check clean
+.PHONY: all build cells test lane logic check clean
 
 all: build
 
@@ -36,6 +36,10 @@ test: build rtl-test
 lane: build
 	signoff sim $(CONFIG) lane --corner tt --at wirescale=1
 	cp build/signoff/toggletx.sim.lane/spec/lane/tt_wirescale_1.0/eye.png doc/plots/eye_lane_tt.png
+
+# tx_digital: cocotb cases, generic synthesis and the Icarus reset test
+logic:
+	$(PYTHON) benches/logic.py
 
 check: test
 	signoff run $(CONFIG)

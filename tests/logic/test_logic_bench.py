@@ -1,0 +1,107 @@
+"""Result readers of the logic bench, and the cold reset test on a flop without reset."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import logic
+from logic import BenchError
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def junit(*cases):
+    body = "".join(f'<testcase classname="tx_digital_cases" name="{name}">{inner}</testcase>'
+                   for name, inner in cases)
+    return f'<testsuites><testsuite name="tx_digital_cases">{body}</testsuite></testsuites>'
+
+
+# cocotb results
+
+def test_junit_counts_failures_and_errors():
+    text = junit(("a", ""), ("b", '<failure message="x"/>'), ("c", ""), ("d", '<error message="y"/>'))
+    assert logic.junit_results(text) == [("a", True), ("b", False), ("c", True), ("d", False)]
+
+
+def test_junit_all_passed():
+    assert logic.junit_results(junit(("a", ""), ("b", ""))) == [("a", True), ("b", True)]
+
+
+@pytest.mark.parametrize("text", ["", "<testsuites><testsuite", junit(), junit(("", ""))])
+def test_junit_missing_or_garbled_fails(text):
+    with pytest.raises(BenchError):
+        logic.junit_results(text)
+
+
+def test_junit_skipped_case_fails():
+    with pytest.raises(BenchError, match="skipped"):
+        logic.junit_results(junit(("a", "<skipped/>")))
+
+
+# Reset test log
+
+RESET_LOG = "case = cold\nchecks = 12024\nreset_unknown_outputs = 3\nerrors = 1\n"
+
+
+def test_reset_figures():
+    assert logic.reset_figures(RESET_LOG) == {"checks": 12024, "reset_unknown_outputs": 3, "errors": 1}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    RESET_LOG.replace("reset_unknown_outputs = 3\n", ""),
+    RESET_LOG.replace("errors = 1", "errors = x"),
+    RESET_LOG + "reset_unknown_outputs = 0\n",
+    RESET_LOG.replace("checks = 12024", "checks = 0"),
+])
+def test_reset_figures_missing_or_garbled_fails(text):
+    with pytest.raises(BenchError):
+        logic.reset_figures(text)
+
+
+# Flagged time-outs
+
+def test_flagged_counts_only_passed_cases():
+    record = ('{"case": "unreachable_a", "flagged": 1}\n'
+              '{"case": "unreachable_b", "flagged": 1}\n'
+              '{"case": "unreachable_c", "flagged": 0}\n')
+    passed = ["unreachable_a", "unreachable_c", "other"]
+    assert logic.flagged_cases(record, passed) == 1
+    assert logic.flagged_cases(record, passed + ["unreachable_b"]) == 2
+
+
+@pytest.mark.parametrize("record", ['{"case": "unreachable_a"}\n', "unreachable_a 1\n",
+                                    '{"case": "corner", "flagged": 1}\n'])
+def test_flagged_garbled_record_fails(record):
+    with pytest.raises(BenchError):
+        logic.flagged_cases(record, ["unreachable_a", "corner"])
+
+
+# The cold case must see a flop without reset that the running ck2 flushes during reset
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_cold_reset_finds_flop_without_reset(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    ser = rtl / "ser16to8.sv"
+    launch = ("  always_ff @(negedge ck2_i or negedge rst_ni) begin\n"
+              "    if (!rst_ni) begin\n"
+              "      d_q <= '0;\n"
+              "    end else begin\n"
+              "      d_q <= half_d;\n"
+              "    end\n"
+              "  end\n")
+    text = ser.read_text()
+    assert launch in text
+    ser.write_text(text.replace(launch, "  always_ff @(negedge ck2_i) d_q <= half_d;\n"))
+    files = [str(tmp_path / name) for name in (ROOT / "rtl" / "tx_digital.f").read_text().split()]
+    image = tmp_path / "reset_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(image), *files,
+                    str(ROOT / "tests" / "tx_digital_reset_tb.sv")], check=True, capture_output=True)
+    running = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    cold = subprocess.run(["vvp", "-n", str(image), "+cold"], check=True, capture_output=True, text=True)
+    assert logic.reset_figures(running.stdout)["reset_unknown_outputs"] == 0
+    assert logic.reset_figures(cold.stdout)["reset_unknown_outputs"] == 1
+    assert "d_o is unknown" in cold.stdout
