@@ -1,0 +1,127 @@
+# tx_digital
+
+tx_digital is the logic of the slice. It holds ser16to8 with its word-clock divider, a register block, the bring-up sequencer with the calibration loops, a two-flop synchroniser for the comparator, and a PRBS7 generator and checker. ser16to8 runs on ck2 and makes the word clock (wclk_o, ck2 divided by two), and everything else runs on that word clock. The RTL is in rtl/ (tx_digital.sv on top, one module a file, sources listed in rtl/tx_digital.f) and is lowRISC-style SystemVerilog that Icarus 13 and Yosys both read.
+
+## Calibration
+
+After a start (CTRL.start) the sequencer raises cal_en, waits 256 word clocks for the calibration blocks to power up, and then runs seven steps in a fixed order. Each step is an up/down search of one code per comparator strobe on a code of its own. The comparator decides 1 when its inp input (the replica node) is above inn (the tap). We count the changes of direction and call a step locked on the third one, which leaves the code on one of the two codes that straddle the tap. The locked code then becomes live in the same clock cycle, and the sequencer moves on to the next step.
+
+| Step | cal_step | Comparator inputs | Code under search | A decision of 1 moves it | Live code at lock |
+|---|---|---|---|---|---|
+| mid trim | 0 | both on the VDD/2 tap | trim | up | TRIM.mid |
+| pcode | 1 | pull-up replica against rext, VDD/2 tap | rep_pcode | down | ZCODE.pcode (pcode_o) |
+| ncode | 2 | pull-up replica at the found pcode against the pull-down replica, VDD/2 tap | rep_ncode | up | ZCODE.ncode (ncode_o) |
+| high trim | 3 | both on the high peak tap | trim | up | TRIM.high |
+| bcal_p | 4 | push replica node, high peak tap | rep_bcal_p | down | TRIM.bcal_p (bcal_p_o), bias_swap[0] toggles |
+| low trim | 5 | both on the low peak tap | trim | up | TRIM.low |
+| bcal_n | 6 | pull replica node, low peak tap | rep_bcal_n | up | TRIM.bcal_n (bcal_n_o), bias_swap[1] toggles |
+
+Each search starts from the code that is live at the start of its step, so a restart on a warm part usually locks within a few strobes. cmp_trim carries the trim under search during a trim step, and otherwise the trim of the tap in use (mid for the impedance steps, high for bcal_p and low for bcal_n). After bcal_n the sequencer enables the driver and reports ready, and cal_en falls.
+
+As an example, the typical table of the logic bench puts its pull-up replica at 800 ohm for rep_pcode 80. After reset the pcode step climbs one code a strobe from 64 to 81, turns at 81, 80 and 81 again, and locks on 81 after 20 strobes, so pcode_o takes 81. The ideal code for the trim that the mid step found is 80.
+
+### Strobe timing
+
+A strobe period is 16 word clocks. cmp_clk is high for word clocks 4 to 11 of the period, and the synchronised decision is taken in cycle 11, so the comparator has seven cycles to decide and the synchroniser two to pass it on. The code moves at the end of cycle 11, which leaves eight cycles for the replica to settle before the next strobe. The first strobe of a step gets the same eight cycles after the step has loaded its code. A step needs at least 4 strobes (a first decision and three turns). On the tables of the logic bench the steps took 4 to 41 strobes and a whole calibration from reset took 0.9 to 2.7 us.
+
+### Time-outs and the error state
+
+Every step has its own strobe counter, cleared when the step starts. A step that has not locked when the count reaches TIMEOUT (200 strobes after reset) has expired. Its time-out flag is set, no live code is touched, and the sequencer stops in the error state with cal_en low. The driver therefore keeps the codes it had before, which are the register reset values (pcode and ncode 64, bcal 16) when the part has not been calibrated yet. A search that runs into the end of its range keeps deciding the same way and never turns, so an unreachable replica always ends in a flagged time-out. A TIMEOUT of 0 expires at the first strobe. The error state is left only by a new start or a reset, and the driver is not enabled by a calibration that ends there.
+
+### Code override
+
+With CTRL.override set, the pcode and ncode steps are skipped and marked done, and ZCODE drives the driver as written. When the mid trim locks, the sequencer copies ZCODE into rep_pcode and rep_ncode, so the boost steps calibrate on the impedance that the driver really has and not on whatever the replica was left at.
+
+### Restart under traffic
+
+A start from the ready (or error) state runs the whole sequence again while the driver keeps sending. The searches only move the replica codes and the trim under search. pcode_o, ncode_o, bcal_p_o and bcal_n_o change once each, in the cycle where their own step locks, and take exactly the code that the search ended on.
+
+The boost bias has two identical branches a side. The live branch is set from bcal_p (or bcal_n) and the other from rep_bcal_p (or rep_bcal_n), and bias_swap tells the analog top which branch is live. At the lock of bcal_p, bias_swap[0] toggles and bcal_p takes the found code in the same cycle, so the branch that was just searched becomes live with the code it was searched at. Both branches then hold the same code until the next search. Note that bias_swap is two bits (one a side), because with one shared bit the lock of bcal_p would also make the n side's unsearched branch live.
+
+## PRBS7
+
+The generator makes 16 bits of x^7 + x^6 + 1 per word clock, bit 0 first, starting from all ones after reset. With CTRL.prbs set the generator feeds ser16to8 in place of word_i. Words reach ser16to8 only after the sequencer has enabled the driver (before that the word is all zeros), and the driver stays enabled through any later restart.
+
+The checker compares loopback_i with its own copy of the sequence. The first word after CTRL.check is set seeds that copy with its last seven bits, and from then on the copy runs free, so each wrong bit counts once and does not spoil the bits after it. The seed word must be a clean PRBS word, so the checker is enabled a few words after the generator. PRBS_ERRORS saturates at 65,535 and is cleared by any write.
+
+## Ports
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| ck2_i | in | 1 | 2 GHz clock |
+| rst_ni | in | 1 | asynchronous reset, active low |
+| word_i | in | 16 | core word, launched on the rising edge of wclk_o |
+| loopback_i | in | 16 | word for the PRBS checker, sampled on wclk_o |
+| wclk_o | out | 1 | word clock, ck2 divided by two |
+| d_o | out | 8 | half-words to the 8:4 mux, launched on the falling edge of ck2 |
+| reg_addr_i, reg_we_i, reg_wdata_i | in | 3, 1, 32 | register write, taken on the rising edge of wclk_o |
+| reg_rdata_o | out | 32 | register at reg_addr_i, one word clock later |
+| cmp_out_i | in | 1 | comparator decision, asynchronous |
+| cal_en_o | out | 1 | calibration blocks powered |
+| cal_step_o | out | 3 | step in progress, as in the step table |
+| rep_pcode_o, rep_ncode_o | out | 7 | replica search codes |
+| rep_bcal_p_o, rep_bcal_n_o | out | 5 | search codes of the bias branches that are not live |
+| bias_swap_o | out | 2 | live bias branch, bit 0 for the p side and bit 1 for the n side |
+| cmp_clk_o | out | 1 | comparator strobe |
+| cmp_trim_o | out | 5 | comparator offset trim, 16 is zero |
+| pcode_o, ncode_o | out | 7 | driver codes |
+| swing_o | out | 3 | swing setting |
+| boost_o | out | 5 | boost code of the selected channel |
+| bcal_p_o, bcal_n_o | out | 5 | live boost bias codes |
+
+Every output comes straight from a flop with an asynchronous reset, except cmp_trim_o and boost_o, which are multiplexers of such flops. The word-clock flops need no reset synchroniser, because wclk_o is held low during reset and its first rising edge comes a full ck2 cycle after rst_ni rises.
+
+## Registers
+
+The registers are 32 bits wide at word addresses 0 to 7. Unused bits read 0 and ignore writes.
+
+| Address | Register | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | write, read | [0] start (write 1, reads 0), [1] channel (0 long, 1 short), [2] PRBS enable, [3] checker enable, [4] code override | 0 |
+| 1 | STATUS | read | [0] ready, [1] error, [2] busy, [3] driver enabled, [10:4] done flag of each step, [18:12] time-out flag of each step | 0 |
+| 2 | ZCODE | write, read | [6:0] pcode, [14:8] ncode | 64, 64 |
+| 3 | TRIM | write, read | [4:0] mid trim, [9:5] high trim, [14:10] low trim, [19:15] bcal_p, [24:20] bcal_n, [27:25] swing | 16, 16, 16, 16, 16, 4 |
+| 4 | PRESET_LONG | write, read | [4:0] boost code for the long channel | 31 |
+| 5 | PRESET_SHORT | write, read | [4:0] boost code for the short channel | 10 |
+| 6 | TIMEOUT | write, read | [7:0] limit of each step in strobes | 200 |
+| 7 | PRBS_ERRORS | read, write clears | [15:0] checker errors, saturating | 0 |
+
+Flag bit n of STATUS belongs to the step with cal_step n. ZCODE and TRIM hold the live codes: they read back what the calibration found and can be written at any time, with the calibration winning over a write to the same field in the same cycle. A start while busy is ignored. The preset reset values come from rtl/tx_presets_pkg.sv, which is set by hand until the model's preset sweep writes it.
+
+## Verification
+
+The `logic` bench (`signoff sim signoff/toggletx.toml logic --corner tt`, or `make logic`) runs three things and counts each case as a test:
+
+- 19 cocotb cases in Icarus (tests/logic/), which close the loops around the calibration tables through the comparator rule of model/calibration.py. A found code passes when it is within one code of the table's ideal code, the code whose node is nearest the tap once the residual offset of the found trim is added, and a trim passes within one code of the code that leaves the least offset. Every step must also move its code by exactly one per strobe in the right direction and lock on its third turn.
+- the reset test (tests/tx_digital_reset_tb.sv) in two runs. In the first the clocks run through reset. In the second (+cold) the clocks stay stopped until reset is released, so a flop without a reset keeps the X that Icarus starts it with. Both runs then drive every input, run a whole calibration with PRBS traffic and count the outputs that were ever X or Z after reset.
+- a generic Yosys synthesis (tests/tx_digital_synth.ys), which must map with no latch and pass `check -assert`.
+
+| Case | What it checks |
+|---|---|
+| corner_calibration, 9 cases | tt, ss and ff tables, each with its nominal comparator offsets and with every offset at +3 and -3 sigma (plus and minus 63 mV): all codes within resolution, both bias sides swapped once, driver enabled |
+| unreachable_after_reset, 4 cases | pull-up, pull-down, push and pull replicas that cannot reach their tap: only that step's time-out flag, error, its live code at the reset value, no branch swap, 200 strobes, driver not enabled |
+| unreachable_on_restart | a calibrated part restarted with an unreachable pull-up: the driver and live bias keep their codes and the driver stays enabled |
+| override_then_boost | ZCODE 97/101 on the slow table: no impedance strobe, every boost strobe runs with the replica at ZCODE, boost codes within resolution |
+| restart_under_traffic | calibrated on the typical table, restarted on the slow one under PRBS: every live code changes once, at its own lock, to the searched code, and no PRBS error |
+| channel_presets | reset values equal to the package, boost_o follows the channel and new presets |
+| prbs_errors | 8 injected bit errors counted as 8, clear on write, saturation at 65,535 |
+| register_access | reset values, read-back of three patterns with unused bits at 0, STATUS read-only, start self-clearing and starting the sequencer |
+
+The tables of the three corners are hand-written (tests/cases/logic_replica_typical.json, logic_replica_slow.json and logic_replica_fast.json, made by tests/logic/make_replica_tables.py), with the right impedance codes at 80/81, 98/100 and 67/66 and comparator trim steps of 4.3 to 4.9 mV. They stand in until the calibration cells write tables from transistor runs, and the bench then takes those in harness.CORNER_TABLES.
+
+Results of `signoff sim signoff/toggletx.toml logic --corner tt --out build/logic/sim` (RTL simulation in Icarus 13 with cocotb 2.1.0 on the hand-written tables, about 24 CPU seconds):
+
+| Figure | Value | Limit |
+|---|---|---|
+| tests | 22 | at least 8 |
+| failures | 0 | 0 |
+| cal_timeout_flagged | 5 | at least 1 |
+| reset_unknown_outputs | 0 | 0 |
+
+The generic synthesis maps tx_digital onto 1,380 Yosys cells, 234 of them flip-flops and no latch.
+
+## Known limits
+
+A search locks on whichever of the two straddling codes it visits last, so the residual error of a loop is up to one whole step, not half a step. For the trims this leaves up to 4.3 mV of offset on the hand-written tables (2.5% of impedance at 1.75 mV per percent), where the impedance budget of the plan allows 1.1%. In the ff case with nominal offsets, for example, the mid trim locked on 20 with -4.2 mV left where 19 would have left 0.1 mV, and pcode came out at 69 against 67 for an ideal trim. The zout bench will show what this costs on transistors.
+
+The +3 sigma cases pass only because the hand-written tables trim at least 4.3 mV a step. The trim reaches 15 steps above its zero and 16 below, so at the plan's 4 mV a step it corrects at most +60 mV, and an offset of +63 mV leaves the mid trim pinned at 31 until it times out (doc/notes/trim_range_three_sigma.md).
