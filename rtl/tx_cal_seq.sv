@@ -164,7 +164,7 @@ module tx_cal_seq
   always_comb begin
     state_d      = state_q;
     wait_d       = wait_q;
-    phase_d      = searching ? phase_q + 4'd1 : '0;
+    phase_d      = '0;
     rep_pcode_d  = rep_pcode_q;
     rep_ncode_d  = rep_ncode_q;
     rep_bcal_p_d = rep_bcal_p_q;
@@ -207,6 +207,8 @@ module tx_cal_seq
       end
 
       default: begin
+        phase_d = (phase_q == 4'(StrobeCycles - 1)) ? '0 : phase_q + 4'd1;
+
         // Move the code under search
         if (move) begin
           unique case (step)

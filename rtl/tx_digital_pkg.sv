@@ -37,4 +37,14 @@ package tx_digital_pkg;
   localparam int unsigned StrobeFall    = 12;
   localparam int unsigned LockTurns     = 3;
 
+  // Next sixteen bits of PRBS7 (x^7 + x^6 + 1) after the last seven, oldest in bit 0
+  function automatic logic [15:0] prbs7_next(logic [6:0] last);
+    logic [22:0] bits;
+    bits[6:0] = last;
+    for (int i = 0; i < 16; i++) begin
+      bits[i + 7] = bits[i] ^ bits[i + 1];
+    end
+    return bits[22:7];
+  endfunction
+
 endpackage

@@ -5,7 +5,9 @@
 // once and does not disturb the bits after it. The count saturates and is cleared
 // by clear_i.
 
-module tx_prbs7_check (
+module tx_prbs7_check
+  import tx_digital_pkg::*;
+(
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        en_i,
@@ -17,22 +19,17 @@ module tx_prbs7_check (
   logic [6:0]  state_q;
   logic        seeded_q;
   logic [15:0] errors_q;
-  logic [22:0] expected;
+  logic [15:0] expected;
   logic [4:0]  word_errors;
   logic [16:0] errors_sum;
 
-  always_comb begin
-    expected[6:0] = state_q;
-    for (int i = 0; i < 16; i++) begin
-      expected[i + 7] = expected[i] ^ expected[i + 1];
-    end
-  end
+  assign expected = prbs7_next(state_q);
 
   // Bit errors of this word
   always_comb begin
     word_errors = '0;
     for (int i = 0; i < 16; i++) begin
-      word_errors = word_errors + 5'(expected[i + 7] ^ word_i[i]);
+      word_errors = word_errors + 5'(expected[i] ^ word_i[i]);
     end
   end
 
@@ -48,7 +45,7 @@ module tx_prbs7_check (
       state_q  <= word_i[15:9];
       seeded_q <= 1'b1;
     end else begin
-      state_q <= expected[22:16];
+      state_q <= expected[15:9];
     end
   end
 

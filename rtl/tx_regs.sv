@@ -185,6 +185,9 @@ module tx_regs
     end
   end
 
+  logic unused_wdata;
+  assign unused_wdata = ^wdata_i[31:28];
+
   assign rdata_o         = rdata_q;
   assign start_o         = start_q;
   assign channel_short_o = ctrl_q[0];

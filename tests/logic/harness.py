@@ -61,8 +61,10 @@ def scaled(tables, key, factor):
     return changed
 
 
-def trim_field(trim, level):
-    return (trim >> {"mid": 0, "high": 5, "low": 10}[level]) & 31
+def prbs7_errors(words):
+    """Bits of a word stream, bit 0 first, that break s[n] = s[n-7] xor s[n-6]."""
+    bits = [(word >> i) & 1 for word in words for i in range(16)]
+    return sum(bits[n] != bits[n - 7] ^ bits[n - 6] for n in range(7, len(bits)))
 
 
 def preset_package_values():
@@ -152,6 +154,7 @@ class Bench:
         self.strobes = []
         self.inject = {}
         self.loopback_words = 0
+        self.received = []
         self.samples = []
         self.sampling = False
 
@@ -250,6 +253,7 @@ class Bench:
             await FallingEdge(self.wclk)
             high = int(dut.d_o.value)
             word = (high << 8) | low
+            self.received.append(word)
             word ^= self.inject.pop(self.loopback_words, 0)
             dut.loopback_i.value = word
             self.loopback_words += 1

@@ -217,6 +217,10 @@ async def prbs_errors(dut):
     await ClockCycles(bench.wclk, 200)
     assert await bench.read(h.PRBS_ERRORS) == 0, "errors on a clean loopback"
 
+    # The serialised words are PRBS7 by the bench's own reckoning too
+    words = bench.received[-160:]
+    assert len(set(words)) > 100 and h.prbs7_errors(words) == 0, "d_o does not carry PRBS7"
+
     # 1, 2 and 3 wrong bits in three words, then a word with its first and last bit wrong
     for mask in (0x0001, 0x0810, 0x7000, 0x8001):
         bench.inject_errors(after_words=20, mask=mask)
