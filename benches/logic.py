@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
-"""logic bench: cocotb cases of tx_digital, its generic synthesis and the Icarus reset test."""
+"""logic bench: cocotb cases of tx_digital, its generic synthesis and the Icarus reset test.
 
+With --codes TABLES it instead runs one calibration of the RTL on a calibration table
+file and prints the codes that the loops found.
+"""
+
+import argparse
 import json
 import os
 import re
@@ -89,27 +94,31 @@ def sources():
     return paths
 
 
-def run_cocotb(work):
+def cocotb_run(build, module, env):
     from cocotb_tools.runner import get_runner
 
-    build = work / "cocotb"
     build.mkdir(parents=True, exist_ok=True)
-    record = build / "record.jsonl"
-    record.write_text("")
     sys.path[:0] = [str(CASES_DIR), str(ROOT / "model")]
     runner = get_runner("icarus")
     runner.build(sources=sources(), hdl_toplevel="tx_digital", build_dir=build,
                  timescale=("1ps", "1ps"), always=True, log_file=build / "build.log")
     try:
-        results = runner.test(hdl_toplevel="tx_digital", test_module="tx_digital_cases",
-                              build_dir=build, test_dir=build, seed=COCOTB_SEED,
-                              extra_env={"LOGIC_RECORD": str(record)},
+        results = runner.test(hdl_toplevel="tx_digital", test_module=module,
+                              build_dir=build, test_dir=build, seed=COCOTB_SEED, extra_env=env,
                               results_xml=str(build / "results.xml"), log_file=build / "sim.log")
     except SystemExit as stop:
         raise BenchError(f"cocotb simulation exited with {stop.code}, see {build / 'sim.log'}") from None
     if not Path(results).is_file():
         raise BenchError(f"cocotb wrote no results, see {build / 'sim.log'}")
-    cases = junit_results(Path(results).read_text())
+    return junit_results(Path(results).read_text())
+
+
+def run_cocotb(work):
+    build = work / "cocotb"
+    record = build / "record.jsonl"
+    build.mkdir(parents=True, exist_ok=True)
+    record.write_text("")
+    cases = cocotb_run(build, "tx_digital_cases", {"LOGIC_RECORD": str(record)})
     passed = [name for name, ok in cases if ok]
     if not any(name.startswith(UNREACHABLE_PREFIX) for name, _ in cases):
         raise BenchError("no unreachable-replica case ran")
@@ -143,7 +152,23 @@ def run_synthesis(work):
     return done.returncode == 0
 
 
+def run_codes(work, tables):
+    build = work / "codes"
+    codes = build / "codes.json"
+    build.mkdir(parents=True, exist_ok=True)
+    codes.unlink(missing_ok=True)
+    cases = cocotb_run(build, "tx_digital_codes",
+                       {"LOGIC_TABLES": str(Path(tables).resolve()), "LOGIC_CODES": str(codes)})
+    if not all(ok for _, ok in cases) or not codes.is_file():
+        raise BenchError(f"calibration run failed, see {build / 'sim.log'}")
+    return json.loads(codes.read_text())
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--codes", metavar="TABLES", help="calibrate on this table file and print the codes")
+    args = parser.parse_args()
+
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
         print(f"missing tool: {', '.join(missing)}", file=sys.stderr)
@@ -156,6 +181,19 @@ def main():
 
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "run")).resolve()
     work.mkdir(parents=True, exist_ok=True)
+    if args.codes:
+        try:
+            codes = run_codes(work, args.codes)
+        except BenchError as error:
+            print(f"logic bench: {error}", file=sys.stderr)
+            return 1
+        for key in ("pcode", "ncode", "bcal_p", "bcal_n", "trim_mid", "trim_high", "trim_low",
+                    "ready", "strobes"):
+            print(f"{key} = {codes[key]}")
+        if codes["timed_out_steps"]:
+            print(f"expired steps: {', '.join(codes['timed_out_steps'])}")
+        return 0
+
     try:
         cocotb_cases, flagged = run_cocotb(work)
         reset_cases = run_reset_test(work)

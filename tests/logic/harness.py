@@ -69,7 +69,7 @@ def prbs7_errors(words):
 
 def preset_package_values():
     text = (ROOT / "rtl" / "tx_presets_pkg.sv").read_text()
-    found = dict(re.findall(r"(PresetLong|PresetShort)\s*=\s*5'd(\d+)", text))
+    found = dict(re.findall(r"(PresetLong|PresetShort)\s*=\s*(?:5'd)?(\d+)", text))
     assert set(found) == {"PresetLong", "PresetShort"}, "presets not found in tx_presets_pkg.sv"
     return int(found["PresetLong"]), int(found["PresetShort"])
 
