@@ -120,6 +120,10 @@ Results of `signoff sim signoff/toggletx.toml logic --corner tt --out build/logi
 
 The generic synthesis maps tx_digital onto 1,380 Yosys cells, 234 of them flip-flops and no latch.
 
+## Codes for other benches
+
+`python3 benches/logic.py --codes TABLES.json` runs one calibration of the RTL on a table file and prints the codes that the loops found (pcode, ncode, bcal_p, bcal_n and the three trims), whether the sequencer reached ready, and the number of strobes. On the slow hand-written table, for example, it prints pcode 97, ncode 101, bcal_p 26 and bcal_n 23 after 114 strobes. A run takes about 3 s.
+
 ## Known limits
 
 A search locks on whichever of the two straddling codes it visits last, so the residual error of a loop is up to one whole step, not half a step. For the trims this leaves up to 4.3 mV of offset on the hand-written tables (2.5% of impedance at 1.75 mV per percent), where the impedance budget of the plan allows 1.1%. In the ff case with nominal offsets, for example, the mid trim locked on 20 with -4.2 mV left where 19 would have left 0.1 mV, and pcode came out at 69 against 67 for an ideal trim. The zout bench will show what this costs on transistors.
