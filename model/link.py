@@ -1,5 +1,6 @@
 """Link model: driver pulse through the channel, PRBS eye as the lane takes it, statistical eye and bathtub."""
 
+import argparse
 import json
 import math
 import sys
@@ -210,8 +211,12 @@ def receiver_gain(f, cpad):
     return 1.0 / (1.0 + 1j * np.pi * f * Z0 * cpad / 2)
 
 
-def link_pulse(params, channel, boost_code, record=16e-9):
-    """Differential pulse response at the receiver input: (time, volts)."""
+def link_pulse(params, channel, boost_code, record=32e-9, guard=2e-9):
+    """Differential pulse response at the receiver input: (time, volts).
+
+    The response is delayed by guard, so that anything the S21 table puts
+    ahead of the pulse stays ahead of it instead of folding to the record's end.
+    """
     if channel not in params["channels"]:
         raise KeyError(f"no channel {channel!r} in {params['path']}")
     if boost_code not in params["pulses"]:
@@ -220,11 +225,13 @@ def link_pulse(params, channel, boost_code, record=16e-9):
     step = params["step_s"]
     pad = params["pulses"][boost_code]
 
-    # the record holds the channel delay and tail, so the circular convolution does not wrap
-    points = 1 << int(np.ceil(np.log2(len(pad) + record / step)))
+    # The long channel's skin-effect tail still holds 2% of the peak in its sum
+    # after 200 UI, so the record is long to keep the circular convolution from
+    # folding it back ahead of the pulse.
+    points = 1 << int(np.ceil(np.log2(len(pad) + (record + guard) / step)))
     f = np.fft.rfftfreq(points, step)
     freq, s21 = params["channels"][channel]
-    h = interpolate_s21(freq, s21, f) * receiver_gain(f, params["cpad_f"])
+    h = interpolate_s21(freq, s21, f) * receiver_gain(f, params["cpad_f"]) * np.exp(-2j * np.pi * f * guard)
     v_rx = np.fft.irfft(np.fft.rfft(pad, points) * h, points)
     return np.arange(points) * step, v_rx
 
@@ -256,18 +263,49 @@ def lane_checked_bits():
     return tomllib.loads(LANE_SETTINGS.read_text())["stream"]["checked_bits"]
 
 
-def superpose(time, pulse, bits, offsets=(0.0,) * PHASES, ui=UI):
-    """Waveform of the bit stream (0/1) with bit n sent as +-pulse launched at n*ui + offset[n % 4]."""
+def phase_pulses(time, pulse, offsets=(0.0,) * PHASES, ui=UI):
+    """Pulse of a bit of each phase, on a grid that covers all four.
+
+    A bit of phase q starts on its own phase's edge (offset e_q) and ends on
+    the next phase's edge, so with r(t) = sum_j p(t - j ui), the response to
+    one transition, its pulse is r(t - e_q) - r(t - ui - e_(q+1)). Equal
+    offsets reduce this to the pulse shifted by e. Returns (grid, pulses[q]).
+    """
+    offsets = np.asarray(offsets, dtype=float)
     step = time[1] - time[0]
-    grid = np.arange(int(np.ceil((len(bits) * ui + time[-1] + max(offsets)) / step))) * step
-    wave = np.zeros(len(grid))
-    span = time[-1] - time[0]
+    if np.all(offsets == offsets[0]):
+        return time + offsets[0], np.tile(pulse, (PHASES, 1))
+
+    start = time[0] + offsets.min()
+    stop = time[-1] + ui + offsets.max()
+    grid = start + step * np.arange(int(np.ceil((stop - start) / step)) + 1)
+
+    # r on a step that divides the UI, summed as a running sum over each UI column
+    count = max(1, round(ui / step))
+    fine = ui / count
+    rows = int(np.ceil((stop - offsets.min() - time[0]) / ui)) + 2
+    t_fine = time[0] + fine * np.arange(rows * count)
+    r = np.interp(t_fine, time, pulse, left=0.0, right=0.0).reshape(rows, count).cumsum(axis=0).ravel()
+
+    def transition(t):
+        return np.interp(t, t_fine, r, left=0.0)
+
+    pulses = np.array([transition(grid - offsets[q]) - transition(grid - ui - offsets[(q + 1) % PHASES])
+                       for q in range(PHASES)])
+    return grid, pulses
+
+
+def superpose(time, pulse, bits, offsets=(0.0,) * PHASES, ui=UI):
+    """Waveform of the bit stream (0/1) with bit n sent as +-pulse of phase n % 4 at n*ui."""
+    grid, pulses = phase_pulses(time, pulse, offsets, ui)
+    step = grid[1] - grid[0]
+    t = np.arange(int(np.ceil((len(bits) * ui + grid[-1]) / step))) * step
+    wave = np.zeros(len(t))
     for n, bit in enumerate(bits):
-        start = n * ui + offsets[n % PHASES] + time[0]
-        window = (grid >= start) & (grid <= start + span)
+        window = (t >= n * ui + grid[0]) & (t <= n * ui + grid[-1])
         sign = 1.0 if bit else -1.0
-        wave[window] += sign * np.interp(grid[window] - n * ui - offsets[n % PHASES], time, pulse)
-    return grid, wave
+        wave[window] += sign * np.interp(t[window] - n * ui, grid, pulses[n % PHASES])
+    return t, wave
 
 
 def prbs_eye(time, pulse, offsets=(0.0,) * PHASES, checked_bits=None, ui=UI):
@@ -303,17 +341,18 @@ def _sign_patterns(count):
 def sampled_taps(time, pulse, t_sample, offsets, ui=UI):
     """Cursor and ISI taps seen by a bit of each phase when sampled at t_sample.
 
-    Returns an array (phase, sample time, tap) with tap index k meaning the bit
-    k UI earlier; tap k = 0 is the cursor. Bit n launches at n*ui + offset[n % 4].
+    Returns an array (phase, sample time, tap) and the tap indices, where tap
+    k is the bit k UI earlier and tap 0 is the cursor.
     """
-    before = int(np.ceil((time[-1] - t_sample.min()) / ui)) + 1
-    after = int(np.ceil((t_sample.max() - time[0]) / ui)) + 1
+    grid, pulses = phase_pulses(time, pulse, offsets, ui)
+    before = int(np.ceil((grid[-1] - t_sample.min()) / ui)) + 1
+    after = int(np.ceil((t_sample.max() - grid[0]) / ui)) + 1
     k = np.arange(-after, before + 1)
+    at = t_sample[:, None] + k[None, :] * ui
     taps = np.empty((PHASES, len(t_sample), len(k)))
     for q in range(PHASES):
-        delta = np.asarray(offsets)[(q - k) % PHASES]
-        at = t_sample[:, None] + k[None, :] * ui - delta[None, :]
-        taps[q] = np.interp(at, time, pulse, left=0.0, right=0.0)
+        for i, tap in enumerate(k):
+            taps[q][:, i] = np.interp(at[:, i], grid, pulses[(q - tap) % PHASES], left=0.0, right=0.0)
     return taps, k
 
 
@@ -355,7 +394,7 @@ def statistical_eye(time, pulse, rj, noise, offsets=(0.0,) * PHASES, ui=UI, phas
                     exact_taps=12):
     """BER against sampling time over all patterns, with Gaussian jitter and noise.
 
-    Bit n uses the pulse launched at n*ui + offset[n % 4]. The BER of each
+    Bit n uses the pulse of phase n % 4 (see phase_pulses). The BER of each
     phase is taken over two UI of sampling times around the pulse peak, and
     the four are averaged, as every bit is sampled at the same point of its UI.
     """
@@ -436,8 +475,16 @@ def best_boost_code(params, channel, target=TARGET_BER, **options):
     return best, widths
 
 
-def model_figures(params, boost_long, boost_short=None, target=TARGET_BER):
+def lane_eye(params, channel, boost_code):
+    """PRBS eye at ideal spacing, the model's side of the lane's model_eye_height_mv."""
+    time, pulse = link_pulse(params, channel, boost_code)
+    return prbs_eye(time, pulse)
+
+
+def model_figures(params, boost_long=None, boost_short=None, target=TARGET_BER):
     """Figures of the model bench: 1e-12 widths of both channels and what the eye assumed."""
+    if boost_long is None:
+        boost_long, _ = best_boost_code(params, "long", target)
     if boost_short is None:
         boost_short, _ = best_boost_code(params, "short", target)
     long = channel_eye(params, "long", boost_long, target)
@@ -447,9 +494,12 @@ def model_figures(params, boost_long, boost_short=None, target=TARGET_BER):
         "short_eye_width_1e12_ui": short["width_ui"],
         "rj_ps_rms": params["rjrms_s"] * 1e12,
         "noise_mv_rms": params["vnoise_v"] * 1e3,
+        "model_eye_height_mv": lane_eye(params, "long", boost_long)["eye_height_mv"],
+        "long_boost_code": boost_long,
+        "short_boost_code": boost_short,
         "long_worst_seed": long["seed"],
         "short_worst_seed": short["seed"],
-        "short_boost_code": boost_short,
+        "eyes": {"long": long["eye"], "short": short["eye"]},
     }
 
 
@@ -461,7 +511,7 @@ def plot_bathtub(path, eyes, title, target=TARGET_BER):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4.8), dpi=100)
     for label, eye in eyes.items():
         width = eye_width_at_ber(eye, target)[0]
         axes.plot(eye["time"] / eye["ui"], np.log10(np.maximum(eye["ber"], 1e-30)),
@@ -473,8 +523,44 @@ def plot_bathtub(path, eyes, title, target=TARGET_BER):
     axes.set_ylabel("log10 BER")
     axes.set_title(title, fontsize=9)
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="lower left", fontsize=8)
+    # below the axes, because the bathtub's walls fill both lower corners
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.16), fontsize=8)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
     plt.close(figure)
+
+
+def plot_model_bathtubs(path, params, figures):
+    """Bathtubs of both channels at their boost codes and worst seeds, as model_figures found them."""
+    eyes = {f"{name} channel, boost {figures[name + '_boost_code']}, {figures[name + '_worst_seed']}":
+            figures["eyes"][name] for name in CHANNELS}
+    title = (f"Model bathtub at {params['corner']}: rj {params['rjrms_s'] * 1e12:g} ps rms, "
+             f"noise {params['vnoise_v'] * 1e3:g} mV rms ({Path(params['path']).name})")
+    plot_bathtub(path, eyes, title)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the link model from one corner's parameter file.")
+    parser.add_argument("parameters", help="model parameter file (JSON)")
+    parser.add_argument("--boost-long", type=int, help="boost code on the long channel, else its best code")
+    parser.add_argument("--boost-short", type=int, help="boost code on the short channel, else its best code")
+    parser.add_argument("--bathtub", help="write the bathtub plot to this PNG")
+    args = parser.parse_args(argv)
+
+    try:
+        params = load_parameters(args.parameters)
+        figures = model_figures(params, args.boost_long, args.boost_short)
+    except (ParameterError, KeyError, measure.MeasureError) as error:
+        print(f"link: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if name != "eyes":
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if args.bathtub:
+        plot_model_bathtubs(args.bathtub, params, figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -78,7 +78,7 @@ def test_link_keeps_channel_loss(channels):
     time = np.arange(8192) * step
     tone = np.sin(2 * np.pi * 8e9 * time)
     params = {"path": "tone", "step_s": step, "pulses": {0: tone}, "cpad_f": 0.0, "channels": channels}
-    _, v_rx = link.link_pulse(params, "long", 0, record=4e-9)
+    _, v_rx = link.link_pulse(params, "long", 0, record=4e-9, guard=0.0)
     into = np.abs(np.fft.rfft(tone[1000:5000]))[16]
     out = np.abs(np.fft.rfft(v_rx[3000:7000]))[16]
     assert 20 * np.log10(into / out) == pytest.approx(loss_db(*channels["long"], 8e9), abs=0.05)

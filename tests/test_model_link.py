@@ -31,10 +31,10 @@ def rectangle(height=1.0, post=0.0):
     return i * STEP, pulse
 
 
-def tent(zero):
-    """Falls linearly from 1 at its centre through 0 at +-zero, and stops at +-UI/2."""
+def clean_nrz(edge):
+    """One UI at 1 with linear edges of the given width centred on +-UI/2."""
     t = np.arange(-2500, 2501) * UI / 125
-    return t, np.where(np.abs(t) < UI / 2, 1 - np.abs(t) / zero, 0.0)
+    return t, np.clip((UI / 2 + edge / 2 - np.abs(t)) / edge, 0.0, 1.0)
 
 
 def q_inverse(probability):
@@ -136,12 +136,13 @@ def flat_channel(gain, delay, cpad=0.0):
 
 
 def test_link_pulse_gain_and_delay():
-    # 14.25 dB flat with 1 ns of delay: the pad pulse, scaled and 2000 samples later
+    # 14.25 dB flat with 1 ns of delay: the pad pulse, scaled and 2000 samples
+    # later, and 4000 more for the 2 ns guard
     gain = 10 ** (-14.25 / 20)
     params, pad = flat_channel(gain, 2000 * PAD_STEP)
     _, v_rx = link.link_pulse(params, "long", 0)
-    assert v_rx[2000:2000 + len(pad)] == pytest.approx(gain * pad, abs=1e-6 * gain * pad.max())
-    assert np.abs(v_rx[:1900]).max() < 1e-6 * gain * pad.max()
+    assert v_rx[6000:6000 + len(pad)] == pytest.approx(gain * pad, abs=1e-6 * gain * pad.max())
+    assert np.abs(v_rx[:5900]).max() < 1e-6 * gain * pad.max()
 
 
 def test_receiver_pads_slow_the_edge():
@@ -150,7 +151,7 @@ def test_receiver_pads_slow_the_edge():
     assert abs(link.receiver_gain(0.0, 150e-15)) == 1.0
     assert abs(link.receiver_gain(8e9, 150e-15)) == pytest.approx(0.9827, abs=1e-4)
     params, pad = flat_channel(1.0, 0.0, cpad=150e-15)
-    _, v_rx = link.link_pulse(params, "long", 0)
+    _, v_rx = link.link_pulse(params, "long", 0, guard=0.0)
     assert v_rx.sum() == pytest.approx(pad.sum(), rel=1e-6)
 
     # 5 ps up the 10 ps ramp to 0.1 V the pad is at 50 mV, and the receiver at
@@ -200,15 +201,31 @@ def test_swapped_polarity():
     assert link.eye_width_at_ber(eye)[0] == 0.0
 
 
-def test_phase_offset_narrows_prbs_eye():
-    # a tent crossing zero at +-0.4 UI has no ISI and an eye of 0.8 UI; a phase
-    # launched 4 ps late keeps its own eye 0.8 UI wide, so their overlap loses 4 ps
-    time, pulse = tent(0.4 * UI)
-    ideal = link.prbs_eye(time, pulse)
-    late = link.prbs_eye(time, pulse, offsets=(0.0, 4e-12, 0.0, 0.0))
-    assert ideal["eye_width_ui"] == pytest.approx(0.8, abs=1e-9)
-    assert late["eye_width_ui"] == pytest.approx(0.8 - 4e-12 / UI, abs=1e-9)
-    assert late["bit_errors"] == 0
+@pytest.mark.parametrize("late", [4e-12, 6e-12])
+def test_phase_offset_narrows_prbs_eye(late):
+    # Clean NRZ has its eye edges at the transitions. When phase 1 switches late,
+    # the bit of phase 0 grows and the bit of phase 1 shrinks by that much, and
+    # the eye that every bit shares is narrower by exactly the delay.
+    time, pulse = clean_nrz(10e-12)
+    result = link.prbs_eye(time, pulse, offsets=(0.0, late, 0.0, 0.0))
+    assert result["eye_width_ui"] == pytest.approx(1 - late / UI, abs=1e-9)
+    assert result["eye_height"] == pytest.approx(2.0)
+    assert result["bit_errors"] == 0
+
+
+def test_phase_pulses():
+    # a late edge of phase 1 lengthens the bit of phase 0 and shortens its own
+    time, pulse = rectangle()
+    grid, pulses = link.phase_pulses(time, pulse, (0.0, 5e-12, 0.0, 0.0))
+    area = pulses.sum(axis=1) * (grid[1] - grid[0])
+    assert area == pytest.approx([UI + 5e-12, UI - 5e-12, UI, UI], abs=STEP)
+    assert np.interp(UI / 2 + 4e-12, grid, pulses[0]) == 1.0
+    assert np.interp(-UI / 2 + 4e-12, grid, pulses[1]) == 0.0
+
+    # equal offsets only move the pulse
+    grid, pulses = link.phase_pulses(time, pulse, (3e-12,) * 4)
+    assert np.array_equal(grid, time + 3e-12)
+    assert np.array_equal(pulses[2], pulse)
 
 
 def test_prbs_stream_is_the_lane_one():
@@ -248,16 +265,16 @@ def test_two_tap_noise_ber():
 
 
 def test_phase_offset_narrows_statistical_eye():
-    # Phase 1 launched T/16 late. Worked by hand over the four phases:
-    # near the left edge the BER is 0.1875 Q((t - L) / rj) with L = -T/2 + T/16
-    # (phase 1 sees nothing there, phase 2 sees itself and its late neighbour),
-    # near the right edge it is 0.4375 Q((T/2 - t) / rj).
+    # Phase 1 switches T/16 late, so its bit starts at L = -T/2 + T/16 and the
+    # bit of phase 0 ends at T/2 + T/16. Worked by hand over the four phases,
+    # the BER near the left edge is 0.5 / 4 Q((t - L) / rj), and near the right
+    # edge 3 * 0.5 / 4 Q((T/2 - t) / rj) from the phases that end on time.
     time, pulse = rectangle()
     rj, delta = 0.5e-12, UI / 16
     eye = link.statistical_eye(time, pulse, rj=rj, noise=0.0, offsets=(0.0, delta, 0.0, 0.0))
     width, left, right = link.eye_width_at_ber(eye)
-    assert left == pytest.approx(-UI / 2 + delta + rj * q_inverse(1e-12 / 0.1875), abs=0.05e-12)
-    assert right == pytest.approx(UI / 2 - rj * q_inverse(1e-12 / 0.4375), abs=0.05e-12)
+    assert left == pytest.approx(-UI / 2 + delta + rj * q_inverse(1e-12 / 0.125), abs=0.01e-12)
+    assert right == pytest.approx(UI / 2 - rj * q_inverse(1e-12 / 0.375), abs=0.01e-12)
 
     # the same offset on every phase only moves the eye
     moved = link.statistical_eye(time, pulse, rj=rj, noise=0.0, offsets=(delta,) * 4)
