@@ -85,6 +85,8 @@ def load_parameters(path):
         if key not in raw:
             raise ParameterError(f"{path}: key {key!r} is missing")
         params[key] = _positive(path, key, raw[key])
+    if abs(params["ui_s"] - UI) > 1e-6 * UI:
+        raise ParameterError(f"{path}: key 'ui_s' is {params['ui_s']:g} s, but the lane runs at {UI:g} s")
 
     # calibration tables sit beside the parameter file
     try:
@@ -133,7 +135,14 @@ def load_parameters(path):
         if freq[0] != 0.0 or np.any(np.diff(freq) <= 0):
             raise ParameterError(f"{path}: key 'channels.{name}.frequency_hz' must start at 0 Hz "
                                  "and increase")
-        params["channels"][name] = (freq, real + 1j * imag)
+        # the phase is interpolated after unwrapping, which needs small steps
+        s21 = real + 1j * imag
+        turn = np.abs(np.diff(np.unwrap(np.angle(s21))))
+        if np.any(turn > np.pi / 2):
+            at = freq[1 + int(np.argmax(turn))]
+            raise ParameterError(f"{path}: key 'channels.{name}' turns its phase by more than 90 degrees "
+                                 f"in one step at {at:g} Hz, so the sweep is too coarse")
+        params["channels"][name] = (freq, s21)
 
     # edge offsets of the four phases, one set for each mismatch seed
     offsets = raw.get("phase_offsets_ps", {"ideal": [0.0, 0.0, 0.0, 0.0]})

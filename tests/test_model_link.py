@@ -103,6 +103,8 @@ def edit(raw, key, value):
     ("pulse.boost.40", [0.0] * 24, "'pulse.boost.40' is not a boost code"),
     ("pulse.step_s", None, "'pulse.step_s' must be a positive number"),
     ("codes.pcode", 128, "'codes.pcode' must be an integer from 0 to 127"),
+    ("ui_s", 1e-10, "'ui_s' is 1e-10 s, but the lane runs at 6.25e-11 s"),
+    ("channels.short.s21_re", [0.95, 0.6, -0.1], "'channels.short' turns its phase by more than 90 degrees"),
     ("phase_offsets_ps.seed_1", [1.0, 2.0, 3.0], "'phase_offsets_ps.seed_1' holds 3 values, expected 4"),
     ("calibration", "absent.json", "'calibration':.*absent.json: cannot read"),
 ])
