@@ -1,0 +1,95 @@
+# Link model
+
+The link model takes what the block simulations of one corner measured and turns it into the eyes that the transistor lane cannot reach. The driver's differential pulse response at the pad is passed through the channel's S21 into the bench receiver, which gives the link pulse response. Two eyes are built from that pulse, and they answer different rows of the specification. The PRBS eye superposes the pulse over the same PRBS7 bits that the lane checks and is compared with the lane's eye height. The statistical eye covers all patterns with random jitter and noise and gives the eye width at a BER of 1e-12.
+
+The model lives in model/link.py and model/calibration.py. Both are plain numpy (scipy only for the Gaussian tail), and the equations below are written the same way in the code.
+
+## Link pulse response
+
+The pad pulse p_pad(t) is the half-difference between the pad voltage for an isolated one and for all zeros, measured into 100 ohm with cpad on each pad, so that a ±1 bit stream b_n gives v(t) = Σ b_n p(t − nT) with T = 62.5 ps. Because the channel ladders are close to 100 ohm, the pad sees the same load with the channel attached, and the wave that enters the channel is the pad voltage itself. At the far end the bench receiver is 100 ohm differential with cpad on each line, that is cpad/2 across the pair. The receiver voltage is then
+
+V_rx(f) = P_pad(f) · S21(f) · 1 / (1 + jπ f Z0 cpad/2) · exp(−j2π f t_g)
+
+where S21 is the differential S21 of the ladder alone (100 ohm reference, as ngspice ac gives it), Z0 = 100 ohm and t_g = 2 ns. The guard delay t_g only moves the pulse away from the start of the record, so that anything ahead of the response does not fold to its end. S21 is interpolated in magnitude and unwrapped phase and taken as zero above the last swept frequency. The record is 32 ns, because the long channel's skin-effect tail decays slowly and would otherwise fold back ahead of the pulse.
+
+With cpad = 150 fF the receiver term is a pole at 42 GHz and costs 0.15 dB at 8 GHz. An 8 GHz tone through the long ladder loses 14.25 dB in the model, the same as the channel bench (tests/test_model_chain.py).
+
+## PRBS eye
+
+prbs_eye superposes the link pulse over the PRBS7 stream that the lane sends (measure.prbs7 from the all-ones seed, lane.SEED_ALL_ONES) and hands the waveform to measure.check_bits, the lane's own checker. The number of checked bits is read from benches/lane.toml (128), so the alignment search, the centring of the scan and the best-phase rule are exactly those of the lane. The window starts after the pulse has settled and ends before the last bits, so every checked bit has all of its neighbours. Its eye height, in millivolts, is model_eye_height_mv.
+
+## Statistical eye
+
+We sample two UI around the pulse peak in 256 cells. For a cell at time t and a bit of phase q, the cursor and the ISI terms h_k are read from the pulse of each bit's own phase. The error probability with Gaussian noise σv is
+
+BER_q(t) = 2^−K Σ over patterns Q((c + Σ b_k h_k) / σ)
+
+where the K = 12 largest ISI terms of that cell are taken over all 4096 patterns and the rest are added to σ² as a Gaussian of the same variance. That is close for many small terms and overstates the far tail. Every bit is sampled at the same point of its UI, so the BER of a cell is the mean over the four phases. Random jitter is a Gaussian spread of the sampling instant with σt, applied by integrating the cell BER (constant across each cell) against the Gaussian. The width at 1e-12 runs from the lowest BER to the first cell on each side at or above 1e-12, with the crossing interpolated in log BER.
+
+Note that for clean NRZ with jitter alone the 1e-12 point sits Q⁻¹(2e-12) = 6.94 σt inside each edge, not Q⁻¹(1e-12) = 7.03 σt, because only half of the bits have a transition there. With σt = 0.5 ps a one-UI eye therefore closes to 1 − 2 × 6.94 × 0.5 / 62.5 = 0.889 UI, which is what tests/test_model_link.py checks.
+
+### Phase-dependent pulses
+
+Each bit of the toggling serialiser starts on the edge of its own quarter-rate phase and ends on the edge of the next one. With e_q the edge offset of phase q from the ideal grid and r(t) = Σ_j p(t − jT) the response to one transition, a bit of phase q = n mod 4 has the pulse
+
+p_q(t) = r(t − e_q) − r(t − T − e_(q+1))
+
+Equal offsets only move the pulse. Unequal ones make one bit longer and the next shorter, so a late edge narrows the eye that all bits share by the full delay. For example, with phase 1 late by 4 ps the PRBS eye of clean NRZ is 0.936 UI instead of 1 UI. The statistical eye is built for every seed's set of offsets, and the narrowest at 1e-12 is reported with its seed. The PRBS eye that is compared with the lane uses ideal spacing, as the lane takes only the nominal characterisation.
+
+### Boost code
+
+best_boost_code runs the statistical eye of one channel at every boost code in the parameter file and returns the code with the widest worst-seed eye at 1e-12, the lower code on a tie. The preset sweep uses it for PRESET_LONG and PRESET_SHORT.
+
+## Parameter file
+
+The block simulations of one corner write one JSON file. The calibration tables are a separate file beside it, read by model/calibration.py.
+
+| Key | Type | Meaning |
+|---|---|---|
+| generator | string | script that wrote the file |
+| corner | string | corner name |
+| ui_s | float | unit interval, must be 62.5e-12 |
+| cpad_f | float | pad capacitance on each receiver line |
+| rjrms_s | float | random jitter, rms, from the corner's rjrms |
+| vnoise_v | float | noise at the receiver, rms, from the corner's vnoise |
+| calibration | string | calibration tables of the same corner, relative to this file |
+| codes | object | pcode, ncode (0 to 127), bcal_p, bcal_n (0 to 31) at which the pulses were taken |
+| pulse.step_s | float | sample step of the pad pulses |
+| pulse.boost | object | boost code ("0" to "31") to its pad pulse samples, all of one length, starting before the response |
+| channels.long, channels.short | object | frequency_hz (from 0 Hz, increasing), s21_re and s21_im of equal length |
+| phase_offsets_ps | object, optional | seed name to the edge offsets of phases 0 to 3 in ps (later is positive), a single ideal set if absent |
+
+The S21 sweep must reach well past the pad pulse's bandwidth and be fine enough that the phase turns less than 90 degrees a step. channel_s21 writes both channels from 0 to 50 GHz in 2001 points (0.16 rad a step on the long channel's 1 ns), ready for the channels key. The reader fails with a message naming the file and the key on a missing, truncated or garbled file, a missing key, a list of the wrong length or a value that is not a finite number.
+
+## Calibration tables
+
+load_tables checks every key, length and type of the tables described in the plan and fails the same way. The helpers give the pad-replica node in the pull-up step, vdd · rext / (rext + R_up[p]), and in the pull-down step, vdd · R_down[n] / (R_up[p] + R_down[n]), the push and pull nodes against rep_bcal_p and rep_bcal_n, and the three taps. comparator(tables, v_inp, v_inn, trim, level) returns 1 when v_inp − v_inn + offset(level) − (trim − 16) · step(level) > 0. driver_impedance gives the driver's pull-up and pull-down resistance at the calibrated codes as the replica's over 16.
+
+## Functions for the benches
+
+| Function | Returns |
+|---|---|
+| load_parameters(path) | checked parameters with the calibration tables |
+| link_pulse(params, channel, boost_code) | time and link pulse at the receiver |
+| prbs_eye(time, pulse, offsets) | check_bits result with eye_height_mv |
+| statistical_eye(time, pulse, rj, noise, offsets) | BER against sampling time (bathtub) |
+| eye_width_at_ber(eye, target) | width in UI with its two crossings |
+| worst_seed_eye(time, pulse, phase_offsets, rj, noise) | worst seed, its eye and every seed's width |
+| best_boost_code(params, channel) | best code and every code's width |
+| model_figures(params, boost_long, boost_short) | eye_width_1e12_ui, short_eye_width_1e12_ui, rj_ps_rms, noise_mv_rms, model_eye_height_mv |
+| plot_bathtub(path, eyes, title) | bathtub PNG |
+
+`python3 model/link.py PARAMETERS [--boost-long N] [--boost-short N] [--bathtub PNG]` prints the figures as `name = value` lines and exits with 1 and a message on a bad parameter file.
+
+## Checks against ngspice
+
+tests/test_model_chain.py runs the behavioural transmitter of benches/chain.py (a 50 ohm source with a 7 dB transition gain and 15 ps edges, not the transistors) once as an ngspice transient through the long channel and once through the model, from its pad pulse in ngspice and the ladder's S21. The PRBS eyes agree as follows, from that test as written.
+
+| Run | Eye height | Eye width | Bit errors |
+|---|---|---|---|
+| ngspice transient, long channel | 180.7 mV | 0.874 UI | 0 |
+| model, long channel | 181.8 mV | 0.875 UI | 0 |
+
+## Limits
+
+The model is linear. It treats the channel ends as matched (S11 and S22 taken as zero) and ignores the driver's own reflection, which the 45 to 55 ohm impedance row keeps small. Edge offsets only move the transitions of each phase, and any change of pulse shape between phases is not modelled. No figure of the transistor slice is given here yet, because the command bench that characterises the blocks into a parameter file is not built.
