@@ -342,11 +342,6 @@ def prbs_eye(time, pulse, offsets=(0.0,) * PHASES, checked_bits=None, ui=UI):
 
 # Statistical eye
 
-def _sign_patterns(count):
-    index = np.arange(1 << count)[:, None]
-    return np.where((index >> np.arange(count)) & 1, 1.0, -1.0)
-
-
 def sampled_taps(time, pulse, t_sample, offsets, ui=UI):
     """Cursor and ISI taps seen by a bit of each phase when sampled at t_sample.
 
@@ -376,12 +371,17 @@ def error_probability(cursor, isi, noise, exact_taps=12):
     ranked = np.take_along_axis(isi, order, axis=1)
     major, minor = ranked[:, :exact_taps], ranked[:, exact_taps:]
     sigma = np.sqrt(noise ** 2 + np.sum(minor ** 2, axis=1))
-    levels = cursor[:, None] + major @ _sign_patterns(major.shape[1]).T
+    # every pattern's level, doubling the list with each tap
+    levels = cursor[:, None]
+    for h in major.T:
+        levels = np.concatenate((levels + h[:, None], levels - h[:, None]), axis=1)
     with np.errstate(divide="ignore", invalid="ignore"):
         tail = ndtr(-levels / sigma[:, None])
     # without noise the decision is a step, and a level of exactly zero is a coin toss
-    exact = np.where(levels < 0, 1.0, np.where(levels == 0, 0.5, 0.0))
-    tail = np.where(sigma[:, None] > 0, tail, exact)
+    silent = sigma == 0
+    if silent.any():
+        step = levels[silent]
+        tail[silent] = np.where(step < 0, 1.0, np.where(step == 0, 0.5, 0.0))
     return tail.mean(axis=1)
 
 
