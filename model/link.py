@@ -205,7 +205,7 @@ def channel_s21(folder, stop_hz=50e9, points=2001):
 # Link pulse response
 
 def interpolate_s21(freq, s21, f):
-    """S21 at the bins f, from magnitude and unwrapped phase; zero above the sweep."""
+    """S21 at the bins f from magnitude and unwrapped phase, zero above the sweep."""
     magnitude = np.interp(f, freq, np.abs(s21), right=0.0)
     phase = np.interp(f, freq, np.unwrap(np.angle(s21)))
     return magnitude * np.exp(1j * phase)
@@ -247,7 +247,10 @@ def link_pulse(params, channel, boost_code, record=32e-9, guard=2e-9):
 
 def trim_pulse(time, pulse, fraction=1e-4, margin=2):
     """Cut the pulse to where it exceeds fraction of its peak, with margin UI either side."""
-    above = np.flatnonzero(np.abs(pulse) > fraction * np.abs(pulse).max())
+    size = np.abs(pulse)
+    if not size.max() > 0:
+        raise ValueError("the pulse response is zero everywhere")
+    above = np.flatnonzero(size > fraction * size.max())
     step = time[1] - time[0]
     pad = int(np.ceil(margin * UI / step))
     first = max(above[0] - pad, 0)

@@ -43,7 +43,7 @@ def q_inverse(probability):
 
 # Parameter file
 
-def test_parameters(tmp_path):
+def test_parameters():
     params = link.load_parameters(CASE)
     assert sorted(params["pulses"]) == [0, 31]
     assert params["rjrms_s"] == 0.5e-12 and params["vnoise_v"] == 1e-3
@@ -166,6 +166,14 @@ def test_link_pulse_unknown_code():
     params, _ = flat_channel(1.0, 0.0)
     with pytest.raises(KeyError, match="boost code 7"):
         link.link_pulse(params, "long", 7)
+
+
+def test_zero_pulse_fails():
+    time, pulse = rectangle()
+    with pytest.raises(ValueError, match="zero everywhere"):
+        link.statistical_eye(time, 0 * pulse, rj=0.5e-12, noise=1e-3)
+    with pytest.raises(ValueError, match="zero everywhere"):
+        link.prbs_eye(time, 0 * pulse)
 
 
 # PRBS eye
@@ -333,6 +341,8 @@ def test_model_figures():
     assert figures["noise_mv_rms"] == pytest.approx(1.0)
     assert figures["short_boost_code"] in (0, 31)
     assert 0 < figures["eye_width_1e12_ui"] < 1
+    assert figures["model_eye_height_mv"] == pytest.approx(
+        link.lane_eye(params, "long", 31)["eye_height_mv"])
 
 
 def test_bathtub_plot(tmp_path):
