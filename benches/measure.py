@@ -279,3 +279,81 @@ def rz_glitch(time, rail_p, rail_n, clock, level, t_start):
         low = min(rail_p[window].max(), rail_n[window].max())
         worst = max(worst, low)
     return worst
+
+
+# Pulse widths
+
+def pulse_widths(time, value, level, t_start, high=True):
+    """Widths of the complete pulses above level (below it with high=False) after t_start."""
+    if not high:
+        value, level = -value, -level
+    starts = crossings(time, value, level, 1)
+    ends = crossings(time, value, level, -1)
+    starts = starts[starts > t_start]
+    widths = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later):
+            widths.append(later[0] - start)
+    return np.array(widths)
+
+
+def width_range(named_widths):
+    """Shortest and longest width over several signals; every signal must have pulsed."""
+    silent = [name for name, widths in named_widths.items() if len(widths) == 0]
+    if silent:
+        raise MeasureError(f"no complete pulse on {', '.join(silent)}")
+    every = np.concatenate(list(named_widths.values()))
+    return float(every.min()), float(every.max())
+
+
+# Pad timing and pre-emphasis
+
+def pad_edge_phases(time, diff, sent, t_bit0, first, last, ui=UI):
+    """Mean offset of the pad zero crossings of each phase (bit n with n mod 4 = k).
+
+    t_bit0 is a centre time of sent bit 0 at the pad and bits first..last are
+    looked at.  The crossing into bit n is compared with its place on the UI
+    grid, and the grid is moved so that the four phase means add up to zero.
+    Returns the four offsets and the grid's bit-0 centre time.
+    """
+    rising = crossings(time, diff, 0.0, 1)
+    falling = crossings(time, diff, 0.0, -1)
+    offsets = [[] for _ in range(4)]
+    for n in range(max(first, 1), last + 1):
+        if sent[n] == sent[n - 1]:
+            continue
+        expected = t_bit0 + (n - 0.5) * ui
+        found = rising if sent[n] > 0 else falling
+        near = found[np.abs(found - expected) < 0.5 * ui]
+        if len(near) != 1:
+            raise MeasureError(f"{len(near)} pad crossings near {expected:.4g} s, expected one")
+        offsets[n % 4].append(near[0] - expected)
+    empty = [k for k in range(4) if not offsets[k]]
+    if empty:
+        raise MeasureError(f"no pad crossing of phase {', '.join(map(str, empty))} in the window")
+    means = np.array([np.mean(values) for values in offsets])
+    shift = means.mean()
+    return means - shift, t_bit0 + shift
+
+
+def transition_levels(time, diff, sent, t_centre0, first, last, ui=UI):
+    """Mean pad level at the UI centre of transition bits and of the fourth bit of a run.
+
+    Levels are taken with the sign of the bit, so both come out positive for a
+    working pad.  Returns (transition level, run level, ratio in dB).
+    """
+    transition, run = [], []
+    for n in range(max(first, 4), last + 1):
+        sign = 1.0 if sent[n] > 0 else -1.0
+        level = sign * float(np.interp(t_centre0 + n * ui, time, diff))
+        if sent[n] != sent[n - 1]:
+            transition.append(level)
+        elif sent[n] == sent[n - 1] == sent[n - 2] == sent[n - 3] != sent[n - 4]:
+            run.append(level)
+    if not transition or not run:
+        raise MeasureError("the window holds no transition bit or no run of four")
+    high, low = float(np.mean(transition)), float(np.mean(run))
+    if high <= 0 or low <= 0:
+        raise MeasureError(f"pad levels of the wrong sign ({high:.3g} V, {low:.3g} V)")
+    return high, low, 20 * math.log10(high / low)

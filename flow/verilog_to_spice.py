@@ -354,6 +354,31 @@ def short_small_resistors(cell, threshold):
     return KitCell(cell.name, cell.pins, body)
 
 
+def merge_parallel_capacitors(cell):
+    """Sum the capacitors that share both nodes into the first of them.
+
+    With the resistors shorted, most of a cell's extracted capacitors land in
+    parallel on a few nets (1,429 become 197 in the cells ser16to8 uses).
+    """
+    merged = {}
+    body = []
+    for line in cell.body:
+        words = line.split()
+        if words[0][0].lower() != "c" or len(words) != 4:
+            body.append(words)
+            continue
+        key = frozenset((words[1], words[2]))
+        if key in merged:
+            merged[key][3] += spice_number(words[3])
+            continue
+        words[3] = spice_number(words[3])
+        merged[key] = words
+        body.append(words)
+    lines = [" ".join(words[:3] + [f"{words[3]:.6g}"]) if words[0][0].lower() == "c" and len(words) == 4
+             else " ".join(words) for words in body]
+    return KitCell(cell.name, cell.pins, lines)
+
+
 def convert_element(line):
     """Rename M devices to N for OSDI, drop W and scale parasitics by the corner."""
     words = line.split()
@@ -388,7 +413,7 @@ def flatten(cells, name):
     return KitCell(cell.name, cell.pins, body)
 
 
-def write_cells(cells, header, names, kit_path, threshold=SHORT_RESISTANCE):
+def write_cells(cells, header, names, kit_path, threshold=SHORT_RESISTANCE, merge=False):
     for name in names:
         if name not in cells:
             raise ConversionError(f"cell {name} is not in the kit netlist")
@@ -397,10 +422,14 @@ def write_cells(cells, header, names, kit_path, threshold=SHORT_RESISTANCE):
         f"* ASAP7 cells copied from {kit_path}.",
         "* Parasitic subcircuits inlined, M devices renamed to N for the OSDI model,",
         f"* W dropped, resistors under {threshold:g} ohm shorted, R and C scaled by rscale and cscale.",
-        "",
     ]
+    if merge:
+        lines.append("* Capacitors in parallel merged into one.")
+    lines.append("")
     for name in sorted(names):
         cell = short_small_resistors(flatten(cells, name), threshold)
+        if merge:
+            cell = merge_parallel_capacitors(cell)
         lines.append(f".subckt {name} {' '.join(cell.pins)}")
         lines.extend(convert_element(line) for line in cell.body)
         lines.append(".ends")
@@ -551,6 +580,8 @@ def main(argv=None):
                         help="other SPICE file whose kit cells are copied too")
     parser.add_argument("--short-below", type=float, default=SHORT_RESISTANCE, metavar="OHMS",
                         help="short kit parasitic resistors under this value")
+    parser.add_argument("--merge-capacitors", action="store_true",
+                        help="merge kit parasitic capacitors that share both nodes")
     args = parser.parse_args(argv)
 
     try:
@@ -559,7 +590,8 @@ def main(argv=None):
         subckt, used, _ = build_subckt(module, cells, args.name or module.name)
         for deck in args.deck:
             used |= cells_in_deck(Path(deck).read_text(), cells)
-        library = write_cells(cells, header, sorted(used), args.kit, args.short_below)
+        library = write_cells(cells, header, sorted(used), args.kit, args.short_below,
+                              args.merge_capacitors)
     except ConversionError as error:
         print(f"verilog_to_spice: {error}", file=sys.stderr)
         return 1

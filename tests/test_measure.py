@@ -203,3 +203,91 @@ def test_truncated_run_fails():
     with pytest.raises(MeasureError, match="stopped"):
         measure.check_complete(time, 10e-9)
     measure.check_complete(time, 5e-9)
+
+
+def test_pulse_widths_high_and_low():
+    time, wave = pulses([(100e-12, 140e-12), (300e-12, 355e-12), (900e-12, 1.2e-9)])
+    widths = measure.pulse_widths(time, wave, 0.5, 0.0)
+    # the last pulse is still high at the end of the run, so it is left out
+    assert widths == pytest.approx([40e-12, 55e-12], abs=0.5e-12)
+    assert measure.pulse_widths(time, wave, 0.5, 200e-12) == pytest.approx([55e-12], abs=0.5e-12)
+    low = measure.pulse_widths(time, 1.0 - wave, 0.5, 0.0, high=False)
+    assert low == pytest.approx([40e-12, 55e-12], abs=0.5e-12)
+
+
+def test_width_range_in_both_orders_and_silent_signal():
+    short, long = np.array([41e-12, 47e-12]), np.array([44e-12, 58e-12])
+    assert measure.width_range({"a": short, "b": long}) == pytest.approx((41e-12, 58e-12))
+    assert measure.width_range({"a": long, "b": short}) == pytest.approx((41e-12, 58e-12))
+    with pytest.raises(MeasureError, match="pull_gate_n"):
+        measure.width_range({"push_gate_p": short, "pull_gate_n": np.array([])})
+
+
+PHASE_SHIFTS = np.array([3e-12, -2e-12, 1e-12, -2e-12])
+
+
+def test_pad_edge_phases_known_shifts():
+    sent = measure.prbs7(300)
+    delay = 131e-12
+    time, value = nrz(sent, 0.1, delay, 10e-12, PHASE_SHIFTS[np.arange(len(sent)) % 4])
+    # start from a bit-0 centre that is 4 ps off, as the best eye phase can be
+    offsets, t_centre0 = measure.pad_edge_phases(time, value, sent, delay + UI / 2 + 4e-12, 20, 250)
+    assert offsets == pytest.approx(PHASE_SHIFTS, abs=0.2e-12)
+    assert t_centre0 == pytest.approx(delay + UI / 2, abs=0.2e-12)
+
+    reversed_shifts = PHASE_SHIFTS[::-1]
+    time, value = nrz(sent, 0.1, delay, 10e-12, reversed_shifts[np.arange(len(sent)) % 4])
+    offsets, _ = measure.pad_edge_phases(time, value, sent, delay + UI / 2, 20, 250)
+    assert offsets == pytest.approx(reversed_shifts, abs=0.2e-12)
+
+
+def test_pad_edge_phases_missing_crossing_fails():
+    sent = measure.prbs7(300)
+    time, value = nrz(sent, 0.1, 131e-12, 10e-12)
+    value[(time > 2e-9) & (time < 3e-9)] = 0.1
+    with pytest.raises(MeasureError, match="pad crossings"):
+        measure.pad_edge_phases(time, value, sent, 131e-12 + UI / 2, 20, 250)
+
+
+def levels_nrz(levels, delay, edge=10e-12):
+    """NRZ through the given bit levels, with linear edges centred on the bit boundaries."""
+    time = np.arange(0.0, delay + (len(levels) + 1) * UI, STEP)
+    corners, values = [0.0], [levels[0]]
+    for n in range(1, len(levels)):
+        boundary = delay + n * UI
+        corners += [boundary - edge / 2, boundary + edge / 2]
+        values += [levels[n - 1], levels[n]]
+    return time, np.interp(time, corners, values)
+
+
+def emphasised(bits, gain, amplitude=0.1):
+    level = np.where(bits > 0, amplitude, -amplitude)
+    level[1:][bits[1:] != bits[:-1]] *= gain
+    return level
+
+
+def test_transition_levels_known_ratio():
+    sent = measure.prbs7(300)
+    delay = 131e-12
+    time, value = levels_nrz(emphasised(sent, 1.5), delay)
+    high, low, ratio = measure.transition_levels(time, value, sent, delay + UI / 2, 20, 250)
+    assert high == pytest.approx(0.15, rel=1e-3)
+    assert low == pytest.approx(0.1, rel=1e-3)
+    assert ratio == pytest.approx(20 * np.log10(1.5), abs=0.01)
+
+    # a pad that loses its transition bit reads negative
+    time, value = levels_nrz(emphasised(sent, 0.7), delay)
+    _, _, ratio = measure.transition_levels(time, value, sent, delay + UI / 2, 20, 250)
+    assert ratio == pytest.approx(20 * np.log10(0.7), abs=0.01)
+
+
+def test_transition_levels_bad_input_fails():
+    sent = measure.prbs7(300)
+    delay = 131e-12
+    time, value = levels_nrz(emphasised(sent, 1.5), delay)
+    with pytest.raises(MeasureError, match="wrong sign"):
+        measure.transition_levels(time, -value, sent, delay + UI / 2, 20, 250)
+    alternating = np.arange(300) % 2
+    time, value = levels_nrz(emphasised(alternating, 1.5), delay)
+    with pytest.raises(MeasureError, match="no transition bit or no run of four"):
+        measure.transition_levels(time, value, alternating, delay + UI / 2, 20, 250)

@@ -170,6 +170,20 @@ def test_capacitance_only(kit):
     assert "cp2_2 a vss {2.5e-16*cscale}" in text
 
 
+def test_parallel_capacitors_merge(kit):
+    path, cells, header = kit
+    text = v2s.write_cells(cells, header, ["INVx1_ASAP7_75t_R"], path, threshold=1e3, merge=True)
+    caps = [line for line in text.splitlines() if line.startswith("c")]
+    # 0.5, 0.25 and 0.1 fF all land on a to vss once the resistors are shorted
+    assert caps == ["cp2_1 a vss {8.5e-16*cscale}", "cc_1 y a {1e-17*cscale}"]
+
+
+def test_merge_keeps_capacitors_in_either_node_order():
+    cell = v2s.KitCell("T", ["A", "B"], ["c1 a n1 1f", "c2 n1 a 2f", "c3 n1 b 4f", "n1 a b vss vss nmos_rvt"])
+    body = v2s.merge_parallel_capacitors(cell).body
+    assert body == ["c1 a n1 3e-15", "c3 n1 b 4e-15", "n1 a b vss vss nmos_rvt"]
+
+
 def test_unknown_cell_is_an_error(kit):
     _, cells, _ = kit
     text = NETLIST.replace("NAND2x1_ASAP7_75t_R", "NAND9x1_ASAP7_75t_R")
@@ -208,10 +222,9 @@ def test_command_line_writes_both_files(kit, tmp_path):
                        "DFFHQNx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"}
 
 
-@pytest.mark.skipif(not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp").exists(),
-                    reason="ASAP7 kit netlist not installed")
 def test_real_kit_flop_is_flat_and_keeps_its_parasitics():
     kit_path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
+    assert kit_path.exists(), f"the ASAP7 kit netlist {kit_path} is missing"
     cells, header = v2s.read_kit(kit_path)
     assert cells["DFFHQNx1_ASAP7_75t_R"].pins == ["VSS", "VDD", "CLK", "D", "QN"]
     text = v2s.write_cells(cells, header, ["DFFHQNx1_ASAP7_75t_R"], kit_path)
@@ -221,3 +234,21 @@ def test_real_kit_flop_is_flat_and_keeps_its_parasitics():
     assert sum(line.startswith("N") for line in lines) == 24
     assert sum(line.startswith("c") for line in lines) > 300
     assert not any(line[:1] in ("M", "x", "X") for line in lines)
+
+
+def test_real_kit_cells_merge_to_fewer_capacitors():
+    kit_path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
+    assert kit_path.exists(), f"the ASAP7 kit netlist {kit_path} is missing"
+    cells, header = v2s.read_kit(kit_path)
+    name = "DFFASRHQNx1_ASAP7_75t_R"
+    plain = v2s.write_cells(cells, header, [name], kit_path, threshold=1e3)
+    merged = v2s.write_cells(cells, header, [name], kit_path, threshold=1e3, merge=True)
+
+    def total(text):
+        caps = [line.split()[3] for line in text.splitlines() if line.startswith("c")]
+        return len(caps), sum(float(value.strip("{}").split("*")[0]) for value in caps)
+
+    count_plain, sum_plain = total(plain)
+    count_merged, sum_merged = total(merged)
+    assert (count_plain, count_merged) == (588, 83)
+    assert sum_merged == pytest.approx(sum_plain, rel=1e-5)
