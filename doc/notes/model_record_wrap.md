@@ -6,7 +6,7 @@ With the hand-made parameter file of the model tests, every eye came out closed 
 
 ## Cause
 
-The link pulse is the inverse FFT of the pad pulse times S21, and that convolution is circular. A short S21 table with no phase gives a response that starts ahead of the pad pulse, and that part folded to the end of the record. The long channel's skin-effect tail is slow too, and a 16 ns record left a visible floor ahead of the pulse.
+The link pulse is the inverse FFT of the pad pulse times S21, and that convolution is circular. A short S21 table with no phase gives a response that starts ahead of the pad pulse, and that part folded to the end of the record. The long channel's skin-effect tail is slow too, and a 16 ns record left a small floor ahead of the pulse.
 
 ## Fix
 
