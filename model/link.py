@@ -155,6 +155,34 @@ def load_parameters(path):
     return params
 
 
+def write_parameters(path, generator, corner, corner_params, calibration_file, codes, step, pulses,
+                     channels, phase_offsets_ps=None):
+    """Write one corner's parameter file and read it back through load_parameters.
+
+    corner_params holds the corner's cpad, rjrms and vnoise as signoff gives
+    them, pulses maps boost codes to pad pulse samples, and channels is what
+    channel_s21 returns.
+    """
+    raw = {
+        "generator": generator,
+        "corner": corner,
+        "ui_s": UI,
+        "cpad_f": float(corner_params["cpad"]),
+        "rjrms_s": float(corner_params["rjrms"]),
+        "vnoise_v": float(corner_params["vnoise"]),
+        "calibration": str(calibration_file),
+        "codes": {name: int(codes[name]) for name in ("pcode", "ncode", "bcal_p", "bcal_n")},
+        "pulse": {"step_s": float(step),
+                  "boost": {str(code): [float(x) for x in samples] for code, samples in pulses.items()}},
+        "channels": channels,
+    }
+    if phase_offsets_ps is not None:
+        raw["phase_offsets_ps"] = {seed: [float(x) for x in values] for seed, values in phase_offsets_ps.items()}
+    path = Path(path)
+    path.write_text(json.dumps(raw, indent=1) + "\n")
+    return load_parameters(path)
+
+
 def driver_impedance(params):
     """Pull-up and pull-down resistance of the driver at the calibrated codes (replica over 16)."""
     tables, codes = params["tables"], params["codes"]

@@ -61,6 +61,21 @@ def test_offsets_default_to_ideal(tmp_path):
     assert list(link.load_parameters(path)["phase_offsets"]) == ["ideal"]
 
 
+def test_write_and_read_back(tmp_path):
+    case = link.load_parameters(CASE)
+    (tmp_path / "tables.json").write_text(CALIBRATION.read_text())
+    channels = {name: {"frequency_hz": list(freq), "s21_re": list(s21.real), "s21_im": list(s21.imag)}
+                for name, (freq, s21) in case["channels"].items()}
+    params = link.write_parameters(
+        tmp_path / "params.json", "tests/test_model_link.py", "ss",
+        {"cpad": 150e-15, "rjrms": 0.5e-12, "vnoise": 1.0e-3}, "tables.json", case["codes"],
+        case["step_s"], case["pulses"], channels, {"seed_7": [0.5, -0.5, 1.0, -1.0]})
+    assert params["corner"] == "ss"
+    assert np.array_equal(params["pulses"][31], case["pulses"][31])
+    assert params["phase_offsets"]["seed_7"][2] == pytest.approx(1e-12)
+    assert params["channels"]["short"][1][1] == case["channels"]["short"][1][1]
+
+
 def test_missing_file(tmp_path):
     with pytest.raises(ParameterError, match="absent.json: cannot read model parameters"):
         link.load_parameters(tmp_path / "absent.json")

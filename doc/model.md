@@ -69,6 +69,7 @@ load_tables checks every key, length and type of the tables described in the pla
 
 | Function | Returns |
 |---|---|
+| write_parameters(path, ...) | writes one corner's parameter file and reads it back |
 | load_parameters(path) | checked parameters with the calibration tables |
 | link_pulse(params, channel, boost_code) | time and link pulse at the receiver |
 | prbs_eye(time, pulse, offsets) | check_bits result with eye_height_mv |
