@@ -367,3 +367,34 @@ def test_bathtub_plot(tmp_path):
     link.plot_bathtub(path, {"rectangle": eye}, "bathtub of a clean rectangle")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
+
+
+def test_statistical_eye_matches_monte_carlo():
+    # random bits, noise and sampling jitter on a smooth pulse with skewed phases,
+    # counted at the left-edge cell where the model gives about 1e-2
+    time = np.arange(-400, 1200) * 0.25e-12
+    pulse = (0.1 * np.exp(-0.5 * (time / 20e-12) ** 2)
+             + 0.03 * np.exp(-0.5 * ((time - 70e-12) / 30e-12) ** 2)
+             - 0.01 * np.exp(-0.5 * ((time + 60e-12) / 20e-12) ** 2))
+    offsets = np.array([0.0, 3e-12, -1e-12, 1e-12])
+    rj, noise = 2e-12, 5e-3
+    eye = link.statistical_eye(time, pulse, rj, noise, offsets)
+    left = eye["time"] < 0
+    cell = np.flatnonzero(left)[np.argmin(np.abs(np.log10(eye["ber"][left]) + 2))]
+    t_sample = link.pulse_centre(time, pulse) + eye["time"][cell]
+
+    rng = np.random.default_rng(20261220)
+    count = 200000
+    bits = rng.choice([-1.0, 1.0], count)
+    m = np.arange(20, count - 20)
+    v = rng.normal(0, noise, len(m))
+    instant = t_sample + rng.normal(0, rj, len(m))
+    grid, pulses = link.phase_pulses(time, pulse, offsets)
+    for k in range(-20, 20):
+        phase = (m - k) % 4
+        for q in range(4):
+            chosen = phase == q
+            v[chosen] += bits[m - k][chosen] * np.interp(instant[chosen] + k * UI, grid, pulses[q],
+                                                         left=0.0, right=0.0)
+    errors = np.mean(np.sign(v) != bits[m])
+    assert errors == pytest.approx(eye["ber"][cell], abs=4 * np.sqrt(eye["ber"][cell] / len(m)))
