@@ -91,6 +91,8 @@ tests/test_model_chain.py runs the behavioural transmitter of benches/chain.py (
 | ngspice transient, long channel | 180.7 mV | 0.874 UI | 0 |
 | model, long channel | 181.8 mV | 0.875 UI | 0 |
 
+The statistical eye is checked the same way against a count. tests/test_model_link.py sends 200,000 random bits over a smooth three-UI pulse with skewed phases, 2 ps rms of sampling jitter and 5 mV rms of noise, and counts the errors at the cell where the model gives a BER of 1e-2. The count must lie within four standard deviations of the model.
+
 ## Limits
 
 The model is linear. It treats the channel ends as matched (S11 and S22 taken as zero) and ignores the driver's own reflection, which the 45 to 55 ohm impedance row keeps small. Edge offsets only move the transitions of each phase, and any change of pulse shape between phases is not modelled. No figure of the transistor slice is given here yet, because the command bench that characterises the blocks into a parameter file is not built.
