@@ -20,11 +20,11 @@ prbs_eye superposes the link pulse over the PRBS7 stream that the lane sends (me
 
 ## Statistical eye
 
-We sample two UI around the pulse peak in 256 cells. For a cell at time t and a bit of phase q, the cursor and the ISI terms h_k are read from the pulse of each bit's own phase. The error probability with Gaussian noise σv is
+We sample two UI around the pulse peak in 256 cells. For a cell at time t and a bit of phase q, the cursor and the ISI terms h_k are read from the pulse of each bit's own phase. With Gaussian noise σv and cursor c, the error probability is
 
 BER_q(t) = 2^−K Σ over patterns Q((c + Σ b_k h_k) / σ)
 
-where the K = 12 largest ISI terms of that cell are taken over all 4096 patterns and the rest are added to σ² as a Gaussian of the same variance. That is close for many small terms and overstates the far tail. Every bit is sampled at the same point of its UI, so the BER of a cell is the mean over the four phases. Random jitter is a Gaussian spread of the sampling instant with σt, applied by integrating the cell BER (constant across each cell) against the Gaussian. The width at 1e-12 runs from the lowest BER to the first cell on each side at or above 1e-12, with the crossing interpolated in log BER.
+The K = 12 largest ISI terms of that cell are taken over all 4096 patterns. The smaller ones are treated as a Gaussian of the same variance, so σ² is σv² plus the sum of their squares. That is close for many small terms and overstates the far tail. Every bit is sampled at the same point of its UI, so the BER of a cell is the mean over the four phases. Random jitter is a Gaussian spread of the sampling instant with σt, applied by integrating the cell BER (constant across each cell) against the Gaussian. The width at 1e-12 runs from the lowest BER to the first cell on each side at or above 1e-12, with the crossing interpolated in log BER.
 
 Note that for clean NRZ with jitter alone the 1e-12 point sits Q⁻¹(2e-12) = 6.94 σt inside each edge, not Q⁻¹(1e-12) = 7.03 σt, because only half of the bits have a transition there. With σt = 0.5 ps a one-UI eye therefore closes to 1 − 2 × 6.94 × 0.5 / 62.5 = 0.889 UI, which is what tests/test_model_link.py checks.
 
