@@ -11,8 +11,12 @@ Vtp tp_source 0 PWL(0 0 300p 0 320p {vdd} 357.5p {vdd} 377.5p 0
 Vtn tn_source 0 PWL(0 0 100p 0 120p {vdd} 157.5p {vdd} 177.5p 0
 + 700p 0 720p {vdd} 757.5p {vdd} 777.5p 0
 + 825p 0 845p {vdd} 882.5p {vdd} 902.5p 0)
-Rtp tp_source tp 200
-Rtn tn_source tn 200
+Rtp tp_source tp {200*rscale}
+Rtn tn_source tn {200*rscale}
+
+* toggle_gen output wires
+Cw_tp tp vss {cwire*wirescale*cscale}
+Cw_tn tn vss {cwire*wirescale*cscale}
 
 Xdut vdd vss tp tn sp sn sr_latch
 

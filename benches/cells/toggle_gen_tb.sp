@@ -62,14 +62,24 @@ Vrzn3 rzn3_source 0 PWL(0 0 287.5p 0 302.5p {vdd} 412.5p {vdd} 427.5p 0
 + 3537.5p 0 3552.5p {vdd} 3662.5p {vdd} 3677.5p 0 3787.5p 0 3802.5p {vdd} 3912.5p {vdd} 3927.5p 0
 + 4037.5p 0 4052.5p {vdd} 4162.5p {vdd} 4177.5p 0 5787.5p 0 5802.5p {vdd} 5912.5p {vdd} 5927.5p 0
 + 6037.5p 0 6052.5p {vdd} 6162.5p {vdd} 6177.5p 0 6287.5p 0 6302.5p {vdd} 6412.5p {vdd} 6427.5p 0)
-Rrzp0 rzp0_source rzp0 300
-Rrzp1 rzp1_source rzp1 300
-Rrzp2 rzp2_source rzp2 300
-Rrzp3 rzp3_source rzp3 300
-Rrzn0 rzn0_source rzn0 300
-Rrzn1 rzn1_source rzn1 300
-Rrzn2 rzn2_source rzn2 300
-Rrzn3 rzn3_source rzn3 300
+Rrzp0 rzp0_source rzp0 {300*rscale}
+Rrzp1 rzp1_source rzp1 {300*rscale}
+Rrzp2 rzp2_source rzp2 {300*rscale}
+Rrzp3 rzp3_source rzp3 {300*rscale}
+Rrzn0 rzn0_source rzn0 {300*rscale}
+Rrzn1 rzn1_source rzn1 {300*rscale}
+Rrzn2 rzn2_source rzn2 {300*rscale}
+Rrzn3 rzn3_source rzn3 {300*rscale}
+
+* rz_flop output wires
+Cw_rzp0 rzp0 vss {cwire*wirescale*cscale}
+Cw_rzp1 rzp1 vss {cwire*wirescale*cscale}
+Cw_rzp2 rzp2 vss {cwire*wirescale*cscale}
+Cw_rzp3 rzp3 vss {cwire*wirescale*cscale}
+Cw_rzn0 rzn0 vss {cwire*wirescale*cscale}
+Cw_rzn1 rzn1 vss {cwire*wirescale*cscale}
+Cw_rzn2 rzn2 vss {cwire*wirescale*cscale}
+Cw_rzn3 rzn3 vss {cwire*wirescale*cscale}
 
 Xdut vdd vss rzp0 rzp1 rzp2 rzp3 rzn0 rzn1 rzn2 rzn3 tp tn toggle_gen
 Xlatch vdd vss tp tn sp sn sr_latch
