@@ -120,14 +120,14 @@ module tx_cal_seq
            (state == StBcalN);
   endfunction
 
-  function automatic logic [6:0] bump7(logic [6:0] code, logic up);
+  function automatic logic [6:0] next_code7(logic [6:0] code, logic up);
     if (up) begin
       return (code == 7'd127) ? code : code + 7'd1;
     end
     return (code == 7'd0) ? code : code - 7'd1;
   endfunction
 
-  function automatic logic [4:0] bump5(logic [4:0] code, logic up);
+  function automatic logic [4:0] next_code5(logic [4:0] code, logic up);
     if (up) begin
       return (code == 5'd31) ? code : code + 5'd1;
     end
@@ -212,11 +212,11 @@ module tx_cal_seq
         // Move the code under search
         if (move) begin
           unique case (step)
-            StepPcode: rep_pcode_d  = bump7(rep_pcode_q, raise);
-            StepNcode: rep_ncode_d  = bump7(rep_ncode_q, raise);
-            StepBcalP: rep_bcal_p_d = bump5(rep_bcal_p_q, raise);
-            StepBcalN: rep_bcal_n_d = bump5(rep_bcal_n_q, raise);
-            default:   trim_d       = bump5(trim_q, raise);
+            StepPcode: rep_pcode_d  = next_code7(rep_pcode_q, raise);
+            StepNcode: rep_ncode_d  = next_code7(rep_ncode_q, raise);
+            StepBcalP: rep_bcal_p_d = next_code5(rep_bcal_p_q, raise);
+            StepBcalN: rep_bcal_n_d = next_code5(rep_bcal_n_q, raise);
+            default:   trim_d       = next_code5(trim_q, raise);
           endcase
         end
 
