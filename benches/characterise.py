@@ -1,0 +1,561 @@
+"""Characterisation of one corner's transistor blocks into the link model's parameter file."""
+
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+import link  # noqa: E402
+import measure  # noqa: E402
+import mismatch  # noqa: E402
+from measure import UI, MeasureError  # noqa: E402
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SETTINGS = tomllib.loads((ROOT / "benches" / "lane.toml").read_text())
+
+BOOST_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+PHASE_SEEDS = tuple(mismatch.SEEDS[:8])
+PHASE_SEED_CORNERS = ("ss",)
+PHASE_BITS = 48
+WORKERS = 2
+
+# leaf cells of the data path, which the slice decks need from $SIGNOFF_NETLIST
+SLICE_LEVELS = ("spice/serializer.sp", "spice/driver.sp", "spice/tx_analog.sp")
+
+# Isolated ones every 9 UI: 9 is 1 mod 4, so four ones fall on the four
+# phases in turn. The pad pulse has died to 0.01 mV of its 330 mV peak 6 UI
+# after its start at tt.
+PULSE_SPACING = 9
+PULSE_ONES = 4
+PULSE_BEFORE_UI = 2
+PULSE_AFTER_UI = 6
+STEP = UI / 128
+
+# the first data bit reaches d[7:0] after the supply ramp and the bias lines have settled
+SETTLE_NS = 1.5
+# time from d[7:0] to the pads (7.5 UI at tt) with margin for ss
+LATENCY_UI = 12
+# d[7:0] changes this long after the falling edge of ck2, as a kit flop launching on that edge would
+LAUNCH_PS = 40
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# Corner
+
+def environment():
+    """Names and corner parameters that signoff sets for a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise CharacteriseError(f"not run by signoff: {', '.join(missing)} unset")
+    env = {name: os.environ[name] for name in names}
+    for key in ("cpad", "rjrms", "vnoise", "sigvt"):
+        name = f"SIGNOFF_{key.upper()}"
+        try:
+            env[key] = float(os.environ[name])
+        except KeyError:
+            raise CharacteriseError(f"corner parameter {name} is unset") from None
+        except ValueError:
+            raise CharacteriseError(f"corner parameter {name} is not a number: {os.environ[name]!r}") from None
+    return env
+
+
+# Calibration tables and the codes of the logic
+
+def calibrate(env, folder):
+    """Calibration tables of the corner from the calibration cells, and the codes the RTL finds on them.
+
+    Returns the tables file and the codes (pcode, ncode, bcal_p, bcal_n).
+    """
+    folder = Path(folder)
+    try:
+        import calibration_tables
+    except ModuleNotFoundError as error:
+        if error.name != "calibration_tables":
+            raise
+        raise CharacteriseError("benches/calibration_tables.py is not in the tree, so the corner has "
+                                "no calibration tables and no codes") from None
+    tables = Path(calibration_tables.write_tables(env, folder / "tables"))
+    codes = find_codes(tables, folder / "logic")
+    return tables, codes
+
+
+def find_codes(tables, folder):
+    """One calibration of the RTL in Icarus on the tables (the logic bench's --codes mode)."""
+    import logic
+
+    try:
+        found = logic.run_codes(Path(folder).resolve(), tables)
+    except logic.BenchError as error:
+        raise CharacteriseError(f"RTL calibration: {error}") from None
+    return checked_codes(found)
+
+
+def checked_codes(found):
+    """The four codes of a finished calibration; a time-out or a missing code fails."""
+    limits = {"pcode": 128, "ncode": 128, "bcal_p": 32, "bcal_n": 32}
+    missing = [name for name in limits if name not in found]
+    if missing:
+        raise CharacteriseError(f"the RTL calibration gave no {', '.join(missing)}")
+    if not found.get("ready") or found.get("timed_out_steps"):
+        steps = ", ".join(found.get("timed_out_steps") or []) or "none named"
+        raise CharacteriseError(f"the RTL calibration did not finish (expired steps: {steps})")
+    codes = {}
+    for name, count in limits.items():
+        value = found[name]
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < count:
+            raise CharacteriseError(f"the RTL calibration gave {name} = {value!r}")
+        codes[name] = value
+    return codes
+
+
+# Netlists
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Definitions of a netlist by name, each as its own text."""
+    found, name, block = {}, None, []
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            name, block = words[1], [line]
+        elif name is not None:
+            block.append(line)
+            if keyword == ".ends":
+                found[name] = "\n".join(block) + "\n"
+                name = None
+    if name is not None:
+        raise CharacteriseError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def unique_instances(cells, levels):
+    """Give every leaf instance of the levels above its own copy of the leaf definition.
+
+    mismatch.apply draws one offset for each device of a definition, so four
+    rz_flop instances would share theirs. A copy for each instance (named
+    cell__parent__instance) gives every phase its own draws.
+    """
+    leaves = subcircuits(cells)
+    copies, rewritten = [], []
+    for text in levels:
+        parent = ""
+        out = []
+        for line in logical_lines(text):
+            words = line.split()
+            keyword = words[0].lower() if words else ""
+            if keyword == ".subckt":
+                parent = words[1]
+            if keyword.startswith("x"):
+                plain = [w for w in words[1:] if "=" not in w]
+                cell = plain[-1] if plain else ""
+                if cell in leaves:
+                    unique = f"{cell}__{parent}__{words[0].lower()}"
+                    copies.append(re.sub(rf"^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{unique}",
+                                         leaves[cell], count=1, flags=re.IGNORECASE | re.MULTILINE))
+                    index = len(words) - 1 - words[::-1].index(cell)
+                    words[index] = unique
+                    line = " ".join(words)
+            out.append(line)
+        rewritten.append("\n".join(out) + "\n")
+    return "".join(copies) + "".join(rewritten)
+
+
+def slice_netlist(env, seed=None):
+    """Leaf cells and the levels above them for one mismatch seed (nominal for None)."""
+    cells = Path(env["SIGNOFF_NETLIST"]).read_text()
+    levels = []
+    for path in SLICE_LEVELS:
+        full = ROOT / path
+        if not full.exists():
+            raise CharacteriseError(f"{path} is missing")
+        levels.append(full.read_text())
+    if seed in (None, mismatch.NOMINAL):
+        return cells + "".join(levels)
+    return mismatch.apply(unique_instances(cells, levels), seed, env["sigvt"])
+
+
+# Decks
+
+def tie(value, width):
+    return " ".join("vdd" if (value >> b) & 1 else "vss" for b in range(width))
+
+
+def data_levels(serial, cycles):
+    """Level of d[j] in each ck2 cycle: serial bit 8m + j goes out on d[j] in cycle m."""
+    padded = np.zeros(8 * cycles, dtype=int)
+    count = min(len(serial), 8 * cycles)
+    padded[:count] = serial[:count]
+    return padded.reshape(cycles, 8).T
+
+
+def lead_cycles():
+    """ck2 cycles on d[7:0] ahead of the pattern, which starts after SETTLE_NS."""
+    first_fall = SETTINGS["clocks"]["ck2_first_rise_ps"] * 1e-12 + 250e-12
+    return int(np.ceil((SETTLE_NS * 1e-9 - first_fall - LAUNCH_PS * 1e-12) / 500e-12)) + 1
+
+
+def run_length(bits):
+    """Stop time of a deck whose pattern holds this many bits."""
+    first_fall = SETTINGS["clocks"]["ck2_first_rise_ps"] * 1e-12 + 250e-12
+    t_data = first_fall + LAUNCH_PS * 1e-12 + 500e-12 * (lead_cycles() - 1)
+    return t_data + (bits + LATENCY_UI) * UI
+
+
+def slice_copy(name, env, codes, boost, serial, t_stop):
+    """One tx_analog with its own bench sources and pads; node names end in _name.
+
+    Returns the lines and the time at which serial bit 0 leaves the bench sources.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    clocks = SETTINGS["clocks"]
+    edge = clocks["edge_ps"] * 1e-12
+    first = clocks["ck2_first_rise_ps"] * 1e-12
+    phase = clocks["ck4_phase_ps"] * 1e-12
+    r_clock = clocks["source_ohm"]
+    r_data = SETTINGS["stream"]["source_ohm"]
+
+    lines = [f"* slice {name}, boost code {boost}"]
+    half2, half4 = 250e-12, 125e-12
+    clock_list = [("ck2", first), ("ck2b", first + half2)]
+    clock_list += [(f"ck4_{deg}", first + phase + k * UI) for k, deg in enumerate((0, 90, 180, 270))]
+    for clock, delay in clock_list:
+        period = 500e-12 if clock.startswith("ck2") else 250e-12
+        high = (half2 if clock.startswith("ck2") else half4) - edge
+        lines.append(f"v{clock}_{name} {clock}_{name}_src 0 pulse(0 {vdd:g} {delay:.6e} {edge:.3e} "
+                     f"{edge:.3e} {high:.6e} {period:.6e})")
+        lines.append(f"r{clock}_{name} {clock}_{name}_src {clock}_{name} {r_clock:g}")
+
+    t_first_fall = first + half2
+    cycles = int(np.ceil((t_stop - t_first_fall) / 500e-12)) + 1
+    times = t_first_fall + LAUNCH_PS * 1e-12 + 500e-12 * (np.arange(cycles) - 1)
+    times[0] = 0.0
+    start = lead_cycles()
+    levels = data_levels(sent_stream(serial, t_stop), cycles)
+    for j in range(8):
+        lines += lane.bits_to_pwl(f"d{j}_{name}", f"d{j}_{name}", list(levels[j]), times, vdd, edge, r_data)
+
+    d = " ".join(f"d{j}_{name}" for j in range(8))
+    ck = " ".join(f"{clock}_{name}" for clock, _ in clock_list)
+    lines += [
+        f"xtx_{name} vdd vss {d} {ck}",
+        f"+ {tie(codes['pcode'], 7)}",
+        f"+ {tie(codes['ncode'], 7)}",
+        f"+ {tie(boost, 5)}",
+        f"+ {tie(codes['bcal_p'], 5)} {tie(codes['bcal_n'], 5)}",
+        f"+ txp_{name} txn_{name} tx_analog",
+        f"cpad_txp_{name} txp_{name} 0 {{cpad}}",
+        f"cpad_txn_{name} txn_{name} 0 {{cpad}}",
+        f"rterm_p_{name} txp_{name} cm_{name} 50",
+        f"rterm_n_{name} txn_{name} cm_{name} 50",
+        f"cterm_{name} cm_{name} 0 10p",
+    ]
+    return lines, t_first_fall + LAUNCH_PS * 1e-12 + 500e-12 * (start - 1)
+
+
+def sent_stream(serial, t_stop):
+    """Every bit that d[7:0] carries in a deck: the lead, the pattern and zeros after it.
+
+    The SR latch powers up in either state and zeros never toggle it, so a
+    single one in the last lead cycle puts the pads in the zero state first.
+    """
+    count = 8 * int(np.ceil(t_stop / 500e-12)) + 8
+    sent = np.zeros(count, dtype=int)
+    lead = 8 * lead_cycles()
+    sent[lead - 8] = 1
+    sent[lead:lead + len(serial)] = serial
+    return sent
+
+
+def slice_deck(title, env, netlist_file, copies, t_stop):
+    """Deck of several slice copies; copies maps a name to its lines from slice_copy."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {netlist_file}", ""]
+    # the slice powers up from zero, as in the lane
+    lines += ["vdd vdd 0 pwl(0 0 200p {vdd})", "vvss vss 0 0", ""]
+    for copy in copies.values():
+        lines += copy + [""]
+    probes = " ".join(f"v(txp_{name}) v(txn_{name})" for name in copies)
+    lines += [
+        f".tran {STEP:.6e} {t_stop:.6e} 0 {SETTINGS['solver']['max_step_ps']:g}p uic",
+        ".option method=gear maxord=2 rshunt=1e9" + (" klu" if SETTINGS["solver"]["klu"] else ""),
+        f".save {probes}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "run",
+        "linearize",
+        f"wrdata pads.txt {probes}",
+        "echo slice_transient_done",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, deck, t_stop, names):
+    """Run one deck in its own folder; returns CPU seconds and the differential pad of each copy."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    (folder / "slice.sp").write_text(deck)
+    with open(folder / "slice.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "slice.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    text = (folder / "slice.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if code != 0 or "slice_transient_done" not in text or errors:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise CharacteriseError(f"ngspice did not finish {folder / 'slice.sp'} (exit {code}):\n{tail}")
+    columns = ["time"] + [f"v(tx{side}_{name})" for name in names for side in "pn"]
+    try:
+        data = measure.read_wrdata(folder / "pads.txt", columns)
+        # linearize can end one step short of the stop time
+        measure.check_complete(data["time"], t_stop - 2 * STEP)
+    except MeasureError as error:
+        raise CharacteriseError(str(error)) from None
+    pads = {name: data[f"v(txp_{name})"] - data[f"v(txn_{name})"] for name in names}
+    return usage.ru_utime + usage.ru_stime, data["time"], pads
+
+
+def run_decks(jobs):
+    """Run (folder, deck, t_stop, names) jobs, at most WORKERS at a time, in order of the jobs."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda job: run_deck(*job), jobs))
+
+
+# Pad pulses
+
+def isolated_ones(spacing=PULSE_SPACING, ones=PULSE_ONES):
+    """Serial pattern of zeros with a one every spacing bits, a spacing of zeros at each end."""
+    serial = np.zeros(spacing * (ones + 1), dtype=int)
+    serial[spacing * np.arange(1, ones + 1)] = 1
+    return serial
+
+
+def grid_of_ones(time, diff, serial, t_data, ui=UI):
+    """Centre time of serial bit 0 at the pad, from the crossings around the isolated ones.
+
+    t_data is when bit 0 left the bench sources. Every one must show exactly
+    one rising and one falling crossing, a UI apart within a quarter UI.
+    """
+    ones = np.flatnonzero(serial)
+    if len(ones) == 0:
+        raise CharacteriseError("the pattern holds no isolated one")
+    # The lead's one leaves 8 UI ahead of bit 0 and the pattern's first one
+    # ones[0] UI behind it, so this split holds for pad latencies up to
+    # ones[0] + 6 UI.
+    t_split = t_data + (ones[0] - 1) * ui
+    rising = measure.crossings(time, diff, 0.0, 1)
+    falling = measure.crossings(time, diff, 0.0, -1)
+    rising = rising[rising > t_split]
+    falling = falling[falling > t_split]
+    if len(rising) != len(ones) or len(falling) != len(ones):
+        raise CharacteriseError(f"the pad crossed zero {len(rising)} times upward and {len(falling)} "
+                                f"times downward for {len(ones)} isolated ones")
+    widths = falling - rising
+    if np.any(np.abs(widths - ui) > ui / 4):
+        raise CharacteriseError(f"isolated ones of {', '.join(f'{w * 1e12:.1f}' for w in widths)} ps "
+                                "at the pad instead of one UI")
+    # the middle of each one, less its place in the pattern, averaged over the four phases
+    centres = 0.5 * (rising + falling) - ones * ui
+    if np.ptp(centres) > ui / 4:
+        raise CharacteriseError(f"the isolated ones reach the pad {np.ptp(centres) * 1e12:.1f} ps off "
+                                "their places in the pattern, so the bit order on d[7:0] is wrong")
+    return float(np.mean(centres))
+
+
+def cut_pulse(time, diff, serial, t_bit0, step=STEP, before=PULSE_BEFORE_UI, after=PULSE_AFTER_UI,
+              ui=UI):
+    """Pad pulse of one bit: the isolated ones averaged over their phases, less the zero level.
+
+    Each one is cut from before UI ahead of its own start to after UI behind
+    it, on the grid of t_bit0 (the centre of serial bit 0). The zero level is
+    the mean over the UI ahead of each window, and the pulse is half of the
+    difference, as a +-1 stream of that pulse swings the full pad signal.
+    """
+    ones = np.flatnonzero(serial)
+    if len(ones) == 0:
+        raise CharacteriseError("the pattern holds no isolated one")
+    gaps = np.diff(np.concatenate(([-np.inf], ones, [np.inf])))
+    if np.any(gaps[:-1] <= before + 1) or np.any(gaps[1:] <= after):
+        raise CharacteriseError(f"the ones of the pattern are closer than {before + 1} bits ahead or "
+                                f"{after} bits behind, so their windows overlap")
+    samples = int(round((before + after) * ui / step))
+    offsets = step * np.arange(samples)
+    pulses = []
+    for n in ones:
+        t_start = t_bit0 + (n - 0.5 - before) * ui
+        if t_start - ui < time[0] or t_start + offsets[-1] > time[-1]:
+            raise CharacteriseError(f"the window of the one at bit {n} runs off the record")
+        zero = np.mean(np.interp(t_start - ui + offsets[offsets < ui], time, diff))
+        pulses.append(0.5 * (np.interp(t_start + offsets, time, diff) - zero))
+    pulse = np.mean(pulses, axis=0)
+    if not np.all(np.isfinite(pulse)) or not pulse.max() > -pulse.min():
+        raise CharacteriseError("the cut pulse is not positive at its peak, so the pads are swapped or dead")
+    return pulse
+
+
+def pad_pulses(env, folder, codes, boost_codes=BOOST_CODES, copies_per_deck=1):
+    """Pad pulse of each boost code at the given codes, from isolated ones on the real serialiser.
+
+    Returns the sample step, the pulses by boost code, the edge offsets of
+    the four phases (ps) from the first code's copy, and the CPU seconds.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "slice_nominal.sp"
+    netlist.write_text(slice_netlist(env))
+    serial = isolated_ones()
+    t_stop = run_length(len(serial))
+
+    boost_codes = list(boost_codes)
+    per_deck = copies_per_deck
+    groups = [boost_codes[k:k + per_deck] for k in range(0, len(boost_codes), per_deck)]
+    jobs, starts = [], {}
+    for group in groups:
+        copies = {}
+        for boost in group:
+            name = f"boost{boost}"
+            copies[name], starts[boost] = slice_copy(name, env, codes, boost, serial, t_stop)
+        title = f"toggletx pad pulses at boost codes {', '.join(map(str, group))}"
+        jobs.append((folder / f"pulses_{'_'.join(map(str, group))}", slice_deck(title, env, netlist, copies, t_stop),
+                     t_stop, list(copies)))
+
+    pulses, cpu, offsets = {}, 0.0, None
+    for group, (seconds, time, pads) in zip(groups, run_decks(jobs)):
+        cpu += seconds
+        for boost in group:
+            diff = pads[f"boost{boost}"]
+            t_bit0 = grid_of_ones(time, diff, serial, starts[boost])
+            pulses[boost] = cut_pulse(time, diff, serial, t_bit0)
+            if offsets is None:
+                offsets = one_edge_phases(time, diff, serial, t_bit0)
+    return STEP, pulses, offsets, cpu
+
+
+def one_edge_phases(time, diff, serial, t_bit0):
+    """Edge offsets (ps) of the four phases from the crossings of the isolated ones."""
+    try:
+        values, _ = measure.pad_edge_phases(time, diff, serial, t_bit0, 1, len(serial) - 1)
+    except MeasureError as error:
+        raise CharacteriseError(f"pad edges of the isolated ones: {error}") from None
+    return [float(v * 1e12) for v in values]
+
+
+# Edge times of the four phases
+
+def phase_offsets(env, folder, codes, boost, seeds=PHASE_SEEDS, bits=PHASE_BITS):
+    """Edge offsets (ps) of the four phases at the pads for each mismatch seed, on PRBS7.
+
+    Returns the offsets by seed and the CPU seconds.
+    """
+    folder = Path(folder).resolve()
+    serial = measure.prbs7(bits, lane.SEED_ALL_ONES)
+    t_stop = run_length(bits)
+    jobs, starts = [], {}
+    for seed in seeds:
+        netlist = folder / seed / "slice.sp.inc"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(slice_netlist(env, seed))
+        lines, starts[seed] = slice_copy("pads", env, codes, boost, serial, t_stop)
+        title = f"toggletx pad edges of the four phases, mismatch {seed}"
+        jobs.append((folder / seed, slice_deck(title, env, netlist, {"pads": lines}, t_stop), t_stop,
+                     ["pads"]))
+    offsets, cpu = {}, 0.0
+    for seed, (seconds, time, pads) in zip(seeds, run_decks(jobs)):
+        cpu += seconds
+        offsets[seed] = prbs_edge_phases(time, pads["pads"], sent_stream(serial, t_stop), starts[seed])
+    return offsets, cpu
+
+
+def prbs_edge_phases(time, diff, sent, t_data, ui=UI):
+    """Edge offsets (ps) of the four phases over every bit the pad carried after t_data."""
+    t_end = time[-1] - 2 * ui
+    t_begin = t_data + 2 * ui
+    try:
+        result = measure.check_bits(time, diff, sent, t_begin, t_end, ui)
+    except MeasureError as error:
+        raise CharacteriseError(f"PRBS7 at the pad: {error}") from None
+    if result["bit_errors"]:
+        raise CharacteriseError(f"{result['bit_errors']} of {result['bits_checked']} PRBS7 bits wrong at the pad")
+    t_bit0 = result["t_first"] - result["offset"] * ui
+    first = result["offset"]
+    last = first + result["bits_checked"] - 1
+    try:
+        values, _ = measure.pad_edge_phases(time, diff, sent, t_bit0, first, last, ui)
+    except MeasureError as error:
+        raise CharacteriseError(f"pad edges: {error}") from None
+    return [float(v * 1e12) for v in values]
+
+
+# Parameter file
+
+def parameters(env, path, tables, codes, step, pulses, channels, offsets=None):
+    """Write the corner's parameter file beside a copy of its tables and read it back."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tables = Path(tables)
+    local = path.parent / f"calibration_{env['SIGNOFF_CORNER']}.json"
+    if tables.resolve() != local.resolve():
+        local.write_text(tables.read_text())
+    try:
+        return link.write_parameters(path, "benches/characterise.py", env["SIGNOFF_CORNER"], env, local.name,
+                                     codes, step, pulses, channels, offsets)
+    except link.ParameterError as error:
+        raise CharacteriseError(str(error)) from None
+
+
+def characterise(env, folder, seeds=None, boost_codes=BOOST_CODES):
+    """Tables, codes, pad pulses, channel S21 and phase offsets of one corner, as a parameter file.
+
+    seeds None takes the corner's default: the mismatch seeds at ss, the
+    nominal offsets of the isolated ones elsewhere. An empty tuple gives the
+    nominal characterisation that the lane reuses.
+    """
+    folder = Path(folder)
+    cpu = {}
+    tables, codes = calibrate(env, folder)
+    step, pulses, nominal, cpu["pulses"] = pad_pulses(env, folder / "pulses", codes, boost_codes)
+    channels = link.channel_s21(folder / "channels")
+    if seeds is None:
+        seeds = PHASE_SEEDS if env["SIGNOFF_CORNER"] in PHASE_SEED_CORNERS else ()
+
+    offsets = {mismatch.NOMINAL: nominal}
+    if seeds:
+        params = parameters(env, folder / "nominal.json", tables, codes, step, pulses, channels, offsets)
+        boost, _ = link.best_boost_code(params, "long")
+        offsets, cpu["phases"] = phase_offsets(env, folder / "phases", codes, boost, seeds)
+    params = parameters(env, folder / f"model_{env['SIGNOFF_CORNER']}.json", tables, codes, step, pulses,
+                        channels, offsets)
+    return params, codes, cpu

@@ -1,0 +1,329 @@
+"""Pulse cutting, edge phases, netlist copies and parameter assembly of the characterisation."""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import characterise
+import link
+import mismatch
+from characterise import STEP, UI, CharacteriseError
+
+CALIBRATION = Path(__file__).parent / "cases" / "model_calibration_tt.json"
+ZERO_LEVEL = -0.2
+CODES = {"pcode": 83, "ncode": 81, "bcal_p": 15, "bcal_n": 13}
+
+
+def known_pulse(t):
+    """Pad pulse starting at t = 0: 0.3 V for one UI with 10 ps edges, then -0.1 V for one UI."""
+    def ramp(t0):
+        return np.clip((t - t0) / 10e-12 + 0.5, 0.0, 1.0)
+    return 0.3 * (ramp(0.0) - ramp(UI)) - 0.1 * (ramp(UI) - ramp(2 * UI))
+
+
+def plain_nrz(t):
+    return -ZERO_LEVEL * (np.clip(t / 10e-12 + 0.5, 0.0, 1.0) - np.clip((t - UI) / 10e-12 + 0.5, 0.0, 1.0))
+
+
+def pad_wave(serial, t_bit0, pulse=known_pulse, offsets=(0.0,) * 4):
+    """Differential pad of a 0/1 pattern as a sum of +-pulses, bit n starting at t_bit0 + (n - 0.5) UI.
+
+    A bit of phase q starts late by offsets[q] and ends on the next phase's edge.
+    """
+    time = np.arange(0.0, t_bit0 + (len(serial) + 4) * UI, STEP / 2)
+    wave = np.full_like(time, ZERO_LEVEL)
+    for n, bit in enumerate(serial):
+        if bit:
+            start = t_bit0 + (n - 0.5) * UI + offsets[n % 4]
+            end = t_bit0 + (n + 0.5) * UI + offsets[(n + 1) % 4]
+            # stretch the pulse's first UI to the bit's own length
+            t = time - start
+            t = np.where(t < UI, t * UI / (end - start), t - (end - start) + UI)
+            wave += 2 * pulse(t)
+    return time, wave
+
+
+# Cutting the pulse
+
+def test_cut_pulse_returns_the_known_pulse():
+    serial = characterise.isolated_ones()
+    t_bit0 = 0.5e-9
+    time, wave = pad_wave(serial, t_bit0)
+    found = characterise.cut_pulse(time, wave, serial, t_bit0)
+    t = STEP * np.arange(len(found)) - characterise.PULSE_BEFORE_UI * UI
+    assert len(found) == round((characterise.PULSE_BEFORE_UI + characterise.PULSE_AFTER_UI) * UI / STEP)
+    assert np.max(np.abs(found - known_pulse(t))) < 1e-3
+    # the zero level is taken off, and the pulse is half the swing of the one
+    assert found.max() == pytest.approx(0.3, abs=1e-3)
+    assert found.min() == pytest.approx(-0.1, abs=1e-3)
+
+
+def test_grid_of_ones_finds_bit_zero_and_the_late_phase():
+    serial = characterise.isolated_ones()
+    t_bit0 = 0.5e-9
+    time, wave = pad_wave(serial, t_bit0, offsets=(0.0, 0.0, 4e-12, 0.0))
+    found = characterise.grid_of_ones(time, wave, serial, 0.1e-9)
+    # Phase 2 late by 4 ps moves the start of one of the four ones and the end of
+    # another, so the mean centre is 1 ps late. The rise from -0.2 V to 0.4 V
+    # crosses zero a sixth of its 10 ps early, which moves the centres by -0.83 ps.
+    assert found == pytest.approx(t_bit0 + 1e-12 - 10e-12 / 12, abs=0.05e-12)
+    offsets = characterise.one_edge_phases(time, wave, serial, found)
+    assert offsets[2] == pytest.approx(3.0, abs=0.2)
+    assert max(offsets) == offsets[2]
+    assert np.sum(offsets) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("late", (0, 3))
+def test_one_edge_phases_picks_the_late_phase_in_either_place(late):
+    serial = characterise.isolated_ones()
+    offsets = [0.0] * 4
+    offsets[late] = 2e-12
+    time, wave = pad_wave(serial, 0.5e-9, offsets=offsets)
+    t_bit0 = characterise.grid_of_ones(time, wave, serial, 0.1e-9)
+    found = characterise.one_edge_phases(time, wave, serial, t_bit0)
+    assert int(np.argmax(found)) == late
+    assert found[late] == pytest.approx(1.5, abs=0.2)
+
+
+def test_cut_pulse_fails_on_overlapping_windows():
+    serial = characterise.isolated_ones(spacing=5)
+    time, wave = pad_wave(serial, 0.5e-9)
+    with pytest.raises(CharacteriseError, match="overlap"):
+        characterise.cut_pulse(time, wave, serial, 0.5e-9)
+
+
+def test_cut_pulse_fails_when_the_record_ends_early():
+    serial = characterise.isolated_ones()
+    time, wave = pad_wave(serial, 0.5e-9)
+    keep = time < time[-1] - 10 * UI
+    with pytest.raises(CharacteriseError, match="runs off the record"):
+        characterise.cut_pulse(time[keep], wave[keep], serial, 0.5e-9)
+
+
+def test_cut_pulse_fails_on_an_inverted_pad():
+    serial = characterise.isolated_ones()
+    time, wave = pad_wave(serial, 0.5e-9)
+    with pytest.raises(CharacteriseError, match="not positive at its peak"):
+        characterise.cut_pulse(time, -wave + 2 * ZERO_LEVEL, serial, 0.5e-9)
+
+
+def test_grid_of_ones_fails_on_a_missing_one():
+    serial = characterise.isolated_ones()
+    sent = serial.copy()
+    sent[np.flatnonzero(sent)[-1]] = 0
+    time, wave = pad_wave(sent, 0.5e-9)
+    with pytest.raises(CharacteriseError, match="isolated ones"):
+        characterise.grid_of_ones(time, wave, serial, 0.1e-9)
+
+
+def test_grid_of_ones_fails_on_a_wrong_bit_order():
+    serial = characterise.isolated_ones()
+    sent = np.zeros_like(serial)
+    ones = np.flatnonzero(serial)
+    # the third one four bits early, as a swap of d[k] and d[k+4] would put it
+    ones[2] -= 4
+    sent[ones] = 1
+    time, wave = pad_wave(sent, 0.5e-9)
+    with pytest.raises(CharacteriseError, match="bit order"):
+        characterise.grid_of_ones(time, wave, serial, 0.1e-9)
+
+
+def test_grid_of_ones_fails_on_a_garbled_pad():
+    serial = characterise.isolated_ones()
+    time, wave = pad_wave(serial, 0.5e-9)
+    wave[len(wave) // 2:] = ZERO_LEVEL
+    with pytest.raises(CharacteriseError):
+        characterise.grid_of_ones(time, wave, serial, 0.1e-9)
+
+
+# Edge phases on PRBS7
+
+def test_prbs_edge_phases_finds_each_late_phase():
+    serial = characterise.measure.prbs7(48)
+    sent = np.concatenate((np.zeros(16, dtype=int), serial, np.zeros(16, dtype=int)))
+    offsets = (1e-12, -2e-12, 0.0, 1e-12)
+    # plain NRZ, because a post-cursor would move the crossings with the pattern
+    time, wave = pad_wave(sent, 0.3e-9, plain_nrz, offsets)
+    # the stream on d[7:0] runs on after the record ends
+    found = characterise.prbs_edge_phases(time, wave, np.concatenate((sent, np.zeros(16, dtype=int))), 0.1e-9)
+    assert found == pytest.approx([1.0, -2.0, 0.0, 1.0], abs=0.15)
+
+
+def test_prbs_edge_phases_fails_on_a_wrong_bit():
+    serial = characterise.measure.prbs7(48)
+    sent = np.concatenate((np.zeros(16, dtype=int), serial, np.zeros(16, dtype=int)))
+    time, wave = pad_wave(sent, 0.3e-9)
+    garbled = np.concatenate((sent, np.zeros(16, dtype=int)))
+    garbled[40] ^= 1
+    with pytest.raises(CharacteriseError, match="wrong at the pad"):
+        characterise.prbs_edge_phases(time, wave, garbled, 0.1e-9)
+
+
+# Data on d[7:0]
+
+def test_serial_bits_go_out_in_order_on_d():
+    serial = np.arange(16) % 3 == 0
+    levels = characterise.data_levels(serial.astype(int), 3)
+    assert levels.shape == (8, 3)
+    assert list(levels[:, 0]) == [1, 0, 0, 1, 0, 0, 1, 0]
+    assert list(levels[:, 1]) == [0, 1, 0, 0, 1, 0, 0, 1]
+    assert list(levels[:, 2]) == [0] * 8
+
+
+def test_sent_stream_holds_the_pattern_after_the_lead():
+    serial = np.array([1, 0, 1, 1])
+    sent = characterise.sent_stream(serial, 3e-9)
+    lead = 8 * characterise.lead_cycles()
+    assert list(sent[lead:lead + 4]) == [1, 0, 1, 1]
+    assert list(np.flatnonzero(sent[:lead])) == [lead - 8]
+    assert not sent[lead + 4:].any()
+
+
+# Netlist copies for mismatch
+
+CELLS = """.subckt inv vdd vss a y
+Nup y a vdd vdd pmos_rvt l=20n nfin=2
+Ndown y a vss vss nmos_rvt l=20n nfin=2
+.ends
+.subckt leg vdd vss a pad
+Nup pad a vdd vdd pmos_rvt l=20n nfin=leg_fins
++ delvtrand=0
+.param units=1
+.param leg_fins={2*units}
+.ends
+"""
+
+LEVEL = """* two inverters and a leg
+.subckt top vdd vss a y pad
+xone vdd vss a mid inv
+xtwo vdd vss mid y
++ inv
+xleg vdd vss y pad leg units=8
+.ends top
+"""
+
+
+def offsets_of(text, cell):
+    block = characterise.subcircuits(text)[cell]
+    return [float(v) for v in re.findall(r"delvtrand=(\S+)", block)]
+
+
+def test_every_instance_gets_its_own_draws():
+    text = mismatch.apply(characterise.unique_instances(CELLS, [LEVEL]), "seed01", 0.015)
+    one = offsets_of(text, "inv__top__xone")
+    two = offsets_of(text, "inv__top__xtwo")
+    assert len(one) == len(two) == 2
+    assert one != two
+    assert "xtwo vdd vss mid y inv__top__xtwo" in text
+    assert "xleg vdd vss y pad leg__top__xleg units=8" in text
+    assert len(offsets_of(text, "leg__top__xleg")) == 1
+
+
+def test_nominal_slice_is_the_plain_netlist(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    env = {"SIGNOFF_NETLIST": str(cells), "sigvt": 0.015}
+    text = characterise.slice_netlist(env)
+    assert text.startswith(CELLS)
+    assert "delvtrand=0\n" in text
+
+
+def test_subcircuit_without_end_fails():
+    with pytest.raises(CharacteriseError, match="no .ends"):
+        characterise.subcircuits(".subckt inv a y\nN1 y a 0 0 nmos_rvt\n")
+
+
+# Codes of the logic
+
+def test_codes_of_a_finished_calibration():
+    found = dict(CODES, ready=1, timed_out_steps=[], trim_mid=16, strobes=400)
+    assert characterise.checked_codes(found) == CODES
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"ready": 0}, "did not finish"),
+    ({"timed_out_steps": ["pull_up"]}, "pull_up"),
+    ({"bcal_n": 32}, "bcal_n = 32"),
+    ({"pcode": True}, "pcode"),
+])
+def test_codes_of_a_failed_calibration_fail(change, message):
+    found = dict(CODES, ready=1, timed_out_steps=[])
+    found.update(change)
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.checked_codes(found)
+
+
+def test_missing_code_fails():
+    found = dict(CODES, ready=1, timed_out_steps=[])
+    del found["ncode"]
+    with pytest.raises(CharacteriseError, match="no ncode"):
+        characterise.checked_codes(found)
+
+
+def test_calibrate_fails_without_the_tables_generator(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "calibration_tables", None)
+    with pytest.raises(CharacteriseError, match="calibration_tables.py"):
+        characterise.calibrate({}, tmp_path)
+
+
+# Parameter file
+
+def corner_env(tmp_path):
+    return {"SIGNOFF_CORNER": "tt", "cpad": 150e-15, "rjrms": 0.5e-12, "vnoise": 1e-3}
+
+
+def channels():
+    freq = np.linspace(0.0, 50e9, 201)
+    s21 = np.exp(-2j * np.pi * freq * 0.2e-9) * 10 ** (-freq / 8e9 * 4.25 / 20)
+    entry = {"frequency_hz": freq.tolist(), "s21_re": s21.real.tolist(), "s21_im": s21.imag.tolist()}
+    return {"long": entry, "short": entry}
+
+
+def test_parameters_carry_every_part(tmp_path):
+    t = STEP * np.arange(1024) - 2 * UI
+    pulses = {0: known_pulse(t), 31: 1.5 * known_pulse(t)}
+    offsets = {"seed01": [1.0, -1.0, 0.5, -0.5]}
+    params = characterise.parameters(corner_env(tmp_path), tmp_path / "model" / "model_tt.json", CALIBRATION,
+                                     CODES, STEP, pulses, channels(), offsets)
+    assert params["codes"] == CODES
+    assert sorted(params["pulses"]) == [0, 31]
+    assert params["pulses"][31].max() == pytest.approx(0.45, abs=1e-3)
+    assert params["phase_offsets"]["seed01"] == pytest.approx([1e-12, -1e-12, 0.5e-12, -0.5e-12])
+    assert params["cpad_f"] == 150e-15
+    raw = json.loads((tmp_path / "model" / "model_tt.json").read_text())
+    assert raw["generator"] == "benches/characterise.py"
+    assert (tmp_path / "model" / raw["calibration"]).is_file()
+
+
+def test_parameters_without_tables_fail(tmp_path):
+    t = STEP * np.arange(1024)
+    with pytest.raises(FileNotFoundError):
+        characterise.parameters(corner_env(tmp_path), tmp_path / "model_tt.json", tmp_path / "none.json",
+                                CODES, STEP, {31: known_pulse(t)}, channels())
+
+
+def test_parameters_with_a_garbled_pulse_fail(tmp_path):
+    t = STEP * np.arange(1024)
+    pulse = known_pulse(t)
+    pulse[10] = np.nan
+    with pytest.raises(CharacteriseError, match="pulse.boost.31"):
+        characterise.parameters(corner_env(tmp_path), tmp_path / "model_tt.json", CALIBRATION,
+                                CODES, STEP, {31: pulse}, channels())
+
+
+def test_environment_fails_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(CharacteriseError, match="SIGNOFF_HEADER"):
+        characterise.environment()
+
+
+def test_link_reads_what_the_writer_wrote(tmp_path):
+    t = STEP * np.arange(1024) - 2 * UI
+    params = characterise.parameters(corner_env(tmp_path), tmp_path / "model_tt.json", CALIBRATION,
+                                     CODES, STEP, {31: known_pulse(t)}, channels())
+    again = link.load_parameters(tmp_path / "model_tt.json")
+    assert np.array_equal(again["pulses"][31], params["pulses"][31])
