@@ -77,12 +77,16 @@ def environment():
 
 # Calibration tables and the codes of the logic
 
-def calibrate(env, folder):
+def work_folder(env, folder, name):
+    return Path(folder if folder is not None else Path(env["SIGNOFF_DIR"]) / name).resolve()
+
+
+def calibrate(env, folder=None):
     """Calibration tables of the corner from the calibration cells, and the codes the RTL finds on them.
 
     Returns the tables file and the codes (pcode, ncode, bcal_p, bcal_n).
     """
-    folder = Path(folder)
+    folder = work_folder(env, folder, "calibration")
     try:
         import calibration_tables
     except ModuleNotFoundError as error:
@@ -90,6 +94,8 @@ def calibrate(env, folder):
             raise
         raise CharacteriseError("benches/calibration_tables.py is not in the tree, so the corner has "
                                 "no calibration tables and no codes") from None
+    if not hasattr(calibration_tables, "write_tables"):
+        raise CharacteriseError("benches/calibration_tables.py has no write_tables(env, folder)")
     tables = Path(calibration_tables.write_tables(env, folder / "tables"))
     codes = find_codes(tables, folder / "logic")
     return tables, codes
@@ -426,13 +432,13 @@ def cut_pulse(time, diff, serial, t_bit0, step=STEP, before=PULSE_BEFORE_UI, aft
     return pulse
 
 
-def pad_pulses(env, folder, codes, boost_codes=BOOST_CODES, copies_per_deck=1):
+def pad_pulses(env, codes, boost_codes=BOOST_CODES, folder=None, copies_per_deck=1):
     """Pad pulse of each boost code at the given codes, from isolated ones on the real serialiser.
 
     Returns the sample step, the pulses by boost code, the edge offsets of
     the four phases (ps) from the first code's copy, and the CPU seconds.
     """
-    folder = Path(folder).resolve()
+    folder = work_folder(env, folder, "pulses")
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "slice_nominal.sp"
     netlist.write_text(slice_netlist(env))
@@ -475,12 +481,12 @@ def one_edge_phases(time, diff, serial, t_bit0):
 
 # Edge times of the four phases
 
-def phase_offsets(env, folder, codes, boost, seeds=PHASE_SEEDS, bits=PHASE_BITS):
+def phase_offsets(env, codes, boost, seeds=PHASE_SEEDS, bits=PHASE_BITS, folder=None):
     """Edge offsets (ps) of the four phases at the pads for each mismatch seed, on PRBS7.
 
     Returns the offsets by seed and the CPU seconds.
     """
-    folder = Path(folder).resolve()
+    folder = work_folder(env, folder, "phases")
     serial = measure.prbs7(bits, lane.SEED_ALL_ONES)
     t_stop = run_length(bits)
     jobs, starts = [], {}
@@ -521,8 +527,10 @@ def prbs_edge_phases(time, diff, sent, t_data, ui=UI):
 
 # Parameter file
 
-def parameters(env, path, tables, codes, step, pulses, channels, offsets=None):
+def parameters(env, tables, codes, step, pulses, channels, offsets=None, path=None):
     """Write the corner's parameter file beside a copy of its tables and read it back."""
+    if path is None:
+        path = Path(env["SIGNOFF_DIR"]) / f"model_{env['SIGNOFF_CORNER']}.json"
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tables = Path(tables)
@@ -536,26 +544,27 @@ def parameters(env, path, tables, codes, step, pulses, channels, offsets=None):
         raise CharacteriseError(str(error)) from None
 
 
-def characterise(env, folder, seeds=None, boost_codes=BOOST_CODES):
+def characterise(env, seeds=None, boost_codes=BOOST_CODES, folder=None):
     """Tables, codes, pad pulses, channel S21 and phase offsets of one corner, as a parameter file.
 
-    seeds None takes the corner's default: the mismatch seeds at ss, the
-    nominal offsets of the isolated ones elsewhere. An empty tuple gives the
-    nominal characterisation that the lane reuses.
+    seeds None takes the corner's default: the mismatch seeds at ss and the
+    nominal offsets of the pulse decks elsewhere. An empty tuple gives the
+    nominal characterisation, which is what the lane needs. Returns the
+    parameters, the codes and the CPU seconds of the transistor decks.
     """
-    folder = Path(folder)
+    folder = work_folder(env, folder, ".")
     cpu = {}
-    tables, codes = calibrate(env, folder)
-    step, pulses, nominal, cpu["pulses"] = pad_pulses(env, folder / "pulses", codes, boost_codes)
+    tables, codes = calibrate(env, folder / "calibration")
+    step, pulses, nominal, cpu["pulses"] = pad_pulses(env, codes, boost_codes, folder / "pulses")
     channels = link.channel_s21(folder / "channels")
     if seeds is None:
         seeds = PHASE_SEEDS if env["SIGNOFF_CORNER"] in PHASE_SEED_CORNERS else ()
 
     offsets = {mismatch.NOMINAL: nominal}
     if seeds:
-        params = parameters(env, folder / "nominal.json", tables, codes, step, pulses, channels, offsets)
-        boost, _ = link.best_boost_code(params, "long")
-        offsets, cpu["phases"] = phase_offsets(env, folder / "phases", codes, boost, seeds)
-    params = parameters(env, folder / f"model_{env['SIGNOFF_CORNER']}.json", tables, codes, step, pulses,
-                        channels, offsets)
+        nominal_params = parameters(env, tables, codes, step, pulses, channels, offsets, folder / "nominal.json")
+        boost, _ = link.best_boost_code(nominal_params, "long")
+        offsets, cpu["phases"] = phase_offsets(env, codes, boost, seeds, folder=folder / "phases")
+    params = parameters(env, tables, codes, step, pulses, channels, offsets,
+                        folder / f"model_{env['SIGNOFF_CORNER']}.json")
     return params, codes, cpu

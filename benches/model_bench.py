@@ -22,7 +22,7 @@ def cpu_seconds():
 def main():
     env = characterise.environment()
     folder = Path(env["SIGNOFF_DIR"]).resolve()
-    params, codes, _ = characterise.characterise(env, folder)
+    params, codes, _ = characterise.characterise(env, folder=folder)
     figures = link.model_figures(params)
     link.plot_model_bathtubs(folder / "bathtub.png", params, figures)
 

@@ -270,10 +270,16 @@ def test_calibrate_fails_without_the_tables_generator(monkeypatch, tmp_path):
         characterise.calibrate({}, tmp_path)
 
 
+def test_calibrate_fails_on_a_generator_without_its_function(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "calibration_tables", type(sys)("calibration_tables"))
+    with pytest.raises(CharacteriseError, match="write_tables"):
+        characterise.calibrate({}, tmp_path)
+
+
 # Parameter file
 
 def corner_env(tmp_path):
-    return {"SIGNOFF_CORNER": "tt", "cpad": 150e-15, "rjrms": 0.5e-12, "vnoise": 1e-3}
+    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path), "cpad": 150e-15, "rjrms": 0.5e-12, "vnoise": 1e-3}
 
 
 def channels():
@@ -287,8 +293,8 @@ def test_parameters_carry_every_part(tmp_path):
     t = STEP * np.arange(1024) - 2 * UI
     pulses = {0: known_pulse(t), 31: 1.5 * known_pulse(t)}
     offsets = {"seed01": [1.0, -1.0, 0.5, -0.5]}
-    params = characterise.parameters(corner_env(tmp_path), tmp_path / "model" / "model_tt.json", CALIBRATION,
-                                     CODES, STEP, pulses, channels(), offsets)
+    params = characterise.parameters(corner_env(tmp_path), CALIBRATION, CODES, STEP, pulses, channels(), offsets,
+                                     tmp_path / "model" / "model_tt.json")
     assert params["codes"] == CODES
     assert sorted(params["pulses"]) == [0, 31]
     assert params["pulses"][31].max() == pytest.approx(0.45, abs=1e-3)
@@ -302,8 +308,8 @@ def test_parameters_carry_every_part(tmp_path):
 def test_parameters_without_tables_fail(tmp_path):
     t = STEP * np.arange(1024)
     with pytest.raises(FileNotFoundError):
-        characterise.parameters(corner_env(tmp_path), tmp_path / "model_tt.json", tmp_path / "none.json",
-                                CODES, STEP, {31: known_pulse(t)}, channels())
+        characterise.parameters(corner_env(tmp_path), tmp_path / "none.json", CODES, STEP, {31: known_pulse(t)},
+                                channels(), path=tmp_path / "model_tt.json")
 
 
 def test_parameters_with_a_garbled_pulse_fail(tmp_path):
@@ -311,8 +317,8 @@ def test_parameters_with_a_garbled_pulse_fail(tmp_path):
     pulse = known_pulse(t)
     pulse[10] = np.nan
     with pytest.raises(CharacteriseError, match="pulse.boost.31"):
-        characterise.parameters(corner_env(tmp_path), tmp_path / "model_tt.json", CALIBRATION,
-                                CODES, STEP, {31: pulse}, channels())
+        characterise.parameters(corner_env(tmp_path), CALIBRATION, CODES, STEP, {31: pulse}, channels(),
+                                path=tmp_path / "model_tt.json")
 
 
 def test_environment_fails_outside_signoff(monkeypatch):
@@ -323,7 +329,48 @@ def test_environment_fails_outside_signoff(monkeypatch):
 
 def test_link_reads_what_the_writer_wrote(tmp_path):
     t = STEP * np.arange(1024) - 2 * UI
-    params = characterise.parameters(corner_env(tmp_path), tmp_path / "model_tt.json", CALIBRATION,
-                                     CODES, STEP, {31: known_pulse(t)}, channels())
+    params = characterise.parameters(corner_env(tmp_path), CALIBRATION, CODES, STEP, {31: known_pulse(t)},
+                                     channels(), path=tmp_path / "model_tt.json")
     again = link.load_parameters(tmp_path / "model_tt.json")
     assert np.array_equal(again["pulses"][31], params["pulses"][31])
+
+
+def stub_transistors(monkeypatch, calls):
+    t = STEP * np.arange(1024) - 2 * UI
+    pulses = {0: known_pulse(t), 31: 1.4 * known_pulse(t) - 0.1 * known_pulse(t - UI)}
+
+    def pad_pulses(env, codes, boost_codes, folder):
+        return STEP, pulses, [0.5, -0.5, 0.0, 0.0], 1.0
+
+    def phase_offsets(env, codes, boost, seeds, folder):
+        calls["boost"] = boost
+        return {seed: [0.2 * k, -0.2 * k, 0.0, 0.0] for k, seed in enumerate(seeds)}, 2.0
+
+    monkeypatch.setattr(characterise, "calibrate", lambda env, folder: (CALIBRATION, CODES))
+    monkeypatch.setattr(characterise, "pad_pulses", pad_pulses)
+    monkeypatch.setattr(characterise, "phase_offsets", phase_offsets)
+    monkeypatch.setattr(link, "channel_s21", lambda folder: channels())
+
+
+def test_slow_corner_takes_the_seeds_at_the_long_channel_code(monkeypatch, tmp_path):
+    calls = {}
+    stub_transistors(monkeypatch, calls)
+    env = dict(corner_env(tmp_path), SIGNOFF_CORNER="ss")
+    params, codes, cpu = characterise.characterise(env, folder=tmp_path)
+    assert codes == CODES
+    assert sorted(params["phase_offsets"]) == list(characterise.PHASE_SEEDS)
+    assert len(params["phase_offsets"]) == 8
+    nominal = link.load_parameters(tmp_path / "nominal.json")
+    assert calls["boost"] == link.best_boost_code(nominal, "long")[0]
+    assert cpu == {"pulses": 1.0, "phases": 2.0}
+    assert (tmp_path / "model_ss.json").is_file()
+
+
+def test_typical_corner_keeps_the_nominal_offsets(monkeypatch, tmp_path):
+    calls = {}
+    stub_transistors(monkeypatch, calls)
+    params, _, cpu = characterise.characterise(corner_env(tmp_path), folder=tmp_path)
+    assert "boost" not in calls
+    assert list(params["phase_offsets"]) == ["nominal"]
+    assert params["phase_offsets"]["nominal"] == pytest.approx([0.5e-12, -0.5e-12, 0.0, 0.0])
+    assert cpu == {"pulses": 1.0}
