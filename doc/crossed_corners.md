@@ -1,0 +1,115 @@
+# Serialiser blocks at crossed corners
+
+The locked corners tie slow devices to low supply, high temperature and high passives (ss), and fast devices to the opposite (ff). The specification's ranges (0.7 V ±5%, 0 to 100 °C, resistors and capacitors ±15% independent of the transistors) also allow combinations that neither corner holds. At 0.7 V the kit's rvt devices are slower hot than cold, so a slow process at 0 °C or a fast one at 100 °C and low supply is not obviously inside the locked pair. We ran the shortest bench of each serialiser block once at four such crossings, outside CI, to see whether every figure stays inside the span of tt, ss and ff.
+
+Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, run with `signoff sim signoff/toggletx.toml BENCH -j 2` and the options in the run table. Nothing is laid out, so wirescale is 1 throughout.
+
+## Runs
+
+| Run | Options | Process | VDD (V) | Temp (°C) | rscale | cscale |
+|---|---|---|---|---|---|---|
+| tt | `--corner tt` | tt | 0.700 | 25 | 1.00 | 1.00 |
+| ss | `--corner ss` | ss | 0.665 | 100 | 1.15 | 1.15 |
+| ff | `--corner ff` | ff | 0.735 | 0 | 0.85 | 0.85 |
+| ss cold | `--corner ss --at temp=0` | ss | 0.665 | 0 | 1.15 | 1.15 |
+| ff hot | `--corner ff --at temp=100 --at vdd=0.665` | ff | 0.665 | 100 | 0.85 | 0.85 |
+| ss low RC | `--corner ss --at rscale=0.85 --at cscale=0.85` | ss | 0.665 | 100 | 0.85 | 0.85 |
+| ff high RC | `--corner ff --at rscale=1.15 --at cscale=1.15` | ff | 0.735 | 0 | 1.15 | 1.15 |
+
+clkbuf, mux2_latched and rz_flop hold no resistor, and signoff refuses `--at rscale` on a deck that never reads it. Their ss low RC and ff high RC runs therefore set cscale alone (`--at cscale=0.85` and `--at cscale=1.15`), which is the whole passive spread for those blocks. toggle_gen_tb and sr_latch_tb take both, after their source resistors were made to follow rscale (doc/notes/crossed_corner_passives.md).
+
+## Result
+
+Every block works at every crossing and meets what the lane needs of it. The locked corners bound every budgeted figure, so no crossing is added to the configuration.
+
+| Need | Limit | Worst at the locked corners | Worst at a crossing |
+|---|---|---|---|
+| Spread of the toggle starts (toggle_gen_tb) | under 3 ps | 0.70 ps at ss | 0.67 ps at ss low RC |
+| Gap between toggles (toggle_gen_tb) | positive | 3.45 ps at ff | 3.46 ps at ff high RC |
+| S_P/S_N crossing skew (sr_latch_tb) | under 2 ps | 1.57 ps at ss | 1.54 ps at ss low RC |
+| Reset ahead of evaluation (rz_flop_tb) | positive | 6.21 ps at ff | 6.60 ps at ff high RC |
+| Excursion of the RZ rail that stays low (rz_flop_tb) | no glitch | 6.64 mV at ff | 6.45 mV at ff high RC |
+| Hold margin of the 8:4 latch (mux2_latched_tb) | positive | 62.3 ps at ff | 63.7 ps at ff high RC |
+
+Because of the temperature inversion, the delays at ss cold are 2 to 10% shorter than at ss and its edges up to 22% faster, while ff hot is 13 to 25% slower than ff and a little faster than tt. Lower passives at ss and higher ones at ff move the delays by 1 to 7% only, because cscale reaches the wire loads and the bench's load capacitors but not the device capacitance. The few figures that leave the locked span are marked with an asterisk in the tables and discussed under them.
+
+## clkbuf_tb
+
+The quadrature budget (under 2 ps between the four ck4 copies) is set by mismatch, which this bench does not apply. A shorter delay means less shift per millivolt of threshold (doc/notes/clkbuf_mismatch.md), and every crossing is faster than ss, so the ss estimate still covers them.
+
+| Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
+|---|---|---|---|---|---|---|---|
+| ck2 delay (ck2_delay_ps) | 12.01 | 16.19 | 9.67 | 14.70 | 11.45 | 15.37 | 10.09 |
+| ck4 delay (ck4_delay_ps) | 10.79 | 14.72 | 8.58 | 13.39 | 10.19 | 13.90 | 8.98 |
+| ck2 edge, 20 to 80% (ck2_edge_ps) | 5.86 | 8.21 | 4.72 | 6.76 | 5.88 | 7.85 | 4.94 |
+| ck4 edge, 20 to 80% (ck4_edge_ps) | 4.43 | 6.32 | 3.48 | 5.30 | 4.33 | 5.91 | 3.66 |
+| ck4 fall minus rise delay (ck4_duty_shift_ps) | 0.16 | 0.59 | -0.03 | 0.32 | 0.16 | 0.58 | -0.01 |
+| CPU (s) | 0.7 | 0.7 | 0.5 | 0.3 | 0.4 | 0.7 | 0.6 |
+
+## mux2_latched_tb
+
+ckb lags ck by 3 ps in this bench. The hold margin is the 50 ps launch delay minus the latch hold.
+
+| Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
+|---|---|---|---|---|---|---|---|
+| Clock to q, worst (ck_to_q_ps) | 24.50 | 34.70 | 18.61 | 32.11 | 22.92 | 32.46 | 19.65 |
+| d0 to q (d0_to_q_ps) | 26.36 | 38.68 | 19.35 | 35.03 | 24.64 | 35.82 | 20.72 |
+| Latch setup (latch_setup_ps) | 18.10 | 29.93 | 13.78 | 25.78 | 16.24 | 26.10 | 14.17 |
+| Latch hold (latch_hold_ps) | -17.55 | -25.37 | -12.31 | -23.19 | -15.82 | -23.60 | -13.65 |
+| Hold margin (hold_margin_ps) | 67.55 | 75.37 | 62.31 | 73.19 | 65.82 | 73.60 | 63.65 |
+| q glitch on an unchanged bit (glitch_mv) | 8.20 | 6.94 | 9.82 | 6.63 * | 8.79 | 7.49 | 9.19 |
+| CPU (s) | 50 | 61 | 47 | 43 | 40 | 47 | 48 |
+
+The glitch at ss cold is below the locked span, which is the better side.
+
+## rz_flop_tb
+
+Setup is negative and hold positive because the sampling aperture sits after the clock edge. The aperture (setup plus hold) stays between 3.4 and 5.4 ps.
+
+| Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
+|---|---|---|---|---|---|---|---|
+| Clock to rail (clock_to_rail_ps) | 27.44 | 38.01 | 21.13 | 35.56 | 26.33 | 36.29 | 22.00 |
+| Reset (reset_ps) | 18.67 | 25.67 | 14.77 | 23.25 | 18.04 | 24.62 | 15.26 |
+| Reset ahead of evaluation (reset_lead_ps) | 8.59 | 12.10 | 6.21 | 12.09 | 8.12 | 11.43 | 6.60 |
+| Rail rise, 20 to 80% (rail_rise_ps) | 11.47 | 16.44 | 8.94 | 13.94 | 11.58 | 15.83 | 9.23 |
+| Setup (setup_ps) | -5.22 | -8.21 | -4.04 | -7.59 | -4.91 | -7.99 | -4.19 |
+| Hold (hold_ps) | 9.65 | 13.60 | 7.51 | 12.95 | 9.46 | 12.43 | 7.64 |
+| Rail that stays low, peak (glitch_mv) | 5.09 | 3.94 | 6.64 | 4.20 | 5.41 | 4.08 | 6.45 |
+| CPU (s) | 45 | 58 | 47 | 40 | 35 | 40 | 37 |
+
+## toggle_gen_tb
+
+The bench raises the rails of flop k and lowers those of flop k-1 at the same instant, so the gap it prints belongs to the toggle generator alone. In the lane the reset of flop k-1 also leads the evaluation of flop k by rz_flop's reset lead. The sum of the two is 12.4, 16.5 and 9.7 ps at tt, ss and ff, 2.5 to 3.7 ps under the gaps the lane measured (14.9, 20.2 and 12.3 ps). At the crossings the sum is 16.2 (ss cold), 11.8 (ff hot), 15.8 (ss low RC) and 10.1 ps (ff high RC), never below ff, so we expect no overlap in the lane either. This is an estimate from the block benches, not a lane run.
+
+| Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
+|---|---|---|---|---|---|---|---|
+| Rail to toggle, shortest (toggle_delay_min_ps) | 23.58 | 28.74 | 20.52 | 26.70 | 23.25 | 28.54 | 20.64 |
+| Rail to toggle, longest (tp_delay_max_ps, tn_delay_max_ps) | 24.11 | 29.44 | 20.97 | 27.34 | 23.77 | 29.21 | 21.11 |
+| Spread of the toggle starts | 0.53 | 0.70 | 0.45 | 0.64 | 0.52 | 0.67 | 0.46 |
+| Toggle width, narrowest (toggle_width_min_ps) | 58.05 | 57.15 | 58.53 | 57.53 | 58.13 | 57.19 | 58.51 |
+| Toggle width, widest (toggle_width_max_ps) | 58.21 | 57.40 | 58.60 | 57.75 | 58.28 | 57.45 | 58.58 |
+| Gap between toggles (tn_tp_gap_min_ps, tp_tn_gap_min_ps) | 3.77 | 4.40 | 3.45 | 4.11 | 3.70 | 4.38 | 3.46 |
+| Toggle rise, 20 to 80% (toggle_rise_max_ps) | 16.29 | 21.07 | 13.95 | 16.38 | 16.81 | 22.00 * | 13.84 * |
+| Toggle fall, 80 to 20% (toggle_fall_max_ps) | 18.98 | 23.05 | 17.15 | 18.93 | 20.16 | 23.91 * | 17.21 |
+| S_P/S_N skew behind the toggles (latch_skew_max_ps) | 0.11 | 0.37 | 0.32 | 0.19 | 0.19 | 0.24 | 0.23 |
+| Peak on a repeated bit (false_toggle_peak_mv) | 0.46 | 1.53 | 0.38 | 0.42 | 1.68 * | 1.49 | 0.41 |
+| CPU (s) | 55 | 66 | 60 | 58 | 65 | 64 | 61 |
+
+The toggle edges at ss low RC are about 0.9 ps slower than at ss, although the toggle arrives 0.2 ps earlier. The rising toggle has a shoulder near 0.5 V, where the loads it drives switch, and the 80% point falls on it, so a small shift of that shoulder moves the 20 to 80% time by about a picosecond. We wrote tp out at ss and at ss with cscale 0.85 to see this, and rscale alone leaves the edges as they are at ss. No budget binds the edge time. At ff high RC the rise is 0.1 ps faster than at ff, and the 1.68 mV peak at ff hot is 0.15 mV above ss and far below any gate threshold.
+
+## sr_latch_tb
+
+The skew is the worst of the set, reset and adjacent set and reset cases, as an absolute value.
+
+| Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
+|---|---|---|---|---|---|---|---|
+| Toggle to output, set (set_delay_ps) | 12.99 | 16.25 | 10.60 | 15.87 | 12.36 | 15.85 | 10.84 |
+| Toggle to output, reset (reset_delay_ps) | 12.99 | 16.25 | 10.60 | 15.87 | 12.36 | 15.85 | 10.84 |
+| S_P/S_N crossing skew, worst (set_skew_ps, reset_skew_ps, fast_set_skew_ps, fast_reset_skew_ps) | 0.97 | 1.57 | 0.51 | 1.16 | 1.01 | 1.54 | 0.57 |
+| Output edge, 20 to 80% (output_edge_ps) | 5.52 | 7.13 | 5.01 | 6.08 | 5.81 | 6.99 | 5.05 |
+| Keeper droop over six idle UI (hold_droop_mv) | 0.03 | 0.06 | 0.02 | 0.03 | 0.06 | 0.06 | 0.02 |
+| CPU (s) | 35 | 30 | 36 | 29 | 34 | 40 | 39 |
+
+## What these runs do not show
+
+The 8:4 handoff margins and the quadrature skew are lane and mismatch figures, and no lane was run at a crossing (about 700 CPU s each). Every delay that sets the handoff (mux clock to q, d0 to q, rz_flop setup and hold, clkbuf delay) lies inside its locked span at every crossing, so we expect the lane's handoff margins there to lie between its ss and ff figures. sr_latch_tb loads the latch with predriver as built in the tree at the time of the run. The CPU figures are ngspice's analysis times, with two runs at a time on a busy 8-core machine. The 35 runs took 1,315 CPU s in all.
