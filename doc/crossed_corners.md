@@ -35,7 +35,7 @@ Because of the temperature inversion, the delays at ss cold are 2 to 10% shorter
 
 ## clkbuf_tb
 
-The quadrature budget (under 2 ps between the four ck4 copies) is set by mismatch, which this bench does not apply. A shorter delay means less shift per millivolt of threshold (doc/notes/clkbuf_mismatch.md), and every crossing is faster than ss, so the ss estimate still covers them.
+The quadrature budget (under 2 ps between the four ck4 copies) is set by mismatch, which this bench does not apply. The shift of an edge per millivolt of threshold fell with the buffer delay when it was sized (doc/notes/clkbuf_mismatch.md). Every crossing is faster than ss, so we expect the ss estimate of that note to cover them.
 
 | Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
 |---|---|---|---|---|---|---|---|
