@@ -1,9 +1,7 @@
 """Characterisation of one corner's transistor blocks into the link model's parameter file."""
 
-import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import tomllib
@@ -25,7 +23,8 @@ from measure import UI, MeasureError  # noqa: E402
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SETTINGS = tomllib.loads((ROOT / "benches" / "lane.toml").read_text())
 
-BOOST_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+# Every code costs one slice deck (about 120 CPU s), so the presets are chosen in steps of 8.
+BOOST_CODES = (0, 8, 16, 24, 31)
 PHASE_SEEDS = tuple(mismatch.SEEDS[:8])
 PHASE_SEED_CORNERS = ("ss",)
 PHASE_BITS = 48

@@ -93,6 +93,62 @@ tests/test_model_chain.py runs the behavioural transmitter of benches/chain.py (
 
 The statistical eye is checked the same way against a count. tests/test_model_link.py sends 200,000 random bits over a smooth three-UI pulse with skewed phases, 2 ps rms of sampling jitter and 5 mV rms of noise, and counts the errors at the cell where the model gives a BER of 1e-2. The count must lie within four standard deviations of the model.
 
+## Characterisation
+
+The `model` bench (benches/model_bench.py) fills one corner's parameter file from transistor runs and prints the model's figures. The work is done in benches/characterise.py, which the lane bench imports for its own, nominal, characterisation. At each corner it takes five steps:
+
+1. benches/calibration_tables.py writes the corner's calibration tables from the calibration cells.
+2. The RTL's own loops run once in Icarus on those tables (the logic bench's `--codes` mode) and give pcode, ncode, bcal_p and bcal_n. A step that times out fails the bench.
+3. A transistor deck takes the pad pulse at those codes for each boost code in BOOST_CODES (0, 8, 16, 24 and 31).
+4. channel_s21 gives the S21 of both ladders.
+5. At ss, one deck for each of the mismatch seeds seed01 to seed08 gives the edge offsets of the four phases. At tt and ff the file carries the nominal offsets found on the pulse decks, under the name nominal.
+
+The seeds run at the boost code that the long channel prefers with the nominal offsets, and their offsets are applied to the pulse of every code. The bench then writes model_CORNER.json with a copy of the tables beside it, runs model_figures and draws bathtub.png, all in the run folder.
+
+### Slice decks
+
+Every deck holds one tx_analog at the found codes, fed as in the lane. The clocks come from bench sources with 15 ps edges through 100 ohm, and d[7:0] from PWL sources through 200 ohm that change 40 ps after each falling edge of ck2, as a launch flop would. Serial bit 8m + j goes out on d[j] in ck2 cycle m. Each pad carries cpad and the pair is terminated in 100 ohm, as at the receiver. The slice powers up from zero and the pattern starts at 1.59 ns, when the pads have settled.
+
+Note that the SR latch powers up in either state and a run of zeros never toggles it. The lead therefore carries a single one a ck2 cycle ahead of the pattern, so the pads always start from the zero state. Without it, seed01 at tt held the pads high until the first one and failed the bit check.
+
+### Pad pulses
+
+The pulse pattern is zeros with an isolated one every 9 UI, four in all. Because 9 is 1 mod 4, the four ones fall on the four phases in turn. The bit grid is placed on the mean centre of the four ones between their zero crossings. Each one is cut from 2 UI before its start to 6 UI after it, at 128 samples a UI, and the mean level over the UI ahead of its window (the all-zeros level) is subtracted. The pulse is half the mean of the four, which puts it on the ideal grid, while the crossings of each phase give its edge offset (measure.pad_edge_phases). At tt the pulse at boost code 31 has died to 0.01 mV of its 330 mV peak 6 UI after its start.
+
+The bench fails if the pad does not show exactly one rising and one falling crossing for each one, if a one is not a UI wide within a quarter UI, or if the ones arrive more than a quarter UI off their places in the pattern (a wrong bit order on d[7:0] moves them by 4 UI).
+
+Each boost code gets its own deck, and two decks run at a time. We measured a shared deck at tt: two copies (codes 0 and 31) in one deck cost 214 CPU s, against about 236 s for the same two copies in separate decks. Sharing saves 10% of CPU but doubles the wall time.
+
+### Edge times of the four phases
+
+Each seed's deck carries 48 bits of PRBS7 from the all-ones seed. Every transistor gets its own delvtrand from benches/mismatch.py with the corner's sigvt. Because mismatch.py draws once for each subcircuit definition, every leaf instance in serializer, tx_driver and tx_analog first gets its own copy of its definition (for example rz_flop__serializer__xrz2). The four clock buffers, muxes and RZ flops, the four predrivers, every driver leg and both boost cells therefore have their own draws. Every bit must arrive at the pad without error, and measure.pad_edge_phases gives the mean offset of each phase's crossings, with the four summing to zero.
+
+### Printed figures
+
+| Figure | Meaning |
+|---|---|
+| eye_width_1e12_ui | long-channel statistical eye width at 1e-12, worst seed, at long_boost_code |
+| short_eye_width_1e12_ui | the same on the short channel at short_boost_code |
+| rj_ps_rms, noise_mv_rms | jitter and noise that the eye assumes (the corner's rjrms and vnoise) |
+| model_eye_height_mv | PRBS eye height on the long channel at ideal spacing, the model's side of model_agreement |
+| long_boost_code, short_boost_code | best_boost_code of each channel, the presets |
+| pcode, ncode, bcal_p, bcal_n | codes that the RTL found on the corner's tables |
+| seeds | mismatch seeds behind the phase offsets (8 at ss, 0 elsewhere) |
+| cpu_s | CPU seconds of the bench with every simulation it started |
+
+The worst seed of each channel is printed on a line of its own.
+
+### Functions for the lane
+
+| Function | Returns |
+|---|---|
+| environment() | signoff's names and the corner's cpad, rjrms, vnoise and sigvt |
+| calibrate(env) | the tables file and the four codes |
+| pad_pulses(env, codes, boost_codes) | sample step, pulse of each code, nominal phase offsets (ps), CPU s |
+| phase_offsets(env, codes, boost, seeds) | offsets of each seed (ps), CPU s |
+| parameters(env, tables, codes, step, pulses, channels, offsets) | the parameter file, written and read back |
+| characterise(env, seeds=()) | the whole nominal characterisation: parameters, codes, CPU s |
+
 ## Limits
 
 The model is linear. It treats the channel ends as matched (S11 and S22 taken as zero) and ignores the driver's own reflection, which the 45 to 55 ohm impedance row keeps small. Edge offsets only move the transitions of each phase, and any change of pulse shape between phases is not modelled. No figure of the transistor slice is given here yet, because the command bench that characterises the blocks into a parameter file is not built.
