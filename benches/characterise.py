@@ -48,6 +48,7 @@ SETTLE_NS = 1.5
 LATENCY_UI = 12
 # d[7:0] changes this long after the falling edge of ck2, as a kit flop launching on that edge would
 LAUNCH_PS = 40
+MAX_STEP_PS = 2
 
 
 class CharacteriseError(RuntimeError):
@@ -225,11 +226,15 @@ def lead_cycles():
     return int(np.ceil((SETTLE_NS * 1e-9 - first_fall - LAUNCH_PS * 1e-12) / 500e-12)) + 1
 
 
+def pattern_start():
+    """Time at which the pattern's bit 0 leaves the bench sources on d[0]."""
+    first_fall = SETTINGS["clocks"]["ck2_first_rise_ps"] * 1e-12 + 250e-12
+    return first_fall + LAUNCH_PS * 1e-12 + 500e-12 * (lead_cycles() - 1)
+
+
 def run_length(bits):
     """Stop time of a deck whose pattern holds this many bits."""
-    first_fall = SETTINGS["clocks"]["ck2_first_rise_ps"] * 1e-12 + 250e-12
-    t_data = first_fall + LAUNCH_PS * 1e-12 + 500e-12 * (lead_cycles() - 1)
-    return t_data + (bits + LATENCY_UI) * UI
+    return pattern_start() + (bits + LATENCY_UI) * UI
 
 
 def slice_copy(name, env, codes, boost, serial, t_stop):
@@ -260,7 +265,6 @@ def slice_copy(name, env, codes, boost, serial, t_stop):
     cycles = int(np.ceil((t_stop - t_first_fall) / 500e-12)) + 1
     times = t_first_fall + LAUNCH_PS * 1e-12 + 500e-12 * (np.arange(cycles) - 1)
     times[0] = 0.0
-    start = lead_cycles()
     levels = data_levels(sent_stream(serial, t_stop), cycles)
     for j in range(8):
         lines += lane.bits_to_pwl(f"d{j}_{name}", f"d{j}_{name}", list(levels[j]), times, vdd, edge, r_data)
@@ -280,7 +284,7 @@ def slice_copy(name, env, codes, boost, serial, t_stop):
         f"rterm_n_{name} txn_{name} cm_{name} 50",
         f"cterm_{name} cm_{name} 0 10p",
     ]
-    return lines, t_first_fall + LAUNCH_PS * 1e-12 + 500e-12 * (start - 1)
+    return lines, pattern_start()
 
 
 def sent_stream(serial, t_stop):
@@ -307,8 +311,8 @@ def slice_deck(title, env, netlist_file, copies, t_stop):
         lines += copy + [""]
     probes = " ".join(f"v(txp_{name}) v(txn_{name})" for name in copies)
     lines += [
-        f".tran {STEP:.6e} {t_stop:.6e} 0 {SETTINGS['solver']['max_step_ps']:g}p uic",
-        ".option method=gear maxord=2 rshunt=1e9" + (" klu" if SETTINGS["solver"]["klu"] else ""),
+        f".tran {STEP:.6e} {t_stop:.6e} 0 {MAX_STEP_PS}p uic",
+        ".option method=gear maxord=2 rshunt=1e9 klu",
         f".save {probes}",
         ".control",
         "set wr_singlescale",

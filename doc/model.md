@@ -113,11 +113,11 @@ Note that the SR latch powers up in either state and a run of zeros never toggle
 
 ### Pad pulses
 
-The pulse pattern is zeros with an isolated one every 9 UI, four in all. Because 9 is 1 mod 4, the four ones fall on the four phases in turn. The bit grid is placed on the mean centre of the four ones between their zero crossings. Each one is cut from 2 UI before its start to 6 UI after it, at 128 samples a UI, and the mean level over the UI ahead of its window (the all-zeros level) is subtracted. The pulse is half the mean of the four, which puts it on the ideal grid, while the crossings of each phase give its edge offset (measure.pad_edge_phases). At tt the pulse at boost code 31 has died to 0.01 mV of its 330 mV peak 6 UI after its start.
+The pulse pattern is zeros with an isolated one every 9 UI, four in all. Because 9 is 1 mod 4, the four ones fall on the four phases in turn. The bit grid is placed on the mean centre of the four ones between their zero crossings. Each one is cut from 2 UI before its start to 6 UI after it, at 128 samples a UI, and the mean level over the UI ahead of its window (the all-zeros level) is subtracted. The pulse is half the mean of the four, which puts it on the ideal grid, while the crossings of each phase give its edge offset (measure.pad_edge_phases). The 6 UI are enough: on a schematic pulse deck at tt with the lane's fixed codes (83, 81, 15, 13) and boost code 31, the pulse had died to 0.01 mV of its 330 mV peak 6 UI after its start.
 
 The bench fails if the pad does not show exactly one rising and one falling crossing for each one, if a one is not a UI wide within a quarter UI, or if the ones arrive more than a quarter UI off their places in the pattern (a wrong bit order on d[7:0] moves them by 4 UI).
 
-Each boost code gets its own deck, and two decks run at a time. We measured a shared deck at tt: two copies (codes 0 and 31) in one deck cost 214 CPU s, against about 236 s for the same two copies in separate decks. Sharing saves 10% of CPU but doubles the wall time.
+Each boost code gets its own deck, and two decks run at a time. We measured a shared deck at tt with the lane's fixed codes: two copies (boost codes 0 and 31) in one deck of 4.65 ns cost 214 CPU s, against 118 s for one copy alone scaled to the same length, or 236 s for two. Sharing saves 10% of CPU but doubles the wall time.
 
 ### Edge times of the four phases
 
