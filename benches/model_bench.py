@@ -8,6 +8,7 @@ from pathlib import Path
 
 import characterise
 from characterise import CharacteriseError, link
+from spice_ac import SpiceError
 
 FIGURES = ("eye_width_1e12_ui", "short_eye_width_1e12_ui", "rj_ps_rms", "noise_mv_rms", "model_eye_height_mv",
            "long_boost_code", "short_boost_code")
@@ -24,32 +25,26 @@ def main():
     folder = Path(env["SIGNOFF_DIR"]).resolve()
     params, codes, _ = characterise.characterise(env, folder=folder)
     figures = link.model_figures(params)
-    link.plot_model_bathtubs(folder / "bathtub.png", params, figures)
-
-    missing = [name for name in FIGURES
-               if not isinstance(figures.get(name), (int, float)) or not math.isfinite(figures[name])]
+    missing = [name for name in FIGURES if isinstance(figures.get(name), bool)
+               or not isinstance(figures.get(name), (int, float)) or not math.isfinite(figures[name])]
     if missing:
         raise CharacteriseError(f"the model gave no {', '.join(missing)}")
+    link.plot_model_bathtubs(folder / "bathtub.png", params, figures)
 
     printed = {name: figures[name] for name in FIGURES}
     printed.update(codes)
     printed["seeds"] = sum(1 for seed in params["phase_offsets"] if seed != characterise.mismatch.NOMINAL)
-    printed["long_worst_seed"] = figures["long_worst_seed"]
-    printed["short_worst_seed"] = figures["short_worst_seed"]
     printed["cpu_s"] = cpu_seconds()
     for name, value in printed.items():
-        if isinstance(value, float):
-            print(f"{name} = {value:.6g}")
-        elif isinstance(value, int):
-            print(f"{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     # seed names are no figures, so they go out as a plain line
-    print(f"worst seeds: {printed['long_worst_seed']} (long), {printed['short_worst_seed']} (short)")
+    print(f"worst seeds: {figures['long_worst_seed']} (long), {figures['short_worst_seed']} (short)")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CharacteriseError, link.ParameterError, characterise.MeasureError) as error:
+    except (CharacteriseError, link.ParameterError, characterise.MeasureError, SpiceError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -374,3 +374,40 @@ def test_typical_corner_keeps_the_nominal_offsets(monkeypatch, tmp_path):
     assert list(params["phase_offsets"]) == ["nominal"]
     assert params["phase_offsets"]["nominal"] == pytest.approx([0.5e-12, -0.5e-12, 0.0, 0.0])
     assert cpu == {"pulses": 1.0}
+
+
+# The model bench
+
+def bench_stubs(monkeypatch, tmp_path, figures=None):
+    import model_bench
+
+    t = STEP * np.arange(1024) - 2 * UI
+    params = characterise.parameters(corner_env(tmp_path), CALIBRATION, CODES, STEP, {31: known_pulse(t)},
+                                     channels(), {"seed01": [1.0, 0.0, 0.0, -1.0]}, tmp_path / "model_ss.json")
+    monkeypatch.setattr(characterise, "environment", lambda: corner_env(tmp_path))
+    monkeypatch.setattr(characterise, "characterise", lambda env, folder: (params, CODES, {}))
+    if figures is not None:
+        monkeypatch.setattr(link, "model_figures", lambda params: figures)
+    return model_bench
+
+
+def test_model_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
+    model_bench = bench_stubs(monkeypatch, tmp_path)
+    assert model_bench.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for name in model_bench.FIGURES + ("pcode", "ncode", "bcal_p", "bcal_n", "seeds", "cpu_s"):
+        assert name in printed
+    assert printed["seeds"] == "1"
+    assert printed["long_boost_code"] == "31"
+    assert float(printed["rj_ps_rms"]) == pytest.approx(0.5)
+    assert float(printed["cpu_s"]) > 0
+    assert (tmp_path / "bathtub.png").is_file()
+
+
+def test_model_bench_fails_on_a_missing_figure(monkeypatch, tmp_path):
+    figures = {"eye_width_1e12_ui": float("nan"), "short_eye_width_1e12_ui": 0.5, "rj_ps_rms": 0.5,
+               "noise_mv_rms": 1.0, "model_eye_height_mv": 100.0, "long_boost_code": 31, "short_boost_code": 8,
+               "long_worst_seed": "seed01", "short_worst_seed": "seed01", "eyes": {}}
+    model_bench = bench_stubs(monkeypatch, tmp_path, figures)
+    with pytest.raises(CharacteriseError, match="eye_width_1e12_ui"):
+        model_bench.main()
