@@ -96,7 +96,10 @@ def calibrate(env, folder=None):
                                 "no calibration tables and no codes") from None
     if not hasattr(calibration_tables, "write_tables"):
         raise CharacteriseError("benches/calibration_tables.py has no write_tables(env, folder)")
-    tables = Path(calibration_tables.write_tables(env, folder / "tables"))
+    try:
+        tables = Path(calibration_tables.write_tables(env, folder / "tables"))
+    except (RuntimeError, ValueError, OSError) as error:
+        raise CharacteriseError(f"calibration tables: {error}") from None
     codes = find_codes(tables, folder / "logic")
     return tables, codes
 

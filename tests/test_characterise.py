@@ -270,6 +270,18 @@ def test_calibrate_fails_without_the_tables_generator(monkeypatch, tmp_path):
         characterise.calibrate({}, tmp_path)
 
 
+def test_calibrate_fails_when_the_tables_fail(monkeypatch, tmp_path):
+    generator = type(sys)("calibration_tables")
+
+    def write_tables(env, folder):
+        raise RuntimeError("ngspice failed on codes.sp")
+
+    generator.write_tables = write_tables
+    monkeypatch.setitem(sys.modules, "calibration_tables", generator)
+    with pytest.raises(CharacteriseError, match="calibration tables: ngspice failed on codes.sp"):
+        characterise.calibrate({}, tmp_path)
+
+
 def test_calibrate_fails_on_a_generator_without_its_function(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "calibration_tables", type(sys)("calibration_tables"))
     with pytest.raises(CharacteriseError, match="write_tables"):
