@@ -98,7 +98,9 @@ def cocotb_run(build, module, env):
     from cocotb_tools.runner import get_runner
 
     build.mkdir(parents=True, exist_ok=True)
-    sys.path[:0] = [str(CASES_DIR), str(ROOT / "model")]
+    for folder in (str(ROOT / "model"), str(CASES_DIR)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
     runner = get_runner("icarus")
     runner.build(sources=sources(), hdl_toplevel="tx_digital", build_dir=build,
                  timescale=("1ps", "1ps"), always=True, log_file=build / "build.log")

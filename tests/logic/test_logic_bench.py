@@ -10,6 +10,7 @@ import logic
 from logic import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
+SLOW_TABLE = ROOT / "tests" / "cases" / "logic_replica_slow.json"
 
 
 def junit(*cases):
@@ -105,3 +106,21 @@ def test_cold_reset_finds_flop_without_reset(tmp_path):
     assert logic.reset_figures(running.stdout)["reset_unknown_outputs"] == 0
     assert logic.reset_figures(cold.stdout)["reset_unknown_outputs"] == 1
     assert "d_o is unknown" in cold.stdout
+
+
+# One calibration on a table file, as other benches use it
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_codes_on_slow_table(tmp_path):
+    codes = logic.run_codes(tmp_path, SLOW_TABLE)
+    assert codes["ready"] == 1 and codes["timed_out_steps"] == []
+    assert abs(codes["pcode"] - 98) <= 2 and abs(codes["ncode"] - 100) <= 2
+    assert abs(codes["bcal_p"] - 24) <= 2 and abs(codes["bcal_n"] - 22) <= 2
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_codes_on_garbled_table_fails(tmp_path):
+    table = tmp_path / "garbled.json"
+    table.write_text(SLOW_TABLE.read_text()[:500])
+    with pytest.raises(BenchError):
+        logic.run_codes(tmp_path / "run", table)
