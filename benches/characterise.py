@@ -146,7 +146,12 @@ def logical_lines(text):
 
 
 def subcircuits(text):
-    """Definitions of a netlist by name, each as its own text."""
+    """Definitions of a netlist by name, each as its own text.
+
+    A cell can come twice, once listed and once inside a parent's netlist
+    (sst_segment in zcal_replica), and ngspice then loses the parameters of
+    the second. Copies that agree are kept once, and copies that differ fail.
+    """
     found, name, block = {}, None, []
     for line in text.splitlines():
         words = line.split()
@@ -156,21 +161,54 @@ def subcircuits(text):
         elif name is not None:
             block.append(line)
             if keyword == ".ends":
-                found[name] = "\n".join(block) + "\n"
+                definition = "\n".join(block) + "\n"
+                if name in found and body(found[name]) != body(definition):
+                    raise CharacteriseError(f"subcircuit {name} is defined twice, differently")
+                found.setdefault(name, definition)
                 name = None
     if name is not None:
         raise CharacteriseError(f"subcircuit {name} has no .ends")
     return found
 
 
-def unique_instances(cells, levels):
+def body(definition):
+    """Devices and parameters of a definition, without comments, blank lines or the name after .ends."""
+    lines = [line.strip() for line in logical_lines(definition)]
+    return [line for line in lines if line and not line.startswith("*") and not line.lower().startswith(".ends")]
+
+
+def instances(text):
+    """Subcircuit names that the X lines of a netlist call."""
+    called = set()
+    for line in logical_lines(text):
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            plain = [w for w in words[1:] if "=" not in w]
+            if plain:
+                called.add(plain[-1])
+    return called
+
+
+def used_cells(leaves, levels):
+    """Leaf definitions that the levels reach, in the order of the netlist."""
+    wanted = set()
+    pending = set().union(*(instances(text) for text in levels))
+    while pending:
+        name = pending.pop()
+        if name in leaves and name not in wanted:
+            wanted.add(name)
+            pending |= instances(leaves[name])
+    return {name: text for name, text in leaves.items() if name in wanted}
+
+
+def unique_instances(leaves, levels):
     """Give every leaf instance of the levels above its own copy of the leaf definition.
 
     mismatch.apply draws one offset for each device of a definition, so four
     rz_flop instances would share theirs. A copy for each instance (named
-    cell__parent__instance) gives every phase its own draws.
+    cell__parent__instance) gives every phase its own draws. leaves maps the
+    leaf names to their definitions.
     """
-    leaves = subcircuits(cells)
     copies, rewritten = [], []
     for text in levels:
         parent = ""
@@ -196,17 +234,17 @@ def unique_instances(cells, levels):
 
 
 def slice_netlist(env, seed=None):
-    """Leaf cells and the levels above them for one mismatch seed (nominal for None)."""
-    cells = Path(env["SIGNOFF_NETLIST"]).read_text()
+    """Leaf cells of the slice and the levels above them for one mismatch seed (nominal for None)."""
     levels = []
     for path in SLICE_LEVELS:
         full = ROOT / path
         if not full.exists():
             raise CharacteriseError(f"{path} is missing")
         levels.append(full.read_text())
+    leaves = used_cells(subcircuits(Path(env["SIGNOFF_NETLIST"]).read_text()), levels)
     if seed in (None, mismatch.NOMINAL):
-        return cells + "".join(levels)
-    return mismatch.apply(unique_instances(cells, levels), seed, env["sigvt"])
+        return "".join(leaves.values()) + "".join(levels)
+    return mismatch.apply(unique_instances(leaves, levels), seed, env["sigvt"])
 
 
 # Decks

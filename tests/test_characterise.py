@@ -213,7 +213,8 @@ def offsets_of(text, cell):
 
 
 def test_every_instance_gets_its_own_draws():
-    text = mismatch.apply(characterise.unique_instances(CELLS, [LEVEL]), "seed01", 0.015)
+    leaves = characterise.subcircuits(CELLS)
+    text = mismatch.apply(characterise.unique_instances(leaves, [LEVEL]), "seed01", 0.015)
     one = offsets_of(text, "inv__top__xone")
     two = offsets_of(text, "inv__top__xtwo")
     assert len(one) == len(two) == 2
@@ -223,13 +224,42 @@ def test_every_instance_gets_its_own_draws():
     assert len(offsets_of(text, "leg__top__xleg")) == 1
 
 
-def test_nominal_slice_is_the_plain_netlist(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELLS)
-    env = {"SIGNOFF_NETLIST": str(cells), "sigvt": 0.015}
-    text = characterise.slice_netlist(env)
-    assert text.startswith(CELLS)
-    assert "delvtrand=0\n" in text
+def test_repeated_cell_is_kept_once_and_unused_cells_are_left_out():
+    # the leg again as a parent's netlist carries it, with other comments
+    again = CELLS.split(".ends\n")[1].replace(".subckt leg", "* leg\n.subckt leg") + ".ends leg\n"
+    unused = ".subckt spare a\nN1 a a 0 0 nmos_rvt\n.ends\n"
+    leaves = characterise.subcircuits(CELLS + again + unused)
+    assert list(leaves) == ["inv", "leg", "spare"]
+    assert list(characterise.used_cells(leaves, [LEVEL])) == ["inv", "leg"]
+
+
+def test_repeated_cell_that_differs_fails():
+    again = CELLS.split(".ends\n")[1].replace("nfin=leg_fins", "nfin=4") + ".ends\n"
+    with pytest.raises(CharacteriseError, match="leg is defined twice"):
+        characterise.subcircuits(CELLS + again)
+
+
+def test_slice_netlist_of_a_seed_and_of_the_nominal_run(monkeypatch, tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS + ".subckt spare a\nN1 a a 0 0 nmos_rvt\n.ends\n")
+    (tmp_path / "top.sp").write_text(LEVEL)
+    monkeypatch.setattr(characterise, "ROOT", tmp_path)
+    monkeypatch.setattr(characterise, "SLICE_LEVELS", ("top.sp",))
+    env = {"SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "sigvt": 0.015}
+
+    nominal = characterise.slice_netlist(env)
+    assert nominal == CELLS + LEVEL
+    seeded = characterise.slice_netlist(env, "seed02")
+    assert "spare" not in seeded
+    assert len(offsets_of(seeded, "inv__top__xone")) == 2
+    assert 0.0 not in offsets_of(seeded, "leg__top__xleg")
+
+
+def test_slice_netlist_fails_on_a_missing_level(monkeypatch, tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    monkeypatch.setattr(characterise, "ROOT", tmp_path)
+    monkeypatch.setattr(characterise, "SLICE_LEVELS", ("top.sp",))
+    with pytest.raises(CharacteriseError, match="top.sp is missing"):
+        characterise.slice_netlist({"SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "sigvt": 0.015})
 
 
 def test_subcircuit_without_end_fails():
