@@ -116,7 +116,12 @@ def build_deck(env, settings, sent, word_times, t_stop):
     lines.append(f"+ {tie(codes['ncode'], 7)}")
     lines.append(f"+ {tie(codes['boost'], 5)}")
     lines.append(f"+ {tie(codes['bcal_p'], 5)} {tie(codes['bcal_n'], 5)}")
-    lines.append("+ txp txn tx_analog")
+    lines.append("+ txp txn")
+    lines.append("+ vss vss vss vss")
+    lines.append(f"+ {tie(0, 7)} {tie(0, 7)}")
+    lines.append(f"+ vss cmp_out {tie(0, 5)}")
+    lines.append(f"+ {tie(0, 5)} {tie(0, 5)} vss rext tx_analog")
+    lines.append("rrext rext 0 {rext*(1+rextdev)}")
 
     lines += [
         "* pads, channel and bench receiver",
