@@ -298,6 +298,26 @@ def pulse_widths(time, value, level, t_start, high=True):
     return np.array(widths)
 
 
+def on_times(time, value, level, t_start, on_high=True):
+    """Widths of the complete on pulses of a switch gate after t_start.
+
+    A gate that never reaches level after t_start gives one on-time of zero,
+    because its switch never turned on. A gate held on throughout is an error.
+    """
+    widths = pulse_widths(time, value, level, t_start, on_high)
+    if len(widths):
+        return widths
+    window = value[time > t_start]
+    if len(window) == 0:
+        raise MeasureError("no samples after settling")
+    on = window > level if on_high else window < level
+    if on.all():
+        raise MeasureError("the switch gate stays on after settling")
+    if not on.any():
+        return np.array([0.0])
+    return widths
+
+
 def width_range(named_widths):
     """Shortest and longest width over several signals; every signal must have pulsed."""
     silent = [name for name, widths in named_widths.items() if len(widths) == 0]

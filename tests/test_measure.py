@@ -223,6 +223,20 @@ def test_width_range_in_both_orders_and_silent_signal():
         measure.width_range({"push_gate_p": short, "pull_gate_n": np.array([])})
 
 
+def test_on_times_of_gates_that_switch_never_or_always():
+    time, wave = pulses([(100e-12, 140e-12), (300e-12, 355e-12)])
+    assert measure.on_times(time, wave, 0.5, 0.0) == pytest.approx([40e-12, 55e-12], abs=0.5e-12)
+    assert measure.on_times(time, 1.0 - wave, 0.5, 0.0, on_high=False) == pytest.approx(
+        [40e-12, 55e-12], abs=0.5e-12)
+    # a PMOS switch whose gate sags but never reaches vdd/2 was never on
+    sagging = 0.95 - 0.05 * wave
+    assert list(measure.on_times(time, sagging, 0.5, 0.0, on_high=False)) == [0.0]
+    with pytest.raises(MeasureError, match="stays on"):
+        measure.on_times(time, 0.1 + 0.05 * wave, 0.5, 0.0, on_high=False)
+    with pytest.raises(MeasureError, match="no samples"):
+        measure.on_times(time, wave, 0.5, 2e-9)
+
+
 PHASE_SHIFTS = np.array([3e-12, -2e-12, 1e-12, -2e-12])
 
 
