@@ -43,12 +43,13 @@ vstrobe strobe 0 0
 
 .tran 1p 12800p 0 5p
 
-* replica resistance at codes 1, 80 and 127
+* replica resistance at codes 1, 81 and 127, each reached by bit 0 alone, so the leg
+* mid-nodes have no carry to recover from
 .meas tran pull_up_low_ohm find par('vdd/2/abs(i(vforce_up))') at=199p
-.meas tran pull_up_ohm_80 find par('vdd/2/abs(i(vforce_up))') at=8099p
+.meas tran pull_up_ohm_81 find par('vdd/2/abs(i(vforce_up))') at=8199p
 .meas tran pull_up_high_ohm find par('vdd/2/abs(i(vforce_up))') at=12799p
 .meas tran pull_down_low_ohm find par('vdd/2/abs(i(vforce_down))') at=199p
-.meas tran pull_down_ohm_80 find par('vdd/2/abs(i(vforce_down))') at=8099p
+.meas tran pull_down_ohm_81 find par('vdd/2/abs(i(vforce_down))') at=8199p
 .meas tran pull_down_high_ohm find par('vdd/2/abs(i(vforce_down))') at=12799p
 
 * first code at or below 800 ohm, and the code at which the rext node passes the mid tap
@@ -60,8 +61,8 @@ vstrobe strobe 0 0
 .meas tran pcode_rext param='floor(rext_s/window)'
 .meas tran tap_mid_v find v(inn_rext) at=12799p
 
-* rext node against the ideal divider of 800 ohm and the replica at code 80
-.meas tran rext_node_v find v(inp_rext) at=8099p
-.meas tran rext_node_ideal_v param='vdd*rext*(1+rextdev)/(rext*(1+rextdev)+pull_up_ohm_80)'
+* rext node against the ideal divider of 800 ohm and the replica at code 81
+.meas tran rext_node_v find v(inp_rext) at=8199p
+.meas tran rext_node_ideal_v param='vdd*rext*(1+rextdev)/(rext*(1+rextdev)+pull_up_ohm_81)'
 
 .end
