@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+"""zout bench: output impedance of both pads after the RTL calibration, over fixed mismatch seeds."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+for folder in ("benches", "model"):
+    if str(ROOT / folder) not in sys.path:
+        sys.path.insert(0, str(ROOT / folder))
+
+import calibration  # noqa: E402
+import logic  # noqa: E402
+import mismatch  # noqa: E402
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+SEEDS = mismatch.SEEDS
+PADS = ("txp", "txn")
+STATES = ("high", "low")
+TARGET_OHM = 50.0
+LOAD_OHM = 50.0
+# the far end moves this much either side of VDD/2 between the two operating points
+FAR_STEP_V = 0.01
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+               "SIGNOFF_VDD", "SIGNOFF_REXT", "SIGNOFF_REXTDEV", "SIGNOFF_SIGVT")
+
+
+class ZoutError(RuntimeError):
+    pass
+
+
+# Measurement
+
+def output_resistance(v_pad, i_out):
+    """Output resistance from two operating points of one pad.
+
+    v_pad holds the pad voltages and i_out the currents out of the pad into its load. Raising the
+    far end pushes the pad up and the current down, so anything but a positive slope is an error.
+    """
+    if len(v_pad) != 2 or len(i_out) != 2:
+        raise ZoutError(f"need two operating points, got {len(v_pad)} voltages and {len(i_out)} currents")
+    values = [float(x) for x in (*v_pad, *i_out)]
+    if not all(math.isfinite(x) for x in values):
+        raise ZoutError(f"operating point is not a finite number: {values}")
+    dv = v_pad[1] - v_pad[0]
+    di = i_out[1] - i_out[0]
+    if di == 0 or dv == 0:
+        raise ZoutError("the two operating points do not differ")
+    resistance = -dv / di
+    if resistance <= 0:
+        raise ZoutError(f"pad voltage and load current moved the same way ({dv:+.3e} V, {di:+.3e} A)")
+    return resistance
+
+
+POINT = re.compile(r"^(high|low)([01])_([vi])_(txp|txn) = (\S+)\s*$")
+
+
+def parse_points(text, states=STATES):
+    """Operating points printed by the driver decks: {(state, step): {pad: (volts, amps)}}."""
+    found = {}
+    for line in text.splitlines():
+        if not re.match(r"^(high|low)\d_[vi]_tx[pn]\b", line):
+            continue
+        match = POINT.match(line)
+        if not match:
+            raise ZoutError(f"garbled operating point line: {line!r}")
+        state, step, kind, pad, value = match.groups()
+        if state not in states:
+            raise ZoutError(f"operating point of an unexpected state: {line!r}")
+        try:
+            number = float(value)
+        except ValueError:
+            raise ZoutError(f"operating point value is not a number: {line!r}") from None
+        key = (state, int(step), kind, pad)
+        if key in found:
+            raise ZoutError(f"operating point {state}{step} {kind} {pad} printed twice")
+        found[key] = number
+    points = {}
+    for state in states:
+        for step in (0, 1):
+            missing = [f"{state}{step}_{kind}_{pad}" for pad in PADS for kind in "vi"
+                       if (state, step, kind, pad) not in found]
+            if missing:
+                raise ZoutError(f"operating points missing: {', '.join(missing)}")
+            points[state, step] = {pad: (found[state, step, "v", pad], found[state, step, "i", pad])
+                                   for pad in PADS}
+    return points
+
+
+def pad_state(pad, state):
+    """State of a pad when txp is in the given state; txn is always the complement."""
+    if pad == "txp":
+        return state
+    return "low" if state == "high" else "high"
+
+
+def impedances(points, vdd):
+    """zout of each pad and each pad state, checking that the pad sits on the right side of VDD/2."""
+    result = {}
+    for state in STATES:
+        for pad in PADS:
+            first, second = points[state, 0][pad], points[state, 1][pad]
+            level = pad_state(pad, state)
+            above = first[0] > vdd / 2
+            if above != (level == "high"):
+                raise ZoutError(f"{pad} sits at {first[0]:.4f} V in its {level} state")
+            result[pad, level] = output_resistance((first[0], second[0]), (first[1], second[1]))
+    return result
+
+
+def worst(figures):
+    """Entry furthest from the target, as (key, value); figures maps any key to ohm."""
+    if not figures:
+        raise ZoutError("no impedance to judge")
+    return max(figures.items(), key=lambda item: abs(item[1] - TARGET_OHM))
+
+
+# Driver deck
+
+def tie(value, width):
+    return " ".join("vdd" if value >> bit & 1 else "vss" for bit in range(width))
+
+
+def driver_deck(header, netlist, vdd, pcode, ncode, state, nodeset=None):
+    """Deck for one state of S_P: two operating points with the far end either side of VDD/2."""
+    for code, name in ((pcode, "pcode"), (ncode, "ncode")):
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 128:
+            raise ZoutError(f"{name} must be an integer from 0 to 127, found {code!r}")
+    if state not in STATES:
+        raise ZoutError(f"unknown state {state!r}")
+    sp, sn = (vdd, 0.0) if state == "high" else (0.0, vdd)
+    lines = [
+        f"tx_driver output impedance, txp {state}, pcode {pcode}, ncode {ncode}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'driver.sp'}",
+    ]
+    if nodeset:
+        lines.append(f".include {nodeset}")
+    lines += [
+        "",
+        "vdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "",
+        "* S_P and S_N as the latch holds them",
+        f"vsp sp_source 0 {sp:g}",
+        "rsp sp_source sp {100*rscale}",
+        f"vsn sn_source 0 {sn:g}",
+        "rsn sn_source sn {100*rscale}",
+        "",
+        f"xdriver vdd vss sp sn {tie(pcode, 7)}",
+        f"+ {tie(ncode, 7)} txp txn tx_driver",
+        "",
+        "* 50 ohm to the far end, read through zero-volt sources",
+        f"rload_p txp far_p {LOAD_OHM:g}",
+        f"rload_n txn far_n {LOAD_OHM:g}",
+        "vsense_p far_p far 0",
+        "vsense_n far_n far 0",
+        "vfar far 0 {vdd/2}",
+        "",
+        ".control",
+        "set wr_vecnames",
+        "set numdgt=12",
+    ]
+    # the second point continues from the first, so only one of them can need gmin stepping
+    lines.append(f"dc vfar {vdd / 2 - FAR_STEP_V:.6g} {vdd / 2 + FAR_STEP_V:.6g} {2 * FAR_STEP_V:.6g}")
+    for step in (0, 1):
+        names = []
+        for pad, sense in (("txp", "vsense_p"), ("txn", "vsense_n")):
+            lines.append(f"let {state}{step}_v_{pad} = v({pad})[{step}]")
+            lines.append(f"let {state}{step}_i_{pad} = i({sense})[{step}]")
+            names += [f"{state}{step}_v_{pad}", f"{state}{step}_i_{pad}"]
+        lines.append("print " + " ".join(names))
+    lines.append(f"wrdata solution_{state}.txt all")
+    lines += ["echo driver_op_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def nodeset_lines(text):
+    """.nodeset lines from a wrdata dump of one operating point, for the next seed's start.
+
+    Without a start the predriver chains need dynamic gmin stepping, about 4 s a point. We keep
+    only the nets of the driver and the pads, never the internal nodes of the kit devices.
+    """
+    rows = text.splitlines()
+    if len(rows) < 2:
+        raise ZoutError("operating point dump holds no values")
+    names, values = rows[0].split(), rows[1].split()
+    if len(names) != len(values) or len(names) % 2:
+        raise ZoutError("operating point dump is garbled")
+    lines = []
+    seen = set()
+    for name, value in zip(names[1::2], values[1::2]):
+        if "#" in name or name in seen or not (name.startswith("xdriver.") or name in PADS):
+            continue
+        seen.add(name)
+        lines.append(f".nodeset v({name})={float(value):.6g}")
+    if not lines:
+        raise ZoutError("operating point dump holds no driver net")
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, name, deck, done_marker):
+    """Run one deck in folder; returns the log text, or raises on any sign of a failed run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or done_marker not in text or errors:
+        tail = "\n".join(text.splitlines()[-12:])
+        raise ZoutError(f"ngspice failed on {folder / name}.sp (exit {result.returncode}):\n{tail}")
+    return text
+
+
+def measure_driver(header, netlist, vdd, folder, pcode, ncode, starts):
+    """zout of both pads in both states; starts maps a state to a .nodeset file and is updated."""
+    points = {}
+    for state in STATES:
+        deck = driver_deck(header, netlist, vdd, pcode, ncode, state, starts.get(state))
+        text = run_ngspice(folder, f"driver_{state}", deck, "driver_op_done")
+        points.update(parse_points(text, (state,)))
+        start = folder / f"nodeset_{state}.inc"
+        start.write_text(nodeset_lines((folder / f"solution_{state}.txt").read_text()))
+        starts[state] = start
+    return impedances(points, vdd)
+
+
+# Calibration of one seed
+
+def tables_for_seed(header, netlist, rext, folder):
+    # imported here, so the measurement tests need neither the kit nor the calibration cells
+    import calibration_tables
+
+    try:
+        return calibration_tables.write(header, netlist, rext, folder)
+    except calibration_tables.TablesError as error:
+        raise ZoutError(f"calibration tables in {folder}: {error}") from None
+
+
+def calibrate(seed_folder, tables):
+    """Codes that the RTL finds on the seed's tables, as benches/logic.py reports them."""
+    try:
+        codes = logic.run_codes(seed_folder, tables)
+    except logic.BenchError as error:
+        raise ZoutError(f"logic run on {tables}: {error}") from None
+    for key in ("pcode", "ncode", "trim_mid", "ready", "timed_out_steps"):
+        if key not in codes:
+            raise ZoutError(f"logic run on {tables} reported no {key}")
+    return codes
+
+
+def environment():
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise ZoutError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in ENVIRONMENT}
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    try:
+        env = environment()
+        vdd = float(env["SIGNOFF_VDD"])
+        sigvt = float(env["SIGNOFF_SIGVT"])
+        rext = float(env["SIGNOFF_REXT"]) * (1 + float(env["SIGNOFF_REXTDEV"]))
+        folder = Path(env["SIGNOFF_DIR"]).resolve()
+        header = Path(env["SIGNOFF_HEADER"]).resolve()
+        netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+
+        starts = {}
+        figures = {}
+        for seed in SEEDS:
+            seed_folder = folder / seed
+            seed_folder.mkdir(parents=True, exist_ok=True)
+            netlist = seed_folder / "cells.spice"
+            netlist.write_text(mismatch.apply(netlist_text, seed, sigvt))
+
+            tables = tables_for_seed(header, netlist, rext, seed_folder / "tables")
+            codes = calibrate(seed_folder, tables)
+            zouts = measure_driver(header, netlist, vdd, seed_folder, codes["pcode"], codes["ncode"], starts)
+
+            try:
+                table = calibration.load_tables(tables)
+            except calibration.TableError as error:
+                raise ZoutError(str(error)) from None
+            offset = table["comparator_offset_v"]["mid"]
+            residual = calibration.comparator_offset_v(table, codes["trim_mid"], "mid")
+            expired = ", ".join(codes["timed_out_steps"]) or "none"
+            print(f"{seed}: pcode {codes['pcode']}, ncode {codes['ncode']}, trim_mid {codes['trim_mid']}, "
+                  f"mid offset {1e3 * offset:.1f} mV, residual {1e3 * residual:.1f} mV, "
+                  f"ready {codes['ready']}, expired steps {expired}")
+            for pad in PADS:
+                for level in STATES:
+                    print(f"{seed} {pad} {level}:")
+                    print(f"zout_ohm = {zouts[pad, level]:.3f}")
+                    figures[seed, pad, level] = zouts[pad, level]
+    except (ZoutError, OSError, ValueError) as error:
+        print(f"zout bench: {error}", file=sys.stderr)
+        return 1
+
+    (seed, pad, level), value = worst(figures)
+    print(f"worst: {seed} {pad} {level}")
+    print(f"zout_worst_ohm = {value:.3f}")
+    print(f"mismatch_seeds = {len({key[0] for key in figures})}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,169 @@
+"""Tests of the zout bench's measurement code."""
+
+import math
+
+import pytest
+
+import zout
+from zout import ZoutError
+
+VDD = 0.7
+
+
+def thevenin_points(open_v, resistance, far_levels=(0.34, 0.36), load=50.0):
+    """Pad voltage and load current of a source with an output resistance into 50 ohm."""
+    points = []
+    for far in far_levels:
+        current = (open_v - far) / (resistance + load)
+        points.append((far + current * load, current))
+    return points
+
+
+def log_text(values, skip=None, extra=""):
+    """Driver deck printout; values maps (pad, level) to (open-circuit volts, ohm)."""
+    lines = []
+    for state in zout.STATES:
+        for step in (0, 1):
+            for pad in zout.PADS:
+                open_v, resistance = values[pad, zout.pad_state(pad, state)]
+                v, i = thevenin_points(open_v, resistance)[step]
+                for kind, number in (("v", v), ("i", i)):
+                    name = f"{state}{step}_{kind}_{pad}"
+                    if name != skip:
+                        lines.append(f"{name} = {number:.12e}")
+    return "\n".join(lines) + "\n" + extra
+
+
+LEVELS = {
+    ("txp", "high"): (0.55, 47.0),
+    ("txp", "low"): (0.15, 52.5),
+    ("txn", "high"): (0.55, 49.0),
+    ("txn", "low"): (0.15, 54.0),
+}
+
+
+# Output resistance from two points
+
+def test_known_resistor_gives_its_value():
+    for resistance in (25.0, 50.0, 100.0):
+        (v0, i0), (v1, i1) = thevenin_points(0.55, resistance)
+        assert zout.output_resistance((v0, v1), (i0, i1)) == pytest.approx(resistance, rel=1e-9)
+
+
+def test_sinking_pad_gives_its_value():
+    (v0, i0), (v1, i1) = thevenin_points(0.15, 40.0)
+    assert i0 < 0 and i1 < 0
+    assert zout.output_resistance((v0, v1), (i0, i1)) == pytest.approx(40.0, rel=1e-9)
+
+
+def test_swapped_current_sign_fails():
+    (v0, i0), (v1, i1) = thevenin_points(0.55, 50.0)
+    with pytest.raises(ZoutError, match="same way"):
+        zout.output_resistance((v0, v1), (-i0, -i1))
+
+
+def test_swapped_points_of_one_quantity_fail():
+    (v0, i0), (v1, i1) = thevenin_points(0.55, 50.0)
+    with pytest.raises(ZoutError):
+        zout.output_resistance((v1, v0), (i0, i1))
+
+
+@pytest.mark.parametrize("v_pad, i_out", [
+    ((0.45, 0.45), (2e-3, 1.9e-3)),
+    ((0.44, 0.45), (2e-3, 2e-3)),
+    ((0.44, math.nan), (2e-3, 1.9e-3)),
+    ((0.44,), (2e-3,)),
+])
+def test_degenerate_points_fail(v_pad, i_out):
+    with pytest.raises(ZoutError):
+        zout.output_resistance(v_pad, i_out)
+
+
+# Driver deck printout
+
+def test_printout_gives_each_pad_and_level():
+    result = zout.impedances(zout.parse_points(log_text(LEVELS)), VDD)
+    assert set(result) == set(LEVELS)
+    for key, (_, resistance) in LEVELS.items():
+        assert result[key] == pytest.approx(resistance, rel=1e-6)
+
+
+def test_missing_point_fails():
+    with pytest.raises(ZoutError, match="low1_i_txn"):
+        zout.parse_points(log_text(LEVELS, skip="low1_i_txn"))
+
+
+def test_garbled_point_fails():
+    with pytest.raises(ZoutError, match="garbled"):
+        zout.parse_points(log_text(LEVELS, extra="high0_v_txp = 4.45e-01 V\n"))
+    with pytest.raises(ZoutError):
+        zout.parse_points(log_text(LEVELS).replace("high1_v_txn = ", "high1_v_txn = x", 1))
+
+
+def test_point_printed_twice_fails():
+    text = log_text(LEVELS)
+    first = text.splitlines()[0]
+    with pytest.raises(ZoutError, match="twice"):
+        zout.parse_points(text + first + "\n")
+
+
+def test_empty_printout_fails():
+    with pytest.raises(ZoutError, match="missing"):
+        zout.parse_points("ngspice aborted\n")
+
+
+def test_pad_on_the_wrong_side_fails():
+    swapped = {("txp", "high"): LEVELS["txp", "low"], ("txp", "low"): LEVELS["txp", "high"],
+               ("txn", "high"): LEVELS["txn", "high"], ("txn", "low"): LEVELS["txn", "low"]}
+    with pytest.raises(ZoutError, match="txp"):
+        zout.impedances(zout.parse_points(log_text(swapped)), VDD)
+
+
+# Worst pick
+
+@pytest.mark.parametrize("low, high, expected", [(48.0, 53.0, 53.0), (46.0, 53.0, 46.0)])
+def test_worst_is_furthest_from_target_in_either_order(low, high, expected):
+    assert zout.worst({"a": low, "b": high})[1] == expected
+    assert zout.worst({"b": high, "a": low})[1] == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ZoutError):
+        zout.worst({})
+
+
+# Deck and start values
+
+def test_codes_are_tied_bit_zero_first():
+    deck = zout.driver_deck("header.spice", "cells.spice", VDD, 1, 64, "high")
+    line = next(k for k in deck.splitlines() if k.startswith("xdriver"))
+    assert line.split()[5:12] == ["vdd"] + ["vss"] * 6
+    following = deck.splitlines()[deck.splitlines().index(line) + 1].split()
+    assert following[1:8] == ["vss"] * 6 + ["vdd"]
+
+
+def test_state_sets_s_p_and_s_n():
+    high = zout.driver_deck("h", "n", VDD, 80, 80, "high").splitlines()
+    low = zout.driver_deck("h", "n", VDD, 80, 80, "low").splitlines()
+    assert "vsp sp_source 0 0.7" in high and "vsn sn_source 0 0" in high
+    assert "vsp sp_source 0 0" in low and "vsn sn_source 0 0.7" in low
+
+
+@pytest.mark.parametrize("pcode, ncode, state", [(128, 80, "high"), (80, -1, "high"), (80, 80, "middle"),
+                                                 (True, 80, "high")])
+def test_bad_deck_arguments_fail(pcode, ncode, state):
+    with pytest.raises(ZoutError):
+        zout.driver_deck("h", "n", VDD, pcode, ncode, state)
+
+
+def test_nodeset_keeps_driver_nets_only():
+    dump = (" v-sweep  txp  v-sweep  xdriver.gate0  v-sweep  n.xdriver.xa.nup#t  v-sweep  vdd\n"
+            " 0.34  4.45e-01  0.34  7.0e-01  0.34  2.5e+01  0.34  7.0e-01\n")
+    lines = zout.nodeset_lines(dump).splitlines()
+    assert lines == [".nodeset v(txp)=0.445", ".nodeset v(xdriver.gate0)=0.7"]
+
+
+@pytest.mark.parametrize("dump", ["", " v-sweep txp\n 0.34\n", " v-sweep vdd\n 0.34 0.7\n"])
+def test_bad_nodeset_dump_fails(dump):
+    with pytest.raises(ZoutError):
+        zout.nodeset_lines(dump)
