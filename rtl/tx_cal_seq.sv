@@ -6,7 +6,8 @@
 // that is not live, or a trim under search), one move per comparator strobe. The
 // live codes change only when a step locks, so a restart under traffic leaves the
 // driver and the live boost bias alone until then, and an expired step leaves them
-// as they were and stops in the error state.
+// as they were and stops in the error state. Both boost sides go live together at
+// the lock of bcal_n, because one bias_swap serves both.
 
 module tx_cal_seq
   import tx_digital_pkg::*;
@@ -36,7 +37,7 @@ module tx_cal_seq
   output logic [6:0]          rep_ncode_o,
   output logic [4:0]          rep_bcal_p_o,
   output logic [4:0]          rep_bcal_n_o,
-  output logic [1:0]          bias_swap_o,
+  output logic                bias_swap_o,
   output logic                cmp_clk_o,
   output logic [4:0]          cmp_trim_o,
 
@@ -82,7 +83,7 @@ module tx_cal_seq
   logic [4:0]          rep_bcal_p_q, rep_bcal_p_d;
   logic [4:0]          rep_bcal_n_q, rep_bcal_n_d;
   logic [4:0]          trim_q, trim_d;
-  logic [1:0]          bias_swap_q, bias_swap_d;
+  logic                bias_swap_q, bias_swap_d;
   logic [NumSteps-1:0] done_q, done_d;
   logic [NumSteps-1:0] timed_out_q, timed_out_d;
   logic                driver_en_q, driver_en_d;
@@ -255,18 +256,20 @@ module tx_cal_seq
               state_d         = StBcalP;
             end
             StBcalP: begin
-              set_bcal_p_o   = 1'b1;
-              bias_swap_d[0] = ~bias_swap_q[0];
-              state_d        = StLowTrim;
+              state_d = StLowTrim;
             end
             StLowTrim: begin
               set_trim_low_o = 1'b1;
               state_d        = StBcalN;
             end
+            // The searched branches of both sides go live with the codes they
+            // were searched at. Swapping at the lock of bcal_p would also make the
+            // n side's spare branch live before it had been searched.
             default: begin
-              set_bcal_n_o   = 1'b1;
-              bias_swap_d[1] = ~bias_swap_q[1];
-              state_d        = StDriverEn;
+              set_bcal_p_o = 1'b1;
+              set_bcal_n_o = 1'b1;
+              bias_swap_d  = ~bias_swap_q;
+              state_d      = StDriverEn;
             end
           endcase
         end
@@ -304,12 +307,12 @@ module tx_cal_seq
       rep_bcal_p_q <= BcalDefault;
       rep_bcal_n_q <= BcalDefault;
       trim_q       <= TrimDefault;
-      bias_swap_q  <= '0;
+      bias_swap_q  <= 1'b0;
       done_q       <= '0;
       timed_out_q  <= '0;
       driver_en_q  <= 1'b0;
       cal_en_q     <= 1'b0;
-      cal_step_q   <= '0;
+      cal_step_q   <= StepIdle;
       cmp_clk_q    <= 1'b0;
     end else begin
       state_q      <= state_d;
@@ -325,7 +328,7 @@ module tx_cal_seq
       timed_out_q  <= timed_out_d;
       driver_en_q  <= driver_en_d;
       cal_en_q     <= (state_d == StPowerUp) || searching_d;
-      cal_step_q   <= searching_d ? step_d : StepMidTrim;
+      cal_step_q   <= searching_d ? step_d : StepIdle;
       cmp_clk_q    <= searching_d && (phase_d >= 4'(StrobeRise)) && (phase_d < 4'(StrobeFall));
     end
   end

@@ -31,7 +31,7 @@ module tx_digital
   output logic [6:0]  rep_ncode_o,
   output logic [4:0]  rep_bcal_p_o,
   output logic [4:0]  rep_bcal_n_o,
-  output logic [1:0]  bias_swap_o,
+  output logic        bias_swap_o,
   output logic        cmp_clk_o,
   output logic [4:0]  cmp_trim_o,
 

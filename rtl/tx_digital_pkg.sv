@@ -21,6 +21,7 @@ package tx_digital_pkg;
   localparam logic [2:0] StepBcalP    = 3'd4;
   localparam logic [2:0] StepLowTrim  = 3'd5;
   localparam logic [2:0] StepBcalN    = 3'd6;
+  localparam logic [2:0] StepIdle     = 3'd7;
 
   // Reset values
   localparam logic [6:0] CodeDefault    = 7'd64;

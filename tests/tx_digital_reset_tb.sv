@@ -33,7 +33,7 @@ module tx_digital_reset_tb;
   logic [6:0]  rep_ncode;
   logic [4:0]  rep_bcal_p;
   logic [4:0]  rep_bcal_n;
-  logic [1:0]  bias_swap;
+  logic        bias_swap;
   logic        cmp_clk;
   logic [4:0]  cmp_trim;
   logic [6:0]  pcode;

@@ -25,8 +25,8 @@ async def corner_calibration(dut, corner, sigmas):
         tables = h.with_offset(tables, sigmas * h.SIGMA_OFFSET_V)
     bench = await calibrated_bench(dut, tables)
 
-    # Each side of the boost bias swaps once, onto the branch just searched
-    assert int(dut.bias_swap_o.value) == 0b11
+    # The boost bias swaps once, onto the branches just searched
+    assert int(dut.bias_swap_o.value) == 1
     assert int(dut.rep_bcal_p_o.value) == int(dut.bcal_p_o.value)
     assert int(dut.rep_bcal_n_o.value) == int(dut.bcal_n_o.value)
     status = await bench.read(h.STATUS)
@@ -65,20 +65,21 @@ async def unreachable_after_reset(dut, replica):
     # The search ran into its end and stayed there until the time-out
     searched = [s for s in bench.strobes if s.step == step]
     assert len(searched) == h.TIMEOUT_DEFAULT, f"{len(searched)} strobes in the expired step"
-    # The expired step's live code keeps its reset value, the steps before it took theirs
+    # The expired step's live code keeps its reset value, and so does the boost bias,
+    # which goes live only at the lock of bcal_n
     c = await bench.codes()
-    live = {h.PCODE: ("pcode", "pcode_o"), h.NCODE: ("ncode", "ncode_o"),
-            h.BCAL_P: ("bcal_p", "bcal_p_o"), h.BCAL_N: ("bcal_n", "bcal_n_o")}
-    key, port = live[step]
-    default = h.CODE_DEFAULT if step in (h.PCODE, h.NCODE) else h.BCAL_DEFAULT
-    assert c[key] == default and int(getattr(dut, port).value) == default, \
-        f"{key} moved to {c[key]} on a time-out"
+    kept = {"bcal_p": h.BCAL_DEFAULT, "bcal_n": h.BCAL_DEFAULT}
+    if step == h.PCODE:
+        kept["pcode"] = h.CODE_DEFAULT
+    if step in (h.PCODE, h.NCODE):
+        kept["ncode"] = h.CODE_DEFAULT
+    for key, default in kept.items():
+        assert c[key] == default and int(getattr(dut, f"{key}_o").value) == default, \
+            f"{key} moved to {c[key]} on a time-out"
     if step == h.NCODE:
         ideal = h.ideal_pcode(tables, c["trim_mid"])
         assert abs(c["pcode"] - ideal) <= 1, f"pcode {c['pcode']}, ideal {ideal}"
-    swaps = int(dut.bias_swap_o.value)
-    expected_swaps = {h.PCODE: 0, h.NCODE: 0, h.BCAL_P: 0, h.BCAL_N: 0b01}[step]
-    assert swaps == expected_swaps, f"bias_swap {swaps:#04b} after {h.STEPS[step]} expired"
+    assert int(dut.bias_swap_o.value) == 0, f"bias branches swapped after {h.STEPS[step]} expired"
     assert not status & h.DRIVER_EN, "driver enabled after an error"
     assert int(dut.cal_en_o.value) == 0
     assert int(dut.d_o.value) == 0
@@ -147,25 +148,28 @@ async def restart_under_traffic(dut):
     status = await bench.calibrate()
     bench.sampling = False
     after = await bench.check_calibrated(status)
-    assert int(dut.bias_swap_o.value) == swap_before ^ 0b11
+    assert int(dut.bias_swap_o.value) == swap_before ^ 1
 
-    # Every change of a live code comes with the lock of its own step
+    # Every change of a live code comes with the lock of its own step, and the boost
+    # bias of both sides with the lock of bcal_n and the branch swap
     samples = bench.samples
     assert len(samples) > 1000
-    watched = {"pcode_o": (h.PCODE, "rep_pcode_o", None), "ncode_o": (h.NCODE, "rep_ncode_o", None),
-               "bcal_p_o": (h.BCAL_P, "rep_bcal_p_o", 0), "bcal_n_o": (h.BCAL_N, "rep_bcal_n_o", 1)}
+    watched = {"pcode_o": (h.PCODE, "rep_pcode_o", False), "ncode_o": (h.NCODE, "rep_ncode_o", False),
+               "bcal_p_o": (h.BCAL_N, "rep_bcal_p_o", True), "bcal_n_o": (h.BCAL_N, "rep_bcal_n_o", True)}
     changes = {name: 0 for name in watched}
+    swaps = 0
     for old, new in zip(samples, samples[1:]):
-        for name, (step, rep, side) in watched.items():
+        swapped = new["bias_swap_o"] != old["bias_swap_o"]
+        for name, (step, rep, with_swap) in watched.items():
             if new[name] != old[name]:
                 changes[name] += 1
                 assert old["cal_step_o"] == step and old["cal_en_o"], f"{name} moved outside its step"
                 assert new[name] == new[rep], f"{name} took {new[name]}, search ended on {new[rep]}"
-                if side is not None:
-                    assert (new["bias_swap_o"] ^ old["bias_swap_o"]) == 1 << side, \
-                        f"{name} moved without its branch swap"
-        if new["bias_swap_o"] != old["bias_swap_o"]:
-            assert old["cal_step_o"] in (h.BCAL_P, h.BCAL_N), "branch swap outside a boost step"
+                assert swapped == with_swap, f"{name} moved {'without' if with_swap else 'with'} a swap"
+        if swapped:
+            swaps += 1
+            assert old["cal_step_o"] == h.BCAL_N, "branch swap outside the lock of bcal_n"
+    assert swaps == 1, f"{swaps} branch swaps in one calibration"
     for name, key in (("pcode_o", "pcode"), ("ncode_o", "ncode"),
                       ("bcal_p_o", "bcal_p"), ("bcal_n_o", "bcal_n")):
         expected = int(before[key] != after[key])

@@ -4,7 +4,7 @@ tx_digital is the logic of the slice. It holds ser16to8 with its word-clock divi
 
 ## Calibration
 
-After a start (CTRL.start) the sequencer raises cal_en, waits 256 word clocks for the calibration blocks to power up, and then runs seven steps in a fixed order. Each step is an up/down search of one code per comparator strobe on a code of its own. The comparator decides 1 when its inp input (the replica node) is above inn (the tap). We count the changes of direction and call a step locked on the third one, which leaves the code on one of the two codes that straddle the tap. The locked code then becomes live in the same clock cycle, and the sequencer moves on to the next step.
+After a start (CTRL.start) the sequencer raises cal_en, waits 256 word clocks for the calibration blocks to power up, and then runs seven steps in a fixed order. Each step is an up/down search of one code per comparator strobe on a code of its own. The comparator decides 1 when its inp input (the replica node) is above inn (the tap). We count the changes of direction and call a step locked on the third one, which leaves the code on one of the two codes that straddle the tap. The locked code then becomes live in the same clock cycle (except bcal_p, which waits for bcal_n as described below), and the sequencer moves on to the next step.
 
 | Step | cal_step | Comparator inputs | Code under search | A decision of 1 moves it | Live code at lock |
 |---|---|---|---|---|---|
@@ -12,11 +12,11 @@ After a start (CTRL.start) the sequencer raises cal_en, waits 256 word clocks fo
 | pcode | 1 | pull-up replica against rext, VDD/2 tap | rep_pcode | down | ZCODE.pcode (pcode_o) |
 | ncode | 2 | pull-up replica at the found pcode against the pull-down replica, VDD/2 tap | rep_ncode | up | ZCODE.ncode (ncode_o) |
 | high trim | 3 | both on the high peak tap | trim | up | TRIM.high |
-| bcal_p | 4 | push replica node, high peak tap | rep_bcal_p | down | TRIM.bcal_p (bcal_p_o), bias_swap[0] toggles |
+| bcal_p | 4 | push replica node, high peak tap | rep_bcal_p | down | none until bcal_n locks |
 | low trim | 5 | both on the low peak tap | trim | up | TRIM.low |
-| bcal_n | 6 | pull replica node, low peak tap | rep_bcal_n | up | TRIM.bcal_n (bcal_n_o), bias_swap[1] toggles |
+| bcal_n | 6 | pull replica node, low peak tap | rep_bcal_n | up | TRIM.bcal_p and TRIM.bcal_n (bcal_p_o, bcal_n_o), bias_swap toggles |
 
-Each search starts from the code that is live at the start of its step, so a restart on a warm part usually locks within a few strobes. cmp_trim carries the trim under search during a trim step, and otherwise the trim of the tap in use (mid for the impedance steps, high for bcal_p and low for bcal_n). After bcal_n the sequencer enables the driver and reports ready, and cal_en falls.
+Each search starts from the code that is live at the start of its step, so a restart on a warm part usually locks within a few strobes. cmp_trim carries the trim under search during a trim step, and otherwise the trim of the tap in use (mid for the impedance steps, high for bcal_p and low for bcal_n). After bcal_n the sequencer enables the driver and reports ready, and cal_en falls. Outside the steps cal_step is 7, which the replica takes as idle.
 
 As an example, the typical table of the logic bench puts its pull-up replica at 800 ohm for rep_pcode 80. After reset the pcode step climbs one code a strobe from 64 to 81, turns at 81, 80 and 81 again, and locks on 81 after 20 strobes, so pcode_o takes 81. The ideal code for the trim that the mid step found is 80.
 
@@ -34,9 +34,9 @@ With CTRL.override set, the pcode and ncode steps are skipped and marked done, a
 
 ### Restart under traffic
 
-A start from the ready (or error) state runs the whole sequence again while the driver keeps sending. The searches only move the replica codes and the trim under search. pcode_o, ncode_o, bcal_p_o and bcal_n_o change once each, in the cycle where their own step locks, and take exactly the code that the search ended on.
+A start from the ready (or error) state runs the whole sequence again while the driver keeps sending. The searches only move the replica codes and the trim under search. pcode_o and ncode_o change once each, in the cycle where their own step locks, and bcal_p_o and bcal_n_o change together when bcal_n locks. Each takes exactly the code that its search ended on.
 
-The boost bias has two identical branches a side. The live branch is set from bcal_p (or bcal_n) and the other from rep_bcal_p (or rep_bcal_n), and bias_swap tells the analog top which branch is live. At the lock of bcal_p, bias_swap[0] toggles and bcal_p takes the found code in the same cycle, so the branch that was just searched becomes live with the code it was searched at. Both branches then hold the same code until the next search. Note that bias_swap is two bits (one a side), because with one shared bit the lock of bcal_p would also make the n side's unsearched branch live.
+The boost bias has two identical branches a side. The live branch is set from bcal_p (or bcal_n) and the other from rep_bcal_p (or rep_bcal_n), and bias_swap tells boost_bias which branch is live. One bias_swap serves both sides, so we swap only once, when bcal_n locks. In that cycle bias_swap toggles, bcal_p takes the code that its own step left on rep_bcal_p, and bcal_n takes the code just found, so the branches that were just searched become live with the codes they were searched at. Both branches of a side then hold the same code until the next search. A swap at the lock of bcal_p would have made the n side's unsearched branch live for the two steps in between (doc/notes/bias_swap_shared.md).
 
 ## PRBS7
 
@@ -61,7 +61,7 @@ The checker compares loopback_i with its own copy of the sequence. The first wor
 | cal_step_o | out | 3 | step in progress, as in the step table |
 | rep_pcode_o, rep_ncode_o | out | 7 | replica search codes |
 | rep_bcal_p_o, rep_bcal_n_o | out | 5 | search codes of the bias branches that are not live |
-| bias_swap_o | out | 2 | live bias branch, bit 0 for the p side and bit 1 for the n side |
+| bias_swap_o | out | 1 | live bias branch of both sides |
 | cmp_clk_o | out | 1 | comparator strobe |
 | cmp_trim_o | out | 5 | comparator offset trim, 16 is zero |
 | pcode_o, ncode_o | out | 7 | driver codes |
@@ -98,11 +98,11 @@ The `logic` bench (`signoff sim signoff/toggletx.toml logic --corner tt`, or `ma
 
 | Case | What it checks |
 |---|---|
-| corner_calibration, 9 cases | tt, ss and ff tables, each with its nominal comparator offsets and with every offset at +3 and -3 sigma (plus and minus 63 mV): all codes within resolution, both bias sides swapped once, driver enabled |
-| unreachable_after_reset, 4 cases | pull-up, pull-down, push and pull replicas that cannot reach their tap: only that step's time-out flag, error, its live code at the reset value, no branch swap, 200 strobes, driver not enabled |
+| corner_calibration, 9 cases | tt, ss and ff tables, each with its nominal comparator offsets and with every offset at +3 and -3 sigma (plus and minus 63 mV): all codes within resolution, bias branches swapped once, driver enabled |
+| unreachable_after_reset, 4 cases | pull-up, pull-down, push and pull replicas that cannot reach their tap: only that step's time-out flag, error, its live code and the boost bias at their reset values, no branch swap, 200 strobes, driver not enabled |
 | unreachable_on_restart | a calibrated part restarted with an unreachable pull-up: the driver and live bias keep their codes and the driver stays enabled |
 | override_then_boost | ZCODE 97/101 on the slow table: no impedance strobe, every boost strobe runs with the replica at ZCODE, boost codes within resolution |
-| restart_under_traffic | calibrated on the typical table, restarted on the slow one under PRBS: every live code changes once, at its own lock, to the searched code, and no PRBS error |
+| restart_under_traffic | calibrated on the typical table, restarted on the slow one under PRBS: pcode and ncode change once at their own lock, bcal_p and bcal_n once at the swap, each to its searched code, and no PRBS error |
 | channel_presets | reset values equal to the package, boost_o follows the channel and new presets |
 | prbs_errors | 8 injected bit errors counted as 8, clear on write, saturation at 65,535 |
 | register_access | reset values, read-back of three patterns with unused bits at 0, STATUS read-only, start self-clearing and starting the sequencer |
@@ -118,7 +118,7 @@ Results of `signoff sim signoff/toggletx.toml logic --corner tt --out build/logi
 | cal_timeout_flagged | 5 | at least 1 |
 | reset_unknown_outputs | 0 | 0 |
 
-The generic synthesis maps tx_digital onto 1,380 Yosys cells, 234 of them flip-flops and no latch.
+The generic synthesis maps tx_digital onto 1,358 Yosys cells, 233 of them flip-flops and no latch.
 
 ## Codes for other benches
 

@@ -1,13 +1,13 @@
-# One bias_swap bit for both sides makes an unsearched branch live
+# A swap at the lock of bcal_p makes the n side's spare branch live
 
 ## What failed
 
-The port table of the plan has a single bias_swap bit for the two-branch boost bias. When bcal_p locks, that bit toggles so that the p branch just searched becomes live. The same toggle also swaps the n side, whose spare branch has not been searched yet (bcal_n comes two steps later). Until bcal_n locks, the n side of a restart under traffic would run on a branch that carries the right code but no calibration, which is the 17 to 25% current error that the two branches were added to avoid.
+One bias_swap input selects the live branch on both sides of boost_bias. The first RTL toggled it when bcal_p locked, so that the p branch just searched became live. The same toggle also made the n side's spare branch live, and that branch is searched only two steps later in bcal_n. Until bcal_n locked, a restart under traffic would have run the pull current on a branch with the right code but no calibration, which is the 17 to 25% current error that the two branches are there to avoid. A first fix split bias_swap into one bit a side, which would have needed a second select in the drawn boost_bias.
 
 ## Cause
 
-The two sides lock at different times, but one bit can only describe both at once.
+The two sides lock at different times, but one select bit moves both.
 
 ## Fix
 
-tx_digital has bias_swap[1:0], bit 0 for the p side and bit 1 for the n side, and each toggles only at the lock of its own step. boost_bias must take the two bits when its second branch a side is drawn. The restart case of the logic bench checks that every swap comes with the lock of its own side.
+tx_digital keeps the single bias_swap and toggles it once, when bcal_n locks. In the same cycle bcal_p takes the code that rep_bcal_p was left at by its own step, and bcal_n the code just found, so both searched branches go live together with the codes they were searched at. An expired bcal_n leaves both sides as they were. The restart case of the logic bench checks that bcal_p and bcal_n change only at that swap.
