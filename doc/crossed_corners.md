@@ -1,6 +1,6 @@
 # Serialiser blocks at crossed corners
 
-The locked corners tie slow devices to low supply, high temperature and high passives (ss), and fast devices to the opposite (ff). The specification's ranges (0.7 V ±5%, 0 to 100 °C, resistors and capacitors ±15% independent of the transistors) also allow combinations that neither corner holds. At 0.7 V the kit's rvt devices are slower hot than cold, so a slow process at 0 °C or a fast one at 100 °C and low supply is not obviously inside the locked pair. We ran the shortest bench of each serialiser block once at four such crossings, outside CI, to see whether every figure stays inside the span of tt, ss and ff.
+The locked corners tie slow devices to low supply, high temperature and high passives (ss), and fast devices to the opposite (ff). The specification's ranges (0.7 V ±5%, 0 to 100 °C, resistors and capacitors ±15% independent of the transistors) also allow combinations that neither corner holds. At 0.7 V the kit's rvt devices are slower hot than cold, so a slow process at 0 °C or a fast one at 100 °C and low supply is not obviously inside the locked pair. We ran the shortest bench of each serialiser block and of ser16to8 once at four such crossings, outside CI, to see whether every figure stays inside the span of tt, ss and ff.
 
 Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, run with `signoff sim signoff/toggletx.toml BENCH -j 2` and the options in the run table. Nothing is laid out, so wirescale is 1 throughout.
 
@@ -30,6 +30,8 @@ Every block works at every crossing and meets what the lane needs of it. The loc
 | Reset ahead of evaluation (rz_flop_tb) | positive | 6.21 ps at ff | 6.60 ps at ff high RC |
 | Excursion of the RZ rail that stays low (rz_flop_tb) | no glitch | 6.64 mV at ff | 6.45 mV at ff high RC |
 | Hold margin of the 8:4 latch (mux2_latched_tb) | positive | 62.3 ps at ff | 63.7 ps at ff high RC |
+| Launch delay of d after the falling edge of ck2 (ser16to8_tb) | at least 50 ps | 64.7 ps at ff | 75.3 ps at ff high RC |
+| Words out of order (ser16to8_tb) | none | 0 | 0 |
 
 Because of the temperature inversion, the delays at ss cold are 2 to 10% shorter than at ss and its edges up to 22% faster, while ff hot is 13 to 25% slower than ff and a little faster than tt. Lower passives at ss and higher ones at ff move the delays by 1 to 7% only, because cscale reaches the wire loads and the bench's load capacitors but not the device capacitance. The few figures that leave the locked span are marked with an asterisk in the tables and discussed under them.
 
@@ -109,6 +111,20 @@ The skew is the worst of the set, reset and adjacent set and reset cases, as an 
 | Output edge, 20 to 80% (output_edge_ps) | 5.52 | 7.13 | 5.01 | 6.08 | 5.81 | 6.99 | 5.05 |
 | Keeper droop over six idle UI (hold_droop_mv) | 0.03 | 0.06 | 0.02 | 0.03 | 0.06 | 0.06 | 0.02 |
 | CPU (s) | 35 | 30 | 36 | 29 | 34 | 40 | 39 |
+
+## ser16to8
+
+ser16to8_tb is the command bench that runs the synthesised ser16to8 on the kit's cell netlists, whose parasitic capacitors scale by cscale. We ran it in the form it had before its first commit, once at each run of the table with all its options (rscale included). It launches d on the falling edge of ck2, so the shortest launch delay is the hold margin that the 8:4 latch needs (at least 50 ps). Latency runs from the word-clock edge, which lags ck2 more at the slow corners, so it reads shorter at ss than at ff.
+
+| Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
+|---|---|---|---|---|---|---|---|
+| ck2 fall to d, shortest (delay_min_ps) | 93.05 | 140.71 | 64.70 | 134.07 | 79.72 | 118.16 | 75.29 |
+| ck2 fall to d, longest (delay_max_ps) | 96.26 | 148.37 | 65.99 | 140.00 | 82.71 | 124.94 | 76.56 |
+| Word clock to d0 (latency_ps) | 677.6 | 642.8 | 697.1 | 653.2 | 684.5 | 658.7 | 689.3 |
+| Words out of order (order_errors) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| CPU (s) | 391 | 457 | 434 | 508 | 493 | 525 | 517 |
+
+Every figure stays inside the locked span. The kit cells are far more sensitive to cscale than the serialiser blocks, because their extracted capacitance scales with it, so ss low RC launches 16% sooner than ss and ff high RC 16% later than ff. The shortest launch delay is then 75.3 ps, still above the 64.7 ps of ff.
 
 ## What these runs do not show
 
