@@ -128,4 +128,4 @@ Every figure stays inside the locked span. The kit cells are far more sensitive 
 
 ## What these runs do not show
 
-The 8:4 handoff margins and the quadrature skew are lane and mismatch figures, and no lane was run at a crossing (about 700 CPU s each). Every delay that sets the handoff (mux clock to q, d0 to q, rz_flop setup and hold, clkbuf delay) lies inside its locked span at every crossing, so we expect the lane's handoff margins there to lie between its ss and ff figures. sr_latch_tb loads the latch with predriver as built in the tree at the time of the run. The CPU figures are ngspice's analysis times, with two runs at a time on a busy 8-core machine. The 35 runs took 1,315 CPU s in all.
+The 8:4 handoff margins and the quadrature skew are lane and mismatch figures, and no lane was run at a crossing (about 700 CPU s each). Every delay that sets the handoff (ser16to8 launch, mux clock to q and d0 to q, rz_flop setup and hold, clkbuf delay) lies inside its locked span at every crossing, so we expect the lane's handoff margins there to lie between its ss and ff figures. sr_latch_tb loads the latch with predriver as built in the tree at the time of the run. The CPU figures are ngspice's analysis times, with two runs at a time on a busy 8-core machine. The 35 runs of the five block benches took 1,315 CPU s in all, and the seven of ser16to8 3,325 CPU s.
