@@ -30,8 +30,8 @@ PHASE_SEED_CORNERS = ("ss",)
 PHASE_BITS = 48
 WORKERS = 2
 
-# leaf cells of the data path, which the slice decks need from $SIGNOFF_NETLIST
-SLICE_LEVELS = ("spice/serializer.sp", "spice/driver.sp", "spice/tx_analog.sp")
+# levels above the leaf cells, in the order they are written into a slice deck
+SLICE_LEVELS = ("spice/serializer.sp", "spice/driver.sp", "spice/calibration.sp", "spice/tx_analog.sp")
 
 # Isolated ones every 9 UI: 9 is 1 mod 4, so four ones fall on the four
 # phases in turn. The pad pulse has died to 0.01 mV of its 330 mV peak 6 UI
@@ -207,9 +207,10 @@ def unique_instances(leaves, levels):
     mismatch.apply draws one offset for each device of a definition, so four
     rz_flop instances would share theirs. A copy for each instance (named
     cell__parent__instance) gives every phase its own draws. leaves maps the
-    leaf names to their definitions.
+    leaf names to their definitions. The originals stay for the leaves that
+    other leaves call (sst_segment in zcal_replica).
     """
-    copies, rewritten = [], []
+    copies, rewritten = list(leaves.values()), []
     for text in levels:
         parent = ""
         out = []
@@ -233,14 +234,29 @@ def unique_instances(leaves, levels):
     return "".join(copies) + "".join(rewritten)
 
 
+def read_levels():
+    """Texts of SLICE_LEVELS, without the includes that name one another."""
+    paths = [ROOT / path for path in SLICE_LEVELS]
+    levels = []
+    for path in paths:
+        if not path.exists():
+            raise CharacteriseError(f"{path.relative_to(ROOT)} is missing")
+        lines = []
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".include":
+                target = (path.parent / words[1].strip("'\"")).resolve()
+                if target not in paths:
+                    raise CharacteriseError(f"{path.relative_to(ROOT)} includes {words[1]}, which is no slice level")
+                continue
+            lines.append(line)
+        levels.append("\n".join(lines) + "\n")
+    return levels
+
+
 def slice_netlist(env, seed=None):
     """Leaf cells of the slice and the levels above them for one mismatch seed (nominal for None)."""
-    levels = []
-    for path in SLICE_LEVELS:
-        full = ROOT / path
-        if not full.exists():
-            raise CharacteriseError(f"{path} is missing")
-        levels.append(full.read_text())
+    levels = read_levels()
     leaves = used_cells(subcircuits(Path(env["SIGNOFF_NETLIST"]).read_text()), levels)
     if seed in (None, mismatch.NOMINAL):
         return "".join(leaves.values()) + "".join(levels)
@@ -318,7 +334,13 @@ def slice_copy(name, env, codes, boost, serial, t_stop):
         f"+ {tie(codes['ncode'], 7)}",
         f"+ {tie(boost, 5)}",
         f"+ {tie(codes['bcal_p'], 5)} {tie(codes['bcal_n'], 5)}",
-        f"+ txp_{name} txn_{name} tx_analog",
+        f"+ txp_{name} txn_{name}",
+        # calibration held off, as in the lane
+        "+ vss vss vss vss",
+        f"+ {tie(0, 7)} {tie(0, 7)}",
+        f"+ vss cmp_out_{name} {tie(0, 5)}",
+        f"+ {tie(0, 5)} {tie(0, 5)} vss rext_{name} tx_analog",
+        f"rrext_{name} rext_{name} 0 {{rext*(1+rextdev)}}",
         f"cpad_txp_{name} txp_{name} 0 {{cpad}}",
         f"cpad_txn_{name} txn_{name} 0 {{cpad}}",
         f"rterm_p_{name} txp_{name} cm_{name} 50",

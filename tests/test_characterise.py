@@ -250,8 +250,24 @@ def test_slice_netlist_of_a_seed_and_of_the_nominal_run(monkeypatch, tmp_path):
     assert nominal == CELLS + LEVEL
     seeded = characterise.slice_netlist(env, "seed02")
     assert "spare" not in seeded
+    assert ".subckt inv vdd" in seeded
     assert len(offsets_of(seeded, "inv__top__xone")) == 2
     assert 0.0 not in offsets_of(seeded, "leg__top__xleg")
+
+
+def test_slice_levels_drop_their_includes_of_one_another(monkeypatch, tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "inner.sp").write_text(".subckt inner a\nxone a b inv\n.ends\n")
+    (tmp_path / "top.sp").write_text(".include inner.sp\n" + LEVEL)
+    monkeypatch.setattr(characterise, "ROOT", tmp_path)
+    monkeypatch.setattr(characterise, "SLICE_LEVELS", ("inner.sp", "top.sp"))
+    text = characterise.slice_netlist({"SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "sigvt": 0.015})
+    assert ".include" not in text
+    assert text.index(".subckt inner") < text.index(".subckt top")
+
+    (tmp_path / "top.sp").write_text(".include other.sp\n" + LEVEL)
+    with pytest.raises(CharacteriseError, match="includes other.sp"):
+        characterise.read_levels()
 
 
 def test_slice_netlist_fails_on_a_missing_level(monkeypatch, tmp_path):
