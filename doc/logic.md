@@ -128,4 +128,4 @@ The generic synthesis maps tx_digital onto 1,358 Yosys cells, 233 of them flip-f
 
 A search locks on whichever of the two straddling codes it visits last, so the residual error of a loop is up to one whole step, not half a step. For the trims this leaves up to 4.3 mV of offset on the hand-written tables (2.5% of impedance at 1.75 mV per percent), where the impedance budget of the plan allows 1.1%. In the ff case with nominal offsets, for example, the mid trim locked on 20 with -4.2 mV left where 19 would have left 0.1 mV, and pcode came out at 69 against 67 for an ideal trim. The zout bench will show what this costs on transistors.
 
-The +3 sigma cases pass only because the hand-written tables trim at least 4.3 mV a step. The trim reaches 15 steps above its zero and 16 below, so at the plan's 4 mV a step it corrects at most +60 mV, and an offset of +63 mV leaves the mid trim pinned at 31 until it times out (doc/notes/trim_range_three_sigma.md).
+The +3 and -3 sigma cases pass only because the hand-written tables trim at least 4.3 mV a step. The trim reaches 15 steps above its zero and 16 below, and the cal_comparator schematic trims 3.28 mV a step at VDD/2, which reaches +49 and -52 mV. On its tables both cases end with the mid trim expired (doc/notes/trim_range_three_sigma.md).
