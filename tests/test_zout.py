@@ -167,3 +167,10 @@ def test_nodeset_keeps_driver_nets_only():
 def test_bad_nodeset_dump_fails(dump):
     with pytest.raises(ZoutError):
         zout.nodeset_lines(dump)
+
+
+# Calibration of a seed
+
+def test_missing_table_file_fails(tmp_path):
+    with pytest.raises(ZoutError, match="logic run"):
+        zout.calibrate(tmp_path, tmp_path / "no_such_tables.json")
