@@ -610,6 +610,19 @@ def parameters(env, tables, codes, step, pulses, channels, offsets=None, path=No
         raise CharacteriseError(str(error)) from None
 
 
+def seed_boost_code(params):
+    """Boost code for the seed decks: the long channel's best, or its highest PRBS eye where all are closed.
+
+    best_boost_code gives the lowest code when no code opens the 1e-12 eye,
+    but the edges of a boost code that is never used say little.
+    """
+    best, widths = link.best_boost_code(params, "long")
+    if widths[best] > 0:
+        return best
+    heights = {code: link.lane_eye(params, "long", code)["eye_height_mv"] for code in widths}
+    return max(heights, key=lambda code: (heights[code], -code))
+
+
 def characterise(env, seeds=None, boost_codes=BOOST_CODES, folder=None):
     """Tables, codes, pad pulses, channel S21 and phase offsets of one corner, as a parameter file.
 
@@ -629,7 +642,7 @@ def characterise(env, seeds=None, boost_codes=BOOST_CODES, folder=None):
     offsets = {mismatch.NOMINAL: nominal}
     if seeds:
         nominal_params = parameters(env, tables, codes, step, pulses, channels, offsets, folder / "nominal.json")
-        boost, _ = link.best_boost_code(nominal_params, "long")
+        boost = seed_boost_code(nominal_params)
         offsets, cpu["phases"] = phase_offsets(env, codes, boost, seeds, folder=folder / "phases")
     params = parameters(env, tables, codes, step, pulses, channels, offsets,
                         folder / f"model_{env['SIGNOFF_CORNER']}.json")

@@ -419,7 +419,7 @@ def test_slow_corner_takes_the_seeds_at_the_long_channel_code(monkeypatch, tmp_p
     assert sorted(params["phase_offsets"]) == list(characterise.PHASE_SEEDS)
     assert len(params["phase_offsets"]) == 8
     nominal = link.load_parameters(tmp_path / "nominal.json")
-    assert calls["boost"] == link.best_boost_code(nominal, "long")[0]
+    assert calls["boost"] == characterise.seed_boost_code(nominal)
     assert cpu == {"pulses": 1.0, "phases": 2.0}
     assert (tmp_path / "model_ss.json").is_file()
 
@@ -469,3 +469,16 @@ def test_model_bench_fails_on_a_missing_figure(monkeypatch, tmp_path):
     model_bench = bench_stubs(monkeypatch, tmp_path, figures)
     with pytest.raises(CharacteriseError, match="eye_width_1e12_ui"):
         model_bench.main()
+
+
+@pytest.mark.parametrize("widths, best", [({0: 0.1, 31: 0.3}, 31), ({0: 0.3, 31: 0.1}, 0)])
+def test_seed_code_is_the_widest_eye(monkeypatch, widths, best):
+    monkeypatch.setattr(link, "best_boost_code", lambda params, channel: (max(widths, key=widths.get), widths))
+    assert characterise.seed_boost_code({}) == best
+
+
+@pytest.mark.parametrize("heights, best", [({0: -10.0, 31: 45.0}, 31), ({0: 45.0, 31: -10.0}, 0)])
+def test_seed_code_of_a_closed_channel_is_the_highest_prbs_eye(monkeypatch, heights, best):
+    monkeypatch.setattr(link, "best_boost_code", lambda params, channel: (0, {0: 0.0, 31: 0.0}))
+    monkeypatch.setattr(link, "lane_eye", lambda params, channel, code: {"eye_height_mv": heights[code]})
+    assert characterise.seed_boost_code({}) == best

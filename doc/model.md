@@ -103,7 +103,7 @@ The `model` bench (benches/model_bench.py) fills one corner's parameter file fro
 4. channel_s21 gives the S21 of both ladders.
 5. At ss, one deck for each of the mismatch seeds seed01 to seed08 gives the edge offsets of the four phases. At tt and ff the file carries the nominal offsets found on the pulse decks, under the name nominal.
 
-The seeds run at the boost code that the long channel prefers with the nominal offsets, and their offsets are applied to the pulse of every code. The bench then writes model_CORNER.json with a copy of the tables beside it, runs model_figures and draws bathtub.png, all in the run folder.
+The seeds run at the boost code that the long channel prefers with the nominal offsets, and their offsets are applied to the pulse of every code. Where no code opens the long channel's 1e-12 eye, best_boost_code returns code 0, so the seeds take the code with the highest PRBS eye instead. The bench then writes model_CORNER.json with a copy of the tables beside it, runs model_figures and draws bathtub.png, all in the run folder.
 
 ### Slice decks
 
