@@ -30,6 +30,9 @@ PROBES = {
     "sp": "v(xtx.sp)",
     "sn": "v(xtx.sn)",
 }
+for side in ("p", "n"):
+    PROBES[f"push_gate_{side}"] = f"v(xtx.xboost{side}.push_switch_gate4)"
+    PROBES[f"pull_gate_{side}"] = f"v(xtx.xboost{side}.pull_switch_gate4)"
 for k, phase in enumerate(("0", "90", "180", "270")):
     PROBES[f"ck{k}"] = f"v(xtx.xser.ck4_{phase}_l)"
     PROBES[f"q{k}"] = f"v(xtx.xser.q{k})"
@@ -43,6 +46,35 @@ def environment():
     if missing:
         raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
     return {name: os.environ[name] for name in names}
+
+
+def unique_leaves(text):
+    """The leaf netlist with every subcircuit defined once.
+
+    zcal_replica carries its own copy of sst_segment, and ngspice drops the
+    parameter defaults of a subcircuit that is defined twice. Copies that
+    differ in more than their comments stop the lane.
+    """
+    definitions, order, block = {}, [], None
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            block = [line]
+        elif block is not None:
+            block.append(line)
+            if keyword == ".ends":
+                name = block[0].split()[1].lower()
+                devices = [entry.strip() for entry in block[1:-1] if entry.strip() and not entry.lstrip().startswith("*")]
+                if name not in definitions:
+                    definitions[name] = (devices, "\n".join(block))
+                    order.append(name)
+                elif definitions[name][0] != devices:
+                    raise MeasureError(f"subcircuit {name} is defined twice, differently")
+                block = None
+    if block is not None:
+        raise MeasureError(f"subcircuit {block[0].split()[1]} has no .ends")
+    return "\n".join(definitions[name][1] for name in order) + "\n"
 
 
 def bits_to_pwl(name, node, levels, times, vdd, edge, source_ohm):
@@ -135,11 +167,17 @@ def build_deck(env, settings, sent, word_times, t_stop):
         "cterm rxcm 0 10p",
     ]
 
+    solver = settings["solver"]
     probes = " ".join(PROBES.values())
+    options = "method=gear maxord=2 rshunt=1e9"
+    if solver["klu"]:
+        options += " klu"
     lines += [
-        # the 2 ps ceiling on the step sets the run time; edges are still followed by the error control
-        f".tran 1p {t_stop:.6e} 0 2p uic",
-        ".option method=gear maxord=2 rshunt=1e9",
+        # the step ceiling sets the run time; edges are still followed by the error control
+        f".tran 1p {t_stop:.6e} 0 {solver['max_step_ps']:g}p uic",
+        f".option {options}",
+        # keeping only the probed nodes saves storing every kit-cell node at every step
+        f".save {probes}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -195,6 +233,34 @@ def eye_plot(path, time, diff, t_first, corner, result):
     plt.close(fig)
 
 
+def schedule(settings):
+    """Word change times, the checked window and the stop time of the run."""
+    stream, clocks = settings["stream"], settings["clocks"]
+    first = clocks["ck2_first_rise_ps"] * 1e-12
+    release = stream["reset_release_ns"] * 1e-9
+    checked = stream["checked_bits"]
+
+    # The divider's first wclk edge follows the first ck2 edge after reset, late by the
+    # word-clock net's delay (up to about 250 ps at ss). din changes while wclk is low,
+    # and the launch latches pass it on at the next wclk rise. Word 0 sits on din from
+    # the start and leaves on the first wclk edge, word w on the edge w ns later.
+    t_divider = first + 500e-12 * np.ceil((release - first) / 500e-12)
+    t_word0 = t_divider + stream["word_change_ps"] * 1e-12 - 1e-9
+
+    # The first checked bit comes after the measured latency, the channel and the
+    # settling of the long-channel tail.
+    delay = stream["wclk_lag_ns"] + stream["latency_ns"] + stream["channel_delay_ns"] + stream["settle_ns"]
+    t_begin = t_divider + delay * 1e-9
+    # half a UI spare, so that rounding never drops a checked bit
+    t_end = t_begin + (checked + 2.5) * UI
+    # on a whole picosecond, so that the 1 ps output grid ends exactly at the stop time
+    t_stop = np.ceil((t_end + stream["tail_ps"] * 1e-12) / 1e-12 - 1e-6) * 1e-12
+
+    words = int(np.ceil((t_stop - t_word0) / 1e-9)) + 1
+    word_times = t_word0 + 1e-9 * np.arange(words)
+    return word_times, t_begin, t_end, t_stop
+
+
 def main():
     env = environment()
     settings = tomllib.loads((ROOT / "benches/lane.toml").read_text())
@@ -202,21 +268,13 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
     stream = settings["stream"]
-    clocks = settings["clocks"]
 
-    # The divider's first wclk edge follows the first ck2 edge after reset, late by the
-    # word-clock net's delay (up to about 250 ps at ss). Words change 700 ps after that
-    # ck2 edge, halfway between two wclk edges at every corner.
-    first = clocks["ck2_first_rise_ps"] * 1e-12
-    release = stream["reset_release_ns"] * 1e-9
-    t_word0 = first + 500e-12 * np.ceil((release - first) / 500e-12) + 700e-12
-    checked = stream["checked_bits"]
-    margin = 300e-12
-    settle = (stream["latency_bound_ns"] + stream["channel_delay_ns"] + stream["settle_ns"]) * 1e-9
-    t_stop = t_word0 + settle + (checked + 4) * UI + margin
-    words = int(np.ceil((t_stop - t_word0) / 1e-9)) + 1
-    word_times = t_word0 + 1e-9 * np.arange(words)
-    sent = measure.prbs7(16 * words, SEED_ALL_ONES)
+    word_times, t_begin, t_end, t_stop = schedule(settings)
+    sent = measure.prbs7(16 * len(word_times), SEED_ALL_ONES)
+
+    leaves = folder / "leaves.spice"
+    leaves.write_text(unique_leaves(Path(env["SIGNOFF_NETLIST"]).read_text()))
+    env = dict(env, SIGNOFF_NETLIST=str(leaves))
 
     deck = build_deck(env, settings, sent, word_times, t_stop)
     cpu = run_ngspice(folder, deck)
@@ -228,14 +286,17 @@ def main():
     rx = wave["rxp"] - wave["rxn"]
     pad = wave["txp"] - wave["txn"]
 
-    # bits at the receiver over the last checked window
-    t_end = t_stop - margin
-    t_begin = t_end - (checked + 2) * UI
+    # bits at the receiver over the checked window
     result = measure.check_bits(time, rx, sent, t_begin, t_end)
 
-    # latency: wclk edge that launched a word to the pad crossing of its first bit
-    pad_result = measure.check_bits(time, pad, sent, t_begin - stream["channel_delay_ns"] * 1e-9, t_end)
+    # the same bits at the pad, one channel delay earlier
+    t_pad_begin = t_begin - stream["channel_delay_ns"] * 1e-9
+    pad_result = measure.check_bits(time, pad, sent, t_pad_begin, t_end)
     t_bit0 = pad_result["t_first"] - pad_result["offset"] * UI
+    first_bit = pad_result["offset"]
+    last_bit = first_bit + pad_result["bits_checked"] - 1
+
+    # latency: wclk edge that launched a word to the pad crossing of its first bit
     wclk_edges = measure.crossings(time, wave["wclk"], vdd / 2, 1)
     latencies = []
     for w, t_word in enumerate(word_times):
@@ -251,8 +312,13 @@ def main():
     if not latencies:
         raise MeasureError("no word in the window starts with a transition, so latency is not measured")
 
+    # pad edges of the four phases and the transition bit against a run of four
+    edge_offsets, t_centre0 = measure.pad_edge_phases(time, pad, sent, t_bit0, first_bit, last_bit)
+    transition_level, run_level, transition_db = measure.transition_levels(
+        time, pad, sent, t_centre0, first_bit, last_bit)
+
     # serialiser timing after the words have settled
-    t_settle = t_begin - 2e-9
+    t_settle = t_pad_begin - 1e-9
     setup, hold = np.inf, np.inf
     glitch = 0.0
     for k in range(4):
@@ -262,6 +328,17 @@ def main():
                                                wave[f"ck{k}"], vdd / 2, t_settle))
     skew = measure.crossing_skew(time, wave["sp"], wave["sn"], vdd / 2, t_settle)
     gap = measure.toggle_gap(time, wave["tp"], wave["tn"], vdd / 2, t_settle)
+
+    # toggle widths, and boost on-time from the switch gates of the largest boost bit
+    toggle_min, toggle_max = measure.width_range({
+        name: measure.pulse_widths(time, wave[name], vdd / 2, t_settle) for name in ("tp", "tn")})
+    gates = {}
+    for side in ("p", "n"):
+        gates[f"push_gate_{side}"] = measure.on_times(
+            time, wave[f"push_gate_{side}"], vdd / 2, t_settle, on_high=False)
+        gates[f"pull_gate_{side}"] = measure.on_times(
+            time, wave[f"pull_gate_{side}"], vdd / 2, t_settle)
+    boost_min, boost_max = measure.width_range(gates)
 
     eye_plot(folder / "eye.png", time, rx, result["t_first"], env["SIGNOFF_CORNER"], result)
 
@@ -276,12 +353,24 @@ def main():
         "handoff_hold_ps": hold * 1e12,
         "sp_sn_skew_ps": skew * 1e12,
         "toggle_gap_ps": gap * 1e12,
+        "toggle_width_min_ps": toggle_min * 1e12,
+        "toggle_width_max_ps": toggle_max * 1e12,
+        "boost_on_min_ps": boost_min * 1e12,
+        "boost_on_max_ps": boost_max * 1e12,
         "rz_glitch_mv": glitch * 1e3,
         "pad_eye_height_mv": pad_result["eye_height"] * 1e3,
+        "pad_transition_ratio_db": transition_db,
+        "pad_transition_mv": transition_level * 1e3,
+        "pad_run_mv": run_level * 1e3,
+    }
+    for k in range(4):
+        figures[f"pad_edge_phase{k}_ps"] = edge_offsets[k] * 1e12
+    figures["pad_edge_spread_ps"] = (edge_offsets.max() - edge_offsets.min()) * 1e12
+    figures.update({
         "bits_simulated": int(simulated_bits),
         "cpu_s": cpu,
         "cpu_s_per_bit": cpu / simulated_bits,
-    }
+    })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

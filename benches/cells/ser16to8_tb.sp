@@ -1,7 +1,7 @@
-* ser16to8 from the RTL on ASAP7 cells, driven by kit flip-flops on the word clock
-.include ../../build/rtl/asap7_cells.sp
-.include ../../build/rtl/ser16to8.sp
-.include ../../spice/word_launch.sp
+* ser16to8 from the RTL on ASAP7 cells, driven by kit latches on the word clock
+.include $ROOT/build/rtl/asap7_cells.sp
+.include $ROOT/build/rtl/ser16to8.sp
+.include $ROOT/spice/word_launch.sp
 
 * Supply and clock
 * The supply ramps up from zero because the operating point of the kit flops
@@ -12,38 +12,39 @@ Rck2 ck2s ck2 100
 Vrst rsts 0 PWL(0 0 2.2n 0 2.22n {vdd})
 Rrst rsts rst_n 1k
 
-* Words 0xE41B, 0x6C35, 0x9A53, then 0x0000
-Vdin0 dins0 0 PWL(0 {vdd} 5.30n {vdd} 5.32n 0)
+* Words 0xE41B, 0x6C35, 0x9A53, then 0x0000. din changes while wclk is low, 950 ps
+* after the ck2 edge that raised it.
+Vdin0 dins0 0 PWL(0 {vdd} 5.55n {vdd} 5.57n 0)
 Rdin0 dins0 din0 500
-Vdin1 dins1 0 PWL(0 {vdd} 3.30n {vdd} 3.32n 0 4.30n 0 4.32n {vdd} 5.30n {vdd} 5.32n 0)
+Vdin1 dins1 0 PWL(0 {vdd} 3.55n {vdd} 3.57n 0 4.55n 0 4.57n {vdd} 5.55n {vdd} 5.57n 0)
 Rdin1 dins1 din1 500
-Vdin2 dins2 0 PWL(0 0 3.30n 0 3.32n {vdd} 4.30n {vdd} 4.32n 0)
+Vdin2 dins2 0 PWL(0 0 3.55n 0 3.57n {vdd} 4.55n {vdd} 4.57n 0)
 Rdin2 dins2 din2 500
-Vdin3 dins3 0 PWL(0 {vdd} 3.30n {vdd} 3.32n 0)
+Vdin3 dins3 0 PWL(0 {vdd} 3.55n {vdd} 3.57n 0)
 Rdin3 dins3 din3 500
-Vdin4 dins4 0 PWL(0 {vdd} 5.30n {vdd} 5.32n 0)
+Vdin4 dins4 0 PWL(0 {vdd} 5.55n {vdd} 5.57n 0)
 Rdin4 dins4 din4 500
-Vdin5 dins5 0 PWL(0 0 3.30n 0 3.32n {vdd} 4.30n {vdd} 4.32n 0)
+Vdin5 dins5 0 PWL(0 0 3.55n 0 3.57n {vdd} 4.55n {vdd} 4.57n 0)
 Rdin5 dins5 din5 500
-Vdin6 dins6 0 PWL(0 0 4.30n 0 4.32n {vdd} 5.30n {vdd} 5.32n 0)
+Vdin6 dins6 0 PWL(0 0 4.55n 0 4.57n {vdd} 5.55n {vdd} 5.57n 0)
 Rdin6 dins6 din6 500
 Vdin7 dins7 0 0
 Rdin7 dins7 din7 500
 Vdin8 dins8 0 0
 Rdin8 dins8 din8 500
-Vdin9 dins9 0 PWL(0 0 4.30n 0 4.32n {vdd} 5.30n {vdd} 5.32n 0)
+Vdin9 dins9 0 PWL(0 0 4.55n 0 4.57n {vdd} 5.55n {vdd} 5.57n 0)
 Rdin9 dins9 din9 500
-Vdin10 dins10 0 PWL(0 {vdd} 4.30n {vdd} 4.32n 0)
+Vdin10 dins10 0 PWL(0 {vdd} 4.55n {vdd} 4.57n 0)
 Rdin10 dins10 din10 500
-Vdin11 dins11 0 PWL(0 0 3.30n 0 3.32n {vdd} 5.30n {vdd} 5.32n 0)
+Vdin11 dins11 0 PWL(0 0 3.55n 0 3.57n {vdd} 5.55n {vdd} 5.57n 0)
 Rdin11 dins11 din11 500
-Vdin12 dins12 0 PWL(0 0 4.30n 0 4.32n {vdd} 5.30n {vdd} 5.32n 0)
+Vdin12 dins12 0 PWL(0 0 4.55n 0 4.57n {vdd} 5.55n {vdd} 5.57n 0)
 Rdin12 dins12 din12 500
-Vdin13 dins13 0 PWL(0 {vdd} 4.30n {vdd} 4.32n 0)
+Vdin13 dins13 0 PWL(0 {vdd} 4.55n {vdd} 4.57n 0)
 Rdin13 dins13 din13 500
-Vdin14 dins14 0 PWL(0 {vdd} 4.30n {vdd} 4.32n 0)
+Vdin14 dins14 0 PWL(0 {vdd} 4.55n {vdd} 4.57n 0)
 Rdin14 dins14 din14 500
-Vdin15 dins15 0 PWL(0 {vdd} 3.30n {vdd} 3.32n 0 4.30n 0 4.32n {vdd} 5.30n {vdd} 5.32n 0)
+Vdin15 dins15 0 PWL(0 {vdd} 3.55n {vdd} 3.57n 0 4.55n 0 4.57n {vdd} 5.55n {vdd} 5.57n 0)
 Rdin15 dins15 din15 500
 
 Xcore vdd 0 wclk
