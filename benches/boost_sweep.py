@@ -14,10 +14,11 @@ STEP_DB = 0.13
 MAX_RUNS = 8
 FIGURES = ["boost_code0_db", "boost_full_db", "boost_full_fall_db", "push_full_db", "pull_full_db",
            "main_rise_ps", "push_delay_ps", "pull_delay_ps", "boost_align_ps", "push_current_ma",
-           "pull_current_ma", "replica_push_ua", "replica_pull_ua"]
+           "pull_current_ma", "replica_push_ua", "replica_pull_ua", "toggle_width_ps",
+           "boost_on_min_ps", "boost_on_max_ps", "boost_gap_min_ps"]
 COLUMNS = ["boost_code0_db", "boost_full_db", "boost_full_fall_db", "push_full_db", "pull_full_db",
-           "main_rise_ps", "push_delay_ps", "pull_delay_ps", "boost_align_ps", "replica_push_ua",
-           "replica_pull_ua"]
+           "boost_align_ps", "toggle_width_ps", "boost_on_min_ps", "boost_on_max_ps", "boost_gap_min_ps",
+           "replica_push_ua", "replica_pull_ua"]
 
 
 RUNS = {}

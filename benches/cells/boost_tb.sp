@@ -1,18 +1,20 @@
-boost cell and bias on the real main path: alignment and boost at codes 0 and 31
+boost cell and bias on the real main path: levels, pre-emphasis, alignment and boost on-time
 
 .include $ROOT/spice/driver.sp
 
-* fixed bcal codes from doc/boost_codes.md
+* fixed bcal codes from doc/boost_codes.md, boost code of the second copy
 .param bcalp=15 bcaln=13
+.param code_full=31
 .func bit(code,k) {vdd*(floor(code/pow(2,k))-2*floor(code/pow(2,k+1)))}
 
 * driver codes for 50 ohm at this corner (doc/driver_codes.md), told apart by rscale
 .param code_p = {rscale > 1.1 ? 98 : rscale < 0.9 ? 70 : 83}
 .param code_n = {rscale > 1.1 ? 95 : rscale < 0.9 ? 69 : 81}
 
-* Levels are read half a UI after the data crossing. The crossing moves with the corner,
-* so tdata holds the toggle source to pad crossing that main_delay_ps prints.
-.param tdata = {rscale > 1.1 ? 88p : rscale < 0.9 ? 52.5p : 66p}
+* Low pulses of the NAND2 stand-ins, as narrow as the lane's toggles. At ss the
+* shortest phase of the lane is used.
+.param toggle_ps = {rscale > 1.1 ? 34 : 41}
+.param pulse_low = {toggle_ps*1e-12}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -28,6 +30,14 @@ vbcalp3 bcalp3 0 {bit(bcalp,3)}
 vbcaln3 bcaln3 0 {bit(bcaln,3)}
 vbcalp4 bcalp4 0 {bit(bcalp,4)}
 vbcaln4 bcaln4 0 {bit(bcaln,4)}
+
+* boost code of the second copy
+vboost0 boost0 0 {bit(code_full,0)}
+vboost1 boost1 0 {bit(code_full,1)}
+vboost2 boost2 0 {bit(code_full,2)}
+vboost3 boost3 0 {bit(code_full,3)}
+vboost4 boost4 0 {bit(code_full,4)}
+vcode_full code_full 0 {code_full}
 
 * static driver codes
 vpcode0 pcode0 0 {bit(code_p,0)}
@@ -45,16 +55,19 @@ vncode4 ncode4 0 {bit(code_n,4)}
 vncode5 ncode5 0 {bit(code_n,5)}
 vncode6 ncode6 0 {bit(code_n,6)}
 
-* pattern 0000 1111 0101 0011 twice. Bit n toggles at 300 ps + n UI on the NAND2 outputs of
-* toggle_gen, which go low for one UI with 15 ps edges.
-vtp_nand tp_nand 0 pwl(0p {vdd} 542.5p {vdd} 557.5p 0 605p 0 620p {vdd} 855p {vdd} 870p 0 917.5p 0 932.5p {vdd}
-+ 980p {vdd} 995p 0 1042.5p 0 1057.5p {vdd} 1167.5p {vdd} 1182.5p 0 1230p 0 1245p {vdd}
-+ 1542.5p {vdd} 1557.5p 0 1605p 0 1620p {vdd} 1855p {vdd} 1870p 0 1917.5p 0 1932.5p {vdd}
-+ 1980p {vdd} 1995p 0 2042.5p 0 2057.5p {vdd} 2167.5p {vdd} 2182.5p 0 2230p 0 2245p {vdd})
-vtn_nand tn_nand 0 pwl(0p {vdd} 292.5p {vdd} 307.5p 0 355p 0 370p {vdd} 792.5p {vdd} 807.5p 0 855p 0 870p {vdd}
-+ 917.5p {vdd} 932.5p 0 980p 0 995p {vdd} 1042.5p {vdd} 1057.5p 0 1105p 0 1120p {vdd}
-+ 1292.5p {vdd} 1307.5p 0 1355p 0 1370p {vdd} 1792.5p {vdd} 1807.5p 0 1855p 0 1870p {vdd}
-+ 1917.5p {vdd} 1932.5p 0 1980p 0 1995p {vdd} 2042.5p {vdd} 2057.5p 0 2105p 0 2120p {vdd})
+* Bits 0 to 23 are 0000 1111 1111 0000 1111 0101, bit n toggling at 300 ps + n UI on the
+* NAND2 outputs of toggle_gen with 15 ps edges. tp toggles at bits 4, 16, 21 and 23,
+* tn at bits 0, 12, 20 and 22.
+vtp_nand tp_nand 0 pwl(0p {vdd}
++ 542.5p {vdd} 557.5p 0 {542.5e-12+pulse_low} 0 {557.5e-12+pulse_low} {vdd}
++ 1292.5p {vdd} 1307.5p 0 {1292.5e-12+pulse_low} 0 {1307.5e-12+pulse_low} {vdd}
++ 1605p {vdd} 1620p 0 {1605e-12+pulse_low} 0 {1620e-12+pulse_low} {vdd}
++ 1730p {vdd} 1745p 0 {1730e-12+pulse_low} 0 {1745e-12+pulse_low} {vdd})
+vtn_nand tn_nand 0 pwl(0p {vdd}
++ 292.5p {vdd} 307.5p 0 {292.5e-12+pulse_low} 0 {307.5e-12+pulse_low} {vdd}
++ 1042.5p {vdd} 1057.5p 0 {1042.5e-12+pulse_low} 0 {1057.5e-12+pulse_low} {vdd}
++ 1542.5p {vdd} 1557.5p 0 {1542.5e-12+pulse_low} 0 {1557.5e-12+pulse_low} {vdd}
++ 1667.5p {vdd} 1682.5p 0 {1667.5e-12+pulse_low} 0 {1682.5e-12+pulse_low} {vdd})
 
 * boost code 0
 
@@ -97,7 +110,7 @@ rrxp_zero txp_zero rxcm_zero 50
 rrxn_zero txn_zero rxcm_zero 50
 crx_zero rxcm_zero 0 10p
 
-* boost code 31
+* boost code code_full
 
 * NAND4 output stage of toggle_gen, inputs tied and its two 4-high stacks merged
 Ntp_up_full tp_full tp_nand vdd vdd pmos_slvt l=20n nfin=20 asej={7.29e-16*20} adej={7.29e-16*20} psej={5.4e-8*20} pdej={5.4e-8*20}
@@ -122,8 +135,8 @@ cw_tn_s3_full tn_s3_full 0 {cwire*wirescale*cscale}
 xlatch_full vdd vss tp_full tn_full sp_full sn_full sr_latch
 xdriver_full vdd vss sp_full sn_full pcode0 pcode1 pcode2 pcode3 pcode4 pcode5 pcode6
 + ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6 txp_full txn_full tx_driver
-xboostp_full vdd vss tp_full tn_full veqp_full veqn_full vdd vdd vdd vdd vdd padp_full boost_cell
-xboostn_full vdd vss tn_full tp_full veqp_full veqn_full vdd vdd vdd vdd vdd padn_full boost_cell
+xboostp_full vdd vss tp_full tn_full veqp_full veqn_full boost0 boost1 boost2 boost3 boost4 padp_full boost_cell
+xboostn_full vdd vss tn_full tp_full veqp_full veqn_full boost0 boost1 boost2 boost3 boost4 padn_full boost_cell
 xbias_full vdd_bias vss bcalp0 bcalp1 bcalp2 bcalp3 bcalp4 bcaln0 bcaln1 bcaln2 bcaln3 bcaln4
 + veqp_full veqn_full bcalp0 bcalp1 bcalp2 bcalp3 bcalp4 bcaln0 bcaln1 bcaln2 bcaln3 bcaln4 vss rep_veqp_full rep_veqn_full boost_bias
 cw_veqp_full veqp_full 0 {cwire*wirescale*cscale}
@@ -142,89 +155,9 @@ vbias vdd vdd_bias 0
 
 * differential pad voltages, for the crossings only
 ediff_zero diff_zero 0 txp_zero txn_zero 1
+ediff_full diff_full 0 txp_full txn_full 1
 .ic v(rxcm_zero)={vdd/2} v(rxcm_full)={vdd/2}
-.tran 0.5p 2400p
-
-* data crossing of the pads and boost current steps, from the toggle at the cell
-.meas tran main_rise_s trig v(tp_zero) val={vdd/2} rise=1 td=1530p targ v(diff_zero) val=0 rise=1 td=1530p
-.meas tran main_fall_s trig v(tn_zero) val={vdd/2} rise=1 td=1280p targ v(diff_zero) val=0 fall=1 td=1280p
-.meas tran main_rise_ps param='main_rise_s*1e12'
-.meas tran main_fall_ps param='main_fall_s*1e12'
-.meas tran push_rise_s trig v(tp_full) val={vdd/2} rise=1 td=1530p targ i(visensep_full) val=2.5m rise=1 td=1530p
-.meas tran pull_rise_s trig v(tp_full) val={vdd/2} rise=1 td=1530p targ i(visensen_full) val=2.5m rise=1 td=1530p
-.meas tran pull_fall_s trig v(tn_full) val={vdd/2} rise=1 td=1280p targ i(visensep_full) val=-2.5m fall=1 td=1280p
-.meas tran push_fall_s trig v(tn_full) val={vdd/2} rise=1 td=1280p targ i(visensen_full) val=-2.5m fall=1 td=1280p
-.meas tran push_delay_ps param='push_rise_s*1e12'
-.meas tran pull_delay_ps param='pull_rise_s*1e12'
-.meas tran push_rise_align_ps param='(push_rise_s-main_rise_s)*1e12'
-.meas tran pull_rise_align_ps param='(pull_rise_s-main_rise_s)*1e12'
-.meas tran pull_fall_align_ps param='(pull_fall_s-main_fall_s)*1e12'
-.meas tran push_fall_align_ps param='(push_fall_s-main_fall_s)*1e12'
-.meas tran rise_align_ps param='abs(push_rise_align_ps) > abs(pull_rise_align_ps) ? push_rise_align_ps : pull_rise_align_ps'
-.meas tran fall_align_ps param='abs(push_fall_align_ps) > abs(pull_fall_align_ps) ? push_fall_align_ps : pull_fall_align_ps'
-.meas tran boost_align_ps param='abs(rise_align_ps) > abs(fall_align_ps) ? rise_align_ps : fall_align_ps'
-
-* toggle source to data crossing, the value that tdata must hold
-.meas tran main_source_s trig v(tp_nand) val={vdd/2} fall=1 td=1530p targ v(diff_zero) val=0 rise=1 td=1530p
-.meas tran main_delay_ps param='main_source_s*1e12'
-
-* levels half a UI after the crossing, transition bit and last bit of a run of four
-.param rise_at={1550p+tdata+31.25p} rise_end_at={1737.5p+tdata+31.25p}
-.param fall_at={1300p+tdata+31.25p} fall_end_at={1487.5p+tdata+31.25p}
-
-.meas tran txp_rise_zero_v find v(txp_zero) at={rise_at}
-.meas tran txn_rise_zero_v find v(txn_zero) at={rise_at}
-.meas tran rxcm_rise_zero_v find v(rxcm_zero) at={rise_at}
-.meas tran rise_zero_v param='txp_rise_zero_v-txn_rise_zero_v'
-.meas tran rise_p_zero_v param='txp_rise_zero_v-rxcm_rise_zero_v'
-.meas tran txp_rise_end_zero_v find v(txp_zero) at={rise_end_at}
-.meas tran txn_rise_end_zero_v find v(txn_zero) at={rise_end_at}
-.meas tran rxcm_rise_end_zero_v find v(rxcm_zero) at={rise_end_at}
-.meas tran rise_end_zero_v param='txp_rise_end_zero_v-txn_rise_end_zero_v'
-.meas tran rise_end_p_zero_v param='txp_rise_end_zero_v-rxcm_rise_end_zero_v'
-.meas tran txp_fall_zero_v find v(txp_zero) at={fall_at}
-.meas tran txn_fall_zero_v find v(txn_zero) at={fall_at}
-.meas tran rxcm_fall_zero_v find v(rxcm_zero) at={fall_at}
-.meas tran fall_zero_v param='txp_fall_zero_v-txn_fall_zero_v'
-.meas tran fall_p_zero_v param='txp_fall_zero_v-rxcm_fall_zero_v'
-.meas tran txp_fall_end_zero_v find v(txp_zero) at={fall_end_at}
-.meas tran txn_fall_end_zero_v find v(txn_zero) at={fall_end_at}
-.meas tran rxcm_fall_end_zero_v find v(rxcm_zero) at={fall_end_at}
-.meas tran fall_end_zero_v param='txp_fall_end_zero_v-txn_fall_end_zero_v'
-.meas tran fall_end_p_zero_v param='txp_fall_end_zero_v-rxcm_fall_end_zero_v'
-.meas tran txp_rise_full_v find v(txp_full) at={rise_at}
-.meas tran txn_rise_full_v find v(txn_full) at={rise_at}
-.meas tran rxcm_rise_full_v find v(rxcm_full) at={rise_at}
-.meas tran rise_full_v param='txp_rise_full_v-txn_rise_full_v'
-.meas tran rise_p_full_v param='txp_rise_full_v-rxcm_rise_full_v'
-.meas tran txp_rise_end_full_v find v(txp_full) at={rise_end_at}
-.meas tran txn_rise_end_full_v find v(txn_full) at={rise_end_at}
-.meas tran rxcm_rise_end_full_v find v(rxcm_full) at={rise_end_at}
-.meas tran rise_end_full_v param='txp_rise_end_full_v-txn_rise_end_full_v'
-.meas tran rise_end_p_full_v param='txp_rise_end_full_v-rxcm_rise_end_full_v'
-.meas tran txp_fall_full_v find v(txp_full) at={fall_at}
-.meas tran txn_fall_full_v find v(txn_full) at={fall_at}
-.meas tran rxcm_fall_full_v find v(rxcm_full) at={fall_at}
-.meas tran fall_full_v param='txp_fall_full_v-txn_fall_full_v'
-.meas tran fall_p_full_v param='txp_fall_full_v-rxcm_fall_full_v'
-.meas tran txp_fall_end_full_v find v(txp_full) at={fall_end_at}
-.meas tran txn_fall_end_full_v find v(txn_full) at={fall_end_at}
-.meas tran rxcm_fall_end_full_v find v(rxcm_full) at={fall_end_at}
-.meas tran fall_end_full_v param='txp_fall_end_full_v-txn_fall_end_full_v'
-.meas tran fall_end_p_full_v param='txp_fall_end_full_v-rxcm_fall_end_full_v'
-.meas tran boost_code0_db param='20*log10(rise_zero_v/rise_end_zero_v)'
-.meas tran boost_code0_fall_db param='20*log10(fall_zero_v/fall_end_zero_v)'
-.meas tran boost_full_db param='20*log10(rise_full_v/rise_end_full_v)'
-.meas tran boost_full_fall_db param='20*log10(fall_full_v/fall_end_full_v)'
-.meas tran push_full_db param='20*log10(rise_p_full_v/rise_end_p_full_v)'
-.meas tran pull_full_db param='20*log10(fall_p_full_v/fall_end_p_full_v)'
-.meas tran amplitude_mv param='500*rise_end_zero_v'
-
-* boost currents at the UI centre
-.meas tran push_current_a find i(visensep_full) at={rise_at}
-.meas tran pull_current_a find i(visensen_full) at={rise_at}
-.meas tran push_current_ma param='push_current_a*1e3'
-.meas tran pull_current_ma param='pull_current_a*1e3'
+.tran 0.5p 1950p
 
 * replica currents before the first toggle, push from its DAC resistors
 .meas tran bias_supply_a find i(vbias) at=250p
@@ -237,5 +170,213 @@ ediff_zero diff_zero 0 txp_zero txn_zero 1
 .meas tran replica_push_a param='(veqp_v/1.3k+(veqp_v-dacp0_v)/15k+(veqp_v-dacp1_v)/7.5k+(veqp_v-dacp2_v)/3.75k+(veqp_v-dacp3_v)/1.875k+(veqp_v-dacp4_v)/0.9375k)/rscale'
 .meas tran replica_push_ua param='replica_push_a*1e6'
 .meas tran replica_pull_ua param='(bias_supply_a-replica_push_a)*1e6'
+
+* The level windows hang on the measured crossings, and ngspice places a .meas only at a
+* time fixed before the run, so the rest is measured after the run.
+.control
+run
+let ui = 62.5e-12
+let half_ui = 31.25e-12
+let vmid = v(vdd)[0]/2
+
+* toggle width at the cell input, tp of bit 16
+meas tran toggle_s trig v(tp_full) val=$&vmid rise=1 td=1250e-12 targ v(tp_full) val=$&vmid fall=1 td=1250e-12
+let toggle_width_ps = toggle_s*1e12
+print toggle_width_ps
+
+* data crossings of the code-0 copy, rising at bit 16 and falling at bit 12
+meas tran rise_cross when v(diff_zero)=0 rise=1 td=1300e-12
+meas tran fall_cross when v(diff_zero)=0 fall=1 td=1050e-12
+meas tran main_rise_s trig v(tp_zero) val=$&vmid rise=1 td=1250e-12 targ v(diff_zero) val=0 rise=1 td=1300e-12
+meas tran main_fall_s trig v(tn_zero) val=$&vmid rise=1 td=1000e-12 targ v(diff_zero) val=0 fall=1 td=1050e-12
+meas tran main_source_s trig v(tp_nand) val=$&vmid fall=1 td=1250e-12 targ v(diff_zero) val=0 rise=1 td=1300e-12
+let main_rise_ps = main_rise_s*1e12
+let main_fall_ps = main_fall_s*1e12
+let main_delay_ps = main_source_s*1e12
+print main_rise_ps
+print main_fall_ps
+print main_delay_ps
+
+* Levels half a UI after the crossing: transition bit, fourth bit of its run and the
+* eighth bit of the long run (the DC level). The code-31 copy uses the code-0 crossing.
+let rise_at = rise_cross + half_ui
+let rise4_at = rise_at + 3*ui
+let fall_at = fall_cross + half_ui
+let fall4_at = fall_at + 3*ui
+let dc_at = fall_at - ui
+meas tran rise_zero_v find v(diff_zero) at=$&rise_at
+meas tran rise4_zero_v find v(diff_zero) at=$&rise4_at
+meas tran fall_zero_v find v(diff_zero) at=$&fall_at
+meas tran fall4_zero_v find v(diff_zero) at=$&fall4_at
+meas tran dc_zero_v find v(diff_zero) at=$&dc_at
+meas tran rise_full_v find v(diff_full) at=$&rise_at
+meas tran rise4_full_v find v(diff_full) at=$&rise4_at
+meas tran fall_full_v find v(diff_full) at=$&fall_at
+meas tran fall4_full_v find v(diff_full) at=$&fall4_at
+meas tran dc_full_v find v(diff_full) at=$&dc_at
+meas tran txp_rise_full_v find v(txp_full) at=$&rise_at
+meas tran rxcm_rise_full_v find v(rxcm_full) at=$&rise_at
+meas tran txp_rise4_full_v find v(txp_full) at=$&rise4_at
+meas tran rxcm_rise4_full_v find v(rxcm_full) at=$&rise4_at
+meas tran txp_fall_full_v find v(txp_full) at=$&fall_at
+meas tran rxcm_fall_full_v find v(rxcm_full) at=$&fall_at
+meas tran txp_fall4_full_v find v(txp_full) at=$&fall4_at
+meas tran rxcm_fall4_full_v find v(rxcm_full) at=$&fall4_at
+let amplitude_mv = 500*dc_zero_v
+let boost_code0_db = 20*log10(rise_zero_v/rise4_zero_v)
+let boost_code0_fall_db = 20*log10(fall_zero_v/fall4_zero_v)
+let boost_full_db = 20*log10(rise_full_v/rise4_full_v)
+let boost_full_fall_db = 20*log10(fall_full_v/fall4_full_v)
+let push_full_db = 20*log10((txp_rise_full_v-rxcm_rise_full_v)/(txp_rise4_full_v-rxcm_rise4_full_v))
+let pull_full_db = 20*log10((txp_fall_full_v-rxcm_fall_full_v)/(txp_fall4_full_v-rxcm_fall4_full_v))
+let boost_code = v(code_full)[0]
+print boost_code
+print amplitude_mv
+print boost_code0_db
+print boost_code0_fall_db
+print boost_full_db
+print boost_full_fall_db
+print push_full_db
+print pull_full_db
+
+* boost currents at the UI centre of the rising transition bit
+meas tran push_current_a find i(visensep_full) at=$&rise_at
+meas tran pull_current_a find i(visensen_full) at=$&rise_at
+let push_current_ma = push_current_a*1e3
+let pull_current_ma = pull_current_a*1e3
+print push_current_ma
+print pull_current_ma
+
+* Boost pulses, each from the peak of its own window. Push current is positive into the
+* P pad, so the P pad's push and the N pad's pull are positive pulses.
+let push_window = 1300e-12 + main_source_s - 25e-12
+let push_window_end = push_window + 90e-12
+meas tran push_peak max i(visensep_full) from=$&push_window to=$&push_window_end
+meas tran pull_peak max i(visensen_full) from=$&push_window to=$&push_window_end
+let push_half = push_peak/2
+let pull_half = pull_peak/2
+let push_low = -push_half
+let pull_low = -pull_half
+
+* alignment: toggle at the cell input to half the peak current, against the data crossing
+meas tran push_rise_s trig v(tp_full) val=$&vmid rise=1 td=1250e-12 targ i(visensep_full) val=$&push_half rise=1 td=1300e-12
+meas tran pull_rise_s trig v(tp_full) val=$&vmid rise=1 td=1250e-12 targ i(visensen_full) val=$&pull_half rise=1 td=1300e-12
+meas tran pull_fall_s trig v(tn_full) val=$&vmid rise=1 td=1000e-12 targ i(visensep_full) val=$&pull_low fall=1 td=1050e-12
+meas tran push_fall_s trig v(tn_full) val=$&vmid rise=1 td=1000e-12 targ i(visensen_full) val=$&push_low fall=1 td=1050e-12
+let push_delay_ps = push_rise_s*1e12
+let pull_delay_ps = pull_rise_s*1e12
+let push_rise_align_ps = (push_rise_s-main_rise_s)*1e12
+let pull_rise_align_ps = (pull_rise_s-main_rise_s)*1e12
+let push_fall_align_ps = (push_fall_s-main_fall_s)*1e12
+let pull_fall_align_ps = (pull_fall_s-main_fall_s)*1e12
+print push_delay_ps
+print pull_delay_ps
+print push_rise_align_ps
+print pull_rise_align_ps
+print push_fall_align_ps
+print pull_fall_align_ps
+let align = vector(4)
+let align[0] = push_rise_align_ps
+let align[1] = pull_rise_align_ps
+let align[2] = push_fall_align_ps
+let align[3] = pull_fall_align_ps
+let boost_align_ps = align[0]
+if abs(align[1]) > abs(boost_align_ps)
+  let boost_align_ps = align[1]
+end
+if abs(align[2]) > abs(boost_align_ps)
+  let boost_align_ps = align[2]
+end
+if abs(align[3]) > abs(boost_align_ps)
+  let boost_align_ps = align[3]
+end
+print boost_align_ps
+
+* On-time: the current above half its peak. Runs end by the stretch alone (bits 4, 12
+* and 16), the alternating bits 20 and 21 are ended by the opposite toggle.
+let on_p = vector(5)
+let on_n = vector(5)
+let starts = vector(5)
+let starts[0] = 550e-12
+let starts[1] = 1050e-12
+let starts[2] = 1300e-12
+let starts[3] = 1550e-12
+let starts[4] = 1612.5e-12
+let rising = vector(5)
+let rising[0] = 1
+let rising[1] = 0
+let rising[2] = 1
+let rising[3] = 0
+let rising[4] = 1
+let k = 0
+while k < 5
+  let window_start = starts[k] + main_source_s - 25e-12
+  if rising[k] = 1
+    let level = push_half
+  else
+    let level = pull_low
+  end
+  if rising[k] = 1
+    meas tran width_p trig i(visensep_full) val=$&level rise=1 td=$&window_start targ i(visensep_full) val=$&level fall=1 td=$&window_start
+    meas tran width_n trig i(visensen_full) val=$&pull_half rise=1 td=$&window_start targ i(visensen_full) val=$&pull_half fall=1 td=$&window_start
+  else
+    meas tran width_p trig i(visensep_full) val=$&level fall=1 td=$&window_start targ i(visensep_full) val=$&level rise=1 td=$&window_start
+    meas tran width_n trig i(visensen_full) val=$&push_low fall=1 td=$&window_start targ i(visensen_full) val=$&push_low rise=1 td=$&window_start
+  end
+  let on_p[k] = width_p*1e12
+  let on_n[k] = width_n*1e12
+  let k = k + 1
+end
+let on_p_run4_ps = on_p[0]
+print on_p_run4_ps
+let on_p_run12_ps = on_p[1]
+print on_p_run12_ps
+let on_p_run16_ps = on_p[2]
+print on_p_run16_ps
+let on_p_alt20_ps = on_p[3]
+print on_p_alt20_ps
+let on_p_alt21_ps = on_p[4]
+print on_p_alt21_ps
+let on_n_run4_ps = on_n[0]
+print on_n_run4_ps
+let on_n_run12_ps = on_n[1]
+print on_n_run12_ps
+let on_n_run16_ps = on_n[2]
+print on_n_run16_ps
+let on_n_alt20_ps = on_n[3]
+print on_n_alt20_ps
+let on_n_alt21_ps = on_n[4]
+print on_n_alt21_ps
+let on_all = vector(10)
+let k = 0
+while k < 5
+  let on_all[k] = on_p[k]
+  let on_all[k+5] = on_n[k]
+  let k = k + 1
+end
+let boost_on_min_ps = vecmin(on_all)
+let boost_on_max_ps = vecmax(on_all)
+print boost_on_min_ps
+print boost_on_max_ps
+
+* Gap from the switch gate of the largest bit letting go to the other switch of the same
+* cell turning on, alternating bits 20 to 21 and 21 to 22. Negative is an overlap.
+let from20 = 1550e-12 + main_source_s - 25e-12
+let from21 = from20 + ui
+let from22 = from21 + ui
+meas tran pull_off_20 when v(xboostp_full.pull_switch_gate4)=$&vmid fall=1 td=$&from20
+meas tran push_on_21 when v(xboostp_full.push_switch_gate4)=$&vmid fall=1 td=$&from21
+meas tran push_off_21 when v(xboostp_full.push_switch_gate4)=$&vmid rise=1 td=$&from21
+meas tran pull_on_22 when v(xboostp_full.pull_switch_gate4)=$&vmid rise=1 td=$&from22
+let gap_pull_push_ps = (push_on_21-pull_off_20)*1e12
+let gap_push_pull_ps = (pull_on_22-push_off_21)*1e12
+let gaps = vector(2)
+let gaps[0] = gap_pull_push_ps
+let gaps[1] = gap_push_pull_ps
+let boost_gap_min_ps = vecmin(gaps)
+print gap_pull_push_ps
+print gap_push_pull_ps
+print boost_gap_min_ps
+.endc
 
 .end
