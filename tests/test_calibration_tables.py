@@ -1,0 +1,89 @@
+"""Tests of the calibration table generator's own arithmetic and of the committed tables."""
+
+import json
+from pathlib import Path
+
+import pytest
+
+import calibration_tables as tables
+
+CASES = Path(__file__).parent / "cases"
+CORNERS = ("tt", "ss", "ff")
+
+
+def test_calibrated_codes_pick_the_nearest():
+    pull_up = [58000 / (0.875 * max(code, 1)) for code in range(128)]
+    pull_down = [0.97 * value for value in pull_up]
+    pcode, ncode = tables.calibrated(pull_up, pull_down, 800)
+    assert pcode == 83
+    assert abs(pull_down[ncode] - pull_up[pcode]) <= min(abs(pull_down[c] - pull_up[pcode]) for c in range(128))
+    assert ncode == 81
+
+
+def test_calibrated_codes_follow_rext():
+    pull_up = [58000 / (0.875 * max(code, 1)) for code in range(128)]
+    assert tables.calibrated(pull_up, pull_up, 1600)[0] == 41
+    assert tables.calibrated(pull_up, pull_up, 400)[0] == 127
+
+
+def test_crossing_in_both_directions():
+    rising = [0.50 + 0.01 * code for code in range(32)]
+    falling = [0.20 - 0.01 * code for code in range(32)]
+    assert tables.crossing(rising, 0.574, True) == 8
+    assert tables.crossing(falling, 0.126, False) == 8
+    assert tables.crossing(rising, 0.9, True) == -1
+    assert tables.crossing(list(reversed(rising)), 0.574, True) == 0
+
+
+def test_header_names_the_corner():
+    header = "* ss\n.include /pdk/models/ngspice/7nm_SS.pm\n.param vdd=0.665\n"
+    assert tables.corner_of(header) == ("ss", 0.665)
+    with pytest.raises(tables.TablesError):
+        tables.corner_of("* nokit\n.include /pdk/nokit.pm\n")
+
+
+def test_printed_values_are_parsed():
+    log = "up0                 =  -5.2e-06\nup1 = -1.1e-05\nnoise up2 = 3\n"
+    assert tables.values(log, r"up\d+") == {"up0": -5.2e-06, "up1": -1.1e-05}
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(tables.TablesError):
+        tables.standalone_header("nokit", tmp_path)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_tables_follow_the_interface(corner):
+    data = json.loads((CASES / f"calibration_tables_{corner}.json").read_text())
+    assert data["generator"] == "benches/calibration_tables.py"
+    assert data["corner"] == corner
+    assert len(data["pull_up_ohm"]) == 128 and len(data["pull_down_ohm"]) == 128
+    assert len(data["push_node_v"]) == 32 and len(data["pull_node_v"]) == 32
+    for key in ("pull_up_ohm", "pull_down_ohm"):
+        values = data[key][1:]
+        assert all(a > b for a, b in zip(values, values[1:])), key
+    assert data["tap_low_v"] < data["tap_mid_v"] < data["tap_high_v"]
+    assert abs(data["tap_mid_v"] - data["vdd"] / 2) < 0.002
+    assert data["push_node_v"][0] < data["tap_high_v"] < data["push_node_v"][-1]
+    assert data["pull_node_v"][0] > data["tap_low_v"] > data["pull_node_v"][-1]
+    for level in ("mid", "high", "low"):
+        assert 0.002 < data["comparator_trim_step_v"][level] < 0.010
+        assert abs(data["comparator_offset_v"][level]) < 0.02
+    assert 700 < data["pull_up_ohm"][data["replica_codes"]["pcode"]] < 900
+
+
+def test_codes_add_group_currents():
+    unit = -1e-6
+    currents = [-0.01e-6] + [unit * 2 ** group - 0.01e-6 for group in range(7)]
+    ohms = tables.by_code(currents, 0.7)
+    assert ohms[1] == pytest.approx(0.35 / (1e-6 + 0.01e-6))
+    assert ohms[80] == pytest.approx(0.35 / (80e-6 + 0.01e-6))
+    assert ohms[127] == pytest.approx(0.35 / (127e-6 + 0.01e-6))
+    assert ohms[0] == pytest.approx(0.35 / 0.01e-6)
+
+
+def test_leakage_of_the_other_sign_is_kept():
+    currents = [1e-8] + [-1e-6 * 2 ** group for group in range(7)]
+    ohms = tables.by_code(currents, 0.7)
+    assert ohms[3] == pytest.approx(0.35 / (3e-6 + 1e-8))
+    assert ohms[0] == pytest.approx(0.35 / 1e-8)
