@@ -1,0 +1,181 @@
+# Calibration cells
+
+The slice calibrates itself against one external 800 ohm resistor on pad rext. Four cells do the analog part. zcal_replica holds 1/16 copies of the driver's legs and the boost replicas, ref_divider makes the reference taps, cal_comparator compares a replica node with a tap, and boost_bias holds two bias branches a side so that the boost search never touches the live bias. spice/calibration.sp ties the first three together, and spice/tx_analog.sp brings their ports out next to the data path. tx_digital runs the searches, one code per comparator strobe, on search codes of their own (rep_pcode, rep_ncode, rep_bcal_p, rep_bcal_n), and the driver takes a new code only when a step locks.
+
+Every figure in this note comes from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread. Each figure names the run folder under build/cal/ that made it. The block benches ran through `signoff sim` with their default corner settings, and the tables ran standalone at the same corners. Nothing here is laid out.
+
+## Calibration steps
+
+cal_step selects what the replica does and what the comparator sees. With cal_en low every replica leg is off, every switch is open and the divider is switched off. The comparator decides 1 when its inp input is above inn, after its offset and trim.
+
+| cal_step | Step | Replica | inp | inn |
+|---|---|---|---|---|
+| 0 | mid trim | off | tap_mid | tap_mid |
+| 1 | pcode | set R pulls up on rext at rep_pcode | rext | tap_mid |
+| 2 | ncode | set A pulls up at rep_pcode, set B pulls down at rep_ncode | rep_node | tap_mid |
+| 3 | high trim | off | tap_high | tap_high |
+| 4 | bcal_p | set A data high with the swing split, set B as VDD/2 termination, push replica on | rep_node | tap_high |
+| 5 | low trim | off | tap_low | tap_low |
+| 6 | bcal_n | set A data low with the swing split, set B as VDD/2 termination, pull replica on | rep_node | tap_low |
+| 7 | idle | off | open | open |
+
+In step 1 the node rises with pcode, so the comparator reads 1 once the pull-up is below rext. In step 2 it reads 1 while the pull-down is weaker than the pull-up. In steps 4 and 6 it reads 1 while the push current is short of the high peak, and while the pull current is beyond the low peak.
+
+## zcal_replica
+
+Each replica set is 1/16 of one pad's legs, built from sst_segment instances so that it follows the driver's leg as that cell changes. A driver group g holds 14·2^g half-slices, so a replica group holds 14·2^g/16 of them, split like the driver's into data (8), held-high (3) and held-low (3) parts. At the right code a set is about 800 ohm, 16 times the 50 ohm pad. The three lowest groups hold fractions of a half-slice (units 0.1875 to 3.5), which the simulator takes as fractional fins and resistors scaled together.
+
+The cell holds three sets on two nodes.
+
+- Set R pulls up on rext itself in step 1. No switch carries the reference current (doc/notes/zcal_rext_switch.md).
+- Set A is the pad replica on rep_node. It pulls up in step 2, and in steps 4 and 6 it stands in the data-high or data-low state with the swing split 8/3/3, as the driver's pad does at alpha 4/7.
+- Set B pulls down on rep_node in step 2. In steps 4 and 6 one half of it pulls up and the other half pulls down, which makes an 800 ohm termination to VDD/2.
+
+In step 4 the node sits at VDD/2 + a without boost (a = VDD/7), and the push replica adds its current into 400 ohm. That current is 1/16 of the full-code push, so the node reaches the high tap VDD/2 + 2.24a exactly when the full code gives 7 dB at the pad. The push replica is a copy of boost_bias's push branch (248 source fins and 93 switch fins) biased from rep_veqp, and the pull replica likewise from rep_veqn. A step decoder turns cal_step and cal_en into one-hot lines, and the comparator input multiplexer sits in this cell next to it.
+
+| Port | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | |
+| cal_en | in | high while calibrating |
+| cal_step0 to cal_step2 | in | step, as in the table above |
+| rep_pcode0 to rep_pcode6, rep_ncode0 to rep_ncode6 | in | search codes of the pull-up and pull-down legs |
+| rep_veqp, rep_veqn | in | bias of the push and pull replicas, from boost_bias |
+| tap_high, tap_mid, tap_low | in | reference taps |
+| rext | inout | external reference resistor |
+| cmp_inp, cmp_inn | out | comparator inputs |
+| rep_node | out | pad-replica node, for benches |
+
+zcal_replica_tb sweeps the code from 0 to 127 in one transient, 100 ps a code, with the rext pin of one copy and the node of another held at VDD/2 by a source. It runs as a transient because every `.dc` point of this cell fell back to gmin stepping (doc/notes/zcal_operating_point.md). The table gives the replica at three codes, the first code at or below 800 ohm, and the code at which the rext node passes the mid tap with the real 800 ohm in place.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Pull-up at code 81 (ohm) | 815.8 | 962.2 | 687.7 |
+| Pull-up at code 127 (ohm) | 520.3 | 613.8 | 438.6 |
+| Pull-down at code 81 (ohm) | 803.5 | 935.1 | 681.0 |
+| First pull-up code at or below 800 ohm | 83 | 98 | 70 |
+| First pull-down code at or below 800 ohm | 82 | 95 | 69 |
+| Code at which rext passes the mid tap | 83 | 98 | 70 |
+| rext node at code 81 (V) | 0.3457 | 0.3010 | 0.3948 |
+| The same from the ideal divider of rext and the pull-up (V) | 0.3466 | 0.3019 | 0.3953 |
+| CPU (s) | 276 | 330 | 330 |
+
+Runs: build/cal/zcal_final_tt, zcal_final_ss and zcal_final_ff. The codes match the driver's own sweep in doc/driver_codes.md (83/81 at tt, 98/95 at ss, 70/69 at ff) within one step. A value read at the end of its 100 ps window is still up to 0.5% short of the operating point. At tt an operating point gives 819.4 ohm for the pull-up at code 81 and 803.3 ohm for the pull-down (build/cal/tables_tt_nominal/opcheck.sp), so the tables below are built from currents held for 400 ps instead.
+
+## ref_divider
+
+The divider is an 80k ladder between a PMOS header and an NMOS footer that cal_en turns on. Its taps sit at 0.18, 0.5 and 0.82 of VDD, which are VDD/2 and the full-code peaks VDD/2 ± 2.24a for swing 4/7. The taps depend only on ratios of like resistors, and the two end resistors are each 0.5k short of 0.18 of the ladder to make up for the header and footer. Each tap carries 0.5 pF so that a comparator strobe moves it by under 1 mV.
+
+| Port | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | |
+| cal_en | in | turns the ladder on |
+| tap_high, tap_mid, tap_low | out | 0.82, 0.5 and 0.18 of VDD |
+
+ref_divider_tb loads the taps with two comparators that strobe every 4 ns, one on each peak tap against the mid tap.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tap_high / VDD | 0.81996 | 0.81844 | 0.82061 |
+| tap_mid / VDD | 0.49993 | 0.49952 | 0.50013 |
+| tap_low / VDD | 0.17988 | 0.18061 | 0.17961 |
+| Largest strobe kick on a tap (mV) | 0.39 | 0.28 | 0.62 |
+| Current while calibrating (uA) | 8.75 | 7.21 | 10.83 |
+| Current with cal_en low (nA) | 4.5 | 8.8 | 4.5 |
+| CPU (s) | 31 | 31 | 33 |
+
+Runs: build/cal/div_tt, ref_ss and ref_ff. At ss and ff the header and footer do not scale with rscale, so the peak taps move by up to 1 mV from their ratio.
+
+## cal_comparator
+
+The comparator is a double-tail StrongARM with two input stages. The NMOS stage integrates down from VDD and the PMOS stage integrates up from ground, both while cmp_clk is high. Each latch output is held low by two devices in series, one driven by each stage, so the output whose hold lets go first wins. Near the top rail only the NMOS pair conducts and near the bottom only the PMOS pair, and either one alone still releases the latch, which is how the cell decides from 0.15 VDD to 0.85 VDD. An SR latch keeps the decision while the stages reset, so cmp_out is static between strobes.
+
+The trim puts binary-weighted capacitors on the integrating nodes. Bit k adds 2^k·C0 (C0 = 0.6 fF) to the inp side of both stages when set and to the inn side when clear, and one more C0 sits on the inn side, so code 16 balances the two sides. A higher code slows the inp side and lowers the comparator's effective input, so the offset falls by one trim step per code. The step is larger at the peak taps, where only one stage integrates.
+
+| Port | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | |
+| inp, inn | in | inputs |
+| cmp_clk | in | strobe, decides on the rising edge |
+| cmp_trim0 to cmp_trim4 | in | offset trim, 16 is the zero |
+| cmp_out | out | 1 when inp is above inn, held until the next strobe |
+
+cal_comparator_tb drives the inputs through the tap impedance (13k and 0.5 pF), strobes once per run with 20 ps edges, and finds the input-referred offset by a 9-step bisection over ±120 mV (0.47 mV). It finds the offset at trim 16 and the trim step from codes 12 and 20 at the three tap levels, and the offset alone at 0.15 and 0.85 of VDD. The figures are nominal. Mismatch seeds come from benches/mismatch.py.
+
+| Figure (mV) | tt | ss | ff |
+|---|---|---|---|
+| Offset at VDD/2 | 1.64 | 3.52 | 2.11 |
+| Offset at the high tap | 3.05 | 2.58 | 3.05 |
+| Offset at the low tap | 3.05 | 3.98 | 2.58 |
+| Offset at 0.85 VDD | 3.05 | 6.80 | 3.05 |
+| Offset at 0.15 VDD | 3.05 | 3.52 | 2.58 |
+| Trim step at VDD/2 | 3.28 | 3.28 | 3.22 |
+| Trim step at the high tap | 5.33 | 5.51 | 5.39 |
+| Trim step at the low tap | 6.39 | 7.68 | 5.68 |
+
+Runs: build/cal/cmp_tt, cal_ss and cal_ff, about 65 CPU s each. At VDD/2 the trim covers ±52 mV in steps of 3.3 mV, so half a step (1.6 mV) is 0.9% of impedance at the replica's 1.75 mV per percent. At the peak taps it covers ±85 to ±120 mV.
+
+## boost_bias
+
+Each side has two identical branches, a and b, each a 1/16 replica of the full-scale boost with its own bcal DAC (a 1.3k base resistor and five binary branches). bias_swap decides which branch is live. The live branch takes bcal_p (or bcal_n) and drives veqp (or veqn) through a transmission gate, and the other branch takes rep_bcal_p (or rep_bcal_n) and drives rep_veqp (or rep_veqn), which biases the replicas in zcal_replica. When a boost step locks, the logic toggles bias_swap and loads the found code into bcal_p, so the branch that was just calibrated becomes the live one with the same code and no uncalibrated diode sits between the search and the pad. veqp and veqn keep their 5 pF, and each branch node has 1 pF to ride through a swap.
+
+| Port | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | |
+| bcalp0 to bcalp4, bcaln0 to bcaln4 | in | live codes |
+| veqp, veqn | out | bias of the boost cells |
+| rep_bcalp0 to rep_bcalp4, rep_bcaln0 to rep_bcaln4 | in | search codes of the branches that are not live |
+| bias_swap | in | low: branch a live, high: branch b live |
+| rep_veqp, rep_veqn | out | bias of the push and pull replicas |
+
+The existing port order is kept and the new ports follow it. With the same codes, veqp and veqn match the single-branch cell within 4 uV at tt (operating points in build/cal/bias_check). Both branches stay biased, so the replica current of boost_bias is twice that of the single-branch cell.
+
+boost_bias_tb holds the live codes at 15/13 and the search codes at 6/6, loads veqp and veqn with a boost cell at full code and rep_veqp and rep_veqn with zcal_replica in the push step at the typical codes, and raises bias_swap at 2 ns.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| veqp before the swap (V) | 0.3331 | 0.3236 | 0.3589 |
+| veqp 10 ns after the swap, change (mV) | 0.08 | 0.13 | 0.04 |
+| Largest veqp excursion during the swap (mV) | 0.19 | 0.22 | 0.19 |
+| veqn 10 ns after the swap, change (mV) | -0.06 | -0.09 | -0.03 |
+| rep_veqp before and after (V) | 0.3516, 0.3516 | 0.3452, 0.3452 | 0.3765, 0.3765 |
+| Push replica node at search code 6 (V) | 0.5747 | 0.5431 | 0.6063 |
+| CPU (s) | 99 | 74 | 102 |
+
+Runs: build/cal/bias_tt, bias_ss and bias_ff.
+
+## Calibration tables
+
+benches/calibration_tables.py writes the tables that the logic bench and the model read (the interface is in the architecture's section on calibration). It runs three decks at one corner: a transient code sweep of set R and set B with their pins held at VDD/2, a transient sweep of the bias code with the push and pull copies at the corner's calibrated codes, and the comparator bisection of cal_comparator_tb. The calibrated codes are those where the searches settle, the pull-up nearest rext and the pull-down nearest that pull-up. They are written under `replica_codes`, a key beyond the interface, because the push and pull tables hold only at those codes.
+
+It runs as a command bench under signoff (`write_tables(env, folder)` or `write(header, netlist, rext, folder)` from other benches), or standalone at a corner of the limits:
+
+    python3 benches/calibration_tables.py --corner tt --out tests/cases/calibration_tables_tt.json
+
+`--seed seed03` applies that mismatch seed first. The committed tables tests/cases/calibration_tables_tt.json, _ss.json and _ff.json are nominal.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Calibrated pcode / ncode | 83 / 81 | 98 / 95 | 70 / 69 |
+| Pull-up and pull-down at those codes (ohm) | 799.8 / 803.2 | 798.4 / 797.4 | 797.3 / 797.9 |
+| First bcal_p whose push node reaches the high tap | 6 | 13 | 3 |
+| First bcal_n whose pull node reaches the low tap | 6 | 14 | 2 |
+| Push node at bcal_p 0 and 31, against the high tap (V) | 0.548, 0.615 (0.574) | 0.512, 0.563 (0.544) | 0.591, 0.663 (0.603) |
+| Pull node at bcal_n 0 and 31, against the low tap (V) | 0.153, 0.084 (0.126) | 0.157, 0.100 (0.120) | 0.140, 0.072 (0.132) |
+| CPU (s) | 316 | 325 | 341 |
+
+Runs: build/cal/tables_tt_nominal, tables_ss_nominal and tables_ff_nominal, one ngspice run at a time. The bias sweep takes about three quarters of the CPU time. The group sum was checked against operating points at tt (build/cal/tables_tt_nominal/opcheck.sp): 829.7 against 829.7 ohm at code 80 and 799.8 against 799.7 ohm at code 83.
+
+The bcal codes come from DC at the replica, so they are lower than the 15/13 that the boost bench found for 7 dB at the UI centre, where the main path has not settled (design review R4).
+
+## Mismatch seeds
+
+ASAP7 has no mismatch models, so benches/mismatch.py sets `delvtrand` on every transistor instance (names starting with N) from a Gaussian with the corner's sigvt (15 mV). It takes a netlist and a seed name (seed01 to seed10 in `mismatch.SEEDS`), and the nominal run leaves the netlist unchanged. Each draw depends only on the seed name, the enclosing subcircuit and the device name, so a device keeps its offset when other cells change. Every instance of one subcircuit shares the draws of its definition, which is exact for the cells that the calibration depends on (cal_comparator, ref_divider and boost_bias appear once) and makes the replica legs of one group move together.
+
+    python3 benches/mismatch.py build/cells/cal_comparator.spice --seed seed03 --sigvt 0.015 -o seeded.spice
+
+## Open points
+
+- spice/tx_analog.sp includes spice/calibration.sp itself, so a bench that includes tx_analog.sp by its path needs only the three cells in its netlist. A bench that copies the text of tx_analog.sp into a deck of its own must carry calibration.sp along, and every instance of tx_analog needs the calibration ports.
+- The low groups of the replica use fractional units. A layout needs whole half-slices there, for example by scaling the replica of groups 0 to 2 from a longer leg resistor.
+- One table run costs 320 to 400 CPU s, most of it in the bias sweep. The zout bench over ten seeds will need a cheaper bias table or fewer seeds.
+- The bcal DAC is not centred. Its reach runs from 0.8 to 1.3 times the current that the high tap asks for at tt, and at ff the target sits at code 2 or 3 of 31, so a seed with a strong replica at ff can pin the search at code 0. Raising the DAC's base resistor would move the typical code toward the middle.
