@@ -37,12 +37,8 @@ SIGMA_OFFSET_V = 0.021
 CK2_PS = 500
 CMP_DELAY_PS = 150
 
-# Hand-written tables until the calibration cells write theirs
-CORNER_TABLES = {
-    "tt": CASES / "logic_replica_typical.json",
-    "ss": CASES / "logic_replica_slow.json",
-    "ff": CASES / "logic_replica_fast.json",
-}
+# Nominal tables of the calibration cells, written by benches/calibration_tables.py
+CORNER_TABLES = {corner: CASES / f"calibration_tables_{corner}.json" for corner in ("tt", "ss", "ff")}
 
 
 def load(corner):

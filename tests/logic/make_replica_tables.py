@@ -3,8 +3,8 @@
 
 The curves are chosen by hand to look like the calibration cells (a replica set of
 unit legs in parallel, boost replica nodes that flatten toward the rail), with the
-impedance codes near the plan's 80, 98 and 67. They stand in until the calibration cells
-write their tables from transistor runs.
+impedance codes near the plan's 80, 98 and 67. They give the tests of benches/logic.py
+known answers that do not move when the cells change.
 """
 
 import json

@@ -1,5 +1,6 @@
-"""Result readers of the logic bench, and the cold reset test on a flop without reset."""
+"""Result readers of the logic bench, the cold reset test, and calibrations on hand-written tables."""
 
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -7,10 +8,12 @@ from pathlib import Path
 import pytest
 
 import logic
+import make_replica_tables
 from logic import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
-SLOW_TABLE = ROOT / "tests" / "cases" / "logic_replica_slow.json"
+CASES = ROOT / "tests" / "cases"
+SLOW_TABLE = CASES / "logic_replica_slow.json"
 
 
 def junit(*cases):
@@ -110,12 +113,15 @@ def test_cold_reset_finds_flop_without_reset(tmp_path):
 
 # One calibration on a table file, as other benches use it
 
+# Right codes of the hand-written tables; a trim that locks a step off can move them by one more
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
-def test_codes_on_slow_table(tmp_path):
-    codes = logic.run_codes(tmp_path, SLOW_TABLE)
+@pytest.mark.parametrize("name", ["typical", "slow", "fast"])
+def test_codes_on_hand_written_tables(tmp_path, name):
+    right = make_replica_tables.CORNERS[name]
+    codes = logic.run_codes(tmp_path, CASES / f"logic_replica_{name}.json")
     assert codes["ready"] == 1 and codes["timed_out_steps"] == []
-    assert abs(codes["pcode"] - 98) <= 2 and abs(codes["ncode"] - 100) <= 2
-    assert abs(codes["bcal_p"] - 24) <= 2 and abs(codes["bcal_n"] - 22) <= 2
+    for key in ("pcode", "ncode", "bcal_p", "bcal_n"):
+        assert abs(codes[key] - right[key]) <= 2, f"{key} {codes[key]}, right code {right[key]}"
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
@@ -124,3 +130,19 @@ def test_codes_on_garbled_table_fails(tmp_path):
     table.write_text(SLOW_TABLE.read_text()[:500])
     with pytest.raises(BenchError):
         logic.run_codes(tmp_path / "run", table)
+
+
+# Offsets of 3 sigma calibrate out when the trim step is 4.3 mV or more
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+@pytest.mark.parametrize("offset_v", [0.063, -0.063])
+def test_codes_with_three_sigma_offset(tmp_path, offset_v):
+    raw = json.loads((CASES / "logic_replica_typical.json").read_text())
+    raw["comparator_offset_v"] = {level: offset_v for level in ("mid", "high", "low")}
+    table = tmp_path / "offset.json"
+    table.write_text(json.dumps(raw))
+    codes = logic.run_codes(tmp_path / "run", table)
+    assert codes["ready"] == 1 and codes["timed_out_steps"] == []
+    trim = codes["trim_mid"]
+    residual = offset_v - (trim - 16) * raw["comparator_trim_step_v"]["mid"]
+    assert abs(residual) <= raw["comparator_trim_step_v"]["mid"], f"mid trim {trim} leaves {residual} V"

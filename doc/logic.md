@@ -18,11 +18,11 @@ After a start (CTRL.start) the sequencer raises cal_en, waits 256 word clocks fo
 
 Each search starts from the code that is live at the start of its step, so a restart on a warm part usually locks within a few strobes. cmp_trim carries the trim under search during a trim step, and otherwise the trim of the tap in use (mid for the impedance steps, high for bcal_p and low for bcal_n). After bcal_n the sequencer enables the driver and reports ready, and cal_en falls. Outside the steps cal_step is 7, which the replica takes as idle.
 
-As an example, the typical table of the logic bench puts its pull-up replica at 800 ohm for rep_pcode 80. After reset the pcode step climbs one code a strobe from 64 to 81, turns at 81, 80 and 81 again, and locks on 81 after 20 strobes, so pcode_o takes 81. The ideal code for the trim that the mid step found is 80.
+As an example, the hand-written typical table (tests/cases/logic_replica_typical.json) puts its pull-up replica at 800 ohm for rep_pcode 80. After reset the pcode step climbs one code a strobe from 64 to 81, turns at 81, 80 and 81 again, and locks on 81 after 20 strobes, so pcode_o takes 81. The ideal code for the trim that the mid step found is 80.
 
 ### Strobe timing
 
-A strobe period is 16 word clocks. cmp_clk is high for word clocks 4 to 11 of the period, and the synchronised decision is taken in cycle 11, so the comparator has seven cycles to decide and the synchroniser two to pass it on. The code moves at the end of cycle 11, which leaves eight cycles for the replica to settle before the next strobe. The first strobe of a step gets the same eight cycles after the step has loaded its code. A step needs at least 4 strobes (a first decision and three turns). On the tables of the logic bench the steps took 4 to 41 strobes and a whole calibration from reset took 0.9 to 2.7 us.
+A strobe period is 16 word clocks. cmp_clk is high for word clocks 4 to 11 of the period, and the synchronised decision is taken in cycle 11, so the comparator has seven cycles to decide and the synchroniser two to pass it on. The code moves at the end of cycle 11, which leaves eight cycles for the replica to settle before the next strobe. The first strobe of a step gets the same eight cycles after the step has loaded its code. A step needs at least 4 strobes (a first decision and three turns). On the hand-written tables the steps took 4 to 41 strobes and a whole calibration from reset took 0.9 to 2.7 us.
 
 ### Time-outs and the error state
 
@@ -107,16 +107,26 @@ The `logic` bench (`signoff sim signoff/toggletx.toml logic --corner tt`, or `ma
 | prbs_errors | 8 injected bit errors counted as 8, clear on write, saturation at 65,535 |
 | register_access | reset values, read-back of three patterns with unused bits at 0, STATUS read-only, start self-clearing and starting the sequencer |
 
-The tables of the three corners are hand-written (tests/cases/logic_replica_typical.json, logic_replica_slow.json and logic_replica_fast.json, made by tests/logic/make_replica_tables.py), with the right impedance codes at 80/81, 98/100 and 67/66 and comparator trim steps of 4.3 to 4.9 mV. They stand in until the calibration cells write tables from transistor runs, and the bench then takes those in harness.CORNER_TABLES.
+The three corners use the nominal tables of the calibration cells (tests/cases/calibration_tables_tt.json, _ss.json and _ff.json), which benches/calibration_tables.py writes from schematic runs. The unit tests of benches/logic.py calibrate on hand-written tables instead (tests/cases/logic_replica_typical.json, logic_replica_slow.json and logic_replica_fast.json, made by tests/logic/make_replica_tables.py), whose right codes are known and do not move when the cells change. They include the typical one with every offset at +63 and -63 mV, which its 4.3 mV trim step covers.
 
-Results of `signoff sim signoff/toggletx.toml logic --corner tt --out build/logic/sim` (RTL simulation in Icarus 13 with cocotb 2.1.0 on the hand-written tables, about 24 CPU seconds):
+Results of `signoff sim signoff/toggletx.toml logic --corner tt --out build/logic/sim_cells` (RTL simulation in Icarus 13 with cocotb 2.1.0 on the tables of the cells, 26 CPU seconds):
 
 | Figure | Value | Limit |
 |---|---|---|
 | tests | 22 | at least 8 |
-| failures | 0 | 0 |
+| failures | 6 | 0 |
 | cal_timeout_flagged | 5 | at least 1 |
 | reset_unknown_outputs | 0 | 0 |
+
+The six failures are the +3 and -3 sigma cases at every corner. Each ends with the mid trim expired (STATUS 0x1002), because the comparator's trim does not reach 63 mV (see below). Every other case passes.
+
+With the nominal offsets of the tables, the loops found these codes (`python3 benches/logic.py --codes`):
+
+| Corner | pcode | ncode | Right pcode, ncode of the table | bcal_p | bcal_n | Trims mid, high, low | Strobes |
+|---|---|---|---|---|---|---|---|
+| tt | 84 | 82 | 83, 81 | 6 | 5 | 17, 17, 17 | 83 |
+| ss | 100 | 96 | 98, 95 | 14 | 11 | 18, 17, 17 | 100 |
+| ff | 71 | 70 | 70, 69 | 2 | 0 | 17, 17, 17 | 67 |
 
 The generic synthesis maps tx_digital onto 1,358 Yosys cells, 233 of them flip-flops and no latch.
 
@@ -126,6 +136,8 @@ The generic synthesis maps tx_digital onto 1,358 Yosys cells, 233 of them flip-f
 
 ## Known limits
 
-A search locks on whichever of the two straddling codes it visits last, so the residual error of a loop is up to one whole step, not half a step. For the trims this leaves up to 4.3 mV of offset on the hand-written tables (2.5% of impedance at 1.75 mV per percent), where the impedance budget of the plan allows 1.1%. In the ff case with nominal offsets, for example, the mid trim locked on 20 with -4.2 mV left where 19 would have left 0.1 mV, and pcode came out at 69 against 67 for an ideal trim. The zout bench will show what this costs on transistors.
+A search locks on whichever of the two straddling codes it visits last, so the residual error of a loop is up to one whole step, not half a step. For the mid trim this leaves up to 3.3 mV of offset on the schematic (1.9% of impedance at 1.75 mV per percent), where the impedance budget of the plan allows 1.1%. On the hand-written fast table, for example, the mid trim locked on 20 with -4.2 mV left where 19 would have left 0.1 mV, and pcode came out at 69 against 67 for an ideal trim. The zout bench shows what this costs on transistors.
 
-The +3 and -3 sigma cases pass only because the hand-written tables trim at least 4.3 mV a step. The trim reaches 15 steps above its zero and 16 below, and the cal_comparator schematic trims 3.28 mV a step at VDD/2, which reaches +49 and -52 mV. On its tables both cases end with the mid trim expired (doc/notes/trim_range_three_sigma.md).
+The trim reaches 15 steps above its zero and 16 below. The cal_comparator schematic trims 3.22 to 3.28 mV a step at VDD/2, which reaches about +49 and -52 mV against the 63 mV of 3 sigma, so the +3 and -3 sigma cases fail at every corner until the trim step is at least 4.2 mV (doc/notes/trim_range_three_sigma.md).
+
+The right boost codes of the cells' tables sit low in the 0 to 31 range (bcal_p 6, 2 and bcal_n 5, 0 at tt and ff), where the plan puts the ideal current near 1/1.6 of full code. At ff the pull side locks on code 0, one code from a replica that cannot reach its tap.
