@@ -377,6 +377,9 @@ let boost_gap_min_ps = vecmin(gaps)
 print gap_pull_push_ps
 print gap_push_pull_ps
 print boost_gap_min_ps
+
+* batch mode would run the .tran a second time after this block
+quit
 .endc
 
 .end
