@@ -22,7 +22,7 @@ As an example, the hand-written typical table (tests/cases/logic_replica_typical
 
 ### Strobe timing
 
-A strobe period is 16 word clocks. cmp_clk is high for word clocks 4 to 11 of the period, and the synchronised decision is taken in cycle 11, so the comparator has seven cycles to decide and the synchroniser two to pass it on. The code moves at the end of cycle 11, which leaves eight cycles for the replica to settle before the next strobe. The first strobe of a step gets the same eight cycles after the step has loaded its code. A step needs at least 4 strobes (a first decision and three turns). On the hand-written tables the steps took 4 to 41 strobes and a whole calibration from reset took 0.9 to 2.7 us.
+A strobe period is 16 word clocks. cmp_clk is high for word clocks 4 to 11 of the period, and the synchronised decision is taken in cycle 11, which leaves eight cycles for the comparator and the two synchroniser flops together. The code moves at the end of cycle 11, which leaves eight cycles for the replica to settle before the next strobe. The first strobe of a step gets the same eight cycles after the step has loaded its code. A step needs at least 4 strobes (a first decision and three turns). On the hand-written tables the steps took 4 to 41 strobes and a whole calibration from reset took 0.9 to 2.7 us.
 
 ### Time-outs and the error state
 
