@@ -243,8 +243,9 @@ def tables_for_seed(header, netlist, rext, folder):
     # imported here, so the measurement tests need neither the kit nor the calibration cells
     import calibration_tables
 
+    # one simulator at a time, so that signoff's -j is the number of ngspice runs
     try:
-        return calibration_tables.write(header, netlist, rext, folder)
+        return calibration_tables.write(header, netlist, rext, folder, workers=1)
     except calibration_tables.TablesError as error:
         raise ZoutError(f"calibration tables in {folder}: {error}") from None
 
