@@ -177,5 +177,5 @@ ASAP7 has no mismatch models, so benches/mismatch.py sets `delvtrand` on every t
 
 - spice/tx_analog.sp includes spice/calibration.sp itself, so a bench that includes tx_analog.sp by its path needs only the three cells in its netlist. A bench that copies the text of tx_analog.sp into a deck of its own must carry calibration.sp along, and every instance of tx_analog needs the calibration ports.
 - The low groups of the replica use fractional units. A layout needs whole half-slices there, for example by scaling the replica of groups 0 to 2 from a longer leg resistor.
-- One table run costs 320 to 400 CPU s, most of it in the bias sweep. The zout bench over ten seeds will need a cheaper bias table or fewer seeds.
+- One table run costs 320 to 400 CPU s, most of it in the bias sweep. The zout bench over ten seeds will need a cheaper bias table or fewer seeds. The search branch carries only 1.5 pF, so a 3 ns window per code moved the tt push and pull tables by under 0.5 mV at a third of the bias sweep's cost (build/cal/bcal3).
 - The bcal DAC is not centred. Its reach runs from 0.8 to 1.3 times the current that the high tap asks for at tt, and at ff the target sits at code 2 or 3 of 31, so a seed with a strong replica at ff can pin the search at code 0. Raising the DAC's base resistor would move the typical code toward the middle.
