@@ -145,8 +145,8 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
     The push copy runs step 4 and the pull copy step 6, both at the calibrated codes, each with
     rext on its pin as in the chip. One boost_bias takes the code under search on both sides of
     the branch that is not live (b, with bias_swap low), whose outputs bias the replicas.
-    A code is held for BCAL_WINDOW_NS because the 5 pF on each bias line settles with a time
-    constant near 1.5 ns; operating points needed gmin stepping and cost more.
+    A code is held for BCAL_WINDOW_NS, well past the settling of the search branch (1 pF on its
+    node, 0.5 pF on rep_veqp). Operating points needed gmin stepping and cost more.
     """
     pbits = " ".join("vdd" if pcode >> k & 1 else "0" for k in range(7))
     nbits = " ".join("vdd" if ncode >> k & 1 else "0" for k in range(7))
