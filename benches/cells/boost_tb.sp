@@ -137,7 +137,7 @@ xdriver_full vdd vss sp_full sn_full pcode0 pcode1 pcode2 pcode3 pcode4 pcode5 p
 + ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6 txp_full txn_full tx_driver
 xboostp_full vdd vss tp_full tn_full veqp_full veqn_full boost0 boost1 boost2 boost3 boost4 padp_full boost_cell
 xboostn_full vdd vss tn_full tp_full veqp_full veqn_full boost0 boost1 boost2 boost3 boost4 padn_full boost_cell
-xbias_full vdd_bias vss bcalp0 bcalp1 bcalp2 bcalp3 bcalp4 bcaln0 bcaln1 bcaln2 bcaln3 bcaln4
+xbias_full vdd vss bcalp0 bcalp1 bcalp2 bcalp3 bcalp4 bcaln0 bcaln1 bcaln2 bcaln3 bcaln4
 + veqp_full veqn_full bcalp0 bcalp1 bcalp2 bcalp3 bcalp4 bcaln0 bcaln1 bcaln2 bcaln3 bcaln4 vss rep_veqp_full rep_veqn_full boost_bias
 cw_veqp_full veqp_full 0 {cwire*wirescale*cscale}
 cw_veqn_full veqn_full 0 {cwire*wirescale*cscale}
@@ -151,7 +151,6 @@ rrxp_full txp_full rxcm_full 50
 rrxn_full txn_full rxcm_full 50
 crx_full rxcm_full 0 10p
 
-vbias vdd vdd_bias 0
 
 * differential pad voltages, for the crossings only
 ediff_zero diff_zero 0 txp_zero txn_zero 1
@@ -159,17 +158,21 @@ ediff_full diff_full 0 txp_full txn_full 1
 .ic v(rxcm_zero)={vdd/2} v(rxcm_full)={vdd/2}
 .tran 0.5p 1950p
 
-* replica currents before the first toggle, push from its DAC resistors
-.meas tran bias_supply_a find i(vbias) at=250p
-.meas tran veqp_v find v(veqp_full) at=250p
-.meas tran dacp0_v find v(xbias_full.dacp0) at=250p
-.meas tran dacp1_v find v(xbias_full.dacp1) at=250p
-.meas tran dacp2_v find v(xbias_full.dacp2) at=250p
-.meas tran dacp3_v find v(xbias_full.dacp3) at=250p
-.meas tran dacp4_v find v(xbias_full.dacp4) at=250p
-.meas tran replica_push_a param='(veqp_v/1.3k+(veqp_v-dacp0_v)/15k+(veqp_v-dacp1_v)/7.5k+(veqp_v-dacp2_v)/3.75k+(veqp_v-dacp3_v)/1.875k+(veqp_v-dacp4_v)/0.9375k)/rscale'
-.meas tran replica_push_ua param='replica_push_a*1e6'
-.meas tran replica_pull_ua param='(bias_supply_a-replica_push_a)*1e6'
+* replica currents of the live branch (a) before the first toggle, from its DAC resistors
+.meas tran vp_v find v(xbias_full.vp_a) at=250p
+.meas tran dacp0_v find v(xbias_full.dacp0_a) at=250p
+.meas tran dacp1_v find v(xbias_full.dacp1_a) at=250p
+.meas tran dacp2_v find v(xbias_full.dacp2_a) at=250p
+.meas tran dacp3_v find v(xbias_full.dacp3_a) at=250p
+.meas tran dacp4_v find v(xbias_full.dacp4_a) at=250p
+.meas tran vn_v find v(xbias_full.vn_a) at=250p
+.meas tran dacn0_v find v(xbias_full.dacn0_a) at=250p
+.meas tran dacn1_v find v(xbias_full.dacn1_a) at=250p
+.meas tran dacn2_v find v(xbias_full.dacn2_a) at=250p
+.meas tran dacn3_v find v(xbias_full.dacn3_a) at=250p
+.meas tran dacn4_v find v(xbias_full.dacn4_a) at=250p
+.meas tran replica_push_ua param='1e6*(vp_v/1.3k+(vp_v-dacp0_v)/15k+(vp_v-dacp1_v)/7.5k+(vp_v-dacp2_v)/3.75k+(vp_v-dacp3_v)/1.875k+(vp_v-dacp4_v)/0.9375k)/rscale'
+.meas tran replica_pull_ua param='1e6*((vdd-vn_v)/1.3k+(dacn0_v-vn_v)/15k+(dacn1_v-vn_v)/7.5k+(dacn2_v-vn_v)/3.75k+(dacn3_v-vn_v)/1.875k+(dacn4_v-vn_v)/0.9375k)/rscale'
 
 * The level windows hang on the measured crossings, and ngspice places a .meas only at a
 * time fixed before the run, so the rest is measured after the run.
