@@ -38,6 +38,10 @@ xcmp_low vdd 0 tap_low tap_mid clk 0 0 0 0 vdd out_low cal_comparator
 .meas tran kick_mid_mv param='1000*(mid_max-mid_min)'
 .meas tran kick_low_mv param='1000*(low_max-low_min)'
 
+* decisions of the loading comparators, held through every reset after the first strobe
+.meas tran out_high_min_v min v(out_high) from=1.5n to=17n
+.meas tran out_low_max_v max v(out_low) from=1.5n to=17n
+
 * supply current while calibrating and while disabled
 .meas tran divider_ua avg par('1e6*i(vsupply)') from=13n to=17n
 .meas tran disabled_na avg par('1e9*i(vsupply_off)') from=13n to=17n
