@@ -140,6 +140,25 @@ Each seed's deck carries 48 bits of PRBS7 from the all-ones seed. Every transist
 
 The worst seed of each channel is printed on a line of its own.
 
+### Status and run time
+
+The bench has not yet written a parameter file through signoff. At tt and ss (runs build/modelbench/tt and build/modelbench/ss) it stops at the first step, because the tables generator includes $SIGNOFF_NETLIST whole and ngspice fails on the second copy of sst_segment. Every later step has run end to end at ss on the schematic, as model_bench.py with the tables and the logic replaced by the lane's fixed codes (83, 81, 15, 13), in run build/modelbench/dev/e2e_ss. That run cost 3,407 CPU s and 36.5 minutes of wall time for 13 slice decks on a machine loaded to 9 to 11 processes, and its figures only show that the chain works, because the bcal codes are those of tt. With them the boost adds no height at ss, and the long channel is closed at every code (0 UI, PRBS eye -10 mV at code 0), while the short channel opens to 0.33 UI at code 8.
+
+The edge offsets of that run are the first measurement of the serialiser's timing over seeds. They were taken at boost code 0, and the largest spread is 9.9 ps, against the 10 ps budget of the plan's worst seed.
+
+| Seed | Phase 0 (ps) | Phase 1 (ps) | Phase 2 (ps) | Phase 3 (ps) | Spread (ps) |
+|---|---|---|---|---|---|
+| seed01 | -0.05 | -0.78 | 3.50 | -2.67 | 6.2 |
+| seed02 | -0.25 | -1.18 | -0.50 | 1.94 | 3.1 |
+| seed03 | -1.52 | 1.18 | 0.44 | -0.10 | 2.7 |
+| seed04 | -5.67 | 4.21 | 3.84 | -2.38 | 9.9 |
+| seed05 | 0.78 | -0.17 | 0.82 | -1.42 | 2.2 |
+| seed06 | -2.15 | -2.63 | 1.86 | 2.92 | 5.5 |
+| seed07 | -0.20 | -0.86 | 2.69 | -1.62 | 4.3 |
+| seed08 | 3.68 | -1.78 | 0.29 | -2.20 | 5.9 |
+
+Most of the cost is the calibration level inside tx_analog, which is idle in these decks. One pulse deck at ss took 239 CPU s with it and 162 s with xcal left out of tx_analog, with pad waveforms within 1.1 uV of each other (build/modelbench/dev/cal_cost, both run side by side). The bench keeps tx_analog whole, as the lane does.
+
 ### Functions for the lane
 
 | Function | Returns |
