@@ -83,7 +83,7 @@ ref_divider_tb loads the taps with two comparators that strobe every 4 ns, one o
 | Current with cal_en low (nA) | 4.5 | 8.8 | 4.5 |
 | Lowest cmp_out of the comparator on the high tap, after its first strobe (V) | 0.6999 | 0.6649 | 0.7349 |
 | Highest cmp_out of the comparator on the low tap, after its first strobe (V) | 0.0002 | 0.0001 | 0.0003 |
-| CPU (s) | 31 | 31 | 33 |
+| CPU (s) | 25 | 24 | 27 |
 
 Runs: build/cal/div_final_tt, div_final_ss and div_final_ff. The two cmp_out rows show that the comparator's output stays at its rail through four strobes and their resets. At ss and ff the header and footer do not scale with rscale, so the peak taps move by up to 1 mV from their ratio.
 
