@@ -114,7 +114,7 @@ cal_comparator_tb drives the inputs through the tap impedance (13k and 0.5 pF), 
 | Trim step at the high tap | 5.33 | 5.51 | 5.39 |
 | Trim step at the low tap | 6.39 | 7.68 | 5.68 |
 
-Runs: build/cal/cmp_tt, cal_ss and cal_ff, about 65 CPU s each. At VDD/2 the trim covers ±52 mV in steps of 3.3 mV, so half a step (1.6 mV) is 0.9% of impedance at the replica's 1.75 mV per percent. At the peak taps it covers ±85 to ±120 mV.
+Runs: build/cal/cmp_tt, cal_ss and cal_ff, about 65 CPU s at tt. At VDD/2 the trim covers ±52 mV in steps of 3.3 mV, so half a step (1.6 mV) is 0.9% of impedance at the replica's 1.75 mV per percent. At the peak taps it covers ±85 to ±120 mV.
 
 ## boost_bias
 
