@@ -19,7 +19,7 @@ cal_step selects what the replica does and what the comparator sees. With cal_en
 | 6 | bcal_n | set A data low with the swing split, set B as VDD/2 termination, pull replica on | rep_node | tap_low |
 | 7 | idle | off | open | open |
 
-In step 1 the node rises with pcode, so the comparator reads 1 once the pull-up is below rext. In step 2 it reads 1 while the pull-down is weaker than the pull-up. In steps 4 and 6 it reads 1 while the push current is short of the high peak, and while the pull current is beyond the low peak.
+In step 1 the node rises with pcode, so the comparator reads 1 once the pull-up is below rext. In step 2 it reads 1 while the pull-down is weaker than the pull-up. In step 4 it reads 1 once the push current lifts the node past the high tap, and in step 6 it reads 1 while the pull current still leaves the node above the low tap.
 
 ## zcal_replica
 
