@@ -8,15 +8,35 @@ At full code the transition bit must reach 2.24a (7 dB) with a = 100 mV, so the 
 
 The boost current must reach the pad together with the data edge. The main path from a toggle to the pad crossing is long, about 60 ps at tt: the SR latch, four predriver stages (NAND2, NAND2 and two inverters), the leg and the pad. We therefore build the boost path from the same gates, so that it follows the main path over the corners instead of a fixed delay.
 
-The two sides copy the two routes through the latch. A rising P pad is set through sn, which the latch pulls down in one stage, and then through a pull-up predriver whose code drives both its enable and its force input. The push side does the same: one inverter (push_front), then for every bit NAND2(push_front, b), NAND2(push_gate, b) and two inverters into the switch gate. A falling N pad is set through sp, which takes two stages in the latch, and then through a pull-down predriver with its force input tied off. The pull side has two inverters (pull_front0, pull_front1), then for every bit NAND2(pull_front1, b), a NAND2 with its second input tied high, and two inverters. A cleared bit holds the push switch gate high and the pull switch gate low.
+The two sides copy the two routes through the latch. A rising P pad is set through sn, which the latch pulls down in one stage, and then through a pull-up predriver whose code drives both its enable and its force input. The push side does the same: one front stage (push_front), then for every bit NAND2(push_front, b), NAND2(push_gate, b) and two inverters into the switch gate. A falling N pad is set through sp, which takes two stages in the latch, and then through a pull-down predriver with its force input tied off. The pull side has two front stages (pull_front0, pull_front1), then for every bit NAND2(pull_front1, b), a NAND2 with its second input tied high, and two inverters. A cleared bit holds the push switch gate high and the pull switch gate low.
 
-The front inverters are shared by all bits and kept small, and the NAND2 inputs behind them are one fin a unit. The last inverter drives the switch at a fan-out of 6 to 8, as the last predriver stage drives its legs. We trimmed the alignment on a few weak stages: the rise of push_buffer (1 fin a unit), the fall of pull_front0 (1 fin) and the rise of pull_drive (3 fins a unit).
+### On-time
+
+In the lane a toggle is only 34 to 47 ps wide, because it ends faster than it starts, and the toggle itself must stay that narrow to keep a gap at the latch. The boost current should still flow for about a UI. The front stages therefore turn on with the toggle and turn off late:
+
+- push_delay is an inverter of tpush with a weak pull-up (two 2-fin devices in series), so it rises late after the toggle ends.
+- push_hold = NOR2(push_delay, tpull) is high from shortly after the toggle starts until push_delay has risen.
+- push_front = NOR2(tpush, push_hold) is pulled low by the toggle, on time, and held low by push_hold for the stretch.
+
+The pull side has the same pull_delay and pull_hold = NOR2(pull_delay, tpush), with pull_front0 = NOR2(tpull, pull_hold). The opposite toggle clears each hold, and pull_front1 = NOR2(pull_front0, tpush) also has a clear input, because the pull path is one stage longer than the push path. On alternating bits the boost of one side is therefore cut when the other side turns on, and only a run keeps it on for the toggle plus the stretch. The bit stages behind the fronts are unchanged.
+
+| Net | Pull-down | Pull-up | Note |
+|---|---|---|---|
+| push_delay | 2 fins | 2 + 2 fins in series | rise sets the stretch |
+| push_hold | 1 fin on push_delay, 1 fin on tpull | 3 + 3 fins in series | must rise within the toggle at ss |
+| push_front | 2 fins on tpush, 2 on push_hold | 6 + 6 fins in series | toggle input sets the turn-on |
+| pull_delay | 2 fins | 2 + 2 fins in series | rise sets the stretch |
+| pull_hold | 1 fin on pull_delay, 1 fin on tpush | 3 + 3 fins in series | |
+| pull_front0 | 1 fin on tpull, 2 on pull_hold | 4 + 4 fins in series | 1 fin: slow fall, stands for the latch path to sp |
+| pull_front1 | 3 fins on pull_front0, 1 fin on tpush | 8 + 8 fins in series | tpush ends the pull boost |
+
+The bit stages are one fin a unit at the NAND2 inputs, and the last inverter drives the switch at a fan-out of 6 to 8, as the last predriver stage drives its legs. We trimmed the alignment on a few weak stages: the rise of push_buffer (1 fin a unit) and the rise of pull_drive (3 fins a unit).
 
 | Input | Fins | Note |
 |---|---|---|
-| tpush | 5 (3 p, 2 n) | push_front |
-| tpull | 3 (2 p, 1 n) | pull_front0 |
-| one toggle line | 8 | tpush of one cell and tpull of the other, against 124 with the earlier gating |
+| tpush | 27 | push_front, push_delay, pull_hold and pull_front1 |
+| tpull | 15 | pull_front0, pull_delay and push_hold |
+| one toggle line | 42 | tpush of one cell and tpull of the other, against 8 with the inverter fronts and 124 with the first gating |
 
 ## Bias
 
@@ -33,41 +53,51 @@ veqp is decoupled to vdd and veqn to vss with 5 pF each (scaled by cscale).
 
 ## Bench
 
-boost_tb drives the real main path. Transistor stand-ins of the toggle_gen output stage (its NAND4 with the inputs tied) make tp and tn from one-UI pulses with 15 ps edges, in the pattern 0000 1111 0101 0011, twice. The toggles drive the real sr_latch, whose outputs drive tx_driver at the 50 ohm codes of the corner (doc/driver_codes.md), and the two boost_cells with boost_bias. Each pad carries cpad and 50 ohm to a common receiver node held by 10 pF. The deck holds two copies, one at boost code 0 and one at code 31.
+boost_tb drives the real main path. Transistor stand-ins of the toggle_gen output stage (its NAND4 with the inputs tied) make tp and tn from NAND2 low pulses with 15 ps edges. The pulses are as narrow as the lane's toggles, 41 ps at tt and ff and 34 ps at ss (the shortest phase there), so the bench sees the boost gating as the lane does. The bits are 0000 1111 1111 0000 1111 0101, which gives a long run for the DC level, runs of four on both edges and alternating bits at the end. The toggles drive the real sr_latch, whose outputs drive tx_driver at the 50 ohm codes of the corner (doc/driver_codes.md), and the two boost_cells with boost_bias. Each pad carries cpad and 50 ohm to a common receiver node held by 10 pF. The deck holds two copies, one at boost code 0 and one at code_full (31 unless set with `--at code_full=N`).
+
+Levels are read on the differential pad voltage half a UI after the data crossing of the code-0 copy. The measurements sit in a .control block after the run, because a .meas cannot take its time from another .meas.
 
 | Figure | Definition |
 |---|---|
-| main_rise_ps | tp at VDD/2 on the cell input to the differential pad crossing, code 0 copy |
-| push_delay_ps, pull_delay_ps | tp at VDD/2 to the push current of the P pad (pull current of the N pad) crossing 2.5 mA, code 31 copy |
-| boost_align_ps | boost step minus data crossing, the worst of push and pull on the rising and the falling edge |
-| boost_code0_db, boost_full_db | differential level of the transition bit against the last bit of a run of four, half a UI after the data crossing (rising edge, boost_full_fall_db for the falling one) |
+| toggle_width_ps | tp at the cell input, VDD/2 to VDD/2 |
+| main_rise_ps, main_delay_ps | tp at the cell input (toggle source) to the differential pad crossing, code-0 copy |
+| dc_zero_v, dc_full_v | level of the eighth bit of the long run (the DC level) |
+| rise_zero_v, rise4_zero_v | level of the rising transition bit and of the fourth bit of its run, likewise fall_ and _full_ |
+| boost_code0_db, boost_full_db | transition bit against the fourth bit, rising edge (boost_code0_fall_db and boost_full_fall_db for the falling one) |
 | push_full_db, pull_full_db | the same on the P pad alone against the receiver common node, rising and falling |
-
-Note that ngspice cannot place a measurement at a time that another measurement found, so the deck holds the delay from the toggle source to the data crossing for each corner (the parameter tdata) and prints the simulated value as main_delay_ps. If the main path changes, tdata must be updated from that figure.
+| push_delay_ps, pull_delay_ps | tp at the cell input to the boost current of the P pad (N pad) crossing half its peak |
+| boost_align_ps | boost step minus data crossing, the worst of push and pull on both edges |
+| on_p_run4_ps and the like | time the P pad (N pad) boost current stays above half its peak, for the toggles of bits 4, 12 and 16 (runs) and 20 and 21 (alternating) |
+| boost_on_min_ps, boost_on_max_ps | shortest and longest of those ten |
+| boost_gap_min_ps | from one switch gate of bit 4 letting go to the other one of the same cell turning on, bits 20 to 22 (a negative gap is an overlap) |
 
 ## Fixed codes
 
-Until the calibration logic exists, the lane uses fixed bcal codes. We chose them at tt with benches/boost_sweep.py. It steps bcal_p on the push boost of the P pad and bcal_n on its pull boost toward 7 dB, by about 0.13 dB a code from the last run, until each code has runs on both sides of the target. The script then runs the chosen codes at every corner and rewrites the table below. It calls the registered boost_tb bench through signoff:
+Until the calibration logic exists, the lane uses fixed bcal codes. We chose them at tt with benches/boost_sweep.py. It steps bcal_p on the push boost of the P pad and bcal_n on its pull boost toward 7 dB, by about 0.13 dB a code from the last run, until each code has runs on both sides of the target. The script then runs the chosen codes at every corner and rewrites the table between the results markers. It calls the registered boost_tb bench through signoff:
 
     python3 benches/boost_sweep.py
     python3 benches/boost_sweep.py --codes 15 13
+
+With the stretched fronts, 15/13 still gives 7.06 dB at tt (push 7.07 dB, pull 7.00 dB), within half a code step of the target, so the codes were kept and no new search was run. The table below comes from single `signoff sim signoff/toggletx.toml boost_tb --corner tt|ss|ff` runs of the schematic at those codes and was written by hand. Those runs predate the bench's new replica readout, so the replica columns are left out.
 
 <!-- results begin -->
 
 bcal_p = 15, bcal_n = 13
 
-| Corner | boost_code0_db | boost_full_db | boost_full_fall_db | push_full_db | pull_full_db | main_rise_ps | push_delay_ps | pull_delay_ps | boost_align_ps | replica_push_ua | replica_pull_ua |
+| Corner | Toggle (ps) | DC level (mV) | Code 0, transition / fourth bit (mV) | boost_code0_db | Code 31, transition / fourth bit (mV) | boost_full_db (rise / fall) | push_full_db / pull_full_db | boost_align_ps | On-time, runs (ps) | On-time, alternating (ps) | boost_gap_min_ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -1.30 | 7.03 | 7.00 | 7.01 | 7.00 | 60.3 | 60.7 | 60.1 | 0.5 | 533.0 | 479.6 |
-| ss | -1.46 | 6.13 | 6.11 | 6.22 | 6.01 | 81.2 | 81.6 | 83.3 | 2.1 | 440.6 | 374.9 |
-| ff | -1.50 | 7.78 | 7.74 | 7.67 | 7.85 | 47.7 | 48.0 | 46.3 | -1.5 | 681.3 | 629.9 |
+| tt | 41.5 | 199.9 | 171.8 / 199.9 | -1.32 | 450.7 / 200.0 | 7.06 / 7.05 | 7.07 / 7.00 | 1.6 | 67.8 to 76.5 | 57.6 to 63.6 | -4.5 |
+| ss | 34.3 | 190.2 | 160.6 / 190.2 | -1.47 | 382.0 / 190.4 | 6.05 / 6.04 | 6.03 / 6.04 | 4.2 | 60.2 to 75.5 | 53.8 to 58.6 | 7.2 |
+| ff | 41.6 | 210.3 | 177.0 / 210.3 | -1.50 | 519.0 / 210.4 | 7.84 / 7.84 | 7.78 / 7.86 | -1.5 | 63.2 to 71.8 | 58.1 to 62.6 | -3.7 |
 
 <!-- results end -->
 
-The boost now lands within 2.1 ps of the data crossing at every corner, and push and pull stay within 1.7 ps of each other. With the tt codes the slow corner reaches 6.1 dB and the fast corner 7.8 dB, because the replica current and the pad current per replica current both move with the corner. The fixed codes are only meant for early lanes at tt, and the calibration loop must trim bcal at each corner.
+Before the stretch, the same bench with 41 ps pulses gave -1.46 dB at full code at ss, the level of code 0. Now the boost reaches 6.0 dB at ss with the shortest toggle, and the fourth bit of a run equals the DC level at every corner, so the stretch does not leak into the next bits. In runs the push current stays on 22 to 26 ps longer than its toggle and the pull current 30 to 41 ps longer, because pull_front0 and pull_front1 add their own delay to the stretch. On alternating bits the opposite toggle ends the boost, so the on-time there stays near a UI instead of growing with the stretch.
 
 ## Known limits
 
-- At code 0 the transition bit reads 1.3 to 1.5 dB below the settled level. About 1.0 dB of it is the main path alone: with the boost cells removed the differential pad reaches only 89% of its swing half a UI after the crossing and 97% one UI after, which is the tail of the disabled legs (doc/notes/disabled_leg_tail.md). The drain capacitance of the boost switches adds the rest, and it also delays the data crossing by about 2 ps.
-- The current threshold is a fixed 2.5 mA. With the codes above the current at the UI centre is 6.0 mA at tt, 4.8 mA at ss and 7.3 mA at ff, so the step reads slightly late at ss and slightly early at ff.
-- The turn-off edges of push and pull are not measured yet.
+- boost_zero is not met. At code 0 the transition bit reads 1.3 to 1.5 dB below the fourth bit at the UI centre. About 1.0 dB of it is the charge of the disabled-leg mid nodes and the rest the boost switch drains on the pad (doc/notes/main_path_settling.md). The driver legs are unchanged.
+- At ss the boost lands 4.2 ps after the data crossing, over the 3 ps budget, and the alternating on-time falls to 53.8 ps, under 56 ps, because the opposite toggle clears the hold 7 to 13 ps before the other switch turns on. At tt and ff the clears come within 4.5 ps of the handover, with a small overlap.
+- Full code reaches 6.05 dB at ss with the tt codes, short of 6.3 dB. The calibration at each corner has to supply the rest.
+- Each toggle line now carries 42 fins of boost-cell inputs instead of 8, which slows the toggle edges in the lane.
+- The step sizes of codes 1 to 16 have not been measured yet (`--at code_full=N`).
