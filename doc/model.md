@@ -109,7 +109,7 @@ The seeds run at the boost code that the long channel prefers with the nominal o
 
 Every deck holds one tx_analog at the found codes, fed as in the lane. The clocks come from bench sources with 15 ps edges through 100 ohm, and d[7:0] from PWL sources through 200 ohm that change 40 ps after each falling edge of ck2, as a launch flop would. Serial bit 8m + j goes out on d[j] in ck2 cycle m. The calibration ports are held off as in the lane (cal_en low, rext to ground through rext). Each pad carries cpad and the pair is terminated in 100 ohm, as at the receiver. The slice powers up from zero and the pattern starts at 1.59 ns, after the pads have settled.
 
-The decks take each leaf from $SIGNOFF_NETLIST once, and only the leaves that the slice calls, because the netlist of zcal_replica carries a second copy of sst_segment that ngspice cannot take (doc/notes/model_bench_duplicate_leaf.md).
+The decks take each leaf from $SIGNOFF_NETLIST once, and only the leaves that the slice calls. The bench lists zcal_replica but not sst_segment, which comes with it, because a second copy of sst_segment in the netlist breaks every driver leg in ngspice (doc/notes/model_bench_duplicate_leaf.md).
 
 Note that the SR latch powers up in either state and a run of zeros never toggles it. The lead therefore carries a single one a ck2 cycle ahead of the pattern, so the pads always start from the zero state. Without it, seed01 at tt held the pads high until the first one and failed the bit check.
 
