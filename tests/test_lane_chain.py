@@ -5,6 +5,9 @@ exercises the channel model and the measurement chain alone, before any
 transistor block.
 """
 
+import numpy as np
+import pytest
+
 import chain
 import measure
 from measure import UI
@@ -25,6 +28,20 @@ def test_long_channel_chain_opens_with_preemphasis(tmp_path):
     pad_result = measure.check_bits(time, pad, bits, t_end - 130 * UI, t_end)
     assert pad_result["bit_errors"] == 0
     assert 0.35 < pad_result["eye_height"] < 0.45
+
+    # the source raises the transition bit by 2.24 (7.0 dB) and launches every phase on the grid
+    t_bit0 = pad_result["t_first"] - pad_result["offset"] * UI
+    first = pad_result["offset"]
+    last = first + pad_result["bits_checked"] - 1
+    offsets, t_centre0 = measure.pad_edge_phases(time, pad, bits, t_bit0, first, last)
+    assert np.ptp(offsets) < 1e-12
+    # PRBS7 repeats every 127 bits, so the grid is known up to whole periods. The pad
+    # lags the source by less than the 3.75 ps of 25 ohm into cpad.
+    late = (t_centre0 - chain.DELAY - chain.EDGE / 2 - UI / 2 + UI) % (127 * UI) - UI
+    assert 0.5e-12 < late < 3.75e-12
+    # the channel input loads the pad, which shows 5.8 dB of the source's 7.0 dB at the UI centre
+    _, _, ratio = measure.transition_levels(time, pad, bits, t_centre0, first, last)
+    assert 5.0 < ratio < 7.0
 
 
 def test_long_channel_closes_without_preemphasis(tmp_path):
