@@ -14,8 +14,8 @@ The tt figures come from the lane with 0.5 ns of settling, the others from the l
 
 ## Cause
 
-At ss the toggles are 34 to 42 ps wide, and the gating chain of the boost cell swallows a pulse that short before it reaches the switch gates. The gate moves by 24 mV at most. This is why the transition bit stands below a run of four at ss and why the far-end eye is closed there (6 errors in 128 bits).
+At ss the toggles are 34 to 42 ps wide, and the front of the boost cell swallows a pulse that short before it reaches the switch gates, which move by 24 mV at most. This is why the transition bit stands below a run of four at ss and why the far-end eye is closed there (6 errors in 128 bits).
 
 ## Fix
 
-Not fixed in the lane. The boost gating must hold the switch on for close to a UI at ss, and boost_on_min_ps at ss shows whether a new gating does that.
+The boost cell holds its front on after each toggle (see the note "Boost swallowed by narrow toggles"). boost_on_min_ps at ss shows whether the new gating turns bit 4 on for close to a UI.
