@@ -7,3 +7,5 @@ The cause is the shared front of boost_cell. push_front was an inverter with a 2
 The fix holds each front on after its toggle. A slow copy of the toggle (push_delay, pull_delay, a weak two-device pull-up) keeps a hold net high, and the front is a NOR2 of the toggle and the hold, so the front is pulled down by the toggle on time and held down by the hold for the stretch. The hold must rise within the toggle, so its pull-up is 2+2 fins. The opposite toggle clears each hold (and pull_front1 directly), so on alternating bits the boost of one side hands over to the other instead of overlapping it. A run keeps the boost on for the toggle plus the stretch.
 
 The first sizes held too long (84 ps on-time at tt, 94 ps at ss) and the clears were slow, so push and pull overlapped by 11 to 17 ps. The sizes in the schematic are the ones in doc/boost_codes.md.
+
+In the ss lane with the new fronts (`signoff sim signoff/toggletx.toml lane --corner ss --at wirescale=1`, schematic, tt codes), the toggles are 34 to 42 ps wide and the bit-4 switch gates now stay on for 41 to 79 ps. The pad still shows no boost at all, though: the differential pad never goes past 213 mV against a 199 mV run, the transition bit reads -3.6 dB against a run of four, and 5 of 128 bits are wrong (eye -13.5 mV). boost_tb gives 6.05 dB at ss with the same codes and the same 34 ps toggles, so the current itself is missing in the lane rather than the gating. The bias lines (veqp, veqn) of the lane's boost_bias are the next thing to look at. The lane does not save them.
