@@ -1,6 +1,6 @@
 # Main path short of its level at the UI centre
 
-At boost code 0 the transition bit reads 1.3 dB (tt) to 1.5 dB (ss, ff) below the fourth bit of its run, half a UI after the data crossing, against ±0.25 dB for boost_zero. The plan put this down to the disabled-leg tail and the drain load of the boost switches. We split the two on the schematic at tt, each time on the code-0 half of boost_tb with the netlist edited by hand (design runs, not kept as benches):
+At boost code 0 the transition bit reads 1.3 dB (tt) to 1.5 dB (ss, ff) below the fourth bit of its run, half a UI after the data crossing, against ±0.25 dB for boost_zero. The suspects were the disabled-leg tail and the drain load of the boost switches. We split the two on the schematic at tt, each time on the code-0 half of boost_tb with the netlist edited by hand (design runs, not kept as benches):
 
 | Case | Code-0 ratio (dB) | Crossing vs. full deck |
 |---|---|---|
