@@ -8,4 +8,4 @@ The fix holds each front on after its toggle. A slow copy of the toggle (push_de
 
 The first sizes held too long (84 ps on-time at tt, 94 ps at ss) and the clears were slow, so push and pull overlapped by 11 to 17 ps. The sizes in the schematic are the ones in doc/boost_codes.md.
 
-In the ss lane with the new fronts (`signoff sim signoff/toggletx.toml lane --corner ss --at wirescale=1`, schematic, tt codes), the toggles are 34 to 42 ps wide and the bit-4 switch gates now stay on for 41 to 79 ps. The pad still shows no boost at all, though: the differential pad never goes past 213 mV against a 199 mV run, the transition bit reads -3.6 dB against a run of four, and 5 of 128 bits are wrong (eye -13.5 mV). boost_tb gives 6.05 dB at ss with the same codes and the same 34 ps toggles, so the current itself is missing in the lane rather than the gating. The bias lines (veqp, veqn) of the lane's boost_bias are the next thing to look at. The lane does not save them.
+In the ss lane with the new fronts (`signoff sim signoff/toggletx.toml lane --corner ss --at wirescale=1`, schematic, tt codes), the toggles are 34 to 42 ps wide and the bit-4 switch gates now stay on for 41 to 79 ps. The pad still shows no boost at all, though: the differential pad never goes past 213 mV against a 199 mV run, the transition bit reads -3.6 dB against a run of four, and 5 of 128 bits are wrong (eye -13.5 mV). boost_tb gives 6.05 dB at ss with the same codes and the same 34 ps toggles, so the current itself is missing in the lane rather than the gating. The tt lane lost its boost in the same way with the swapping bias branches of boost_bias (doc/notes/lane_boost_after_bias_swap.md). Note that boost_tb, which solves an operating point before its transient, gets the full boost from the same boost_bias, while the lane starts from uic. The lane does not save veqp and veqn.
