@@ -2,7 +2,7 @@ v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
 V {}
-S {.param c0=0.6f}
+S {.param c0n=0.7f c0p=0.29f}
 E {}
 C {devices/iopin.sym} -900 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -900 -580 0 0 {name=p2 lab=vss}
@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=clk_b}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=cmp_clk}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=vdd}
-T {4 fins: drives 10 fins of tail and reset gates} 60 -110 0 0 0.2 0.2 {}
+T {4 fins: drives 16 fins of tail and reset gates} 60 -110 0 0 0.2 0.2 {}
 C {prim/nfet.sym} 0 0 0 0 {name=Nclk_b_down model=nmos_rvt nfin=4}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=clk_b}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=cmp_clk}
@@ -59,20 +59,20 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l25 lab=dn_n}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l26 lab=cmp_clk}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l28 lab=vdd}
-C {prim/cap.sym} 1200 400 0 0 {name=Cint_dn_p value=4f}
+C {prim/cap.sym} 1200 400 0 0 {name=Cint_dn_p value=0.5f}
 C {devices/lab_pin.sym} 1200 370 0 1 {name=l29 lab=dn_p}
 C {devices/lab_pin.sym} 1200 430 0 1 {name=l30 lab=vss}
-T {4f: integration cap, so the trim caps are a known fraction} 1240 390 0 0 0.2 0.2 {}
-C {prim/cap.sym} 1300 400 0 0 {name=Cint_dn_n value=4f}
+T {0.5f: the trim caps must be most of the node, or the mid step falls below 4.2 mV} 1240 390 0 0 0.2 0.2 {}
+C {prim/cap.sym} 1300 400 0 0 {name=Cint_dn_n value=0.5f}
 C {devices/lab_pin.sym} 1300 370 0 1 {name=l31 lab=dn_n}
 C {devices/lab_pin.sym} 1300 430 0 1 {name=l32 lab=vss}
 T {PMOS input stage, reset low while cmp_clk is low} 0 700 0 0 0.3 0.3 {}
-C {prim/pfet.sym} 0 900 0 0 {name=Np_tail model=pmos_rvt nfin=4}
+C {prim/pfet.sym} 0 900 0 0 {name=Np_tail model=pmos_rvt nfin=8}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l33 lab=p_tail}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l34 lab=clk_b}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l36 lab=vdd}
-T {4 fins: mirror of Nn_tail} 60 890 0 0 0.2 0.2 {}
+T {8 fins: a strong tail keeps the low-tap trim step within 4.6 to 5.0 mV over corners (6.4 to 7.7 mV with 4)} 60 890 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 400 1000 0 0 {name=Np_inp model=pmos_lvt nfin=8}
 C {devices/lab_pin.sym} 420 970 0 1 {name=l37 lab=dp_p}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l38 lab=inp}
@@ -95,10 +95,11 @@ C {devices/lab_pin.sym} 820 1070 0 1 {name=l49 lab=dp_n}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l50 lab=clk_b}
 C {devices/lab_pin.sym} 820 1130 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 820 1100 0 1 {name=l52 lab=vss}
-C {prim/cap.sym} 1200 1000 0 0 {name=Cint_dp_p value=4f}
+C {prim/cap.sym} 1200 1000 0 0 {name=Cint_dp_p value=7.7f}
+T {7.7f: sets the low-tap step near 4.7 mV with c0p} 1240 990 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 970 0 1 {name=l53 lab=dp_p}
 C {devices/lab_pin.sym} 1200 1030 0 1 {name=l54 lab=vss}
-C {prim/cap.sym} 1300 1000 0 0 {name=Cint_dp_n value=4f}
+C {prim/cap.sym} 1300 1000 0 0 {name=Cint_dp_n value=7.7f}
 C {devices/lab_pin.sym} 1300 970 0 1 {name=l55 lab=dp_n}
 C {devices/lab_pin.sym} 1300 1030 0 1 {name=l56 lab=vss}
 C {prim/pfet.sym} 1600 900 0 0 {name=Ndpb_p_up model=pmos_rvt nfin=1}
@@ -226,6 +227,7 @@ C {devices/lab_pin.sym} 520 2430 0 1 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 520 2400 0 1 {name=l148 lab=vss}
 T {offset trim: bit k puts 2^k C0 on the inp side of both stages, or on the inn side when clear} 0 2900 0 0 0.3 0.3 {}
 T {C0 on the inn side of both stages puts the zero at code 16. PMOS switches on the dn nodes, which sit near VDD.} 0 2860 0 0 0.2 0.2 {}
+T {Each stage has its own C0 (c0n 0.7f, c0p 0.29f), because the NMOS stage sets the mid and high steps and the PMOS stage the low one.} 0 2830 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 0 3000 0 0 {name=Ntrim_b0_up model=pmos_rvt nfin=1}
 C {devices/lab_pin.sym} 20 2970 0 1 {name=l149 lab=trim_b0}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l150 lab=cmp_trim0}
@@ -282,7 +284,7 @@ C {devices/lab_pin.sym} -20 3600 0 0 {name=l190 lab=trim_b0}
 C {devices/lab_pin.sym} 20 3630 0 1 {name=l191 lab=dn_p}
 C {devices/lab_pin.sym} 20 3600 0 1 {name=l192 lab=vdd}
 T {1 fin: settles the cap within the integration} 60 3590 0 0 0.2 0.2 {}
-C {prim/cap.sym} 200 3600 0 0 {name=Ctrim_dn_p0 value=1*c0}
+C {prim/cap.sym} 200 3600 0 0 {name=Ctrim_dn_p0 value=1*c0n}
 C {devices/lab_pin.sym} 200 3570 0 1 {name=l193 lab=tdn_p0}
 C {devices/lab_pin.sym} 200 3630 0 1 {name=l194 lab=vss}
 C {prim/pfet.sym} 0 3800 0 0 {name=Ntrim_dn_n0 model=pmos_rvt nfin=1}
@@ -290,7 +292,7 @@ C {devices/lab_pin.sym} 20 3770 0 1 {name=l195 lab=tdn_n0}
 C {devices/lab_pin.sym} -20 3800 0 0 {name=l196 lab=cmp_trim0}
 C {devices/lab_pin.sym} 20 3830 0 1 {name=l197 lab=dn_n}
 C {devices/lab_pin.sym} 20 3800 0 1 {name=l198 lab=vdd}
-C {prim/cap.sym} 200 3800 0 0 {name=Ctrim_dn_n0 value=1*c0}
+C {prim/cap.sym} 200 3800 0 0 {name=Ctrim_dn_n0 value=1*c0n}
 C {devices/lab_pin.sym} 200 3770 0 1 {name=l199 lab=tdn_n0}
 C {devices/lab_pin.sym} 200 3830 0 1 {name=l200 lab=vss}
 C {prim/nfet.sym} 0 4000 0 0 {name=Ntrim_dp_n0 model=nmos_rvt nfin=1}
@@ -298,7 +300,7 @@ C {devices/lab_pin.sym} 20 3970 0 1 {name=l201 lab=dp_n}
 C {devices/lab_pin.sym} -20 4000 0 0 {name=l202 lab=cmp_trim0}
 C {devices/lab_pin.sym} 20 4030 0 1 {name=l203 lab=tdp_n0}
 C {devices/lab_pin.sym} 20 4000 0 1 {name=l204 lab=vss}
-C {prim/cap.sym} 200 4000 0 0 {name=Ctrim_dp_n0 value=1*c0}
+C {prim/cap.sym} 200 4000 0 0 {name=Ctrim_dp_n0 value=1*c0p}
 C {devices/lab_pin.sym} 200 3970 0 1 {name=l205 lab=tdp_n0}
 C {devices/lab_pin.sym} 200 4030 0 1 {name=l206 lab=vss}
 C {prim/nfet.sym} 0 4200 0 0 {name=Ntrim_dp_p0 model=nmos_rvt nfin=1}
@@ -306,7 +308,7 @@ C {devices/lab_pin.sym} 20 4170 0 1 {name=l207 lab=dp_p}
 C {devices/lab_pin.sym} -20 4200 0 0 {name=l208 lab=trim_b0}
 C {devices/lab_pin.sym} 20 4230 0 1 {name=l209 lab=tdp_p0}
 C {devices/lab_pin.sym} 20 4200 0 1 {name=l210 lab=vss}
-C {prim/cap.sym} 200 4200 0 0 {name=Ctrim_dp_p0 value=1*c0}
+C {prim/cap.sym} 200 4200 0 0 {name=Ctrim_dp_p0 value=1*c0p}
 C {devices/lab_pin.sym} 200 4170 0 1 {name=l211 lab=tdp_p0}
 C {devices/lab_pin.sym} 200 4230 0 1 {name=l212 lab=vss}
 C {prim/pfet.sym} 600 3600 0 0 {name=Ntrim_dn_p1 model=pmos_rvt nfin=1}
@@ -315,7 +317,7 @@ C {devices/lab_pin.sym} 580 3600 0 0 {name=l214 lab=trim_b1}
 C {devices/lab_pin.sym} 620 3630 0 1 {name=l215 lab=dn_p}
 C {devices/lab_pin.sym} 620 3600 0 1 {name=l216 lab=vdd}
 T {1 fin: settles the cap within the integration} 660 3590 0 0 0.2 0.2 {}
-C {prim/cap.sym} 800 3600 0 0 {name=Ctrim_dn_p1 value=2*c0}
+C {prim/cap.sym} 800 3600 0 0 {name=Ctrim_dn_p1 value=2*c0n}
 C {devices/lab_pin.sym} 800 3570 0 1 {name=l217 lab=tdn_p1}
 C {devices/lab_pin.sym} 800 3630 0 1 {name=l218 lab=vss}
 C {prim/pfet.sym} 600 3800 0 0 {name=Ntrim_dn_n1 model=pmos_rvt nfin=1}
@@ -323,7 +325,7 @@ C {devices/lab_pin.sym} 620 3770 0 1 {name=l219 lab=tdn_n1}
 C {devices/lab_pin.sym} 580 3800 0 0 {name=l220 lab=cmp_trim1}
 C {devices/lab_pin.sym} 620 3830 0 1 {name=l221 lab=dn_n}
 C {devices/lab_pin.sym} 620 3800 0 1 {name=l222 lab=vdd}
-C {prim/cap.sym} 800 3800 0 0 {name=Ctrim_dn_n1 value=2*c0}
+C {prim/cap.sym} 800 3800 0 0 {name=Ctrim_dn_n1 value=2*c0n}
 C {devices/lab_pin.sym} 800 3770 0 1 {name=l223 lab=tdn_n1}
 C {devices/lab_pin.sym} 800 3830 0 1 {name=l224 lab=vss}
 C {prim/nfet.sym} 600 4000 0 0 {name=Ntrim_dp_n1 model=nmos_rvt nfin=1}
@@ -331,7 +333,7 @@ C {devices/lab_pin.sym} 620 3970 0 1 {name=l225 lab=dp_n}
 C {devices/lab_pin.sym} 580 4000 0 0 {name=l226 lab=cmp_trim1}
 C {devices/lab_pin.sym} 620 4030 0 1 {name=l227 lab=tdp_n1}
 C {devices/lab_pin.sym} 620 4000 0 1 {name=l228 lab=vss}
-C {prim/cap.sym} 800 4000 0 0 {name=Ctrim_dp_n1 value=2*c0}
+C {prim/cap.sym} 800 4000 0 0 {name=Ctrim_dp_n1 value=2*c0p}
 C {devices/lab_pin.sym} 800 3970 0 1 {name=l229 lab=tdp_n1}
 C {devices/lab_pin.sym} 800 4030 0 1 {name=l230 lab=vss}
 C {prim/nfet.sym} 600 4200 0 0 {name=Ntrim_dp_p1 model=nmos_rvt nfin=1}
@@ -339,7 +341,7 @@ C {devices/lab_pin.sym} 620 4170 0 1 {name=l231 lab=dp_p}
 C {devices/lab_pin.sym} 580 4200 0 0 {name=l232 lab=trim_b1}
 C {devices/lab_pin.sym} 620 4230 0 1 {name=l233 lab=tdp_p1}
 C {devices/lab_pin.sym} 620 4200 0 1 {name=l234 lab=vss}
-C {prim/cap.sym} 800 4200 0 0 {name=Ctrim_dp_p1 value=2*c0}
+C {prim/cap.sym} 800 4200 0 0 {name=Ctrim_dp_p1 value=2*c0p}
 C {devices/lab_pin.sym} 800 4170 0 1 {name=l235 lab=tdp_p1}
 C {devices/lab_pin.sym} 800 4230 0 1 {name=l236 lab=vss}
 C {prim/pfet.sym} 1200 3600 0 0 {name=Ntrim_dn_p2 model=pmos_rvt nfin=2}
@@ -348,7 +350,7 @@ C {devices/lab_pin.sym} 1180 3600 0 0 {name=l238 lab=trim_b2}
 C {devices/lab_pin.sym} 1220 3630 0 1 {name=l239 lab=dn_p}
 C {devices/lab_pin.sym} 1220 3600 0 1 {name=l240 lab=vdd}
 T {2 fins: settles the cap within the integration} 1260 3590 0 0 0.2 0.2 {}
-C {prim/cap.sym} 1400 3600 0 0 {name=Ctrim_dn_p2 value=4*c0}
+C {prim/cap.sym} 1400 3600 0 0 {name=Ctrim_dn_p2 value=4*c0n}
 C {devices/lab_pin.sym} 1400 3570 0 1 {name=l241 lab=tdn_p2}
 C {devices/lab_pin.sym} 1400 3630 0 1 {name=l242 lab=vss}
 C {prim/pfet.sym} 1200 3800 0 0 {name=Ntrim_dn_n2 model=pmos_rvt nfin=2}
@@ -356,7 +358,7 @@ C {devices/lab_pin.sym} 1220 3770 0 1 {name=l243 lab=tdn_n2}
 C {devices/lab_pin.sym} 1180 3800 0 0 {name=l244 lab=cmp_trim2}
 C {devices/lab_pin.sym} 1220 3830 0 1 {name=l245 lab=dn_n}
 C {devices/lab_pin.sym} 1220 3800 0 1 {name=l246 lab=vdd}
-C {prim/cap.sym} 1400 3800 0 0 {name=Ctrim_dn_n2 value=4*c0}
+C {prim/cap.sym} 1400 3800 0 0 {name=Ctrim_dn_n2 value=4*c0n}
 C {devices/lab_pin.sym} 1400 3770 0 1 {name=l247 lab=tdn_n2}
 C {devices/lab_pin.sym} 1400 3830 0 1 {name=l248 lab=vss}
 C {prim/nfet.sym} 1200 4000 0 0 {name=Ntrim_dp_n2 model=nmos_rvt nfin=2}
@@ -364,7 +366,7 @@ C {devices/lab_pin.sym} 1220 3970 0 1 {name=l249 lab=dp_n}
 C {devices/lab_pin.sym} 1180 4000 0 0 {name=l250 lab=cmp_trim2}
 C {devices/lab_pin.sym} 1220 4030 0 1 {name=l251 lab=tdp_n2}
 C {devices/lab_pin.sym} 1220 4000 0 1 {name=l252 lab=vss}
-C {prim/cap.sym} 1400 4000 0 0 {name=Ctrim_dp_n2 value=4*c0}
+C {prim/cap.sym} 1400 4000 0 0 {name=Ctrim_dp_n2 value=4*c0p}
 C {devices/lab_pin.sym} 1400 3970 0 1 {name=l253 lab=tdp_n2}
 C {devices/lab_pin.sym} 1400 4030 0 1 {name=l254 lab=vss}
 C {prim/nfet.sym} 1200 4200 0 0 {name=Ntrim_dp_p2 model=nmos_rvt nfin=2}
@@ -372,7 +374,7 @@ C {devices/lab_pin.sym} 1220 4170 0 1 {name=l255 lab=dp_p}
 C {devices/lab_pin.sym} 1180 4200 0 0 {name=l256 lab=trim_b2}
 C {devices/lab_pin.sym} 1220 4230 0 1 {name=l257 lab=tdp_p2}
 C {devices/lab_pin.sym} 1220 4200 0 1 {name=l258 lab=vss}
-C {prim/cap.sym} 1400 4200 0 0 {name=Ctrim_dp_p2 value=4*c0}
+C {prim/cap.sym} 1400 4200 0 0 {name=Ctrim_dp_p2 value=4*c0p}
 C {devices/lab_pin.sym} 1400 4170 0 1 {name=l259 lab=tdp_p2}
 C {devices/lab_pin.sym} 1400 4230 0 1 {name=l260 lab=vss}
 C {prim/pfet.sym} 1800 3600 0 0 {name=Ntrim_dn_p3 model=pmos_rvt nfin=4}
@@ -381,7 +383,7 @@ C {devices/lab_pin.sym} 1780 3600 0 0 {name=l262 lab=trim_b3}
 C {devices/lab_pin.sym} 1820 3630 0 1 {name=l263 lab=dn_p}
 C {devices/lab_pin.sym} 1820 3600 0 1 {name=l264 lab=vdd}
 T {4 fins: settles the cap within the integration} 1860 3590 0 0 0.2 0.2 {}
-C {prim/cap.sym} 2000 3600 0 0 {name=Ctrim_dn_p3 value=8*c0}
+C {prim/cap.sym} 2000 3600 0 0 {name=Ctrim_dn_p3 value=8*c0n}
 C {devices/lab_pin.sym} 2000 3570 0 1 {name=l265 lab=tdn_p3}
 C {devices/lab_pin.sym} 2000 3630 0 1 {name=l266 lab=vss}
 C {prim/pfet.sym} 1800 3800 0 0 {name=Ntrim_dn_n3 model=pmos_rvt nfin=4}
@@ -389,7 +391,7 @@ C {devices/lab_pin.sym} 1820 3770 0 1 {name=l267 lab=tdn_n3}
 C {devices/lab_pin.sym} 1780 3800 0 0 {name=l268 lab=cmp_trim3}
 C {devices/lab_pin.sym} 1820 3830 0 1 {name=l269 lab=dn_n}
 C {devices/lab_pin.sym} 1820 3800 0 1 {name=l270 lab=vdd}
-C {prim/cap.sym} 2000 3800 0 0 {name=Ctrim_dn_n3 value=8*c0}
+C {prim/cap.sym} 2000 3800 0 0 {name=Ctrim_dn_n3 value=8*c0n}
 C {devices/lab_pin.sym} 2000 3770 0 1 {name=l271 lab=tdn_n3}
 C {devices/lab_pin.sym} 2000 3830 0 1 {name=l272 lab=vss}
 C {prim/nfet.sym} 1800 4000 0 0 {name=Ntrim_dp_n3 model=nmos_rvt nfin=4}
@@ -397,7 +399,7 @@ C {devices/lab_pin.sym} 1820 3970 0 1 {name=l273 lab=dp_n}
 C {devices/lab_pin.sym} 1780 4000 0 0 {name=l274 lab=cmp_trim3}
 C {devices/lab_pin.sym} 1820 4030 0 1 {name=l275 lab=tdp_n3}
 C {devices/lab_pin.sym} 1820 4000 0 1 {name=l276 lab=vss}
-C {prim/cap.sym} 2000 4000 0 0 {name=Ctrim_dp_n3 value=8*c0}
+C {prim/cap.sym} 2000 4000 0 0 {name=Ctrim_dp_n3 value=8*c0p}
 C {devices/lab_pin.sym} 2000 3970 0 1 {name=l277 lab=tdp_n3}
 C {devices/lab_pin.sym} 2000 4030 0 1 {name=l278 lab=vss}
 C {prim/nfet.sym} 1800 4200 0 0 {name=Ntrim_dp_p3 model=nmos_rvt nfin=4}
@@ -405,7 +407,7 @@ C {devices/lab_pin.sym} 1820 4170 0 1 {name=l279 lab=dp_p}
 C {devices/lab_pin.sym} 1780 4200 0 0 {name=l280 lab=trim_b3}
 C {devices/lab_pin.sym} 1820 4230 0 1 {name=l281 lab=tdp_p3}
 C {devices/lab_pin.sym} 1820 4200 0 1 {name=l282 lab=vss}
-C {prim/cap.sym} 2000 4200 0 0 {name=Ctrim_dp_p3 value=8*c0}
+C {prim/cap.sym} 2000 4200 0 0 {name=Ctrim_dp_p3 value=8*c0p}
 C {devices/lab_pin.sym} 2000 4170 0 1 {name=l283 lab=tdp_p3}
 C {devices/lab_pin.sym} 2000 4230 0 1 {name=l284 lab=vss}
 C {prim/pfet.sym} 2400 3600 0 0 {name=Ntrim_dn_p4 model=pmos_rvt nfin=8}
@@ -414,7 +416,7 @@ C {devices/lab_pin.sym} 2380 3600 0 0 {name=l286 lab=trim_b4}
 C {devices/lab_pin.sym} 2420 3630 0 1 {name=l287 lab=dn_p}
 C {devices/lab_pin.sym} 2420 3600 0 1 {name=l288 lab=vdd}
 T {8 fins: settles the cap within the integration} 2460 3590 0 0 0.2 0.2 {}
-C {prim/cap.sym} 2600 3600 0 0 {name=Ctrim_dn_p4 value=16*c0}
+C {prim/cap.sym} 2600 3600 0 0 {name=Ctrim_dn_p4 value=16*c0n}
 C {devices/lab_pin.sym} 2600 3570 0 1 {name=l289 lab=tdn_p4}
 C {devices/lab_pin.sym} 2600 3630 0 1 {name=l290 lab=vss}
 C {prim/pfet.sym} 2400 3800 0 0 {name=Ntrim_dn_n4 model=pmos_rvt nfin=8}
@@ -422,7 +424,7 @@ C {devices/lab_pin.sym} 2420 3770 0 1 {name=l291 lab=tdn_n4}
 C {devices/lab_pin.sym} 2380 3800 0 0 {name=l292 lab=cmp_trim4}
 C {devices/lab_pin.sym} 2420 3830 0 1 {name=l293 lab=dn_n}
 C {devices/lab_pin.sym} 2420 3800 0 1 {name=l294 lab=vdd}
-C {prim/cap.sym} 2600 3800 0 0 {name=Ctrim_dn_n4 value=16*c0}
+C {prim/cap.sym} 2600 3800 0 0 {name=Ctrim_dn_n4 value=16*c0n}
 C {devices/lab_pin.sym} 2600 3770 0 1 {name=l295 lab=tdn_n4}
 C {devices/lab_pin.sym} 2600 3830 0 1 {name=l296 lab=vss}
 C {prim/nfet.sym} 2400 4000 0 0 {name=Ntrim_dp_n4 model=nmos_rvt nfin=8}
@@ -430,7 +432,7 @@ C {devices/lab_pin.sym} 2420 3970 0 1 {name=l297 lab=dp_n}
 C {devices/lab_pin.sym} 2380 4000 0 0 {name=l298 lab=cmp_trim4}
 C {devices/lab_pin.sym} 2420 4030 0 1 {name=l299 lab=tdp_n4}
 C {devices/lab_pin.sym} 2420 4000 0 1 {name=l300 lab=vss}
-C {prim/cap.sym} 2600 4000 0 0 {name=Ctrim_dp_n4 value=16*c0}
+C {prim/cap.sym} 2600 4000 0 0 {name=Ctrim_dp_n4 value=16*c0p}
 C {devices/lab_pin.sym} 2600 3970 0 1 {name=l301 lab=tdp_n4}
 C {devices/lab_pin.sym} 2600 4030 0 1 {name=l302 lab=vss}
 C {prim/nfet.sym} 2400 4200 0 0 {name=Ntrim_dp_p4 model=nmos_rvt nfin=8}
@@ -438,14 +440,14 @@ C {devices/lab_pin.sym} 2420 4170 0 1 {name=l303 lab=dp_p}
 C {devices/lab_pin.sym} 2380 4200 0 0 {name=l304 lab=trim_b4}
 C {devices/lab_pin.sym} 2420 4230 0 1 {name=l305 lab=tdp_p4}
 C {devices/lab_pin.sym} 2420 4200 0 1 {name=l306 lab=vss}
-C {prim/cap.sym} 2600 4200 0 0 {name=Ctrim_dp_p4 value=16*c0}
+C {prim/cap.sym} 2600 4200 0 0 {name=Ctrim_dp_p4 value=16*c0p}
 C {devices/lab_pin.sym} 2600 4170 0 1 {name=l307 lab=tdp_p4}
 C {devices/lab_pin.sym} 2600 4230 0 1 {name=l308 lab=vss}
-C {prim/cap.sym} 3200 3600 0 0 {name=Czero_dn_n value=c0}
+C {prim/cap.sym} 3200 3600 0 0 {name=Czero_dn_n value=c0n}
 C {devices/lab_pin.sym} 3200 3570 0 1 {name=l309 lab=dn_n}
 C {devices/lab_pin.sym} 3200 3630 0 1 {name=l310 lab=vss}
 T {C0 fixed on the inn side} 3240 3590 0 0 0.2 0.2 {}
-C {prim/cap.sym} 3200 4000 0 0 {name=Czero_dp_p value=c0}
+C {prim/cap.sym} 3200 4000 0 0 {name=Czero_dp_p value=c0p}
 C {devices/lab_pin.sym} 3200 3970 0 1 {name=l311 lab=dp_p}
 C {devices/lab_pin.sym} 3200 4030 0 1 {name=l312 lab=vss}
 T {wire load of every local net} 0 4500 0 0 0.3 0.3 {}

@@ -79,17 +79,36 @@ foreach level 0.5 0.82 0.18
     end
   end
   let step = (offset_12 - offset_20) / 8
+
+  * decision time at trim 16, 4 mV past the threshold either way, from the strobe edge to the latch outputs half a supply apart
+  let decide = 0
+  foreach sign 1 -1
+    let mid = -offset_16 / 1000 + $sign * 0.004
+    alter vdiff dc = $&mid
+    tran 5p 1.1n
+    let split = abs(v(xdut.op) - v(xdut.on))
+    let half = v(vdd)[0] / 2
+    meas tran t_win when split=$&half td=0.2n
+    let t_ps = (t_win - 0.21e-9) * 1e12
+    if t_ps > decide
+      let decide = t_ps
+    end
+    destroy
+  end
   if $level = 0.5
     echo "offset_mid_mv = $&offset_16"
     echo "trim_step_mid_mv = $&step"
+    echo "decide_mid_ps = $&decide"
   end
   if $level = 0.82
     echo "offset_high_mv = $&offset_16"
     echo "trim_step_high_mv = $&step"
+    echo "decide_high_ps = $&decide"
   end
   if $level = 0.18
     echo "offset_low_mv = $&offset_16"
     echo "trim_step_low_mv = $&step"
+    echo "decide_low_ps = $&decide"
   end
 end
 
