@@ -6,7 +6,7 @@ The first cal_comparator trimmed 3.22 to 3.28 mV a code at VDD/2, so cmp_trim re
 
 ## Cause
 
-A trim capacitor shifts the crossing time of its integrating node, which the input pair sees as an offset of about ΔC/C times its I/gm. Two things held the mid step down.
+A trim capacitor shifts the crossing time of its integrating node, which the input pair sees as an offset of about ΔC/C times its I/gm. Two things were behind it.
 
 - The trim capacitors were already most of each node (16 C0 a side plus a 4 fF integration cap), so a larger C0 barely moved the step. Doubling C0 on the NMOS stage alone raised the mid step from 3.28 to only 3.98 mV (tt, build/trim/x/c0n12_tt).
 - Each level is decided by one stage. With the other stage's trim removed, the NMOS stage alone gives 3.28 mV at VDD/2 and 5.27 mV at the high tap, and the PMOS stage alone 6.62 mV at the low tap and 0.18 mV at VDD/2 (tt, build/trim/x/nonly_tt and ponly_tt). The mid and high steps therefore share one C0, and their ratio is set by the NMOS pair's overdrive, which is 0.35 V at VDD/2 and 0.57 V at the high tap with the clocked switch as tail.
@@ -23,7 +23,7 @@ Each stage now has its own trim unit (c0n and c0p), and the fixed capacitance be
 | Cint_dp_p, Cint_dp_n | 4 fF | 7.7 fF | keeps the PMOS node near its old total of 13.6 fF |
 | Np_tail | 4 fins | 8 fins | low-tap step spread over corners falls from 1.35 to 1.09 |
 
-Decisions did not get slower. With the input 4 mV either side of zero at tt, the first cell decided in at most 114, 72 and 181 ps at VDD/2, the high tap and the low tap (build/trim/x/base_tt, direct ngspice run of the bench circuit), and the new one decides in at most 83, 46 and 114 ps as measured below.
+The slowest decision below, 176 ps at the low tap at ss, is far inside the strobe's eight word clocks. For comparison, in direct runs of the bench circuit at tt with the input 4 mV either side of zero, the first cell took up to 114, 72 and 181 ps at VDD/2, the high tap and the low tap (build/trim/x/base_tt).
 
 ## Results
 
