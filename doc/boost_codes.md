@@ -94,6 +94,18 @@ bcal_p = 15, bcal_n = 13
 
 Before the stretch, the same bench with 41 ps pulses gave -1.46 dB at full code at ss, the level of code 0. Now the boost reaches 6.0 dB at ss with the shortest toggle, and the fourth bit of a run equals the DC level at every corner, so the stretch does not leak into the next bits. In runs the push current stays on 22 to 26 ps longer than its toggle and the pull current 30 to 41 ps longer, because pull_front0 and pull_front1 add their own delay to the stretch. On alternating bits the opposite toggle ends the boost, so the on-time there stays near a UI instead of growing with the stretch.
 
+## Crossed corners
+
+The short bench was also run once at crossed corners, outside CI, with `signoff sim signoff/toggletx.toml boost_tb --corner C --at NAME=VALUE` on the schematic at bcal 15/13. The bench picks its driver codes and toggle width from rscale, so the ss run with rscale 0.85 used the ff driver codes and 41 ps toggles.
+
+| Run | Toggle (ps) | boost_code0_db | boost_full_db | push_full_db / pull_full_db | boost_align_ps | On-time (ps) | boost_gap_min_ps |
+|---|---|---|---|---|---|---|---|
+| ss, 0 °C | 34.0 | -1.44 | 6.00 | 6.04 / 5.94 | 3.8 | 55.3 to 73.2 | 3.1 |
+| ff, 100 °C, 0.665 V | 42.1 | -1.52 | 7.49 | 7.51 / 7.46 | 1.2 | 57.7 to 77.1 | -4.9 |
+| ss, rscale and cscale 0.85 | 41.4 | -1.51 | 6.82 | 6.90 / 6.73 | 4.8 | 52.1 to 83.3 | -0.6 |
+
+At ss and 0 °C the pull boost falls to 5.94 dB and the step lands 3.8 ps late. With the low passives at ss the step is 4.8 ps late and the shortest on-time 52.1 ps.
+
 ## Known limits
 
 - boost_zero is not met. At code 0 the transition bit reads 1.3 to 1.5 dB below the fourth bit at the UI centre. About 1.0 dB of it is the charge of the disabled-leg mid nodes and the rest the boost switch drains on the pad (doc/notes/main_path_settling.md). The driver legs are unchanged.
