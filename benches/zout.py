@@ -237,6 +237,43 @@ def measure_driver(header, netlist, vdd, folder, pcode, ncode, starts):
     return impedances(points, vdd)
 
 
+# Netlist
+
+def unique_subcircuits(text):
+    """The netlist with repeated identical subcircuit definitions dropped.
+
+    signoff writes a child cell again under each listed parent, and ngspice mixes up the
+    parameters of two definitions of one name (units of sst_segment), so we keep the first.
+    """
+    kept = {}
+    out = []
+    block = None
+    for line in text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if block is None and keyword == ".subckt":
+            if len(fields) < 2:
+                raise ZoutError(f"subcircuit without a name: {line!r}")
+            block = (fields[1].lower(), [line])
+            continue
+        if block is not None:
+            block[1].append(line)
+            if keyword == ".ends":
+                name, lines = block
+                body = [" ".join(k.split()) for k in lines[:-1]]
+                if name not in kept:
+                    kept[name] = body
+                    out += lines
+                elif kept[name] != body:
+                    raise ZoutError(f"two different definitions of subcircuit {name}")
+                block = None
+            continue
+        out.append(line)
+    if block is not None:
+        raise ZoutError(f"subcircuit {block[0]} has no .ends")
+    return "\n".join(out) + "\n"
+
+
 # Calibration of one seed
 
 def tables_for_seed(header, netlist, rext, folder):
@@ -283,7 +320,7 @@ def main():
         rext = float(env["SIGNOFF_REXT"]) * (1 + float(env["SIGNOFF_REXTDEV"]))
         folder = Path(env["SIGNOFF_DIR"]).resolve()
         header = Path(env["SIGNOFF_HEADER"]).resolve()
-        netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+        netlist_text = unique_subcircuits(Path(env["SIGNOFF_NETLIST"]).read_text())
 
         starts = {}
         figures = {}

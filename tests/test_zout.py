@@ -174,3 +174,29 @@ def test_bad_nodeset_dump_fails(dump):
 def test_missing_table_file_fails(tmp_path):
     with pytest.raises(ZoutError, match="logic run"):
         zout.calibrate(tmp_path, tmp_path / "no_such_tables.json")
+
+
+# Netlist
+
+SEGMENT = """.subckt sst_segment vdd vss gp gn pad
+.param units=1
+Rleg mid pad {rscale*54k/units }
+.ends sst_segment
+"""
+
+
+def test_identical_copy_of_a_subcircuit_is_dropped():
+    text = "* a\n" + SEGMENT + "* b\n" + SEGMENT.replace("54k/units }", "54k/units  }") + "x1 a b c d e sst_segment\n"
+    result = zout.unique_subcircuits(text)
+    assert result.count(".subckt sst_segment") == 1
+    assert "* b" in result and "x1 a b c d e sst_segment" in result
+
+
+def test_different_copies_of_a_subcircuit_fail():
+    with pytest.raises(ZoutError, match="sst_segment"):
+        zout.unique_subcircuits(SEGMENT + SEGMENT.replace("54k", "27k"))
+
+
+def test_unterminated_subcircuit_fails():
+    with pytest.raises(ZoutError, match="no .ends"):
+        zout.unique_subcircuits(SEGMENT.replace(".ends sst_segment\n", ""))
