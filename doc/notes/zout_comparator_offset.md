@@ -23,7 +23,9 @@ We ran the mid-level bisection of the cal_comparator bench (nine strobes over ±
 | seed09 | below -120 | no |
 | seed10 | 96.3 | no |
 
-Only three seeds fall inside the trim range, so at least seven of the ten expire at the mid trim and leave the driver at 64/64. That is 64.7 ohm at tt and further off at ss, where 50 ohm needs a code near 98.
+At ss the same seeds give smaller offsets, but seed01 (62.1 mV) and seed06 (79.0 mV) still expire there, and the driver stays at 64/64, which is 76.2 ohm at ss (run build/zout/ss, rextdev -1%).
+
+At tt only three seeds fall inside the trim range, so at least seven of the ten expire at the mid trim and leave the driver at 64/64. That is 64.7 ohm at tt and further off at ss, where 50 ohm needs a code near 98.
 
 ## Cause
 
