@@ -96,15 +96,16 @@ Before the stretch, the same bench with 41 ps pulses gave -1.46 dB at full code 
 
 ## Crossed corners
 
-The short bench was also run once at crossed corners, outside CI, with `signoff sim signoff/toggletx.toml boost_tb --corner C --at NAME=VALUE` on the schematic at bcal 15/13. The bench picks its driver codes and toggle width from rscale, so the ss run with rscale 0.85 used the ff driver codes and 41 ps toggles.
+The short bench was also run once at crossed corners, outside CI, with `signoff sim signoff/toggletx.toml boost_tb --corner C --at NAME=VALUE` on the schematic at bcal 15/13. The bench picks its driver codes and toggle width from rscale, so the ss run with rscale 0.85 used the ff driver codes and 41 ps toggles, and the ff run with rscale 1.15 the ss codes and 34 ps toggles.
 
 | Run | Toggle (ps) | boost_code0_db | boost_full_db | push_full_db / pull_full_db | boost_align_ps | On-time (ps) | boost_gap_min_ps |
 |---|---|---|---|---|---|---|---|
 | ss, 0 °C | 34.0 | -1.44 | 6.00 | 6.04 / 5.94 | 3.8 | 55.3 to 73.2 | 3.1 |
 | ff, 100 °C, 0.665 V | 42.1 | -1.52 | 7.49 | 7.51 / 7.46 | 1.2 | 57.7 to 77.1 | -4.9 |
 | ss, rscale and cscale 0.85 | 41.4 | -1.51 | 6.82 | 6.90 / 6.73 | 4.8 | 52.1 to 83.3 | -0.6 |
+| ff, rscale and cscale 1.15 | 34.6 | -1.52 | 6.87 | 6.81 / 6.89 | -2.2 | 54.8 to 64.8 | 3.4 |
 
-At ss and 0 °C the pull boost falls to 5.94 dB and the step lands 3.8 ps late. With the low passives at ss the step is 4.8 ps late and the shortest on-time 52.1 ps.
+At ss and 0 °C the pull boost falls to 5.94 dB and the step lands 3.8 ps late. With the low passives at ss the step is 4.8 ps late and the shortest on-time 52.1 ps, and with the high passives at ff the shortest on-time is 54.8 ps.
 
 ## Known limits
 
