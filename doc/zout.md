@@ -44,7 +44,7 @@ benches/mismatch.py draws one offset for each device of a subcircuit definition,
 
 ## Results
 
-Neither run reached its tenth seed. Both stopped when the comparator deck of the table generator lost its operating point at one bisection point (tt at seed06, ss at seed08, "timestep too small" on node inp), so the bench exited non-zero after the seeds below. Runs: build/zout/tt (`signoff sim signoff/toggletx.toml zout --corner tt --at rextdev=0.01`) and build/zout/ss (the same at ss with rextdev -0.01), schematic netlists. They were made before sst_segment joined the bench's cell list, which adds only a second copy of its definition (dropped by the bench) and no device. txn reads exactly what txp reads in the same state, for the reason given above, so one pair of columns serves both pads.
+Neither run reached its tenth seed. Both stopped when the comparator deck of the table generator lost its operating point at one bisection point (tt at seed06, ss at seed08, "timestep too small" on node inp), so the bench exited non-zero after the seeds below. Runs: build/zout/tt (`signoff sim signoff/toggletx.toml zout --corner tt --at rextdev=0.01`) and build/zout/ss (the same at ss with rextdev -0.01), schematic netlists, with cal_comparator as first committed (mid trim step 3.3 to 3.75 mV). They were made before sst_segment joined the bench's cell list, which adds only a second copy of its definition (dropped by the bench) and no device. txn reads exactly what txp reads in the same state, for the reason given above, so one pair of columns serves both pads.
 
 | Run | Seed | pcode / ncode | Mid trim | Mid offset (mV) | Residual (mV) | Calibration | High (ohm) | Low (ohm) |
 |---|---|---|---|---|---|---|---|---|

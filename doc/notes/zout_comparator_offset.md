@@ -27,6 +27,8 @@ At ss the same seeds give smaller offsets, but seed01 (62.1 mV) and seed06 (79.0
 
 At tt only three seeds fall inside the trim range, so at least seven of the ten expire at the mid trim and leave the driver at 64/64. That is 64.7 ohm at tt and further off at ss, where 50 ohm needs a code near 98.
 
+These figures are for cal_comparator as first committed, with a mid trim step of 3.3 to 3.75 mV. Its next revision raised the step (6.0 mV at the mid tap at tt), but seed01 still expires with it: its offset is 93.0 mV at tt against a reach of about 90 mV (run build/zout/tt_low, rextdev -1%), and at ff the bisection ends at its 120 mV limit with a mid step of 2.5 mV and a low step of 0 (run build/zout/ff, rextdev -1%). There the driver keeps 64/64, which reads 54.5 ohm high and 54.0 ohm low, just inside the row.
+
 ## Cause
 
 The plan budgets 21 mV rms, which is about what the two input pairs give with 15 mV on each device. With the offsets of seed01 kept only on the four input devices (Nn_inp, Nn_inn, Np_inp, Np_inn) the offset is 14.8 mV, and with every device but those four it is 91.6 mV. seed08 gives -12.9 mV and -104.3 mV the same way. The offset therefore comes from the stages behind the input pairs (latch, tails, precharge and reset devices, trim switches), which the first stage does not amplify enough to hide.
