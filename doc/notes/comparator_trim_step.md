@@ -27,7 +27,7 @@ The slowest decision below, 176 ps at the low tap at ss, is far inside the strob
 
 ## Results
 
-From cal_comparator_tb on the schematic, runs build/trim/tt, build/trim/ss and build/trim/ff. The decision time is from the strobe edge until the latch outputs are half a supply apart, at trim 16 with the input 4 mV past the threshold, worse of the two signs.
+From cal_comparator_tb on the schematic, runs build/trim/tt, build/trim/ss and build/trim/ff. A repeat at tt (build/trim/tt_cpu) gave the same figures in 69 CPU s. The decision time is from the strobe edge until the latch outputs are half a supply apart, at trim 16 with the input 4 mV past the threshold, worse of the two signs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
