@@ -21,3 +21,7 @@ Attempts at ss, each a whole lane of 128 checked bits:
 | 3 | bias lines VEQP and VEQN started at their operating point | -19.2 mV | 6 |
 
 The third attempt ruled out the start-up of the bias decoupling, because every figure came out the same to five digits, so that change was not kept. The ss codes raised the pad eye from 270 to 307 mV but did not open the far-end eye, which points at the boost pulse rather than the impedance.
+
+## Fix
+
+Two faults were stacked. The boost gating swallowed toggles as short as the ss lane's (34 ps), which the stretched boost fronts repaired (doc/notes/boost_on_time.md), and the two-branch boost_bias that came with the calibration level fed the bias lines through select gates too weak to charge their decoupling within the run (doc/notes/lane_boost_after_bias_swap.md). With both repaired the ss lane (`signoff sim signoff/toggletx.toml lane --corner ss --at wirescale=1`, schematic, still on the fixed tt codes) reads 0 errors in 128 bits, an eye of 61.8 mV and 0.66 UI, and the transition bit 3.6 dB above a run of four at the pad, with the boost on for 38.5 to 78.5 ps.
