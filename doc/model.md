@@ -140,24 +140,37 @@ Each seed's deck carries 48 bits of PRBS7 from the all-ones seed. Every transist
 
 The worst seed of each channel is printed on a line of its own.
 
-### Status and run time
+### Results
 
-The bench has not yet written a parameter file through signoff. At tt and ss (runs build/modelbench/tt and build/modelbench/ss) it stops at the first step, because the tables generator includes $SIGNOFF_NETLIST whole and ngspice fails on the second copy of sst_segment. Every later step has run end to end at ss on the schematic, as model_bench.py with the tables and the logic replaced by the lane's fixed codes (83, 81, 15, 13), in run build/modelbench/dev/e2e_ss. That run cost 3,407 CPU s and 36.5 minutes of wall time for 13 slice decks on a machine loaded to 9 to 11 processes, and its figures only show that the chain works, because the bcal codes are those of tt. With them the boost adds no height at ss, and the long channel is closed at every code (0 UI, PRBS eye -10 mV at code 0), while the short channel opens to 0.33 UI at code 8.
+Every figure here is the model's, built from the schematic characterisation of run build/modelbench/ss (`signoff sim signoff/toggletx.toml model --corner ss`, two decks at a time on a machine loaded to 9 to 11 processes).
 
-The edge offsets of that run are the first measurement of the serialiser's timing over seeds. They were taken at boost code 0, and the largest spread is 9.9 ps, against the 10 ps budget of the plan's worst seed.
+| Figure | ss | Limit |
+|---|---|---|
+| pcode, ncode, bcal_p, bcal_n found by the RTL | 100, 96, 14, 11 | |
+| eye_width_1e12_ui, long channel at code 0, worst seed seed01 | 0 UI | at least 0.22 UI |
+| short_eye_width_1e12_ui, short channel at code 8, worst seed seed04 | 0.315 UI | at least 0.22 UI |
+| rj_ps_rms, noise_mv_rms | 0.5 ps, 1.0 mV | at least 0.5 ps, 1.0 mV |
+| model_eye_height_mv, long channel at code 0 | -3.0 mV | |
+| cpu_s, wall time | 3,177 s, 40.3 minutes | |
+
+The long channel is closed at ss at every boost code, because the boost adds almost nothing at the calibrated bcal codes. The pad pulse peaks at 187 mV at code 0 and 191 mV at code 31, and its post-cursor reaches only -9 mV, so the PRBS eye stays between -3.0 and -3.5 mV at every code. This is the boost shortfall at ss that the lane shows too. Because no code opens the long channel's 1e-12 eye, best_boost_code returns code 0 as its preset, and model_eye_height_mv is taken at that code. The seeds ran at code 0 as well.
+
+The edge offsets of the four phases over the eight seeds are the first measurement of the serialiser's timing with mismatch. The largest spread is 9.8 ps (seed04), against the 10 ps that the plan allows the worst seed.
 
 | Seed | Phase 0 (ps) | Phase 1 (ps) | Phase 2 (ps) | Phase 3 (ps) | Spread (ps) |
 |---|---|---|---|---|---|
-| seed01 | -0.05 | -0.78 | 3.50 | -2.67 | 6.2 |
-| seed02 | -0.25 | -1.18 | -0.50 | 1.94 | 3.1 |
-| seed03 | -1.52 | 1.18 | 0.44 | -0.10 | 2.7 |
-| seed04 | -5.67 | 4.21 | 3.84 | -2.38 | 9.9 |
-| seed05 | 0.78 | -0.17 | 0.82 | -1.42 | 2.2 |
-| seed06 | -2.15 | -2.63 | 1.86 | 2.92 | 5.5 |
-| seed07 | -0.20 | -0.86 | 2.69 | -1.62 | 4.3 |
-| seed08 | 3.68 | -1.78 | 0.29 | -2.20 | 5.9 |
+| seed01 | -0.11 | -0.71 | 3.33 | -2.51 | 5.8 |
+| seed02 | -0.15 | -1.20 | -0.54 | 1.89 | 3.1 |
+| seed03 | -1.10 | 0.88 | 0.58 | -0.36 | 2.0 |
+| seed04 | -5.64 | 4.18 | 3.75 | -2.29 | 9.8 |
+| seed05 | 1.10 | -0.38 | 0.93 | -1.65 | 2.8 |
+| seed06 | -1.95 | -2.71 | 1.84 | 2.82 | 5.5 |
+| seed07 | -0.66 | -0.45 | 2.26 | -1.14 | 3.4 |
+| seed08 | 3.41 | -1.43 | -0.03 | -1.94 | 5.3 |
 
-Most of the cost is the calibration level inside tx_analog, which is idle in these decks. One pulse deck at ss took 239 CPU s with it and 162 s with xcal left out of tx_analog, with pad waveforms within 1.1 uV of each other (build/modelbench/dev/cal_cost, both run side by side). The bench keeps tx_analog whole, as the lane does.
+### Run time
+
+The ss run above holds 13 slice decks (five boost codes and eight seeds) and took 3,177 CPU s and 40.3 minutes, so the bench's minutes are set to 80. The tables, the RTL calibration and the model itself take a few minutes of that. Most of the cost is the calibration level inside tx_analog, which is idle in these decks. One pulse deck at ss took 239 CPU s with it and 162 s with xcal left out of tx_analog, with pad waveforms within 1.1 uV of each other (build/modelbench/dev/cal_cost, both run side by side). The bench keeps tx_analog whole, as the lane does.
 
 ### Functions for the lane
 
