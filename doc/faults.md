@@ -48,4 +48,13 @@ We also tried the keepers at 4 fins in place of 1, which is the other sizing sli
 
 ## Faults not planted yet
 
-The specification asks for four faults. A second circuit fault must move a row of the model (model_eye_width at ss), and it needs the `model` bench to run to completion. The fourth belongs to the layout and comes with the flow.
+The specification asks for four faults. The fourth belongs to the layout and comes with the flow.
+
+The third is a circuit slip that must move a row of the model, and it is not planted because the clean design already misses the row it was meant for. The `model` bench at ss (`signoff sim signoff/toggletx.toml model --corner ss` at commit f51808f, transistor characterisation over eight seeds, 3,265 CPU s and 41 minutes of wall time) gives these figures:
+
+| Row | Clean figure | Limit |
+|---|---|---|
+| model_eye_width | 0 UI, missed | at least 0.22 UI |
+| model_short_eye_width | 0.315 UI at the worst seed, met | at least 0.22 UI |
+
+The long-channel eye at ss is closed before any slip, as in the lane, so no fault can turn model_eye_width from met to missed. Until that eye opens, model_short_eye_width is the row a model fault can aim at. To see what such a slip must do, we moved the edge of phase 1 earlier in the nominal parameter file of that run and reran the model alone. The short-channel eye at 1e-12 then narrows from 0.545 UI to 0.364, 0.25 and 0.144 UI for 6, 10 and 15 ps, so a slip must move one phase by about 10 ps on top of the seeds' own offsets. One candidate is an rz_flop clocked from the ck4 port instead of its local buffered net (ck4_90 in place of ck4_90_l in spice/serializer.sp), which moves that phase by up to one clkbuf delay (14.7 ps at ss). It has not been run, because one model run at ss takes 41 minutes.
