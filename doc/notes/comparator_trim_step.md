@@ -45,6 +45,8 @@ From cal_comparator_tb on the schematic, runs build/trim/tt, build/trim/ss and b
 
 Every level reaches ±3 sigma. The tightest case is the low tap at tt, where 63 mV plus the 3.5 mV nominal offset needs 14.8 of the 15 codes above 16. At VDD/2 it is ff, with 14.5 codes. The decision at 0.15 and 0.85 VDD still holds at ss (0.665 V).
 
+The calibration tables at tt, ss and ff were regenerated with this cell by benches/calibration_tables.py (build/trim/tables_tt, tables_ss and tables_ff). Only the comparator keys changed. On those tables the logic bench passes all 22 tests, including the +3 and -3 sigma cases at every corner (build/trim/logic).
+
 ## Still open
 
 The high-tap step is 7.6 to 8.0 mV and the mid step at ss is 5.4 mV, above the 5 mV we aimed for. A step of 8 mV leaves up to 4 mV of residual offset at the high tap after the trim, and 5.4 mV at VDD/2 leaves 2.7 mV, which is 1.5% of impedance at 1.75 mV per percent against the 1.1% of the impedance budget.
