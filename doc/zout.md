@@ -68,3 +68,7 @@ The row fails on every seed whose offset lies outside the trim, because the sequ
 ## Run cost
 
 Almost all of the time goes into the calibration tables of each seed. A seed took 30 to 42 s in the replica deck, about 110 s in the comparator bisection and 180 to 300 s in the boost replica deck, against about 3 s for the Icarus run and 12 s for the driver (under 1 s once the start values exist). That is about 7 minutes and 420 CPU s a seed, so about 70 minutes and 4,200 CPU s for a run of ten seeds on one core. The bench is therefore set to 150 minutes. The plan counted 10 to 15 s a seed, and most of the difference is the boost replica deck, which the impedance does not use but the tables must contain for the logic to run through.
+
+## Out of the configuration for now
+
+The runs above were made with a `zout` entry in signoff/toggletx.toml (command `python3 benches/zout.py`, the cells predriver, sst_segment, zcal_replica, cal_comparator, ref_divider and boost_bias, 150 minutes). The entry has since been taken out of the configuration, because no run finishes its ten seeds and each run would hold CI for over an hour, so the rows output_impedance and output_impedance_seeds stand on the pending list with the figures above. The bench's own tests (tests/test_zout.py) still run in CI. To run it again, put the entry back and call `signoff sim signoff/toggletx.toml zout --corner tt --at rextdev=0.01`.
