@@ -142,16 +142,17 @@ The worst seed of each channel is printed on a line of its own.
 
 ### Results
 
-Every figure here is the model's, built from the schematic characterisation of run build/modelbench/ss (`signoff sim signoff/toggletx.toml model --corner ss`, two decks at a time on a machine loaded to 9 to 11 processes).
+Every figure here is the model's, built from the schematic characterisation of runs build/modelbench/tt and build/modelbench/ss (`signoff sim signoff/toggletx.toml model --corner tt|ss`, two decks at a time on a machine loaded to 9 to 11 processes). At tt the phase offsets are the nominal set of the pulse decks, at ss the eight seeds.
 
-| Figure | ss | Limit |
-|---|---|---|
-| pcode, ncode, bcal_p, bcal_n found by the RTL | 100, 96, 14, 11 | |
-| eye_width_1e12_ui, long channel at code 0, worst seed seed01 | 0 UI | at least 0.22 UI |
-| short_eye_width_1e12_ui, short channel at code 8, worst seed seed04 | 0.315 UI | at least 0.22 UI |
-| rj_ps_rms, noise_mv_rms | 0.5 ps, 1.0 mV | at least 0.5 ps, 1.0 mV |
-| model_eye_height_mv, long channel at code 0 | -3.0 mV | |
-| cpu_s, wall time | 3,177 s, 40.3 minutes | |
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| pcode, ncode, bcal_p, bcal_n found by the RTL | 84, 82, 6, 5 | 100, 96, 14, 11 | |
+| long_boost_code, short_boost_code | 0, 16 | 0, 8 | |
+| eye_width_1e12_ui, long channel | 0.000 UI | 0 UI (worst seed seed01) | at least 0.22 UI at ss |
+| short_eye_width_1e12_ui, short channel | 0.808 UI | 0.315 UI (worst seed seed04) | at least 0.22 UI at ss |
+| rj_ps_rms, noise_mv_rms | 0.5 ps, 1.0 mV | 0.5 ps, 1.0 mV | at least 0.5 ps, 1.0 mV at ss |
+| model_eye_height_mv, long channel at its code | -8.1 mV | -3.0 mV | |
+| cpu_s, wall time | 1,564 s, 17.6 minutes | 3,177 s, 40.3 minutes | |
 
 The long channel is closed at ss at every boost code, because the boost adds almost nothing at the calibrated bcal codes. The pad pulse peaks at 187 mV at code 0 and 191 mV at code 31, and its post-cursor reaches only -9 mV, so the PRBS eye stays between -3.0 and -3.5 mV at every code. This is the boost shortfall at ss that the lane shows too. Because no code opens the long channel's 1e-12 eye, best_boost_code returns code 0 as its preset, and model_eye_height_mv is taken at that code. The seeds ran at code 0 as well.
 
