@@ -154,7 +154,9 @@ Every figure here is the model's, built from the schematic characterisation of r
 | model_eye_height_mv, long channel at its code | -8.1 mV | -3.0 mV | |
 | cpu_s, wall time | 1,564 s, 17.6 minutes | 3,177 s, 40.3 minutes | |
 
-The long channel is closed at ss at every boost code, because the boost adds almost nothing at the calibrated bcal codes. The pad pulse peaks at 187 mV at code 0 and 191 mV at code 31, and its post-cursor reaches only -9 mV, so the PRBS eye stays between -3.0 and -3.5 mV at every code. This is the boost shortfall at ss that the lane shows too. Because no code opens the long channel's 1e-12 eye, best_boost_code returns code 0 as its preset, and model_eye_height_mv is taken at that code. The seeds ran at code 0 as well.
+At tt the logic settles at bcal 6 and 5, well below the 15 and 13 of the hand sweep for 7 dB, and the boost is weak there too. The pad pulse grows from 196 mV at code 0 to 221 mV at code 31 with a post-cursor of -31 mV, so the PRBS eye opens to 29.7 mV at code 31 but no code opens the 1e-12 eye of the long channel.
+
+The long channel is closed at ss at every boost code, because the boost adds almost nothing at the calibrated bcal codes. The pad pulse peaks at 187 mV at code 0 and 191 mV at code 31, and its post-cursor reaches only -9 mV, so the PRBS eye stays between -3.0 and -3.5 mV at every code. This is the boost shortfall at ss that the lane shows too. Because no code opens the long channel's 1e-12 eye at either corner, best_boost_code returns code 0 as its preset, and model_eye_height_mv is taken at that code. The seeds at ss ran at code 0 as well.
 
 The edge offsets of the four phases over the eight seeds are the first measurement of the serialiser's timing with mismatch. The largest spread is 9.8 ps (seed04), against the 10 ps that the plan allows the worst seed.
 
