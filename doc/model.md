@@ -148,7 +148,7 @@ Every figure here is the model's, built from the schematic characterisation of r
 |---|---|---|---|
 | pcode, ncode, bcal_p, bcal_n found by the RTL | 84, 82, 6, 5 | 100, 96, 14, 11 | |
 | long_boost_code, short_boost_code | 0, 16 | 0, 8 | |
-| eye_width_1e12_ui, long channel | 0.000 UI | 0 UI (worst seed seed01) | at least 0.22 UI at ss |
+| eye_width_1e12_ui, long channel | 0 UI | 0 UI (worst seed seed01) | at least 0.22 UI at ss |
 | short_eye_width_1e12_ui, short channel | 0.808 UI | 0.315 UI (worst seed seed04) | at least 0.22 UI at ss |
 | rj_ps_rms, noise_mv_rms | 0.5 ps, 1.0 mV | 0.5 ps, 1.0 mV | at least 0.5 ps, 1.0 mV at ss |
 | model_eye_height_mv, long channel at its code | -8.1 mV | -3.0 mV | |
