@@ -24,6 +24,8 @@ SUM_TOLERANCE = 1e-3
 # enabled unit drive the pad, so the whole unit set is 11/14 of what we measure.
 # The pad sits on a source, so the groups do not interact and each code's current
 # is the sum of its groups. We simulate each group alone and check the sum at two codes.
+# Every deck also carries the leakage of the disabled groups (slvt, hot at ss), so the
+# code-0 current is taken off each group and added back once.
 ACTIVE_SHARE = 11 / 14
 
 
@@ -34,7 +36,7 @@ def corners():
 
 def sweep_commands(vdd, source):
     commands = []
-    for code in GROUP_CODES + CHECK_CODES:
+    for code in [0] + GROUP_CODES + CHECK_CODES:
         for bit in range(7):
             commands.append(f'alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}')
         commands += ['op', f'let current = i({source})', f'echo row {code} $&current', 'destroy all']
@@ -85,13 +87,15 @@ def run_side(corner, side):
         (work / 'sweep.sp').write_text(deck(corner, side))
         run = subprocess.run(['ngspice', '-b', 'sweep.sp'], cwd=work, capture_output=True, text=True)
     rows = [line.split() for line in run.stdout.splitlines() if line.startswith('row ')]
-    if run.returncode != 0 or len(rows) != len(GROUP_CODES + CHECK_CODES):
+    if run.returncode != 0 or len(rows) != len([0] + GROUP_CODES + CHECK_CODES):
         sys.exit(f'{corner["name"]} {side}: ngspice failed\n{run.stdout[-2000:]}{run.stderr[-2000:]}')
 
     # the source current is positive when the driver pushes into the pad
     sign = 1 if side == 'pullup' else -1
     measured = {int(row[1]): sign * float(row[2]) for row in rows}
-    current = [sum(measured[1 << bit] for bit in range(7) if code >> bit & 1) for code in range(CODES)]
+    leakage = measured[0]
+    current = [leakage + sum(measured[1 << bit] - leakage for bit in range(7) if code >> bit & 1)
+               for code in range(CODES)]
     for code in CHECK_CODES:
         error = abs(current[code] / measured[code] - 1)
         if error > SUM_TOLERANCE:
