@@ -79,6 +79,16 @@ def deck(corner, side):
     return '\n'.join(lines) + '\n'
 
 
+def code_currents(measured):
+    """Current of every code from the code-0 run and the runs of each group alone."""
+    missing = [code for code in [0] + GROUP_CODES if code not in measured]
+    if missing:
+        raise ValueError(f'no current for codes {missing}')
+    leakage = measured[0]
+    return [leakage + sum(measured[1 << bit] - leakage for bit in range(7) if code >> bit & 1)
+            for code in range(CODES)]
+
+
 def run_side(corner, side):
     with tempfile.TemporaryDirectory() as work:
         work = pathlib.Path(work)
@@ -93,9 +103,7 @@ def run_side(corner, side):
     # the source current is positive when the driver pushes into the pad
     sign = 1 if side == 'pullup' else -1
     measured = {int(row[1]): sign * float(row[2]) for row in rows}
-    leakage = measured[0]
-    current = [leakage + sum(measured[1 << bit] - leakage for bit in range(7) if code >> bit & 1)
-               for code in range(CODES)]
+    current = code_currents(measured)
     for code in CHECK_CODES:
         error = abs(current[code] / measured[code] - 1)
         if error > SUM_TOLERANCE:
