@@ -33,4 +33,5 @@ T {51.5k: with Nup about 58k a half-slice, 14 a unit, so code 83 gives 50 ohm at
 C {prim/wire.sym} 700 0 0 0 {name=Cw_mid}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l11 lab=mid}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l12 lab=vss}
+T {wire load of the shared mid net} 740 -10 0 0 0.2 0.2 {}
 T {pad has no wire here. The lane adds cpad.} 740 20 0 0 0.2 0.2 {}
