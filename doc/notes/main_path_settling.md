@@ -35,6 +35,6 @@ Attempt 1 is free. The sst_segment instances of driver.sp already merge the half
 
 The data crossing now comes 5 ps earlier at tt (main_delay_ps 67.1 to 62.1 ps), and the boost lands late by as much: boost_align_ps went from 1.6 to 6.3 ps at tt, and reads 11.5 ps at ss and 3.7 ps at ff (we have no run of the old legs with the present boost cell at those corners). We first put this down to the lighter leg gates and halved the last two stages of each predriver (attempt 3), but the delay stayed at 61.8 ps and ss lost 0.04 dB, so we kept the old predriver. The earlier crossing is the pad itself, which no longer has to charge the disabled mid nets (the split above already showed 2.1 ps of it). The boost path has to be trimmed shorter by about that much to line up again.
 
-Note that the group mid net has a single cwire like any other net. A 512 half-slice group spans far more than one leg when laid out, so its real wire load will be larger, and the layout pass should check code 0 again. slvt legs leak more: an off fin with half the supply across it draws 13 nA (PMOS) and 6 nA (NMOS) at ss, against 0.3 and 0.1 nA for rvt. By hand that adds a few tens of uA to the static current at ss, and it is the reason the code sweep now subtracts the code-0 current before it adds up the groups.
+Note that the group mid net has a single cwire like any other net. A 512 half-slice group spans far more than one leg when laid out, so its real wire load will be larger, and the layout pass should check code 0 again. With every wire load doubled (wirescale 2) boost_tb reads -0.18 dB at code 0 and 7.39 dB at full code at tt, with boost_align_ps at 7.3 ps. slvt legs leak more: an off fin with half the supply across it draws 13 nA (PMOS) and 6 nA (NMOS) at ss, against 0.3 and 0.1 nA for rvt. By hand that adds a few tens of uA to the static current at ss, and it is the reason the code sweep now subtracts the code-0 current before it adds up the groups.
 
 We did not simulate a switch on the pad side of the leg. It would put the drain junction of every leg straight on the pad, about 125 fF a pad even with 1 fin a half-slice, which is close to cpad.
