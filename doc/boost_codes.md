@@ -109,8 +109,8 @@ At ss and 0 °C the pull boost falls to 5.94 dB and the step lands 3.8 ps late. 
 
 ## Known limits
 
-- boost_zero is not met. At code 0 the transition bit reads 1.3 to 1.5 dB below the fourth bit at the UI centre. About 1.0 dB of it is the charge of the disabled-leg mid nodes and the rest the boost switch drains on the pad (doc/notes/main_path_settling.md). The driver legs are unchanged.
-- At ss the boost lands 4.2 ps after the data crossing, over the 3 ps budget, and the alternating on-time falls to 53.8 ps, under 56 ps, because the opposite toggle clears the hold 7 to 13 ps before the other switch turns on. At tt and ff the clears come within 4.5 ps of the handover, with a small overlap.
+- The figures above were taken with the earlier driver legs. With those legs code 0 read 1.3 to 1.5 dB below the fourth bit at the UI centre, from the charge of the disabled legs' mid nodes and the boost switch drains. The driver now has one mid net a group and 1-fin slvt legs (doc/driver_codes.md), and boost_tb reads -0.16 dB at tt, -0.18 dB at ss and -0.18 dB at ff at code 0, and 7.47, 6.37 and 8.25 dB at full code with the same bcal 15/13 (doc/notes/main_path_settling.md). The data now crosses about 5 ps earlier, so the boost lands 6.3 ps (tt), 11.5 ps (ss) and 3.7 ps (ff) after it until the boost path is trimmed to match.
+- With the earlier legs the boost landed 4.2 ps after the data crossing at ss, over the 3 ps budget, and the alternating on-time falls to 53.8 ps, under 56 ps, because the opposite toggle clears the hold 7 to 13 ps before the other switch turns on. At tt and ff the clears come within 4.5 ps of the handover, with a small overlap.
 - Full code reaches 6.05 dB at ss with the tt codes, short of 6.3 dB. The calibration at each corner has to supply the rest.
 - Each toggle line now carries 42 fins of boost-cell inputs instead of 8, which slows the toggle edges in the lane.
 - The step sizes of codes 1 to 16 have not been measured yet (`--at code_full=N`).
