@@ -5,3 +5,5 @@ In driver_tb the pad reaches 90% of its swing in about 25 ps, but then creeps th
 The cause is the disabled legs, which have both transistors off. Their mid nodes (drain junctions of 2+2 fins and the wire) hang on the pad through 54k each. At code 83 there are 44 disabled units, 616 half-slices, which is about 88 ohm in series with several hundred fF. The enabled legs keep their mid nodes on a conducting transistor and settle in a few ps.
 
 driver_tb now measures the impedance with a 300 ps pulse after the data has been idle for 300 ps, which gives 49.9 to 50.2 ohm at every corner. The tail itself stays. It is a small amount of ISI that the lane and the model see, and it lowers the pad impedance above a few GHz. Smaller drain junctions (1-fin legs) would shorten it but give the PMOS more than 20% of the leg at ss.
+
+The driver legs now share one mid net a group (doc/notes/main_path_settling.md), which removes this tail.
