@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. Each finding below was worked as a concrete case,
 fixed in the plan, and is tracked here against the design as built. A second
-reading of the plan later added the cases R1 to R3. Where the covering run
-does not exist yet, the last column names the work that will bring it, and the
+reading of the plan added the cases R1 to R3, and a review of its second
+revision, which took in what the first transistor lane showed, added R4 to R8.
+Where the covering run does not exist yet, the last column says so, and the
 item stands on the pending list.
 
 .. list-table::
@@ -23,31 +24,36 @@ item stands on the pending list.
        voltage delivers 70 to 80% of its current and full code gives 5.0 to
        5.8 dB.
      - blocks boost_max
-     - Boost is calibrated at its operating point against the full-code peak
-       tap, 31 units designed for 7 dB, bcal range to 1.6 times the ideal
-       current. This cut holds bcal at the value of a sweep at typical.
-     - boost bench at every corner with the logic's bcal (not built yet)
+     - Boost is calibrated at its operating point: the push and pull
+       replicas in zcal_replica drive a 1/16 pad replica against the
+       full-code peak taps of ref_divider. 31 units designed for 7 dB.
+     - boost_tb at every corner with fixed bcal (7.06, 6.05 and 7.84 dB).
+       The boost bench with the logic's bcal is not built.
    * - 2
      - Boost calibration signal under the comparator offset: 17 mV on rext
        against 21 mV rms offset, so the step times out on many dice.
      - blocks calibration
      - Replica at 1/16 of full scale compared near 0.55 V, offset trimmed
-       first, separate pull step, complementary comparator inputs.
-     - logic bench with offsets at 3 sigma, boost bench seeds (not built yet)
+       first, separate pull step, complementary comparator inputs, all
+       built (cal_comparator, zcal_replica).
+     - logic bench cases with offsets at 3 sigma at tt, ss and ff;
+       cal_comparator_tb at the three levels
    * - 3
      - Impedance misses 10% with a 6-bit code and chopped averaging.
      - blocks output_impedance
      - 7-bit pcode and ncode near 80 at tt, offset trim before the searches,
-       no chopping. Built: seven binary groups of identical legs, codes 83
-       and 81 at tt from the documented sweep (driver_tb, schematic).
-     - zout bench at every corner with 10 seeds (not built yet)
+       no chopping. The replica finds 83/81 at tt, 98/95 at ss and 70/69 at
+       ff, the codes of the driver's own sweep.
+     - zout bench (benches/zout.py), 10 seeds a run; not in CI while a run
+       costs about 70 CPU minutes
    * - 4
      - The model's all-pattern eye is compared with the 127-bit transistor
        eye, so an exact model is 25 to 64% off.
      - blocks model_agreement
-     - The model superposes its pulse response over the same PRBS7 sequence
-       with the same alignment and best-phase rule.
-     - lane bench model_error_pct (model not built yet)
+     - The model superposes its pulse response over the same PRBS7 bits
+       with the lane's own checker (model/link.py, lane_eye).
+     - unit test of the PRBS eye against an ngspice transient of the
+       behavioural chain; the lane does not call the model yet
    * - 5
      - With d launched on the rising edge of ck2 the 8:4 handoff has no
        working phase at ss (-7 ps).
@@ -60,20 +66,22 @@ item stands on the pending list.
      - A NOR SR latch skews S_P against S_N by one gate (18 to 25 ps).
      - degrades eye
      - The toggles drive both outputs directly with a weak keeper.
-     - lane bench prints sp_sn_skew_ps at every corner, sr_latch_tb
+     - lane bench prints sp_sn_skew_ps at every corner; row
+       latch_crossing_skew on toggle_gen_tb
    * - 7
      - Override and restart fight the sequencer over one code bus.
      - breaks modes
-     - The replica has its own search codes; driver codes change only at the
-       end of a step.
-     - logic bench cases override and restart (not built yet)
+     - The replica has its own search codes, and driver codes change only at
+       the end of a step or from ZCODE under override (tx_cal_seq).
+     - logic bench cases override and restart after ready with traffic
    * - 8
      - The zout bench with a transient StrongARM search costs five times its
        CPU budget.
      - degrades CI time
-     - Offset by bisection, replica tables by .dc, loops in Icarus, zout by
-       .op.
-     - CI wall time in the README (zout bench not built yet)
+     - Offset by bisection, replica tables, loops in Icarus, zout by .op.
+       As built a seed still costs about 420 CPU s, most of it the boost
+       replica sweep that the tables carry.
+     - zout bench CPU in doc/zout.md; CI time in the README
    * - 9
      - The energy table missed the boost switch drive.
      - degrades margin
@@ -95,32 +103,65 @@ item stands on the pending list.
        toggle_gen_tb
    * - R1
      - The comparator offset is trimmed at VDD/2, but the boost steps decide
-       at the peak taps (0.82 VDD high, 0.18 VDD low). There only one input
-       pair conducts, each pair has its own 21 mV rms offset, and a trim at
-       VDD/2 leaves about 15 mV rms with opposite signs at the two taps. The
-       margin from 7 dB to 6 dB is only 23 mV at ss.
+       at the peak taps, where only one input pair conducts, so the mid trim
+       leaves about 15 mV with opposite signs at the two taps.
      - blocks boost_max
-     - Trim again with both comparator inputs on the step's own peak tap
-       before steps 4 and 5, and keep one trim per step. Benches find the
-       offset at VDD/2 and at both peak taps.
-     - cal_comparator and its bench (not built yet)
+     - Three trims (mid, high, low), the high and low ones taken on the
+       step's own peak tap just before it.
+     - cal_comparator_tb finds the offset and trim step at all three levels;
+       logic bench
    * - R2
-     - The boost search moves the live driver: boost_bias makes VEQP and VEQN
-       straight from bcal_p and bcal_n, which also set the replica current
-       that the loop observes, so a restart under traffic drives the live
-       push current towards 1.6 times its value.
+     - The boost search moves the live bias, so a restart under traffic
+       drags the push current towards 1.6 times its value.
      - breaks restart
-     - The boost replica gets its own bias branch and DACs on new ports
-       rep_bcal_p and rep_bcal_n. The result is copied to bcal_p and bcal_n
-       only when the step locks.
-     - logic bench restart case with the live codes checked (not built yet)
+     - Bias branches that swap at lock (see R5).
+     - logic bench case restart after ready, live codes checked
    * - R3
-     - The 1e-12 eye width leaves out the serialiser's timing errors: the
-       statistical eye uses one pulse at ideal spacing, while the budget
-       allows up to 16 ps (0.26 UI) of skew, width spread and boost
-       misalignment.
+     - The 1e-12 eye width leaves out the serialiser's timing errors.
      - blocks model_eye_width
-     - Measure the edge times of all four phases from the clock buffers to
-       the pads at ss over fixed mismatch seeds, and build the statistical
-       eye from phase-dependent pulse responses of the worst set.
-     - model bench (not built yet)
+     - Edge times of the four phases at ss over 8 seeds, and a statistical
+       eye from phase-dependent pulses of the worst seed (model/link.py).
+     - model bench at ss; lane prints pad_edge_phase0_ps to
+       pad_edge_phase3_ps at every corner
+   * - R4
+     - Boost is set at DC but read at the UI centre, where the main path
+       alone reaches only 0.84 to 0.86 of its level, so code 0 reads -1.3
+       to -1.5 dB.
+     - blocks boost_zero, boost_max
+     - The shortfall was the charge of the disabled legs' mid nodes
+       (1.0 dB) and the boost switch drains (0.3 dB). Each leg group now
+       has one mid net, with 1-fin slvt devices, so code 0 reads -0.16 to
+       -0.18 dB. The boost path now lands 4 to 12 ps late and must be
+       trimmed to the faster main path.
+     - boost_tb prints DC and UI-centre levels at every corner
+       (doc/notes/main_path_settling.md); the boost bench with the logic's
+       codes is not built
+   * - R5
+     - A replica branch whose code is copied to the live bias leaves an
+       uncalibrated diode pair, 17 to 25% of live current on a seed.
+     - blocks boost_max on seeds
+     - Two identical bias branches a side that swap at lock (bias_swap),
+       with slvt select gates so the live lines settle within a nanosecond.
+     - boost_bias_tb (veqp moves 0.08 mV at the swap); logic bench restart
+       case; lane at every corner
+   * - R6
+     - The timing budget could not meet the model's eye-width row.
+     - blocks model_eye_width
+     - Budget cut to 10 ps at the worst seed.
+     - model bench at ss with seeds; the lane's pad edge spread is 0.8 ps at
+       tt and 1.6 ps at ss
+   * - R7
+     - A toggle widened toward a UI cannot keep a positive gap, while toggles
+       shorter than a UI lost the boost at ss.
+     - blocks prbs_errors
+     - The toggle width is untouched. The boost fronts hold the switches on
+       after the toggle through a slow copy of it, and the opposite toggle
+       clears the hold, so push and pull hand over on alternating bits.
+     - lane prints boost_on_min_ps, boost_on_max_ps, toggle_gap_ps and
+       pad_transition_ratio_db at every corner; boost_tb on-time
+   * - R8
+     - Under override the boost steps run on an uncalibrated replica.
+     - breaks override mode
+     - Under override the logic loads ZCODE into rep_pcode and rep_ncode
+       before the high trim.
+     - logic bench case override then boost; fault override_replica_codes

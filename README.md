@@ -12,30 +12,41 @@ word[15:0] -> ser16to8 (RTL on kit cells) -d[7:0]-> 4 x mux2_latched (ck2)
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread. Nothing analog is laid out yet. The lane figures come from the `signoff run` of `bash .ci/run` in a clean clone on 2026-12-19, with the codes of the next section at every corner; the driver and boost figures come from their block benches (`signoff sim signoff/toggletx.toml driver_tb|boost_tb --corner ...`), as written up in doc/driver_codes.md and doc/boost_codes.md. The eye of the typical lane is doc/plots/eye_lane_tt.png, drawn from that run's waveforms.
+Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread, or from the model built on such simulations where the Source column says so. Nothing analog is laid out yet. The lane figures come from `signoff sim signoff/toggletx.toml lane --corner tt|ss|ff --at wirescale=1` on the design as committed on 2026-12-20, with the fixed codes of the section below at every corner, and the eyes of that tt and ss run are doc/plots/eye_lane_tt.png and doc/plots/eye_lane_ss.png. The block figures come from the block benches named in the Run column (`signoff sim signoff/toggletx.toml NAME --corner ...`), as written up in the documents of doc/.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Long channel loss at 8 GHz (ladder alone) | 14.25 dB | 14.0 to 14.5 dB | channel bench, tt | model of the channel (ngspice ac) |
-| Short channel loss at 8 GHz (ladder alone) | 4.25 dB | 4.0 to 4.5 dB | channel bench, tt | model of the channel (ngspice ac) |
+| Long channel loss at 8 GHz (ladder alone) | 14.25 dB | 14.0 to 14.5 dB | channel, tt | model of the channel (ngspice ac) |
+| Short channel loss at 8 GHz (ladder alone) | 4.25 dB | 4.0 to 4.5 dB | channel, tt | model of the channel (ngspice ac) |
 | PRBS7 bits compared after settling | 128 | at least 127 | lane, tt, ss and ff | schematic |
-| Bit errors, long channel | 0 at tt, 6 at ss, 0 at ff | 0 | lane | schematic |
-| Eye height at the receiver, differential | 132 mV at tt, -19 mV at ss (closed), 194 mV at ff | at least 30 mV at ss | lane | schematic |
-| Eye width at the receiver | 0.78 UI at tt, 0 at ss, 0.87 UI at ff | at least 0.35 UI at ss | lane | schematic |
-| Latency, word-clock edge to the pad crossing of the word's first bit | 1.02 ns at tt, 0.98 ns at ss, 1.04 ns at ff | at most 3.5 ns at ss (stretch 2.5 ns) | lane | schematic, with ser16to8 on kit cells |
-| Eye height with every wire load doubled | -32 mV at ss (closed, 11 errors) | stretch, 30 mV | lane, ss, wirescale 2 | schematic |
-| Worst setup / hold of the 8:4 to RZ handoff | 34.7 / 20.7 ps at tt, 22.8 / 27.3 ps at ss, 41.3 / 16.5 ps at ff, 12.1 / 33.3 ps at ss with doubled wires | | lane | schematic |
-| S_P to S_N crossing skew, worst | -1.2 ps at tt, -1.7 ps at ss, 1.0 ps at ff | 3 ps budget | lane | schematic |
-| Gap from one toggle's end to the other's start (negative is an overlap) | 14.9 ps at tt, 20.2 ps at ss, 12.3 ps at ff | positive | lane | schematic |
+| Bit errors, long channel | 0 at tt, ss and ff | 0 | lane | schematic |
+| Eye height at the receiver, differential | 166 mV at tt, 79 mV at ss, 221 mV at ff | at least 30 mV at ss | lane | schematic |
+| Eye width at the receiver | 0.85 UI at tt, 0.75 UI at ss, 0.86 UI at ff | at least 0.35 UI at ss | lane | schematic |
+| Latency, word-clock edge to the pad crossing of the word's first bit | 1.02 ns at tt, 0.98 ns at ss, 1.05 ns at ff | at most 3.5 ns at ss (stretch 2.5 ns) | lane | schematic, with ser16to8 on kit cells |
+| Transition bit against the fourth bit of a run of four at the pad | 5.5 dB at tt, 4.4 dB at ss, 6.1 dB at ff | | lane | schematic |
+| Boost switch on-time of the largest bit, shortest to longest | 60.1 to 77.6 ps at tt, 38.6 to 78.8 ps at ss, 60.9 to 75.6 ps at ff | at least 56 ps (plan) | lane | schematic |
+| Toggle width, shortest to longest | 43.3 to 46.9 ps at tt, 33.2 to 41.4 ps at ss, 47.8 to 49.8 ps at ff | | lane | schematic |
+| Gap from one toggle's end to the other's start (negative is an overlap) | 15.2 ps at tt, 20.6 ps at ss, 12.5 ps at ff | positive | lane | schematic |
+| Spread of the four phases' pad crossings from the UI grid | 1.3 ps at tt, 1.9 ps at ss, 1.1 ps at ff | | lane | schematic, nominal devices |
+| Worst setup / hold of the 8:4 to RZ handoff | 34.5 / 20.8 ps at tt, 22.6 / 27.5 ps at ss, 41.1 / 16.6 ps at ff | | lane | schematic |
+| S_P to S_N crossing skew, worst | -1.2 ps at tt, -1.7 ps at ss, 0.9 ps at ff | 3 ps budget | lane | schematic |
+| S_P to S_N crossing skew in the toggle bench (row latch_crossing_skew) | 0.11 ps at tt, 0.37 ps at ss, 0.32 ps at ff | at most 3 ps | toggle_gen_tb | schematic |
 | Largest excursion of the RZ rail that must stay low | 3.9 mV at tt, 3.5 mV at ss, 4.2 mV at ff | | lane | schematic |
-| Output impedance at the sweep's codes | 50.2 / 50.1 ohm at tt (83/81) | 45 to 55 ohm after calibration | driver_tb | schematic, codes set by hand |
-| Pre-emphasis at full boost code, bcal 15/13 | 7.0 dB at tt, 6.1 dB at ss, 7.8 dB at ff | at least 6 dB after calibration | boost_tb | schematic, full-UI toggles from a stand-in |
+| Output impedance at the sweep's codes | 50.0 / 50.1 ohm at tt (83/81) | 45 to 55 ohm after calibration | driver_tb | schematic, codes set by hand |
+| Output impedance after calibration, mismatch seeds | 48.4 to 50.4 ohm on the seeds that calibrate; 64.7 ohm at tt and 76.2 ohm at ss on seeds whose comparator offset is beyond the trim | 45 to 55 ohm | zout, partial runs (doc/zout.md) | schematic, codes from the RTL on transistor tables, earlier driver legs |
+| Pre-emphasis at boost code 0 | -0.16 dB at tt, -0.18 dB at ss, -0.18 dB at ff | -0.25 to 0.25 dB | boost_tb | schematic |
+| Pre-emphasis at full boost code, bcal 15/13 | 7.47 dB at tt, 6.37 dB at ss, 8.25 dB at ff | at least 6 dB after calibration | boost_tb | schematic, toggles as narrow as the lane's |
+| Comparator trim step at VDD/2, high tap, low tap | 4.5 to 5.4, 7.6 to 8.0, 4.5 to 5.0 mV over tt, ss, ff | at least 4.2 mV (3 sigma in 15 codes) | cal_comparator_tb | schematic |
+| Reference taps | 0.180, 0.500 and 0.820 of VDD at tt | | ref_divider_tb | schematic |
+| Logic bench: tests, failures, unreachable replicas flagged, unknown outputs after reset | 22, 0, 5, 0 | at least 8, 0, at least 1, 0 | logic | RTL in Icarus and cocotb on the calibration cells' tables |
+| Short-channel eye width at 1e-12 with its preset, worst of 8 seeds | 0.315 UI at ss | at least 0.22 UI | model, ss | model on the schematic characterisation, earlier driver legs and boost bias |
+| Long-channel eye width at 1e-12, worst of 8 seeds | 0 UI at ss, closed at every boost code | at least 0.22 UI | model, ss | model on the schematic characterisation, earlier driver legs and boost bias |
 
-The lane is a short transistor run of 252 simulated bits, 128 of them compared: it shows that those bits arrived, not any error rate. No error rate is claimed, because the statistical model is not built yet. At ss the far-end eye is closed while the pad carries every bit; the analysis and the three attempts so far are in doc/notes/lane_slow_corner.md.
+The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The model figures above come from a model bench run at ss made before the boost bias and driver-leg repairs of doc/notes/lane_boost_after_bias_swap.md and doc/notes/main_path_settling.md, which opened the transistor eye at ss. The serialiser blocks, ser16to8 and boost_tb were also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff); every budgeted figure of the serialiser blocks stays inside the span of the locked corners (doc/crossed_corners.md, doc/boost_codes.md). The lane and the calibration cells were not run at these crossings.
 
 ## Ports of the analog top
 
-tx_analog (spice/tx_analog.sp) holds the data path as built. The calibration ports of the plan (cal_en, cal_step, rep_pcode, rep_ncode, cmp_clk, cmp_out, cmp_trim, swing and rext) come with the calibration blocks.
+tx_analog (spice/tx_analog.sp) holds the data path and the calibration level (spice/calibration.sp: zcal_replica, ref_divider and cal_comparator). The calibration ports follow the data-path ports in the order of the table. swing is not a port, because the driver is built for 4/7 only.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -45,25 +56,38 @@ tx_analog (spice/tx_analog.sp) holds the data path as built. The calibration por
 | ck4_0, ck4_90, ck4_180, ck4_270 | in | quadrature 4 GHz clocks |
 | pcode0 to pcode6, ncode0 to ncode6 | in | pull-up and pull-down leg enables, static |
 | boost0 to boost4 | in | boost code, static |
-| bcalp0 to bcalp4, bcaln0 to bcaln4 | in | boost bias trims, static |
+| bcalp0 to bcalp4, bcaln0 to bcaln4 | in | live boost bias codes |
 | txp, txn | out | pads; cpad is placed by the bench |
+| cal_en | in | high while calibrating; low turns off every replica leg and the divider |
+| cal_step0 to cal_step2 | in | calibration step (doc/calibration.md), 7 is idle |
+| rep_pcode0 to rep_pcode6, rep_ncode0 to rep_ncode6 | in | search codes of the replica |
+| cmp_clk | in | comparator strobe |
+| cmp_out | out | comparator decision, held between strobes |
+| cmp_trim0 to cmp_trim4 | in | comparator offset trim, 16 is the zero |
+| rep_bcalp0 to rep_bcalp4, rep_bcaln0 to rep_bcaln4 | in | bias codes of the branches that are not live |
+| bias_swap | in | which boost_bias branch is live |
+| rext | inout | external 800 ohm reference to ground |
 
-ser16to8 (rtl/ser16to8.sv) makes the word clock as ck2 divided by two and captures each word on the ck2 edge half a word clock after the word-clock edge that launched it. The word clock lags ck2 by about 160 ps at tt in the lane and up to 234 ps at ss in the ser16to8 bench, because one kit flip-flop drives the whole word-clock net.
+tx_digital (rtl/tx_digital.sv) holds ser16to8 and its word-clock divider, the register block, the bring-up sequencer with the calibration searches, the comparator synchroniser and the PRBS7 generator and checker. Its ports and registers are in doc/logic.md.
 
-## Codes used until the calibration logic lands
+ser16to8 (rtl/ser16to8.sv) makes the word clock as ck2 divided by two and captures each word on the ck2 edge half a word clock after the word-clock edge that launched it. The word clock lags ck2 by about 160 ps at tt in the lane and up to 234 ps at ss, because one kit flip-flop drives the whole word-clock net. The lane bench and the ser16to8 bench launch each word from kit latches (DHLx1) that are open while the word clock is high, and the words change only while it is low.
 
-The calibration loops, the replica, the comparator and the reference divider are not built yet, so the lane runs with fixed codes found by documented sweeps at typical. The same codes are used at every corner, which leaves the impedance off its target at ss and ff (see the driver's sweep).
+## Codes of the lane
+
+The lane still runs with fixed codes found by documented sweeps at typical, the same at every corner. The calibration level and the logic now find their own codes on transistor tables (benches/calibration_tables.py, then the RTL's searches in Icarus), and they agree with the driver's own sweep within a code: the tables put pcode/ncode at 83/81 at tt, 99/95 at ss and 70/68 at ff, where the sweep gives 83/81, 99/94 and 70/68. Running the lane on the codes that the logic finds is not done yet.
 
 | Code | Value | Found by |
 |---|---|---|
 | pcode, ncode | 83, 81 | impedance sweep at tt, doc/driver_codes.md |
 | boost | 31 (full code) | sweep of a behavioural transmitter through the long channel, doc/boost_code_sweep.md |
-| bcal_p, bcal_n | 15, 13 | bcal sweep for 7 dB at tt on the real driver, doc/boost_codes.md |
+| bcal_p, bcal_n | 15, 13 | bcal sweep for 7 dB at the UI centre at tt on the real driver, doc/boost_codes.md |
 | swing | 4/7, fixed in the driver | |
+
+The replica tables put the DC target of the boost at bcal 7/6 at tt, 13/14 at ss and 2/2 at ff, well below the 15/13 of the UI-centre sweep, which was made with the earlier driver legs. With the present legs 15/13 gives 7.47 dB at tt at the UI centre (boost_tb). The boost bench on the logic's codes, which would settle the difference, is not built yet.
 
 ## Tools the project needs
 
-The project is checked by `signoff`, the project's sign-off command, which must be installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list (signoff/pending), which CI prints. It also uses ngspice 45 with OSDI, xschem, Yosys, Icarus Verilog, the ASAP7 kit under PDK_ROOT and the ASAP7 Liberty of OpenROAD-flow-scripts, all as installed on the chip machine image, and the Python packages pinned in requirements.txt. cocotb, which the logic bench will use, is not needed yet.
+The project is checked by `signoff`, the project's sign-off command, which must be installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list (signoff/pending), which CI prints. The project also uses ngspice 45 with OSDI, xschem, Yosys, Icarus Verilog 13, the ASAP7 kit under PDK_ROOT and the ASAP7 Liberty of OpenROAD-flow-scripts, all as installed on the chip machine image, and the Python packages pinned in requirements.txt, among them cocotb 2.1.0 with find_libpython for the logic bench.
 
 ## Set-up and commands
 
@@ -71,33 +95,34 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | installs the packages and runs `make check`: builds every leaf netlist with xschem, synthesises ser16to8 onto ASAP7 cells, runs the unit tests and the Icarus bench, runs `signoff run signoff/toggletx.toml` whole and prints the pending list |
-| `make lane` | the main job: builds what it needs and runs the transistor lane at typical through `signoff sim`, printing bits checked, bit errors, eye height and width, latency and CPU time, and writing doc/plots/eye_lane_tt.png |
+| `bash .ci/run` | installs the packages and runs `make check`: builds every leaf netlist with xschem, synthesises ser16to8 onto ASAP7 cells, runs the unit tests, the Icarus bench of ser16to8 and the logic's cocotb cases, runs `signoff run signoff/toggletx.toml` whole and prints the pending list |
+| `make lane` | the main job: builds what it needs and runs the transistor lane at typical through `signoff sim`, printing bits checked, bit errors, eye height and width, latency, boost on-time, pad transition ratio and CPU time, and writing doc/plots/eye_lane_tt.png |
 
-Other targets: `make cells`, `make rtl`, `make rtl-test`, `make rtl-bench` (ser16to8 on transistors at three corners), `make test`. A block bench runs with `signoff sim signoff/toggletx.toml NAME --corner tt`, where NAME is one of clkbuf_tb, mux2_latched_tb, rz_flop_tb, toggle_gen_tb, sr_latch_tb, driver_tb, boost_tb and channel.
+Other targets: `make cells`, `make rtl`, `make rtl-test`, `make rtl-bench` (ser16to8 on transistors through `signoff sim` at tt, ss and ff), `make logic` (cocotb cases, Icarus reset test and a generic synthesis of tx_digital), `make test`. A bench runs with `signoff sim signoff/toggletx.toml NAME --corner tt`, where NAME is one of clkbuf_tb, mux2_latched_tb, rz_flop_tb, toggle_gen_tb, sr_latch_tb, driver_tb, boost_tb, zcal_replica_tb, cal_comparator_tb, ref_divider_tb, boost_bias_tb, ser16to8_tb, channel, lane, model and logic. The model bench characterises the slice at a corner into the link model and prints its figures (doc/model.md). `python3 benches/calibration_tables.py --corner tt --out FILE` writes one corner's calibration tables, and `python3 benches/logic.py --codes FILE` runs the RTL's calibration on them.
 
 ## Pending
 
 The pending list (signoff/pending, printed at the end of every CI run) holds every row that is not met, with its reason, and the parts of the plan not built yet. In short:
 
-- Met on the schematic: long_channel_loss, short_channel_loss, prbs_typical_errors, prbs_typical_bits, prbs_bits and latency, and the stretch row latency_stretch.
-- Missed at ss and pending with their figures: prbs_errors, eye_height and eye_width. The stretch rows with doubled wires at ss are missed too (they gate nothing).
-- Not built yet: the model (model_agreement and the four model rows), the energy bench, the zout and boost benches with the calibration logic (output_impedance, output_impedance_seeds and the four boost rows), tx_digital with its cocotb bench, reset test and OpenROAD flow (the logic and flow rows), the return-loss bench (a stretch row), the leaf cells zcal_replica, cal_comparator and ref_divider, the boost replica's own search branch, the swing settings other than 4/7, and the four faults of the specification.
+- Met on the schematic: both channel rows, every PRBS row at tt, ss and ff, eye height and width at ss, latency (and the stretch row), the four logic rows, and the project row latch_crossing_skew. Two faults of the specification are planted and caught (doc/faults.md): a code-override slip in the sequencer, caught by the logic bench, and an NMOS-only pass gate in sr_latch, caught by latch_crossing_skew.
+- Missed with their figures: model_eye_width at ss (the long-channel statistical eye, from a characterisation made before the last repairs).
+- Built but not judged in CI: the zout bench, whose runs do not finish their ten seeds and cost over an hour each (output_impedance and output_impedance_seeds).
+- Not built yet: the lane's comparison with the model and its run on the logic's codes (model_agreement), the boost bench on the logic's codes (the four boost rows), the energy bench, the OpenROAD flow (nine rows), the return-loss bench (a stretch row), the preset sweep, the swing settings other than 4/7, and the model and layout faults.
 
 ## Run time
 
-The lane simulates 252 bits (15.75 ns) in 605 to 730 CPU seconds, 2.4 to 2.9 CPU s a simulated bit, one ngspice thread a corner. `signoff run` starts the four lane runs (tt, ss, ff and ss with doubled wires) side by side, and the whole of `bash .ci/run` took 751 s and, on the final commit, 733 s of wall time on the 8-core machine, most of it those lane runs. On a 2-core machine expect about twice that.
+The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock and runs on KLU. Side by side at tt with the first lane on one machine it took 881 against 1,445 CPU s on the same cells (0.61, or 0.80 a simulated bit), and 1,216 against 1,623 CPU s once tx_analog carried the calibration level (0.75), short of the one half aimed for (doc/notes/lane_cost.md). The final lanes took 1,027 CPU s at tt, 940 s at ss and 1,071 s at ff, and the lane's limit is 50 minutes. The model bench took 3,177 CPU s and 40 minutes at ss on a loaded machine. The whole of `bash .ci/run` on a clean clone is recorded here after its run.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf schematics and the primitive symbols (prim/) |
-| spice/ | levels above the leaves, channels, word launch flops |
-| rtl/ | SystemVerilog |
-| benches/ | ngspice decks, the lane bench, sweeps and the measurement code |
-| model/ | channel analysis and plots (the link model will live here) |
+| spice/ | levels above the leaves, calibration level, channels, word launch |
+| rtl/ | SystemVerilog of tx_digital and ser16to8 |
+| benches/ | ngspice decks, the lane, model, logic and zout benches, the calibration tables generator, mismatch seeds, sweeps and the measurement code |
+| model/ | link model, calibration tables reader, channel analysis and plots (doc/model.md) |
 | flow/ | synthesis of ser16to8 and its conversion to a transistor netlist |
-| tests/ | unit tests of the measurement code, channel and netlist converter, Icarus testbench |
+| tests/ | unit tests, the cocotb bench (logic/), the Icarus benches, cases/ and planted faults (faults/) |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, code sweeps, design notes and plots |
+| doc/ | design review, block documents, code sweeps, design notes and plots |
