@@ -9,51 +9,23 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from spice_ac import loss_db, read_table, run_ngspice
+from link import channel_s21
+from spice_ac import loss_db
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "plots" / "channel_loss.png"
 MARK = 8e9
 
-DECK = """channel insertion loss
-.include {root}/spice/channel_long.sp
-.include {root}/spice/channel_short.sp
-vlp lsp 0 dc 0 ac 1
-vln lsn 0 dc 0 ac 1 180
-rlsp lsp lip 50
-rlsn lsn lin 50
-xlong lip lin lop lon channel_long
-rlop lop 0 50
-rlon lon 0 50
-vsp ssp 0 dc 0 ac 1
-vsn ssn 0 dc 0 ac 1 180
-rssp ssp sip 50
-rssn ssn sin 50
-xshort sip sin sop son channel_short
-rsop sop 0 50
-rson son 0 50
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac lin 321 0 16g
-let long = v(lop) - v(lon)
-let short = v(sop) - v(son)
-wrdata ac.txt long short
-.endc
-.end
-"""
-
 
 def main():
     with tempfile.TemporaryDirectory() as folder:
-        run_ngspice(DECK.format(root=ROOT), folder)
-        freq, vectors = read_table(Path(folder) / "ac.txt", complex_values=True)
+        channels = channel_s21(folder, stop_hz=16e9, points=321)
 
     # 2 V differential into 100 ohm, so the differential output is Sdd21
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for name, color in (("long", "tab:red"), ("short", "tab:blue")):
-        s21 = vectors[name]
+        freq = np.array(channels[name]["frequency_hz"])
+        s21 = np.array(channels[name]["s21_re"]) + 1j * np.array(channels[name]["s21_im"])
         at_mark = loss_db(freq, s21, MARK)
         axes.plot(freq / 1e9, -20 * np.log10(np.abs(s21)), color=color,
                   label=f"{name} channel, {at_mark:.2f} dB at 8 GHz")
