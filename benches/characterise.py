@@ -303,22 +303,12 @@ def slice_copy(name, env, codes, boost, serial, t_stop):
     clocks = SETTINGS["clocks"]
     edge = clocks["edge_ps"] * 1e-12
     first = clocks["ck2_first_rise_ps"] * 1e-12
-    phase = clocks["ck4_phase_ps"] * 1e-12
-    r_clock = clocks["source_ohm"]
     r_data = SETTINGS["stream"]["source_ohm"]
 
     lines = [f"* slice {name}, boost code {boost}"]
-    half2, half4 = 250e-12, 125e-12
-    clock_list = [("ck2", first), ("ck2b", first + half2)]
-    clock_list += [(f"ck4_{deg}", first + phase + k * UI) for k, deg in enumerate((0, 90, 180, 270))]
-    for clock, delay in clock_list:
-        period = 500e-12 if clock.startswith("ck2") else 250e-12
-        high = (half2 if clock.startswith("ck2") else half4) - edge
-        lines.append(f"v{clock}_{name} {clock}_{name}_src 0 pulse(0 {vdd:g} {delay:.6e} {edge:.3e} "
-                     f"{edge:.3e} {high:.6e} {period:.6e})")
-        lines.append(f"r{clock}_{name} {clock}_{name}_src {clock}_{name} {r_clock:g}")
+    lines += lane.clock_lines(vdd, clocks, suffix=f"_{name}")
 
-    t_first_fall = first + half2
+    t_first_fall = first + 250e-12
     cycles = int(np.ceil((t_stop - t_first_fall) / 500e-12)) + 1
     times = t_first_fall + LAUNCH_PS * 1e-12 + 500e-12 * (np.arange(cycles) - 1)
     times[0] = 0.0
@@ -327,7 +317,7 @@ def slice_copy(name, env, codes, boost, serial, t_stop):
         lines += lane.bits_to_pwl(f"d{j}_{name}", f"d{j}_{name}", list(levels[j]), times, vdd, edge, r_data)
 
     d = " ".join(f"d{j}_{name}" for j in range(8))
-    ck = " ".join(f"{clock}_{name}" for clock, _ in clock_list)
+    ck = " ".join(f"{clock}_{name}" for clock in lane.CLOCKS)
     lines += [
         f"xtx_{name} vdd vss {d} {ck}",
         f"+ {tie(codes['pcode'], 7)}",

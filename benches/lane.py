@@ -40,6 +40,8 @@ for k, phase in enumerate(("0", "90", "180", "270")):
     PROBES[f"rzn{k}"] = f"v(xtx.xser.rzn{k})"
 
 
+CLOCKS = ("ck2", "ck2b", "ck4_0", "ck4_90", "ck4_180", "ck4_270")
+
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
@@ -88,13 +90,28 @@ def bits_to_pwl(name, node, levels, times, vdd, edge, source_ohm):
     return lines
 
 
+def clock_lines(vdd, clocks, suffix=""):
+    """ck2, ck2b and the four ck4 phases from pulse sources behind their source resistors."""
+    edge = clocks["edge_ps"] * 1e-12
+    first = clocks["ck2_first_rise_ps"] * 1e-12
+    phase = clocks["ck4_phase_ps"] * 1e-12
+    half2, half4 = 250e-12, 125e-12
+    delays = [first, first + half2] + [first + phase + k * UI for k in range(4)]
+    lines = []
+    for clock, delay in zip(CLOCKS, delays):
+        name = clock + suffix
+        period = 500e-12 if clock.startswith("ck2") else 250e-12
+        high = (half2 if clock.startswith("ck2") else half4) - edge
+        lines.append(f"v{name} {name}_src 0 pulse(0 {vdd:g} {delay:.6e} {edge:.3e} {edge:.3e} "
+                     f"{high:.6e} {period:.6e})")
+        lines.append(f"r{name} {name}_src {name} {clocks['source_ohm']:g}")
+    return lines
+
+
 def build_deck(env, settings, sent, word_times, t_stop):
     vdd = float(env["SIGNOFF_VDD"])
     clocks, codes, stream = settings["clocks"], settings["codes"], settings["stream"]
     edge = clocks["edge_ps"] * 1e-12
-    first = clocks["ck2_first_rise_ps"] * 1e-12
-    phase = clocks["ck4_phase_ps"] * 1e-12
-    r_clock = clocks["source_ohm"]
     r_data = stream["source_ohm"]
 
     lines = [f"toggletx lane, PRBS7 through the {stream['channel']} channel"]
@@ -113,15 +130,7 @@ def build_deck(env, settings, sent, word_times, t_stop):
 
     # clocks from bench sources with real edges through a source impedance
     lines.append("* clocks")
-    half2, half4 = 250e-12, 125e-12
-    clock_list = [("ck2", first), ("ck2b", first + half2)]
-    clock_list += [(f"ck4_{deg}", first + phase + k * UI) for k, deg in enumerate((0, 90, 180, 270))]
-    for name, delay in clock_list:
-        period = 500e-12 if name.startswith("ck2") else 250e-12
-        high = (half2 if name.startswith("ck2") else half4) - edge
-        lines.append(f"v{name} {name}_src 0 pulse(0 {vdd:g} {delay:.6e} {edge:.3e} {edge:.3e} "
-                     f"{high:.6e} {period:.6e})")
-        lines.append(f"r{name} {name}_src {name} {r_clock:g}")
+    lines += clock_lines(vdd, clocks)
 
     # reset and words
     lines.append("* reset of the word-clock divider, then PRBS7 words launched on wclk")
