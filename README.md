@@ -39,10 +39,11 @@ Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-C
 | Comparator trim step at VDD/2, high tap, low tap | 4.5 to 5.4, 7.6 to 8.0, 4.5 to 5.0 mV over tt, ss, ff | at least 4.2 mV (3 sigma in 15 codes) | cal_comparator_tb | schematic |
 | Reference taps | 0.180, 0.500 and 0.820 of VDD at tt | | ref_divider_tb | schematic |
 | Logic bench: tests, failures, unreachable replicas flagged, unknown outputs after reset | 22, 0, 5, 0 | at least 8, 0, at least 1, 0 | logic | RTL in Icarus and cocotb on the calibration cells' tables |
-| Short-channel eye width at 1e-12 with its preset, worst of 8 seeds | 0.315 UI at ss | at least 0.22 UI | model, ss | model on the schematic characterisation, earlier driver legs and boost bias |
-| Long-channel eye width at 1e-12, worst of 8 seeds | 0 UI at ss, closed at every boost code | at least 0.22 UI | model, ss | model on the schematic characterisation, earlier driver legs and boost bias |
+| Short-channel eye width at 1e-12 with its preset, worst of 8 seeds | 0.226 UI at ss | at least 0.22 UI | model, ss | model on the schematic characterisation |
+| Long-channel eye width at 1e-12, worst of 8 seeds | 0 UI at ss at every boost code | at least 0.22 UI | model, ss | model on the schematic characterisation |
+| Long-channel PRBS eye height over the lane's 128 bits, boost code 0 / 31 | 7.8 / 51.5 mV at ss (bcal 14/13 from the logic) | | model, ss | model on the schematic characterisation |
 
-The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The model figures above come from a model bench run at ss made before the boost bias and driver-leg repairs of doc/notes/lane_boost_after_bias_swap.md and doc/notes/main_path_settling.md, which opened the transistor eye at ss. The serialiser blocks, ser16to8 and boost_tb were also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff); every budgeted figure of the serialiser blocks stays inside the span of the locked corners (doc/crossed_corners.md, doc/boost_codes.md). The lane and the calibration cells were not run at these crossings.
+The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The model figures come from `signoff sim signoff/toggletx.toml model --corner ss` on the design as committed, with the codes that the RTL found on the corner's own tables (pcode/ncode 99/96, bcal 14/13). Its long-channel PRBS eye at full boost (51.5 mV) stands well below the transistor lane's 79 mV, which runs at the fixed bcal 15/13, and the lane does not compare the two yet. The serialiser blocks, ser16to8 and boost_tb were also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff); every budgeted figure of the serialiser blocks stays inside the span of the locked corners (doc/crossed_corners.md, doc/boost_codes.md). The lane and the calibration cells were not run at these crossings.
 
 ## Ports of the analog top
 
@@ -105,13 +106,13 @@ Other targets: `make cells`, `make rtl`, `make rtl-test`, `make rtl-bench` (ser1
 The pending list (signoff/pending, printed at the end of every CI run) holds every row that is not met, with its reason, and the parts of the plan not built yet. In short:
 
 - Met on the schematic: both channel rows, every PRBS row at tt, ss and ff, eye height and width at ss, latency (and the stretch row), the four logic rows, and the project row latch_crossing_skew. Two faults of the specification are planted and caught (doc/faults.md): a code-override slip in the sequencer, caught by the logic bench, and an NMOS-only pass gate in sr_latch, caught by latch_crossing_skew.
-- Missed with their figures: model_eye_width at ss (the long-channel statistical eye, from a characterisation made before the last repairs).
+- Missed with their figures: model_eye_width at ss (the long-channel statistical eye is closed at every boost code in the model).
 - Built but not judged in CI: the zout bench, whose runs do not finish their ten seeds and cost over an hour each (output_impedance and output_impedance_seeds).
 - Not built yet: the lane's comparison with the model and its run on the logic's codes (model_agreement), the boost bench on the logic's codes (the four boost rows), the energy bench, the OpenROAD flow (nine rows), the return-loss bench (a stretch row), the preset sweep, the swing settings other than 4/7, and the model and layout faults.
 
 ## Run time
 
-The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock and runs on KLU. Side by side at tt with the first lane on one machine it took 881 against 1,445 CPU s on the same cells (0.61, or 0.80 a simulated bit), and 1,216 against 1,623 CPU s once tx_analog carried the calibration level (0.75), short of the one half aimed for (doc/notes/lane_cost.md). The final lanes took 1,027 CPU s at tt, 940 s at ss and 1,071 s at ff, and the lane's limit is 50 minutes. The model bench took 3,177 CPU s and 40 minutes at ss on a loaded machine. The whole of `bash .ci/run` on a clean clone is recorded here after its run.
+The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock and runs on KLU. Side by side at tt with the first lane on one machine it took 881 against 1,445 CPU s on the same cells (0.61, or 0.80 a simulated bit), and 1,216 against 1,623 CPU s once tx_analog carried the calibration level (0.75), short of the one half aimed for (doc/notes/lane_cost.md). The final lanes took 1,027 CPU s at tt, 940 s at ss and 1,071 s at ff, and the lane's limit is 50 minutes. The model bench took 3,166 CPU s at ss on a loaded machine. The whole of `bash .ci/run` on a clean clone is recorded here after its run.
 
 ## Layout of the repository
 
