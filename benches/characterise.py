@@ -341,7 +341,7 @@ def slice_copy(name, env, codes, boost, serial, t_stop):
 
 
 def sent_stream(serial, t_stop):
-    """Every bit that d[7:0] carries in a deck: the lead, the pattern and zeros after it.
+    """Every bit that d[7:0] carries in a deck: the preamble, the pattern and zeros after it.
 
     The SR latch powers up in either state and zeros never toggle it, so a
     single one in the last lead cycle puts the pads in the zero state first.
@@ -434,7 +434,7 @@ def grid_of_ones(time, diff, serial, t_data, ui=UI):
     ones = np.flatnonzero(serial)
     if len(ones) == 0:
         raise CharacteriseError("the pattern holds no isolated one")
-    # The lead's one leaves 8 UI ahead of bit 0 and the pattern's first one
+    # The preamble's one leaves 8 UI ahead of bit 0 and the pattern's first one
     # ones[0] UI behind it, so this split holds for pad latencies up to
     # ones[0] + 6 UI.
     t_split = t_data + (ones[0] - 1) * ui

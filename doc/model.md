@@ -111,7 +111,7 @@ Every deck holds one tx_analog at the found codes, fed as in the lane. The clock
 
 The decks take each leaf from $SIGNOFF_NETLIST once, and only the leaves that the slice calls. The bench lists zcal_replica but not sst_segment, which comes with it, because a second copy of sst_segment in the netlist breaks every driver leg in ngspice (doc/notes/model_bench_duplicate_leaf.md).
 
-Note that the SR latch powers up in either state and a run of zeros never toggles it. The lead therefore carries a single one a ck2 cycle ahead of the pattern, so the pads always start from the zero state. Without it, seed01 at tt held the pads high until the first one and failed the bit check.
+Note that the SR latch powers up in either state and a run of zeros never toggles it. A preamble therefore carries a single one a ck2 cycle ahead of the pattern, so the pads always start from the zero state. Without it, seed01 at tt held the pads high until the first one and failed the bit check.
 
 ### Pad pulses
 
