@@ -10,4 +10,4 @@ The toggling serialiser only moves the SR latch on a transition. The latch power
 
 ## Fix
 
-The preamble on d[7:0] carries a single one in the ck2 cycle before the pattern. Its T_P and T_N set the latch to zero whatever its start-up state. The pulse decks look for the crossings of their isolated ones only from 8 UI after the pattern starts, so the lead one's own crossings are never taken for a pattern bit. The lane does not need this, because its words start with a transition long before the checked window.
+The preamble on d[7:0] carries a single one in the ck2 cycle before the pattern. Its T_P and T_N set the latch to zero whatever its start-up state. The pulse decks look for the crossings of their isolated ones only from 8 UI after the pattern starts, so the preamble's own crossings are never taken for a pattern bit. The lane does not need this, because its words start with a transition long before the checked window.
