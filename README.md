@@ -112,7 +112,7 @@ The pending list (signoff/pending, printed at the end of every CI run) holds eve
 
 ## Run time
 
-The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock and runs on KLU. Side by side at tt with the first lane on one machine it took 881 against 1,445 CPU s on the same cells (0.61, or 0.80 a simulated bit), and 1,216 against 1,623 CPU s once tx_analog carried the calibration level (0.75), short of the one half aimed for (doc/notes/lane_cost.md). The final lanes took 1,027 CPU s at tt, 940 s at ss and 1,071 s at ff, and the lane's limit is 50 minutes. The model bench took 3,166 CPU s at ss on a loaded machine. No whole run of `bash .ci/run` on this design has a recorded time: the one clean-clone run made was spoiled by a second run left going in the same folder, which emptied its report folder. Its build took about 2 minutes and its unit tests 87 s (264 passed), and the longest bench of `signoff run` is the model bench at ss, about 40 minutes on a loaded 8-core machine, so one CI run is expected to take about 45 minutes there.
+The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock and runs on KLU. Side by side at tt with the first lane on one machine it took 881 against 1,445 CPU s on the same cells (0.61, or 0.80 a simulated bit), and 1,216 against 1,623 CPU s once tx_analog carried the calibration level (0.75), short of the one half aimed for (doc/notes/lane_cost.md). The final lanes took 1,027 CPU s at tt, 940 s at ss and 1,071 s at ff, and the lane's limit is 50 minutes. The model bench took 3,166 CPU s at ss on a loaded machine. The landing CI run of commit cf10217 (`bash .ci/run` on a clean clone with an empty HOME) passed in 2,217 s of wall time, ending in SIGNOFF OPEN with every failure on the pending list; its longest bench is the model bench at ss.
 
 ## Layout of the repository
 
