@@ -2,7 +2,7 @@ v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
 V {}
-S {.param c0n=0.7f c0p=0.29f}
+S {.param c0n=0.7f c0p=0.31f}
 E {}
 C {devices/iopin.sym} -900 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -900 -580 0 0 {name=p2 lab=vss}
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 780 1100 0 0 {name=l50 lab=clk_b}
 C {devices/lab_pin.sym} 820 1130 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 820 1100 0 1 {name=l52 lab=vss}
 C {prim/cap.sym} 1200 1000 0 0 {name=Cint_dp_p value=7.7f}
-T {7.7f: sets the low-tap step near 4.7 mV with c0p} 1240 990 0 0 0.2 0.2 {}
+T {7.7f: sets the low-tap step near 5 mV with c0p} 1240 990 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 970 0 1 {name=l53 lab=dp_p}
 C {devices/lab_pin.sym} 1200 1030 0 1 {name=l54 lab=vss}
 C {prim/cap.sym} 1300 1000 0 0 {name=Cint_dp_n value=7.7f}
@@ -152,23 +152,23 @@ C {devices/lab_pin.sym} 780 1800 0 0 {name=l90 lab=op}
 C {devices/lab_pin.sym} 820 1830 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 820 1800 0 1 {name=l92 lab=vss}
 T {Each output is held by two devices in series, one from each input stage, so whichever stage decides first releases it.} 1200 1550 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 1200 1700 0 0 {name=Nhold_p_n model=nmos_rvt nfin=2}
+C {prim/nfet.sym} 1200 1700 0 0 {name=Nhold_p_n model=nmos_rvt nfin=8}
 C {devices/lab_pin.sym} 1220 1670 0 1 {name=l93 lab=op}
 C {devices/lab_pin.sym} 1180 1700 0 0 {name=l94 lab=dn_p}
 C {devices/lab_pin.sym} 1220 1730 0 1 {name=l95 lab=hold_p}
 C {devices/lab_pin.sym} 1220 1700 0 1 {name=l96 lab=vss}
-T {2 fins} 1260 1690 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 1200 1800 0 0 {name=Nhold_p_p model=nmos_rvt nfin=2}
+T {8 fins each: much stronger than the latch pair, so an output rises only once its stage has let go and the latch pair's offset stays small at the input} 1260 1690 0 0 0.2 0.2 {}
+C {prim/nfet.sym} 1200 1800 0 0 {name=Nhold_p_p model=nmos_rvt nfin=8}
 C {devices/lab_pin.sym} 1220 1770 0 1 {name=l97 lab=hold_p}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l98 lab=dpb_n}
 C {devices/lab_pin.sym} 1220 1830 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1220 1800 0 1 {name=l100 lab=vss}
-C {prim/nfet.sym} 1600 1700 0 0 {name=Nhold_n_n model=nmos_rvt nfin=2}
+C {prim/nfet.sym} 1600 1700 0 0 {name=Nhold_n_n model=nmos_rvt nfin=8}
 C {devices/lab_pin.sym} 1620 1670 0 1 {name=l101 lab=on}
 C {devices/lab_pin.sym} 1580 1700 0 0 {name=l102 lab=dn_n}
 C {devices/lab_pin.sym} 1620 1730 0 1 {name=l103 lab=hold_n}
 C {devices/lab_pin.sym} 1620 1700 0 1 {name=l104 lab=vss}
-C {prim/nfet.sym} 1600 1800 0 0 {name=Nhold_n_p model=nmos_rvt nfin=2}
+C {prim/nfet.sym} 1600 1800 0 0 {name=Nhold_n_p model=nmos_rvt nfin=8}
 C {devices/lab_pin.sym} 1620 1770 0 1 {name=l105 lab=hold_n}
 C {devices/lab_pin.sym} 1580 1800 0 0 {name=l106 lab=dpb_p}
 C {devices/lab_pin.sym} 1620 1830 0 1 {name=l107 lab=vss}
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 520 2430 0 1 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 520 2400 0 1 {name=l148 lab=vss}
 T {offset trim: bit k puts 2^k C0 on the inp side of both stages, or on the inn side when clear} 0 2900 0 0 0.3 0.3 {}
 T {C0 on the inn side of both stages puts the zero at code 16. PMOS switches on the dn nodes, which sit near VDD.} 0 2860 0 0 0.2 0.2 {}
-T {Each stage has its own C0 (c0n 0.7f, c0p 0.29f), because the NMOS stage sets the mid and high steps and the PMOS stage the low one.} 0 2830 0 0 0.2 0.2 {}
+T {Each stage has its own C0 (c0n 0.7f, c0p 0.31f), because the NMOS stage sets the mid and high steps and the PMOS stage the low one.} 0 2830 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 0 3000 0 0 {name=Ntrim_b0_up model=pmos_rvt nfin=1}
 C {devices/lab_pin.sym} 20 2970 0 1 {name=l149 lab=trim_b0}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l150 lab=cmp_trim0}

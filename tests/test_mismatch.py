@@ -88,3 +88,78 @@ def test_command_line(tmp_path):
 
 def test_ten_named_seeds():
     assert len(set(mismatch.SEEDS)) == 10
+
+
+# Draws for each instance
+
+PARENT = CELL + """.subckt pair vdd vss a y
+xleft vdd vss a mid example
+xright vdd vss mid y
++ example
+.ends pair
+"""
+
+
+def block(text, name):
+    match = re.search(r"^\.subckt %s\b.*?^\.ends\b.*?$" % re.escape(name), text, re.M | re.S)
+    assert match, name
+    return match.group(0)
+
+
+def test_two_instances_draw_their_own_offsets():
+    text = mismatch.apply(PARENT, "seed01", 0.015)
+    left = offsets(block(text, "example__pair__xleft"))
+    right = offsets(block(text, "example__pair__xright"))
+    assert left == pytest.approx([mismatch.draw("seed01", "pair/xleft", "nup", 0.015),
+                                  mismatch.draw("seed01", "pair/xleft", "ndown", 0.015)], abs=1e-7)
+    assert right == pytest.approx([mismatch.draw("seed01", "pair/xright", "nup", 0.015),
+                                   mismatch.draw("seed01", "pair/xright", "ndown", 0.015)], abs=1e-7)
+    assert left != right
+    assert "xleft vdd vss a mid example__pair__xleft" in text
+    assert "xright vdd vss mid y example__pair__xright" in text
+
+
+def test_cell_reached_once_keeps_its_draws():
+    alone = offsets(mismatch.apply(CELL, "seed02", 0.015))
+    once = CELL + ".subckt wrap vdd vss a y\nxonly vdd vss a y example\n.ends\n"
+    text = mismatch.apply(once, "seed02", 0.015)
+    assert offsets(block(text, "example")) == alone
+    assert "xonly vdd vss a y example" in text
+    assert "example__" not in text
+
+
+def test_nested_paths_and_top_level_instances():
+    text = mismatch.apply(PARENT + "xa vdd 0 in out pair\nxb vdd 0 out end pair\n", "seed03", 0.015)
+    inner = offsets(block(text, "example__xb__xright"))
+    assert inner[0] == pytest.approx(mismatch.draw("seed03", "xb/xright", "nup", 0.015), abs=1e-7)
+    names = set(re.findall(r"^\.subckt (\S+)", text, re.M))
+    assert {"example__xa__xleft", "example__xa__xright", "example__xb__xleft", "example__xb__xright",
+            "pair__xa", "pair__xb"} <= names
+    assert "xb vdd 0 out end pair__xb" in text
+
+
+def test_copies_of_the_model_bench_keep_their_own_names_as_keys():
+    text = CELL.replace("example", "example__top__xone") + "xone 1 0 a y example__top__xone\n"
+    value = offsets(mismatch.apply(text, "seed04", 0.015))[0]
+    assert value == pytest.approx(mismatch.draw("seed04", "example__top__xone", "nup", 0.015), abs=1e-7)
+
+
+def test_undefined_cells_are_called_as_they_are():
+    text = mismatch.apply(CELL + "xkit 1 0 a y INVx1_ASAP7_75t_R\n", "seed05", 0.015)
+    assert "xkit 1 0 a y INVx1_ASAP7_75t_R" in text
+
+
+def test_repeated_definitions():
+    again = CELL.replace("** sch_path: cells/example.sch\n", "* again\n")
+    assert mismatch.apply(CELL + again, "seed06", 0.015).count(".subckt example") == 1
+    with pytest.raises(ValueError, match="differently"):
+        mismatch.apply(CELL + again.replace("nfin=2", "nfin=3"), "seed06", 0.015)
+
+
+def test_broken_hierarchy_fails():
+    with pytest.raises(ValueError, match="no .ends"):
+        mismatch.apply(CELL.replace(".ends\n", ""), "seed07", 0.015)
+    with pytest.raises(ValueError, match="calls itself"):
+        mismatch.apply(".subckt loop a\nN1 a a 0 0 nmos_rvt\nxself a loop\n.ends\n", "seed07", 0.015)
+    with pytest.raises(ValueError, match="opens inside"):
+        mismatch.apply(".subckt outer a\n.subckt inner a\n.ends\n.ends\n", "seed07", 0.015)
