@@ -84,9 +84,16 @@ def ngspice(folder, name, deck):
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted", log, re.M):
+    if run.returncode != 0 or failed(log):
         raise TablesError(f"ngspice failed on {folder / name}.sp, see {name}.log")
     return log
+
+
+def failed(log):
+    """Whether an ngspice log shows a failed analysis. A batch run goes on after a failed
+    transient, and the next decision would be read from an empty or stale plot."""
+    return bool(re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted|solution failed|"
+                          r"Data Rows : 0$|[Tt]imestep too small", log, re.M))
 
 
 def values(log, pattern):
@@ -97,7 +104,7 @@ def values(log, pattern):
 
 # Decks
 
-def codes_deck(header, netlist):
+def codes_deck(header, netlist, start=None, dump=None):
     """Replica current of the rext pull-up set and the pull-down set at code 0 and each single group.
 
     Both copies hold their pins at VDD/2, so every group passes its own current into a fixed node
@@ -105,9 +112,13 @@ def codes_deck(header, netlist):
     A sweep of all 128 codes was still up to 2% short of its final value 30 ps after a carry,
     because the leg mid-nodes settle slowly, and a window long enough for all codes costs 25 ns.
     Group g is on in window g + 1 and rises 30 ps after the previous group has fallen.
+    The taps are read at the end, with the divider loaded by both copies.
     """
     window = GROUP_WINDOW_PS
-    lines = ["zcal_replica group currents", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}"]
+    lines = ["zcal_replica group currents", f".include {header}", f".include {netlist}"]
+    if start:
+        lines.append(f".include {start}")
+    lines.append("vdd vdd 0 {vdd}")
     for group in range(7):
         start = (group + 1) * window + 30
         lines.append(f"vcode{group} c{group} 0 pulse(0 {{vdd}} {start}p 5p 5p {window - 35}p 1)")
@@ -117,13 +128,48 @@ def codes_deck(header, netlist):
               "xdown vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 c0 c1 c2 c3 c4 c5 c6",
               "+ vdd 0 tap_high tap_mid tap_low open_down inp_down inn_down node_down zcal_replica",
               "vforce_down node_down 0 {vdd/2}",
-              "xdiv vdd 0 vdd tap_high tap_mid tap_low ref_divider",
-              f".tran 1p {8 * window}p 0 5p"]
+              "xdiv vdd 0 vdd tap_high tap_mid tap_low ref_divider"]
+    if dump:
+        return "\n".join(lines + control(dump) + [".end"]) + "\n"
+    lines.append(f".tran 1p {8 * window}p 0 5p")
     for slot in range(8):
         at = (slot + 1) * window - 1
         lines.append(f".meas tran up{slot} find i(vforce_up) at={at}p")
         lines.append(f".meas tran down{slot} find i(vforce_down) at={at}p")
+    for tap in ("mid", "high", "low"):
+        lines.append(f".meas tran tap_{tap} find v(tap_{tap}) at={8 * window - 1}p")
     lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def control(dump):
+    """Control block that writes the operating point; the deck must then hold no other analysis,
+    because batch mode runs that as well."""
+    return [".control", "set wr_vecnames", "set numdgt=10", "op", f"wrdata {dump} all", ".endc"]
+
+
+def nodeset_lines(text):
+    """.nodeset lines from a wrdata dump of one operating point, as a start for the next seed.
+
+    Without a start the operating point of the replica takes about a thousand Newton iterations,
+    and the comparator's can end in NaN. Only the nets inside the cell instances are kept: a
+    .nodeset on a net that a source drives makes the matrix singular, and the branch currents
+    and the internal nodes of the kit devices are no nets.
+    """
+    rows = text.splitlines()
+    if len(rows) < 2:
+        raise TablesError("operating point dump holds no values")
+    names, numbers = rows[0].split(), rows[1].split()
+    if len(names) != len(numbers) or len(names) % 2:
+        raise TablesError("operating point dump is garbled")
+    lines, seen = [], set()
+    for name, value in zip(names[1::2], numbers[1::2]):
+        if "#" in name or name in seen or name.startswith("n.") or "." not in name:
+            continue
+        seen.add(name)
+        lines.append(f".nodeset v({name})={float(value):.6g}")
+    if not lines:
+        raise TablesError("operating point dump holds no node")
     return "\n".join(lines) + "\n"
 
 
@@ -171,16 +217,55 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
         at = (code + 1) * window * 1000 - 1
         lines.append(f".meas tran push{code} find v(node_push) at={at:g}p")
         lines.append(f".meas tran pull{code} find v(node_pull) at={at:g}p")
-    for tap in ("mid", "high", "low"):
-        lines.append(f".meas tran tap_{tap} find v(tap_{tap}) at={32 * window * 1000 - 1:g}p")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def comparator_deck(header, netlist):
-    bench = (ROOT / "benches" / "cells" / "cal_comparator_tb.sp").read_text().splitlines()
-    return "\n".join(["cal_comparator offsets and trim steps", f".include {header}",
-                      f".include {netlist}"] + bench[1:]) + "\n"
+LEVEL_FRACTION = {"mid": 0.5, "high": 0.82, "low": 0.18}
+
+
+def comparator_deck(header, netlist, levels=LEVELS, start=None, dump=None):
+    """Offset at trim 16 and trim step at each level, on the circuit of the cal_comparator bench.
+
+    The bisection runs nine strobes over +-120 mV (0.47 mV), one transient each. The comparator
+    decides 1 when diff + offset > 0, so the offset is minus the diff where the decision flips.
+    The step comes from the offsets at trims 12 and 20. A transient that stops short of its end
+    prints comparator_failed, so a lost operating point can never pass as a decision.
+    """
+    bench = (ROOT / "benches" / "cells" / "cal_comparator_tb.sp").read_text()
+    circuit = bench.split("\n.control")[0].splitlines()[1:]
+    lines = ["cal_comparator offsets and trim steps", f".include {header}", f".include {netlist}"]
+    if start:
+        lines.append(f".include {start}")
+    lines += circuit
+    if dump:
+        return "\n".join(lines + control(dump) + [".end"]) + "\n"
+    lines += [".control"]
+    for level in levels:
+        lines += [f"alter vlevel dc = {LEVEL_FRACTION[level]}"]
+        for trim in (16, 12, 20):
+            lines += [f"alter vtrim dc = {trim}", "let lo = -0.12", "let hi = 0.12", "let n = 0",
+                      "while n < 9",
+                      "  let mid = (lo + hi) / 2",
+                      "  alter vdiff dc = $&mid",
+                      "  tran 5p 1.1n",
+                      "  if length(time) < 2",
+                      "    echo comparator_failed",
+                      "  end",
+                      "  if time[length(time) - 1] < 1.099e-9",
+                      "    echo comparator_failed",
+                      "  end",
+                      "  let decision = v(out)[length(time) - 1] - v(vdd)[length(time) - 1] / 2",
+                      "  if decision > 0", "    let hi = mid", "  else", "    let lo = mid", "  end",
+                      "  destroy",
+                      "  let n = n + 1",
+                      "end",
+                      f"let offset_{trim} = -500 * (lo + hi)"]
+        lines += ["let step = (offset_12 - offset_20) / 8",
+                  f'echo "offset_{level}_mv = $&offset_16"',
+                  f'echo "trim_step_{level}_mv = $&step"']
+    lines += ["echo comparator_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 # Tables
@@ -192,35 +277,91 @@ def calibrated(pull_up, pull_down, rext):
     return pcode, ncode
 
 
-def write(header, netlist, rext, folder, corner=None, workers=2):
-    """Run the calibration cells at the header's corner and write calibration_tables.json into folder."""
+def run_with_start(folder, name, make_deck, starts):
+    """Run a deck from start values, found first by an operating point of this netlist if need be.
+
+    starts maps a deck name to its .nodeset file, from an earlier seed or from here, and is filled
+    in. The start values only seed Newton, so they cannot change the answer.
+    """
+    if name not in starts:
+        dump = f"{name}_op.txt"
+        ngspice(folder, f"{name}_op", make_deck(None, dump))
+        start = folder / f"{name}_start.inc"
+        start.write_text(nodeset_lines((folder / dump).read_text()))
+        starts[name] = start
+    return ngspice(folder, name, make_deck(starts[name], None))
+
+
+def boost_part(path):
+    """Push and pull nodes and the peak-tap comparator figures of a finished table."""
+    try:
+        nominal = json.loads(Path(path).read_text())
+        part = {key: nominal[key] for key in ("push_node_v", "pull_node_v")}
+        for key in ("comparator_offset_v", "comparator_trim_step_v"):
+            part[key] = {level: float(nominal[key][level]) for level in ("high", "low")}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TablesError(f"no boost part in {path}: {error}") from None
+    for key in ("push_node_v", "pull_node_v"):
+        column = part[key]
+        if not isinstance(column, list) or len(column) != 32 or not all(
+                isinstance(v, (int, float)) and math.isfinite(v) for v in column):
+            raise TablesError(f"{path}: {key} is not 32 finite numbers")
+    return part
+
+
+def write(header, netlist, rext, folder, corner=None, workers=2, boost_from=None, starts=None):
+    """Run the calibration cells at the header's corner and write calibration_tables.json into folder.
+
+    With boost_from (a finished table, such as the committed nominal one of the corner) the bias
+    deck is not run: the push and pull nodes and the comparator figures at the peak taps come from
+    that table, and the comparator is bisected at the mid tap only. The impedance steps then see
+    this netlist's own replica, taps and mid-tap comparator, and the boost steps run through on
+    the other table. starts, a dict, carries start values from one seed to the next.
+    """
+    starts = {} if starts is None else starts
     header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     name, vdd = corner_of(header.read_text())
     corner = corner or name
+    levels = LEVELS if boost_from is None else ("mid",)
+    borrowed = None if boost_from is None else boost_part(boost_from)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        codes_run = pool.submit(ngspice, folder, "codes", codes_deck(header, netlist))
-        comparator_run = pool.submit(ngspice, folder, "comparator", comparator_deck(header, netlist))
+        codes_run = pool.submit(run_with_start, folder, "codes",
+                                lambda start, dump: codes_deck(header, netlist, start, dump), starts)
+        comparator_run = pool.submit(run_with_start, folder, "comparator",
+                                     lambda start, dump: comparator_deck(header, netlist, levels, start, dump),
+                                     starts)
         codes_log = codes_run.result()
         comparator_log = comparator_run.result()
 
-    found = values(codes_log, r"(?:up|down)\d+")
-    if len(found) != 16:
-        raise TablesError(f"codes deck printed {len(found)} of 16 currents")
+    found = values(codes_log, r"(?:up|down)\d+|tap_(?:mid|high|low)")
+    if len(found) != 19:
+        raise TablesError(f"codes deck printed {len(found)} of 19 values")
     pull_up = by_code([found[f"up{slot}"] for slot in range(8)], vdd)
     pull_down = by_code([found[f"down{slot}"] for slot in range(8)], vdd)
     pcode, ncode = calibrated(pull_up, pull_down, rext)
 
-    bcal_log = ngspice(folder, "bcal", bcal_deck(header, netlist, rext, pcode, ncode))
-    nodes = values(bcal_log, r"(?:push|pull)\d+|tap_(?:mid|high|low)")
-    if len(nodes) != 67:
-        raise TablesError(f"bcal deck printed {len(nodes)} of 67 values")
+    if "comparator_failed" in comparator_log or "comparator_done" not in comparator_log:
+        raise TablesError(f"a comparator transient stopped early, see {folder / 'comparator.log'}")
+    figures = values(comparator_log, r"(?:offset|trim_step)_(?:mid|high|low)_mv")
+    if len(figures) != 2 * len(levels):
+        raise TablesError(f"comparator deck printed {len(figures)} of {2 * len(levels)} figures")
+    offset = {level: figures[f"offset_{level}_mv"] / 1000 for level in levels}
+    step = {level: figures[f"trim_step_{level}_mv"] / 1000 for level in levels}
 
-    offsets = values(comparator_log, r"(?:offset|trim_step)_(?:mid|high|low)_mv")
-    if len(offsets) != 6:
-        raise TablesError(f"comparator deck printed {len(offsets)} of 6 figures")
+    if borrowed is None:
+        bcal_log = ngspice(folder, "bcal", bcal_deck(header, netlist, rext, pcode, ncode))
+        nodes = values(bcal_log, r"(?:push|pull)\d+")
+        if len(nodes) != 64:
+            raise TablesError(f"bcal deck printed {len(nodes)} of 64 values")
+        push = [nodes[f"push{code}"] for code in range(32)]
+        pull = [nodes[f"pull{code}"] for code in range(32)]
+    else:
+        push, pull = borrowed["push_node_v"], borrowed["pull_node_v"]
+        offset.update(borrowed["comparator_offset_v"])
+        step.update(borrowed["comparator_trim_step_v"])
 
     tables = {
         "generator": GENERATOR,
@@ -229,15 +370,17 @@ def write(header, netlist, rext, folder, corner=None, workers=2):
         "rext_ohm": rext,
         "pull_up_ohm": pull_up,
         "pull_down_ohm": pull_down,
-        "push_node_v": [nodes[f"push{code}"] for code in range(32)],
-        "pull_node_v": [nodes[f"pull{code}"] for code in range(32)],
-        "tap_mid_v": nodes["tap_mid"],
-        "tap_high_v": nodes["tap_high"],
-        "tap_low_v": nodes["tap_low"],
-        "comparator_offset_v": {level: offsets[f"offset_{level}_mv"] / 1000 for level in LEVELS},
-        "comparator_trim_step_v": {level: offsets[f"trim_step_{level}_mv"] / 1000 for level in LEVELS},
+        "push_node_v": push,
+        "pull_node_v": pull,
+        "tap_mid_v": found["tap_mid"],
+        "tap_high_v": found["tap_high"],
+        "tap_low_v": found["tap_low"],
+        "comparator_offset_v": {level: offset[level] for level in LEVELS},
+        "comparator_trim_step_v": {level: step[level] for level in LEVELS},
         "replica_codes": {"pcode": pcode, "ncode": ncode},
     }
+    if boost_from is not None:
+        tables["boost_from"] = str(boost_from)
     for key, value in tables.items():
         if isinstance(value, list) and not all(math.isfinite(v) for v in value):
             raise TablesError(f"{key} holds a value that is not finite")

@@ -138,7 +138,6 @@ def driver_deck(header, netlist, vdd, pcode, ncode, state, nodeset=None):
         f"tx_driver output impedance, txp {state}, pcode {pcode}, ncode {ncode}",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'driver.sp'}",
     ]
     if nodeset:
         lines.append(f".include {nodeset}")
@@ -275,13 +274,37 @@ def unique_subcircuits(text):
 
 # Calibration of one seed
 
-def tables_for_seed(header, netlist, rext, folder):
+def driver_level():
+    """tx_driver as text, so that the seeds give each of its legs and predrivers their own draws."""
+    path = ROOT / "spice" / "driver.sp"
+    text = path.read_text()
+    if any(line.split()[:1] == [".include"] for line in text.splitlines()):
+        raise ZoutError(f"{path} includes another file, which the seeded netlist would not carry")
+    return text
+
+
+def nominal_tables(header):
+    """Committed nominal tables of the header's process corner, whose boost part the seeds borrow."""
+    import calibration_tables
+
+    try:
+        process = calibration_tables.corner_of(Path(header).read_text())[0]
+    except calibration_tables.TablesError as error:
+        raise ZoutError(str(error)) from None
+    path = ROOT / "tests" / "cases" / f"calibration_tables_{process}.json"
+    if not path.is_file():
+        raise ZoutError(f"{path} is missing")
+    return path
+
+
+def tables_for_seed(header, netlist, rext, folder, boost_from, starts):
     # imported here, so the measurement tests need neither the kit nor the calibration cells
     import calibration_tables
 
     # one simulator at a time, so that signoff's -j is the number of ngspice runs
     try:
-        return calibration_tables.write(header, netlist, rext, folder, workers=1)
+        return calibration_tables.write(header, netlist, rext, folder, workers=1, boost_from=boost_from,
+                                        starts=starts)
     except calibration_tables.TablesError as error:
         raise ZoutError(f"calibration tables in {folder}: {error}") from None
 
@@ -319,9 +342,12 @@ def main():
         rext = float(env["SIGNOFF_REXT"]) * (1 + float(env["SIGNOFF_REXTDEV"]))
         folder = Path(env["SIGNOFF_DIR"]).resolve()
         header = Path(env["SIGNOFF_HEADER"]).resolve()
-        netlist_text = unique_subcircuits(Path(env["SIGNOFF_NETLIST"]).read_text())
+        netlist_text = unique_subcircuits(Path(env["SIGNOFF_NETLIST"]).read_text() + driver_level())
+        boost_from = nominal_tables(header)
+        print(f"boost part of every seed's tables: {boost_from.relative_to(ROOT)}")
 
         starts = {}
+        table_starts = {}
         figures = {}
         for seed in SEEDS:
             seed_folder = folder / seed
@@ -329,7 +355,7 @@ def main():
             netlist = seed_folder / "cells.spice"
             netlist.write_text(mismatch.apply(netlist_text, seed, sigvt))
 
-            tables = tables_for_seed(header, netlist, rext, seed_folder / "tables")
+            tables = tables_for_seed(header, netlist, rext, seed_folder / "tables", boost_from, table_starts)
             codes = calibrate(seed_folder, tables)
             zouts = measure_driver(header, netlist, vdd, seed_folder, codes["pcode"], codes["ncode"], starts)
 

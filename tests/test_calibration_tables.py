@@ -87,3 +87,71 @@ def test_leakage_of_the_other_sign_is_kept():
     ohms = tables.by_code(currents, 0.7)
     assert ohms[3] == pytest.approx(0.35 / (3e-6 + 1e-8))
     assert ohms[0] == pytest.approx(0.35 / 1e-8)
+
+
+def test_start_values_keep_only_nets_inside_instances():
+    dump = (" vdd  vdd  vdd  xdut.dn_p  vdd  n.xdut.nn_inp#dint  vdd  inp  vdd  vdd#branch  vdd  xup.xa0.mid\n"
+            " 0.7  0.7  0.7  6.9e-01  0.7  0.1  0.7  0.35  0.7  -1e-6  0.7  2.5e-01\n")
+    assert tables.nodeset_lines(dump).splitlines() == [".nodeset v(xdut.dn_p)=0.69",
+                                                       ".nodeset v(xup.xa0.mid)=0.25"]
+
+
+@pytest.mark.parametrize("dump", ["", " vdd vdd\n 0.7\n", " vdd inp\n 0.7 0.35\n"])
+def test_bad_start_dump_fails(dump):
+    with pytest.raises(tables.TablesError):
+        tables.nodeset_lines(dump)
+
+
+def test_boost_part_is_taken_whole(tmp_path):
+    data = json.loads((CASES / "calibration_tables_tt.json").read_text())
+    path = tmp_path / "nominal.json"
+    path.write_text(json.dumps(data))
+    part = tables.boost_part(path)
+    assert part["push_node_v"] == data["push_node_v"] and part["pull_node_v"] == data["pull_node_v"]
+    assert set(part["comparator_offset_v"]) == {"high", "low"}
+    assert part["comparator_trim_step_v"]["low"] == data["comparator_trim_step_v"]["low"]
+    del data["pull_node_v"][3]
+    path.write_text(json.dumps(data))
+    with pytest.raises(tables.TablesError, match="pull_node_v"):
+        tables.boost_part(path)
+    path.write_text("{garbled")
+    with pytest.raises(tables.TablesError):
+        tables.boost_part(path)
+    with pytest.raises(tables.TablesError):
+        tables.boost_part(tmp_path / "missing.json")
+
+
+def test_comparator_deck_bisects_only_the_levels_asked_for():
+    deck = tables.comparator_deck("h.spice", "n.spice", levels=("mid",))
+    assert deck.count("alter vlevel dc = 0.5") == 1 and "alter vlevel dc = 0.82" not in deck
+    assert deck.count("tran 5p 1.1n") == 3
+    assert "offset_mid_mv" in deck and "offset_high_mv" not in deck
+    assert "comparator_failed" in deck
+    full = tables.comparator_deck("h.spice", "n.spice")
+    assert all(f"trim_step_{level}_mv" in full for level in ("mid", "high", "low"))
+    dump = tables.comparator_deck("h.spice", "n.spice", dump="op.txt")
+    assert "wrdata op.txt all" in dump and "tran" not in dump.split(".control")[1]
+
+
+def test_codes_deck_reads_the_taps_and_takes_a_start():
+    deck = tables.codes_deck("h.spice", "n.spice", start="start.inc")
+    assert ".include start.inc" in deck
+    assert all(f".meas tran tap_{tap}" in deck for tap in ("mid", "high", "low"))
+    assert ".control" not in deck
+
+
+@pytest.mark.parametrize("log, bad", [
+    ("No. of Data Rows : 234\noffset_mid_mv = 1.6\n", False),
+    ("Transient solution failed -\n", True),
+    ("No. of Data Rows : 0\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; initial timepoint\n", True),
+    ("Error: The operating point could not be simulated successfully.\n", True),
+    ("tran simulation(s) aborted\n", True),
+])
+def test_failed_runs_are_recognised(log, bad):
+    assert tables.failed(log) is bad
+
+
+def test_dump_decks_hold_no_other_analysis():
+    codes = tables.codes_deck("h.spice", "n.spice", dump="op.txt")
+    assert "wrdata op.txt all" in codes and ".tran" not in codes and ".meas" not in codes

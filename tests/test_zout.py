@@ -200,3 +200,25 @@ def test_different_copies_of_a_subcircuit_fail():
 def test_unterminated_subcircuit_fails():
     with pytest.raises(ZoutError, match="no .ends"):
         zout.unique_subcircuits(SEGMENT.replace(".ends sst_segment\n", ""))
+
+
+# Seeded netlist and borrowed boost part
+
+def test_driver_level_is_a_definition_without_includes():
+    text = zout.driver_level()
+    assert ".subckt tx_driver" in text and ".include" not in text
+
+
+def test_driver_deck_takes_the_driver_from_the_seeded_netlist():
+    deck = zout.driver_deck("h", "seeded.spice", VDD, 80, 80, "high")
+    includes = [line for line in deck.splitlines() if line.startswith(".include")]
+    assert includes == [".include h", ".include seeded.spice"]
+
+
+def test_nominal_tables_follow_the_process_of_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.include /pdk/models/ngspice/7nm_SS.pm\n.param vdd=0.665\n")
+    assert zout.nominal_tables(header).name == "calibration_tables_ss.json"
+    header.write_text("* nothing\n")
+    with pytest.raises(ZoutError):
+        zout.nominal_tables(header)
