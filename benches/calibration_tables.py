@@ -240,7 +240,9 @@ def comparator_deck(header, netlist, levels=LEVELS, start=None, dump=None):
     lines += circuit
     if dump:
         return "\n".join(lines + control(dump) + [".end"]) + "\n"
-    lines += [".control"]
+    # every vector the loop keeps is made before the first analysis, or it would belong to that plot
+    lines += [".control"] + [f"let {name} = 0" for name in
+                             ("lo", "hi", "mid", "n", "decision", "offset_16", "offset_12", "offset_20", "step")]
     for level in levels:
         lines += [f"alter vlevel dc = {LEVEL_FRACTION[level]}"]
         for trim in (16, 12, 20):

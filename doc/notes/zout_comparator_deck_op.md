@@ -2,14 +2,14 @@
 
 ## What failed
 
-The zout runs at tt (rextdev +1%) and ss (rextdev -1%) stopped at seed06 and seed08. In the comparator deck that benches/calibration_tables.py builds from the cal_comparator bench, one transient of the bisection could not find its initial operating point: dynamic gmin stepping, true gmin stepping and source stepping all failed, with "timestep too small; initial timepoint: trouble with node inp". The generator treats any ngspice error as a failed table, and the zout bench stops with it, as it must. Runs: build/zout/tt/spec/zout/tt_rextdev_0.01/seed06 and build/zout/ss/spec/zout/ss_rextdev_-0.01/seed08, schematic.
-
-The log still holds all five offsets of both seeds (for example 71.5 mV at the mid tap for the tt seed), but the generator writes stdout before stderr, so the log does not show which bisection point failed.
+The zout runs at tt (rextdev +1%) and ss (rextdev -1%) stopped at seed06 and seed08. In the comparator deck that benches/calibration_tables.py builds from the cal_comparator bench, one transient of the bisection could not find its initial operating point: dynamic gmin stepping, true gmin stepping and source stepping all failed, with "timestep too small; initial timepoint: trouble with node inp". The generator treated the ngspice error as a failed table, and the zout bench stopped with it, as it must. Runs: build/zout/tt/spec/zout/tt_rextdev_0.01/seed06 and build/zout/ss/spec/zout/ss_rextdev_-0.01/seed08, schematic.
 
 ## Cause
 
-Not found yet. The failing point is the initial operating point of a transient, with the comparator inputs fed from behavioural sources through 13k and 0.5 pF, so every step of the bisection starts from a fresh DC solution of the comparator with its strobe low.
+The same happened with the new comparator at tt on seed01 (run build/x/z1/tt_0.01/seed01/tables, comparator.log). Every transient of the bisection starts from a fresh operating point, which Newton looks for from zero volts on every node. At one input step (diff = -7.5 mV) that search ended with NaN on every node, ngspice printed "Transient solution failed" with no data rows and went on, and the next decision was read from an empty plot. A few steps later the operating point failed outright as above. Which step fails depends on the seed, because the search is chaotic from a cold start.
 
 ## Fix
 
-This belongs to the comparator deck of the table generator. A starting point that does not depend on the bisection step (a `.nodeset` from the first strobe, or `uic` with the reset state given by `.ic`) would avoid a fresh DC solution at every step. Until then, seed06 at tt and seed08 at ss cannot complete, and neither can any run of the zout bench that reaches them.
+The deck now starts from start values. Before the first seed the generator computes one operating point of the comparator circuit at trim 16 and VDD/2, and every later transient gets the node voltages inside the cell as `.nodeset` lines (never a net driven by a source, which makes the matrix singular). The start values only seed Newton, so they cannot change a decision. On the same seed the bisection then ran all 27 transients without a gmin step (build/x/z1/tt_0.01/seed01/tables/c2.log).
+
+A transient that still stops short of its end prints comparator_failed, and the generator also fails on "solution failed", "timestep too small" or an empty plot in the log. A lost operating point is therefore always an error of the zout bench, never a decision.
