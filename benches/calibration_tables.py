@@ -227,7 +227,9 @@ LEVEL_FRACTION = {"mid": 0.5, "high": 0.82, "low": 0.18}
 def comparator_deck(header, netlist, levels=LEVELS, start=None, dump=None):
     """Offset at trim 16 and trim step at each level, on the circuit of the cal_comparator bench.
 
-    The bisection runs nine strobes over +-120 mV (0.47 mV), one transient each. The comparator
+    The bisection runs nine strobes over -120 to +120.1 mV (0.47 mV), one transient each. No step
+    falls on exactly zero, where the operating point of some seeds fails on equal inputs even from
+    good start values (ff seed05 at trim 12, doc/notes/zout_comparator_deck_op.md). The comparator
     decides 1 when diff + offset > 0, so the offset is minus the diff where the decision flips.
     The step comes from the offsets at trims 12 and 20. A transient that stops short of its end
     prints comparator_failed, so a lost operating point can never pass as a decision.
@@ -246,7 +248,7 @@ def comparator_deck(header, netlist, levels=LEVELS, start=None, dump=None):
     for level in levels:
         lines += [f"alter vlevel dc = {LEVEL_FRACTION[level]}"]
         for trim in (16, 12, 20):
-            lines += [f"alter vtrim dc = {trim}", "let lo = -0.12", "let hi = 0.12", "let n = 0",
+            lines += [f"alter vtrim dc = {trim}", "let lo = -0.12", "let hi = 0.1201", "let n = 0",
                       "while n < 9",
                       "  let mid = (lo + hi) / 2",
                       "  alter vdiff dc = $&mid",

@@ -155,3 +155,17 @@ def test_failed_runs_are_recognised(log, bad):
 def test_dump_decks_hold_no_other_analysis():
     codes = tables.codes_deck("h.spice", "n.spice", dump="op.txt")
     assert "wrdata op.txt all" in codes and ".tran" not in codes and ".meas" not in codes
+
+
+def test_comparator_bisection_never_lands_on_zero():
+    deck = tables.comparator_deck("h.spice", "n.spice", levels=("mid",))
+    lo = float(deck.split("let lo = -")[1].split()[0]) * -1
+    hi = float(deck.split("alter vtrim dc = 16")[1].split("let hi = ")[1].split()[0])
+    assert lo < 0 < hi
+    points = []
+    for _ in range(9):
+        mid = (lo + hi) / 2
+        points.append(mid)
+        lo, hi = (lo, mid) if len(points) % 2 else (mid, hi)
+    assert min(abs(point) for point in points) > 1e-5
+    assert lo > -0.121 and hi < 0.121
