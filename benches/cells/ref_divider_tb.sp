@@ -6,14 +6,16 @@ vsupply_off vdd vdd_off 0
 
 * cal_en from a logic output, high for the whole run
 ven en_src 0 {vdd}
-ren en_src cal_en 1k
+ren en_src cal_en {1k*rscale}
+cw_cal_en cal_en 0 {cwire*wirescale*cscale}
 
 xdiv vdd_div 0 cal_en tap_high tap_mid tap_low ref_divider
 xoff vdd_off 0 0 off_high off_mid off_low ref_divider
 
 * both peak taps against the mid tap, as in the high and low trims, strobed every 4 ns
 vclk clk_src 0 pulse(0 {vdd} 1n 20p 20p 2n 4n)
-rclk clk_src clk 1k
+rclk clk_src clk {1k*rscale}
+cw_clk clk 0 {cwire*wirescale*cscale}
 xcmp_high vdd 0 tap_high tap_mid clk 0 0 0 0 vdd out_high cal_comparator
 xcmp_low vdd 0 tap_low tap_mid clk 0 0 0 0 vdd out_low cal_comparator
 

@@ -11,13 +11,29 @@ bcode code 0 v=max(0,floor(time/window)-1+min(1,(time-window*floor(time/window))
 .func lit(n,k) {floor(n/pow(2,k))-2*floor(n/pow(2,k+1))}
 .func step(a,b,f) {a*b+a*(1-b)*(1-min(1,5*f))+(1-a)*b*max(0,5*f-4)}
 .func bit(k) {vdd*step(lit(floor(v(code)),k),lit(floor(v(code))+1,k),v(code)-floor(v(code)))}
-bcode0 c0 0 v={bit(0)}
-bcode1 c1 0 v={bit(1)}
-bcode2 c2 0 v={bit(2)}
-bcode3 c3 0 v={bit(3)}
-bcode4 c4 0 v={bit(4)}
-bcode5 c5 0 v={bit(5)}
-bcode6 c6 0 v={bit(6)}
+bcode0 c0_src 0 v={bit(0)}
+bcode1 c1_src 0 v={bit(1)}
+bcode2 c2_src 0 v={bit(2)}
+bcode3 c3_src 0 v={bit(3)}
+bcode4 c4_src 0 v={bit(4)}
+bcode5 c5_src 0 v={bit(5)}
+bcode6 c6_src 0 v={bit(6)}
+
+* each code bit through the output impedance and wire of a logic driver
+rcode0 c0_src c0 {1k*rscale}
+cw_c0 c0 0 {cwire*wirescale*cscale}
+rcode1 c1_src c1 {1k*rscale}
+cw_c1 c1 0 {cwire*wirescale*cscale}
+rcode2 c2_src c2 {1k*rscale}
+cw_c2 c2 0 {cwire*wirescale*cscale}
+rcode3 c3_src c3 {1k*rscale}
+cw_c3 c3 0 {cwire*wirescale*cscale}
+rcode4 c4_src c4 {1k*rscale}
+cw_c4 c4 0 {cwire*wirescale*cscale}
+rcode5 c5_src c5 {1k*rscale}
+cw_c5 c5 0 {cwire*wirescale*cscale}
+rcode6 c6_src c6 {1k*rscale}
+cw_c6 c6 0 {cwire*wirescale*cscale}
 
 * pull-up set R of step 1, its rext pin held at VDD/2
 xup vdd 0 vdd vdd 0 0 c0 c1 c2 c3 c4 c5 c6 0 0 0 0 0 0 0
