@@ -2,7 +2,7 @@ v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
 V {}
-S {.param c0n=0.7f c0p=0.31f}
+S {.param c0n=0.78f c0p=0.33f}
 E {}
 C {devices/iopin.sym} -900 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -900 -580 0 0 {name=p2 lab=vss}
@@ -36,13 +36,13 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=l10 lab=cmp_clk}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l12 lab=vss}
 T {4 fins: about 40 uA at mid-rail inputs} 60 490 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 400 400 0 0 {name=Nn_inp model=nmos_lvt nfin=8}
+C {prim/nfet.sym} 400 400 0 0 {name=Nn_inp model=nmos_lvt nfin=6}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l13 lab=dn_p}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l14 lab=inp}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l15 lab=n_tail}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l16 lab=vss}
-T {8 fins lvt: conducts down to 0.3 V at ss} 460 390 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 800 400 0 0 {name=Nn_inn model=nmos_lvt nfin=8}
+T {6 fins lvt: conducts down to 0.3 V at ss, and its higher I/gm keeps the mid trim step above 4.5 mV at ss and 0 C} 460 390 0 0 0.2 0.2 {}
+C {prim/nfet.sym} 800 400 0 0 {name=Nn_inn model=nmos_lvt nfin=6}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l17 lab=dn_n}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l18 lab=inn}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l19 lab=n_tail}
@@ -59,13 +59,6 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l25 lab=dn_n}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l26 lab=cmp_clk}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l28 lab=vdd}
-C {prim/cap.sym} 1200 400 0 0 {name=Cint_dn_p value=0.5f}
-C {devices/lab_pin.sym} 1200 370 0 1 {name=l29 lab=dn_p}
-C {devices/lab_pin.sym} 1200 430 0 1 {name=l30 lab=vss}
-T {0.5f: the trim caps must be most of the node, or the mid step falls below 4.2 mV} 1240 390 0 0 0.2 0.2 {}
-C {prim/cap.sym} 1300 400 0 0 {name=Cint_dn_n value=0.5f}
-C {devices/lab_pin.sym} 1300 370 0 1 {name=l31 lab=dn_n}
-C {devices/lab_pin.sym} 1300 430 0 1 {name=l32 lab=vss}
 T {PMOS input stage, reset low while cmp_clk is low} 0 700 0 0 0.3 0.3 {}
 C {prim/pfet.sym} 0 900 0 0 {name=Np_tail model=pmos_rvt nfin=8}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l33 lab=p_tail}
@@ -95,11 +88,11 @@ C {devices/lab_pin.sym} 820 1070 0 1 {name=l49 lab=dp_n}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l50 lab=clk_b}
 C {devices/lab_pin.sym} 820 1130 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 820 1100 0 1 {name=l52 lab=vss}
-C {prim/cap.sym} 1200 1000 0 0 {name=Cint_dp_p value=7.7f}
-T {7.7f: sets the low-tap step near 5 mV with c0p} 1240 990 0 0 0.2 0.2 {}
+C {prim/cap.sym} 1200 1000 0 0 {name=Cint_dp_p value=6f}
+T {6f: with c0p, keeps the low-tap step above 4.5 mV at ss and 0 C} 1240 990 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 970 0 1 {name=l53 lab=dp_p}
 C {devices/lab_pin.sym} 1200 1030 0 1 {name=l54 lab=vss}
-C {prim/cap.sym} 1300 1000 0 0 {name=Cint_dp_n value=7.7f}
+C {prim/cap.sym} 1300 1000 0 0 {name=Cint_dp_n value=6f}
 C {devices/lab_pin.sym} 1300 970 0 1 {name=l55 lab=dp_n}
 C {devices/lab_pin.sym} 1300 1030 0 1 {name=l56 lab=vss}
 C {prim/pfet.sym} 1600 900 0 0 {name=Ndpb_p_up model=pmos_rvt nfin=1}
@@ -227,7 +220,7 @@ C {devices/lab_pin.sym} 520 2430 0 1 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 520 2400 0 1 {name=l148 lab=vss}
 T {offset trim: bit k puts 2^k C0 on the inp side of both stages, or on the inn side when clear} 0 2900 0 0 0.3 0.3 {}
 T {C0 on the inn side of both stages puts the zero at code 16. PMOS switches on the dn nodes, which sit near VDD.} 0 2860 0 0 0.2 0.2 {}
-T {Each stage has its own C0 (c0n 0.7f, c0p 0.31f), because the NMOS stage sets the mid and high steps and the PMOS stage the low one.} 0 2830 0 0 0.2 0.2 {}
+T {Each stage has its own C0 (c0n 0.78f, c0p 0.33f), because the NMOS stage sets the mid and high steps and the PMOS stage the low one.} 0 2830 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 0 3000 0 0 {name=Ntrim_b0_up model=pmos_rvt nfin=1}
 C {devices/lab_pin.sym} 20 2970 0 1 {name=l149 lab=trim_b0}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l150 lab=cmp_trim0}

@@ -34,7 +34,8 @@ Nload_down out_b out 0 0 nmos_rvt l=20n nfin=2 asej={7.29e-16*2} adej={7.29e-16*
 cw_out out 0 {cwire*wirescale*cscale}
 cw_out_b out_b 0 {cwire*wirescale*cscale}
 
-* Bisection on diff, 9 steps over +-120 mV (0.47 mV), one strobe a step. The comparator
+* Bisection on diff, 9 steps from -120 to +120.1 mV (0.47 mV), one strobe a step. No step lands on
+* exactly zero, where the operating point fails on some circuits. The comparator
 * decides 1 when diff + offset > 0, so the offset is minus the diff where the decision flips.
 .control
 let lo = 0
@@ -53,7 +54,7 @@ foreach level 0.5 0.82 0.18
   foreach trim 16 12 20
     alter vtrim dc = $trim
     let lo = -0.12
-    let hi = 0.12
+    let hi = 0.1201
     let n = 0
     while n < 9
       let mid = (lo + hi) / 2
@@ -117,7 +118,7 @@ alter vtrim dc = 16
 foreach level 0.85 0.15
   alter vlevel dc = $level
   let lo = -0.12
-  let hi = 0.12
+  let hi = 0.1201
   let n = 0
   while n < 9
     let mid = (lo + hi) / 2
