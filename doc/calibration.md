@@ -23,7 +23,9 @@ In step 1 the node rises with pcode, so the comparator reads 1 once the pull-up 
 
 ## zcal_replica
 
-Each replica set is 1/16 of one pad's legs, built from sst_segment instances so that it follows the driver's leg as that cell changes. A driver group g holds 14·2^g half-slices, so a replica group holds 14·2^g/16 of them, split like the driver's into data (8), held-high (3) and held-low (3) parts. At the right code a set is about 800 ohm, 16 times the 50 ohm pad. The three lowest groups hold fractions of a half-slice (units 0.1875 to 3.5), which the simulator takes as fractional fins and resistors scaled together.
+Each replica set is 1/16 of one pad's legs, built from sst_segment instances so that it follows the driver's leg as that cell changes. A driver group g holds 14·2^g half-slices, so a replica group holds 14·2^g/16 of them, split like the driver's into data (8), held-high (3) and held-low (3) parts. At the right code a set is about 800 ohm, 16 times the 50 ohm pad.
+
+The lower groups would need fractions of a half-slice (0.1875 to 3.5 units), which a layout cannot draw. Each of those 20 legs has whole fins instead, 1 fin below 1.5 units, 2 fins at 1.5 and 1.75 units and 4 fins at 3.5 units, and a longer resistor makes up the rest, so that at tt the leg is exactly its units times a unit leg (58.2k pull-up and 56.5k pull-down, of which 51.5k is the resistor). Those legs use the symbol prim/sst_segment_fins.sym, where units sets only the resistor. Because the transistor is at most 11% of a unit leg, the split holds over corners. Against the fractional legs, in the codes deck at tt, ss and ff, every code from 64 to 127 moved by under 0.06%, the largest step stayed 1.70%, and the calibrated codes stayed 83/81 and 99/95 (ff moved from 70/68 to 70/69, where two pull-down codes lie within 0.03% of the same distance). Runs: build/x/fins, schematic.
 
 The cell holds three sets on two nodes.
 
@@ -49,17 +51,17 @@ zcal_replica_tb sweeps the code from 0 to 127 in one transient, 100 ps a code, w
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Pull-up at code 81 (ohm) | 815.8 | 962.2 | 687.7 |
-| Pull-up at code 127 (ohm) | 520.3 | 613.8 | 438.6 |
-| Pull-down at code 81 (ohm) | 803.5 | 935.1 | 681.0 |
-| First pull-up code at or below 800 ohm | 83 | 98 | 70 |
-| First pull-down code at or below 800 ohm | 82 | 95 | 69 |
-| Code at which rext passes the mid tap | 83 | 98 | 70 |
-| rext node at code 81 (V) | 0.3457 | 0.3010 | 0.3948 |
-| The same from the ideal divider of rext and the pull-up (V) | 0.3466 | 0.3019 | 0.3953 |
-| CPU (s) | 276 | 330 | 330 |
+| Pull-up at code 81 (ohm) | 818.3 | 972.6 | 687.3 |
+| Pull-up at code 127 (ohm) | 522.0 | 620.7 | 438.4 |
+| Pull-down at code 81 (ohm) | 796.9 | 933.5 | 674.9 |
+| First pull-up code at or below 800 ohm | 83 | 99 | 70 |
+| First pull-down code at or below 800 ohm | 81 | 95 | 69 |
+| Code at which rext passes the mid tap | 83 | 99 | 70 |
+| rext node at code 81 (V) | 0.3455 | 0.2997 | 0.3948 |
+| The same from the ideal divider of rext and the pull-up (V) | 0.3460 | 0.3001 | 0.3953 |
+| CPU (s) | 161 | 133 | 183 |
 
-Runs: build/cal/zcal_final_tt, zcal_final_ss and zcal_final_ff. The codes match the driver's own sweep in doc/driver_codes.md (83/81 at tt, 98/95 at ss, 70/69 at ff) within one step. A value read at the end of its 100 ps window is still up to 0.5% short of the operating point. At tt an operating point gives 819.4 ohm for the pull-up at code 81 and 803.3 ohm for the pull-down (build/cal/tables_tt_nominal/opcheck.sp), so the tables below are built from currents held for 400 ps instead.
+Runs: build/crossed/zcal_replica_tb_tt, _ss and _ff, with the whole-fin legs and the code bits through 1k and a wire each. The codes match the driver's own sweep in doc/driver_codes.md (83/81 at tt, 98/95 at ss, 70/69 at ff) within one step. A value read at the end of its 100 ps window is still up to 0.5% short of the operating point. At tt an operating point gave 819.4 ohm for the pull-up at code 81 and 803.3 ohm for the pull-down with the fractional legs (build/cal/tables_tt_nominal/opcheck.sp), so the tables below are built from currents held for 400 ps instead.
 
 ## ref_divider
 
@@ -75,23 +77,25 @@ ref_divider_tb loads the taps with two comparators that strobe every 4 ns, one o
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tap_high / VDD | 0.81996 | 0.81844 | 0.82061 |
-| tap_mid / VDD | 0.49993 | 0.49952 | 0.50013 |
-| tap_low / VDD | 0.17988 | 0.18061 | 0.17961 |
-| Largest strobe kick on a tap (mV) | 0.39 | 0.28 | 0.62 |
+| tap_high / VDD | 0.81997 | 0.81844 | 0.82062 |
+| tap_mid / VDD | 0.49994 | 0.49952 | 0.50013 |
+| tap_low / VDD | 0.17988 | 0.18061 | 0.17962 |
+| Largest strobe kick on a tap (mV) | 0.40 | 0.29 | 0.63 |
 | Current while calibrating (uA) | 8.75 | 7.21 | 10.83 |
 | Current with cal_en low (nA) | 4.5 | 8.8 | 4.5 |
-| Lowest cmp_out of the comparator on the high tap, after its first strobe (V) | 0.6999 | 0.6649 | 0.7349 |
-| Highest cmp_out of the comparator on the low tap, after its first strobe (V) | 0.0002 | 0.0001 | 0.0003 |
-| CPU (s) | 25 | 24 | 27 |
+| Lowest cmp_out of the comparator on the high tap, after its first strobe (V) | 0.6998 | 0.6649 | 0.7347 |
+| Highest cmp_out of the comparator on the low tap, after its first strobe (V) | 0.0001 | 0.0001 | 0.0001 |
+| CPU (s) | 13 | 12 | 12 |
 
-Runs: build/cal/div_final_tt, div_final_ss and div_final_ff. The two cmp_out rows show that the comparator's output stays at its rail through four strobes and their resets. At ss and ff the header and footer do not scale with rscale, so the peak taps move by up to 1 mV from their ratio.
+Runs: build/crossed/ref_divider_tb_tt, _ss and _ff, with cal_en and the strobe through 1k and a wire each. The two cmp_out rows show that the comparator's output stays at its rail through four strobes and their resets. At ss and ff the header and footer do not scale with rscale, so the peak taps move by up to 1 mV from their ratio, and by 2.3 mV at ss with the passives at 0.85 (doc/crossed_corners.md).
 
 ## cal_comparator
 
-The comparator is a double-tail StrongARM with two input stages. The NMOS stage integrates down from VDD and the PMOS stage integrates up from ground, both while cmp_clk is high. Each latch output is held low by two devices in series, one driven by each stage, so the output whose hold lets go first wins. Near the top rail only the NMOS pair conducts and near the bottom only the PMOS pair, and either one alone still releases the latch, which is how the cell decides from 0.15 VDD to 0.85 VDD. An SR latch keeps the decision while the stages reset, so cmp_out is static between strobes.
+The comparator is a double-tail StrongARM with two input stages. The NMOS stage integrates down from VDD and the PMOS stage integrates up from ground, both while cmp_clk is high. Each latch output is held low by two 8-fin devices in series, one driven by each stage, so the output whose hold lets go first wins. Near the top rail only the NMOS pair conducts and near the bottom only the PMOS pair, and either one alone still releases the latch, which is how the cell decides from 0.15 VDD to 0.85 VDD. An SR latch keeps the decision while the stages reset, so cmp_out is static between strobes.
 
-The trim puts binary-weighted capacitors on the integrating nodes. Bit k adds 2^k·C0 (C0 = 0.6 fF) to the inp side of both stages when set and to the inn side when clear, and one more C0 sits on the inn side, so code 16 balances the two sides. A higher code slows the inp side and lowers the comparator's effective input, so the offset falls by one trim step per code. The step is larger at the peak taps, where only one stage integrates.
+The hold devices are much stronger than the latch's cross-coupled pull-ups, so neither output rises before a stage has let go. With 2-fin holds the pull-ups' mismatch decided the race, and the seeds put the offset at 60 to 120 mV (doc/notes/zout_comparator_offset.md). Now the offset is essentially that of the input pairs.
+
+The trim puts binary-weighted capacitors on the integrating nodes. Bit k adds 2^k C0 to the inp side of both stages when set and to the inn side when clear, and one more C0 sits on the inn side, so code 16 balances the two sides. The NMOS stage has its own unit (c0n, 0.78 fF) and decides at VDD/2 and the high tap, and the PMOS stage has c0p (0.33 fF) and decides at the low tap. A higher code lowers the comparator's effective input, so the offset falls by one trim step per code. The step scales with the input pair's I/gm, which is lowest at ss and 0 °C. The NMOS pair therefore has 6 fins and its integrating node no fixed capacitor, so that the step stays above 4.5 mV there (doc/notes/comparator_trim_cold.md).
 
 | Port | Direction | Use |
 |---|---|---|
@@ -101,20 +105,41 @@ The trim puts binary-weighted capacitors on the integrating nodes. Bit k adds 2^
 | cmp_trim0 to cmp_trim4 | in | offset trim, 16 is the zero |
 | cmp_out | out | 1 when inp is above inn, held until the next strobe |
 
-cal_comparator_tb drives the inputs through the tap impedance (13k and 0.5 pF), strobes once per run with 20 ps edges, and finds the input-referred offset by a 9-step bisection over ±120 mV (0.47 mV). It finds the offset at trim 16 and the trim step from codes 12 and 20 at the three tap levels, and the offset alone at 0.15 and 0.85 of VDD. The figures are nominal. Mismatch seeds come from benches/mismatch.py.
+cal_comparator_tb drives the inputs through the tap impedance (13k and 0.5 pF), strobes once per run with 20 ps edges, and finds the input-referred offset by a 9-step bisection from -120 to +120.1 mV (0.47 mV). No step falls on exactly zero, where the operating point failed at tt. It finds the offset at trim 16 and the trim step from codes 12 and 20 at VDD/2 and at both peak taps, the offset alone at 0.15 and 0.85 of VDD, and the decision time from the strobe edge to the latch outputs half a supply apart, at 4 mV past the threshold. The figures are nominal.
 
-| Figure (mV) | tt | ss | ff |
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| Offset at VDD/2 | 1.64 | 3.52 | 2.11 |
-| Offset at the high tap | 3.05 | 2.58 | 3.05 |
-| Offset at the low tap | 3.05 | 3.98 | 2.58 |
-| Offset at 0.85 VDD | 3.05 | 6.80 | 3.05 |
-| Offset at 0.15 VDD | 3.05 | 3.52 | 2.58 |
-| Trim step at VDD/2 | 3.28 | 3.28 | 3.22 |
-| Trim step at the high tap | 5.33 | 5.51 | 5.39 |
-| Trim step at the low tap | 6.39 | 7.68 | 5.68 |
+| Offset at VDD/2 (mV) | 2.06 | 2.06 | 1.59 |
+| Offset at the high tap (mV) | 3.94 | 4.41 | 3.47 |
+| Offset at the low tap (mV) | 4.41 | 4.87 | 4.41 |
+| Offset at 0.85 VDD (mV) | 3.94 | 4.87 | 3.47 |
+| Offset at 0.15 VDD (mV) | 4.87 | 5.34 | 4.87 |
+| Trim step at VDD/2 (mV) | 5.63 | 5.92 | 5.69 |
+| Trim step at the high tap (mV) | 10.08 | 10.43 | 10.32 |
+| Trim step at the low tap (mV) | 5.74 | 6.39 | 5.98 |
+| Decision time at VDD/2 (ps) | 214 | 314 | 143 |
+| Decision time at the high tap (ps) | 74 | 111 | 53 |
+| Decision time at the low tap (ps) | 125 | 192 | 86 |
+| CPU (s) | 38 | 43 | 50 |
 
-Runs: build/cal/cmp_tt, cal_ss and cal_ff, about 65 CPU s at tt. At VDD/2 the trim covers ±52 mV in steps of 3.3 mV, so half a step (1.6 mV) is 0.9% of impedance at the replica's 1.75 mV per percent. At the peak taps it covers ±85 to ±120 mV.
+Runs: build/crossed/cal_comparator_tb_tt, _ss and _ff (`signoff sim signoff/toggletx.toml cal_comparator_tb --corner C`). The slowest decision, 359 ps at ss and 0 °C, is far inside the eight word clocks that the logic gives a strobe.
+
+The trim reaches 15 steps above zero and 16 below, at least 84 mV at VDD/2 and 86 mV at the low tap at the locked corners and 71 mV at ss and 0 °C. A search locks on either of the two codes that straddle the offset, so up to one step of offset remains: 5.9 mV at VDD/2 (3.4% of impedance at 1.75 mV per percent) and 10.4 mV at the high tap. The ten mismatch seeds at tt, at all three levels (trim 16, run build/cal/seeds/tt, 367 CPU s, schematic):
+
+| Seed | Offset at VDD/2 (mV) | Offset at the high tap (mV) | Offset at the low tap (mV) | Steps at VDD/2, high, low (mV) |
+|---|---|---|---|---|
+| seed01 | 12.8 | 15.7 | 20.8 | 4.69, 10.43, 5.80 |
+| seed02 | -1.7 | 0.2 | 2.1 | 5.92, 10.73, 5.45 |
+| seed03 | -9.2 | -9.2 | 6.7 | 5.28, 9.79, 5.98 |
+| seed04 | 24.1 | 27.4 | 45.7 | 5.10, 9.73, 6.45 |
+| seed05 | -21.4 | -32.6 | 32.1 | 5.16, 9.61, 5.28 |
+| seed06 | 66.3 | 69.6 | 43.8 | 5.63, 10.32, 5.69 |
+| seed07 | 13.8 | 16.6 | 15.2 | 5.16, 9.91, 6.04 |
+| seed08 | -19.5 | -18.1 | -27.5 | 4.87, 9.91, 5.98 |
+| seed09 | 2.5 | 4.9 | 35.4 | 5.92, 9.97, 6.04 |
+| seed10 | 12.4 | 17.5 | -16.2 | 5.39, 10.90, 5.63 |
+
+The largest offset, 66.3 mV at VDD/2 on seed06, needs 11.8 of the 15 codes above zero. The rms over the seeds is 25.3, 28.1 and 28.3 mV at the three levels, so 3 sigma at VDD/2 (76 mV) is inside the reach at tt (80 mV for the seeds' mean step of 5.3 mV) but not at ss and 0 °C (71 mV). Ten seeds estimate a sigma only to about ±25%.
 
 ## boost_bias
 
@@ -147,37 +172,42 @@ Runs: build/cal/bias_tt, bias_ss and bias_ff.
 
 ## Calibration tables
 
-benches/calibration_tables.py writes the tables that the logic bench and the model read (the interface is in the architecture's section on calibration). It runs three decks at one corner: a transient code sweep of set R and set B with their pins held at VDD/2, a transient sweep of the bias code with the push and pull copies at the corner's calibrated codes, and the comparator bisection of cal_comparator_tb. The calibrated codes are those where the searches settle, the pull-up nearest rext and the pull-down nearest that pull-up. They are written under `replica_codes`, a key beyond the interface, because the push and pull tables hold only at those codes.
+benches/calibration_tables.py writes the tables that the logic bench and the model read (the interface is in the architecture's section on calibration). It runs three decks at one corner: a transient code sweep of set R and set B with their pins held at VDD/2, which also reads the three taps, a transient sweep of the bias code with the push and pull copies at the corner's calibrated codes, and a bisection of the comparator on the circuit of cal_comparator_tb at the three levels. The calibrated codes are those where the searches settle, the pull-up nearest rext and the pull-down nearest that pull-up. They are written under `replica_codes`, a key beyond the interface, because the push and pull tables hold only at those codes.
+
+Each deck starts from the node voltages of an operating point found once beforehand, given as `.nodeset`. From a cold start the replica's operating point took about a thousand Newton iterations, and the comparator's sometimes ended in NaN (doc/notes/zout_comparator_deck_op.md). A transient that stops early fails the run.
 
 It runs as a command bench under signoff (`write_tables(env, folder)` or `write(header, netlist, rext, folder)` from other benches), or standalone at a corner of the limits:
 
     python3 benches/calibration_tables.py --corner tt --out tests/cases/calibration_tables_tt.json
 
-`--seed seed03` applies that mismatch seed first. The committed tables tests/cases/calibration_tables_tt.json, _ss.json and _ff.json are nominal.
+`--seed seed03` applies that mismatch seed first. The committed tables tests/cases/calibration_tables_tt.json, _ss.json and _ff.json are nominal. The zout bench calls `write` with `boost_from`, which skips the bias sweep and the comparator at the peak taps and takes those parts from another table (doc/zout.md).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Calibrated pcode / ncode | 83 / 81 | 98 / 95 | 70 / 69 |
-| Pull-up and pull-down at those codes (ohm) | 799.8 / 803.2 | 798.4 / 797.4 | 797.3 / 797.9 |
-| First bcal_p whose push node reaches the high tap | 6 | 13 | 3 |
+| Calibrated pcode / ncode | 83 / 81 | 99 / 95 | 70 / 69 |
+| Pull-up and pull-down at those codes (ohm) | 801.1 / 797.1 | 797.2 / 795.4 | 798.0 / 792.3 |
+| First bcal_p whose push node reaches the high tap | 7 | 13 | 3 |
 | First bcal_n whose pull node reaches the low tap | 6 | 14 | 2 |
-| Push node at bcal_p 0 and 31, against the high tap (V) | 0.548, 0.615 (0.574) | 0.512, 0.563 (0.544) | 0.591, 0.663 (0.603) |
-| Pull node at bcal_n 0 and 31, against the low tap (V) | 0.153, 0.084 (0.126) | 0.157, 0.100 (0.120) | 0.140, 0.072 (0.132) |
-| CPU (s) | 316 | 325 | 341 |
+| Push node at bcal_p 0 and 31, against the high tap (V) | 0.547, 0.614 (0.574) | 0.511, 0.563 (0.544) | 0.590, 0.662 (0.603) |
+| Pull node at bcal_n 0 and 31, against the low tap (V) | 0.151, 0.083 (0.126) | 0.157, 0.100 (0.120) | 0.139, 0.072 (0.132) |
+| Comparator offset at VDD/2, high and low tap (mV) | 1.64, 3.05, 3.98 | 2.11, 3.98, 3.98 | 1.64, 3.05, 3.98 |
+| Comparator trim step at VDD/2, high and low tap (mV) | 4.98, 8.14, 4.92 | 5.63, 8.50, 5.45 | 4.98, 8.26, 5.10 |
+| CPU (s) | 242 | 238 | 236 |
 
-Runs: build/cal/tables_tt_nominal, tables_ss_nominal and tables_ff_nominal, one ngspice run at a time. The bias sweep takes about three quarters of the CPU time. The group sum was checked against operating points at tt (build/cal/tables_tt_nominal/opcheck.sp): 829.7 against 829.7 ohm at code 80 and 799.8 against 799.7 ohm at code 83.
+Runs: build/cal/tables_tt_nominal, tables_ss_nominal and tables_ff_nominal, one ngspice run at a time, with the whole-fin replica and the 8-fin comparator holds. The bias sweep takes about two thirds of the CPU time. Earlier, the group sum was checked against operating points at tt (build/cal/tables_tt_nominal/opcheck.sp): 829.7 against 829.7 ohm at code 80 and 799.8 against 799.7 ohm at code 83.
 
 The bcal codes come from DC at the replica, so they are lower than the 15/13 that the boost bench found for 7 dB at the UI centre, where the main path has not settled (design review R4).
 
 ## Mismatch seeds
 
-ASAP7 has no mismatch models, so benches/mismatch.py sets `delvtrand` on every transistor instance (names starting with N) from a Gaussian with the corner's sigvt (15 mV). It takes a netlist and a seed name (seed01 to seed10 in `mismatch.SEEDS`), and the nominal run leaves the netlist unchanged. Each draw depends only on the seed name, the enclosing subcircuit and the device name, so a device keeps its offset when other cells change. Every instance of one subcircuit shares the draws of its definition, which is exact for the cells that the calibration depends on (cal_comparator, ref_divider and boost_bias appear once) and makes the replica legs of one group move together.
+ASAP7 has no mismatch models, so benches/mismatch.py sets `delvtrand` on every transistor instance (names starting with N) from a Gaussian with the corner's sigvt (15 mV). It takes a netlist and a seed name (seed01 to seed10 in `mismatch.SEEDS`), and the nominal run leaves the netlist unchanged.
+
+Every instance draws its own offsets. A draw depends on the seed name, the device name and the instance path, counted from the nearest definition that the netlist reaches once. A definition reached by more than one path gets a copy for each instance, named after its path (for example sst_segment__zcal_replica__xa_data0, whose devices draw under zcal_replica/xa_data0). A cell that is reached once keeps its name and its draws wherever it sits, so cal_comparator has the same offsets alone on its bench, in the tables and in the slice. Instances in the deck itself, outside the netlist, share their definition's draws, which is right for the two zcal_replica copies of the codes deck because they stand for the same replica. The model bench gives each leaf instance its own copy before the draw, and those copies, reached once, keep the draws they had.
 
     python3 benches/mismatch.py build/cells/cal_comparator.spice --seed seed03 --sigvt 0.015 -o seeded.spice
 
 ## Open points
 
 - spice/tx_analog.sp includes spice/calibration.sp itself, so a bench that includes tx_analog.sp by its path needs only the three cells in its netlist. A bench that copies the text of tx_analog.sp into a deck of its own must carry calibration.sp along, and every instance of tx_analog needs the calibration ports.
-- The low groups of the replica use fractional units. A layout needs whole half-slices there, for example by scaling the replica of groups 0 to 2 from a longer leg resistor.
-- One table run costs 320 to 400 CPU s, most of it in the bias sweep. The zout bench over ten seeds will need a cheaper bias table or fewer seeds. The search branch carries only 1.5 pF, so a 3 ns window per code moved the tt push and pull tables by under 0.5 mV at a third of the bias sweep's cost (build/cal/bcal3).
+- A whole table run costs 190 to 240 CPU s, most of it in the bias sweep. The search branch carries only 1.5 pF, so a 3 ns window per code moved the tt push and pull tables by under 0.5 mV at a third of the bias sweep's cost (build/cal/bcal3).
 - The bcal DAC is not centred. Its reach runs from 0.8 to 1.3 times the current that the high tap asks for at tt, and at ff the target sits at code 2 or 3 of 31, so a seed with a strong replica at ff can pin the search at code 0. Raising the DAC's base resistor would move the typical code toward the middle.

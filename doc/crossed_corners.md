@@ -129,3 +129,78 @@ Every figure stays inside the locked span. The kit cells are far more sensitive 
 ## What these runs do not show
 
 The 8:4 handoff margins and the quadrature skew are lane and mismatch figures, and no lane was run at a crossing (about 700 CPU s each). Every delay that sets the handoff (ser16to8 launch, mux clock to q and d0 to q, rz_flop setup and hold, clkbuf delay) lies inside its locked span at every crossing, so we expect the lane's handoff margins there to lie between its ss and ff figures. sr_latch_tb loads the latch with predriver as built in the tree at the time of the run. The CPU figures are ngspice's analysis times, with two runs at a time on a busy 8-core machine. The 35 runs of the five block benches took 1,315 CPU s in all, and the seven of ser16to8 3,325 CPU s.
+
+## Calibration cells
+
+We ran the three calibration benches once at the same four crossings, outside CI, with the cells as committed (the 8-fin holds and resized trim of cal_comparator, the whole-fin replica legs). The runs are `signoff sim signoff/toggletx.toml BENCH --corner C --at ... --out build/crossed/NAME`, one bench at a time with one other run beside it, and the tt, ss and ff columns were run the same way on the same cells. Every figure is from the schematic.
+
+ref_divider_tb and zcal_replica_tb were refused at the passive crossings until their decks read rscale and cscale. Their logic inputs now come through `{1k*rscale}` with a wire load each (doc/notes/calibration_crossed_corners.md), and their tt, ss and ff columns below are from the changed decks. cal_comparator_tb holds no resistor of the slice and feeds the calibration tables unchanged, so its passive crossings set cscale alone, as clkbuf's did.
+
+### Result
+
+The first run of cal_comparator_tb at ss and 0 °C failed its need. Its trim step was 4.28 mV at VDD/2 and 4.04 mV at the low tap, so fifteen codes reached only 64 and 61 mV against 3 sigma of 65 to 70 mV (doc/notes/comparator_trim_cold.md). The comparator was resized, and every column of its table below is from the resized cell. After that every block works at every crossing and meets what the calibration needs of it.
+
+| Need | Limit | Worst at the locked corners | Worst at a crossing |
+|---|---|---|---|
+| Comparator trim step at VDD/2 and the low tap | at least 4.4 mV (3 sigma in 15 codes) | 5.63 and 5.74 mV at tt | 4.75 and 4.75 mV at ss cold |
+| Comparator trim step at the high tap | | 10.43 mV at ss | 10.79 mV * at ff high RC |
+| Comparator decision time | inside the strobe (8 ns) | 314 ps at ss | 359 ps at ss cold |
+| Mid tap | VDD/2 | 0.49952 VDD at ss | 0.49936 VDD at ss low RC |
+| Peak taps | 0.82 and 0.18 VDD | 0.81844 and 0.18061 VDD at ss | 0.81651 * and 0.18221 * VDD at ss low RC |
+| Code where rext passes the mid tap | 0 to 127 | 70 at ff, 99 at ss | 72 at ff hot, 97 at ss cold |
+| rext node against the ideal divider at code 81 | | 0.5 mV low at ff | 0.6 mV low at ff high RC |
+
+The zout bench was not run at a crossing. Its impedance depends on the replica, the mid tap and the mid trim, and each of those stays inside its locked span or, for the trim, inside the reach that the seeds need.
+
+The ref_divider_tb and zcal_replica_tb runs were made while the comparator, which loads their taps and nodes, was being resized. Apart from the strobe kick on the taps, their figures are DC levels and codes, which the comparator's gate load does not move. Figures outside the span of the locked corners carry an asterisk.
+
+### cal_comparator_tb
+
+| Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
+|---|---|---|---|---|---|---|---|
+| Offset at VDD/2 (offset_mid_mv) | 2.06 | 2.06 | 1.59 | 1.59 | 2.06 | 2.06 | 2.06 |
+| Offset at the high tap (offset_high_mv) | 3.94 | 4.41 | 3.47 | 3.94 | 3.47 | 3.94 | 3.94 |
+| Offset at the low tap (offset_low_mv) | 4.41 | 4.87 | 4.41 | 3.94 | 4.87 | 4.87 | 4.41 |
+| Offset at 0.85 VDD (offset_top_mv) | 3.94 | 4.87 | 3.47 | 3.94 | 3.94 | 4.41 | 3.94 |
+| Offset at 0.15 VDD (offset_bottom_mv) | 4.87 | 5.34 | 4.87 | 4.41 | 4.87 | 4.87 | 4.87 |
+| Trim step at VDD/2 (trim_step_mid_mv) | 5.63 | 5.92 | 5.69 | 4.75 | 5.98 | 5.74 | 5.86 |
+| Trim step at the high tap (trim_step_high_mv) | 10.08 | 10.43 | 10.32 | 8.91 | 10.32 | 10.02 | 10.79 |
+| Trim step at the low tap (trim_step_low_mv) | 5.74 | 6.39 | 5.98 | 4.75 | 6.39 | 6.27 | 5.98 |
+| Decision time at VDD/2 (decide_mid_ps) | 214 | 314 | 143 | 359 | 160 | 252 | 176 |
+| Decision time at the high tap (decide_high_ps) | 74 | 111 | 53 | 97 | 65 | 93 | 63 |
+| Decision time at the low tap (decide_low_ps) | 125 | 192 | 86 | 181 | 108 | 162 | 101 |
+| CPU (s) | 38 | 43 | 50 | 57 | 45 | 40 | 34 |
+
+Cold at ss the input pairs have their lowest overdrive, so the trim steps and the offsets are smallest there and the decision slowest. ff hot sits close to ss low RC. The high-tap step at ff high RC is 0.36 mV above ss, which leaves up to 10.8 mV of offset after the high trim.
+
+### ref_divider_tb
+
+| Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
+|---|---|---|---|---|---|---|---|
+| tap_high / VDD (tap_high_ratio) | 0.81997 | 0.81844 | 0.82062 | 0.81950 | 0.81950 | 0.81651 | 0.82150 |
+| tap_mid / VDD (tap_mid_ratio) | 0.49994 | 0.49952 | 0.50013 | 0.49981 | 0.49993 | 0.49936 | 0.50012 |
+| tap_low / VDD (tap_low_ratio) | 0.17988 | 0.18061 | 0.17962 | 0.18007 | 0.18037 | 0.18221 | 0.17869 |
+| Largest strobe kick on a tap, mV (kick_*_mv) | 0.40 | 0.29 | 0.63 | 0.27 | 0.56 | 0.41 | 0.43 |
+| Current while calibrating, uA (divider_ua) | 8.75 | 7.21 | 10.83 | 7.23 | 9.77 | 9.70 | 8.03 |
+| Current with cal_en low, nA (disabled_na) | 4.5 | 8.8 | 4.5 | 4.0 | 11.5 | 8.8 | 4.5 |
+| Lowest cmp_out on the high tap, V (out_high_min_v) | 0.6998 | 0.6649 | 0.7347 | 0.6649 | 0.6648 | 0.6649 | 0.7348 |
+| Highest cmp_out on the low tap, V (out_low_max_v) | 0.0001 | 0.0001 | 0.0001 | 0.0000 | 0.0003 | 0.0002 | 0.0001 |
+| CPU (s) | 13 | 12 | 12 | 15 | 14 | 17 | 17 |
+
+The header and footer switches do not scale with rscale, and the two end resistors are 0.5k short to make up for them at tt. At ss with the passives at 0.85 the slow switches are a larger part of a smaller ladder, so both peak taps move toward the middle, 2.3 mV at the high tap and 1.5 mV at the low tap. A high tap 2.3 mV low lets the boost calibration stop about 1% short of the full-code peak, about 0.1 dB, and the mid tap moves by only 0.4 mV (0.25% of impedance). We did not change the divider for this. Larger switches would shrink the shift at the cost of more junction on the taps. The current with cal_en low at ff hot (11.5 nA) is leakage and the largest of all runs.
+
+### zcal_replica_tb
+
+| Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
+|---|---|---|---|---|---|---|---|
+| Pull-up at code 81, ohm (pull_up_ohm_81) | 818.3 | 972.6 | 687.3 | 948.9 | 704.0 | 756.4 | 904.3 |
+| Pull-up at code 127, ohm (pull_up_high_ohm) | 522.0 | 620.7 | 438.4 | 605.2 | 449.3 | 482.5 | 577.0 |
+| Pull-down at code 81, ohm (pull_down_ohm_81) | 796.9 | 933.5 | 674.9 | 918.3 | 686.6 | 714.9 | 892.1 |
+| First pull-up code at or below 800 ohm (pcode_800) | 83 | 99 | 70 | 97 | 72 | 77 | 92 |
+| First pull-down code at or below 800 ohm (ncode_800) | 81 | 95 | 69 | 93 | 70 | 73 | 90 |
+| Code at which rext passes the mid tap (pcode_rext) | 83 | 99 | 70 | 97 | 72 | 77 | 92 |
+| rext node at code 81, V (rext_node_v) | 0.3455 | 0.2997 | 0.3948 | 0.3038 | 0.3532 | 0.3415 | 0.3444 |
+| The same from the ideal divider, V (rext_node_ideal_v) | 0.3460 | 0.3001 | 0.3953 | 0.3042 | 0.3537 | 0.3418 | 0.3450 |
+| CPU (s) | 161 | 133 | 183 | 146 | 142 | 169 | 166 |
+
+The replica follows its corner as the driver does, so the code that balances rext moves from 72 (ff hot) to 97 (ss cold), inside the span of ff and ss, and at least 30 codes remain below the top. The rext node stays within 0.6 mV of the divider that the replica's own resistance predicts. The 21 runs of the three calibration benches (twelve crossings and the tt, ss and ff columns) took 1,509 CPU s.

@@ -35,16 +35,16 @@ The four hold devices went from 2 to 8 fins each. The outputs now stay near grou
 | Ndpb_p_down, Ndpb_n_down | 0 | 0 | -4.7, +5.5 |
 | Sum over all devices, rms | 21.6 | 22.2 | 23.2 |
 
-That is the 21 mV of the input pairs that the plan budgets, so 3 sigma is 65 to 70 mV. The larger gate load on the integrating nodes lowered the low-tap step, and c0p went from 0.29 fF to 0.31 fF to bring it back near 5 mV. The trim then reaches at least 15 steps either way at every level:
+That is the 21 mV of the input pairs that the plan budgets, so 3 sigma is 65 to 70 mV. The larger gate load on the integrating nodes lowered the low-tap step, and c0p went from 0.29 fF to 0.31 fF to bring it back near 5 mV. With that cell (steps of 4.98, 8.14 and 4.92 mV at tt) the zout bench met output_impedance at tt and ff with rextdev +1% and at ss and ff with -1%, every seed reaching ready, from 48.03 to 51.23 ohm (runs build/zout/tt_p1, ss_m1, ff_p1 and ff_m1, schematic, about 335 to 432 CPU s each). The crossed corner ss at 0 °C then showed a trim step of 4.28 mV at VDD/2 and 4.04 mV at the low tap, too small for 3 sigma, and the cell was resized again (doc/notes/comparator_trim_cold.md): a 6-fin NMOS input pair, no Cint_dn, c0n 0.78 fF, c0p 0.33 fF and 6 fF of Cint_dp, with the 8-fin holds kept.
 
-| Figure (mV) | tt | ss | ff |
-|---|---|---|---|
-| Trim step at VDD/2 | 4.98 | 5.63 | 4.98 |
-| Trim step at the high tap | 8.14 | 8.50 | 8.26 |
-| Trim step at the low tap | 4.92 | 5.45 | 5.10 |
-| Reach above zero at VDD/2 (15 steps) | 74.7 | 84.4 | 74.7 |
-| Reach above zero at the low tap | 73.8 | 81.7 | 76.5 |
+## Results
 
-Runs: cal_comparator_tb at tt, ss and ff under build/cal/cmp_final_{tt,ss,ff}, schematic. The slowest decision grew from 124 to 272 ps (VDD/2 at ss), well inside the strobe's eight word clocks. The ports, the strobe and the power are unchanged, and the cell draws no static current.
+The cell as built, over the ten seeds at tt at all three levels (trim 16, run build/cal/seeds/tt, schematic):
 
-The offsets of the ten seeds with the new cell are in doc/zout.md and in the table of doc/calibration.md.
+| Level | rms over the seeds (mV) | Largest (mV) | Codes it needs | Trim steps over the seeds (mV) |
+|---|---|---|---|---|
+| VDD/2 | 25.3 | 66.3 (seed06) | 11.8 | 4.69 to 5.92 |
+| High tap | 28.1 | 69.6 (seed06) | 6.7 | 9.61 to 10.90 |
+| Low tap | 28.3 | 45.7 (seed04) | 7.7 | 5.28 to 6.45 |
+
+Every seed lies inside the trim at every level with at least 3 codes to spare, where seven of ten lay outside before. Ten seeds estimate a sigma only to about ±25%, and their rms is above the 21.6 to 23.2 mV of the device sweep, which was made on the 8-fin input pair. At 25.3 mV, 3 sigma at VDD/2 is 76 mV, against 80 mV of reach at tt (15 steps of 5.3 mV) and 71 mV at ss and 0 °C. The figures of each corner are in doc/calibration.md, and the zout runs on this cell are in doc/zout.md. The ports, the strobe and the power are unchanged, and the cell draws no static current.
