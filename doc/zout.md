@@ -1,17 +1,25 @@
 # Calibrated output impedance
 
-The zout bench (benches/zout.py) checks the impedance that the calibration really leaves in the driver. For every mismatch seed it builds the calibration tables from transistor runs of the calibration cells, lets the RTL search them in Icarus, and sets tx_driver to whatever codes the logic ends with. The output resistance of each pad is then taken from two operating points of the driver on the same netlist.
+The zout bench (benches/zout.py) checks the impedance that the calibration really leaves in the driver. For every mismatch seed it builds the calibration tables from transistor runs of the calibration cells, lets the RTL search them in Icarus, and sets tx_driver to whatever codes the logic ends with. The output resistance of each pad is then taken from two operating points of the driver on the same seeded netlist.
 
 ## How one seed runs
 
-The bench runs ten seeds, seed01 to seed10 (the names of benches/mismatch.py), the same ones at every corner. For each seed it:
+The bench runs ten seeds, seed01 to seed10 (the names of benches/mismatch.py), the same ones at every corner. Its netlist holds the listed cells and the driver level (spice/driver.sp), so every leg and predriver of tx_driver, every leg of the replica and the comparator draw their own offsets. For each seed it:
 
-1. sets delvtrand on every transistor of the cell netlist, drawn from the seed with the sigma of sigvt,
+1. sets delvtrand on every transistor of that netlist, drawn from the seed with the sigma of sigvt,
 2. writes the seed's calibration tables with benches/calibration_tables.py on that netlist, with rext·(1 + rextdev) on the reference pin,
-3. runs one calibration of tx_digital on those tables (the `--codes` mode of the logic bench), with its mid trim and its time-outs,
+3. runs one calibration of tx_digital on those tables (the `--codes` mode of the logic bench), with its mid trim, its time-outs and its boost steps,
 4. sets pcode and ncode of tx_driver to the driver codes that the logic left and measures both pads in both data states.
 
-Steps 2 and 4 use one netlist, so the replica, the comparator and the driver come from the same die. A seed whose calibration expires is measured all the same, at the codes the driver kept (64/64 after reset), and is never skipped.
+Steps 2 and 4 use one netlist, so the replica, the comparator and the driver come from the same die, and the seeds test the ratio of replica to driver as well as txp against txn. A seed whose calibration expires is measured all the same, at the codes the driver kept (64/64 after reset), and is never skipped.
+
+## What the tables of a seed hold
+
+The impedance depends on the replica tables, the taps and the comparator at the mid tap, and those are simulated for every seed: the code sweep of the replica (which also reads the taps) and a 27-strobe bisection of the comparator at VDD/2 for its offset and trim step.
+
+The boost part is not simulated. The push and pull nodes and the comparator's offset and step at the peak taps come from the committed nominal tables of the corner's process (tests/cases/calibration_tables_tt.json, _ss.json or _ff.json), and every seed's table names that file under `boost_from`. The logic only needs them to run the high trim, bcal_p, low trim and bcal_n steps through to ready. The driver takes pcode and ncode when their own steps lock, before any boost step starts, and no later step moves them, so the boost part cannot change a figure of this bench. If a boost step expired on a borrowed table, the seed line would say so and the impedance would still be that of the found codes. The bias sweep would cost 150 to 300 CPU s a seed.
+
+The decks start from the node voltages of an operating point of the first seed, given as `.nodeset`. This saves about a thousand Newton iterations in each replica deck and keeps the comparator's operating points from ending in NaN, which stopped the earlier runs (doc/notes/zout_comparator_deck_op.md). The start values only seed Newton, so they cannot change the answer.
 
 ## Measurement
 
@@ -22,8 +30,6 @@ tx_driver is held with S_P high (txp high, txn low) and then with S_P low, throu
 with V the pad voltage and I the current out of the pad into its load. Raising the far end lifts the pad and lowers that current, so a slope of the other sign, two equal points or a pad on the wrong side of VDD/2 stops the bench with an error. Note that Z is the small-signal resistance at the pad level, while the replica is compared at VDD/2.
 
 As a check of the method, the nominal netlist at tt with the codes of the driver sweep (83/81) reads 50.07 ohm high and 50.20 ohm low, where driver_tb's current pulse gives 50.1 and 50.2 ohm (run build/zout/try, schematic).
-
-Without a starting guess the predriver chains need dynamic gmin stepping, about 4 s for each operating point. The bench keeps the first seed's solution of each state and gives it to the later seeds as `.nodeset`, which brings an operating point down to about 0.2 s. The start values only seed Newton, so they cannot change the answer.
 
 ## Printout
 
@@ -38,37 +44,57 @@ Each seed also gets one line with its driver codes, mid trim, comparator offset 
 
 The bench exits non-zero when an ngspice run fails or stops early, when a table or a figure is missing, or when the logic run fails.
 
-## Mismatch as the seeds apply it
-
-benches/mismatch.py draws one offset for each device of a subcircuit definition, and every instance shares the draws of its definition. Every sst_segment in a seed, the driver legs of both pads and the replica legs alike, therefore carries the same two offsets, and txp and txn read the same impedance. The seeds exercise the comparator offset and its trim and a common shift of all legs, but not a mismatch between the replica and the driver. The budget's 1% for the replica-to-driver ratio is not tested by this bench.
-
 ## Results
 
-Neither run reached its tenth seed. Both stopped when the comparator deck of the table generator lost its operating point at one bisection point (tt at seed06, ss at seed08, "timestep too small" on node inp), so the bench exited non-zero after the seeds below. Runs: build/zout/tt (`signoff sim signoff/toggletx.toml zout --corner tt --at rextdev=0.01`) and build/zout/ss (the same at ss with rextdev -0.01), schematic netlists, with cal_comparator as first committed (mid trim step 3.3 to 3.75 mV). They were made before sst_segment joined the bench's cell list, which adds only a second copy of its definition (dropped by the bench) and no device. txn reads exactly what txp reads in the same state, for the reason given above, so one pair of columns serves both pads.
+Runs through `signoff sim signoff/toggletx.toml zout --corner C --at rextdev=D --out build/zout/NAME`, schematic netlists of the cells as committed (cal_comparator with the 8-fin holds and the resized trim, the whole-fin replica). Every run met output_impedance (45 to 55 ohm) and output_impedance_seeds (10 seeds).
 
-| Run | Seed | pcode / ncode | Mid trim | Mid offset (mV) | Residual (mV) | Calibration | High (ohm) | Low (ohm) |
-|---|---|---|---|---|---|---|---|---|
-| tt, rextdev +1% | seed01 | 64 / 64 | 16 | 105.2 | 105.2 | mid trim expired | 64.72 | 63.90 |
-| | seed02 | 83 / 81 | 26 | 35.4 | -1.5 | ready | 50.03 | 50.18 |
-| | seed03 | 64 / 64 | 16 | -72.9 | -72.9 | mid trim expired | 64.56 | 63.88 |
-| | seed04 | 83 / 81 | 24 | 21.8 | -1.2 | ready | 50.15 | 50.28 |
-| | seed05 | 82 / 82 | 11 | -15.2 | 0.9 | ready | 50.41 | 49.92 |
-| ss, rextdev -1% | seed01 | 64 / 64 | 16 | 62.1 | 62.1 | mid trim expired | 76.21 | 74.63 |
-| | seed02 | 99 / 96 | 19 | 11.5 | -0.5 | ready | 49.38 | 49.36 |
-| | seed03 | 97 / 96 | 4 | -44.3 | 2.8 | ready | 50.19 | 49.62 |
-| | seed04 | 100 / 97 | 24 | 27.9 | -0.7 | ready | 49.07 | 49.01 |
-| | seed05 | 97 / 97 | 8 | -29.8 | 3.0 | ready | 50.12 | 49.32 |
-| | seed06 | 64 / 64 | 16 | 79.0 | 79.0 | mid trim expired | 76.01 | 74.67 |
-| | seed07 | 98 / 96 | 5 | -45.7 | 0.7 | ready | 49.71 | 49.43 |
+| Run | Worst (ohm) | Range (ohm) | CPU (s) | Wall (s) |
+|---|---|---|---|---|
+| tt, rextdev +1% (build/zout/B_tt_p1) | 51.12 | 49.09 to 51.12 | 384 | 387 |
+| tt, rextdev -1% (build/zout/B_tt_m1) | 48.52 | 48.52 to 50.50 | 350 | 354 |
+| ss, rextdev +1% (build/zout/B_ss_p1) | 51.55 | 49.21 to 51.55 | 420 | 426 |
+| ss, rextdev -1% (build/zout/B_ss_m1) | 48.25 | 48.25 to 50.49 | 310 | 314 |
+| ff, rextdev +1% (build/zout/B_ff_p1) | 50.99 | 49.29 to 50.99 | 436 | 444 |
+| ff, rextdev -1% (build/zout/B_ff_m1) | 48.03 | 48.03 to 50.25 | 446 | 452 |
 
-Every seed that calibrates reads 49.0 to 50.4 ohm, well inside 45 to 55 ohm. Against its own replica the driver is close as well: 16 times the pad impedance is within 0.5% (high state) and 0.7% (low state) of the replica set at the found code, which covers the replica ratio and the step from the VDD/2 point to the pad levels. The code step at the found code is 1.2% at tt and 1.0% at ss.
+Every seed of every run reached ready with no expired step. The comparator's mid offset reached 66.3 mV (seed06 at tt), which the trim cancels with 12 of its 15 codes. The seeds of the two runs that the row's extremes come from, with the impedance in ohm and the offsets in mV:
 
-The row fails on every seed whose offset lies outside the trim, because the sequencer stops in the error state and the driver keeps the reset codes 64/64. That gives 64.7 ohm at tt and 76.2 ohm at ss. Five of the twelve seeds measured so far end that way, and the cause is in doc/notes/zout_comparator_offset.md.
+ss, rextdev +1% (build/zout/B_ss_p1), where the highest figure lies:
+
+| Seed | pcode / ncode | Mid trim | Mid offset | Residual | Calibration | txp high | txp low | txn high | txn low |
+|---|---|---|---|---|---|---|---|---|---|
+| seed01 | 98 / 94 | 19 | 12.8 | -1.0 | ready | 50.35 | 50.27 | 50.49 | 50.30 |
+| seed02 | 95 / 95 | 15 | -1.2 | 5.2 | ready | 51.49 | 50.12 | 51.55 | 50.19 |
+| seed03 | 98 / 95 | 15 | -5.0 | 0.5 | ready | 50.35 | 49.91 | 50.36 | 49.87 |
+| seed04 | 100 / 95 | 22 | 29.7 | -3.3 | ready | 49.56 | 49.67 | 49.56 | 49.60 |
+| seed05 | 96 / 95 | 13 | -14.4 | 3.6 | ready | 51.15 | 50.04 | 51.22 | 50.08 |
+| seed06 | 99 / 95 | 27 | 64.9 | -0.9 | ready | 49.95 | 49.88 | 50.10 | 49.73 |
+| seed07 | 99 / 94 | 19 | 13.8 | -1.5 | ready | 49.98 | 50.15 | 50.13 | 50.30 |
+| seed08 | 97 / 95 | 11 | -22.8 | 2.7 | ready | 50.74 | 49.94 | 50.78 | 50.01 |
+| seed09 | 99 / 94 | 17 | 4.9 | -1.5 | ready | 49.92 | 50.20 | 49.98 | 50.19 |
+| seed10 | 101 / 94 | 18 | 7.2 | -4.9 | ready | 49.35 | 50.05 | 49.21 | 49.97 |
+
+ff, rextdev -1% (build/zout/B_ff_m1), where the lowest figure lies:
+
+| Seed | pcode / ncode | Mid trim | Mid offset | Residual | Calibration | txp high | txp low | txn high | txn low |
+|---|---|---|---|---|---|---|---|---|---|
+| seed01 | 72 / 70 | 19 | 13.3 | -1.5 | ready | 48.59 | 48.81 | 48.65 | 48.81 |
+| seed02 | 69 / 70 | 15 | -1.7 | 4.2 | ready | 50.21 | 49.19 | 50.25 | 49.24 |
+| seed03 | 71 / 70 | 14 | -9.7 | 1.0 | ready | 49.18 | 48.97 | 49.21 | 48.96 |
+| seed04 | 72 / 70 | 21 | 22.7 | -2.8 | ready | 48.63 | 48.80 | 48.63 | 48.78 |
+| seed05 | 70 / 70 | 11 | -22.8 | 3.0 | ready | 49.70 | 49.07 | 49.72 | 49.08 |
+| seed06 | 72 / 70 | 28 | 66.3 | -1.9 | ready | 48.66 | 48.86 | 48.68 | 48.79 |
+| seed07 | 72 / 70 | 19 | 13.8 | -2.0 | ready | 48.59 | 48.77 | 48.66 | 48.86 |
+| seed08 | 71 / 70 | 12 | -18.6 | 1.4 | ready | 49.13 | 48.92 | 49.19 | 48.96 |
+| seed09 | 73 / 70 | 17 | 2.1 | -3.9 | ready | 48.03 | 48.67 | 48.05 | 48.64 |
+| seed10 | 72 / 70 | 19 | 13.3 | -3.0 | ready | 48.68 | 48.85 | 48.60 | 48.79 |
+
+The spread comes mostly from the mid trim. A search locks on whichever of the two straddling codes it visits last, so up to one step of offset remains (up to 5.2 mV in these runs, 3% of impedance), and pcode then lands one or two codes away. txp and txn now differ by up to 0.16 ohm in the same state, and the pull-down reads within 1.4 ohm of the pull-up.
+
+Earlier runs on the cell with the 8-fin holds alone (mid trim step 4.98 mV at tt) met the row as well, from 48.03 to 51.23 ohm at tt and ff with rextdev +1% and at ss and ff with -1% (build/zout/tt_p1, ss_m1, ff_p1 and ff_m1). Before the comparator fix, seven of ten seeds at tt expired in the mid trim and left the driver at 64/64, 64.7 ohm at tt and 76.2 ohm at ss (doc/notes/zout_comparator_offset.md).
 
 ## Run cost
 
-Almost all of the time goes into the calibration tables of each seed. A seed took 30 to 42 s in the replica deck, about 110 s in the comparator bisection and 180 to 300 s in the boost replica deck, against about 3 s for the Icarus run and 12 s for the driver (under 1 s once the start values exist). That is about 7 minutes and 420 CPU s a seed, so about 70 minutes and 4,200 CPU s for a run of ten seeds on one core. The bench is therefore set to 150 minutes. The plan counted 10 to 15 s a seed, and most of the difference is the boost replica deck, which the impedance does not use but the tables must contain for the logic to run through.
+cpu_s counts every ngspice and Icarus child, and the wall time is from the same runs, each with one other run of ours beside it on a shared 8-core machine. A seed takes 15 to 20 s in the replica deck, 10 to 16 s in the comparator bisection, 1 to 2 s in Icarus and 8 to 12 s in the two driver decks. The first seed adds the two operating points that give the start values.
 
-## Out of the configuration for now
-
-The runs above were made with a `zout` entry in signoff/toggletx.toml (command `python3 benches/zout.py`, the cells predriver, sst_segment, zcal_replica, cal_comparator, ref_divider and boost_bias, 150 minutes). The entry has since been taken out of the configuration, because no run finishes its ten seeds and each run would hold CI for over an hour, so the rows output_impedance and output_impedance_seeds stand on the pending list with the figures above. The bench's own tests (tests/test_zout.py) still run in CI. To run it again, put the entry back and call `signoff sim signoff/toggletx.toml zout --corner tt --at rextdev=0.01`.
+The six runs that CI makes cost 2,346 CPU s together, against the plan's 200 s a run. The replica deck cannot be made a `.dc` sweep: Newton does not converge at its points and every point falls back to gmin stepping, 50 s for eight points at tt against 20 s for the transient (build/x/dc). The bench entry in signoff/toggletx.toml allows 16 minutes, twice the slowest run.
