@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l33 lab=p_tail}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l34 lab=clk_b}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l36 lab=vdd}
-T {8 fins: a strong tail keeps the low-tap trim step within 4.6 to 5.0 mV over corners (6.4 to 7.7 mV with 4)} 60 890 0 0 0.2 0.2 {}
+T {8 fins: a strong tail keeps the low-tap trim step within a ratio of 1.1 over corners (1.35 with 4)} 60 890 0 0 0.2 0.2 {}
 C {prim/pfet.sym} 400 1000 0 0 {name=Np_inp model=pmos_lvt nfin=8}
 C {devices/lab_pin.sym} 420 970 0 1 {name=l37 lab=dp_p}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l38 lab=inp}

@@ -2,7 +2,7 @@
 
 The slice calibrates itself against one external 800 ohm resistor on pad rext. Four cells do the analog part. zcal_replica holds 1/16 copies of the driver's legs and the boost replicas, ref_divider makes the reference taps, cal_comparator compares a replica node with a tap, and boost_bias holds two bias branches a side so that the boost search never touches the live bias. spice/calibration.sp ties the first three together, and spice/tx_analog.sp brings their ports out next to the data path. tx_digital runs the searches, one code per comparator strobe, on search codes of their own (rep_pcode, rep_ncode, rep_bcal_p, rep_bcal_n), and the driver takes a new code only when a step locks.
 
-Every figure in this note comes from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread. Each figure names the run folder under build/cal/ that made it. The block benches ran through `signoff sim` with their default corner settings, and the tables ran standalone at the same corners. Nothing here is laid out.
+Every figure in this note comes from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread. Each figure names the run folder under build/ that made it. The block benches ran through `signoff sim` with their default corner settings, and the tables ran standalone at the same corners. Nothing here is laid out.
 
 ## Calibration steps
 
@@ -190,11 +190,11 @@ It runs as a command bench under signoff (`write_tables(env, folder)` or `write(
 | First bcal_n whose pull node reaches the low tap | 6 | 14 | 2 |
 | Push node at bcal_p 0 and 31, against the high tap (V) | 0.547, 0.614 (0.574) | 0.511, 0.563 (0.544) | 0.590, 0.662 (0.603) |
 | Pull node at bcal_n 0 and 31, against the low tap (V) | 0.151, 0.083 (0.126) | 0.157, 0.100 (0.120) | 0.139, 0.072 (0.132) |
-| Comparator offset at VDD/2, high and low tap (mV) | 1.64, 3.05, 3.98 | 2.11, 3.98, 3.98 | 1.64, 3.05, 3.98 |
-| Comparator trim step at VDD/2, high and low tap (mV) | 4.98, 8.14, 4.92 | 5.63, 8.50, 5.45 | 4.98, 8.26, 5.10 |
-| CPU (s) | 242 | 238 | 236 |
+| Comparator offset at VDD/2, high and low tap (mV) | 2.06, 3.94, 4.40 | 2.06, 4.40, 4.87 | 1.59, 3.47, 4.40 |
+| Comparator trim step at VDD/2, high and low tap (mV) | 5.63, 10.08, 5.74 | 5.92, 10.43, 6.39 | 5.69, 10.32, 5.98 |
+| CPU (s) | 217 | 248 | 246 |
 
-Runs: build/cal/tables_tt_nominal, tables_ss_nominal and tables_ff_nominal, one ngspice run at a time, with the whole-fin replica and the 8-fin comparator holds. The bias sweep takes about two thirds of the CPU time. Earlier, the group sum was checked against operating points at tt (build/cal/tables_tt_nominal/opcheck.sp): 829.7 against 829.7 ohm at code 80 and 799.8 against 799.7 ohm at code 83.
+Runs: build/cal/tables_tt_nominal, tables_ss_nominal and tables_ff_nominal, one ngspice run at a time, with the cells as committed. The bias sweep takes about two thirds of the CPU time. Earlier, the group sum was checked against operating points at tt (build/cal/tables_tt_nominal/opcheck.sp): 829.7 against 829.7 ohm at code 80 and 799.8 against 799.7 ohm at code 83.
 
 The bcal codes come from DC at the replica, so they are lower than the 15/13 that the boost bench found for 7 dB at the UI centre, where the main path has not settled (design review R4).
 
@@ -209,5 +209,8 @@ Every instance draws its own offsets. A draw depends on the seed name, the devic
 ## Open points
 
 - spice/tx_analog.sp includes spice/calibration.sp itself, so a bench that includes tx_analog.sp by its path needs only the three cells in its netlist. A bench that copies the text of tx_analog.sp into a deck of its own must carry calibration.sp along, and every instance of tx_analog needs the calibration ports.
-- A whole table run costs 190 to 240 CPU s, most of it in the bias sweep. The search branch carries only 1.5 pF, so a 3 ns window per code moved the tt push and pull tables by under 0.5 mV at a third of the bias sweep's cost (build/cal/bcal3).
+- A whole table run costs 215 to 250 CPU s, most of it in the bias sweep. The search branch carries only 1.5 pF, so a 3 ns window per code moved the tt push and pull tables by under 0.5 mV at a third of the bias sweep's cost (build/cal/bcal3).
 - The bcal DAC is not centred. Its reach runs from 0.8 to 1.3 times the current that the high tap asks for at tt, and at ff the target sits at code 2 or 3 of 31, so a seed with a strong replica at ff can pin the search at code 0. Raising the DAC's base resistor would move the typical code toward the middle.
+- The high-tap trim step is 10.1 to 10.8 mV, so up to that much offset remains after the high trim, against 23 mV between 7 dB and 6 dB of boost. It shares c0n with the mid step, which must stay above 4.5 mV at ss and 0 °C.
+- At ss and 0 °C the mid and low trim reach 71 mV. That covers 3 sigma of the device sweep (65 to 70 mV) and the largest of the ten seeds (66.3 mV), but not 3 sigma of the seeds' own rms (76 mV).
+- At ss with the passives at 0.85 the peak taps sit 2.3 and 1.5 mV toward the middle, because the header and footer do not scale with rscale (doc/crossed_corners.md).
