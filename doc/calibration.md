@@ -93,7 +93,7 @@ Runs: build/crossed/ref_divider_tb_tt, _ss and _ff, with cal_en and the strobe t
 
 The comparator is a double-tail StrongARM with two input stages. The NMOS stage integrates down from VDD and the PMOS stage integrates up from ground, both while cmp_clk is high. Each latch output is held low by two 8-fin devices in series, one driven by each stage, so the output whose hold lets go first wins. Near the top rail only the NMOS pair conducts and near the bottom only the PMOS pair, and either one alone still releases the latch, which is how the cell decides from 0.15 VDD to 0.85 VDD. An SR latch keeps the decision while the stages reset, so cmp_out is static between strobes.
 
-The hold devices are much stronger than the latch's cross-coupled pull-ups, so neither output rises before a stage has let go. With 2-fin holds the pull-ups' mismatch decided the race, and the seeds put the offset at 60 to 120 mV (doc/notes/zout_comparator_offset.md). Now the offset is essentially that of the input pairs.
+The hold devices are much stronger than the latch's cross-coupled pull-ups, so neither output rises before a stage has let go. With 2-fin holds the pull-ups' mismatch decided the race, and the seeds put the offset at 60 to 120 mV (doc/notes/zout_comparator_offset.md). Now the offset is essentially that of the input pairs: with 15 mV on one device at a time, the sum over all devices is 21.6, 22.9 and 22.7 mV rms at VDD/2, the high tap and the low tap (tt, run build/x/sens/final_tt).
 
 The trim puts binary-weighted capacitors on the integrating nodes. Bit k adds 2^k C0 to the inp side of both stages when set and to the inn side when clear, and one more C0 sits on the inn side, so code 16 balances the two sides. The NMOS stage has its own unit (c0n, 0.78 fF) and decides at VDD/2 and the high tap, and the PMOS stage has c0p (0.33 fF) and decides at the low tap. A higher code lowers the comparator's effective input, so the offset falls by one trim step per code. The step scales with the input pair's I/gm, which is lowest at ss and 0 °C. The NMOS pair therefore has 6 fins and its integrating node no fixed capacitor, so that the step stays above 4.5 mV there (doc/notes/comparator_trim_cold.md).
 

@@ -47,4 +47,4 @@ The cell as built, over the ten seeds at tt at all three levels (trim 16, run bu
 | High tap | 28.1 | 69.6 (seed06) | 6.7 | 9.61 to 10.90 |
 | Low tap | 28.3 | 45.7 (seed04) | 7.7 | 5.28 to 6.45 |
 
-Every seed lies inside the trim at every level with at least 3 codes to spare, where seven of ten lay outside before. Ten seeds estimate a sigma only to about ±25%, and their rms is above the 21.6 to 23.2 mV of the device sweep, which was made on the 8-fin input pair. At 25.3 mV, 3 sigma at VDD/2 is 76 mV, against 80 mV of reach at tt (15 steps of 5.3 mV) and 71 mV at ss and 0 °C. The figures of each corner are in doc/calibration.md, and the zout runs on this cell are in doc/zout.md. The ports, the strobe and the power are unchanged, and the cell draws no static current.
+Every seed lies inside the trim at every level with at least 3 codes to spare, where seven of ten lay outside before. The one-device sweep on the cell as built gives 21.6, 22.9 and 22.7 mV rms at the three levels (tt, run build/x/sens/final_tt), still the input pairs and little else. Ten seeds estimate a sigma only to about ±25%, and their rms lies above the sweep. At 25.3 mV, 3 sigma at VDD/2 is 76 mV, against 80 mV of reach at tt (15 steps of 5.3 mV) and 71 mV at ss and 0 °C. The figures of each corner are in doc/calibration.md, and the zout runs on this cell are in doc/zout.md. The ports, the strobe and the power are unchanged, and the cell draws no static current.
