@@ -33,17 +33,18 @@ Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-C
 | S_P to S_N crossing skew in the toggle bench (row latch_crossing_skew) | 0.11 ps at tt, 0.37 ps at ss, 0.32 ps at ff | at most 3 ps | toggle_gen_tb | schematic |
 | Largest excursion of the RZ rail that must stay low | 3.9 mV at tt, 3.5 mV at ss, 4.2 mV at ff | | lane | schematic |
 | Output impedance at the sweep's codes | 50.0 / 50.1 ohm at tt (83/81) | 45 to 55 ohm after calibration | driver_tb | schematic, codes set by hand |
-| Output impedance after calibration, mismatch seeds | 48.4 to 50.4 ohm on the seeds that calibrate; 64.7 ohm at tt and 76.2 ohm at ss on seeds whose comparator offset is beyond the trim | 45 to 55 ohm | zout, partial runs (doc/zout.md) | schematic, codes from the RTL on transistor tables, earlier driver legs |
+| Output impedance after calibration, 10 mismatch seeds, both pads and states | 49.09 to 51.12 ohm at tt +1%, 48.52 to 50.50 at tt -1%, 49.21 to 51.55 at ss +1%, 48.25 to 50.49 at ss -1%, 49.29 to 50.99 at ff +1%, 48.03 to 50.25 at ff -1% (rextdev); every seed reached ready | 45 to 55 ohm | zout (doc/zout.md) | schematic, codes from the RTL on each seed's transistor tables |
 | Pre-emphasis at boost code 0 | -0.16 dB at tt, -0.18 dB at ss, -0.18 dB at ff | -0.25 to 0.25 dB | boost_tb | schematic |
 | Pre-emphasis at full boost code, bcal 15/13 | 7.47 dB at tt, 6.37 dB at ss, 8.25 dB at ff | at least 6 dB after calibration | boost_tb | schematic, toggles as narrow as the lane's |
-| Comparator trim step at VDD/2, high tap, low tap | 4.5 to 5.4, 7.6 to 8.0, 4.5 to 5.0 mV over tt, ss, ff | at least 4.2 mV (3 sigma in 15 codes) | cal_comparator_tb | schematic |
+| Comparator trim step at VDD/2, high tap, low tap | 5.63 to 5.92, 10.08 to 10.43, 5.74 to 6.39 mV over tt, ss, ff; 4.75, 8.91, 4.75 mV at ss and 0 C | at least 4.4 mV (3 sigma in 15 codes) | cal_comparator_tb | schematic |
+| Comparator offset with mismatch, 10 seeds at tt, VDD/2 / high / low tap | rms 25.3 / 28.1 / 28.3 mV, largest 66.3 mV (11.8 of 15 codes) | inside the trim | comparator bisection of the tables (doc/calibration.md) | schematic |
 | Reference taps | 0.180, 0.500 and 0.820 of VDD at tt | | ref_divider_tb | schematic |
 | Logic bench: tests, failures, unreachable replicas flagged, unknown outputs after reset | 22, 0, 5, 0 | at least 8, 0, at least 1, 0 | logic | RTL in Icarus and cocotb on the calibration cells' tables |
 | Short-channel eye width at 1e-12 with its preset, worst of 8 seeds | 0.226 UI at ss | at least 0.22 UI | model, ss | model on the schematic characterisation |
 | Long-channel eye width at 1e-12, worst of 8 seeds | 0 UI at ss at every boost code | at least 0.22 UI | model, ss | model on the schematic characterisation |
 | Long-channel PRBS eye height over the lane's 128 bits, boost code 0 / 31 | 7.8 / 51.5 mV at ss (bcal 14/13 from the logic) | | model, ss | model on the schematic characterisation |
 
-The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The model figures come from `signoff sim signoff/toggletx.toml model --corner ss` on the design as committed, with the codes that the RTL found on the corner's own tables (pcode/ncode 99/96, bcal 14/13). Its long-channel PRBS eye at full boost (51.5 mV) stands well below the transistor lane's 79 mV, which runs at the fixed bcal 15/13, and the lane does not compare the two yet. The serialiser blocks, ser16to8 and boost_tb were also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff); every budgeted figure of the serialiser blocks stays inside the span of the locked corners (doc/crossed_corners.md, doc/boost_codes.md). The lane and the calibration cells were not run at these crossings.
+The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The model figures come from `signoff sim signoff/toggletx.toml model --corner ss` on the design as committed, with the codes that the RTL found on the corner's own tables (pcode/ncode 99/96, bcal 14/13). Its long-channel PRBS eye at full boost (51.5 mV) stands well below the transistor lane's 79 mV, which runs at the fixed bcal 15/13, and the lane does not compare the two yet. The serialiser blocks, ser16to8 and boost_tb were also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff); every budgeted figure of the serialiser blocks stays inside the span of the locked corners (doc/crossed_corners.md, doc/boost_codes.md). The calibration benches were run there as well, and after the comparator was resized every calibration figure met its need (doc/crossed_corners.md). The lane was not run at these crossings.
 
 ## Ports of the analog top
 
@@ -99,7 +100,7 @@ On a fresh machine two commands do all the set-up:
 | `bash .ci/run` | installs the packages and runs `make check`: builds every leaf netlist with xschem, synthesises ser16to8 onto ASAP7 cells, runs the unit tests, the Icarus bench of ser16to8 and the logic's cocotb cases, runs `signoff run signoff/toggletx.toml` whole and prints the pending list |
 | `make lane` | the main job: builds what it needs and runs the transistor lane at typical through `signoff sim`, printing bits checked, bit errors, eye height and width, latency, boost on-time, pad transition ratio and CPU time, and writing doc/plots/eye_lane_tt.png |
 
-Other targets: `make cells`, `make rtl`, `make rtl-test`, `make rtl-bench` (ser16to8 on transistors through `signoff sim` at tt, ss and ff), `make logic` (cocotb cases, Icarus reset test and a generic synthesis of tx_digital), `make test`. A bench runs with `signoff sim signoff/toggletx.toml NAME --corner tt`, where NAME is one of clkbuf_tb, mux2_latched_tb, rz_flop_tb, toggle_gen_tb, sr_latch_tb, driver_tb, boost_tb, zcal_replica_tb, cal_comparator_tb, ref_divider_tb, boost_bias_tb, ser16to8_tb, channel, lane, model and logic. The model bench characterises the slice at a corner into the link model and prints its figures (doc/model.md). `python3 benches/calibration_tables.py --corner tt --out FILE` writes one corner's calibration tables, and `python3 benches/logic.py --codes FILE` runs the RTL's calibration on them.
+Other targets: `make cells`, `make rtl`, `make rtl-test`, `make rtl-bench` (ser16to8 on transistors through `signoff sim` at tt, ss and ff), `make logic` (cocotb cases, Icarus reset test and a generic synthesis of tx_digital), `make test`. A bench runs with `signoff sim signoff/toggletx.toml NAME --corner tt`, where NAME is one of clkbuf_tb, mux2_latched_tb, rz_flop_tb, toggle_gen_tb, sr_latch_tb, driver_tb, boost_tb, zcal_replica_tb, cal_comparator_tb, ref_divider_tb, boost_bias_tb, ser16to8_tb, channel, lane, model, zout and logic. The model bench characterises the slice at a corner into the link model and prints its figures (doc/model.md). `python3 benches/calibration_tables.py --corner tt --out FILE` writes one corner's calibration tables, and `python3 benches/logic.py --codes FILE` runs the RTL's calibration on them.
 
 ## Pending
 
@@ -107,12 +108,11 @@ The pending list (signoff/pending, printed at the end of every CI run) holds eve
 
 - Met on the schematic: both channel rows, every PRBS row at tt, ss and ff, eye height and width at ss, latency (and the stretch row), the four logic rows, and the project row latch_crossing_skew. Two faults of the specification are planted and caught (doc/faults.md): a code-override slip in the sequencer, caught by the logic bench, and an NMOS-only pass gate in sr_latch, caught by latch_crossing_skew.
 - Missed with their figures: model_eye_width at ss (the long-channel statistical eye is closed at every boost code in the model).
-- Built but not judged in CI: the zout bench, whose runs do not finish their ten seeds and cost over an hour each (output_impedance and output_impedance_seeds).
 - Not built yet: the lane's comparison with the model and its run on the logic's codes (model_agreement), the boost bench on the logic's codes (the four boost rows), the energy bench, the OpenROAD flow (nine rows), the return-loss bench (a stretch row), the preset sweep, the swing settings other than 4/7, and the model and layout faults.
 
 ## Run time
 
-The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock and runs on KLU. Side by side at tt with the first lane on one machine it took 881 against 1,445 CPU s on the same cells (0.61, or 0.80 a simulated bit), and 1,216 against 1,623 CPU s once tx_analog carried the calibration level (0.75), short of the one half aimed for (doc/notes/lane_cost.md). The final lanes took 1,027 CPU s at tt, 940 s at ss and 1,071 s at ff, and the lane's limit is 50 minutes. The model bench took 3,166 CPU s at ss on a loaded machine. The landing CI run of commit cf10217 (`bash .ci/run` on a clean clone with an empty HOME) passed in 2,217 s of wall time, ending in SIGNOFF OPEN with every failure on the pending list; its longest bench is the model bench at ss.
+The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock and runs on KLU. Side by side at tt with the first lane on one machine it took 881 against 1,445 CPU s on the same cells (0.61, or 0.80 a simulated bit), and 1,216 against 1,623 CPU s once tx_analog carried the calibration level (0.75), short of the one half aimed for (doc/notes/lane_cost.md). The final lanes took 1,027 CPU s at tt, 940 s at ss and 1,071 s at ff, and the lane's limit is 50 minutes. The model bench took 3,166 CPU s at ss on a loaded machine. The zout bench took 310 to 446 CPU s a run, 2,346 s for its six runs (three corners at rextdev -1% and +1%), and its limit is 16 minutes. The landing CI run of commit cf10217 (`bash .ci/run` on a clean clone with an empty HOME) passed in 2,217 s of wall time, ending in SIGNOFF OPEN with every failure on the pending list; its longest bench is the model bench at ss.
 
 ## Layout of the repository
 
