@@ -118,7 +118,7 @@ def build_deck(env, settings, sent, word_times, t_stop):
     lines.append(f".include {env['SIGNOFF_HEADER']}")
     lines.append(f".include {env['SIGNOFF_NETLIST']}")
     for path in ("build/rtl/asap7_cells.sp", "build/rtl/ser16to8.sp", "spice/word_launch.sp",
-                 "spice/serializer.sp", "spice/driver.sp", "spice/tx_analog.sp",
+                 "spice/serializer.sp", "spice/driver.sp", "spice/tx_datapath.sp",
                  f"spice/channel_{stream['channel']}.sp"):
         full = ROOT / path
         if not full.exists():
@@ -151,18 +151,16 @@ def build_deck(env, settings, sent, word_times, t_stop):
     def tie(value, width):
         return " ".join("vdd" if (value >> b) & 1 else "vss" for b in range(width))
 
-    lines.append("* analog slice with fixed codes")
+    # The calibration level is idle with cal_en low and touches no data-path net, so the
+    # lane runs the data path alone. The idle bias branch keeps its switches on veqp and veqn.
+    lines.append("* data path of the slice with fixed codes")
     lines.append(f"xtx vdd vss {d} ck2 ck2b ck4_0 ck4_90 ck4_180 ck4_270")
     lines.append(f"+ {tie(codes['pcode'], 7)}")
     lines.append(f"+ {tie(codes['ncode'], 7)}")
     lines.append(f"+ {tie(codes['boost'], 5)}")
     lines.append(f"+ {tie(codes['bcal_p'], 5)} {tie(codes['bcal_n'], 5)}")
     lines.append("+ txp txn")
-    lines.append("+ vss vss vss vss")
-    lines.append(f"+ {tie(0, 7)} {tie(0, 7)}")
-    lines.append(f"+ vss cmp_out {tie(0, 5)}")
-    lines.append(f"+ {tie(0, 5)} {tie(0, 5)} vss rext tx_analog")
-    lines.append("rrext rext 0 {rext*(1+rextdev)}")
+    lines.append(f"+ {tie(0, 5)} {tie(0, 5)} vss rep_veqp rep_veqn tx_datapath")
 
     lines += [
         "* pads, channel and bench receiver",
