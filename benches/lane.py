@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """PRBS7 lane on transistors: words through ser16to8, the analog slice, the pads and the channel."""
 
+import math
 import os
 import resource
 import subprocess
@@ -90,20 +91,36 @@ def bits_to_pwl(name, node, levels, times, vdd, edge, source_ohm):
     return lines
 
 
+def clock_wave(vdd, first_rise, edge, period):
+    """Clock voltage as an expression of time: low until its first edge, then a square wave.
+
+    The edges are tanh of a sine, with the 10-90% time of a linear ramp over edge
+    and the midpoint of the first rise at first_rise. The expression is smooth, so
+    ngspice sets no breakpoints at the edges. A pulse source sets two at every edge,
+    and each one restarts the integration with a step of a tenth of the gap to the next.
+    """
+    omega = 2 * math.pi / period
+    sharpness = 2 * math.atanh(0.8) / (omega * 0.8 * edge)
+    # the wave is flat at 0 V a quarter period before its first rise, where the gate opens
+    start = first_rise - period / 4
+    gate_time = 2e-12
+    return (f"{vdd / 2:g}*(1+tanh({sharpness:.6g}*sin({omega:.9g}*(time-{first_rise:.6e})))"
+            f"/{math.tanh(sharpness):.12g})*0.5*(1+tanh((time-{start:.6e})/{gate_time:g}))")
+
+
 def clock_lines(vdd, clocks, suffix=""):
-    """ck2, ck2b and the four ck4 phases from pulse sources behind their source resistors."""
+    """ck2, ck2b and the four ck4 phases from smooth sources behind their source resistors."""
     edge = clocks["edge_ps"] * 1e-12
     first = clocks["ck2_first_rise_ps"] * 1e-12
     phase = clocks["ck4_phase_ps"] * 1e-12
-    half2, half4 = 250e-12, 125e-12
+    half2 = 250e-12
     delays = [first, first + half2] + [first + phase + k * UI for k in range(4)]
     lines = []
     for clock, delay in zip(CLOCKS, delays):
         name = clock + suffix
         period = 500e-12 if clock.startswith("ck2") else 250e-12
-        high = (half2 if clock.startswith("ck2") else half4) - edge
-        lines.append(f"v{name} {name}_src 0 pulse(0 {vdd:g} {delay:.6e} {edge:.3e} {edge:.3e} "
-                     f"{high:.6e} {period:.6e})")
+        wave = clock_wave(vdd, delay + edge / 2, edge, period)
+        lines.append(f"b{name} {name}_src 0 v={{{wave}}}")
         lines.append(f"r{name} {name}_src {name} {clocks['source_ohm']:g}")
     return lines
 
