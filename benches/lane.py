@@ -97,7 +97,8 @@ def clock_wave(vdd, first_rise, edge, period):
     The edges are tanh of a sine, with the 10-90% time of a linear ramp over edge
     and the midpoint of the first rise at first_rise. The expression is smooth, so
     ngspice sets no breakpoints at the edges. A pulse source sets two at every edge,
-    and each one restarts the integration with a step of a tenth of the gap to the next.
+    and each one restarts the integration at first order with at most a tenth of the gap
+    to the next as its step.
     """
     omega = 2 * math.pi / period
     sharpness = 2 * math.atanh(0.8) / (omega * 0.8 * edge)

@@ -16,7 +16,7 @@ The transistor lane is one ngspice run of the whole slice, ser16to8 on kit cells
 
 The calibration level (replicas, reference divider and comparator, 567 transistors) is idle in the lane with cal_en low, and none of its devices connects to a net of the data path. It shares only rext and the outputs rep_veqp and rep_veqn of the bias branch that is not selected, which reach veqp and veqn through nothing but the off switches of boost_bias. The lane keeps boost_bias whole, both branches and all switches, because those switches load veqp and veqn. Removing the calibration level moved the pad by under 0.1 mV on the first 3 ns at tt.
 
-A pulse source sets a breakpoint at each corner of its ramps, and at every breakpoint ngspice drops to first order and cuts the step to a tenth of the gap to the next breakpoint. The six clocks put a breakpoint every 12.5 ps on average. The clock sources are now behavioural voltage sources of time alone, `vdd/2 (1 + tanh(a sin(2 pi (t - t_rise) / T)) / tanh(a))`, held at 0 V until a quarter period before the first rise. The factor a gives the 12 ps 10-90% edge of the 15 ps linear ramp, and the midpoint of each edge stays where the ramp had it. They still drive the slice through their 100 ohm source resistors. The same writer serves the characterisation decks. On the first 3 ns at tt the smooth clocks moved the crossings of wclk, q0, T_P, S_P to S_N and the pad by at most 0.22 ps.
+A pulse source sets a breakpoint at each corner of its ramps, and at every breakpoint ngspice drops to first order and cuts the step to at most a tenth of the gap to the next breakpoint. The six clocks put a breakpoint every 12.5 ps on average. The clock sources are now behavioural voltage sources of time alone, `vdd/2 (1 + tanh(a sin(2 pi (t - t_rise) / T)) / tanh(a))`, held at 0 V until a quarter period before the first rise. The factor a gives the 12 ps 10-90% edge of the 15 ps linear ramp, and the midpoint of each edge stays where the ramp had it. They still drive the slice through their 100 ohm source resistors. The same writer serves the characterisation decks. On the first 3 ns at tt the smooth clocks moved the crossings of wclk, q0, T_P, S_P to S_N and the pad by at most 0.22 ps.
 
 The settling time was first set to 0.5 ns. That run read a 116 mV eye at tt, where the same waveform gives 135 mV once the first 8 checked bits are left out, because the pad idles low from power-up until word 0 arrives and the long channel takes about 8 bits to forget it. The window now starts 0.5 ns later.
 
@@ -33,8 +33,10 @@ Each pair of lanes was started together at tt on the same 8-core machine, each t
 | 3 | new lane on the cells of 49fc292, with the calibration level in tx_analog | 200 | 128 | 1,216 | 6.05 |
 | 4 | first lane | 252 | 128 | 1,097 | 4.35 |
 | 4 | new lane on tx_datapath with smooth clocks (e724219) | 200 | 128 | 606 | 3.02 |
+| 5 | first lane | 252 | 128 | 1,265 | 5.02 |
+| 5 | new lane on tx_datapath with smooth clocks (e724219) | 200 | 128 | 719 | 3.59 |
 
-Run 1 puts the new lane at 0.61 of the first lane's CPU seconds and 0.80 of its CPU seconds a bit, on the same cells. In run 2 the first lane was stopped by its 30-minute limit at 13.2 ns of 15.75 ns, with the machine more heavily loaded, so that run gives no ratio. Run 3 carried the calibration level and a boost_bias of 146 transistors instead of 24, and cost 0.75 of the first lane's CPU seconds and 0.94 a bit. Run 4 is the lane as it stands: 0.55 of the first lane's CPU seconds and 0.69 of its CPU seconds a simulated bit. The new lane finished 8 minutes before the first one, so the end of the first lane ran on a machine with one run fewer.
+Run 1 puts the new lane at 0.61 of the first lane's CPU seconds and 0.80 of its CPU seconds a bit, on the same cells. In run 2 the first lane was stopped by its 30-minute limit at 13.2 ns of 15.75 ns, with the machine more heavily loaded, so that run gives no ratio. Run 3 carried the calibration level and a boost_bias of 146 transistors instead of 24, and cost 0.75 of the first lane's CPU seconds and 0.94 a bit. Runs 4 and 5 are the lane as it stands: 0.55 and 0.57 of the first lane's CPU seconds, and 0.69 and 0.72 of its CPU seconds a simulated bit. In both runs the new lane finished 8 to 9 minutes before the first one, so the end of the first lane ran on a machine with one run fewer.
 
 The lane does not reach one half a simulated bit. The attempts and the reason follow.
 
@@ -56,7 +58,7 @@ The short runs below cover the first 3 ns of the lane deck at one corner, in a s
 | smooth clocks from time 0, 4 ps | ff | 2,790 | | | stops at 0.288 ns |
 | pulse clocks, 4 ps | tt | 2,790 | | | done to 2.5 ns |
 
-Attempt 1, no device that the lane does not need, and no breakpoint that it does not need. This is run 4 above, 0.69 a bit. The lane's transistor count is now that of the first lane (2,790 against 2,788): the latches saved 160 transistors in the word launch, while boost_bias grew by 122 and the boost cells by 40 since then. The remaining saving is in iterations.
+Attempt 1, no device that the lane does not need, and no breakpoint that it does not need. These are runs 4 and 5 above, 0.69 and 0.72 a bit. The lane's transistor count is now that of the first lane (2,790 against 2,788): the latches saved 160 transistors in the word launch, while boost_bias grew by 122 and the boost cells by 40 since then. The remaining saving is in iterations.
 
 Attempt 2, a longer step ceiling. With the smooth clocks a 3 ps ceiling needs 25% fewer iterations than 2 ps on the first 3 ns at tt, which would put the lane near 0.52 a bit. It stops at ff at 0.301 ns, on the first ck2 edge after power-up, and 4 ps stops at tt at 1.453 ns and at ff at 0.288 ns. The failure is the one in the note on the step ceiling at the fast corner: after an accepted point, no step down to 5e-24 s converges. At 4 ps at tt the failure stays at 1.453 ns with trap instead of gear, with SPARSE instead of KLU, with gmin 1e-10, vntol 1e-4, abstol 1e-9, itl4 60, rshunt 1e8, cshunt 1e-18, with the channel replaced by wires, with the launch latches replaced by resistors, and with ser16to8 on a ck2 source of its own. It moves to 2.091 ns with rshunt 1e6, to 2.067 ns with backward Euler, and to 2.451 ns when d[7:0] drives 1 fF instead of the slice. Every failure comes 110 to 160 ps after a ck2 rising edge, while the word capture and the half-word select of ser16to8 settle. Since no step size gets past the accepted state, the Newton iteration fails at the state itself, in the device evaluation of some transistor of the kit cells, and not through the step. We did not find the transistor: the internal node names that ngspice prints for OSDI devices do not match their values (a node named as a thermal node carries a drain voltage), so the nodes in its warnings cannot be trusted.
 
@@ -66,7 +68,7 @@ The kit-cell count was not changed. ser16to8 is 1,304 transistors, 858 of them i
 
 ## Why one half is out of reach
 
-The lane's cost is the transistor count times the Newton iterations. The transistor count is that of the first lane, and every transistor left is in the data path or in the bench's word launch, which the plan asks for. At a 2 ps ceiling the number of time points is set by the ceiling, and the iterations a point by the devices. The smooth clocks removed the extra points of the breakpoints, and the tolerances move the rest by 5%. One half a bit needs about 1.4 times fewer iterations than run 4, which only a longer ceiling gives, and a longer ceiling stops the lane at ff. The best ratio is 0.69 a simulated bit (run 4).
+The lane's cost is the transistor count times the Newton iterations. The transistor count is that of the first lane, and every transistor left is in the data path or in the bench's word launch, which the plan asks for. At a 2 ps ceiling the number of time points is set by the ceiling, and the iterations a point by the devices. The smooth clocks removed the extra points of the breakpoints, and the tolerances move the rest by 5%. One half a bit needs about 1.4 times fewer iterations than runs 4 and 5, which only a longer ceiling gives, and a longer ceiling stops the lane at ff. The best ratio is 0.69 a simulated bit (run 4), and 0.72 in run 5.
 
 ## Figures of the lanes
 
@@ -89,6 +91,6 @@ Each corner was run once with the lane as it stands (e724219) and once with the 
 | pad_edge_spread_ps | 1.28 | 1.26 | 1.87 | 1.86 | 1.13 | 1.00 |
 | cpu_s | 876 | 606 | 804 | 547 | 979 | 603 |
 
-The CPU seconds of this table come from runs that overlapped in different ways, so only run 4 above gives a ratio.
+The CPU seconds of this table come from runs that overlapped in different ways, so only runs 4 and 5 above give a ratio. Run 5 of the new lane gave the same figures as run 4.
 
 Timing figures move by up to 0.4 ps and the eye by up to 1.4 mV. The shortest boost on-time at ss moved by 1.5 ps, because it is a pulse that the boost gating half swallows, and that width follows the toggle width (0.4 ps longer) several times over. These moves are of the size of the lane's own step error. In short runs of the first 3 ns at ss, a 1 ps ceiling against 2 ps moved the pad crossings by up to 0.62 ps with the pulse clocks and 0.72 ps with the smooth ones, and T_P by 0.28 and 0.36 ps. At a 1 ps ceiling the two clock shapes differ by 0.06 ps at the pad and at T_P, and each toggle is 0.08 to 0.11 ps wider with the smooth clocks. The same deck with the pulse's own linear ramps, written as a clipped triangle wave so that it sets no breakpoints either, moved T_P against the pulse clocks by 0.17 ps at 2 ps. So most of the difference comes from where the steps fall once the breakpoints are gone, not from the shape of the edges.
