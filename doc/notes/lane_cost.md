@@ -16,7 +16,7 @@ The transistor lane is one ngspice run of the whole slice, ser16to8 on kit cells
 
 The calibration level (replicas, reference divider and comparator, 567 transistors) is idle in the lane with cal_en low, and none of its devices connects to a net of the data path. It shares only rext and the outputs rep_veqp and rep_veqn of the bias branch that is not selected, which reach veqp and veqn through nothing but the off switches of boost_bias. The lane keeps boost_bias whole, both branches and all switches, because those switches load veqp and veqn. Removing the calibration level moved the pad by under 0.1 mV on the first 3 ns at tt.
 
-A pulse source sets a breakpoint at each corner of its ramps, and at every breakpoint ngspice drops to first order and cuts the step to at most a tenth of the gap to the next breakpoint. The six clocks put a breakpoint every 12.5 ps on average. The clock sources are now behavioural voltage sources of time alone, `vdd/2 (1 + tanh(a sin(2 pi (t - t_rise) / T)) / tanh(a))`, held at 0 V until a quarter period before the first rise. The factor a gives the 12 ps 10-90% edge of the 15 ps linear ramp, and the midpoint of each edge stays where the ramp had it. They still drive the slice through their 100 ohm source resistors. The same writer serves the characterisation decks. On the first 3 ns at tt the smooth clocks moved the crossings of wclk, q0, T_P, S_P to S_N and the pad by at most 0.22 ps.
+A pulse source sets a breakpoint at each corner of its ramps, and at every breakpoint ngspice drops to first order and cuts the step to at most a tenth of the gap to the next breakpoint. The six clocks put a breakpoint every 12.5 ps on average. The clock sources are now behavioural voltage sources of time alone, `vdd/2 (1 + tanh(a sin(2 pi (t - t_rise) / T)) / tanh(a))`, held at 0 V until a quarter period before the first rise. The factor a gives the 12 ps 10-90% edge of the 15 ps linear ramp, and the midpoint of each edge stays where the ramp had it. They still drive the slice through their 100 ohm source resistors. The same writer serves the characterisation decks, but the model bench has not been run with the smooth clocks, nor with tx_analog as the data-path level plus the calibration level (a 0.3 ns deck of the lane on tx_analog ran, with its 3,357 transistors). On the first 3 ns at tt the smooth clocks moved the crossings of wclk, q0, T_P, S_P to S_N and the pad by at most 0.22 ps.
 
 The settling time was first set to 0.5 ns. That run read a 116 mV eye at tt, where the same waveform gives 135 mV once the first 8 checked bits are left out, because the pad idles low from power-up until word 0 arrives and the long channel takes about 8 bits to forget it. The window now starts 0.5 ns later.
 
