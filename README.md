@@ -112,7 +112,7 @@ The pending list (signoff/pending, printed at the end of every CI run) holds eve
 
 ## Run time
 
-The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock and runs on KLU. Side by side at tt with the first lane on one machine it took 881 against 1,445 CPU s on the same cells (0.61, or 0.80 a simulated bit), and 1,216 against 1,623 CPU s once tx_analog carried the calibration level (0.75), short of the one half aimed for (doc/notes/lane_cost.md). The final lanes took 1,027 CPU s at tt, 940 s at ss and 1,071 s at ff, and the lane's limit is 50 minutes. The model bench took 3,166 CPU s at ss on a loaded machine. The zout bench took 310 to 446 CPU s a run, 2,346 s for its six runs (three corners at rextdev -1% and +1%), and its limit is 16 minutes. The landing CI run of commit cf10217 (`bash .ci/run` on a clean clone with an empty HOME) passed in 2,217 s of wall time, ending in SIGNOFF OPEN with every failure on the pending list; its longest bench is the model bench at ss.
+The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock, runs on KLU, leaves out the calibration level, which is idle with cal_en low (it runs tx_datapath), and takes its bench clocks from smooth sources that set no breakpoints. Started together with the first lane at tt on one machine it took 606 against 1,097 CPU s (0.55), or 3.02 against 4.35 CPU s a simulated bit (0.69), and in a second pair 719 against 1,265 CPU s (0.57, or 0.72 a bit), short of the one half aimed for (doc/notes/lane_cost.md). The lanes of that change took 606 CPU s at tt, 547 s at ss and 603 s at ff, and the lane's limit is 50 minutes. The model bench took 3,166 CPU s at ss on a loaded machine. The zout bench took 310 to 446 CPU s a run, 2,346 s for its six runs (three corners at rextdev -1% and +1%), and its limit is 16 minutes. The landing CI run of commit cf10217 (`bash .ci/run` on a clean clone with an empty HOME) passed in 2,217 s of wall time, ending in SIGNOFF OPEN with every failure on the pending list; its longest bench is the model bench at ss.
 
 ## Layout of the repository
 
