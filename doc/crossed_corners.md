@@ -204,3 +204,22 @@ The header and footer switches do not scale with rscale, and the two end resisto
 | CPU (s) | 161 | 133 | 183 | 146 | 142 | 169 | 166 |
 
 The replica follows its corner as the driver does, so the code that balances rext moves from 72 (ff hot) to 97 (ss cold), inside the span of ff and ss, and at least 30 codes remain below the top. The rext node stays within 0.6 mV of the divider that the replica's own resistance predicts. The 21 runs of the three calibration benches (twelve crossings and the tt, ss and ff columns) took 1,509 CPU s.
+
+## Lane
+
+We also ran the whole transistor lane once at each of the four crossings, with `signoff sim signoff/toggletx.toml lane --corner C --at ... --at wirescale=1 -j 1` on commit dcf7ebd (the data-path level with smooth bench clocks). That lane still ran on the fixed codes of the typical sweeps (pcode/ncode 83/81, boost 31, bcal 15/13) at every corner, and the boost cell was not yet retrimmed, so these runs show that the data path carries PRBS7 at the crossings, not the eye of the calibrated slice there. Runs are in build/x_sscold, build/x_ffhot, build/x_sslow and build/x_ffhigh of that clone, schematic netlists.
+
+| Figure | ss cold | ff hot | ss low RC | ff high RC |
+|---|---|---|---|---|
+| Bits checked, errors | 128, 0 | 128, 0 | 128, 0 | 128, 0 |
+| Eye height (mV) | 55.9 | 189.8 | 141.1 | 158.3 |
+| Eye width (UI) | 0.690 | 0.852 | 0.841 | 0.833 |
+| Latency (ns) | 0.987 | 1.040 | 1.014 | 1.031 |
+| Handoff setup / hold (ps) | 25.5 / 26.6 | 36.3 / 19.3 | 25.3 / 25.9 | 39.7 / 17.4 |
+| Toggle gap (ps) | 19.5 | 15.0 | 19.6 | 12.8 |
+| Boost on-time, shortest (ps) | 53.2 | 61.5 | 47.8 | 59.7 |
+| Pad transition-bit ratio (dB) | 4.0 | 5.8 | 5.1 | 5.6 |
+| Spread of the four phase edges at the pad (ps) | 1.5 | 1.5 | 2.1 | 0.9 |
+| CPU (s) | 547 | 558 | 534 | 605 |
+
+Every crossing carries the 128 bits without error, and the eye stays well above 30 mV and 0.35 UI. The slow crossing at 0 C has the smallest eye of all, smaller than the locked ss corner (78.6 mV at the same fixed codes), because the typical codes leave the slow driver weak while the cold boost gives only 4.0 dB on the pad. With calibration the replica would pick codes near 97/93 there (zcal_replica_tb above) and bcal would follow the cold boost bias, so this run is a lower bound of the calibrated slice. We did not rerun the crossings on the calibrated lane.
