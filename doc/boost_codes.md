@@ -10,33 +10,37 @@ The boost current must reach the pad together with the data edge. The main path 
 
 The two sides copy the two routes through the latch. A rising P pad is set through sn, which the latch pulls down in one stage, and then through a pull-up predriver whose code drives both its enable and its force input. The push side does the same: one front stage (push_front), then for every bit NAND2(push_front, b), NAND2(push_gate, b) and two inverters into the switch gate. A falling N pad is set through sp, which takes two stages in the latch, and then through a pull-down predriver with its force input tied off. The pull side has two front stages (pull_front0, pull_front1), then for every bit NAND2(pull_front1, b), a NAND2 with its second input tied high, and two inverters. A cleared bit holds the push switch gate high and the pull switch gate low.
 
+The bit stages of the pull side are lvt, and so are the turn-off devices of the push side, while the predriver they copy is rvt. With the driver legs that share one mid net a group the data crosses about 5 ps earlier, and the all-rvt boost path then landed 6.3 ps (tt), 11.5 ps (ss) and 3.7 ps (ff) late, because its NAND2 stages lose more than the predriver toward ss. The lvt stages take more off at ss than at tt and ff, which is the spread needed. The push turn-on devices stay rvt, because the push front is now pulled down by the lvt hold as well as by the toggle (see On-time) and would otherwise land early at tt and ff. The design runs are in doc/notes/boost_alignment_merged_legs.md.
+
 ### On-time
 
 In the lane a toggle is only 34 to 47 ps wide, because it ends faster than it starts, and the toggle itself must stay that narrow to keep a gap at the latch. The boost current should still flow for about a UI. The front stages therefore turn on with the toggle and turn off late:
 
 - push_delay is an inverter of tpush with a weak pull-up (two 2-fin devices in series), so it rises late after the toggle ends.
 - push_hold = NOR2(push_delay, tpull) is high from shortly after the toggle starts until push_delay has risen.
-- push_front = NOR2(tpush, push_hold) is pulled low by the toggle, on time, and held low by push_hold for the stretch.
+- push_front = NOR2(tpush, push_hold) is pulled low by the toggle and the hold together, and held low by push_hold for the stretch.
 
-The pull side has the same pull_delay and pull_hold = NOR2(pull_delay, tpush), with pull_front0 = NOR2(tpull, pull_hold). The opposite toggle clears each hold, and pull_front1 = NOR2(pull_front0, tpush) also has a clear input, because the pull path is one stage longer than the push path. On alternating bits the boost of one side is therefore cut when the other side turns on, and only a run keeps it on for the toggle plus the stretch. The bit stages behind the fronts are unchanged.
+The hold must be high before the toggle ends. In the lane the narrowest toggles at ss (33 to 35 ps) acted on the hold like 28 ps stand-in pulses, so the push side of the hold is lvt and stronger than the pull side.
+
+The pull side has the same pull_delay and pull_hold = NOR2(pull_delay, tpush), with pull_front0 = NOR2(tpull, pull_hold). The opposite toggle clears each hold, and pull_front1 = NOR2(pull_front0, tpush) also has a clear input, because the pull path is one stage longer than the push path. On alternating bits the boost of one side is therefore cut when the other side turns on, and only a run keeps it on for the toggle plus the stretch.
 
 | Net | Pull-down | Pull-up | Note |
 |---|---|---|---|
-| push_delay | 2 fins | 2 + 2 fins in series | rise sets the stretch |
-| push_hold | 1 fin on push_delay, 1 fin on tpull | 3 + 3 fins in series | must rise within the toggle at ss |
-| push_front | 2 fins on tpush, 2 on push_hold | 6 + 6 fins in series | toggle input sets the turn-on |
+| push_delay | 2 fins lvt | 2 + 2 fins in series | rise sets the stretch |
+| push_hold | 1 fin on push_delay, 1 fin on tpull | 5 + 5 lvt fins in series | high within a 28 ps toggle at ss |
+| push_front | 2 fins on tpush, 3 on push_hold | 6 + 6 fins in series | toggle and hold set the turn-on |
 | pull_delay | 2 fins | 2 + 2 fins in series | rise sets the stretch |
 | pull_hold | 1 fin on pull_delay, 1 fin on tpush | 3 + 3 fins in series | |
 | pull_front0 | 1 fin on tpull, 2 on pull_hold | 4 + 4 fins in series | 1 fin: slow fall, stands for the latch path to sp |
-| pull_front1 | 3 fins on pull_front0, 1 fin on tpush | 8 + 8 fins in series | tpush ends the pull boost |
+| pull_front1 | 3 fins on pull_front0, 1 sram fin on tpush | 8 + 8 fins in series | tpush ends the pull boost, later at ss |
 
-The bit stages are one fin a unit at the NAND2 inputs, and the last inverter drives the switch at a fan-out of 6 to 8, as the last predriver stage drives its legs. We trimmed the alignment on a few weak stages: the rise of push_buffer (1 fin a unit) and the rise of pull_drive (3 fins a unit).
+The bit stages are one fin a unit at the NAND2 inputs, and the last inverter drives the switch at a fan-out of 6 to 8, as the last predriver stage drives its legs. The rise of push_buffer (1 fin a unit) and the rise of pull_drive (3 fins a unit) are kept weak to trim the turn-on.
 
 | Input | Fins | Note |
 |---|---|---|
 | tpush | 27 | push_front, push_delay, pull_hold and pull_front1 |
-| tpull | 15 | pull_front0, pull_delay and push_hold |
-| one toggle line | 42 | tpush of one cell and tpull of the other, against 8 with the inverter fronts and 124 with the first gating |
+| tpull | 17 | pull_front0, pull_delay and push_hold |
+| one toggle line | 44 | tpush of one cell and tpull of the other, against 8 with the inverter fronts and 124 with the first gating |
 
 ## Bias
 
@@ -50,6 +54,12 @@ veqp is decoupled to vdd and veqn to vss with 5 pF each (scaled by cscale).
 | bcaln0..bcaln4 | in | pull replica current, code 0 lowest |
 | veqp | out | push source gate bias, about 0.34 V at tt |
 | veqn | out | pull sink gate bias, about 0.36 V at tt |
+
+The DAC's own current moves with rscale while the current that the calibration asks for stays near 370 to 410 uA at every corner, so the target sits at bcal 7/6 at tt, 13/14 at ss and 2/2 at ff. A larger base resistor would centre it (doc/notes/boost_bias_range_corners.md), but that has not been built.
+
+### Idle branch
+
+Each side has two branches (a and b), and bias_swap picks the live one. The other biases the replica in zcal_replica and is used only in the two boost steps of a calibration, yet it stays biased all the time. At the tt codes of the logic (7/5) a branch pair draws about 385 uA on the push side and 360 uA on the pull side, about 0.5 mW at 0.7 V, so the idle pair costs more than the 0.2 mW replica line of the energy budget on its own. Powering it down between calibrations takes three things. The logic must hold rep_bcal_p and rep_bcal_n at 0 outside the boost steps, which leaves only the base resistor. A switch in series with each base resistor (an NMOS foot on the push side, a PMOS head on the pull side, 4 devices in all) must open unless the branch is live or a new search_en input is high, which takes an inverter and two OR gates of bias_swap and search_en. The logic must raise search_en about 10 ns before step 4 and drop it when bcal_n locks. Only the switches and gates would sit in boost_bias, but the change also needs a port on tx_analog and new states and cases in tx_digital, so it has not been built.
 
 ## Bench
 
@@ -71,14 +81,64 @@ Levels are read on the differential pad voltage half a UI after the data crossin
 | boost_on_min_ps, boost_on_max_ps | shortest and longest of those ten |
 | boost_gap_min_ps | from one switch gate of bit 4 letting go to the other one of the same cell turning on, bits 20 to 22 (a negative gap is an overlap) |
 
+## Boost bench over every code
+
+The boost bench (benches/boost.py, `signoff sim signoff/toggletx.toml boost --corner C`) measures every boost code on the codes that the calibration finds. At its corner it writes the calibration tables on the nominal netlist (benches/calibration_tables.py), runs the RTL's searches on them (benches/logic.py with `--codes`), and takes pcode, ncode, bcal_p and bcal_n from the result. A step that expires fails the bench.
+
+The deck is the code-31 half of boost_tb at those codes: the same toggle stand-ins and widths, sr_latch, tx_driver, the two boost_cells, boost_bias with the found bcal codes on both branches, and cpad and 50 ohm a pad to a receiver node held by 10 pF. Five PWL sources, each behind 1 kohm with 20 ps edges, step the boost code 125 ps before each toggle, after the last boost has let go. Every code gets one transition followed by a run of four (250 ps), rising and falling in turn, and codes 0 and 31 get both edges. Code 0 comes first, and its two crossings give the main path delay of each edge, so every code is read at the code-0 crossing as in boost_tb. That is 34 transitions in a 9.1 ns transient.
+
+The figure of a code is the transition bit against the fourth bit of its run, on the differential pad half a UI after the code-0 data crossing. Codes 0 and 31 take the worse of their two edges, which is further from 0 dB at code 0 and lower at code 31.
+
+| Figure | Definition |
+|---|---|
+| RUN_codeNN_db | pre-emphasis at code NN in one run (nominal, seed01, seed02, seed03) |
+| boost_code0_db | code 0, furthest from 0 dB over the runs |
+| boost_max_db | code 31, lowest over the runs |
+| boost_steps | rising steps from code 0 up to the first step that does not rise, fewest over the runs |
+| boost_step_max_db | largest step of either sign, largest over the runs |
+| pcode, ncode, bcal_p, bcal_n | codes found by the logic |
+| cpu_s | CPU seconds of the bench, tables and logic included |
+
+The seeds run on the nominal codes and are not calibrated again, so they show how far one die strays from a calibration made on another. The mismatch draws are applied to the whole deck, with the cells and the driver written into it, so that draws made for each instance reach every instance. The mismatch.py on main still gives every instance the draws of its definition, so in these runs both boost cells carry the same offsets, and so do all legs of one tx_driver group.
+
+The transient uses gear with a 2 ps step ceiling, as the lane does. Against a 1 ps ceiling at tt this moved code 0 by 0.011 dB and code 31 by 0.006 dB, at 123 instead of 222 CPU s a run. The deck runs without KLU (doc/notes/boost_bench_klu.md).
+
+### Results
+
+From one `signoff sim signoff/toggletx.toml boost --corner C` run at each corner, on the schematic as now drawn. Falls are the neighbouring codes whose boost does not rise, which the ladder skips, and the largest of them.
+
+| Corner | Codes from the logic (pcode/ncode, bcal_p/bcal_n) | boost_code0_db | boost_max_db | boost_steps | boost_step_max_db | Falls, largest (dB) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 85/82, 7/5 | -0.14 | 6.06 | 26 | 0.83 | 4, 0.93 | 941 |
+| ss | 99/96, 14/13 | -0.13 | 6.20 | 27 | 0.76 | 1, 0.52 | 992 |
+| ff | 71/69, 2/1 | -0.16 | 5.92 | 18 | 0.90 | 9, 1.14 | 988 |
+
+| Corner | Run | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) | Falls, largest (dB) |
+|---|---|---|---|---|---|---|
+| tt | nominal | -0.13 | 6.58 | 31 | 0.37 | 0 |
+| tt | seed01 | -0.13 | 6.06 | 26 | 0.83 | 1, 0.93 |
+| tt | seed02 | -0.14 | 6.13 | 29 | 0.52 | 1, 0.18 |
+| tt | seed03 | -0.14 | 6.40 | 27 | 0.59 | 4, 0.16 |
+| ss | nominal | -0.12 | 6.63 | 31 | 0.40 | 0 |
+| ss | seed01 | -0.12 | 6.26 | 27 | 0.76 | 1, 0.52 |
+| ss | seed02 | -0.13 | 6.20 | 31 | 0.50 | 0 |
+| ss | seed03 | -0.12 | 6.54 | 30 | 0.57 | 1, 0.02 |
+| ff | nominal | -0.16 | 6.52 | 31 | 0.37 | 0 |
+| ff | seed01 | -0.16 | 5.92 | 18 | 0.90 | 9, 1.14 |
+| ff | seed02 | -0.16 | 6.11 | 29 | 0.56 | 1, 0.36 |
+| ff | seed03 | -0.15 | 6.32 | 27 | 0.66 | 4, 0.24 |
+
+Every row is met at tt and ss. At ff boost_max_db misses 6 dB on seed01 (5.92 dB), and the other three rows are met (doc/notes/boost_max_seed_ff.md). The nominal curve rises at every code, by 0.37 to 0.40 dB at most, and the steps shrink toward full code as the pad units run out of headroom. The falls are all on seeds, and all sit at a carry into a higher bit, where the draws of one bit's devices make it weaker than the bits below. The worst, 1.14 dB on seed01 at ff, is the carry from code 15 to 16. boost_max_db is set by the seeds, which run on the nominal calibration and lose up to 0.6 dB against the nominal netlist. On the nominal netlist full code reads 6.58 dB at tt, 6.63 dB at ss and 6.52 dB at ff, below the 7.59, 6.71 and 8.31 dB of boost_tb, because the logic calibrates to the DC target at bcal 7/5, 14/13 and 2/1, where boost_tb runs at 15/13. At ff the logic's bcal_n of 1 is one step from the bottom of the DAC.
+
+
 ## Fixed codes
 
-Until the calibration logic exists, the lane uses fixed bcal codes. We chose them at tt with benches/boost_sweep.py. It steps bcal_p on the push boost of the P pad and bcal_n on its pull boost toward 7 dB, by about 0.13 dB a code from the last run, until each code has runs on both sides of the target. The script then runs the chosen codes at every corner and rewrites the table between the results markers. It calls the registered boost_tb bench through signoff:
+The lane and boost_tb use fixed bcal codes, while the boost bench takes the logic's. We chose the fixed codes at tt with benches/boost_sweep.py. It steps bcal_p on the push boost of the P pad and bcal_n on its pull boost toward 7 dB, by about 0.13 dB a code from the last run, until each code has runs on both sides of the target. The script then runs the chosen codes at every corner and rewrites the table between the results markers. It calls the registered boost_tb bench through signoff:
 
     python3 benches/boost_sweep.py
     python3 benches/boost_sweep.py --codes 15 13
 
-With the stretched fronts, 15/13 still gives 7.06 dB at tt (push 7.07 dB, pull 7.00 dB), within half a code step of the target, so the codes were kept and no new search was run. The table below comes from single `signoff sim signoff/toggletx.toml boost_tb --corner tt|ss|ff` runs of the schematic at those codes and was written by hand. Those runs predate the bench's new replica readout, so the replica columns are left out.
+With the stretched fronts, 15/13 still gave 7.06 dB at tt with the earlier driver legs, within half a code step of the target, so the codes were kept. The table below comes from single `signoff sim signoff/toggletx.toml boost_tb --corner tt|ss|ff` runs of the schematic at those codes, with the driver legs that share one mid net a group and the boost cell as now drawn, and was written by hand.
 
 <!-- results begin -->
 
@@ -86,31 +146,25 @@ bcal_p = 15, bcal_n = 13
 
 | Corner | Toggle (ps) | DC level (mV) | Code 0, transition / fourth bit (mV) | boost_code0_db | Code 31, transition / fourth bit (mV) | boost_full_db (rise / fall) | push_full_db / pull_full_db | boost_align_ps | On-time, runs (ps) | On-time, alternating (ps) | boost_gap_min_ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 41.5 | 199.9 | 171.8 / 199.9 | -1.32 | 450.7 / 200.0 | 7.06 / 7.05 | 7.07 / 7.00 | 1.6 | 67.8 to 76.5 | 57.6 to 63.6 | -4.5 |
-| ss | 34.3 | 190.2 | 160.6 / 190.2 | -1.47 | 382.0 / 190.4 | 6.05 / 6.04 | 6.03 / 6.04 | 4.2 | 60.2 to 75.5 | 53.8 to 58.6 | 7.2 |
-| ff | 41.6 | 210.3 | 177.0 / 210.3 | -1.50 | 519.0 / 210.4 | 7.84 / 7.84 | 7.78 / 7.86 | -1.5 | 63.2 to 71.8 | 58.1 to 62.6 | -3.7 |
+| tt | 41.5 | 200.3 | 196.8 / 200.3 | -0.15 | 480.1 / 200.3 | 7.59 / 7.59 | 7.59 / 7.56 | 0.7 | 68.6 to 75.5 | 56.7 to 63.0 | -3.4 |
+| ss | 34.3 | 190.3 | 186.4 / 190.2 | -0.18 | 412.0 / 190.2 | 6.71 / 6.70 | 6.77 / 6.64 | 2.6 | 69.3 to 74.5 | 55.1 to 60.4 | 4.6 |
+| ff | 41.6 | 210.8 | 206.6 / 210.8 | -0.17 | 548.5 / 210.8 | 8.31 / 8.31 | 8.27 / 8.31 | -0.1 | 64.4 to 70.9 | 57.9 to 63.2 | -2.8 |
 
 <!-- results end -->
 
-Before the stretch, the same bench with 41 ps pulses gave -1.46 dB at full code at ss, the level of code 0. Now the boost reaches 6.0 dB at ss with the shortest toggle, and the fourth bit of a run equals the DC level at every corner, so the stretch does not leak into the next bits. In runs the push current stays on 22 to 26 ps longer than its toggle and the pull current 30 to 41 ps longer, because pull_front0 and pull_front1 add their own delay to the stretch. On alternating bits the opposite toggle ends the boost, so the on-time there stays near a UI instead of growing with the stretch.
+The fourth bit of a run equals the DC level at every corner, so the stretch does not leak into the next bits. In runs the boost current stays on 23 to 40 ps longer than its toggle. On alternating bits the opposite toggle ends the boost, so the on-time there stays near a UI instead of growing with the stretch. The on-time here is the sensed current of one boost cell above half its peak, and that current is the push minus the pull of the cell. On alternating bits the push of the next bit starts to pull that sum down before the pull has let go, so the current reads shorter than the switch gate, which the lane reads.
+
+Before this change (the same runs with the all-rvt bit stages) the boost landed 6.3, 11.5 and 3.7 ps after the data crossing, and full code read 7.47, 6.37 and 8.25 dB. The earlier boost adds 0.12 dB at tt, 0.34 dB at ss and 0.06 dB at ff at full code.
 
 ## Crossed corners
 
-The short bench was also run once at crossed corners, outside CI, with `signoff sim signoff/toggletx.toml boost_tb --corner C --at NAME=VALUE` on the schematic at bcal 15/13. The bench picks its driver codes and toggle width from rscale, so the ss run with rscale 0.85 used the ff driver codes and 41 ps toggles, and the ff run with rscale 1.15 the ss codes and 34 ps toggles.
-
-| Run | Toggle (ps) | boost_code0_db | boost_full_db | push_full_db / pull_full_db | boost_align_ps | On-time (ps) | boost_gap_min_ps |
-|---|---|---|---|---|---|---|---|
-| ss, 0 °C | 34.0 | -1.44 | 6.00 | 6.04 / 5.94 | 3.8 | 55.3 to 73.2 | 3.1 |
-| ff, 100 °C, 0.665 V | 42.1 | -1.52 | 7.49 | 7.51 / 7.46 | 1.2 | 57.7 to 77.1 | -4.9 |
-| ss, rscale and cscale 0.85 | 41.4 | -1.51 | 6.82 | 6.90 / 6.73 | 4.8 | 52.1 to 83.3 | -0.6 |
-| ff, rscale and cscale 1.15 | 34.6 | -1.52 | 6.87 | 6.81 / 6.89 | -2.2 | 54.8 to 64.8 | 3.4 |
-
-At ss and 0 °C the pull boost falls to 5.94 dB and the step lands 3.8 ps late. With the low passives at ss the step is 4.8 ps late and the shortest on-time 52.1 ps, and with the high passives at ff the shortest on-time is 54.8 ps.
+boost_tb and boost_bias_tb were run once at four crossings of the specification's ranges, outside CI, on the cells as now drawn. The figures are in doc/crossed_corners.md.
 
 ## Known limits
 
-- The figures above were taken with the earlier driver legs. With those legs code 0 read 1.3 to 1.5 dB below the fourth bit at the UI centre, from the charge of the disabled legs' mid nodes and the boost switch drains. The driver now has one mid net a group and 1-fin slvt legs (doc/driver_codes.md), and boost_tb reads -0.16 dB at tt, -0.18 dB at ss and -0.18 dB at ff at code 0, and 7.47, 6.37 and 8.25 dB at full code with the same bcal 15/13 (doc/notes/main_path_settling.md). The data now crosses about 5 ps earlier, so the boost lands 6.3 ps (tt), 11.5 ps (ss) and 3.7 ps (ff) after it until the boost path is trimmed to match.
-- With the earlier legs the boost landed 4.2 ps after the data crossing at ss, over the 3 ps budget, and the alternating on-time falls to 53.8 ps, under 56 ps, because the opposite toggle clears the hold 7 to 13 ps before the other switch turns on. At tt and ff the clears come within 4.5 ps of the handover, with a small overlap.
-- Full code reaches 6.05 dB at ss with the tt codes, short of 6.3 dB. The calibration at each corner has to supply the rest.
-- Each toggle line now carries 42 fins of boost-cell inputs instead of 8, which slows the toggle edges in the lane.
-- The step sizes of codes 1 to 16 have not been measured yet (`--at code_full=N`).
+- The seeds of the boost bench draw one offset for each device of a definition (benches/mismatch.py as on main), with the same 15 mV sigma whatever the fins. Both boost cells then share their offsets, and every bit of a cell has one draw for its whole source, so the carry from code 15 to 16 can fall by almost 1 dB (0.93 dB on seed01 at tt). The bench already applies the draws to the whole deck, so draws for each instance will reach both cells once mismatch.py gives them.
+- The seeds run on the codes calibrated on the nominal netlist, so boost_max_db holds the replica-to-cell mismatch that a calibration cannot see as well as the part it could.
+- The bcal target is not centred (see Bias), and the idle bias branch stays on.
+- boost_tb reads the on-time from the sensed current of one cell, which is the push minus the pull, so on alternating bits it ends where the next push starts to rise. The lane reads the bit-4 switch gate.
+- In runs the boost stays on 64 to 71 ps at ff in boost_tb, above the 60 ps of the plan. Only alternating bits can overlap push and pull, and there the on-time at ff is 58 to 63 ps, with the switch gates of one cell overlapping by 2.8 ps.
+- Each toggle line carries 44 fins of boost-cell inputs, against 8 with the first inverter fronts, which slows the toggle edges in the lane.

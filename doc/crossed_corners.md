@@ -129,3 +129,42 @@ Every figure stays inside the locked span. The kit cells are far more sensitive 
 ## What these runs do not show
 
 The 8:4 handoff margins and the quadrature skew are lane and mismatch figures, and no lane was run at a crossing (about 700 CPU s each). Every delay that sets the handoff (ser16to8 launch, mux clock to q and d0 to q, rz_flop setup and hold, clkbuf delay) lies inside its locked span at every crossing, so we expect the lane's handoff margins there to lie between its ss and ff figures. sr_latch_tb loads the latch with predriver as built in the tree at the time of the run. The CPU figures are ngspice's analysis times, with two runs at a time on a busy 8-core machine. The 35 runs of the five block benches took 1,315 CPU s in all, and the seven of ser16to8 3,325 CPU s.
+
+## Boost cell and bias
+
+boost_tb and boost_bias_tb were run at the four crossings after the boost cell was retrimmed (doc/notes/boost_alignment_merged_legs.md), on the schematic with `signoff sim signoff/toggletx.toml BENCH --corner C --at NAME=VALUE`, one run at a time. boost_tb picks its driver codes and toggle width from rscale, so ss low RC ran with the ff driver codes and 41 ps toggles, and ff high RC with the ss codes and 34 ps toggles. Both benches hold bcal 15/13.
+
+boost_tb, on the cell as now drawn:
+
+| Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
+|---|---|---|---|---|---|---|---|
+| Toggle (ps) | 41.5 | 34.3 | 41.6 | 34.0 | 42.1 | 41.4 | 34.6 |
+| Toggle source to data crossing (ps) | 62.2 | 82.2 | 49.9 | 76.8 | 60.0 | 79.6 | 51.3 |
+| boost_code0_db | -0.15 | -0.18 | -0.17 | -0.16 | -0.19 | -0.20 | -0.14 |
+| boost_full_db | 7.59 | 6.71 | 8.31 | 6.67 | 8.01 | 7.54 | 7.38 |
+| push_full_db / pull_full_db | 7.59 / 7.56 | 6.77 / 6.64 | 8.27 / 8.31 | 6.73 / 6.58 | 8.01 / 7.98 | 7.62 / 7.44 | 7.31 / 7.41 |
+| boost_align_ps | 0.7 | 2.6 | -0.1 | 1.7 | 0.8 | 3.2 | -0.8 |
+| On-time (ps) | 56.7 to 75.5 | 55.1 to 74.5 | 57.9 to 70.9 | 57.2 to 72.4 | 56.7 to 75.8 | 55.6 to 82.3 | 4.2 to 64.2 |
+| boost_gap_min_ps | -3.4 | 4.6 | -2.8 | 1.4 | -3.5 | 0.2 | 4.0 |
+
+boost_bias_tb, live codes 15/13 and search codes 6/6:
+
+| Figure | tt | ss | ff | ss cold | ff hot |
+|---|---|---|---|---|---|
+| veqp (mV) | 333.1 | 323.6 | 358.9 | 289.9 | 334.7 |
+| veqn (mV) | 367.5 | 354.9 | 370.1 | 377.9 | 337.6 |
+| rep_veqp at the search code (mV) | 351.6 | 345.2 | 376.5 | 306.8 | 355.3 |
+| veqp / veqn shift across the swap (uV) | 0.4 / -0.3 | 12.9 / -8.3 | 0.0 / -0.0 | 4.8 / -4.2 | 0.1 / -0.0 |
+| veqp / veqn largest excursion (mV) | 1.72 / 1.32 | 1.96 / 1.34 | 1.64 / 1.41 | 1.57 / 1.08 | 1.94 / 1.56 |
+| Replica push node (mV) | 573.6 | 542.3 | 605.2 | 537.6 | 546.6 |
+
+signoff refuses `--at cscale` for boost_bias_tb, because the deck itself never reads cscale (only the cells do), so it was not run at ss low RC and ff high RC.
+
+What fails:
+
+- At ss low RC the boost lands 3.2 ps after the data crossing, over the 3 ps budget. The low resistors speed the driver legs and the pad, so the data crosses 2.6 ps sooner than at ss, while the boost path is transistors and wires and moves less. Before the retrim the same run read 4.8 ps.
+- At ff high RC two of the ten on-time windows of boost_tb read 4.2 and 4.8 ps (the first run of the P pad and its second alternating bit), while the others read 58.2 to 64.2 ps and full code reaches 7.38 dB. The boost bench's deck at the same crossing (a design run with the pad currents and the bit-4 switch gates saved, codes 98/95 and bcal 15/13) shows boost currents on for 58.0 to 64.6 ps and switch gates on for 54.1 to 61.4 ps, with no short pulse. We therefore read the two windows as a small current step that crosses half the peak at the window's start, but we have not looked at boost_tb's own waveform.
+
+Everything else stays inside the span of the locked corners or next to it. Code 0 reads -0.14 to -0.20 dB, inside ±0.25 dB. Full code at bcal 15/13 is lowest at ss cold (6.67 dB against 6.71 dB at ss), because veqp sits 34 mV lower there. The swap moves veqp and veqn by under 13 uV at every run, and the largest excursion stays under 2 mV.
+
+Not mended: the ss low RC alignment needs a boost path that follows rscale as the driver does, or 0.2 ps more margin at ss, and the ff high RC windows need a look at the waveform first. The boost cell was not changed again after these runs.

@@ -1,0 +1,19 @@
+# Full boost under 6 dB on a seed at ff
+
+## What failed
+
+The boost bench at ff (`signoff sim signoff/toggletx.toml boost --corner ff`, schematic) reads 6.52 dB at code 31 on the nominal netlist but 5.92 dB on seed01, so boost_max_db misses its 6 dB. The logic found bcal 2/1 on the nominal tables there.
+
+## Cause
+
+The seeds run on the codes calibrated on the nominal netlist. Seed01 draws a weak source for bit 4 (its boost falls by 1.14 dB from code 15 to 16) and a few weak lower bits, so its full code carries about 10% less current than the nominal cell at the same bias. The calibration cannot see this, because it measures the replica in zcal_replica, not the pad units. On the nominal netlist the UI-centre boost at full code is already 0.5 dB under the 7 dB that the calibration sets at DC (6.58 dB at tt, 6.63 dB at ss, 6.52 dB at ff), because the pad has not reached its boosted level half a UI after the crossing. The seed's 0.6 dB comes on top.
+
+With the present mismatch.py every device of a definition has one 15 mV draw whatever its fins, and both boost cells share it, so a weak bit weakens both pads at once. Draws for each instance would let the P and N cells differ, and the differential boost would average them.
+
+## Attempts
+
+1. The aligned boost (doc/notes/boost_alignment_merged_legs.md) raised full code at the UI centre by 0.12 dB at tt, 0.34 dB at ss and 0.06 dB at ff in boost_tb. It brought ss above 6 dB on every seed (6.20 dB worst) but left ff at 5.92 dB.
+
+## What is left
+
+Either the pad units must carry more current than 16 times the replica, or the calibration must aim above 7 dB at DC. Units 5 to 10% larger than the replica's 1/16 would add about 0.3 to 0.6 dB at the UI centre at every corner, at the cost of a higher full-code current at ff. We have not built either.
