@@ -99,13 +99,13 @@ The figure of a code is the transition bit against the fourth bit of its run, on
 | pcode, ncode, bcal_p, bcal_n | codes found by the logic |
 | cpu_s | CPU seconds of the bench, tables and logic included |
 
-The seeds run on the nominal codes and are not calibrated again, so they show how far one die strays from a calibration made on another. The mismatch draws are applied to the whole deck, with the cells and the driver written into it, so that draws made for each instance reach every instance. The mismatch.py on main still gives every instance the draws of its definition, so in these runs both boost cells carry the same offsets, and so do all legs of one tx_driver group.
+The seeds run on the nominal codes and are not calibrated again, so they show how far one die strays from a calibration made on another. The mismatch draws are applied to the whole deck, with the cells and the driver written into it, so that every instance gets its own draws from benches/mismatch.py.
 
 The transient uses gear with a 2 ps step ceiling, as the lane does. Against a 1 ps ceiling at tt this moved code 0 by 0.011 dB and code 31 by 0.006 dB, at 123 instead of 222 CPU s a run. The deck runs without KLU (doc/notes/boost_bench_klu.md).
 
 ### Results
 
-From one `signoff sim signoff/toggletx.toml boost --corner C` run at each corner, on the schematic as now drawn. Falls are the neighbouring codes whose boost does not rise, which the ladder skips, and the largest of them.
+From one `signoff sim signoff/toggletx.toml boost --corner C` run at each corner, on the schematic as now drawn, made before benches/mismatch.py gave each instance its own draws and before the calibration cells were resized. In these runs every device of a definition had one draw, so both boost cells carried the same offsets. Falls are the neighbouring codes whose boost does not rise, which the ladder skips, and the largest of them.
 
 | Corner | Codes from the logic (pcode/ncode, bcal_p/bcal_n) | boost_code0_db | boost_max_db | boost_steps | boost_step_max_db | Falls, largest (dB) | CPU (s) |
 |---|---|---|---|---|---|---|---|
@@ -162,7 +162,7 @@ boost_tb and boost_bias_tb were run once at four crossings of the specification'
 
 ## Known limits
 
-- The seeds of the boost bench draw one offset for each device of a definition (benches/mismatch.py as on main), with the same 15 mV sigma whatever the fins. Both boost cells then share their offsets, and every bit of a cell has one draw for its whole source, so the carry from code 15 to 16 can fall by almost 1 dB (0.93 dB on seed01 at tt). The bench already applies the draws to the whole deck, so draws for each instance will reach both cells once mismatch.py gives them.
+- The draws have the same 15 mV sigma whatever the fins, so every bit of a cell has one draw for its whole source, and the carry from code 15 to 16 can fall by about 1 dB (1.14 dB on seed01 at ff in the runs with shared draws).
 - The seeds run on the codes calibrated on the nominal netlist, so boost_max_db holds the replica-to-cell mismatch that a calibration cannot see as well as the part it could.
 - The bcal target is not centred (see Bias), and the idle bias branch stays on.
 - boost_tb reads the on-time from the sensed current of one cell, which is the push minus the pull, so on alternating bits it ends where the next push starts to rise. The lane reads the bit-4 switch gate.

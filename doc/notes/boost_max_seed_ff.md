@@ -8,7 +8,7 @@ The boost bench at ff (`signoff sim signoff/toggletx.toml boost --corner ff`, sc
 
 The seeds run on the codes calibrated on the nominal netlist. Seed01 draws a weak source for bit 4 (its boost falls by 1.14 dB from code 15 to 16) and a few weak lower bits, so its full code carries about 10% less current than the nominal cell at the same bias. The calibration cannot see this, because it measures the replica in zcal_replica, not the pad units. On the nominal netlist the UI-centre boost at full code is already 0.5 dB under the 7 dB that the calibration sets at DC (6.58 dB at tt, 6.63 dB at ss, 6.52 dB at ff), because the pad has not reached its boosted level half a UI after the crossing. The seed's 0.6 dB comes on top.
 
-With the present mismatch.py every device of a definition has one 15 mV draw whatever its fins, and both boost cells share it, so a weak bit weakens both pads at once. Draws for each instance would let the P and N cells differ, and the differential boost would average them.
+In that run every device of a definition had one 15 mV draw whatever its fins, and both boost cells shared it, so a weak bit weakened both pads at once. With a draw for each instance the P and N cells differ, and the differential boost averages them.
 
 ## Attempts
 
