@@ -131,6 +131,28 @@ From one `signoff sim signoff/toggletx.toml boost --corner C` run at each corner
 Every row is met at tt and ss. At ff boost_max_db misses 6 dB on seed01 (5.92 dB), and the other three rows are met (doc/notes/boost_max_seed_ff.md). The nominal curve rises at every code, by 0.37 to 0.40 dB at most, and the steps shrink toward full code as the pad units run out of headroom. The falls are all on seeds, and all sit at a carry into a higher bit, where the draws of one bit's devices make it weaker than the bits below. The worst, 1.14 dB on seed01 at ff, is the carry from code 15 to 16. boost_max_db is set by the seeds, which run on the nominal calibration and lose up to 0.6 dB against the nominal netlist. On the nominal netlist full code reads 6.58 dB at tt, 6.63 dB at ss and 6.52 dB at ff, below the 7.59, 6.71 and 8.31 dB of boost_tb, because the logic calibrates to the DC target at bcal 7/5, 14/13 and 2/1, where boost_tb runs at 15/13. At ff the logic's bcal_n of 1 is one step from the bottom of the DAC.
 
 
+### Results with a draw for each instance
+
+After main was merged (draws for each instance, resized calibration cells and their new tables) the bench was run again at tt and ss, on the same boost cell. ff was not run again.
+
+| Corner | Codes from the logic (pcode/ncode, bcal_p/bcal_n) | boost_code0_db | boost_max_db | boost_steps | boost_step_max_db | Falls, largest (dB) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 85/82, 7/5 | -0.14 | 5.95 | 19 | 1.00 (0.9952) | 12, 1.05 | 959 |
+| ss | 101/95, 17/12 | -0.18 | 6.08 | 22 | 0.89 | 9, 0.59 | 888 |
+
+| Corner | Run | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) | Falls, largest (dB) |
+|---|---|---|---|---|---|---|
+| tt | nominal | -0.13 | 6.58 | 31 | 0.37 | 0 |
+| tt | seed01 | -0.13 | 6.94 | 19 | 1.00 | 12, 1.05 |
+| tt | seed02 | -0.14 | 5.95 | 19 | 0.69 | 12, 0.83 |
+| tt | seed03 | -0.14 | 5.98 | 23 | 0.52 | 8, 0.87 |
+| ss | nominal | -0.15 | 6.67 | 31 | 0.41 | 0 |
+| ss | seed01 | -0.15 | 6.89 | 22 | 0.89 | 9, 0.55 |
+| ss | seed02 | -0.17 | 6.08 | 22 | 0.82 | 9, 0.45 |
+| ss | seed03 | -0.18 | 6.25 | 23 | 0.52 | 8, 0.59 |
+
+With a draw for each instance the seeds spread more both ways: seed01 now gains 0.36 dB at tt, and seed02 and seed03 lose 0.6 dB, so boost_max_db misses 6 dB at tt (5.95 dB) as it did at ff before. The ladders are shorter (19 to 23 steps) because the P and N cells now fall at different carries, and the largest step at tt (0.9952 dB on seed01) sits just under its 1 dB limit.
+
 ## Fixed codes
 
 The lane and boost_tb use fixed bcal codes, while the boost bench takes the logic's. We chose the fixed codes at tt with benches/boost_sweep.py. It steps bcal_p on the push boost of the P pad and bcal_n on its pull boost toward 7 dB, by about 0.13 dB a code from the last run, until each code has runs on both sides of the target. The script then runs the chosen codes at every corner and rewrites the table between the results markers. It calls the registered boost_tb bench through signoff:

@@ -10,6 +10,10 @@ The seeds run on the codes calibrated on the nominal netlist. Seed01 draws a wea
 
 In that run every device of a definition had one 15 mV draw whatever its fins, and both boost cells shared it, so a weak bit weakened both pads at once. With a draw for each instance the P and N cells differ, and the differential boost averages them.
 
+## After the draws for each instance
+
+With main merged (a draw for each instance, new calibration tables) the bench reads 5.95 dB on seed02 and 5.98 dB on seed03 at tt, and 6.08 dB worst at ss, so the miss is not an artefact of the shared draws. ff was not run again.
+
 ## Attempts
 
 1. The aligned boost (doc/notes/boost_alignment_merged_legs.md) raised full code at the UI centre by 0.12 dB at tt, 0.34 dB at ss and 0.06 dB at ff in boost_tb. It brought ss above 6 dB on every seed (6.20 dB worst) but left ff at 5.92 dB.
