@@ -34,8 +34,12 @@ Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-C
 | Largest excursion of the RZ rail that must stay low | 3.9 mV at tt, 3.5 mV at ss, 4.2 mV at ff | | lane | schematic |
 | Output impedance at the sweep's codes | 50.0 / 50.1 ohm at tt (83/81) | 45 to 55 ohm after calibration | driver_tb | schematic, codes set by hand |
 | Output impedance after calibration, 10 mismatch seeds, both pads and states | 49.09 to 51.12 ohm at tt +1%, 48.52 to 50.50 at tt -1%, 49.21 to 51.55 at ss +1%, 48.25 to 50.49 at ss -1%, 49.29 to 50.99 at ff +1%, 48.03 to 50.25 at ff -1% (rextdev); every seed reached ready | 45 to 55 ohm | zout (doc/zout.md) | schematic, codes from the RTL on each seed's transistor tables |
-| Pre-emphasis at boost code 0 | -0.16 dB at tt, -0.18 dB at ss, -0.18 dB at ff | -0.25 to 0.25 dB | boost_tb | schematic |
-| Pre-emphasis at full boost code, bcal 15/13 | 7.47 dB at tt, 6.37 dB at ss, 8.25 dB at ff | at least 6 dB after calibration | boost_tb | schematic, toggles as narrow as the lane's |
+| Pre-emphasis at boost code 0, worst of nominal and 3 seeds | -0.14 dB at tt, -0.18 dB at ss | -0.25 to 0.25 dB | boost | schematic, logic's codes |
+| Pre-emphasis at code 31, worst of nominal and 3 seeds | 5.95 dB at tt, 6.08 dB at ss (nominal 6.58, 6.67 dB) | at least 6 dB | boost | schematic, logic's codes on the nominal tables |
+| Monotonic boost steps, fewest | 19 at tt, 22 at ss | at least 8 | boost | schematic |
+| Largest boost step | 0.995 dB at tt, 0.89 dB at ss | at most 1.0 dB | boost | schematic |
+| Pre-emphasis at full code, bcal 15/13 | 7.59 dB at tt, 6.71 dB at ss, 8.31 dB at ff | | boost_tb | schematic, toggles as narrow as the lane's |
+| Boost step against the data crossing | 0.7 ps at tt, 2.6 ps at ss, -0.1 ps at ff | within 3 ps (plan) | boost_tb | schematic |
 | Comparator trim step at VDD/2, high tap, low tap | 5.63 to 5.92, 10.08 to 10.43, 5.74 to 6.39 mV over tt, ss, ff; 4.75, 8.91, 4.75 mV at ss and 0 C | at least 4.4 mV (3 sigma in 15 codes) | cal_comparator_tb | schematic |
 | Comparator offset with mismatch, 10 seeds at tt, VDD/2 / high / low tap | rms 25.3 / 28.1 / 28.3 mV, largest 66.3 mV (11.8 of 15 codes) | inside the trim | comparator bisection of the tables (doc/calibration.md) | schematic |
 | Reference taps | 0.180, 0.500 and 0.820 of VDD at tt | | ref_divider_tb | schematic |
@@ -100,7 +104,7 @@ On a fresh machine two commands do all the set-up:
 | `bash .ci/run` | installs the packages and runs `make check`: builds every leaf netlist with xschem, synthesises ser16to8 onto ASAP7 cells, runs the unit tests, the Icarus bench of ser16to8 and the logic's cocotb cases, runs `signoff run signoff/toggletx.toml` whole and prints the pending list |
 | `make lane` | the main job: builds what it needs and runs the transistor lane at typical through `signoff sim`, printing bits checked, bit errors, eye height and width, latency, boost on-time, pad transition ratio and CPU time, and writing doc/plots/eye_lane_tt.png |
 
-Other targets: `make cells`, `make rtl`, `make rtl-test`, `make rtl-bench` (ser16to8 on transistors through `signoff sim` at tt, ss and ff), `make logic` (cocotb cases, Icarus reset test and a generic synthesis of tx_digital), `make test`. A bench runs with `signoff sim signoff/toggletx.toml NAME --corner tt`, where NAME is one of clkbuf_tb, mux2_latched_tb, rz_flop_tb, toggle_gen_tb, sr_latch_tb, driver_tb, boost_tb, zcal_replica_tb, cal_comparator_tb, ref_divider_tb, boost_bias_tb, ser16to8_tb, channel, lane, model, zout and logic. The model bench characterises the slice at a corner into the link model and prints its figures (doc/model.md). `python3 benches/calibration_tables.py --corner tt --out FILE` writes one corner's calibration tables, and `python3 benches/logic.py --codes FILE` runs the RTL's calibration on them.
+Other targets: `make cells`, `make rtl`, `make rtl-test`, `make rtl-bench` (ser16to8 on transistors through `signoff sim` at tt, ss and ff), `make logic` (cocotb cases, Icarus reset test and a generic synthesis of tx_digital), `make test`. A bench runs with `signoff sim signoff/toggletx.toml NAME --corner tt`, where NAME is one of clkbuf_tb, mux2_latched_tb, rz_flop_tb, toggle_gen_tb, sr_latch_tb, driver_tb, boost_tb, zcal_replica_tb, cal_comparator_tb, ref_divider_tb, boost_bias_tb, ser16to8_tb, channel, lane, model, zout, boost and logic. The model bench characterises the slice at a corner into the link model and prints its figures (doc/model.md). `python3 benches/calibration_tables.py --corner tt --out FILE` writes one corner's calibration tables, and `python3 benches/logic.py --codes FILE` runs the RTL's calibration on them.
 
 ## Pending
 
