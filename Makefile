@@ -13,7 +13,7 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc \
 
 CONFIG := signoff/toggletx.toml
 
-.PHONY: all build cells test lane logic check clean
+.PHONY: all build cells test lane logic presets check clean
 
 all: build
 
@@ -36,6 +36,14 @@ test: build rtl-test
 lane: build
 	signoff sim $(CONFIG) lane --corner tt --at wirescale=1
 	cp build/signoff/toggletx.sim.lane/spec/lane/tt_wirescale_1.0/eye.png doc/plots/eye_lane_tt.png
+
+# Boost presets from the model's statistical eye at ss, written into the RTL. Not part of CI:
+# the model bench at ss takes about 40 minutes.
+PRESET_RUN := build/presets
+presets: build
+	rm -rf $(PRESET_RUN)
+	signoff sim $(CONFIG) model --corner ss --out $(PRESET_RUN)
+	$(PYTHON) model/preset_sweep.py $(PRESET_RUN)/spec/model/ss/model_ss.json --package rtl/tx_presets_pkg.sv
 
 # tx_digital: cocotb cases, generic synthesis and the Icarus reset test
 logic:

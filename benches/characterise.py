@@ -1,5 +1,6 @@
 """Characterisation of one corner's transistor blocks into the link model's parameter file."""
 
+import math
 import os
 import re
 import subprocess
@@ -40,15 +41,23 @@ PULSE_SPACING = 9
 PULSE_ONES = 4
 PULSE_BEFORE_UI = 2
 PULSE_AFTER_UI = 6
+# PRBS7 bits of a pulse deck: a fit of 32 taps and a level wants three bits an unknown
+PULSE_BITS = 100
 STEP = UI / 128
 
-# the first data bit reaches d[7:0] after the supply ramp and the bias lines have settled
+# the first data bit reaches d[7:0] after the supply ramp has settled
 SETTLE_NS = 1.5
 # time from d[7:0] to the pads (7.5 UI at tt) with margin for ss
 LATENCY_UI = 12
 # d[7:0] changes this long after the falling edge of ck2, as a kit flop launching on that edge would
 LAUNCH_PS = 40
 MAX_STEP_PS = 2
+# Nodes of tx_analog that the decks start at their operating point, with the rail
+# that each one's decoupling capacitor returns to.
+BIAS_NODES = {
+    "veqp": "vdd", "veqn": "vss", "rep_veqp": "vdd", "rep_veqn": "vss",
+    "xbias.vp_a": "vdd", "xbias.vn_a": "vss", "xbias.vp_b": "vdd", "xbias.vn_b": "vss",
+}
 
 
 class CharacteriseError(RuntimeError):
@@ -81,7 +90,7 @@ def work_folder(env, folder, name):
     return Path(folder if folder is not None else Path(env["SIGNOFF_DIR"]) / name).resolve()
 
 
-def calibrate(env, folder=None):
+def calibrate(env, folder=None, workers=None):
     """Calibration tables of the corner from the calibration cells, and the codes the RTL finds on them.
 
     Returns the tables file and the codes (pcode, ncode, bcal_p, bcal_n).
@@ -94,10 +103,14 @@ def calibrate(env, folder=None):
             raise
         raise CharacteriseError("benches/calibration_tables.py is not in the tree, so the corner has "
                                 "no calibration tables and no codes") from None
-    if not hasattr(calibration_tables, "write_tables"):
-        raise CharacteriseError("benches/calibration_tables.py has no write_tables(env, folder)")
+    if not hasattr(calibration_tables, "write"):
+        raise CharacteriseError("benches/calibration_tables.py has no write(header, netlist, rext, folder, "
+                                "corner, workers)")
+    rext = float(env.get("SIGNOFF_REXT", os.environ.get("SIGNOFF_REXT", 800))) * \
+        (1 + float(env.get("SIGNOFF_REXTDEV", os.environ.get("SIGNOFF_REXTDEV", 0))))
     try:
-        tables = Path(calibration_tables.write_tables(env, folder / "tables"))
+        tables = Path(calibration_tables.write(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], rext, folder / "tables",
+                                               env["SIGNOFF_CORNER"], workers or WORKERS))
     except (RuntimeError, ValueError, OSError) as error:
         raise CharacteriseError(f"calibration tables: {error}") from None
     codes = find_codes(tables, folder / "logic")
@@ -354,14 +367,31 @@ def sent_stream(serial, t_stop):
     return sent
 
 
-def slice_deck(title, env, netlist_file, copies, t_stop):
-    """Deck of several slice copies; copies maps a name to its lines from slice_copy."""
+def initial_bias(bias, instance, vdd):
+    """.ic line that puts the boost bias nodes of one tx_analog instance at their operating point.
+
+    The decks start with uic and ramp the supply from zero, and a node whose
+    decoupling goes to vdd rides up with the ramp. Such a node therefore
+    starts vdd below its operating point, which is where the ramp leaves it.
+    """
+    values = []
+    for node, rail in BIAS_NODES.items():
+        value = bias[node] - (vdd if rail == "vdd" else 0.0)
+        values.append(f"v({instance}.{node})={value:.6g}")
+    return ".ic " + " ".join(values)
+
+
+def slice_deck(title, env, netlist_file, copies, t_stop, bias):
+    """Deck of several slice copies; copies maps a name to its lines from slice_copy.
+
+    bias holds the operating point of the boost bias lines, at which every copy starts.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {netlist_file}", ""]
     # the slice powers up from zero, as in the lane
     lines += ["vdd vdd 0 pwl(0 0 200p {vdd})", "vvss vss 0 0", ""]
-    for copy in copies.values():
-        lines += copy + [""]
+    for name, copy in copies.items():
+        lines += copy + [initial_bias(bias, f"xtx_{name}", vdd), ""]
     probes = " ".join(f"v(txp_{name}) v(txn_{name})" for name in copies)
     lines += [
         f".tran {STEP:.6e} {t_stop:.6e} 0 {MAX_STEP_PS}p uic",
@@ -379,6 +409,56 @@ def slice_deck(title, env, netlist_file, copies, t_stop):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def bias_point(env, codes, folder=None):
+    """Operating point of the boost bias lines (VEQP, VEQN) of the slice at the codes.
+
+    The decks power up from zero, and the decoupling of the bias lines then
+    charges for several ns at ss, so the boost of the first bits falls short.
+    The decks therefore start those lines here. Returns {node: volts} and the
+    CPU seconds.
+    """
+    folder = work_folder(env, folder, "bias")
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "slice_nominal.sp"
+    netlist.write_text(slice_netlist(env))
+    serial = np.zeros(8, dtype=int)
+    copy, _ = slice_copy("bias", env, codes, 0, serial, run_length(len(serial)))
+    probes = " ".join(f"v(xtx_bias.{node})" for node in BIAS_NODES)
+    lines = [f"toggletx boost bias operating point at bcal {codes['bcal_p']}/{codes['bcal_n']}",
+             f".include {env['SIGNOFF_HEADER']}", f".include {netlist}", "",
+             "vdd vdd 0 {vdd}", "vvss vss 0 0", ""] + copy + [
+             "", ".option rshunt=1e9", ".control", "op", f"print {probes}", "echo bias_op_done", ".endc", ".end"]
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    (folder / "bias.sp").write_text("\n".join(lines) + "\n")
+    with open(folder / "bias.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "bias.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = (folder / "bias.log").read_text(errors="replace")
+    return read_bias(text, os.waitstatus_to_exitcode(status), folder / "bias.sp"), usage.ru_utime
+
+
+def read_bias(text, code, deck):
+    """Bias line voltages printed by the operating-point deck; a failed run or a missing value fails."""
+    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if code != 0 or "bias_op_done" not in text or errors:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise CharacteriseError(f"ngspice found no operating point in {deck} (exit {code}):\n{tail}")
+    bias = {}
+    for node in BIAS_NODES:
+        found = re.findall(rf"^\s*v\(xtx_bias\.{re.escape(node)}\)\s*=\s*(\S+)", text,
+                           re.MULTILINE | re.IGNORECASE)
+        try:
+            value = float(found[-1])
+        except (IndexError, ValueError):
+            raise CharacteriseError(f"{deck} printed no value of {node}") from None
+        if not 0 < value < 1:
+            raise CharacteriseError(f"{deck} put {node} at {value:g} V, outside the supply")
+        bias[node] = value
+    return bias
 
 
 def run_deck(folder, deck, t_stop, names):
@@ -488,17 +568,88 @@ def cut_pulse(time, diff, serial, t_bit0, step=STEP, before=PULSE_BEFORE_UI, aft
     return pulse
 
 
-def pad_pulses(env, codes, boost_codes=BOOST_CODES, folder=None, copies_per_deck=1):
-    """Pad pulse of each boost code at the given codes, from isolated ones on the real serialiser.
+def fit_pulse(time, diff, sent, t_bit0, first, last, step=STEP, before=PULSE_BEFORE_UI, after=PULSE_AFTER_UI,
+              ui=UI, phases=1):
+    """Least-squares pad pulse of a record: the pulse whose superposition over sent best fits diff.
 
-    Returns the sample step, the pulses by boost code, the edge offsets of
-    the four phases (ps) from the first code's copy, and the CPU seconds.
+    sent holds every bit the record carried (0/1), bit n centred at
+    t_bit0 + n ui. Each sample time of the pulse window is fitted on its own,
+    from bits first..last: its before + after taps and a common level. With
+    phases 4, bit n takes the pulse of phase n % 4, and each is fitted.
+    Returns the pulse (one row a phase when phases > 1), on the window of
+    cut_pulse, and the rms residual in volts.
+    """
+    taps = before + after
+    unknowns = taps * phases + 1
+    if first < taps or last >= len(sent) or last - first + 1 < 3 * unknowns:
+        raise CharacteriseError(f"bits {first} to {last} of {len(sent)} are too few to fit {unknowns - 1} taps")
+    samples_per_ui = int(round(ui / step))
+    bits = np.arange(first, last + 1)
+    signs = np.where(np.asarray(sent) > 0, 1.0, -1.0)
+    # row m, column (q, k): the sign of bit m - k if that bit is of phase q
+    columns = []
+    for q in range(phases):
+        for k in range(taps):
+            columns.append(signs[bits - k] * ((bits - k) % phases == q))
+    design = np.column_stack(columns + [np.ones(len(bits))])
+    if np.linalg.matrix_rank(design) < unknowns:
+        raise CharacteriseError("the fitted bits do not separate the taps (too regular a pattern)")
+    pulse = np.empty((phases, taps * samples_per_ui))
+    squares, count = 0.0, 0
+    for s in range(samples_per_ui):
+        # s steps into the window of bit m, which is k UI into the window of bit m - k
+        t = t_bit0 + (bits - 0.5 - before) * ui + s * step
+        if t[0] < time[0] or t[-1] > time[-1]:
+            raise CharacteriseError("the fitted bits run off the record")
+        level = np.interp(t, time, diff)
+        solution = np.linalg.lstsq(design, level, rcond=None)[0]
+        pulse[:, s::samples_per_ui] = solution[:-1].reshape(phases, taps)
+        squares += float(np.sum((design @ solution - level) ** 2))
+        count += len(level)
+    mean = pulse.mean(axis=0)
+    if not np.all(np.isfinite(pulse)) or not mean.max() > -mean.min():
+        raise CharacteriseError("the fitted pulse is not positive at its peak, so the pads are swapped or dead")
+    return (pulse[0] if phases == 1 else pulse), math.sqrt(squares / count)
+
+
+def prbs_pulse(time, diff, sent, t_data, ui=UI):
+    """Pad pulse of each phase fitted over a PRBS record, with the edge offsets of the four phases.
+
+    sent holds every bit on d[7:0] and t_data is when the pattern left the
+    bench sources. Every bit must arrive. Returns the pulses (one row a
+    phase), the offsets (ps) and the rms residual of the fit (V).
+    """
+    try:
+        result = measure.check_bits(time, diff, sent, t_data + 2 * ui, time[-1] - 2 * ui, ui)
+    except MeasureError as error:
+        raise CharacteriseError(f"PRBS7 at the pad: {error}") from None
+    if result["bit_errors"]:
+        raise CharacteriseError(f"{result['bit_errors']} of {result['bits_checked']} PRBS7 bits wrong at the pad")
+    first = result["offset"]
+    last = first + result["bits_checked"] - 1
+    try:
+        offsets, t_bit0 = measure.pad_edge_phases(time, diff, sent, result["t_first"] - first * ui, first, last, ui)
+    except MeasureError as error:
+        raise CharacteriseError(f"pad edges: {error}") from None
+    pulses, residual = fit_pulse(time, diff, sent, t_bit0, first, last, ui=ui, phases=link.PHASES)
+    return pulses, [float(v * 1e12) for v in offsets], residual
+
+
+def pad_pulses(env, codes, boost_codes=BOOST_CODES, folder=None, copies_per_deck=1, bias=None):
+    """Pad pulse of each boost code at the given codes, fitted over PRBS7 on the real serialiser.
+
+    Returns the sample step, the pulses by boost code (one row a phase), the
+    edge offsets of the four phases (ps) from the first code's copy, the CPU
+    seconds and the rms residual of each code's fit (V).
     """
     folder = work_folder(env, folder, "pulses")
     folder.mkdir(parents=True, exist_ok=True)
+    cpu = 0.0
+    if bias is None:
+        bias, cpu = bias_point(env, codes, folder / "bias")
     netlist = folder / "slice_nominal.sp"
     netlist.write_text(slice_netlist(env))
-    serial = isolated_ones()
+    serial = measure.prbs7(PULSE_BITS, lane.SEED_ALL_ONES)
     t_stop = run_length(len(serial))
 
     boost_codes = list(boost_codes)
@@ -511,19 +662,18 @@ def pad_pulses(env, codes, boost_codes=BOOST_CODES, folder=None, copies_per_deck
             name = f"boost{boost}"
             copies[name], starts[boost] = slice_copy(name, env, codes, boost, serial, t_stop)
         title = f"toggletx pad pulses at boost codes {', '.join(map(str, group))}"
-        jobs.append((folder / f"pulses_{'_'.join(map(str, group))}", slice_deck(title, env, netlist, copies, t_stop),
+        jobs.append((folder / f"pulses_{'_'.join(map(str, group))}", slice_deck(title, env, netlist, copies, t_stop, bias),
                      t_stop, list(copies)))
 
-    pulses, cpu, offsets = {}, 0.0, None
+    pulses, residuals, offsets = {}, {}, None
+    sent = sent_stream(serial, t_stop)
     for group, (seconds, time, pads) in zip(groups, run_decks(jobs)):
         cpu += seconds
         for boost in group:
-            diff = pads[f"boost{boost}"]
-            t_bit0 = grid_of_ones(time, diff, serial, starts[boost])
-            pulses[boost] = cut_pulse(time, diff, serial, t_bit0)
+            pulses[boost], phase, residuals[boost] = prbs_pulse(time, pads[f"boost{boost}"], sent, starts[boost])
             if offsets is None:
-                offsets = one_edge_phases(time, diff, serial, t_bit0)
-    return STEP, pulses, offsets, cpu
+                offsets = phase
+    return STEP, pulses, offsets, cpu, residuals
 
 
 def one_edge_phases(time, diff, serial, t_bit0):
@@ -537,12 +687,15 @@ def one_edge_phases(time, diff, serial, t_bit0):
 
 # Edge times of the four phases
 
-def phase_offsets(env, codes, boost, seeds=PHASE_SEEDS, bits=PHASE_BITS, folder=None):
+def phase_offsets(env, codes, boost, seeds=PHASE_SEEDS, bits=PHASE_BITS, folder=None, bias=None):
     """Edge offsets (ps) of the four phases at the pads for each mismatch seed, on PRBS7.
 
-    Returns the offsets by seed and the CPU seconds.
+    Every seed starts at the nominal bias point. Returns the offsets by seed and the CPU seconds.
     """
     folder = work_folder(env, folder, "phases")
+    cpu = 0.0
+    if bias is None:
+        bias, cpu = bias_point(env, codes, folder / "bias")
     serial = measure.prbs7(bits, lane.SEED_ALL_ONES)
     t_stop = run_length(bits)
     jobs, starts = [], {}
@@ -552,9 +705,9 @@ def phase_offsets(env, codes, boost, seeds=PHASE_SEEDS, bits=PHASE_BITS, folder=
         netlist.write_text(slice_netlist(env, seed))
         lines, starts[seed] = slice_copy("pads", env, codes, boost, serial, t_stop)
         title = f"toggletx pad edges of the four phases, mismatch {seed}"
-        jobs.append((folder / seed, slice_deck(title, env, netlist, {"pads": lines}, t_stop), t_stop,
+        jobs.append((folder / seed, slice_deck(title, env, netlist, {"pads": lines}, t_stop, bias), t_stop,
                      ["pads"]))
-    offsets, cpu = {}, 0.0
+    offsets = {}
     for seed, (seconds, time, pads) in zip(seeds, run_decks(jobs)):
         cpu += seconds
         offsets[seed] = prbs_edge_phases(time, pads["pads"], sent_stream(serial, t_stop), starts[seed])
@@ -584,7 +737,10 @@ def prbs_edge_phases(time, diff, sent, t_data, ui=UI):
 # Parameter file
 
 def parameters(env, tables, codes, step, pulses, channels, offsets=None, path=None):
-    """Write the corner's parameter file beside a copy of its tables and read it back."""
+    """Write the corner's parameter file beside a copy of its tables and read it back.
+
+    A pulse given as one row a phase goes in as their mean and as the phases.
+    """
     if path is None:
         path = Path(env["SIGNOFF_DIR"]) / f"model_{env['SIGNOFF_CORNER']}.json"
     path = Path(path)
@@ -594,10 +750,21 @@ def parameters(env, tables, codes, step, pulses, channels, offsets=None, path=No
     if tables.resolve() != local.resolve():
         local.write_text(tables.read_text())
     try:
+        means = {code: np.mean(pulse, axis=0) if np.ndim(pulse) == 2 else pulse for code, pulse in pulses.items()}
+        phases = {code: pulse for code, pulse in pulses.items() if np.ndim(pulse) == 2}
         return link.write_parameters(path, "benches/characterise.py", env["SIGNOFF_CORNER"], env, local.name,
-                                     codes, step, pulses, channels, offsets)
+                                     codes, step, means, channels, offsets, phases)
     except link.ParameterError as error:
         raise CharacteriseError(str(error)) from None
+
+
+def relative_offsets(measured):
+    """Each seed's phase offsets less those of the deck without mismatch, which is dropped."""
+    if mismatch.NOMINAL not in measured:
+        raise CharacteriseError("the seed decks hold no run without mismatch to count the offsets from")
+    base = np.asarray(measured[mismatch.NOMINAL], dtype=float)
+    return {seed: [float(v) for v in np.asarray(values, dtype=float) - base]
+            for seed, values in measured.items() if seed != mismatch.NOMINAL}
 
 
 def seed_boost_code(params):
@@ -613,27 +780,49 @@ def seed_boost_code(params):
     return max(heights, key=lambda code: (heights[code], -code))
 
 
+def nominal_parameters(env, tables, codes, boost_codes, folder, name=None, bias=None):
+    """Pad pulses at the codes, channel S21 and the nominal phase offsets, as a parameter file.
+
+    Returns the parameters, the pieces they were built from, the CPU seconds
+    of the pulse decks and the rms residual of each pulse's fit (V).
+    """
+    folder = Path(folder)
+    step, pulses, nominal, cpu, residuals = pad_pulses(env, codes, boost_codes, folder / "pulses", bias=bias)
+    channels = link.channel_s21(folder / "channels")
+    # The fitted pulses already hold each phase's own timing, so the nominal
+    # offsets are zero and the seeds' offsets count from the nominal ones.
+    offsets = {mismatch.NOMINAL: [0.0] * link.PHASES}
+    path = folder / (name or f"model_{env['SIGNOFF_CORNER']}.json")
+    params = parameters(env, tables, codes, step, pulses, channels, offsets, path)
+    return params, (step, pulses, channels, offsets, nominal), cpu, residuals
+
+
 def characterise(env, seeds=None, boost_codes=BOOST_CODES, folder=None):
     """Tables, codes, pad pulses, channel S21 and phase offsets of one corner, as a parameter file.
 
     seeds None takes the corner's default: the mismatch seeds at ss and the
     nominal offsets of the pulse decks elsewhere. An empty tuple gives the
-    nominal characterisation, which is what the lane needs. Returns the
-    parameters, the codes and the CPU seconds of the transistor decks.
+    nominal characterisation. Returns the parameters, the codes and the CPU
+    seconds of the transistor decks.
     """
     folder = work_folder(env, folder, ".")
     cpu = {}
     tables, codes = calibrate(env, folder / "calibration")
-    step, pulses, nominal, cpu["pulses"] = pad_pulses(env, codes, boost_codes, folder / "pulses")
-    channels = link.channel_s21(folder / "channels")
     if seeds is None:
         seeds = PHASE_SEEDS if env["SIGNOFF_CORNER"] in PHASE_SEED_CORNERS else ()
+    bias, cpu["bias"] = bias_point(env, codes, folder / "bias")
+    nominal_params, (step, pulses, channels, offsets, nominal), cpu["pulses"], _ = nominal_parameters(
+        env, tables, codes, boost_codes, folder, "nominal.json", bias)
+    if not seeds:
+        params = parameters(env, tables, codes, step, pulses, channels, offsets,
+                            folder / f"model_{env['SIGNOFF_CORNER']}.json")
+        return params, codes, cpu
 
-    offsets = {mismatch.NOMINAL: nominal}
-    if seeds:
-        nominal_params = parameters(env, tables, codes, step, pulses, channels, offsets, folder / "nominal.json")
-        boost = seed_boost_code(nominal_params)
-        offsets, cpu["phases"] = phase_offsets(env, codes, boost, seeds, folder=folder / "phases")
+    # The seeds count from a deck without mismatch at the same code and pattern.
+    boost = seed_boost_code(nominal_params)
+    measured, cpu["phases"] = phase_offsets(env, codes, boost, (mismatch.NOMINAL,) + tuple(seeds),
+                                            folder=folder / "phases", bias=bias)
+    offsets = relative_offsets(measured)
     params = parameters(env, tables, codes, step, pulses, channels, offsets,
                         folder / f"model_{env['SIGNOFF_CORNER']}.json")
     return params, codes, cpu

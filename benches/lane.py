@@ -270,23 +270,98 @@ def schedule(settings):
     return word_times, t_begin, t_end, t_stop
 
 
+def model_error_pct(model_mv, lane_mv):
+    """Model eye height against the transistor lane's, in percent of the lane's."""
+    for name, value in (("model", model_mv), ("lane", lane_mv)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise MeasureError(f"the {name} eye height {value!r} is not a number")
+    if lane_mv <= 0:
+        raise MeasureError(f"the lane's eye is closed ({lane_mv:.1f} mV), so the model has nothing to agree with")
+    return 100.0 * abs(model_mv - lane_mv) / lane_mv
+
+
+def lane_codes(env, folder):
+    """Codes that the RTL's loops find on the corner's calibration tables, and the long-channel preset.
+
+    Returns the driver codes with the boost code, and the tables file.
+    """
+    import characterise
+    import presets
+
+    try:
+        boost = presets.read_presets()["long"]
+        tables, codes = characterise.calibrate(env, folder / "calibration", workers=1)
+    except (characterise.CharacteriseError, presets.PresetError) as error:
+        raise MeasureError(f"model: {error}") from None
+    return dict(codes, boost=boost), tables
+
+
+def with_initial_bias(deck, line):
+    """The deck with an .ic line ahead of its control block.
+
+    From power-up the decoupling of the boost bias lines charges for several
+    ns at ss, so without it the first checked bits carry only part of the boost.
+    """
+    if deck.count("\n.control\n") != 1:
+        raise MeasureError("the lane deck has no single .control block to put the bias .ic ahead of")
+    return deck.replace("\n.control\n", f"\n{line}\n.control\n", 1)
+
+
+def model_eyes(params, boost):
+    """The model's PRBS eyes at the pad and at the receiver, over the lane's checked bits."""
+    import link
+
+    pulse = params["pulses"][boost]
+    pad = link.prbs_eye(params["step_s"] * np.arange(len(pulse)), pulse)
+    rx = link.lane_eye(params, "long", boost)
+    return pad["eye_height_mv"], rx["eye_height_mv"]
+
+
 def main():
+    import characterise
+    from spice_ac import SpiceError
+
+    model_errors = (characterise.CharacteriseError, characterise.link.ParameterError, SpiceError)
     env = environment()
+    try:
+        model_env = characterise.environment()
+    except characterise.CharacteriseError as error:
+        raise MeasureError(str(error)) from None
     settings = tomllib.loads((ROOT / "benches/lane.toml").read_text())
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
     stream = settings["stream"]
 
-    word_times, t_begin, t_end, t_stop = schedule(settings)
-    sent = measure.prbs7(16 * len(word_times), SEED_ALL_ONES)
-
     leaves = folder / "leaves.spice"
     leaves.write_text(unique_leaves(Path(env["SIGNOFF_NETLIST"]).read_text()))
     env = dict(env, SIGNOFF_NETLIST=str(leaves))
+    model_env = dict(model_env, SIGNOFF_NETLIST=str(leaves))
 
-    deck = build_deck(env, settings, sent, word_times, t_stop)
+    # codes from the RTL on the model, as the logic would set them
+    model_folder = folder / "model"
+    codes, tables = lane_codes(model_env, model_folder)
+    settings = dict(settings, codes=codes)
+
+    word_times, t_begin, t_end, t_stop = schedule(settings)
+    sent = measure.prbs7(16 * len(word_times), SEED_ALL_ONES)
+
+    # The boost bias lines start at their operating point, in the lane as in the model's decks.
+    driver_codes = {name: codes[name] for name in ("pcode", "ncode", "bcal_p", "bcal_n")}
+    try:
+        bias, _ = characterise.bias_point(model_env, driver_codes, model_folder / "bias")
+    except characterise.CharacteriseError as error:
+        raise MeasureError(f"model: {error}") from None
+    deck = with_initial_bias(build_deck(env, settings, sent, word_times, t_stop),
+                             characterise.initial_bias(bias, "xtx", vdd))
+
+    # one ngspice at a time, so that a lane and another bench can share two cores
     cpu = run_ngspice(folder, deck)
+    try:
+        params, _, _, residuals = characterise.nominal_parameters(model_env, tables, driver_codes,
+                                                                  (codes["boost"],), model_folder, None, bias)
+    except model_errors as error:
+        raise MeasureError(f"model: {error}") from None
 
     data = measure.read_wrdata(folder / "lane.txt", ["time"] + list(PROBES.values()))
     time = data["time"]
@@ -380,9 +455,32 @@ def main():
         "cpu_s": cpu,
         "cpu_s_per_bit": cpu / simulated_bits,
     })
+
+    # the model on the same codes and bits
+    model_pad_mv, model_mv = model_eyes(params, codes["boost"])
+    figures.update(codes)
+    figures["boost_code"] = figures.pop("boost")
+    figures["model_pad_eye_height_mv"] = model_pad_mv
+    figures["model_eye_height_mv"] = model_mv
+    figures["model_fit_residual_mv"] = residuals[codes["boost"]] * 1e3
+    closed = None
+    try:
+        figures["model_error_pct"] = model_error_pct(model_mv, figures["eye_height_mv"])
+    except MeasureError as error:
+        closed = error
+    # everything but the lane deck: tables, RTL calibration, pulse deck, S21 and the model
+    figures["model_cpu_s"] = cpu_seconds() - cpu
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if closed is not None:
+        print(f"lane: no model_error_pct: {closed}", file=sys.stderr)
     return 0
+
+
+def cpu_seconds():
+    # user time only, as the lane deck's cpu_s
+    return resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 if __name__ == "__main__":

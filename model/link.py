@@ -118,6 +118,20 @@ def load_parameters(path):
     if len(lengths) != 1:
         raise ParameterError(f"{path}: key 'pulse.boost' has pulses of different lengths {sorted(lengths)}")
 
+    # a pulse for each quarter-rate phase, optional
+    phases = pulse.get("phases", {})
+    if not isinstance(phases, dict):
+        raise ParameterError(f"{path}: key 'pulse.phases' must be an object of boost codes")
+    params["phase_pulses"] = {}
+    for code, rows in phases.items():
+        if not code.isdigit() or int(code) not in params["pulses"]:
+            raise ParameterError(f"{path}: key 'pulse.phases.{code}' names no code of 'pulse.boost'")
+        if not isinstance(rows, list) or len(rows) != PHASES:
+            raise ParameterError(f"{path}: key 'pulse.phases.{code}' must hold {PHASES} pulses")
+        params["phase_pulses"][int(code)] = np.array([
+            _finite_list(path, f"pulse.phases.{code}[{q}]", row, len(params["pulses"][int(code)]))
+            for q, row in enumerate(rows)])
+
     # channel S21 from ngspice ac
     channels = _section(path, raw, "channels")
     params["channels"] = {}
@@ -156,11 +170,12 @@ def load_parameters(path):
 
 
 def write_parameters(path, generator, corner, corner_params, calibration_file, codes, step, pulses,
-                     channels, phase_offsets_ps=None):
+                     channels, phase_offsets_ps=None, phase_pulses=None):
     """Write one corner's parameter file and read it back through load_parameters.
 
     corner_params holds the corner's cpad, rjrms and vnoise as signoff gives
-    them, pulses maps boost codes to pad pulse samples, and channels is what
+    them, pulses maps boost codes to pad pulse samples, phase_pulses (optional)
+    maps some of them to a pulse for each phase, and channels is what
     channel_s21 returns.
     """
     raw = {
@@ -176,6 +191,9 @@ def write_parameters(path, generator, corner, corner_params, calibration_file, c
                   "boost": {str(code): [float(x) for x in samples] for code, samples in pulses.items()}},
         "channels": channels,
     }
+    if phase_pulses:
+        raw["pulse"]["phases"] = {str(code): [[float(x) for x in row] for row in rows]
+                                  for code, rows in phase_pulses.items()}
     if phase_offsets_ps is not None:
         raw["phase_offsets_ps"] = {seed: [float(x) for x in values] for seed, values in phase_offsets_ps.items()}
     path = Path(path)
@@ -273,26 +291,47 @@ def link_pulse(params, channel, boost_code, record=32e-9, guard=2e-9):
     return np.arange(points) * step, v_rx
 
 
+def link_phase_pulses(params, channel, boost_code, **options):
+    """Receiver pulse of a bit of each phase: (time, array of PHASES pulses).
+
+    Where the parameter file holds no pulse for each phase, every phase
+    takes the code's one pulse.
+    """
+    if boost_code not in params.get("phase_pulses", {}):
+        time, pulse = link_pulse(params, channel, boost_code, **options)
+        return time, np.tile(pulse, (PHASES, 1))
+    rows = []
+    for q in range(PHASES):
+        single = dict(params, pulses={boost_code: params["phase_pulses"][boost_code][q]})
+        time, pulse = link_pulse(single, channel, boost_code, **options)
+        rows.append(pulse)
+    return time, np.array(rows)
+
+
 def trim_pulse(time, pulse, fraction=1e-4, margin=2):
-    """Cut the pulse to where it exceeds fraction of its peak, with margin UI either side."""
-    size = np.abs(pulse)
+    """Cut the pulse to where it exceeds fraction of its peak, with margin UI either side.
+
+    A pulse for each phase (one row each) is cut where the largest of them is.
+    """
+    size = np.abs(pulse) if pulse.ndim == 1 else np.abs(pulse).max(axis=0)
     if not size.max() > 0:
         raise ValueError("the pulse response is zero everywhere")
     above = np.flatnonzero(size > fraction * size.max())
     step = time[1] - time[0]
     pad = int(np.ceil(margin * UI / step))
     first = max(above[0] - pad, 0)
-    last = min(above[-1] + pad, len(pulse) - 1)
-    return time[first:last + 1], pulse[first:last + 1]
+    last = min(above[-1] + pad, len(time) - 1)
+    return time[first:last + 1], pulse[..., first:last + 1]
 
 
 def pulse_centre(time, pulse):
     """Middle of the samples at the pulse's largest magnitude (a flat top counts as one peak).
 
     The magnitude is used so that a pulse of the wrong sign is centred and fails
-    the eye, rather than being sampled where it is zero.
+    the eye, rather than being sampled where it is zero. A pulse for each
+    phase is centred on their mean.
     """
-    size = np.abs(pulse)
+    size = np.abs(pulse if pulse.ndim == 1 else pulse.mean(axis=0))
     top = np.flatnonzero(size >= size.max() * (1 - 1e-9))
     return 0.5 * (time[top[0]] + time[top[-1]])
 
@@ -309,12 +348,16 @@ def phase_pulses(time, pulse, offsets=(0.0,) * PHASES, ui=UI):
     A bit of phase q starts on its own phase's edge (offset e_q) and ends on
     the next phase's edge, so with r(t) = sum_j p(t - j ui), the response to
     one transition, its pulse is r(t - e_q) - r(t - ui - e_(q+1)). Equal
-    offsets reduce this to the pulse shifted by e. Returns (grid, pulses[q]).
+    offsets reduce this to the pulse shifted by e. pulse is one pulse, or one
+    for each phase (rows), and each phase then takes its own r. Returns
+    (grid, pulses[q]).
     """
     offsets = np.asarray(offsets, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    rows = pulse if pulse.ndim == 2 else np.tile(pulse, (PHASES, 1))
     step = time[1] - time[0]
     if np.all(offsets == offsets[0]):
-        return time + offsets[0], np.tile(pulse, (PHASES, 1))
+        return time + offsets[0], rows.copy()
 
     start = time[0] + offsets.min()
     stop = time[-1] + ui + offsets.max()
@@ -323,14 +366,15 @@ def phase_pulses(time, pulse, offsets=(0.0,) * PHASES, ui=UI):
     # r on a step that divides the UI, summed as a running sum over each UI column
     count = max(1, round(ui / step))
     fine = ui / count
-    rows = int(np.ceil((stop - offsets.min() - time[0]) / ui)) + 2
-    t_fine = time[0] + fine * np.arange(rows * count)
-    r = np.interp(t_fine, time, pulse, left=0.0, right=0.0).reshape(rows, count).cumsum(axis=0).ravel()
+    columns = int(np.ceil((stop - offsets.min() - time[0]) / ui)) + 2
+    t_fine = time[0] + fine * np.arange(columns * count)
+    r = [np.interp(t_fine, time, row, left=0.0, right=0.0).reshape(columns, count).cumsum(axis=0).ravel()
+         for row in rows]
 
-    def transition(t):
-        return np.interp(t, t_fine, r, left=0.0)
+    def transition(q, t):
+        return np.interp(t, t_fine, r[q], left=0.0)
 
-    pulses = np.array([transition(grid - offsets[q]) - transition(grid - ui - offsets[(q + 1) % PHASES])
+    pulses = np.array([transition(q, grid - offsets[q]) - transition(q, grid - ui - offsets[(q + 1) % PHASES])
                        for q in range(PHASES)])
     return grid, pulses
 
@@ -391,21 +435,37 @@ def sampled_taps(time, pulse, t_sample, offsets, ui=UI):
     return taps, k
 
 
-def error_probability(cursor, isi, noise, exact_taps=12):
+def error_probability(cursor, isi, noise, exact_taps=32, resolution=0.05e-3):
     """Probability that cursor + sum(b_k h_k) + noise falls below zero, b_k equally likely +-1.
 
-    The largest exact_taps ISI terms of each row are taken over all their
-    patterns. The rest are lumped into a Gaussian of the same variance, which
-    is close for many small terms and overstates the far tail.
+    The largest exact_taps ISI terms of each row are summed exactly, as a
+    distribution on a voltage grid of the given resolution (each tap rounded
+    to the grid), and the noise is applied to every level of it. The rest are
+    lumped into the noise as a Gaussian of the same variance, which overstates
+    the far tail, so only taps far below the noise should be left to it.
     """
+    cursor = np.asarray(cursor, dtype=float)
+    isi = np.asarray(isi, dtype=float)
     order = np.argsort(-np.abs(isi), axis=1)
     ranked = np.take_along_axis(isi, order, axis=1)
     major, minor = ranked[:, :exact_taps], ranked[:, exact_taps:]
     sigma = np.sqrt(noise ** 2 + np.sum(minor ** 2, axis=1))
-    # every pattern's level, doubling the list with each tap
-    levels = cursor[:, None]
-    for h in major.T:
-        levels = np.concatenate((levels + h[:, None], levels - h[:, None]), axis=1)
+
+    # distribution of the major taps' sum, one row a sampling time
+    shifts = np.rint(np.abs(major) / resolution).astype(int)
+    reach = int(shifts.sum(axis=1).max())
+    bins = 2 * reach + 1
+    rows = np.arange(len(cursor))[:, None]
+    pmf = np.zeros((len(cursor), bins))
+    pmf[:, reach] = 1.0
+    index = np.arange(bins)[None, :]
+    for shift in shifts.T:
+        if not shift.any():
+            continue
+        low, high = index - shift[:, None], index + shift[:, None]
+        pmf = 0.5 * (np.where(low >= 0, pmf[rows, np.clip(low, 0, bins - 1)], 0.0)
+                     + np.where(high < bins, pmf[rows, np.clip(high, 0, bins - 1)], 0.0))
+    levels = cursor[:, None] + (np.arange(bins) - reach)[None, :] * resolution
     with np.errstate(divide="ignore", invalid="ignore"):
         tail = ndtr(-levels / sigma[:, None])
     # without noise the decision is a step, and a level of exactly zero is a coin toss
@@ -413,7 +473,7 @@ def error_probability(cursor, isi, noise, exact_taps=12):
     if silent.any():
         step = levels[silent]
         tail[silent] = np.where(step < 0, 1.0, np.where(step == 0, 0.5, 0.0))
-    return tail.mean(axis=1)
+    return np.sum(pmf * tail, axis=1)
 
 
 def jitter_convolve(edges, ber, rj):
@@ -431,7 +491,7 @@ def jitter_convolve(edges, ber, rj):
 
 
 def statistical_eye(time, pulse, rj, noise, offsets=(0.0,) * PHASES, ui=UI, phases=128,
-                    exact_taps=12):
+                    exact_taps=32):
     """BER against sampling time over all patterns, with Gaussian jitter and noise.
 
     Bit n uses the pulse of phase n % 4 (see phase_pulses). The BER of each
@@ -501,23 +561,28 @@ def worst_seed_eye(time, pulse, phase_offsets, rj, noise, target=TARGET_BER, **o
 
 
 def channel_eye(params, channel, boost_code, target=TARGET_BER, **options):
-    time, pulse = link_pulse(params, channel, boost_code)
+    time, pulse = link_phase_pulses(params, channel, boost_code)
     worst, eye, widths = worst_seed_eye(time, pulse, params["phase_offsets"], params["rjrms_s"],
                                         params["vnoise_v"], target, **options)
-    return {"seed": worst, "eye": eye, "widths": widths, "width_ui": widths[worst]}
+    return {"seed": worst, "eye": eye, "widths": widths, "width_ui": widths[worst],
+            "lowest_ber": float(eye["ber"].min())}
 
 
 def best_boost_code(params, channel, target=TARGET_BER, **options):
-    """Boost code with the widest worst-seed eye at target; ties go to the lower code."""
-    widths = {code: channel_eye(params, channel, code, target, **options)["width_ui"]
-              for code in sorted(params["pulses"])}
-    best = max(widths, key=lambda code: (widths[code], -code))
-    return best, widths
+    """Boost code with the widest worst-seed eye at target.
+
+    Codes of equal width, closed ones above all, go to the one with the lowest
+    BER at its best sampling point, and then to the lower code. Returns the
+    code and every code's width.
+    """
+    eyes = {code: channel_eye(params, channel, code, target, **options) for code in sorted(params["pulses"])}
+    best = max(eyes, key=lambda code: (eyes[code]["width_ui"], -eyes[code]["lowest_ber"], -code))
+    return best, {code: eye["width_ui"] for code, eye in eyes.items()}
 
 
 def lane_eye(params, channel, boost_code):
-    """PRBS eye at ideal spacing, the model's side of the lane's model_eye_height_mv."""
-    time, pulse = link_pulse(params, channel, boost_code)
+    """PRBS eye at nominal timing, the model's side of the lane's model_eye_height_mv."""
+    time, pulse = link_phase_pulses(params, channel, boost_code)
     return prbs_eye(time, pulse)
 
 

@@ -319,18 +319,19 @@ def test_calibrate_fails_without_the_tables_generator(monkeypatch, tmp_path):
 def test_calibrate_fails_when_the_tables_fail(monkeypatch, tmp_path):
     generator = type(sys)("calibration_tables")
 
-    def write_tables(env, folder):
+    def write(header, netlist, rext, folder, corner, workers):
         raise RuntimeError("ngspice failed on codes.sp")
 
-    generator.write_tables = write_tables
+    generator.write = write
     monkeypatch.setitem(sys.modules, "calibration_tables", generator)
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_CORNER": "tt"}
     with pytest.raises(CharacteriseError, match="calibration tables: ngspice failed on codes.sp"):
-        characterise.calibrate({}, tmp_path)
+        characterise.calibrate(env, tmp_path)
 
 
 def test_calibrate_fails_on_a_generator_without_its_function(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "calibration_tables", type(sys)("calibration_tables"))
-    with pytest.raises(CharacteriseError, match="write_tables"):
+    with pytest.raises(CharacteriseError, match="has no write"):
         characterise.calibrate({}, tmp_path)
 
 
@@ -397,12 +398,17 @@ def stub_transistors(monkeypatch, calls):
     t = STEP * np.arange(1024) - 2 * UI
     pulses = {0: known_pulse(t), 31: 1.4 * known_pulse(t) - 0.1 * known_pulse(t - UI)}
 
-    def pad_pulses(env, codes, boost_codes, folder):
-        return STEP, pulses, [0.5, -0.5, 0.0, 0.0], 1.0
+    def pad_pulses(env, codes, boost_codes, folder, bias):
+        calls["pulse_bias"] = bias
+        return STEP, pulses, [0.5, -0.5, 0.0, 0.0], 1.0, {code: 1e-3 for code in pulses}
 
-    def phase_offsets(env, codes, boost, seeds, folder):
+    def phase_offsets(env, codes, boost, seeds, folder, bias):
         calls["boost"] = boost
-        return {seed: [0.2 * k, -0.2 * k, 0.0, 0.0] for k, seed in enumerate(seeds)}, 2.0
+        calls["seeds"] = seeds
+        calls["seed_bias"] = bias
+        return {seed: [0.2 * k + 0.1, -0.2 * k, 0.0, 0.0] for k, seed in enumerate(seeds)}, 2.0
+
+    monkeypatch.setattr(characterise, "bias_point", lambda env, codes, folder: ({"veqp": 0.33, "veqn": 0.35}, 0.5))
 
     monkeypatch.setattr(characterise, "calibrate", lambda env, folder: (CALIBRATION, CODES))
     monkeypatch.setattr(characterise, "pad_pulses", pad_pulses)
@@ -420,7 +426,11 @@ def test_slow_corner_takes_the_seeds_at_the_long_channel_code(monkeypatch, tmp_p
     assert len(params["phase_offsets"]) == 8
     nominal = link.load_parameters(tmp_path / "nominal.json")
     assert calls["boost"] == characterise.seed_boost_code(nominal)
-    assert cpu == {"pulses": 1.0, "phases": 2.0}
+    # a deck without mismatch comes first, and every seed counts from it
+    assert calls["seeds"][0] == "nominal"
+    assert params["phase_offsets"]["seed02"] == pytest.approx([0.4e-12, -0.4e-12, 0.0, 0.0])
+    assert calls["pulse_bias"] == calls["seed_bias"] == {"veqp": 0.33, "veqn": 0.35}
+    assert cpu == {"bias": 0.5, "pulses": 1.0, "phases": 2.0}
     assert (tmp_path / "model_ss.json").is_file()
 
 
@@ -429,9 +439,10 @@ def test_typical_corner_keeps_the_nominal_offsets(monkeypatch, tmp_path):
     stub_transistors(monkeypatch, calls)
     params, _, cpu = characterise.characterise(corner_env(tmp_path), folder=tmp_path)
     assert "boost" not in calls
+    # the fitted pulses carry the nominal timing, so the nominal set is zero
     assert list(params["phase_offsets"]) == ["nominal"]
-    assert params["phase_offsets"]["nominal"] == pytest.approx([0.5e-12, -0.5e-12, 0.0, 0.0])
-    assert cpu == {"pulses": 1.0}
+    assert params["phase_offsets"]["nominal"] == pytest.approx([0.0] * 4)
+    assert cpu == {"bias": 0.5, "pulses": 1.0}
 
 
 # The model bench
@@ -482,3 +493,140 @@ def test_seed_code_of_a_closed_channel_is_the_highest_prbs_eye(monkeypatch, heig
     monkeypatch.setattr(link, "best_boost_code", lambda params, channel: (0, {0: 0.0, 31: 0.0}))
     monkeypatch.setattr(link, "lane_eye", lambda params, channel, code: {"eye_height_mv": heights[code]})
     assert characterise.seed_boost_code({}) == best
+
+
+# Pulse fitted over PRBS
+
+def prbs_record(pulse=known_pulse, offsets=(0.0,) * 4):
+    serial = characterise.measure.prbs7(characterise.PULSE_BITS)
+    sent = np.concatenate((np.zeros(24, dtype=int), serial, np.zeros(16, dtype=int)))
+    t_bit0 = 0.3e-9
+    time, wave = pad_wave(sent, t_bit0, pulse, offsets)
+    return time, wave, np.concatenate((sent, np.zeros(16, dtype=int))), t_bit0
+
+
+def best_shift(pulse, reference):
+    """Shift (s) of reference that fits pulse best, and the largest error there."""
+    t = STEP * np.arange(len(pulse)) - characterise.PULSE_BEFORE_UI * UI
+    shifts = np.arange(-40, 41) * 0.1e-12
+    errors = [np.max(np.abs(pulse - reference(t - shift))) for shift in shifts]
+    return shifts[int(np.argmin(errors))], min(errors)
+
+
+def test_fitted_pulse_is_the_known_pulse():
+    time, wave, sent, t_bit0 = prbs_record()
+    pulses, _, residual = characterise.prbs_pulse(time, wave, sent, t_bit0 + 20 * UI)
+    assert pulses.shape == (4, len(pulses[0]))
+    # the grid sits on the mean crossing, under a picosecond from the pulse's own centre
+    for pulse in pulses:
+        shift, error = best_shift(pulse, known_pulse)
+        assert abs(shift) < 1.5e-12
+        assert error < 2e-3
+    assert residual < 1e-4
+
+
+def test_fitted_pulse_of_a_squashing_driver_leaves_a_residual():
+    # the driver gives 20% less on a one that follows a one, which no single pulse holds
+    time, wave, sent, t_bit0 = prbs_record()
+    squashed = np.where(wave > 0.25, 0.25 + 0.2 * (wave - 0.25), wave)
+    pulse, _, residual = characterise.prbs_pulse(time, squashed, sent, t_bit0 + 20 * UI)
+    assert residual > 5e-3
+    assert pulse.max() < 0.3
+
+
+def test_fitted_pulse_against_cut_pulse_of_isolated_ones():
+    # a linear pad gives the same pulse both ways
+    serial = characterise.isolated_ones()
+    time, wave = pad_wave(serial, 0.5e-9)
+    cut = characterise.cut_pulse(time, wave, serial, 0.5e-9)
+    time, wave, sent, t_bit0 = prbs_record()
+    fitted, _, _ = characterise.prbs_pulse(time, wave, sent, t_bit0 + 20 * UI)
+    fitted = fitted.mean(axis=0)
+    assert fitted.max() == pytest.approx(cut.max(), abs=2e-3)
+    assert fitted.min() == pytest.approx(cut.min(), abs=2e-3)
+    assert np.sum(fitted) == pytest.approx(np.sum(cut), rel=0.01)
+
+
+def test_fitted_pulse_finds_the_late_phase():
+    time, wave, sent, t_bit0 = prbs_record(plain_nrz, (0.0, 0.0, 3e-12, 0.0))
+    _, offsets, _ = characterise.prbs_pulse(time, wave, sent, t_bit0 + 20 * UI)
+    assert offsets[2] == pytest.approx(2.25, abs=0.2)
+    assert max(offsets) == offsets[2]
+
+
+@pytest.mark.parametrize("strong", (1, 3))
+def test_each_phase_gets_its_own_pulse(strong):
+    # bits of one phase carry a fifth more than the others, either sign
+    time, _, sent, t_bit0 = prbs_record()
+    wave = np.zeros_like(time)
+    for n, bit in enumerate(sent):
+        sign = 1.0 if bit else -1.0
+        wave += sign * (1.2 if n % 4 == strong else 1.0) * known_pulse(time - t_bit0 - (n - 0.5) * UI)
+    pulses, _, residual = characterise.prbs_pulse(time, wave, sent, t_bit0 + 20 * UI)
+    peaks = pulses.max(axis=1)
+    assert peaks[strong] == pytest.approx(0.36, abs=3e-3)
+    assert np.delete(peaks, strong) == pytest.approx([0.3] * 3, abs=3e-3)
+    assert residual < 2e-3
+
+
+def test_fit_fails_on_too_few_bits_or_a_regular_pattern():
+    time, wave, sent, t_bit0 = prbs_record()
+    with pytest.raises(CharacteriseError, match="too few"):
+        characterise.fit_pulse(time, wave, sent, t_bit0, 30, 50)
+    alternating = np.arange(len(sent)) % 2
+    with pytest.raises(CharacteriseError, match="do not separate"):
+        characterise.fit_pulse(time, wave, alternating, t_bit0, 24, 70)
+
+
+def test_fitted_pulse_of_a_wrong_bit_fails():
+    time, wave, sent, t_bit0 = prbs_record()
+    garbled = sent.copy()
+    garbled[40] ^= 1
+    with pytest.raises(CharacteriseError, match="wrong at the pad"):
+        characterise.prbs_pulse(time, wave, garbled, t_bit0 + 20 * UI)
+
+
+def test_fitted_pulse_of_an_inverted_pad_fails():
+    time, wave, sent, t_bit0 = prbs_record()
+    with pytest.raises(CharacteriseError):
+        characterise.prbs_pulse(time, -wave, sent, t_bit0 + 20 * UI)
+
+
+# Bias operating point
+
+BIAS_LOG = """Note: op done
+v(xtx_bias.veqp) = 3.257062e-01
+v(xtx_bias.veqn) = 3.549278e-01
+v(xtx_bias.rep_veqp) = 3.639546e-01
+v(xtx_bias.rep_veqn) = 3.270611e-01
+v(xtx_bias.xbias.vp_a) = 3.257060e-01
+v(xtx_bias.xbias.vn_a) = 3.549281e-01
+v(xtx_bias.xbias.vp_b) = 3.639556e-01
+v(xtx_bias.xbias.vn_b) = 3.270619e-01
+bias_op_done
+"""
+
+
+def test_bias_is_read_from_the_log():
+    bias = characterise.read_bias(BIAS_LOG, 0, "bias.sp")
+    assert bias["veqp"] == pytest.approx(0.3257062)
+    assert bias["xbias.vn_b"] == pytest.approx(0.3270619)
+    assert len(bias) == len(characterise.BIAS_NODES)
+    line = characterise.initial_bias(bias, "xtx", 0.665)
+    # a node decoupled to vdd starts a supply below its operating point, one decoupled to vss at it
+    assert "v(xtx.veqp)=-0.339294 " in line
+    assert "v(xtx.veqn)=0.354928 " in line
+    assert line.endswith("v(xtx.xbias.vn_b)=0.327062")
+
+
+@pytest.mark.parametrize("text, code, message", [
+    (BIAS_LOG, 1, "no operating point"),
+    (BIAS_LOG.replace("bias_op_done", ""), 0, "no operating point"),
+    (BIAS_LOG + "Error: singular matrix\n", 0, "no operating point"),
+    (BIAS_LOG.replace("v(xtx_bias.veqn) = 3.549278e-01\n", ""), 0, "no value of veqn"),
+    (BIAS_LOG.replace("3.257062e-01", "nan"), 0, "outside the supply"),
+    (BIAS_LOG.replace("3.549278e-01", "-1.0e-02"), 0, "outside the supply"),
+])
+def test_bias_of_a_failed_run_fails(text, code, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.read_bias(text, code, "bias.sp")

@@ -253,6 +253,58 @@ def test_phase_pulses():
     assert np.array_equal(pulses[2], pulse)
 
 
+def test_phase_pulses_of_their_own():
+    # each phase keeps its own pulse, and a late edge of phase 1 still moves the boundary
+    time, pulse = rectangle()
+    rows = np.array([pulse, 1.5 * pulse, pulse, pulse])
+    grid, pulses = link.phase_pulses(time, rows, (0.0,) * 4)
+    assert np.array_equal(pulses[1], 1.5 * pulse)
+    grid, pulses = link.phase_pulses(time, rows, (0.0, 5e-12, 0.0, 0.0))
+    area = pulses.sum(axis=1) * (grid[1] - grid[0])
+    assert area == pytest.approx([UI + 5e-12, 1.5 * (UI - 5e-12), UI, UI], abs=2 * STEP)
+
+
+@pytest.mark.parametrize("strong", (0, 2))
+def test_prbs_eye_takes_the_weakest_phase(strong):
+    # a two-tap pulse on one phase and a plain one on the others: the eye is set by the plain ones
+    time, plain = rectangle(1.0)
+    _, tapped = rectangle(1.0, -0.25)
+    rows = np.array([tapped if q == strong else plain for q in range(4)])
+    eye = link.prbs_eye(time, rows, checked_bits=64)
+    # a bit that follows a tapped one of the same sign sits at 1 - 0.25
+    assert eye["eye_height_mv"] == pytest.approx(1500.0, abs=5.0)
+    assert eye["bit_errors"] == 0
+
+
+def test_phase_pulses_in_the_parameter_file(tmp_path):
+    case = link.load_parameters(CASE)
+    (tmp_path / "tables.json").write_text(CALIBRATION.read_text())
+    channels = {name: {"frequency_hz": list(freq), "s21_re": list(s21.real), "s21_im": list(s21.imag)}
+                for name, (freq, s21) in case["channels"].items()}
+    rows = np.array([case["pulses"][31] * scale for scale in (1.0, 0.9, 1.1, 1.0)])
+    params = link.write_parameters(
+        tmp_path / "params.json", "tests/test_model_link.py", "ss",
+        {"cpad": 150e-15, "rjrms": 0.5e-12, "vnoise": 1.0e-3}, "tables.json", case["codes"],
+        case["step_s"], case["pulses"], channels, None, {31: rows})
+    assert np.array_equal(params["phase_pulses"][31], rows)
+    time, pulses = link.link_phase_pulses(params, "long", 31)
+    assert pulses.shape == (4, len(time))
+    assert pulses[2].max() == pytest.approx(1.1 * pulses[0].max(), rel=1e-9)
+    # a code without its phases gives its one pulse to every phase
+    _, same = link.link_phase_pulses(params, "long", 0)
+    assert np.array_equal(same[0], same[3])
+
+    raw = json.loads((tmp_path / "params.json").read_text())
+    raw["pulse"]["phases"]["31"] = raw["pulse"]["phases"]["31"][:3]
+    (tmp_path / "bad.json").write_text(json.dumps(raw))
+    with pytest.raises(ParameterError, match="must hold 4 pulses"):
+        link.load_parameters(tmp_path / "bad.json")
+    raw["pulse"]["phases"] = {"7": [[0.0]] * 4}
+    (tmp_path / "bad.json").write_text(json.dumps(raw))
+    with pytest.raises(ParameterError, match="names no code"):
+        link.load_parameters(tmp_path / "bad.json")
+
+
 def test_prbs_stream_is_the_lane_one():
     assert link.lane_checked_bits() == 128
     time, pulse = rectangle(1.0)
@@ -347,6 +399,18 @@ def test_best_boost_code(codes):
     best, widths = link.best_boost_code(params, "long")
     assert best == 31
     assert widths[31] > widths[0]
+
+
+@pytest.mark.parametrize("codes", [(0, 31), (31, 0)])
+def test_closed_codes_go_to_the_lowest_ber(codes):
+    # 40 mV of noise closes both eyes at 1e-12, and the boosted pulse carries the larger cursor
+    params = link.load_parameters(CASE)
+    params["vnoise_v"] = 0.04
+    pulses = params["pulses"]
+    params["pulses"] = {code: pulses[code] for code in codes}
+    best, widths = link.best_boost_code(params, "long")
+    assert widths == {0: 0.0, 31: 0.0}
+    assert best == 31
 
 
 def test_model_figures():
