@@ -24,7 +24,7 @@ from measure import UI, MeasureError  # noqa: E402
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SETTINGS = tomllib.loads((ROOT / "benches" / "lane.toml").read_text())
 
-# Every code costs one slice deck (about 120 CPU s), so the presets are chosen in steps of 8.
+# Every code costs one slice deck (about 280 CPU s at ss), so the presets are chosen in steps of 8.
 BOOST_CODES = (0, 8, 16, 24, 31)
 PHASE_SEEDS = tuple(mismatch.SEEDS[:8])
 PHASE_SEED_CORNERS = ("ss",)
@@ -34,11 +34,7 @@ WORKERS = 2
 # levels above the leaf cells, in the order they are written into a slice deck
 SLICE_LEVELS = ("spice/serializer.sp", "spice/driver.sp", "spice/calibration.sp", "spice/tx_analog.sp")
 
-# Isolated ones every 9 UI: 9 is 1 mod 4, so four ones fall on the four
-# phases in turn. The pad pulse has died to 0.01 mV of its 330 mV peak 6 UI
-# after its start at tt.
-PULSE_SPACING = 9
-PULSE_ONES = 4
+# The pad pulse has died to 0.01 mV of its 330 mV peak 6 UI after its start at tt.
 PULSE_BEFORE_UI = 2
 PULSE_AFTER_UI = 6
 # PRBS7 bits of a pulse deck: a fit of 32 taps and a level wants three bits an unknown
@@ -498,76 +494,6 @@ def run_decks(jobs):
 
 # Pad pulses
 
-def isolated_ones(spacing=PULSE_SPACING, ones=PULSE_ONES):
-    """Serial pattern of zeros with a one every spacing bits, a spacing of zeros at each end."""
-    serial = np.zeros(spacing * (ones + 1), dtype=int)
-    serial[spacing * np.arange(1, ones + 1)] = 1
-    return serial
-
-
-def grid_of_ones(time, diff, serial, t_data, ui=UI):
-    """Centre time of serial bit 0 at the pad, from the crossings around the isolated ones.
-
-    t_data is when bit 0 left the bench sources. Every one must show exactly
-    one rising and one falling crossing, a UI apart within a quarter UI.
-    """
-    ones = np.flatnonzero(serial)
-    if len(ones) == 0:
-        raise CharacteriseError("the pattern holds no isolated one")
-    # The preamble's one leaves 8 UI ahead of bit 0 and the pattern's first one
-    # ones[0] UI behind it, so this split holds for pad latencies up to
-    # ones[0] + 6 UI.
-    t_split = t_data + (ones[0] - 1) * ui
-    rising = measure.crossings(time, diff, 0.0, 1)
-    falling = measure.crossings(time, diff, 0.0, -1)
-    rising = rising[rising > t_split]
-    falling = falling[falling > t_split]
-    if len(rising) != len(ones) or len(falling) != len(ones):
-        raise CharacteriseError(f"the pad crossed zero {len(rising)} times upward and {len(falling)} "
-                                f"times downward for {len(ones)} isolated ones")
-    widths = falling - rising
-    if np.any(np.abs(widths - ui) > ui / 4):
-        raise CharacteriseError(f"isolated ones of {', '.join(f'{w * 1e12:.1f}' for w in widths)} ps "
-                                "at the pad instead of one UI")
-    # the middle of each one, less its place in the pattern, averaged over the four phases
-    centres = 0.5 * (rising + falling) - ones * ui
-    if np.ptp(centres) > ui / 4:
-        raise CharacteriseError(f"the isolated ones reach the pad {np.ptp(centres) * 1e12:.1f} ps off "
-                                "their places in the pattern, so the bit order on d[7:0] is wrong")
-    return float(np.mean(centres))
-
-
-def cut_pulse(time, diff, serial, t_bit0, step=STEP, before=PULSE_BEFORE_UI, after=PULSE_AFTER_UI,
-              ui=UI):
-    """Pad pulse of one bit: the isolated ones averaged over their phases, less the zero level.
-
-    Each one is cut from before UI ahead of its own start to after UI behind
-    it, on the grid of t_bit0 (the centre of serial bit 0). The zero level is
-    the mean over the UI ahead of each window, and the pulse is half of the
-    difference, as a +-1 stream of that pulse swings the full pad signal.
-    """
-    ones = np.flatnonzero(serial)
-    if len(ones) == 0:
-        raise CharacteriseError("the pattern holds no isolated one")
-    gaps = np.diff(np.concatenate(([-np.inf], ones, [np.inf])))
-    if np.any(gaps[:-1] <= before + 1) or np.any(gaps[1:] <= after):
-        raise CharacteriseError(f"the ones of the pattern are closer than {before + 1} bits ahead or "
-                                f"{after} bits behind, so their windows overlap")
-    samples = int(round((before + after) * ui / step))
-    offsets = step * np.arange(samples)
-    pulses = []
-    for n in ones:
-        t_start = t_bit0 + (n - 0.5 - before) * ui
-        if t_start - ui < time[0] or t_start + offsets[-1] > time[-1]:
-            raise CharacteriseError(f"the window of the one at bit {n} runs off the record")
-        zero = np.mean(np.interp(t_start - ui + offsets[offsets < ui], time, diff))
-        pulses.append(0.5 * (np.interp(t_start + offsets, time, diff) - zero))
-    pulse = np.mean(pulses, axis=0)
-    if not np.all(np.isfinite(pulse)) or not pulse.max() > -pulse.min():
-        raise CharacteriseError("the cut pulse is not positive at its peak, so the pads are swapped or dead")
-    return pulse
-
-
 def fit_pulse(time, diff, sent, t_bit0, first, last, step=STEP, before=PULSE_BEFORE_UI, after=PULSE_AFTER_UI,
               ui=UI, phases=1):
     """Least-squares pad pulse of a record: the pulse whose superposition over sent best fits diff.
@@ -576,8 +502,8 @@ def fit_pulse(time, diff, sent, t_bit0, first, last, step=STEP, before=PULSE_BEF
     t_bit0 + n ui. Each sample time of the pulse window is fitted on its own,
     from bits first..last: its before + after taps and a common level. With
     phases 4, bit n takes the pulse of phase n % 4, and each is fitted.
-    Returns the pulse (one row a phase when phases > 1), on the window of
-    cut_pulse, and the rms residual in volts.
+    Returns the pulse (one row a phase when phases > 1), from before UI ahead
+    of the bit's start, and the rms residual in volts.
     """
     taps = before + after
     unknowns = taps * phases + 1
@@ -675,17 +601,6 @@ def pad_pulses(env, codes, boost_codes=BOOST_CODES, folder=None, copies_per_deck
                 offsets = phase
     return STEP, pulses, offsets, cpu, residuals
 
-
-def one_edge_phases(time, diff, serial, t_bit0):
-    """Edge offsets (ps) of the four phases from the crossings of the isolated ones."""
-    try:
-        values, _ = measure.pad_edge_phases(time, diff, serial, t_bit0, 1, len(serial) - 1)
-    except MeasureError as error:
-        raise CharacteriseError(f"pad edges of the isolated ones: {error}") from None
-    return [float(v * 1e12) for v in values]
-
-
-# Edge times of the four phases
 
 def phase_offsets(env, codes, boost, seeds=PHASE_SEEDS, bits=PHASE_BITS, folder=None, bias=None):
     """Edge offsets (ps) of the four phases at the pads for each mismatch seed, on PRBS7.

@@ -47,101 +47,6 @@ def pad_wave(serial, t_bit0, pulse=known_pulse, offsets=(0.0,) * 4):
     return time, wave
 
 
-# Cutting the pulse
-
-def test_cut_pulse_returns_the_known_pulse():
-    serial = characterise.isolated_ones()
-    t_bit0 = 0.5e-9
-    time, wave = pad_wave(serial, t_bit0)
-    found = characterise.cut_pulse(time, wave, serial, t_bit0)
-    t = STEP * np.arange(len(found)) - characterise.PULSE_BEFORE_UI * UI
-    assert len(found) == round((characterise.PULSE_BEFORE_UI + characterise.PULSE_AFTER_UI) * UI / STEP)
-    assert np.max(np.abs(found - known_pulse(t))) < 1e-3
-    # the zero level is taken off, and the pulse is half the swing of the one
-    assert found.max() == pytest.approx(0.3, abs=1e-3)
-    assert found.min() == pytest.approx(-0.1, abs=1e-3)
-
-
-def test_grid_of_ones_finds_bit_zero_and_the_late_phase():
-    serial = characterise.isolated_ones()
-    t_bit0 = 0.5e-9
-    time, wave = pad_wave(serial, t_bit0, offsets=(0.0, 0.0, 4e-12, 0.0))
-    found = characterise.grid_of_ones(time, wave, serial, 0.1e-9)
-    # Phase 2 late by 4 ps moves the start of one of the four ones and the end of
-    # another, so the mean centre is 1 ps late. The rise from -0.2 V to 0.4 V
-    # crosses zero a sixth of its 10 ps early, which moves the centres by -0.83 ps.
-    assert found == pytest.approx(t_bit0 + 1e-12 - 10e-12 / 12, abs=0.05e-12)
-    offsets = characterise.one_edge_phases(time, wave, serial, found)
-    assert offsets[2] == pytest.approx(3.0, abs=0.2)
-    assert max(offsets) == offsets[2]
-    assert np.sum(offsets) == pytest.approx(0.0, abs=1e-6)
-
-
-@pytest.mark.parametrize("late", (0, 3))
-def test_one_edge_phases_picks_the_late_phase_in_either_place(late):
-    serial = characterise.isolated_ones()
-    offsets = [0.0] * 4
-    offsets[late] = 2e-12
-    time, wave = pad_wave(serial, 0.5e-9, offsets=offsets)
-    t_bit0 = characterise.grid_of_ones(time, wave, serial, 0.1e-9)
-    found = characterise.one_edge_phases(time, wave, serial, t_bit0)
-    assert int(np.argmax(found)) == late
-    assert found[late] == pytest.approx(1.5, abs=0.2)
-
-
-def test_cut_pulse_fails_on_overlapping_windows():
-    serial = characterise.isolated_ones(spacing=5)
-    time, wave = pad_wave(serial, 0.5e-9)
-    with pytest.raises(CharacteriseError, match="overlap"):
-        characterise.cut_pulse(time, wave, serial, 0.5e-9)
-
-
-def test_cut_pulse_fails_when_the_record_ends_early():
-    serial = characterise.isolated_ones()
-    time, wave = pad_wave(serial, 0.5e-9)
-    keep = time < time[-1] - 10 * UI
-    with pytest.raises(CharacteriseError, match="runs off the record"):
-        characterise.cut_pulse(time[keep], wave[keep], serial, 0.5e-9)
-
-
-def test_cut_pulse_fails_on_an_inverted_pad():
-    serial = characterise.isolated_ones()
-    time, wave = pad_wave(serial, 0.5e-9)
-    with pytest.raises(CharacteriseError, match="not positive at its peak"):
-        characterise.cut_pulse(time, -wave + 2 * ZERO_LEVEL, serial, 0.5e-9)
-
-
-def test_grid_of_ones_fails_on_a_missing_one():
-    serial = characterise.isolated_ones()
-    sent = serial.copy()
-    sent[np.flatnonzero(sent)[-1]] = 0
-    time, wave = pad_wave(sent, 0.5e-9)
-    with pytest.raises(CharacteriseError, match="isolated ones"):
-        characterise.grid_of_ones(time, wave, serial, 0.1e-9)
-
-
-def test_grid_of_ones_fails_on_a_wrong_bit_order():
-    serial = characterise.isolated_ones()
-    sent = np.zeros_like(serial)
-    ones = np.flatnonzero(serial)
-    # the third one four bits early, as a swap of d[k] and d[k+4] would put it
-    ones[2] -= 4
-    sent[ones] = 1
-    time, wave = pad_wave(sent, 0.5e-9)
-    with pytest.raises(CharacteriseError, match="bit order"):
-        characterise.grid_of_ones(time, wave, serial, 0.1e-9)
-
-
-def test_grid_of_ones_fails_on_a_garbled_pad():
-    serial = characterise.isolated_ones()
-    time, wave = pad_wave(serial, 0.5e-9)
-    wave[len(wave) // 2:] = ZERO_LEVEL
-    with pytest.raises(CharacteriseError):
-        characterise.grid_of_ones(time, wave, serial, 0.1e-9)
-
-
-# Edge phases on PRBS7
-
 def test_prbs_edge_phases_finds_each_late_phase():
     serial = characterise.measure.prbs7(48)
     sent = np.concatenate((np.zeros(16, dtype=int), serial, np.zeros(16, dtype=int)))
@@ -534,19 +439,6 @@ def test_fitted_pulse_of_a_squashing_driver_leaves_a_residual():
     assert pulse.max() < 0.3
 
 
-def test_fitted_pulse_against_cut_pulse_of_isolated_ones():
-    # a linear pad gives the same pulse both ways
-    serial = characterise.isolated_ones()
-    time, wave = pad_wave(serial, 0.5e-9)
-    cut = characterise.cut_pulse(time, wave, serial, 0.5e-9)
-    time, wave, sent, t_bit0 = prbs_record()
-    fitted, _, _ = characterise.prbs_pulse(time, wave, sent, t_bit0 + 20 * UI)
-    fitted = fitted.mean(axis=0)
-    assert fitted.max() == pytest.approx(cut.max(), abs=2e-3)
-    assert fitted.min() == pytest.approx(cut.min(), abs=2e-3)
-    assert np.sum(fitted) == pytest.approx(np.sum(cut), rel=0.01)
-
-
 def test_fitted_pulse_finds_the_late_phase():
     time, wave, sent, t_bit0 = prbs_record(plain_nrz, (0.0, 0.0, 3e-12, 0.0))
     _, offsets, _ = characterise.prbs_pulse(time, wave, sent, t_bit0 + 20 * UI)
@@ -630,3 +522,11 @@ def test_bias_is_read_from_the_log():
 def test_bias_of_a_failed_run_fails(text, code, message):
     with pytest.raises(CharacteriseError, match=message):
         characterise.read_bias(text, code, "bias.sp")
+
+
+def test_seed_offsets_count_from_the_deck_without_mismatch():
+    measured = {"nominal": [1.0, -1.0, 0.5, -0.5], "seed01": [2.0, -1.0, 0.0, -1.0], "seed02": [1.0, -1.0, 0.5, -0.5]}
+    relative = characterise.relative_offsets(measured)
+    assert relative == {"seed01": [1.0, 0.0, -0.5, -0.5], "seed02": [0.0, 0.0, 0.0, 0.0]}
+    with pytest.raises(CharacteriseError, match="no run without mismatch"):
+        characterise.relative_offsets({"seed01": [0.0] * 4})
