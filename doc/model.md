@@ -1,6 +1,6 @@
 # Link model
 
-The link model takes what the block simulations of one corner measured and turns it into the eyes that the transistor lane cannot reach. The driver's differential pulse response at the pad is passed through the channel's S21 into the bench receiver, which gives the link pulse response. Two eyes are built from that pulse, and they answer different rows of the specification. The PRBS eye superposes the pulse over the same PRBS7 bits that the lane checks and is compared with the lane's eye height. The statistical eye covers all patterns with random jitter and noise and gives the eye width at a BER of 1e-12.
+The link model takes what the block simulations of one corner measured and turns it into the eyes that the transistor lane cannot reach. The driver's differential pulse response at the pad, one for each quarter-rate phase, is passed through the channel's S21 into the bench receiver, which gives the link pulse responses. Two eyes are built from that pulse, and they answer different rows of the specification. The PRBS eye superposes the pulse over the same PRBS7 bits that the lane checks and is compared with the lane's eye height. The statistical eye covers all patterns with random jitter and noise and gives the eye width at a BER of 1e-12.
 
 The model lives in model/link.py and model/calibration.py. Both are plain numpy (scipy only for the Gaussian tail), and the equations below are written the same way in the code.
 
@@ -14,6 +14,8 @@ where S21 is the differential S21 of the ladder alone (100 ohm reference, as ngs
 
 With cpad = 150 fF the receiver term is a pole at 42 GHz and costs 0.15 dB at 8 GHz. An 8 GHz tone through the long ladder loses 14.25 dB in the model, the same as the channel bench (tests/test_model_chain.py).
 
+We checked the matched-channel assumption against an ngspice ac run of the real pad-to-receiver path at ss: a 49.5 ohm source a side (the driver impedance of the calibration tables at the ss codes) into cpad, the long ladder, cpad and the 100 ohm receiver, divided by the same source into cpad and 100 ohm. That transfer and S21 times the receiver term differ by under 0.05 dB and 0.4 degrees at 1, 4, 8 and 12 GHz, and taking the source at exactly 50 ohm changes nothing in the first decimal of the eyes. As a second check, the pad waveform of the ss lane filtered by the ladder's own pad-to-receiver transfer gives a receiver eye of 78.7 mV against the lane's 77.4 mV (run lane_ss_1 below). The channel side of the model is therefore not where the model and the lane part.
+
 ## PRBS eye
 
 prbs_eye superposes the link pulse over the PRBS7 stream that the lane sends (measure.prbs7 from the all-ones seed, lane.SEED_ALL_ONES) and hands the waveform to measure.check_bits, the lane's own checker. The number of checked bits is read from benches/lane.toml (128), so the alignment search, the centring of the scan and the best-phase rule are exactly those of the lane. The window starts after the pulse has settled and ends before the last bits, so every checked bit has all of its neighbours. Its eye height, in millivolts, is model_eye_height_mv.
@@ -22,23 +24,25 @@ prbs_eye superposes the link pulse over the PRBS7 stream that the lane sends (me
 
 We sample two UI around the pulse peak in 256 cells. For a cell at time t and a bit of phase q, the cursor and the ISI terms h_k are read from the pulse of each bit's own phase. With Gaussian noise σv and cursor c, the error probability is
 
-BER_q(t) = 2^−K Σ over patterns Q((c + Σ b_k h_k) / σ)
+BER_q(t) = E over patterns [ Q((c + Σ b_k h_k) / σ) ]
 
-The K = 12 largest ISI terms of that cell are taken over all 4096 patterns. The smaller ones are treated as a Gaussian of the same variance, so σ² is σv² plus the sum of their squares. That is close for many small terms and overstates the far tail. Every bit is sampled at the same point of its UI, so the BER of a cell is the mean over the four phases. Random jitter is a Gaussian spread of the sampling instant with σt, applied by integrating the cell BER (constant across each cell) against the Gaussian. The width at 1e-12 runs from the lowest BER to the first cell on each side at or above 1e-12, with the crossing interpolated in log BER.
+The distribution of the ISI sum of the 32 largest terms of that cell is built exactly on a 0.05 mV voltage grid, one term at a time (each term halves the distribution and shifts the halves by ±h_k, rounded to the grid), and Q is taken at every level of it. The smaller terms are treated as a Gaussian of the same variance, so σ² is σv² plus the sum of their squares. A Gaussian overstates the far tail of a sum of a few terms, which is why the large ones are summed exactly. The first version enumerated only the 12 largest terms and lumped the rest, and on the long channel at ss that alone took 0.08 UI off the 1e-12 width of a pulse whose eye is 0.15 UI with 32 exact terms. Going from 32 to 64 exact terms moved the same width by 0.001 UI. Every bit is sampled at the same point of its UI, so the BER of a cell is the mean over the four phases. Random jitter is a Gaussian spread of the sampling instant with σt, applied by integrating the cell BER (constant across each cell) against the Gaussian. The width at 1e-12 runs from the lowest BER to the first cell on each side at or above 1e-12, with the crossing interpolated in log BER.
 
 Note that for clean NRZ with jitter alone the 1e-12 point sits Q⁻¹(2e-12) = 6.94 σt inside each edge, not Q⁻¹(1e-12) = 7.03 σt, because only half of the bits have a transition there. With σt = 0.5 ps a one-UI eye therefore closes to 1 − 2 × 6.94 × 0.5 / 62.5 = 0.889 UI, which is what tests/test_model_link.py checks.
 
 ### Phase-dependent pulses
 
-Each bit of the toggling serialiser starts on the edge of its own quarter-rate phase and ends on the edge of the next one. With e_q the edge offset of phase q from the ideal grid and r(t) = Σ_j p(t − jT) the response to one transition, a bit of phase q = n mod 4 has the pulse
+The characterisation gives each quarter-rate phase its own pad pulse, because the four phases of the slice do not launch the same bit (the boost in particular lands later on some phases than on others). Bit n is sent with the pulse of phase n mod 4 in both eyes.
 
-p_q(t) = r(t − e_q) − r(t − T − e_(q+1))
+Mismatch seeds move the edges further. Each bit of the toggling serialiser starts on the edge of its own quarter-rate phase and ends on the edge of the next one. With e_q the edge offset of phase q from its nominal place and r_q(t) = Σ_j p_q(t − jT) the response of phase q to one transition, a bit of phase q = n mod 4 has the pulse
 
-Equal offsets only move the pulse. Unequal ones make one bit longer and the next shorter, so a late edge narrows the eye that all bits share by the full delay. For example, with phase 1 late by 4 ps the PRBS eye of clean NRZ is 0.936 UI instead of 1 UI. The statistical eye is built for every seed's set of offsets, and the narrowest at 1e-12 is reported with its seed. The PRBS eye that is compared with the lane uses ideal spacing, as the lane takes only the nominal characterisation.
+p'_q(t) = r_q(t − e_q) − r_q(t − T − e_(q+1))
+
+Equal offsets only move the pulse. Unequal ones make one bit longer and the next shorter, so a late edge narrows the eye that all bits share by the full delay. For example, with phase 1 late by 4 ps the PRBS eye of clean NRZ is 0.936 UI instead of 1 UI. The statistical eye is built for every seed's set of offsets, and the narrowest at 1e-12 is reported with its seed. The PRBS eye that is compared with the lane uses the nominal pulses alone, as the lane takes only the nominal characterisation.
 
 ### Boost code
 
-best_boost_code runs the statistical eye of one channel at every boost code in the parameter file and returns the code with the widest worst-seed eye at 1e-12, the lower code on a tie. The preset sweep uses it for PRESET_LONG and PRESET_SHORT.
+best_boost_code runs the statistical eye of one channel at every boost code in the parameter file and returns the code with the widest worst-seed eye at 1e-12. Codes of equal width, which above all means codes whose eyes are all closed, go to the one with the lowest BER at its best sampling point, and then to the lower code. The first version took code 0 whenever every eye was closed, which is the worst code for the long channel. The preset sweep uses best_boost_code for PRESET_LONG and PRESET_SHORT.
 
 ## Parameter file
 
@@ -55,9 +59,10 @@ The block simulations of one corner write one JSON file. The calibration tables 
 | calibration | string | calibration tables of the same corner, relative to this file |
 | codes | object | pcode, ncode (0 to 127), bcal_p, bcal_n (0 to 31) at which the pulses were taken |
 | pulse.step_s | float | sample step of the pad pulses |
-| pulse.boost | object | boost code ("0" to "31") to its pad pulse samples, all of one length, starting before the response |
+| pulse.boost | object | boost code ("0" to "31") to its pad pulse samples (the mean of the phases), all of one length, starting before the response |
+| pulse.phases | object, optional | boost code to four pulses, one for each phase, each as long as its code's pulse.boost entry; a code without them gives every phase its pulse.boost entry |
 | channels.long, channels.short | object | frequency_hz (from 0 Hz, increasing), s21_re and s21_im of equal length |
-| phase_offsets_ps | object, optional | seed name to the edge offsets of phases 0 to 3 in ps (later is positive), a single ideal set if absent |
+| phase_offsets_ps | object, optional | seed name to the edge offsets of phases 0 to 3 in ps from their nominal places (later is positive), a single ideal set if absent |
 
 The S21 sweep must reach well past the pad pulse's bandwidth and be fine enough that the phase turns less than 90 degrees a step. channel_s21 writes both channels from 0 to 50 GHz in 2001 points (0.16 rad a step on the long channel's 1 ns), ready for the channels key. The reader fails with a message naming the file and the key on a missing, truncated or garbled file, a missing key, a list of the wrong length or a value that is not a finite number.
 
@@ -72,11 +77,12 @@ load_tables checks every key, length and type of the tables described in the pla
 | write_parameters(path, ...) | writes one corner's parameter file and reads it back |
 | load_parameters(path) | checked parameters with the calibration tables |
 | link_pulse(params, channel, boost_code) | time and link pulse at the receiver |
+| link_phase_pulses(params, channel, boost_code) | time and the receiver pulse of each phase |
 | prbs_eye(time, pulse, offsets) | check_bits result with eye_height_mv |
 | statistical_eye(time, pulse, rj, noise, offsets) | BER against sampling time (bathtub) |
 | eye_width_at_ber(eye, target) | width in UI with its two crossings |
 | worst_seed_eye(time, pulse, phase_offsets, rj, noise) | worst seed, its eye and every seed's width |
-| best_boost_code(params, channel) | best code and every code's width |
+| best_boost_code(params, channel) | best code and every code's width, closed eyes ranked by their lowest BER |
 | model_figures(params, boost_long, boost_short) | eye_width_1e12_ui, short_eye_width_1e12_ui, rj_ps_rms, noise_mv_rms, model_eye_height_mv |
 | plot_bathtub(path, eyes, title) | bathtub PNG |
 
@@ -95,19 +101,22 @@ The statistical eye is checked the same way against a count. tests/test_model_li
 
 ## Characterisation
 
-The `model` bench (benches/model_bench.py) fills one corner's parameter file from transistor runs and prints the model's figures. The work is done in benches/characterise.py, which the lane bench imports for its own, nominal, characterisation. At each corner it takes five steps:
+The `model` bench (benches/model_bench.py) fills one corner's parameter file from transistor runs and prints the model's figures. The work is done in benches/characterise.py, which the lane bench imports for its own, nominal, characterisation. At each corner it takes six steps:
 
 1. benches/calibration_tables.py writes the corner's calibration tables from the calibration cells.
 2. The RTL's own loops run once in Icarus on those tables (the logic bench's `--codes` mode) and give pcode, ncode, bcal_p and bcal_n. A step that times out fails the bench.
-3. A transistor deck takes the pad pulse at those codes for each boost code in BOOST_CODES (0, 8, 16, 24 and 31).
-4. channel_s21 gives the S21 of both ladders.
-5. At ss, one deck for each of the mismatch seeds seed01 to seed08 gives the edge offsets of the four phases. At tt and ff the file carries the nominal offsets found on the pulse decks, under the name nominal.
+3. An operating-point deck of the slice at those codes gives the voltages of the boost bias nodes (see below).
+4. A transistor deck for each boost code in BOOST_CODES (0, 8, 16, 24 and 31) gives the pad pulse of each phase at those codes.
+5. channel_s21 gives the S21 of both ladders.
+6. At ss, one deck without mismatch and one for each of the mismatch seeds seed01 to seed08 give the edge offsets of the four phases. At tt and ff the file carries a zero set under the name nominal, because the pulses already hold the nominal timing.
 
-The seeds run at the boost code that the long channel prefers with the nominal offsets, and their offsets are applied to the pulse of every code. Where no code opens the long channel's 1e-12 eye, best_boost_code returns code 0, so the seeds take the code with the highest PRBS eye instead. The bench then writes model_CORNER.json with a copy of the tables beside it, runs model_figures and draws bathtub.png, all in the run folder.
+The seeds run at the boost code that the long channel prefers, and their offsets are applied to the pulses of every code. The bench then writes model_CORNER.json with a copy of the tables beside it, runs model_figures and draws bathtub.png, all in the run folder.
 
 ### Slice decks
 
 Every deck holds one tx_analog at the found codes, fed as in the lane. The clocks come from bench sources with 15 ps edges through 100 ohm, and d[7:0] from PWL sources through 200 ohm that change 40 ps after each falling edge of ck2, as a launch flop would. Serial bit 8m + j goes out on d[j] in ck2 cycle m. The calibration ports are held off as in the lane (cal_en low, rext to ground through rext). Each pad carries cpad and the pair is terminated in 100 ohm, as at the receiver. The slice powers up from zero and the pattern starts at 1.59 ns, after the pads have settled.
+
+The boost bias nodes are the exception. From power-up the 5 pF decoupling of veqp and veqn and the 1 pF of the replica diodes charge from the replica's own current, and at ss the boost at the pad was still growing 8 ns into a deck (doc/notes/model_lane_gap.md). An operating-point deck of the slice at the same codes (vdd applied, no transient) therefore gives veqp, veqn, rep_veqp, rep_veqn and the four diode nodes of boost_bias, and every deck starts them there with an .ic line. A node whose capacitor returns to vdd starts a supply below its operating point, because the supply ramp carries it up by that much. The same line goes into the lane. With it the transition bit after a run stays at 400 to 405 mV from the first bit of a pulse deck at ss, where without it it grew from 194 mV to 395 mV over 120 bits.
 
 The decks take each leaf from $SIGNOFF_NETLIST once, and only the leaves that the slice calls. The bench lists zcal_replica but not sst_segment, which comes with it, because a second copy of sst_segment in the netlist breaks every driver leg in ngspice (doc/notes/model_bench_duplicate_leaf.md).
 
@@ -115,15 +124,15 @@ Note that the SR latch powers up in either state and a run of zeros never toggle
 
 ### Pad pulses
 
-The pulse pattern is zeros with an isolated one every 9 UI, four in all. Because 9 is 1 mod 4, the four ones fall on the four phases in turn. The bit grid is placed on the mean centre of the four ones between their zero crossings. Each one is cut from 2 UI before its start to 6 UI after it, at 128 samples a UI, and the mean level over the UI ahead of its window (the all-zeros level) is subtracted. The pulse is half the mean of the four, which puts it on the ideal grid, while the crossings of each phase give its edge offset (measure.pad_edge_phases). The 6 UI are enough: on a schematic pulse deck at tt with the lane's fixed codes (83, 81, 15, 13) and boost code 31, the pulse had died to 0.01 mV of its 330 mV peak 6 UI after its start.
+Each pulse deck carries 100 bits of PRBS7 from the all-ones seed. Every bit must arrive at the pad, and the bit grid is placed so that the mean crossing offsets of the four phases add up to zero (measure.pad_edge_phases), which also gives the nominal edge offsets. The pulses are then fitted by least squares: for each of the 128 sample times of a UI, the pad level at that point of every checked bit is written as a common level plus the sum of the ±1 bits of the last 8 UI, each bit weighted by its own phase's pulse at that delay. That is 32 unknowns and a level against about 105 equations. The fit covers 2 UI ahead of a bit's start and 6 UI after it. The 6 UI are enough: an isolated-ones pulse at tt with the lane's earlier fixed codes (83, 81, 15, 13) and boost code 31 had died to 0.01 mV of its 330 mV peak 6 UI after its start.
 
-The bench fails if the pad does not show exactly one rising and one falling crossing for each one, if a one is not a UI wide within a quarter UI, or if the ones arrive more than a quarter UI off their places in the pattern (a wrong bit order on d[7:0] moves them by 4 UI).
+The fit is the best linear description of the driver over random data. Its rms residual, printed by the lane as model_fit_residual_mv, is what no single pulse a phase can hold, mostly the boost that depends on the pattern ahead of it. The first version took one pulse from four isolated ones, and a pulse from isolated ones alone sees only the pattern 010, whose boost differs from that after a run.
 
-Each boost code gets its own deck, and two decks run at a time. We measured a shared deck at tt with the lane's fixed codes: two copies (boost codes 0 and 31) in one deck of 4.65 ns cost 214 CPU s, against 118 s for one copy alone scaled to the same length, or 236 s for two. Sharing saves 10% of CPU but doubles the wall time.
+Each boost code gets its own deck. We measured a shared deck at tt with the lane's fixed codes: two copies (boost codes 0 and 31) in one deck of 4.65 ns cost 214 CPU s, against 118 s for one copy alone scaled to the same length, or 236 s for two. Sharing saves 10% of CPU but doubles the wall time.
 
 ### Edge times of the four phases
 
-Each seed's deck carries 48 bits of PRBS7 from the all-ones seed. Every transistor gets its own delvtrand from benches/mismatch.py with the corner's sigvt. Because mismatch.py draws once for each subcircuit definition, every leaf instance in serializer, tx_driver and tx_analog first gets its own copy of its definition (for example rz_flop__serializer__xrz2). The four clock buffers, muxes and RZ flops, the four predrivers, every driver leg and both boost cells therefore have their own draws. Every bit must arrive at the pad without error, and measure.pad_edge_phases gives the mean offset of each phase's crossings, with the four summing to zero.
+Each seed's deck carries 48 bits of PRBS7 from the all-ones seed, and one more deck runs the same pattern without mismatch. Every transistor gets its own delvtrand from benches/mismatch.py with the corner's sigvt. Because mismatch.py draws once for each subcircuit definition, every leaf instance in serializer, tx_driver and tx_analog first gets its own copy of its definition (for example rz_flop__serializer__xrz2). The four clock buffers, muxes and RZ flops, the four predrivers, every driver leg and both boost cells therefore have their own draws. Every bit must arrive at the pad without error, measure.pad_edge_phases gives the mean offset of each phase's crossings, and each seed's offsets count from those of the deck without mismatch.
 
 ### Printed figures
 
