@@ -189,11 +189,37 @@ The ss run above holds 13 slice decks (five boost codes and eight seeds) and too
 | Function | Returns |
 |---|---|
 | environment() | signoff's names and the corner's cpad, rjrms, vnoise and sigvt |
-| calibrate(env) | the tables file and the four codes |
-| pad_pulses(env, codes, boost_codes) | sample step, pulse of each code, nominal phase offsets (ps), CPU s |
-| phase_offsets(env, codes, boost, seeds) | offsets of each seed (ps), CPU s |
+| calibrate(env, folder, workers) | the tables file and the four codes |
+| bias_point(env, codes) | operating point of the boost bias nodes, CPU s |
+| initial_bias(bias, instance, vdd) | the .ic line that starts those nodes in a deck |
+| pad_pulses(env, codes, boost_codes, bias=...) | sample step, pulses of each code (one a phase), nominal phase offsets (ps), CPU s, fit residual of each code |
+| phase_offsets(env, codes, boost, seeds, bias=...) | offsets of each seed (ps), CPU s |
+| nominal_parameters(env, tables, codes, boost_codes, folder, name, bias) | the nominal parameter file, its parts, CPU s and fit residuals |
 | parameters(env, tables, codes, step, pulses, channels, offsets) | the parameter file, written and read back |
-| characterise(env, seeds=()) | the whole nominal characterisation: parameters, codes, CPU s |
+| characterise(env, seeds=()) | the whole characterisation: parameters, codes, CPU s |
+
+## Model against the lane
+
+The lane bench (benches/lane.py) runs the nominal characterisation of its corner and the transistor lane on the same codes, one ngspice at a time:
+
+1. calibrate gives the tables and the codes that the RTL's loops find on them (pcode, ncode, bcal_p, bcal_n), and the boost code is PresetLong of rtl/tx_presets_pkg.sv.
+2. bias_point gives the boost bias operating point at those codes.
+3. The whole transistor lane runs on those codes, with the bias .ic line.
+4. nominal_parameters takes one pulse deck at the preset code and the S21 of both ladders.
+5. lane_eye gives the model's PRBS eye over the lane's bits, and model_error_pct = 100 · |model − lane| / lane on the eye height.
+
+The lane prints these figures beside its own.
+
+| Figure | Meaning |
+|---|---|
+| pcode, ncode, bcal_p, bcal_n, boost_code | codes of the run, from the RTL on the model and from PresetLong |
+| model_eye_height_mv | the model's PRBS eye at the receiver over the lane's 128 bits |
+| model_pad_eye_height_mv | the same at the pad into 100 ohm, the driver alone |
+| model_fit_residual_mv | rms residual of the pulse fit at the preset code |
+| model_error_pct | model against the lane on eye height, in percent of the lane's |
+| model_cpu_s | CPU seconds of everything but the lane deck (tables, RTL loops, bias point, pulse deck, S21, model) |
+
+A closed lane eye leaves model_error_pct unprinted with a message, so the row fails rather than reading a meaningless ratio.
 
 ## Limits
 
