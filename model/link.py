@@ -440,9 +440,10 @@ def error_probability(cursor, isi, noise, exact_taps=32, resolution=0.05e-3):
 
     The largest exact_taps ISI terms of each row are summed exactly, as a
     distribution on a voltage grid of the given resolution (each tap rounded
-    to the grid), and the noise is applied to every level of it. The rest are
-    lumped into the noise as a Gaussian of the same variance, which overstates
-    the far tail, so only taps far below the noise should be left to it.
+    to the grid), and the noise is applied to every level of it. The rest,
+    and what the rounding left of each large term, are lumped into the noise
+    as a Gaussian of the same variance, which overstates the far tail, so
+    only terms far below the noise should be left to it.
     """
     cursor = np.asarray(cursor, dtype=float)
     isi = np.asarray(isi, dtype=float)
@@ -451,20 +452,26 @@ def error_probability(cursor, isi, noise, exact_taps=32, resolution=0.05e-3):
     major, minor = ranked[:, :exact_taps], ranked[:, exact_taps:]
     sigma = np.sqrt(noise ** 2 + np.sum(minor ** 2, axis=1))
 
-    # distribution of the major taps' sum, one row a sampling time
+    # Distribution of the major taps' sum, one row a sampling time. Each row
+    # sits in a zero margin as wide as the largest tap, so that both shifted
+    # halves can be read with flat indices and no bounds test.
     shifts = np.rint(np.abs(major) / resolution).astype(int)
+    # what rounding to the grid takes off each tap joins the lumped terms
+    sigma = np.sqrt(sigma ** 2 + np.sum((np.abs(major) - shifts * resolution) ** 2, axis=1))
     reach = int(shifts.sum(axis=1).max())
     bins = 2 * reach + 1
-    rows = np.arange(len(cursor))[:, None]
-    pmf = np.zeros((len(cursor), bins))
-    pmf[:, reach] = 1.0
-    index = np.arange(bins)[None, :]
+    margin = int(shifts.max()) if shifts.size else 0
+    width = bins + 2 * margin
+    padded = np.zeros((len(cursor), width))
+    padded[:, margin + reach] = 1.0
+    base = (np.arange(len(cursor)) * width)[:, None] + margin + np.arange(bins)[None, :]
     for shift in shifts.T:
         if not shift.any():
             continue
-        low, high = index - shift[:, None], index + shift[:, None]
-        pmf = 0.5 * (np.where(low >= 0, pmf[rows, np.clip(low, 0, bins - 1)], 0.0)
-                     + np.where(high < bins, pmf[rows, np.clip(high, 0, bins - 1)], 0.0))
+        flat = padded.ravel()
+        moved = 0.5 * (flat[base - shift[:, None]] + flat[base + shift[:, None]])
+        padded[:, margin:margin + bins] = moved
+    pmf = padded[:, margin:margin + bins]
     levels = cursor[:, None] + (np.arange(bins) - reach)[None, :] * resolution
     with np.errstate(divide="ignore", invalid="ignore"):
         tail = ndtr(-levels / sigma[:, None])

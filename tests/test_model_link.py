@@ -374,6 +374,22 @@ def test_lumped_taps_match_enumeration():
     assert np.all(lumped < 2 * exact)
 
 
+def test_exact_sum_matches_pattern_enumeration():
+    # ten taps in both orders of size, every one of the 1024 patterns counted by hand
+    rng = np.random.default_rng(20261221)
+    taps = rng.normal(0, 0.012, 10)
+    cursor, noise = 0.13, 0.004
+    patterns = np.array(np.meshgrid(*[[-1.0, 1.0]] * 10)).reshape(10, -1).T
+    expected = np.mean(ndtr(-(cursor + patterns @ taps) / noise))
+    # the 0.05 mV grid is within 5% at 4.7 sigma, and a fine one converges
+    for row in (taps, taps[::-1]):
+        found = link.error_probability(np.array([cursor]), row[None, :], noise)[0]
+        assert found == pytest.approx(expected, rel=0.05)
+        fine = link.error_probability(np.array([cursor]), row[None, :], noise, resolution=0.005e-3)[0]
+        assert fine == pytest.approx(expected, rel=0.005)
+    assert 1e-8 < expected < 1e-3
+
+
 def test_closed_eye_width():
     eye = {"time": np.linspace(-1, 1, 5) * UI, "ber": np.full(5, 1e-3), "ui": UI}
     assert link.eye_width_at_ber(eye)[0] == 0.0
