@@ -408,24 +408,32 @@ def slice_deck(title, env, netlist_file, copies, t_stop, bias):
 
 
 def bias_point(env, codes, folder=None):
-    """Operating point of the boost bias lines (VEQP, VEQN) of the slice at the codes.
+    """Operating point of the boost bias nodes at the codes, from boost_bias alone.
 
     The decks power up from zero, and the decoupling of the bias lines then
     charges for several ns at ss, so the boost of the first bits falls short.
-    The decks therefore start those lines here. Returns {node: volts} and the
-    CPU seconds.
+    The decks therefore start those nodes here. At DC boost_bias drives only
+    gates, so the cell alone gives the slice's values, and an operating point
+    of the whole slice took 12 minutes at tt and failed. The branch-select and
+    replica inputs are tied as in the lane. Returns {node: volts} and the CPU
+    seconds.
     """
     folder = work_folder(env, folder, "bias")
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "slice_nominal.sp"
-    netlist.write_text(slice_netlist(env))
-    serial = np.zeros(8, dtype=int)
-    copy, _ = slice_copy("bias", env, codes, 0, serial, run_length(len(serial)))
+    netlist = folder / "boost_bias.sp"
+    leaves = subcircuits(Path(env["SIGNOFF_NETLIST"]).read_text())
+    if "boost_bias" not in leaves:
+        raise CharacteriseError(f"{env['SIGNOFF_NETLIST']} holds no boost_bias")
+    netlist.write_text("".join(used_cells(leaves, [".subckt top\nxb boost_bias\n.ends\n"]).values()))
     probes = " ".join(f"v(xtx_bias.{node})" for node in BIAS_NODES)
     lines = [f"toggletx boost bias operating point at bcal {codes['bcal_p']}/{codes['bcal_n']}",
              f".include {env['SIGNOFF_HEADER']}", f".include {netlist}", "",
-             "vdd vdd 0 {vdd}", "vvss vss 0 0", ""] + copy + [
-             "", ".option rshunt=1e9", ".control", "op", f"print {probes}", "echo bias_op_done", ".endc", ".end"]
+             ".subckt bias_point vdd vss",
+             f"xbias vdd vss {tie(codes['bcal_p'], 5)} {tie(codes['bcal_n'], 5)} veqp veqn",
+             f"+ {tie(0, 5)} {tie(0, 5)} vss rep_veqp rep_veqn boost_bias",
+             ".ends", "",
+             "vdd vdd 0 {vdd}", "vvss vss 0 0", "xtx_bias vdd vss bias_point", "",
+             ".option rshunt=1e9", ".control", "op", f"print {probes}", "echo bias_op_done", ".endc", ".end"]
     (folder / ".spiceinit").write_text(
         "set num_threads=1\n"
         f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
@@ -452,6 +460,7 @@ def read_bias(text, code, deck):
         except (IndexError, ValueError):
             raise CharacteriseError(f"{deck} printed no value of {node}") from None
         if not 0 < value < 1:
+            # ngspice prints nan for every node when the operating point fails
             raise CharacteriseError(f"{deck} put {node} at {value:g} V, outside the supply")
         bias[node] = value
     return bias

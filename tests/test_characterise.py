@@ -530,3 +530,11 @@ def test_seed_offsets_count_from_the_deck_without_mismatch():
     assert relative == {"seed01": [1.0, 0.0, -0.5, -0.5], "seed02": [0.0, 0.0, 0.0, 0.0]}
     with pytest.raises(CharacteriseError, match="no run without mismatch"):
         characterise.relative_offsets({"seed01": [0.0] * 4})
+
+
+def test_bias_point_without_boost_bias_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt clkbuf vdd vss a y\n.ends\n")
+    env = {"SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": "h", "SIGNOFF_DIR": str(tmp_path)}
+    with pytest.raises(CharacteriseError, match="no boost_bias"):
+        characterise.bias_point(env, CODES, tmp_path / "bias")

@@ -105,7 +105,7 @@ The `model` bench (benches/model_bench.py) fills one corner's parameter file fro
 
 1. benches/calibration_tables.py writes the corner's calibration tables from the calibration cells.
 2. The RTL's own loops run once in Icarus on those tables (the logic bench's `--codes` mode) and give pcode, ncode, bcal_p and bcal_n. A step that times out fails the bench.
-3. An operating-point deck of the slice at those codes gives the voltages of the boost bias nodes (see below).
+3. An operating-point deck of boost_bias at those codes gives the voltages of its bias nodes (see below).
 4. A transistor deck for each boost code in BOOST_CODES (0, 8, 16, 24 and 31) gives the pad pulse of each phase at those codes.
 5. channel_s21 gives the S21 of both ladders.
 6. At ss, one deck without mismatch and one for each of the mismatch seeds seed01 to seed08 give the edge offsets of the four phases. At tt and ff the file carries a zero set under the name nominal, because the pulses already hold the nominal timing.
@@ -116,7 +116,7 @@ The seeds run at the boost code that the long channel prefers, and their offsets
 
 Every deck holds one tx_analog at the found codes, fed as in the lane. The clocks come from bench sources with 15 ps edges through 100 ohm, and d[7:0] from PWL sources through 200 ohm that change 40 ps after each falling edge of ck2, as a launch flop would. Serial bit 8m + j goes out on d[j] in ck2 cycle m. The calibration ports are held off as in the lane (cal_en low, rext to ground through rext). Each pad carries cpad and the pair is terminated in 100 ohm, as at the receiver. The slice powers up from zero and the pattern starts at 1.59 ns, after the pads have settled.
 
-The boost bias nodes are the exception. From power-up the 5 pF decoupling of veqp and veqn and the 1 pF of the replica diodes charge from the replica's own current, and at ss the boost at the pad was still growing 8 ns into a deck (doc/notes/model_lane_gap.md). An operating-point deck of the slice at the same codes (vdd applied, no transient) therefore gives veqp, veqn, rep_veqp, rep_veqn and the four diode nodes of boost_bias, and every deck starts them there with an .ic line. A node whose capacitor returns to vdd starts a supply below its operating point, because the supply ramp carries it up by that much. The same line goes into the lane. With it the transition bit after a run stays at 400 to 405 mV from the first bit of a pulse deck at ss, where without it it grew from 194 mV to 395 mV over 120 bits.
+The boost bias nodes are the exception. From power-up the 5 pF decoupling of veqp and veqn and the 1 pF of the replica diodes charge from the replica's own current, and at ss the boost at the pad was still growing 8 ns into a deck (doc/notes/model_lane_gap.md). An operating-point deck of boost_bias alone at the same codes (vdd applied, no transient, the branch-select and replica inputs tied as in the lane) therefore gives veqp, veqn, rep_veqp, rep_veqn and the four diode nodes of boost_bias, and every deck starts them there with an .ic line. At DC the bias drives only gates, so the cell alone gives the slice's values: at ss the two agree within 1 uV, and the operating point of the whole slice took 12 minutes at tt and failed. A node whose capacitor returns to vdd starts a supply below its operating point, because the supply ramp carries it up by that much. The same line goes into the lane. With it the transition bit after a run stays at 400 to 405 mV from the first bit of a pulse deck at ss, where without it it grew from 194 mV to 395 mV over 120 bits.
 
 The decks take each leaf from $SIGNOFF_NETLIST once, and only the leaves that the slice calls. The bench lists zcal_replica but not sst_segment, which comes with it, because a second copy of sst_segment in the netlist breaks every driver leg in ngspice (doc/notes/model_bench_duplicate_leaf.md).
 
@@ -223,4 +223,4 @@ A closed lane eye leaves model_error_pct unprinted with a message, so the row fa
 
 ## Limits
 
-The model is linear. It treats the channel ends as matched (S11 and S22 taken as zero) and ignores the driver's own reflection, which the 45 to 55 ohm impedance row keeps small. Edge offsets only move the transitions of each phase, and any change of pulse shape between phases is not modelled. No figure of the transistor slice is given here yet, because the command bench that characterises the blocks into a parameter file is not built.
+The model is linear. Its pulses are the best linear fit over random data, and the fit's residual (22.7 mV rms at ss, boost code 31) is the pattern dependence of the boost that it cannot hold, such as the kick of each push turn-on on veqp (doc/notes/boost_bias_kick.md). It treats the channel ends as matched (S11 and S22 taken as zero) and ignores the driver's own reflection, which the 45 to 55 ohm impedance row keeps small and which the ac check above bounds at 0.05 dB. Mismatch seeds only move the transitions of each phase, and a change of pulse shape between seeds is not modelled.

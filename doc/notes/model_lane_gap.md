@@ -20,7 +20,7 @@ A second, smaller effect is real. The boost of the four phases lands at differen
 
 ## Fix
 
-- Every slice deck and the lane start the boost bias nodes at their operating point, from an operating-point deck of the slice at the same codes (an .ic line, with the nodes decoupled to vdd started a supply below it). The transition level after a run then reads 400 to 405 mV from the first bit at ss. Starting the whole slice from its operating point gave the same 404 to 407 mV, but the lane's operating point does not converge, so the .ic line is what both use.
+- Every slice deck and the lane start the boost bias nodes at their operating point, from an operating-point deck of boost_bias at the same codes (an .ic line, with the nodes decoupled to vdd started a supply below it). The transition level after a run then reads 400 to 405 mV from the first bit at ss. Starting the whole slice from its operating point gave the same 404 to 407 mV, but the lane's operating point does not converge, so the .ic line is what both use. The first version took the bias from an operating point of the whole slice, which agreed with boost_bias alone within 1 uV at ss but took 12 minutes at tt and failed there.
 - The pulse decks carry 100 bits of PRBS7, and a pulse for each phase is fitted by least squares. The residual is then 22.7 mV rms at ss, code 31, against 27.7 mV for one pulse.
 
 With both, the model's PRBS eye at ss over the lane's bits is 143.3 mV (pulse deck build/dev/ic2_ss, the lane's channel). The lane with the settled bias is run lane_ss_2 in doc/model.md.
