@@ -558,12 +558,15 @@ def eye_width_at_ber(eye, target=TARGET_BER):
 
 
 def worst_seed_eye(time, pulse, phase_offsets, rj, noise, target=TARGET_BER, **options):
-    """Statistical eye of every seed's offsets; returns the narrowest at target and all widths."""
+    """Statistical eye of every seed's offsets; returns the narrowest at target and all widths.
+
+    Among closed eyes the worst is the one whose best sampling point has the highest BER.
+    """
     widths, eyes = {}, {}
     for seed, offsets in phase_offsets.items():
         eyes[seed] = statistical_eye(time, pulse, rj, noise, offsets, **options)
         widths[seed] = eye_width_at_ber(eyes[seed], target)[0]
-    worst = min(widths, key=lambda seed: (widths[seed], seed))
+    worst = min(widths, key=lambda seed: (widths[seed], -eyes[seed]["ber"].min(), seed))
     return worst, eyes[worst], widths
 
 

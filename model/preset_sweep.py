@@ -23,7 +23,7 @@ def reason(channel, result):
     widths = ", ".join(f"{code}: {width:.3f}" for code, width in sorted(result["widths"].items()))
     line = f"{channel} channel, worst-seed width at 1e-12 by code (UI): {widths}"
     if result["widths"][result["code"]] == 0:
-        line += f"; every code is closed, so the code with the lowest BER ({result['lowest_ber']:.1e}) is taken"
+        line += f"; every code is closed, so the code whose worst seed has the lowest BER ({result['lowest_ber']:.1e}) is taken"
     return line
 
 

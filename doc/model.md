@@ -151,34 +151,41 @@ The worst seed of each channel is printed on a line of its own.
 
 ### Results
 
-Every figure here is the model's, built from the schematic characterisation of runs build/modelbench/tt and build/modelbench/ss (`signoff sim signoff/toggletx.toml model --corner tt|ss`, two decks at a time on a machine loaded to 9 to 11 processes). At tt the phase offsets are the nominal set of the pulse decks, at ss the eight seeds.
+Every figure here is the model's, built from the schematic characterisation at ss. The run is build/dev/modelbench_ss: benches/model_bench.py with the environment that `signoff sim signoff/toggletx.toml model --corner ss` sets, run one deck at a time (WORKERS 1) so that a lane could share the machine. It was not run through `signoff sim` itself, and tt and ff were not run. The bench computed its figures with the statistical eye of commit 49d855b. The figures below are recomputed from its parameter file (model_ss.json) with the eye as committed (`python3 model/link.py`), whose changes since move no width by more than 0.005 UI.
 
-| Figure | tt | ss | Limit |
-|---|---|---|---|
-| pcode, ncode, bcal_p, bcal_n found by the RTL | 84, 82, 6, 5 | 100, 96, 14, 11 | |
-| long_boost_code, short_boost_code | 0, 16 | 0, 8 | |
-| eye_width_1e12_ui, long channel | 0 UI | 0 UI (worst seed seed01) | at least 0.22 UI at ss |
-| short_eye_width_1e12_ui, short channel | 0.808 UI | 0.315 UI (worst seed seed04) | at least 0.22 UI at ss |
-| rj_ps_rms, noise_mv_rms | 0.5 ps, 1.0 mV | 0.5 ps, 1.0 mV | at least 0.5 ps, 1.0 mV at ss |
-| model_eye_height_mv, long channel at its code | -8.1 mV | -3.0 mV | |
-| cpu_s, wall time | 1,564 s, 17.6 minutes | 3,177 s, 40.3 minutes | |
+| Figure | ss | Limit |
+|---|---|---|
+| pcode, ncode, bcal_p, bcal_n found by the RTL | 99, 96, 14, 13 | |
+| eye_width_1e12_ui, long channel, worst seed | 0 UI at every code (seed06 and seed08 closed at codes 24 and 31) | at least 0.22 UI |
+| short_eye_width_1e12_ui, short channel, code 8 | 0.478 UI (worst seed seed06) | at least 0.22 UI |
+| rj_ps_rms, noise_mv_rms | 0.5 ps, 1.0 mV | at least 0.5 ps, 1.0 mV |
+| PRBS eye over the lane's bits, long channel, codes 0, 8, 16, 24, 31 | 6.9, 59.7, 107.2, 132.3, 143.3 mV | |
+| cpu_s, wall time | 4,082 s, 69 minutes (one deck at a time) | |
 
-At tt the logic settles at bcal 6 and 5, well below the 15 and 13 of the hand sweep for 7 dB, and the boost is weak there too. The pad pulse grows from 196 mV at code 0 to 221 mV at code 31 with a post-cursor of -31 mV, so the PRBS eye opens to 29.7 mV at code 31 but no code opens the 1e-12 eye of the long channel.
+The worst-seed width of each code on the long channel, and that of each seed at the two top codes:
 
-The long channel is closed at ss at every boost code, because the boost adds almost nothing at the calibrated bcal codes. The pad pulse peaks at 187 mV at code 0 and 191 mV at code 31, and its post-cursor reaches only -9 mV, so the PRBS eye stays between -3.0 and -3.5 mV at every code. This is the boost shortfall at ss that the lane shows too. Because no code opens the long channel's 1e-12 eye at either corner, best_boost_code returns code 0 as its preset, and model_eye_height_mv is taken at that code. The seeds at ss ran at code 0 as well.
+| Code | Width at the nominal timing (UI) | Worst-seed width (UI) | Seeds closed | Lowest BER of the worst seed |
+|---|---|---|---|---|
+| 0 | 0 | 0 | all | 2.6e-2 |
+| 8 | 0 | 0 | all | 2.7e-3 |
+| 16 | 0.436 | 0 | seed04, seed06, seed08 | 7.4e-6 |
+| 24 | 0.570 | 0 | seed06, seed08 | 9.9e-10 |
+| 31 | 0.595 | 0 | seed06, seed08 | 1.0e-8 |
 
-The edge offsets of the four phases over the eight seeds are the first measurement of the serialiser's timing with mismatch. The largest spread is 9.8 ps (seed04), against the 10 ps that the plan allows the worst seed.
+The edge offsets of the four phases over the eight seeds, from the seed decks at code 31 (the long channel's best code at the nominal timing), each counted from the deck without mismatch:
 
 | Seed | Phase 0 (ps) | Phase 1 (ps) | Phase 2 (ps) | Phase 3 (ps) | Spread (ps) |
 |---|---|---|---|---|---|
-| seed01 | -0.11 | -0.71 | 3.33 | -2.51 | 5.8 |
-| seed02 | -0.15 | -1.20 | -0.54 | 1.89 | 3.1 |
-| seed03 | -1.10 | 0.88 | 0.58 | -0.36 | 2.0 |
-| seed04 | -5.64 | 4.18 | 3.75 | -2.29 | 9.8 |
-| seed05 | 1.10 | -0.38 | 0.93 | -1.65 | 2.8 |
-| seed06 | -1.95 | -2.71 | 1.84 | 2.82 | 5.5 |
-| seed07 | -0.66 | -0.45 | 2.26 | -1.14 | 3.4 |
-| seed08 | 3.41 | -1.43 | -0.03 | -1.94 | 5.3 |
+| seed01 | 1.09 | 1.00 | 2.93 | -5.02 | 7.95 |
+| seed02 | -1.03 | -1.16 | -0.86 | 3.05 | 4.21 |
+| seed03 | -0.87 | 1.54 | 0.66 | -1.33 | 2.87 |
+| seed04 | -5.61 | 6.94 | 3.33 | -4.66 | 12.55 |
+| seed05 | 0.17 | 0.77 | -0.67 | -0.27 | 1.45 |
+| seed06 | -5.83 | 0.21 | 0.69 | 4.93 | 10.76 |
+| seed07 | -0.01 | -0.39 | 1.49 | -1.09 | 2.58 |
+| seed08 | 6.34 | -5.46 | 0.87 | -1.75 | 11.80 |
+
+The long channel is open at the nominal timing (0.595 UI at code 31) and at five of the eight seeds (0.45 to 0.58 UI at code 31), and closed by the three seeds whose edges spread 10.8 to 12.6 ps, beyond the 10 ps that the plan allows the worst seed. Through 14 dB of loss a bit that is 8 to 12 ps short loses enough of its cursor that the rarest patterns close the eye, so the long channel at 1e-12 needs the edge spread inside its budget. The section on the eye width below gives the attempts.
 
 ### Run time
 
