@@ -141,7 +141,7 @@ Each seed's deck carries 48 bits of PRBS7 from the all-ones seed, and one more d
 | eye_width_1e12_ui | long-channel statistical eye width at 1e-12, worst seed, at long_boost_code |
 | short_eye_width_1e12_ui | the same on the short channel at short_boost_code |
 | rj_ps_rms, noise_mv_rms | jitter and noise that the eye assumes (the corner's rjrms and vnoise) |
-| model_eye_height_mv | PRBS eye height on the long channel at ideal spacing, the model's side of model_agreement |
+| model_eye_height_mv | PRBS eye height on the long channel at the nominal timing and long_boost_code |
 | long_boost_code, short_boost_code | best_boost_code of each channel, the presets |
 | pcode, ncode, bcal_p, bcal_n | codes that the RTL found on the corner's tables |
 | seeds | mismatch seeds behind the phase offsets (8 at ss, 0 elsewhere) |
@@ -189,7 +189,7 @@ The long channel is open at the nominal timing (0.595 UI at code 31) and at five
 
 ### Run time
 
-The ss run above holds 13 slice decks (five boost codes and eight seeds) and took 3,177 CPU s and 40.3 minutes, so the bench's minutes are set to 80. The tables, the RTL calibration and the model itself take a few minutes of that. Most of the cost is the calibration level inside tx_analog, which is idle in these decks. One pulse deck at ss took 239 CPU s with it and 162 s with xcal left out of tx_analog, with pad waveforms within 1.1 uV of each other (build/modelbench/dev/cal_cost, both run side by side). The bench keeps tx_analog whole, as the lane does.
+The ss run above holds 15 decks (five boost codes of 100 bits, one deck without mismatch and eight seeds of 48 bits) and took 4,082 CPU s in 69 minutes, one deck at a time on a machine shared with a lane. With two decks at a time, as the bench runs in CI, we expect about 40 minutes (not measured), inside the bench's 80. Most of the cost is the calibration level inside tx_analog, which is idle in these decks. One pulse deck at ss took 239 CPU s with it and 162 s with xcal left out of tx_analog, with pad waveforms within 1.1 uV of each other (an earlier isolated-ones deck, both run side by side). The bench keeps tx_analog whole, as the lane does.
 
 ### Functions for the lane
 
@@ -227,6 +227,44 @@ The lane prints these figures beside its own.
 | model_cpu_s | CPU seconds of everything but the lane deck (tables, RTL loops, bias point, pulse deck, S21, model) |
 
 A closed lane eye leaves model_error_pct unprinted with a message, so the row fails rather than reading a meaningless ratio.
+
+### Lane results
+
+All from `signoff sim signoff/toggletx.toml lane --corner tt|ss|ff --at wirescale=1` on schematics, 128 checked PRBS7 bits each, with the codes that the RTL found on each corner's tables and boost code 31 (PresetLong before the preset sweep). The lane figures are transistor results and the model figures are the model's, built from the same run's own characterisation.
+
+| Run | Corner | pcode, ncode, bcal_p, bcal_n | Lane eye | Model eye | model_error_pct | Fit residual | cpu_s (lane), model_cpu_s |
+|---|---|---|---|---|---|---|---|
+| lane_ss_1, bias from power-up, isolated-ones pulse | ss | 99, 96, 14, 13 | 77.4 mV | 51.5 mV | 33.4% | | 803 s, 310 s |
+| lane_tt_2 | tt | 85, 82, 7, 5 | 170.4 mV | 163.6 mV | 4.0% | 15.1 mV | 990 s, 586 s |
+| lane_ss_2 | ss | 99, 96, 14, 13 | 155.7 mV | 143.3 mV | 8.0% | 22.7 mV | 785 s, 485 s |
+| lane_ff_2 | ff | 71, 69, 2, 1 | 176.2 mV | 173.9 mV | 1.3% | 12.2 mV | 876 s, 594 s |
+
+Every run had 0 bit errors. Starting the bias settled doubled the ss lane's eye (77.4 to 155.7 mV, 0.73 to 0.82 UI) and raised its transition bit from 3.8 to 5.2 dB above a run of four, because its checked window no longer catches the boost bias on its way up. The model stays 4 to 8% below the lane at every corner. At tt and ss the model's pad eye into 100 ohm (429 and 394 mV) is the driver alone, so most of the remaining difference is the pattern dependence that the fit residual shows.
+
+## Preset sweep
+
+`make presets` runs the model bench at ss and then model/preset_sweep.py on its parameter file, which writes rtl/tx_presets_pkg.sv with the reason for each code in its header. It is a make target and not part of CI. The committed package comes from the model bench run above (build/dev/modelbench_ss, one deck at a time) and the sweep run on its parameter file, not from `make presets` itself.
+
+| Channel | Worst-seed width at 1e-12 by code 0, 8, 16, 24, 31 (UI) | Preset |
+|---|---|---|
+| long | 0, 0, 0, 0, 0 | 24, the code whose worst seed has the lowest BER (9.9e-10) |
+| short | 0.465, 0.478, 0.399, 0.220, 0 | 8 |
+
+The long preset is a failure of the sweep's own aim: no code opens the long channel at 1e-12 at every seed, so code 24 is chosen on the lowest BER of its worst seed, with code 31 (1.0e-8) next. Code 31 has the widest eye at the nominal timing (0.595 UI against 0.570 UI). The lane runs of the table above were made at code 31, before the sweep.
+
+## Long-channel eye width at 1e-12
+
+The row model_eye_width needs 0.22 UI at ss at the worst of the eight seeds, and the model gives 0 UI. Three attempts are recorded, each on the model bench's characterisation at ss.
+
+| Attempt | Change | Worst-seed width | Nominal width |
+|---|---|---|---|
+| 1 | isolated-ones pulse, 12 ISI terms exact, bias from power-up | 0 UI at every code | not computed |
+| 2 | the same pulse with 32 ISI terms exact | 0 UI (the nominal offsets of the isolated ones already close it, lowest BER 1e-7) | 0.154 UI at code 31 with ideal offsets |
+| 3 | bias started at its operating point, a pulse for each phase fitted over PRBS7, seed offsets counted from a deck without mismatch | 0 UI at every code (seed06 and seed08 closed at codes 24 and 31) | 0.595 UI at code 31 |
+
+Attempt 1 is the model bench run of the earlier revision of this document. Attempt 2 was computed from the pulse decks of build/dev/char_ss (pcode/ncode 99/96, bcal 14/13, code 31) with the model alone. Attempt 3 is the run of the results above.
+
+What closes the eye after attempt 3 is the circuit, not the model's statistics. The exact ISI sum of 32 terms agrees with 64 terms within 0.001 UI, the pulse is fitted to 100 bits from a settled bias, and the eye is 0.45 to 0.58 UI at code 31 for five seeds. The three seeds that close it have edge spreads of 10.8 to 12.6 ps between the four phases at the pad, against the 10 ps that the plan allows the worst seed, and on the long channel at ss a bit that short also loses enough of its cursor to close the rarest patterns. Getting the row met needs the serialiser's phase spread at the worst seed inside its budget (or more vertical margin on the long channel at ss, where bcal 14/13 leaves the boost at 5.2 dB in the lane). Where in the serialiser the spread arises is in doc/notes/model_eye_width_seeds.md.
 
 ## Limits
 
