@@ -32,7 +32,8 @@ PHASE_BITS = 48
 WORKERS = 2
 
 # levels above the leaf cells, in the order they are written into a slice deck
-SLICE_LEVELS = ("spice/serializer.sp", "spice/driver.sp", "spice/calibration.sp", "spice/tx_analog.sp")
+SLICE_LEVELS = ("spice/serializer.sp", "spice/driver.sp", "spice/tx_datapath.sp", "spice/calibration.sp",
+                "spice/tx_analog.sp")
 
 # The pad pulse has died to 0.01 mV of its 330 mV peak 6 UI after its start at tt.
 PULSE_BEFORE_UI = 2
@@ -48,12 +49,14 @@ LATENCY_UI = 12
 # d[7:0] changes this long after the falling edge of ck2, as a kit flop launching on that edge would
 LAUNCH_PS = 40
 MAX_STEP_PS = 2
-# Nodes of tx_analog that the decks start at their operating point, with the rail
+# Nodes of tx_datapath that the decks start at their operating point, with the rail
 # that each one's decoupling capacitor returns to.
 BIAS_NODES = {
-    "veqp": "vdd", "veqn": "vss", "rep_veqp": "vdd", "rep_veqn": "vss",
+    "veqp": "vdd", "veqn": "vss",
     "xbias.vp_a": "vdd", "xbias.vn_a": "vss", "xbias.vp_b": "vdd", "xbias.vn_b": "vss",
 }
+# tx_datapath inside tx_analog
+DATAPATH = "xdp"
 
 
 class CharacteriseError(RuntimeError):
@@ -364,7 +367,7 @@ def sent_stream(serial, t_stop):
 
 
 def initial_bias(bias, instance, vdd):
-    """.ic line that puts the boost bias nodes of one tx_analog instance at their operating point.
+    """.ic line that puts the boost bias nodes of one tx_datapath instance at their operating point.
 
     The decks start with uic and ramp the supply from zero, and a node whose
     decoupling goes to vdd rides up with the ramp. Such a node therefore
@@ -387,7 +390,7 @@ def slice_deck(title, env, netlist_file, copies, t_stop, bias):
     # the slice powers up from zero, as in the lane
     lines += ["vdd vdd 0 pwl(0 0 200p {vdd})", "vvss vss 0 0", ""]
     for name, copy in copies.items():
-        lines += copy + [initial_bias(bias, f"xtx_{name}", vdd), ""]
+        lines += copy + [initial_bias(bias, f"xtx_{name}.{DATAPATH}", vdd), ""]
     probes = " ".join(f"v(txp_{name}) v(txn_{name})" for name in copies)
     lines += [
         f".tran {STEP:.6e} {t_stop:.6e} 0 {MAX_STEP_PS}p uic",

@@ -489,8 +489,6 @@ def test_fitted_pulse_of_an_inverted_pad_fails():
 BIAS_LOG = """Note: op done
 v(xtx_bias.veqp) = 3.257062e-01
 v(xtx_bias.veqn) = 3.549278e-01
-v(xtx_bias.rep_veqp) = 3.639546e-01
-v(xtx_bias.rep_veqn) = 3.270611e-01
 v(xtx_bias.xbias.vp_a) = 3.257060e-01
 v(xtx_bias.xbias.vn_a) = 3.549281e-01
 v(xtx_bias.xbias.vp_b) = 3.639556e-01
