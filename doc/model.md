@@ -116,7 +116,7 @@ The seeds run at the boost code that the long channel prefers, and their offsets
 
 Every deck holds one tx_analog at the found codes, fed as in the lane. The clocks come from bench sources with 15 ps edges through 100 ohm, and d[7:0] from PWL sources through 200 ohm that change 40 ps after each falling edge of ck2, as a launch flop would. Serial bit 8m + j goes out on d[j] in ck2 cycle m. The calibration ports are held off as in the lane (cal_en low, rext to ground through rext). Each pad carries cpad and the pair is terminated in 100 ohm, as at the receiver. The slice powers up from zero and the pattern starts at 1.59 ns, after the pads have settled.
 
-The boost bias nodes are the exception. From power-up the 5 pF decoupling of veqp and veqn and the 1 pF of the replica diodes charge from the replica's own current, and at ss the boost at the pad was still growing 8 ns into a deck (doc/notes/model_lane_gap.md). An operating-point deck of boost_bias alone at the same codes (vdd applied, no transient, the branch-select and replica inputs tied as in the lane) therefore gives veqp, veqn, rep_veqp, rep_veqn and the four diode nodes of boost_bias, and every deck starts them there with an .ic line. At DC the bias drives only gates, so the cell alone gives the slice's values: at ss the two agree within 1 uV, and the operating point of the whole slice took 12 minutes at tt and failed. A node whose capacitor returns to vdd starts a supply below its operating point, because the supply ramp carries it up by that much. The same line goes into the lane. With it the transition bit after a run stays at 400 to 405 mV from the first bit of a pulse deck at ss, where without it it grew from 194 mV to 395 mV over 120 bits.
+The boost bias nodes are the exception. From power-up the 5 pF decoupling of veqp and veqn and the 1 pF of the replica diodes charge from the replica's own current, and at ss the boost at the pad was still growing 8 ns into a deck (doc/notes/model_lane_gap.md). An operating-point deck of boost_bias alone at the same codes (vdd applied, no transient, the branch-select and replica inputs tied as in the lane) therefore gives veqp, veqn and the four diode nodes of boost_bias, and every deck starts them there with an .ic line. At DC the bias drives only gates, so the cell alone gives the slice's values: at ss the two agree within 1 uV, and the operating point of the whole slice took 12 minutes at tt and failed. A node whose capacitor returns to vdd starts a supply below its operating point, because the supply ramp carries it up by that much. The same line goes into the lane. With it the transition bit after a run stays at 400 to 405 mV from the first bit of a pulse deck at ss, where without it it grew from 194 mV to 395 mV over 120 bits.
 
 The decks take each leaf from $SIGNOFF_NETLIST once, and only the leaves that the slice calls. The bench lists zcal_replica but not sst_segment, which comes with it, because a second copy of sst_segment in the netlist breaks every driver leg in ngspice (doc/notes/model_bench_duplicate_leaf.md).
 
