@@ -12,7 +12,7 @@ word[15:0] -> ser16to8 (RTL on kit cells) -d[7:0]-> 4 x mux2_latched (ck2)
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread, or from the model built on such simulations where the Source column says so. Nothing analog is laid out yet. The lane figures come from `signoff sim signoff/toggletx.toml lane --corner tt|ss|ff --at wirescale=1` on the design as committed on 2026-12-20, with the fixed codes of the section below at every corner, and the eyes of that tt and ss run are doc/plots/eye_lane_tt.png and doc/plots/eye_lane_ss.png. The block figures come from the block benches named in the Run column (`signoff sim signoff/toggletx.toml NAME --corner ...`), as written up in the documents of doc/.
+Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread, or from the model built on such simulations where the Source column says so. Nothing analog is laid out yet. The lane figures come from `signoff sim signoff/toggletx.toml lane --corner tt|ss|ff --at wirescale=1` on commit 6fd4253, with the codes that the RTL's loops found on each corner's own tables and boost code PresetLong (24), and the eyes of that tt and ss run are doc/plots/eye_lane_tt.png and doc/plots/eye_lane_ss.png. The boost figures at ff come from `signoff sim signoff/toggletx.toml boost --corner ff` on commit a761050, those at tt and ss from the same bench on the boost cell as merged there. The block figures come from the block benches named in the Run column (`signoff sim signoff/toggletx.toml NAME --corner ...`), as written up in the documents of doc/.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
@@ -20,35 +20,37 @@ Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-C
 | Short channel loss at 8 GHz (ladder alone) | 4.25 dB | 4.0 to 4.5 dB | channel, tt | model of the channel (ngspice ac) |
 | PRBS7 bits compared after settling | 128 | at least 127 | lane, tt, ss and ff | schematic |
 | Bit errors, long channel | 0 at tt, ss and ff | 0 | lane | schematic |
-| Eye height at the receiver, differential | 166 mV at tt, 79 mV at ss, 221 mV at ff | at least 30 mV at ss | lane | schematic |
-| Eye width at the receiver | 0.85 UI at tt, 0.75 UI at ss, 0.86 UI at ff | at least 0.35 UI at ss | lane | schematic |
-| Latency, word-clock edge to the pad crossing of the word's first bit | 1.02 ns at tt, 0.98 ns at ss, 1.05 ns at ff | at most 3.5 ns at ss (stretch 2.5 ns) | lane | schematic, with ser16to8 on kit cells |
-| Transition bit against the fourth bit of a run of four at the pad | 5.5 dB at tt, 4.4 dB at ss, 6.1 dB at ff | | lane | schematic |
-| Boost switch on-time of the largest bit, shortest to longest | 60.1 to 77.6 ps at tt, 38.6 to 78.8 ps at ss, 60.9 to 75.6 ps at ff | at least 56 ps (plan) | lane | schematic |
-| Toggle width, shortest to longest | 43.3 to 46.9 ps at tt, 33.2 to 41.4 ps at ss, 47.8 to 49.8 ps at ff | | lane | schematic |
-| Gap from one toggle's end to the other's start (negative is an overlap) | 15.2 ps at tt, 20.6 ps at ss, 12.5 ps at ff | positive | lane | schematic |
-| Spread of the four phases' pad crossings from the UI grid | 1.3 ps at tt, 1.9 ps at ss, 1.1 ps at ff | | lane | schematic, nominal devices |
-| Worst setup / hold of the 8:4 to RZ handoff | 34.5 / 20.8 ps at tt, 22.6 / 27.5 ps at ss, 41.1 / 16.6 ps at ff | | lane | schematic |
-| S_P to S_N crossing skew, worst | -1.2 ps at tt, -1.7 ps at ss, 0.9 ps at ff | 3 ps budget | lane | schematic |
+| Eye height at the receiver, differential | 143 mV at tt, 133 mV at ss, 148 mV at ff | at least 30 mV at ss | lane | schematic |
+| Eye width at the receiver | 0.85 UI at tt, 0.80 UI at ss, 0.86 UI at ff | at least 0.35 UI at ss | lane | schematic |
+| Eye height and width with every wire load doubled | 61.9 mV and 0.53 UI at ss, latency 0.99 ns | at least 30 mV, 0.35 UI, at most 3.5 ns (stretch) | lane, ss, wirescale 2 | schematic |
+| Model against the lane on eye height (model_error_pct) | 2.6% at tt, 5.9% at ss, 1.6% at ff (0.9% at ss with doubled wires) | at most 20% | lane | model on the schematic characterisation against the schematic |
+| Latency, word-clock edge to the pad crossing of the word's first bit | 1.02 ns at tt, 0.97 ns at ss, 1.04 ns at ff | at most 3.5 ns at ss (stretch 2.5 ns) | lane | schematic, with ser16to8 on kit cells |
+| Transition bit against the fourth bit of a run of four at the pad, boost code 24 | 4.2 dB at tt, 4.6 dB at ss, 4.0 dB at ff | | lane | schematic |
+| Boost switch on-time of the largest bit, shortest to longest | 61.4 to 76.1 ps at tt, 55.1 to 79.3 ps at ss, 61.5 to 73.7 ps at ff | at least 56 ps (plan) | lane | schematic |
+| Toggle width, shortest to longest | 43.5 to 46.9 ps at tt, 33.6 to 41.5 ps at ss, 48.0 to 49.7 ps at ff | | lane | schematic |
+| Gap from one toggle's end to the other's start (negative is an overlap) | 15.1 ps at tt, 20.6 ps at ss, 12.4 ps at ff | positive | lane | schematic |
+| Spread of the four phases' pad crossings from the UI grid | 0.6 ps at tt, 1.3 ps at ss, 0.5 ps at ff | | lane | schematic, nominal devices |
+| Worst setup / hold of the 8:4 to RZ handoff | 34.3 / 20.8 ps at tt, 22.4 / 27.5 ps at ss, 41.1 / 16.6 ps at ff | | lane | schematic |
+| S_P to S_N crossing skew, worst | 1.2 ps at tt, -1.6 ps at ss, -1.0 ps at ff | 3 ps budget | lane | schematic |
 | S_P to S_N crossing skew in the toggle bench (row latch_crossing_skew) | 0.11 ps at tt, 0.37 ps at ss, 0.32 ps at ff | at most 3 ps | toggle_gen_tb | schematic |
 | Largest excursion of the RZ rail that must stay low | 3.9 mV at tt, 3.5 mV at ss, 4.2 mV at ff | | lane | schematic |
 | Output impedance at the sweep's codes | 50.0 / 50.1 ohm at tt (83/81) | 45 to 55 ohm after calibration | driver_tb | schematic, codes set by hand |
 | Output impedance after calibration, 10 mismatch seeds, both pads and states | 49.09 to 51.12 ohm at tt +1%, 48.52 to 50.50 at tt -1%, 49.21 to 51.55 at ss +1%, 48.25 to 50.49 at ss -1%, 49.29 to 50.99 at ff +1%, 48.03 to 50.25 at ff -1% (rextdev); every seed reached ready | 45 to 55 ohm | zout (doc/zout.md) | schematic, codes from the RTL on each seed's transistor tables |
-| Pre-emphasis at boost code 0, worst of nominal and 3 seeds | -0.14 dB at tt, -0.18 dB at ss | -0.25 to 0.25 dB | boost | schematic, logic's codes |
-| Pre-emphasis at code 31, worst of nominal and 3 seeds | 5.95 dB at tt, 6.08 dB at ss (nominal 6.58, 6.67 dB) | at least 6 dB | boost | schematic, logic's codes on the nominal tables |
-| Monotonic boost steps, fewest | 19 at tt, 22 at ss | at least 8 | boost | schematic |
-| Largest boost step | 0.995 dB at tt, 0.89 dB at ss | at most 1.0 dB | boost | schematic |
+| Pre-emphasis at boost code 0, worst of nominal and 3 seeds | -0.14 dB at tt, -0.18 dB at ss, -0.16 dB at ff | -0.25 to 0.25 dB | boost | schematic, logic's codes |
+| Pre-emphasis at code 31, worst of nominal and 3 seeds | 5.95 dB at tt, 6.08 dB at ss, 5.77 dB at ff (nominal 6.58, 6.67, 6.47 dB) | at least 6 dB | boost | schematic, logic's codes on the nominal tables |
+| Monotonic boost steps, fewest (longest ladder of rising codes) | 19 at tt, 22 at ss, 18 at ff | at least 8 | boost | schematic |
+| Largest boost step along that ladder | 0.995 dB at tt, 0.89 dB at ss, 1.075 dB at ff | at most 1.0 dB | boost | schematic |
 | Pre-emphasis at full code, bcal 15/13 | 7.59 dB at tt, 6.71 dB at ss, 8.31 dB at ff | | boost_tb | schematic, toggles as narrow as the lane's |
 | Boost step against the data crossing | 0.7 ps at tt, 2.6 ps at ss, -0.1 ps at ff | within 3 ps (plan) | boost_tb | schematic |
 | Comparator trim step at VDD/2, high tap, low tap | 5.63 to 5.92, 10.08 to 10.43, 5.74 to 6.39 mV over tt, ss, ff; 4.75, 8.91, 4.75 mV at ss and 0 C | at least 4.4 mV (3 sigma in 15 codes) | cal_comparator_tb | schematic |
 | Comparator offset with mismatch, 10 seeds at tt, VDD/2 / high / low tap | rms 25.3 / 28.1 / 28.3 mV, largest 66.3 mV (11.8 of 15 codes) | inside the trim | comparator bisection of the tables (doc/calibration.md) | schematic |
 | Reference taps | 0.180, 0.500 and 0.820 of VDD at tt | | ref_divider_tb | schematic |
 | Logic bench: tests, failures, unreachable replicas flagged, unknown outputs after reset | 22, 0, 5, 0 | at least 8, 0, at least 1, 0 | logic | RTL in Icarus and cocotb on the calibration cells' tables |
-| Short-channel eye width at 1e-12 with its preset, worst of 8 seeds | 0.226 UI at ss | at least 0.22 UI | model, ss | model on the schematic characterisation |
-| Long-channel eye width at 1e-12, worst of 8 seeds | 0 UI at ss at every boost code | at least 0.22 UI | model, ss | model on the schematic characterisation |
-| Long-channel PRBS eye height over the lane's 128 bits, boost code 0 / 31 | 7.8 / 51.5 mV at ss (bcal 14/13 from the logic) | | model, ss | model on the schematic characterisation |
+| Short-channel eye width at 1e-12 with its preset (code 8), worst of 8 seeds | 0.478 UI at ss | at least 0.22 UI | model, ss | model on the schematic characterisation |
+| Long-channel eye width at 1e-12, worst of 8 seeds | 0 UI at ss at every boost code (0.595 UI at the nominal timing) | at least 0.22 UI | model, ss | model on the schematic characterisation |
+| Long-channel PRBS eye height over the lane's 128 bits, boost code 0 / 8 / 16 / 24 / 31 | 6.9 / 59.7 / 107.2 / 132.3 / 143.3 mV at ss (bcal 14/13 from the logic) | | model, ss | model on the schematic characterisation |
 
-The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The model figures come from `signoff sim signoff/toggletx.toml model --corner ss` on the design as committed, with the codes that the RTL found on the corner's own tables (pcode/ncode 99/96, bcal 14/13). Its long-channel PRBS eye at full boost (51.5 mV) stands well below the transistor lane's 79 mV, which runs at the fixed bcal 15/13, and the lane does not compare the two yet. The serialiser blocks, ser16to8 and boost_tb were also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff); every budgeted figure of the serialiser blocks stays inside the span of the locked corners (doc/crossed_corners.md, doc/boost_codes.md). The calibration benches were run there as well, and after the comparator was resized every calibration figure met its need (doc/crossed_corners.md). The lane was not run at these crossings.
+The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The model figures at ss come from the model bench's characterisation of the design (doc/model.md), with the codes that the RTL found on the corner's own tables (pcode/ncode 99/96, bcal 14/13). At the nominal timing the long channel is open at 1e-12 (0.595 UI at code 31), but three of the eight mismatch seeds spread the four phases' pad edges by 10.8 to 12.6 ps, over the 10 ps budget, and close it at every code (doc/notes/model_eye_width_seeds.md). The lane runs on the codes that the RTL's loops find on the corner's calibration tables, with PresetLong as its boost code, and compares its eye with the model's PRBS eye over the same bits. Every deck, the lane included, starts the boost bias nodes at their operating point, because from power-up their decoupling charges over several ns at ss (doc/notes/model_lane_gap.md). Every block bench, and the lane on the fixed typical codes, was also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff). The comparator was resized after its trim step fell short at ss and 0 C, and what stays open there is listed under corners.crossed on the pending list (doc/crossed_corners.md).
 
 ## Ports of the analog top
 
@@ -80,16 +82,15 @@ ser16to8 (rtl/ser16to8.sv) makes the word clock as ck2 divided by two and captur
 
 ## Codes of the lane
 
-The lane still runs with fixed codes found by documented sweeps at typical, the same at every corner. The calibration level and the logic now find their own codes on transistor tables (benches/calibration_tables.py, then the RTL's searches in Icarus), and they agree with the driver's own sweep within a code: the tables put pcode/ncode at 83/81 at tt, 99/95 at ss and 70/68 at ff, where the sweep gives 83/81, 99/94 and 70/68. Running the lane on the codes that the logic finds is not done yet.
+The lane finds its own codes. It writes the corner's calibration tables from transistor runs of the calibration cells (benches/calibration_tables.py), runs the RTL's searches on them in Icarus (benches/logic.py), and sets the boost code to PresetLong of rtl/tx_presets_pkg.sv, which the preset sweep (`make presets`) writes from the model's statistical eye at ss.
 
-| Code | Value | Found by |
-|---|---|---|
-| pcode, ncode | 83, 81 | impedance sweep at tt, doc/driver_codes.md |
-| boost | 31 (full code) | sweep of a behavioural transmitter through the long channel, doc/boost_code_sweep.md |
-| bcal_p, bcal_n | 15, 13 | bcal sweep for 7 dB at the UI centre at tt on the real driver, doc/boost_codes.md |
-| swing | 4/7, fixed in the driver | |
+| Corner | pcode, ncode | bcal_p, bcal_n | boost |
+|---|---|---|---|
+| tt | 85, 82 | 7, 5 | 24 |
+| ss | 101, 95 | 17, 12 | 24 |
+| ff | 72, 69 | 3, 0 | 24 |
 
-The replica tables put the DC target of the boost at bcal 7/6 at tt, 13/14 at ss and 2/2 at ff, well below the 15/13 of the UI-centre sweep, which was made with the earlier driver legs. With the present legs 15/13 gives 7.47 dB at tt at the UI centre (boost_tb). The boost bench on the logic's codes, which would settle the difference, is not built yet.
+swing is fixed at 4/7 in the driver. The bcal codes sit low in their DAC at tt and ff, and bcal_n reaches the bottom at ff (cal.bcal_range on the pending list). The sweep found no boost code that opens the long channel at 1e-12 at every seed, so PresetLong is the code with the lowest worst-seed error rate (doc/model.md). PresetShort is 8.
 
 ## Tools the project needs
 
@@ -110,13 +111,13 @@ Other targets: `make cells`, `make rtl`, `make rtl-test`, `make rtl-bench` (ser1
 
 The pending list (signoff/pending, printed at the end of every CI run) holds every row that is not met, with its reason, and the parts of the plan not built yet. In short:
 
-- Met on the schematic: both channel rows, every PRBS row at tt, ss and ff, eye height and width at ss, latency (and the stretch row), the four logic rows, and the project row latch_crossing_skew. Two faults of the specification are planted and caught (doc/faults.md): a code-override slip in the sequencer, caught by the logic bench, and an NMOS-only pass gate in sr_latch, caught by latch_crossing_skew.
-- Missed with their figures: model_eye_width at ss (the long-channel statistical eye is closed at every boost code in the model).
-- Not built yet: the lane's comparison with the model and its run on the logic's codes (model_agreement), the boost bench on the logic's codes (the four boost rows), the energy bench, the OpenROAD flow (nine rows), the return-loss bench (a stretch row), the preset sweep, the swing settings other than 4/7, and the model and layout faults.
+- Met on the schematic: both channel rows, every PRBS row at tt, ss and ff, eye height and width at ss, latency (and the stretch row), model_agreement at tt, ss and ff, output_impedance and output_impedance_seeds at tt, ss and ff and both rext ends, boost_zero and boost_steps, the three rows with doubled wires at ss, the four logic rows, model_short_eye_width, model_jitter, model_noise and the project row latch_crossing_skew. Two faults of the specification are planted and caught (doc/faults.md): a code-override slip in the sequencer, caught by the logic bench, and an NMOS-only pass gate in sr_latch, caught by latch_crossing_skew.
+- Missed with their figures: model_eye_width at ss (three mismatch seeds spread the phases' pad edges past the 10 ps budget and close the long channel at 1e-12), boost_max at tt and ff on the mismatch seeds, and boost_step_size at ff on one seed.
+- Not built yet: the energy bench, the OpenROAD flow (nine rows), the return-loss bench (a stretch row), the swing settings other than 4/7, and the model and layout faults. The lane's cost is 0.69 to 0.72 of the first lane's CPU seconds a simulated bit, against one half.
 
 ## Run time
 
-The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock, runs on KLU, leaves out the calibration level, which is idle with cal_en low (it runs tx_datapath), and takes its bench clocks from smooth sources that set no breakpoints. Started together with the first lane at tt on one machine it took 606 against 1,097 CPU s (0.55), or 3.02 against 4.35 CPU s a simulated bit (0.69), and in a second pair 719 against 1,265 CPU s (0.57, or 0.72 a bit), short of the one half aimed for (doc/notes/lane_cost.md). The lanes of that change took 606 CPU s at tt, 547 s at ss and 603 s at ff, and the lane's limit is 50 minutes. The model bench took 3,166 CPU s at ss on a loaded machine. The zout bench took 310 to 446 CPU s a run, 2,346 s for its six runs (three corners at rextdev -1% and +1%), and its limit is 16 minutes. The landing CI run of commit cf10217 (`bash .ci/run` on a clean clone with an empty HOME) passed in 2,217 s of wall time, ending in SIGNOFF OPEN with every failure on the pending list; its longest bench is the model bench at ss.
+The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock, runs on KLU, leaves out the calibration level, which is idle with cal_en low (it runs tx_datapath), and takes its bench clocks from smooth sources that set no breakpoints. Started together with the first lane at tt on one machine it took 606 against 1,097 CPU s (0.55), or 3.02 against 4.35 CPU s a simulated bit (0.69), and in a second pair 719 against 1,265 CPU s (0.57, or 0.72 a bit), short of the one half aimed for (doc/notes/lane_cost.md). The lanes of that change took 606 CPU s at tt, 547 s at ss and 603 s at ff, and the lane's limit is 50 minutes. The lane now also writes its corner's calibration tables and runs one pulse deck for the model, 466 to 508 CPU s beside the transistor lane's 656 to 726 s (commit 6fd4253, tt, ss and ff), so its limit is 60 minutes. The model bench took 4,082 CPU s at ss, 69 minutes with one deck at a time on a shared machine, and its limit is 140 minutes. The boost bench took 855 CPU s at ff. The zout bench took 310 to 446 CPU s a run, 2,346 s for its six runs (three corners at rextdev -1% and +1%), and its limit is 16 minutes. The landing CI run of commit cf10217 (`bash .ci/run` on a clean clone with an empty HOME) passed in 2,217 s of wall time, ending in SIGNOFF OPEN with every failure on the pending list; its longest bench is the model bench at ss.
 
 ## Layout of the repository
 

@@ -133,12 +133,13 @@ Every row is met at tt and ss. At ff boost_max_db misses 6 dB on seed01 (5.92 dB
 
 ### Results with a draw for each instance
 
-After main was merged (draws for each instance, resized calibration cells and their new tables) the bench was run again at tt and ss, on the same boost cell. ff was not run again.
+With draws for each instance, the resized calibration cells and their new tables, the bench was run again on the same boost cell, at tt and ss and then at ff (`signoff sim signoff/toggletx.toml boost --corner ff -j 1` on commit a761050).
 
 | Corner | Codes from the logic (pcode/ncode, bcal_p/bcal_n) | boost_code0_db | boost_max_db | boost_steps | boost_step_max_db | Falls, largest (dB) | CPU (s) |
 |---|---|---|---|---|---|---|---|
 | tt | 85/82, 7/5 | -0.14 | 5.95 | 19 | 1.00 (0.9952) | 12, 1.05 | 959 |
 | ss | 101/95, 17/12 | -0.18 | 6.08 | 22 | 0.89 | 9, 0.59 | 888 |
+| ff | 72/69, 3/0 | -0.16 | 5.77 | 18 | 1.08 (1.0753) | 13, 1.34 | 855 |
 
 | Corner | Run | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) | Falls, largest (dB) |
 |---|---|---|---|---|---|---|
@@ -150,8 +151,12 @@ After main was merged (draws for each instance, resized calibration cells and th
 | ss | seed01 | -0.15 | 6.89 | 22 | 0.89 | 9, 0.55 |
 | ss | seed02 | -0.17 | 6.08 | 22 | 0.82 | 9, 0.45 |
 | ss | seed03 | -0.18 | 6.25 | 23 | 0.52 | 8, 0.59 |
+| ff | nominal | -0.16 | 6.47 | 31 | 0.36 | 0 |
+| ff | seed01 | -0.16 | 6.95 | 18 | 1.08 | 13, 1.34 |
+| ff | seed02 | -0.16 | 5.87 | 18 | 0.78 | 13, 1.05 |
+| ff | seed03 | -0.16 | 5.77 | 22 | 0.54 | 8, 1.05 |
 
-With a draw for each instance the seeds spread more both ways: seed01 now gains 0.36 dB at tt, and seed02 and seed03 lose 0.6 dB, so boost_max_db misses 6 dB at tt (5.95 dB) as it did at ff before. The ladders are shorter (19 to 23 steps) because the P and N cells now fall at different carries, and the largest step at tt (0.9952 dB on seed01) sits just under its 1 dB limit.
+With a draw for each instance the seeds spread more both ways: seed01 now gains 0.36 dB at tt, and seed02 and seed03 lose 0.6 dB, so boost_max_db misses 6 dB at tt (5.95 dB) as it did at ff before. The ladders are shorter (19 to 23 steps) because the P and N cells now fall at different carries, and the largest step at tt (0.9952 dB on seed01) sits just under its 1 dB limit. At ff the logic leaves bcal_n at 0, the bottom of its DAC, boost_max_db misses on seed02 and seed03 (5.87 and 5.77 dB), and seed01 misses boost_step_size with a rise of 1.08 dB over a fall of 1.34 dB at a carry.
 
 ## Fixed codes
 
