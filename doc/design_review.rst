@@ -27,8 +27,9 @@ item stands on the pending list.
      - Boost is calibrated at its operating point: the push and pull
        replicas in zcal_replica drive a 1/16 pad replica against the
        full-code peak taps of ref_divider. 31 units designed for 7 dB.
-     - boost_tb at every corner with fixed bcal (7.06, 6.05 and 7.84 dB).
-       The boost bench with the logic's bcal is not built.
+     - boost bench on the logic's codes at every corner: 6.58, 6.67 and
+       6.47 dB nominal, 5.95, 6.08 and 5.77 dB at the worst seed, so
+       boost_max stays on the pending list
    * - 2
      - Boost calibration signal under the comparator offset: 17 mV on rext
        against 21 mV rms offset, so the step times out on many dice.
@@ -44,16 +45,16 @@ item stands on the pending list.
      - 7-bit pcode and ncode near 80 at tt, offset trim before the searches,
        no chopping. The replica finds 83/81 at tt, 98/95 at ss and 70/69 at
        ff, the codes of the driver's own sweep.
-     - zout bench (benches/zout.py), 10 seeds a run; not in CI while a run
-       costs about 70 CPU minutes
+     - zout bench (benches/zout.py), 10 seeds a run at both rext ends and
+       every corner: 48.0 to 51.6 ohm, every seed ready
    * - 4
      - The model's all-pattern eye is compared with the 127-bit transistor
        eye, so an exact model is 25 to 64% off.
      - blocks model_agreement
      - The model superposes its pulse response over the same PRBS7 bits
        with the lane's own checker (model/link.py, lane_eye).
-     - unit test of the PRBS eye against an ngspice transient of the
-       behavioural chain; the lane does not call the model yet
+     - the lane prints model_error_pct on the logic's codes: 2.6, 5.9 and
+       1.6% at tt, ss and ff
    * - 5
      - With d launched on the rising edge of ck2 the 8:4 handoff has no
        working phase at ss (-7 ps).
@@ -79,8 +80,8 @@ item stands on the pending list.
        CPU budget.
      - degrades CI time
      - Offset by bisection, replica tables, loops in Icarus, zout by .op.
-       As built a seed still costs about 420 CPU s, most of it the boost
-       replica sweep that the tables carry.
+       A seed costs 35 to 45 CPU s, with the boost part of the tables taken
+       from the corner's nominal tables.
      - zout bench CPU in doc/zout.md; CI time in the README
    * - 9
      - The energy table missed the boost switch drive.
@@ -131,11 +132,11 @@ item stands on the pending list.
      - The shortfall was the charge of the disabled legs' mid nodes
        (1.0 dB) and the boost switch drains (0.3 dB). Each leg group now
        has one mid net, with 1-fin slvt devices, so code 0 reads -0.16 to
-       -0.18 dB. The boost path now lands 4 to 12 ps late and must be
-       trimmed to the faster main path.
+       -0.18 dB. The boost bit stages were then retrimmed to the faster
+       main path and land within 3 ps of the data crossing.
      - boost_tb prints DC and UI-centre levels at every corner
-       (doc/notes/main_path_settling.md); the boost bench with the logic's
-       codes is not built
+       (doc/notes/main_path_settling.md); boost bench on the logic's codes,
+       boost_zero -0.14 to -0.18 dB
    * - R5
      - A replica branch whose code is copied to the live bias leaves an
        uncalibrated diode pair, 17 to 25% of live current on a seed.
@@ -148,8 +149,10 @@ item stands on the pending list.
      - The timing budget could not meet the model's eye-width row.
      - blocks model_eye_width
      - Budget cut to 10 ps at the worst seed.
-     - model bench at ss with seeds; the lane's pad edge spread is 0.8 ps at
-       tt and 1.6 ps at ss
+     - model bench at ss with seeds: three of eight seeds spread the pad
+       edges by 10.8 to 12.6 ps and close the long channel at 1e-12, so
+       model_eye_width stays on the pending list; the lane's pad edge spread
+       is 0.6 ps at tt and 1.3 ps at ss
    * - R7
      - A toggle widened toward a UI cannot keep a positive gap, while toggles
        shorter than a UI lost the boost at ss.
