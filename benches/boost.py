@@ -356,13 +356,24 @@ def run_netlist(leaves, run, sigvt):
 
 
 def checked_codes(codes, source):
-    """The logic's codes, refused if one is missing or a step expired."""
+    """The logic's codes, refused if one is missing."""
     for key in [key for key, _ in CODE_WIDTHS] + ["timed_out_steps"]:
         if key not in codes:
             raise BoostError(f"logic run on {source} reported no {key}")
-    if codes["timed_out_steps"]:
-        raise BoostError(f"calibration on {source} expired in {', '.join(codes['timed_out_steps'])}")
+    if not isinstance(codes["timed_out_steps"], list):
+        raise BoostError(f"logic run on {source} gave timed_out_steps as {codes['timed_out_steps']!r}")
     return codes
+
+
+def expiry(results):
+    """Message naming every run whose calibration expired, or None.
+
+    results maps a run to its codes. An expired step leaves the die in the error state with no
+    live bias, so that run has no boost to measure and the bench fails.
+    """
+    expired = [f"{run} ({', '.join(codes['timed_out_steps'])})" for run, codes in results.items()
+               if codes["timed_out_steps"]]
+    return f"calibration expired on {', '.join(expired)}" if expired else None
 
 
 def calibrated_codes(folder, header, netlist, rext, starts=None):
@@ -409,18 +420,24 @@ def cpu_seconds():
 
 
 def measure_run(run, folder, header, leaves, vdd, sigvt, rext, segments, starts):
-    """Tables, logic and transient of one run; returns its printed lines and figures."""
+    """Tables, logic and transient of one run: its printed lines, figures and codes.
+
+    A run whose calibration expired gets no transient and None for its figures.
+    """
     run_folder = folder / run
     run_folder.mkdir(parents=True, exist_ok=True)
     netlist = run_folder / "cells.spice"
     netlist.write_text(run_netlist(leaves, run, sigvt))
     codes = calibrated_codes(run_folder, header, netlist, rext, starts)
+    lines = [f"{run}_{key} = {codes[key]}" for key, _ in CODE_WIDTHS]
+    if codes["timed_out_steps"]:
+        lines.append(f"{run}: calibration expired in {', '.join(codes['timed_out_steps'])}")
+        return lines, None, codes
 
     deck = mismatch.apply(build_deck(header, leaves, vdd, codes, segments), run, sigvt)
     run_ngspice(run_folder / "transient", deck)
     delays, table = pads_figures(run_folder / "transient" / "pads.txt", segments)
 
-    lines = [f"{run}_{key} = {codes[key]}" for key, _ in CODE_WIDTHS]
     lines.append(f"{run}: main delay {delays[True]:.1f} ps rising, {delays[False]:.1f} ps falling")
     lines += [f"{run}_code{code:02d}_db = {db:.4f}" for code, db in enumerate(table)]
     figures = run_figures(table)
@@ -457,6 +474,10 @@ def main():
     for run, (lines, figures_of_run, _) in zip(RUNS, results):
         print("\n".join(lines))
         figures[run] = figures_of_run
+    failed = expiry({run: codes for run, (_, _, codes) in zip(RUNS, results)})
+    if failed:
+        print(f"boost bench: {failed}", file=sys.stderr)
+        return 1
     nominal_codes = results[0][2]
     for key, _ in CODE_WIDTHS:
         print(f"{key} = {nominal_codes[key]}")

@@ -256,13 +256,21 @@ def test_tables_and_deck_share_the_draws_of_the_bias():
     assert boost.run_netlist(CELLS + BIAS, boost.mismatch.NOMINAL, 0.015) == CELLS + BIAS
 
 
-def test_checked_codes_refuses_a_missing_code_or_an_expired_step():
+def test_checked_codes_refuses_a_missing_or_garbled_code():
     good = {"pcode": 85, "ncode": 82, "bcal_p": 7, "bcal_n": 5, "timed_out_steps": []}
     assert boost.checked_codes(dict(good), "tables") == good
     with pytest.raises(BoostError):
         boost.checked_codes({key: value for key, value in good.items() if key != "bcal_n"}, "tables")
     with pytest.raises(BoostError):
-        boost.checked_codes(dict(good, timed_out_steps=["bcal_p"]), "tables")
+        boost.checked_codes(dict(good, timed_out_steps="bcal_p"), "tables")
+
+
+def test_expiry_names_every_expired_run():
+    good = {"timed_out_steps": []}
+    assert boost.expiry({"nominal": good, "seed01": good}) is None
+    message = boost.expiry({"nominal": good, "seed01": {"timed_out_steps": ["bcal_p"]},
+                            "seed03": {"timed_out_steps": ["bcal_n"]}})
+    assert "seed01 (bcal_p)" in message and "seed03 (bcal_n)" in message and "nominal" not in message
 
 
 def test_in_parallel_keeps_the_order_and_limits_the_workers():
