@@ -476,6 +476,7 @@ def main():
         figures[run] = figures_of_run
     failed = expiry({run: codes for run, (_, _, codes) in zip(RUNS, results)})
     if failed:
+        print(f"cpu_s = {cpu_seconds():.1f}")
         print(f"boost bench: {failed}", file=sys.stderr)
         return 1
     nominal_codes = results[0][2]
