@@ -83,7 +83,7 @@ Levels are read on the differential pad voltage half a UI after the data crossin
 
 ## Boost bench over every code
 
-The boost bench (benches/boost.py, `signoff sim signoff/toggletx.toml boost --corner C`) measures every boost code on the codes that the calibration finds. At its corner it writes the calibration tables on the nominal netlist (benches/calibration_tables.py), runs the RTL's searches on them (benches/logic.py with `--codes`), and takes pcode, ncode, bcal_p and bcal_n from the result. A step that expires fails the bench.
+The boost bench (benches/boost.py, `signoff sim signoff/toggletx.toml boost --corner C`) measures every boost code on the codes that the calibration finds, on the nominal netlist and on mismatch seeds seed01 to seed03. Each run calibrates itself as a die would. It writes the full calibration tables on its own netlist with its own draws (benches/calibration_tables.py), so the replica codes, the push and pull nodes and the comparator offsets at all three taps are its own. It then runs the RTL's searches on them (benches/logic.py with `--codes`) and takes pcode, ncode, bcal_p and bcal_n from the result. Two runs go at a time, each with one ngspice at a time. A run whose calibration step expires has no live bias, so it is not measured, and the bench fails after the other runs are done.
 
 The deck is the code-31 half of boost_tb at those codes: the same toggle stand-ins and widths, sr_latch, tx_driver, the two boost_cells, boost_bias with the found bcal codes on both branches, and cpad and 50 ohm a pad to a receiver node held by 10 pF. Five PWL sources, each behind 1 kohm with 20 ps edges, step the boost code 125 ps before each toggle, after the last boost has let go. Every code gets one transition followed by a run of four (250 ps), rising and falling in turn, and codes 0 and 31 get both edges. Code 0 comes first, and its two crossings give the main path delay of each edge, so every code is read at the code-0 crossing as in boost_tb. That is 34 transitions in a 9.1 ns transient.
 
@@ -96,10 +96,10 @@ The figure of a code is the transition bit against the fourth bit of its run, on
 | boost_max_db | code 31, lowest over the runs |
 | boost_steps | rising steps from code 0 up to the first step that does not rise, fewest over the runs |
 | boost_step_max_db | largest step of either sign, largest over the runs |
-| pcode, ncode, bcal_p, bcal_n | codes found by the logic |
+| RUN_pcode, RUN_ncode, RUN_bcal_p, RUN_bcal_n | codes found by the logic on the run's own tables (without a prefix, the nominal run's) |
 | cpu_s | CPU seconds of the bench, tables and logic included |
 
-The seeds run on the nominal codes and are not calibrated again, so they show how far one die strays from a calibration made on another. The mismatch draws are applied to the whole deck, with the cells and the driver written into it, so that every instance gets its own draws from benches/mismatch.py.
+The mismatch draws are applied to the whole deck, with the cells and the driver written into it, so that every instance gets its own draws from benches/mismatch.py. The tables of a seed are made on the same draws, because boost_bias, zcal_replica, ref_divider and cal_comparator are each reached once in both netlists and keep their own names as the scope of their draws.
 
 The transient uses gear with a 2 ps step ceiling, as the lane does. Against a 1 ps ceiling at tt this moved code 0 by 0.011 dB and code 31 by 0.006 dB, at 123 instead of 222 CPU s a run. The deck runs without KLU (doc/notes/boost_bench_klu.md).
 
@@ -153,6 +153,19 @@ After main was merged (draws for each instance, resized calibration cells and th
 
 With a draw for each instance the seeds spread more both ways: seed01 now gains 0.36 dB at tt, and seed02 and seed03 lose 0.6 dB, so boost_max_db misses 6 dB at tt (5.95 dB) as it did at ff before. The ladders are shorter (19 to 23 steps) because the P and N cells now fall at different carries, and the largest step at tt (0.9952 dB on seed01) sits just under its 1 dB limit.
 
+### Results with every seed calibrated on its own tables
+
+From `signoff sim signoff/toggletx.toml boost --corner tt -j 1` on the schematic as now drawn, with each run calibrated on its own tables (branch boostseed, commit 1a910f5). The bench failed, because the bcal_p step of seed01 expired, so signoff recorded the four boost rows as not measured. The other three runs were measured and are listed below. That run printed no CPU time. It took about 16 minutes of wall time, two runs at a time on a shared machine.
+
+| Corner | Run | pcode/ncode | bcal_p/bcal_n | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) | Falls, largest (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | nominal | 85/82 | 7/5 | -0.13 | 6.58 | 31 | 0.37 | 0 |
+| tt | seed01 | 84/82 | expired in bcal_p | | | | | |
+| tt | seed02 | 82/82 | 8/18 | -0.14 | 7.03 | 19 | 0.94 | 12, 0.80 |
+| tt | seed03 | 83/82 | 12/12 | -0.14 | 6.90 | 23 | 0.59 | 8, 0.79 |
+
+With its own codes seed02 reads 7.03 dB at full code instead of 5.95 dB on the nominal codes, and seed03 6.90 dB instead of 5.98 dB. Both now read above the nominal netlist, with a stronger pull bias than nominal (bcal_n 18 and 12 against 5). We have not separated how much of the rise comes from the replica draws and how much from the pad units. Over the three runs that calibrated, boost_code0_db is -0.14 dB, boost_max_db 6.58 dB, boost_steps 19 and boost_step_max_db 0.94 dB, which would meet all four rows. Seed01 has a push node above the high tap at every bcal_p code, so its search runs off the bottom of the range (doc/notes/boost_bcal_seed_range.md). The bcal codes of the three seeds that locked spread from 7 to 12 on the push side and from 5 to 18 on the pull side.
+
 ## Fixed codes
 
 The lane and boost_tb use fixed bcal codes, while the boost bench takes the logic's. We chose the fixed codes at tt with benches/boost_sweep.py. It steps bcal_p on the push boost of the P pad and bcal_n on its pull boost toward 7 dB, by about 0.13 dB a code from the last run, until each code has runs on both sides of the target. The script then runs the chosen codes at every corner and rewrites the table between the results markers. It calls the registered boost_tb bench through signoff:
@@ -185,7 +198,8 @@ boost_tb and boost_bias_tb were run once at four crossings of the specification'
 ## Known limits
 
 - The draws have the same 15 mV sigma whatever the fins, so every bit of a cell has one draw for its whole source, and the carry from code 15 to 16 can fall by about 1 dB (1.14 dB on seed01 at ff in the runs with shared draws).
-- The seeds run on the codes calibrated on the nominal netlist, so boost_max_db holds the replica-to-cell mismatch that a calibration cannot see as well as the part it could.
+- The calibration sees the replica, not the pad units, so boost_max_db still holds the replica-to-cell mismatch.
+- A seed whose push or pull node misses its tap over the whole bcal range fails the bench (seed01 at tt, doc/notes/boost_bcal_seed_range.md).
 - The bcal target is not centred (see Bias), and the idle bias branch stays on.
 - boost_tb reads the on-time from the sensed current of one cell, which is the push minus the pull, so on alternating bits it ends where the next push starts to rise. The lane reads the bit-4 switch gate.
 - In runs the boost stays on 64 to 71 ps at ff in boost_tb, above the 60 ps of the plan. Only alternating bits can overlap push and pull, and there the on-time at ff is 58 to 63 ps, with the switch gates of one cell overlapping by 2.8 ps.
