@@ -155,7 +155,7 @@ With a draw for each instance the seeds spread more both ways: seed01 now gains 
 
 ### Results with every seed calibrated on its own tables
 
-From `signoff sim signoff/toggletx.toml boost --corner tt -j 1` on the schematic as now drawn, with each run calibrated on its own tables (branch boostseed, commit 1a910f5). The bench failed, because the bcal_p step of seed01 expired, so signoff recorded the four boost rows as not measured. The other three runs were measured and are listed below. That run printed no CPU time. It took about 16 minutes of wall time, two runs at a time on a shared machine.
+From one `signoff sim signoff/toggletx.toml boost --corner C -j 1` run at tt and at ss on the schematic as now drawn, with each run calibrated on its own tables (bench code of commit 1a910f5). At tt the bench failed, because the bcal_p step of seed01 expired, so signoff recorded the four boost rows as not measured there. The other three tt runs were measured and are listed below. The tt run printed no CPU time and took about 16 minutes of wall time. The ss run took 1530 CPU s and about 15 minutes, two runs at a time on a shared machine. ff was not run on this bench code.
 
 | Corner | Run | pcode/ncode | bcal_p/bcal_n | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) | Falls, largest (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -163,8 +163,17 @@ From `signoff sim signoff/toggletx.toml boost --corner tt -j 1` on the schematic
 | tt | seed01 | 84/82 | expired in bcal_p | | | | | |
 | tt | seed02 | 82/82 | 8/18 | -0.14 | 7.03 | 19 | 0.94 | 12, 0.80 |
 | tt | seed03 | 83/82 | 12/12 | -0.14 | 6.90 | 23 | 0.59 | 8, 0.79 |
+| ss | nominal | 101/95 | 17/12 | -0.15 | 6.67 | 31 | 0.41 | 0 |
+| ss | seed01 | 99/95 | 1/15 | -0.16 | 6.25 | 20 | 0.98 | 11, 0.66 |
+| ss | seed02 | 96/96 | 20/25 | -0.13 | 6.87 | 22 | 0.77 | 9, 0.38 |
+| ss | seed03 | 99/96 | 19/20 | -0.13 | 6.70 | 23 | 0.51 | 8, 0.49 |
 
-With its own codes seed02 reads 7.03 dB at full code instead of 5.95 dB on the nominal codes, and seed03 6.90 dB instead of 5.98 dB. Both now read above the nominal netlist, with a stronger pull bias than nominal (bcal_n 18 and 12 against 5). We have not separated how much of the rise comes from the replica draws and how much from the pad units. Over the three runs that calibrated, boost_code0_db is -0.14 dB, boost_max_db 6.58 dB, boost_steps 19 and boost_step_max_db 0.94 dB, which would meet all four rows. Seed01 has a push node above the high tap at every bcal_p code, so its search runs off the bottom of the range (doc/notes/boost_bcal_seed_range.md). The bcal codes of the three seeds that locked spread from 7 to 12 on the push side and from 5 to 18 on the pull side.
+| Corner | boost_code0_db | boost_max_db | boost_steps | boost_step_max_db | Result |
+|---|---|---|---|---|---|
+| tt | -0.14 | 6.58 | 19 | 0.94 | not measured, seed01 expired (figures over the other three runs) |
+| ss | -0.16 | 6.25 | 20 | 0.98 | all four rows met |
+
+With its own codes seed02 reads 7.03 dB at full code instead of 5.95 dB on the nominal codes, and seed03 6.90 dB instead of 5.98 dB. Both now read above the nominal netlist, with a stronger pull bias than nominal (bcal_n 18 and 12 against 5). We have not separated how much of the rise comes from the replica draws and how much from the pad units. Over the three tt runs that calibrated, every row would be met. Seed01 has a push node above the high tap at every bcal_p code at tt, so its search runs off the bottom of the range (doc/notes/boost_bcal_seed_range.md). At ss the same seed locks at bcal_p 1, one code from the bottom, and sets the worst full code (6.25 dB) and the largest step (0.98 dB, just under its 1 dB limit). Over both corners the seeds spread the bcal codes by up to 13 codes around the nominal one (bcal_n 25 against 12 at ss), more than the room that the DAC leaves below the tt and ff targets.
 
 ## Fixed codes
 
