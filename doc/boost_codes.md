@@ -155,7 +155,7 @@ With a draw for each instance the seeds spread more both ways: seed01 now gains 
 
 ### Results with every seed calibrated on its own tables
 
-From one `signoff sim signoff/toggletx.toml boost --corner C -j 1` run at tt and at ss on the schematic as now drawn, with each run calibrated on its own tables (bench code of commit 1a910f5). At tt the bench failed, because the bcal_p step of seed01 expired, so signoff recorded the four boost rows as not measured there. The other three tt runs were measured and are listed below. The tt run printed no CPU time and took about 16 minutes of wall time. The ss run took 1530 CPU s and about 15 minutes, two runs at a time on a shared machine. ff was not run on this bench code.
+From one `signoff sim signoff/toggletx.toml boost --corner C -j 1` run at tt and at ss on the schematic as now drawn, with each run calibrated on its own tables (bench code of commit 1a910f5). At tt the bench failed, because the bcal_p step of seed01 expired, so signoff recorded the four boost rows as not measured there. The other three tt runs were measured and are listed below. The tt run printed no CPU time and took about 16 minutes of wall time. The ss run took 1530 CPU s and about 15 minutes, two runs at a time on a shared machine. The ff run stopped when the comparator deck of seed03 lost its operating point (doc/notes/boost_comparator_op_ff.md), and seed01 expired in bcal_p there as well. Its nominal and seed02 rows were read afterwards from their pads.txt with the bench's own functions.
 
 | Corner | Run | pcode/ncode | bcal_p/bcal_n | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) | Falls, largest (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -167,11 +167,16 @@ From one `signoff sim signoff/toggletx.toml boost --corner C -j 1` run at tt and
 | ss | seed01 | 99/95 | 1/15 | -0.16 | 6.25 | 20 | 0.98 | 11, 0.66 |
 | ss | seed02 | 96/96 | 20/25 | -0.13 | 6.87 | 22 | 0.77 | 9, 0.38 |
 | ss | seed03 | 99/96 | 19/20 | -0.13 | 6.70 | 23 | 0.51 | 8, 0.49 |
+| ff | nominal | 72/69 | 3/0 | -0.16 | 6.47 | 31 | 0.36 | 0 |
+| ff | seed01 | 71/69 | expired in bcal_p | | | | | |
+| ff | seed02 | 69/70 | 2/11 | -0.16 | 6.92 | 18 | 0.83 | 13, 1.05 |
+| ff | seed03 | | tables failed | | | | | |
 
 | Corner | boost_code0_db | boost_max_db | boost_steps | boost_step_max_db | Result |
 |---|---|---|---|---|---|
 | tt | -0.14 | 6.58 | 19 | 0.94 | not measured, seed01 expired (figures over the other three runs) |
 | ss | -0.16 | 6.25 | 20 | 0.98 | all four rows met |
+| ff | | | | | not measured, seed01 expired and the tables of seed03 failed |
 
 With its own codes seed02 reads 7.03 dB at full code instead of 5.95 dB on the nominal codes, and seed03 6.90 dB instead of 5.98 dB. Both now read above the nominal netlist, with a stronger pull bias than nominal (bcal_n 18 and 12 against 5). We have not separated how much of the rise comes from the replica draws and how much from the pad units. Over the three tt runs that calibrated, every row would be met. Seed01 has a push node above the high tap at every bcal_p code at tt, so its search runs off the bottom of the range (doc/notes/boost_bcal_seed_range.md). At ss the same seed locks at bcal_p 1, one code from the bottom, and sets the worst full code (6.25 dB) and the largest step (0.98 dB, just under its 1 dB limit). Over both corners the seeds spread the bcal codes by up to 13 codes around the nominal one (bcal_n 25 against 12 at ss), more than the room that the DAC leaves below the tt and ff targets.
 
