@@ -158,6 +158,33 @@ With draws for each instance, the resized calibration cells and their new tables
 
 With a draw for each instance the seeds spread more both ways: seed01 now gains 0.36 dB at tt, and seed02 and seed03 lose 0.6 dB, so boost_max_db misses 6 dB at tt (5.95 dB) as it did at ff before. The ladders are shorter (19 to 23 steps) because the P and N cells now fall at different carries, and the largest step at tt (0.9952 dB on seed01) sits just under its 1 dB limit. At ff the logic leaves bcal_n at 0, the bottom of its DAC, boost_max_db misses on seed02 and seed03 (5.87 and 5.77 dB), and seed01 misses boost_step_size with a rise of 1.08 dB over a fall of 1.34 dB at a carry.
 
+### Results with every seed calibrated on its own tables
+
+We also tried the bench with every run calibrated on its own tables, from its own seeded netlist, in one `signoff sim signoff/toggletx.toml boost --corner C -j 1` run at each corner on the schematic (bench code of commit 1a910f5, which is in the history but not in the bench as configured). The bench in the configuration keeps the nominal tables for its seeds until the bcal range is centred, because with its own tables seed01 runs off the bottom of bcal_p at tt and ff. At tt the bench failed, because the bcal_p step of seed01 expired, so signoff recorded the four boost rows as not measured there. The other three tt runs were measured and are listed below. The tt run printed no CPU time and took about 16 minutes of wall time. The ss run took 1530 CPU s and about 15 minutes, two runs at a time on a shared machine. The ff run stopped when the comparator deck of seed03 lost its operating point (doc/notes/boost_comparator_op_ff.md), and seed01 expired in bcal_p there as well. Its nominal and seed02 rows were read afterwards from their pads.txt with the bench's own functions.
+
+| Corner | Run | pcode/ncode | bcal_p/bcal_n | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) | Falls, largest (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | nominal | 85/82 | 7/5 | -0.13 | 6.58 | 31 | 0.37 | 0 |
+| tt | seed01 | 84/82 | expired in bcal_p | | | | | |
+| tt | seed02 | 82/82 | 8/18 | -0.14 | 7.03 | 19 | 0.94 | 12, 0.80 |
+| tt | seed03 | 83/82 | 12/12 | -0.14 | 6.90 | 23 | 0.59 | 8, 0.79 |
+| ss | nominal | 101/95 | 17/12 | -0.15 | 6.67 | 31 | 0.41 | 0 |
+| ss | seed01 | 99/95 | 1/15 | -0.16 | 6.25 | 20 | 0.98 | 11, 0.66 |
+| ss | seed02 | 96/96 | 20/25 | -0.13 | 6.87 | 22 | 0.77 | 9, 0.38 |
+| ss | seed03 | 99/96 | 19/20 | -0.13 | 6.70 | 23 | 0.51 | 8, 0.49 |
+| ff | nominal | 72/69 | 3/0 | -0.16 | 6.47 | 31 | 0.36 | 0 |
+| ff | seed01 | 71/69 | expired in bcal_p | | | | | |
+| ff | seed02 | 69/70 | 2/11 | -0.16 | 6.92 | 18 | 0.83 | 13, 1.05 |
+| ff | seed03 | | tables failed | | | | | |
+
+| Corner | boost_code0_db | boost_max_db | boost_steps | boost_step_max_db | Result |
+|---|---|---|---|---|---|
+| tt | -0.14 | 6.58 | 19 | 0.94 | not measured, seed01 expired (figures over the other three runs) |
+| ss | -0.16 | 6.25 | 20 | 0.98 | all four rows met |
+| ff | | | | | not measured, seed01 expired and the tables of seed03 failed |
+
+With its own codes seed02 reads 7.03 dB at full code instead of 5.95 dB on the nominal codes, and seed03 6.90 dB instead of 5.98 dB. Both now read above the nominal netlist, with a stronger pull bias than nominal (bcal_n 18 and 12 against 5). We have not separated how much of the rise comes from the replica draws and how much from the pad units. Over the three tt runs that calibrated, every row would be met. Seed01 has a push node above the high tap at every bcal_p code at tt, so its search runs off the bottom of the range (doc/notes/boost_bcal_seed_range.md). At ss the same seed locks at bcal_p 1, one code from the bottom, and sets the worst full code (6.25 dB) and the largest step (0.98 dB, just under its 1 dB limit). Over both corners the seeds spread the bcal codes by up to 13 codes around the nominal one (bcal_n 25 against 12 at ss), more than the room that the DAC leaves below the tt and ff targets.
+
 ## Fixed codes
 
 The lane and boost_tb use fixed bcal codes, while the boost bench takes the logic's. We chose the fixed codes at tt with benches/boost_sweep.py. It steps bcal_p on the push boost of the P pad and bcal_n on its pull boost toward 7 dB, by about 0.13 dB a code from the last run, until each code has runs on both sides of the target. The script then runs the chosen codes at every corner and rewrites the table between the results markers. It calls the registered boost_tb bench through signoff:

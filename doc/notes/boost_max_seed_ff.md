@@ -18,6 +18,8 @@ With main merged (a draw for each instance, new calibration tables) the bench re
 
 1. The aligned boost (doc/notes/boost_alignment_merged_legs.md) raised full code at the UI centre by 0.12 dB at tt, 0.34 dB at ss and 0.06 dB at ff in boost_tb. It brought ss above 6 dB on every seed (6.20 dB worst) but left ff at 5.92 dB.
 
+2. Every seed calibrated on its own tables (a trial of the boost bench at tt with bench code of commit 1a910f5, schematic, not the bench in the configuration). Seed02 rose from 5.95 to 7.03 dB at full code and seed03 from 5.98 to 6.90 dB, so over the three runs that calibrated boost_max_db is 6.58 dB, set by the nominal netlist. The bench still fails, because the bcal_p search of seed01 expires (doc/notes/boost_bcal_seed_range.md), and signoff records boost_max as not measured. At ss all four runs calibrated and the rows are met, with boost_max_db 6.25 dB on seed01 (bcal_p 1). At ff the run stopped (seed01 expired in bcal_p, and the comparator deck of seed03 lost its operating point). The nominal netlist read 6.47 dB at bcal 3/0 and seed02 6.92 dB at 2/11, so ff has no full figure yet.
+
 ## What is left
 
 Either the pad units must carry more current than 16 times the replica, or the calibration must aim above 7 dB at DC. Units 5 to 10% larger than the replica's 1/16 would add about 0.3 to 0.6 dB at the UI centre at every corner, at the cost of a higher full-code current at ff. We have not built either.
