@@ -149,10 +149,10 @@ item stands on the pending list.
      - The timing budget could not meet the model's eye-width row.
      - blocks model_eye_width
      - Budget cut to 10 ps at the worst seed.
-     - model bench at ss with seeds: three of eight seeds spread the pad
-       edges by 10.8 to 12.6 ps and close the long channel at 1e-12, so
-       model_eye_width stays on the pending list; the lane's pad edge spread
-       is 0.6 ps at tt and 1.3 ps at ss
+     - model bench at ss with seeds: 0.227 UI at the worst seed on the
+       committed design, with seeds that spread the pad edges by up to
+       about 12 ps; the lane's pad edge spread is 0.6 ps at tt and 1.3 ps
+       at ss
    * - R7
      - A toggle widened toward a UI cannot keep a positive gap, while toggles
        shorter than a UI lost the boost at ss.

@@ -46,11 +46,11 @@ Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-C
 | Comparator offset with mismatch, 10 seeds at tt, VDD/2 / high / low tap | rms 25.3 / 28.1 / 28.3 mV, largest 66.3 mV (11.8 of 15 codes) | inside the trim | comparator bisection of the tables (doc/calibration.md) | schematic |
 | Reference taps | 0.180, 0.500 and 0.820 of VDD at tt | | ref_divider_tb | schematic |
 | Logic bench: tests, failures, unreachable replicas flagged, unknown outputs after reset | 22, 0, 5, 0 | at least 8, 0, at least 1, 0 | logic | RTL in Icarus and cocotb on the calibration cells' tables |
-| Short-channel eye width at 1e-12 with its preset (code 8), worst of 8 seeds | 0.478 UI at ss | at least 0.22 UI | model, ss | model on the schematic characterisation |
-| Long-channel eye width at 1e-12, worst of 8 seeds | 0 UI at ss at every boost code (0.595 UI at the nominal timing) | at least 0.22 UI | model, ss | model on the schematic characterisation |
+| Short-channel eye width at 1e-12 at its best boost code, worst of 8 seeds | 0.594 UI at ss (code 0) | at least 0.22 UI | model, ss | model on the schematic characterisation |
+| Long-channel eye width at 1e-12 at its best boost code, worst of 8 seeds | 0.227 UI at ss (code 31, seed04) | at least 0.22 UI | model, ss | model on the schematic characterisation |
 | Long-channel PRBS eye height over the lane's 128 bits, boost code 0 / 8 / 16 / 24 / 31 | 6.9 / 59.7 / 107.2 / 132.3 / 143.3 mV at ss (bcal 14/13 from the logic) | | model, ss | model on the schematic characterisation |
 
-The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The model figures at ss come from the model bench's characterisation of the design (doc/model.md), with the codes that the RTL found on the corner's own tables (pcode/ncode 99/96, bcal 14/13). At the nominal timing the long channel is open at 1e-12 (0.595 UI at code 31), but three of the eight mismatch seeds spread the four phases' pad edges by 10.8 to 12.6 ps, over the 10 ps budget, and close it at every code (doc/notes/model_eye_width_seeds.md). The lane runs on the codes that the RTL's loops find on the corner's calibration tables, with PresetLong as its boost code, and compares its eye with the model's PRBS eye over the same bits. Every deck, the lane included, starts the boost bias nodes at their operating point, because from power-up their decoupling charges over several ns at ss (doc/notes/model_lane_gap.md). Every block bench, and the lane on the fixed typical codes, was also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff). The comparator was resized after its trim step fell short at ss and 0 C, and what stays open there is listed under corners.crossed on the pending list (doc/crossed_corners.md).
+The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The 1e-12 widths and jitter and noise figures at ss come from the model bench of the CI run of commit 7b639ee (`signoff run`, 2,977 CPU s), with the codes that the RTL found on the corner's own tables (pcode/ncode 101/95, bcal 17/12). The long channel opens at 1e-12 at code 31 with 0.227 UI at the worst of the eight mismatch seeds (seed04), only just above its row, because the seeds spread the four phases' pad edges by up to about 12 ps against the 10 ps budget (doc/notes/model_eye_width_seeds.md). The PRBS eye heights by boost code come from the model bench run before the calibration cells were resized (pcode/ncode 99/96, bcal 14/13). The lane runs on the codes that the RTL's loops find on the corner's calibration tables, with PresetLong as its boost code, and compares its eye with the model's PRBS eye over the same bits. Every deck, the lane included, starts the boost bias nodes at their operating point, because from power-up their decoupling charges over several ns at ss (doc/notes/model_lane_gap.md). Every block bench, and the lane on the fixed typical codes, was also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff). The comparator was resized after its trim step fell short at ss and 0 C, and what stays open there is listed under corners.crossed on the pending list (doc/crossed_corners.md).
 
 ## Ports of the analog top
 
@@ -111,13 +111,13 @@ Other targets: `make cells`, `make rtl`, `make rtl-test`, `make rtl-bench` (ser1
 
 The pending list (signoff/pending, printed at the end of every CI run) holds every row that is not met, with its reason, and the parts of the plan not built yet. In short:
 
-- Met on the schematic: both channel rows, every PRBS row at tt, ss and ff, eye height and width at ss, latency (and the stretch row), model_agreement at tt, ss and ff, output_impedance and output_impedance_seeds at tt, ss and ff and both rext ends, boost_zero and boost_steps, the three rows with doubled wires at ss, the four logic rows, model_short_eye_width, model_jitter, model_noise and the project row latch_crossing_skew. Two faults of the specification are planted and caught (doc/faults.md): a code-override slip in the sequencer, caught by the logic bench, and an NMOS-only pass gate in sr_latch, caught by latch_crossing_skew.
-- Missed with their figures: model_eye_width at ss (three mismatch seeds spread the phases' pad edges past the 10 ps budget and close the long channel at 1e-12), boost_max at tt and ff on the mismatch seeds, and boost_step_size at ff on one seed.
+- Met on the schematic: both channel rows, every PRBS row at tt, ss and ff, eye height and width at ss, latency (and the stretch row), model_agreement at tt, ss and ff, model_eye_width at ss (0.227 UI, close to its 0.22 UI), output_impedance and output_impedance_seeds at tt, ss and ff and both rext ends, boost_zero and boost_steps, the three rows with doubled wires at ss, the four logic rows, model_short_eye_width, model_jitter, model_noise and the project row latch_crossing_skew. Two faults of the specification are planted and caught (doc/faults.md): a code-override slip in the sequencer, caught by the logic bench, and an NMOS-only pass gate in sr_latch, caught by latch_crossing_skew.
+- Missed with their figures: boost_max at tt and ff on the mismatch seeds, and boost_step_size at ff on one seed.
 - Not built yet: the energy bench, the OpenROAD flow (nine rows), the return-loss bench (a stretch row), the swing settings other than 4/7, and the model and layout faults. The lane's cost is 0.69 to 0.72 of the first lane's CPU seconds a simulated bit, against one half.
 
 ## Run time
 
-The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock, runs on KLU, leaves out the calibration level, which is idle with cal_en low (it runs tx_datapath), and takes its bench clocks from smooth sources that set no breakpoints. Started together with the first lane at tt on one machine it took 606 against 1,097 CPU s (0.55), or 3.02 against 4.35 CPU s a simulated bit (0.69), and in a second pair 719 against 1,265 CPU s (0.57, or 0.72 a bit), short of the one half aimed for (doc/notes/lane_cost.md). The lanes of that change took 606 CPU s at tt, 547 s at ss and 603 s at ff, and the lane's limit is 50 minutes. The lane now also writes its corner's calibration tables and runs one pulse deck for the model, 466 to 508 CPU s beside the transistor lane's 656 to 726 s (commit 6fd4253, tt, ss and ff), so its limit is 60 minutes. The model bench took 4,082 CPU s at ss, 69 minutes with one deck at a time on a shared machine, and its limit is 140 minutes. The boost bench took 855 CPU s at ff. The zout bench took 310 to 446 CPU s a run, 2,346 s for its six runs (three corners at rextdev -1% and +1%), and its limit is 16 minutes. The landing CI run of commit cf10217 (`bash .ci/run` on a clean clone with an empty HOME) passed in 2,217 s of wall time, ending in SIGNOFF OPEN with every failure on the pending list; its longest bench is the model bench at ss.
+The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock, runs on KLU, leaves out the calibration level, which is idle with cal_en low (it runs tx_datapath), and takes its bench clocks from smooth sources that set no breakpoints. Started together with the first lane at tt on one machine it took 606 against 1,097 CPU s (0.55), or 3.02 against 4.35 CPU s a simulated bit (0.69), and in a second pair 719 against 1,265 CPU s (0.57, or 0.72 a bit), short of the one half aimed for (doc/notes/lane_cost.md). The lanes of that change took 606 CPU s at tt, 547 s at ss and 603 s at ff, and the lane's limit is 50 minutes. The lane now also writes its corner's calibration tables and runs one pulse deck for the model, 466 to 508 CPU s beside the transistor lane's 656 to 726 s (commit 6fd4253, tt, ss and ff), so its limit is 60 minutes. The model bench took 4,082 CPU s at ss, 69 minutes with one deck at a time on a shared machine, and 2,977 CPU s in the CI run of commit 7b639ee, and its limit is 140 minutes. The boost bench took 855 CPU s at ff. The zout bench took 310 to 446 CPU s a run, 2,346 s for its six runs (three corners at rextdev -1% and +1%), and its limit is 16 minutes. The landing CI run of commit cf10217 (`bash .ci/run` on a clean clone with an empty HOME) passed in 2,217 s of wall time, ending in SIGNOFF OPEN with every failure on the pending list; its longest bench is the model bench at ss.
 
 ## Layout of the repository
 

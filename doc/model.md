@@ -269,3 +269,17 @@ What closes the eye after attempt 3 is the circuit, not the model's statistics. 
 ## Limits
 
 The model is linear. Its pulses are the best linear fit over random data, and the fit's residual (22.7 mV rms at ss, boost code 31) is the pattern dependence of the boost that it cannot hold, such as the kick of each push turn-on on veqp (doc/notes/boost_bias_kick.md). It treats the channel ends as matched (S11 and S22 taken as zero) and ignores the driver's own reflection, which the 45 to 55 ohm impedance row keeps small and which the ac check above bounds at 0.05 dB. Mismatch seeds only move the transitions of each phase, and a change of pulse shape between seeds is not modelled.
+
+## On the committed design
+
+The model bench ran again in the CI run of commit 7b639ee (`bash .ci/run` on a clean clone, `signoff run` whole), after the calibration cells were resized, the mismatch draws were given to every instance and the boost cell was retrimmed. Its codes from the RTL are pcode/ncode 101/95 and bcal 17/12 at ss.
+
+| Figure | Value | Row |
+|---|---|---|
+| eye_width_1e12_ui, long channel, worst seed | 0.227 UI at code 31 (seed04 worst) | at least 0.22 UI |
+| short_eye_width_1e12_ui, worst seed | 0.594 UI at code 0 (seed06 worst) | at least 0.22 UI |
+| model_eye_height_mv, long channel | 155.0 mV | |
+| CPU | 2,977 s | |
+
+The row model_eye_width is met there, by 0.007 UI. We have not separated how much of the change from attempt 3 comes from the retrimmed boost, the new codes and the new draws, and the margin is too thin to rest on. The phase spread at the worst seed remains the item to fix. The preset sweep has not been run again on this design, so PresetLong is still the 24 of the earlier sweep while the model bench finds code 31 best.
+
