@@ -12,7 +12,7 @@ word[15:0] -> ser16to8 (RTL on kit cells) -d[7:0]-> 4 x mux2_latched (ck2)
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread, or from the model built on such simulations where the Source column says so. Nothing analog is laid out yet. The lane figures come from `signoff sim signoff/toggletx.toml lane --corner tt|ss|ff --at wirescale=1` on commit 6fd4253, with the codes that the RTL's loops found on each corner's own tables and boost code PresetLong (24), and the eyes of that tt and ss run are doc/plots/eye_lane_tt.png and doc/plots/eye_lane_ss.png. The boost figures at ff come from `signoff sim signoff/toggletx.toml boost --corner ff` on commit a761050, those at tt and ss from the same bench on the boost cell as merged there. The block figures come from the block benches named in the Run column (`signoff sim signoff/toggletx.toml NAME --corner ...`), as written up in the documents of doc/.
+Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread, or from the model built on such simulations where the Source column says so. Nothing analog is laid out yet. The lane figures come from `signoff sim signoff/toggletx.toml lane --corner tt|ss|ff --at wirescale=1` on commit 6fd4253 (the CI run of 7b639ee printed the same figures), with the codes that the RTL's loops found on each corner's own tables and boost code PresetLong (24), and the eyes of that tt and ss run are doc/plots/eye_lane_tt.png and doc/plots/eye_lane_ss.png. The boost figures at ff come from `signoff sim signoff/toggletx.toml boost --corner ff` on commit a761050, those at tt and ss from the same bench on the boost cell as merged there. The block figures come from the block benches named in the Run column (`signoff sim signoff/toggletx.toml NAME --corner ...`), as written up in the documents of doc/.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
@@ -117,7 +117,7 @@ The pending list (signoff/pending, printed at the end of every CI run) holds eve
 
 ## Run time
 
-The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock, runs on KLU, leaves out the calibration level, which is idle with cal_en low (it runs tx_datapath), and takes its bench clocks from smooth sources that set no breakpoints. Started together with the first lane at tt on one machine it took 606 against 1,097 CPU s (0.55), or 3.02 against 4.35 CPU s a simulated bit (0.69), and in a second pair 719 against 1,265 CPU s (0.57, or 0.72 a bit), short of the one half aimed for (doc/notes/lane_cost.md). The lanes of that change took 606 CPU s at tt, 547 s at ss and 603 s at ff, and the lane's limit is 50 minutes. The lane now also writes its corner's calibration tables and runs one pulse deck for the model, 466 to 508 CPU s beside the transistor lane's 656 to 726 s (commit 6fd4253, tt, ss and ff), so its limit is 60 minutes. The model bench took 4,082 CPU s at ss, 69 minutes with one deck at a time on a shared machine, and 2,977 CPU s in the CI run of commit 7b639ee, and its limit is 140 minutes. The boost bench took 855 CPU s at ff. The zout bench took 310 to 446 CPU s a run, 2,346 s for its six runs (three corners at rextdev -1% and +1%), and its limit is 16 minutes. The landing CI run of commit cf10217 (`bash .ci/run` on a clean clone with an empty HOME) passed in 2,217 s of wall time, ending in SIGNOFF OPEN with every failure on the pending list; its longest bench is the model bench at ss.
+The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock, runs on KLU, leaves out the calibration level, which is idle with cal_en low (it runs tx_datapath), and takes its bench clocks from smooth sources that set no breakpoints. Started together with the first lane at tt on one machine it took 606 against 1,097 CPU s (0.55), or 3.02 against 4.35 CPU s a simulated bit (0.69), and in a second pair 719 against 1,265 CPU s (0.57, or 0.72 a bit), short of the one half aimed for (doc/notes/lane_cost.md). The lanes of that change took 606 CPU s at tt, 547 s at ss and 603 s at ff, and the lane's limit is 50 minutes. The lane now also writes its corner's calibration tables and runs one pulse deck for the model, 466 to 508 CPU s beside the transistor lane's 656 to 726 s (commit 6fd4253, tt, ss and ff), so its limit is 60 minutes. The model bench took 4,082 CPU s at ss, 69 minutes with one deck at a time on a shared machine, and 2,977 CPU s in the CI run of commit 7b639ee, and its limit is 140 minutes. The boost bench took 855 CPU s at ff. The zout bench took 325 to 372 CPU s a run in the CI run of commit 7b639ee, which runs it at every corner with rextdev 0, -1% and +1% (nine runs), and its limit is 16 minutes. The boost bench took 857 to 911 CPU s a corner there, and its limit is 40 minutes. The landing CI run of commit cf10217 (`bash .ci/run` on a clean clone with an empty HOME) passed in 2,217 s of wall time. The CI run of commit 7b639ee on a clean clone with an empty HOME took 3,106 s of wall time (51 min 46 s, 13,563 CPU s of user time) on an 8-core machine shared with two other simulations for its first 20 minutes, and its `signoff run` spec group took 2,819 s. It ended in SIGNOFF FAIL on one item only: the pending row of model_eye_width had nothing failing under it, because the model bench met that row (0.227 UI). The row was taken off the pending list afterwards, and the commits since then change documents and the pending list only, so no whole CI run of the final commit was made in this session. Every other failing row of that run stands on the pending list.
 
 ## Layout of the repository
 
