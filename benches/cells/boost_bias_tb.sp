@@ -28,7 +28,8 @@ vrepn4 repn4 0 {bit(search_n,4)}
 
 * bias_swap rises at 2 ns from a logic output
 vswap swap_src 0 pwl(0 0 2n 0 2.02n {vdd})
-rswap swap_src bias_swap 1k
+rswap swap_src bias_swap {1k*rscale}
+cswap bias_swap 0 {cwire*wirescale*cscale}
 
 xbias vdd 0 bcalp0 bcalp1 bcalp2 bcalp3 bcalp4 bcaln0 bcaln1 bcaln2 bcaln3 bcaln4 veqp veqn
 + repp0 repp1 repp2 repp3 repp4 repn0 repn1 repn2 repn3 repn4 bias_swap rep_veqp rep_veqn boost_bias

@@ -39,7 +39,7 @@ Because of the temperature inversion, the delays at ss cold are 2 to 10% shorter
 
 The quadrature budget (under 2 ps between the four ck4 copies) is set by mismatch, which this bench does not apply. The shift of an edge per millivolt of threshold fell with the buffer delay when it was sized (doc/notes/clkbuf_mismatch.md). Every crossing is faster than ss, so we expect the ss estimate of that note to cover them.
 
-| Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
+| Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC | ss low RC | ff high RC |
 |---|---|---|---|---|---|---|---|
 | ck2 delay (ck2_delay_ps) | 12.01 | 16.19 | 9.67 | 14.70 | 11.45 | 15.37 | 10.09 |
 | ck4 delay (ck4_delay_ps) | 10.79 | 14.72 | 8.58 | 13.39 | 10.19 | 13.90 | 8.98 |
@@ -225,22 +225,22 @@ boost_tb, on the cell as now drawn:
 boost_bias_tb, live codes 15/13 and search codes 6/6:
 
 | Figure | tt | ss | ff | ss cold | ff hot |
-|---|---|---|---|---|---|
-| veqp (mV) | 333.1 | 323.6 | 358.9 | 289.9 | 334.7 |
-| veqn (mV) | 367.5 | 354.9 | 370.1 | 377.9 | 337.6 |
-| rep_veqp at the search code (mV) | 351.6 | 345.2 | 376.5 | 306.8 | 355.3 |
-| veqp / veqn shift across the swap (uV) | 0.4 / -0.3 | 12.9 / -8.3 | 0.0 / -0.0 | 4.8 / -4.2 | 0.1 / -0.0 |
-| veqp / veqn largest excursion (mV) | 1.72 / 1.32 | 1.96 / 1.34 | 1.64 / 1.41 | 1.57 / 1.08 | 1.94 / 1.56 |
-| Replica push node (mV) | 573.6 | 542.3 | 605.2 | 537.6 | 546.6 |
+|---|---|---|---|---|---|---|---|
+| veqp (mV) | 333.1 | 323.6 | 358.9 | 289.9 | 334.7 | 306.3 | 372.2 |
+| veqn (mV) | 367.5 | 354.9 | 370.1 | 377.9 | 337.6 | 368.5 | 358.2 |
+| rep_veqp at the search code (mV) | 351.6 | 345.2 | 376.5 | 306.8 | 355.3 | 328.8 | 388.8 |
+| veqp / veqn shift across the swap (uV) | 0.4 / -0.3 | 12.9 / -8.3 | 0.0 / -0.0 | 4.8 / -4.2 | 0.1 / -0.0 | 1.4 / -1.0 | 0.2 / -0.1 |
+| veqp / veqn largest excursion (mV) | 1.72 / 1.32 | 1.96 / 1.34 | 1.64 / 1.41 | 1.57 / 1.08 | 1.94 / 1.56 | 2.10 / 1.38 | 1.54 / 1.29 |
+| Replica push node (mV) | 573.6 | 542.3 | 605.2 | 537.6 | 546.6 | 535.0 | 609.6 |
 
-signoff refuses `--at cscale` for boost_bias_tb, because the deck itself never reads cscale (only the cells do), so it was not run at ss low RC and ff high RC.
+signoff first refused `--at cscale` for boost_bias_tb, because the deck itself never read cscale (only the cells did). Its bias_swap input now comes through {1k*rscale} with a wire load, as the other calibration benches take their logic inputs, and the two passive crossings were then run on the final cells (`signoff sim signoff/toggletx.toml boost_bias_tb --corner ss --at rscale=0.85 --at cscale=0.85` and the ff one with 1.15). The earlier columns were run before that change, which adds 0.15 fF on bias_swap only.
 
 What fails:
 
 - At ss low RC the boost lands 3.2 ps after the data crossing, over the 3 ps budget. The low resistors speed the driver legs and the pad, so the data crosses 2.6 ps sooner than at ss, while the boost path is transistors and wires and moves less. Before the retrim the same run read 4.8 ps.
 - At ff high RC two of the ten on-time windows of boost_tb read 4.2 and 4.8 ps (the first run of the P pad and its second alternating bit), while the others read 58.2 to 64.2 ps and full code reaches 7.38 dB. The boost bench's deck at the same crossing (a design run with the pad currents and the bit-4 switch gates saved, codes 98/95 and bcal 15/13) shows boost currents on for 58.0 to 64.6 ps and switch gates on for 54.1 to 61.4 ps, with no short pulse. We therefore read the two windows as a small current step that crosses half the peak at the window's start, but we have not looked at boost_tb's own waveform.
 
-Everything else stays inside the span of the locked corners or next to it. Code 0 reads -0.14 to -0.20 dB, inside ±0.25 dB. Full code at bcal 15/13 is lowest at ss cold (6.67 dB against 6.71 dB at ss), because veqp sits 34 mV lower there. The swap moves veqp and veqn by under 13 uV at every run, and the largest excursion stays under 2 mV.
+Everything else stays inside the span of the locked corners or next to it. Code 0 reads -0.14 to -0.20 dB, inside ±0.25 dB. Full code at bcal 15/13 is lowest at ss cold (6.67 dB against 6.71 dB at ss), because veqp sits 34 mV lower there. The swap moves veqp and veqn by under 13 uV at every run, and the largest excursion stays under 2 mV except at ss low RC (2.10 mV on veqp).
 
 Not mended: the ss low RC alignment needs a boost path that follows rscale as the driver does, or 0.2 ps more margin at ss, and the ff high RC windows need a look at the waveform first. The boost cell was not changed again after these runs.
 ## Lane
