@@ -8,8 +8,6 @@ fourth bit of its run at the UI centre, on the nominal netlist and on a few mism
 """
 
 import math
-import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -24,7 +22,6 @@ for folder in ("benches", "model"):
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
                "SIGNOFF_VDD", "SIGNOFF_REXT", "SIGNOFF_REXTDEV", "SIGNOFF_SIGVT")
 SEEDS = ("seed01", "seed02", "seed03")
@@ -327,9 +324,7 @@ def pads_figures(path, segments):
 
 def run_ngspice(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    measure.write_spiceinit(folder)
     (folder / "boost.sp").write_text(deck)
     with open(folder / "boost.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "boost.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -362,16 +357,10 @@ def calibrated_codes(folder, header, netlist, rext):
 
 
 def environment():
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
-    if missing:
-        raise BoostError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in ENVIRONMENT}
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    try:
+        return measure.signoff_environment(ENVIRONMENT)
+    except measure.MeasureError as error:
+        raise BoostError(str(error)) from None
 
 
 def main():
@@ -417,7 +406,7 @@ def main():
     for key, value in worst(figures).items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
     print(f"mismatch_seeds = {len(SEEDS)}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {measure.cpu_seconds():.1f}")
     return 0
 
 

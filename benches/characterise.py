@@ -21,7 +21,6 @@ import measure  # noqa: E402
 import mismatch  # noqa: E402
 from measure import UI, MeasureError  # noqa: E402
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SETTINGS = tomllib.loads((ROOT / "benches" / "lane.toml").read_text())
 
 # Every code costs one slice deck (about 280 CPU s at ss), so the presets are chosen in steps of 8.
@@ -437,9 +436,7 @@ def bias_point(env, codes, folder=None):
              ".ends", "",
              "vdd vdd 0 {vdd}", "vvss vss 0 0", "xtx_bias vdd vss bias_point", "",
              ".option rshunt=1e9", ".control", "op", f"print {probes}", "echo bias_op_done", ".endc", ".end"]
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    measure.write_spiceinit(folder)
     (folder / "bias.sp").write_text("\n".join(lines) + "\n")
     with open(folder / "bias.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "bias.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -473,9 +470,7 @@ def run_deck(folder, deck, t_stop, names):
     """Run one deck in its own folder; returns CPU seconds and the differential pad of each copy."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    measure.write_spiceinit(folder)
     (folder / "slice.sp").write_text(deck)
     with open(folder / "slice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "slice.sp"], cwd=folder, stdout=log,

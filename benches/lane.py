@@ -15,7 +15,6 @@ import measure
 from measure import UI, MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # the all-ones start state of the PRBS7 register
 SEED_ALL_ONES = 0x7F
@@ -218,9 +217,7 @@ def build_deck(env, settings, sent, word_times, t_stop):
 
 
 def run_ngspice(folder, deck):
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    measure.write_spiceinit(folder)
     (folder / "lane.sp").write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(folder / "lane.log", "w") as log:

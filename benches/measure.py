@@ -1,14 +1,41 @@
 """Waveform measurements of the lane: bit checker, eye, latency and timing margins."""
 
 import math
+import os
+import resource
+from pathlib import Path
 
 import numpy as np
 
 UI = 62.5e-12
 
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
 
 class MeasureError(RuntimeError):
     pass
+
+
+def write_spiceinit(folder):
+    """One thread and the kit's BSIM-CMG model for every ngspice run in folder."""
+    (Path(folder) / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def signoff_environment(names):
+    """The variables that signoff sets for a command bench, or MeasureError naming the missing ones."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # Simulator output

@@ -2,22 +2,16 @@
 """model bench: characterise the corner's blocks on transistors and print the link model's figures."""
 
 import math
-import resource
 import sys
 from pathlib import Path
 
 import characterise
+import measure
 from characterise import CharacteriseError, link
 from spice_ac import SpiceError
 
 FIGURES = ("eye_width_1e12_ui", "short_eye_width_1e12_ui", "rj_ps_rms", "noise_mv_rms", "model_eye_height_mv",
            "long_boost_code", "short_boost_code")
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -34,7 +28,7 @@ def main():
     printed = {name: figures[name] for name in FIGURES}
     printed.update(codes)
     printed["seeds"] = sum(1 for seed in params["phase_offsets"] if seed != characterise.mismatch.NOMINAL)
-    printed["cpu_s"] = cpu_seconds()
+    printed["cpu_s"] = measure.cpu_seconds()
     for name, value in printed.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     # seed names are no figures, so they go out as a plain line

@@ -8,7 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
 DECK = ROOT / "benches/cells/ser16to8_tb.sp"
 FIGURES = ("delay_min_ps", "delay_max_ps", "latency_ps", "order_errors")
 BUILT = ("build/rtl/asap7_cells.sp", "build/rtl/ser16to8.sp")
@@ -49,9 +52,7 @@ def main():
     # would get the kit netlists with every parasitic resistor in place of them.
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    measure.write_spiceinit(folder)
     (folder / "ser16to8_tb.sp").write_text(build_deck(os.environ["SIGNOFF_HEADER"]))
     result = subprocess.run(["ngspice", "-b", "ser16to8_tb.sp"], cwd=folder,
                             capture_output=True, text=True)

@@ -2,9 +2,7 @@
 """zout bench: output impedance of both pads after the RTL calibration, over fixed mismatch seeds."""
 
 import math
-import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,10 +13,10 @@ for folder in ("benches", "model"):
         sys.path.insert(0, str(ROOT / folder))
 
 import calibration  # noqa: E402
+import measure  # noqa: E402
 import logic  # noqa: E402
 import mismatch  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SEEDS = mismatch.SEEDS
 PADS = ("txp", "txn")
 STATES = ("high", "low")
@@ -207,9 +205,7 @@ def nodeset_lines(text):
 def run_ngspice(folder, name, deck, done_marker):
     """Run one deck in folder; returns the log text, or raises on any sign of a failed run."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    measure.write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
@@ -322,16 +318,10 @@ def calibrate(seed_folder, tables):
 
 
 def environment():
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
-    if missing:
-        raise ZoutError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in ENVIRONMENT}
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    try:
+        return measure.signoff_environment(ENVIRONMENT)
+    except measure.MeasureError as error:
+        raise ZoutError(str(error)) from None
 
 
 def main():
@@ -382,7 +372,7 @@ def main():
     print(f"worst: {seed} {pad} {level}")
     print(f"zout_worst_ohm = {value:.3f}")
     print(f"mismatch_seeds = {len({key[0] for key in figures})}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {measure.cpu_seconds():.1f}")
     return 0
 
 

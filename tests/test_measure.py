@@ -305,3 +305,30 @@ def test_transition_levels_bad_input_fails():
     time, value = levels_nrz(emphasised(alternating, 1.5), delay)
     with pytest.raises(MeasureError, match="no transition bit or no run of four"):
         measure.transition_levels(time, value, alternating, delay + UI / 2, 20, 250)
+
+
+def test_signoff_environment_names_every_missing_variable(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "")
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_VDD, SIGNOFF_CORNER"):
+        measure.signoff_environment(("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert measure.signoff_environment(("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")) == {
+        "SIGNOFF_DIR": "/tmp/run", "SIGNOFF_VDD": "0.665", "SIGNOFF_CORNER": "ss"}
+
+
+def test_spiceinit_sets_one_thread_and_the_kit_model(tmp_path):
+    measure.write_spiceinit(tmp_path)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert lines == ["set num_threads=1", f"osdi {measure.PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"]
+
+
+def test_cpu_seconds_grows_with_work():
+    before = measure.cpu_seconds()
+    total = 0
+    for k in range(2_000_000):
+        total += k * k
+    assert total > 0
+    assert measure.cpu_seconds() > before
