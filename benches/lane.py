@@ -170,7 +170,7 @@ def build_deck(env, settings, sent, word_times, t_stop):
 
     # The calibration level is idle with cal_en low and touches no data-path net, so the
     # lane runs the data path alone. The idle bias branch keeps its switches on veqp and veqn.
-    lines.append("* data path of the slice with fixed codes")
+    lines.append("* data path of the slice with the calibrated codes")
     lines.append(f"xtx vdd vss {d} ck2 ck2b ck4_0 ck4_90 ck4_180 ck4_270")
     lines.append(f"+ {tie(codes['pcode'], 7)}")
     lines.append(f"+ {tie(codes['ncode'], 7)}")
