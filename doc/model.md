@@ -243,14 +243,16 @@ Every run had 0 bit errors. Starting the bias settled doubled the ss lane's eye 
 
 ## Preset sweep
 
-`make presets` runs the model bench at ss and then model/preset_sweep.py on its parameter file, which writes rtl/tx_presets_pkg.sv with the reason for each code in its header. It is a make target and not part of CI. The committed package comes from the model bench run above (build/dev/modelbench_ss, one deck at a time) and the sweep run on its parameter file, not from `make presets` itself.
+`make presets` runs the model bench at ss and then model/preset_sweep.py on its parameter file, which writes rtl/tx_presets_pkg.sv with the reason for each code in its header. It is a make target and not part of CI. The committed package comes from `make presets` on commit f207b5a (model bench at ss, codes 101/95 and bcal 17/12 from the RTL, 3,527 CPU s, 45 minutes of wall time beside two other simulations), with these worst-seed widths from the model on the schematic characterisation:
 
 | Channel | Worst-seed width at 1e-12 by code 0, 8, 16, 24, 31 (UI) | Preset |
 |---|---|---|
-| long | 0, 0, 0, 0, 0 | 24, the code whose worst seed has the lowest BER (9.9e-10) |
-| short | 0.465, 0.478, 0.399, 0.220, 0 | 8 |
+| long | 0, 0, 0.114, 0.227, 0.227 | 31 |
+| short | 0.594, 0.563, 0.429, 0.341, 0.296 | 0 |
 
-The long preset is a failure of the sweep's own aim: no code opens the long channel at 1e-12 at every seed, so code 24 is chosen on the lowest BER of its worst seed, with code 31 (1.0e-8) next. Code 31 has the widest eye at the nominal timing (0.595 UI against 0.570 UI). The lane runs of the table above were made at code 31, before the sweep.
+Codes 24 and 31 open the long channel almost equally at the worst seed (0.2270 and 0.2271 UI, seed04 at both), so the preset follows the last digit. The short channel wants no boost at ss, and every code keeps it above the row.
+
+The sweep before this one ran on the design before the calibration cells were resized and the boost cell was retrimmed. No code opened the long channel there, and it took code 24 on the lowest BER of its worst seed (PresetShort 8).
 
 ## Long-channel eye width at 1e-12
 
@@ -281,5 +283,5 @@ The model bench ran again in the CI run of commit 7b639ee (`bash .ci/run` on a c
 | model_eye_height_mv, long channel | 155.0 mV | |
 | CPU | 2,977 s | |
 
-The row model_eye_width is met there, by 0.007 UI. We have not separated how much of the change from attempt 3 comes from the retrimmed boost, the new codes and the new draws, and the margin is too thin to rest on. The phase spread at the worst seed remains the item to fix. The preset sweep has not been run again on this design, so PresetLong is still the 24 of the earlier sweep while the model bench finds code 31 best.
+The row model_eye_width is met there, by 0.007 UI. We have not separated how much of the change from attempt 3 comes from the retrimmed boost, the new codes and the new draws, and the margin is too thin to rest on. The phase spread at the worst seed remains the item to fix. The preset sweep on this design chose code 31 for the long channel, as the model bench does.
 
