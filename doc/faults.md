@@ -6,10 +6,11 @@ Every fault of the project is a slip that a designer could plausibly make, kept 
 |---|---|---|---|
 | override_replica_codes | tests/faults/override_replica_codes.patch | nothing (the logic bench compiles the RTL itself) | logic_failures, logic bench at tt |
 | latch_pass_gate_nmos | tests/faults/latch_pass_gate_nmos.patch | `make cells` | latch_crossing_skew, toggle_gen_tb at tt, ss and ff |
+| toggle_push_rvt | tests/faults/toggle_push_rvt.patch | `make cells` | model_eye_width, model bench at ss |
 
 In a clean clone, `signoff run signoff/toggletx.toml --only faults -j 2` planted both faults and found both caught, in 340 s of wall time and 536 CPU s with the clean run of both rows.
 
-We aim the circuit faults at short block benches, because a fault reruns its row at every corner of that row and a lane row would cost three lane runs.
+We aim the circuit faults at short block benches where we can, because a fault reruns its row at every corner of that row and a lane row would cost three lane runs. The fault that must move a row of the model reruns the model bench at ss, its only corner, which adds about 20 to 45 minutes to a CI run after the spec group.
 
 ## Override without the replica codes
 
@@ -46,15 +47,20 @@ Each figure is from `signoff sim signoff/toggletx.toml toggle_gen_tb --corner CO
 
 We also tried the keepers at 4 fins in place of 1, which is the other sizing slip that comes to mind in this cell. The skew rose only from 0.11 to 0.45 ps at tt (toggle_gen_tb, schematic), so this row would not catch that slip and it is not planted.
 
-## Faults not planted yet
+## Rvt pull-up in one toggle leg
 
-The specification asks for four faults. The fourth belongs to the layout and comes with the flow.
+toggle_gen builds T_P from four identical legs, one for each phase. In each leg a NAND of two adjacent RZ flops pulls down, and one 20-fin slvt PMOS (Ntp_pushK) lifts T_P, the two boost cells and the latch. The slvt flavour is what sets the toggle's 16 ps edge at that load.
 
-The third is a circuit slip that must move a row of the model, and it is not planted because the clean design already misses the row it was meant for. The `model` bench at ss (`signoff sim signoff/toggletx.toml model --corner ss` at commit f51808f, transistor characterisation over eight seeds, 3,265 CPU s and 41 minutes of wall time) gives these figures:
+The patch draws the pull-up of phase 2 (Ntp_push2) as an rvt device. This is an easy slip to make in a cell of four copies of one leg, and nothing in the netlist flags it. At ss the higher threshold starts that toggle late. toggle_gen_tb at ss (`signoff sim signoff/toggletx.toml toggle_gen_tb --corner ss` on a copy with the patch) reads a tp2 delay of 37.3 ps against 29.5 ps for tp1 and 28.8 ps for tp3, and a tp2 width of 47.2 ps against 57 ps. Its latch skew stays at 0.38 ps, so latch_crossing_skew does not see the slip. The rising transitions of phase 2 then reach the pad about 8 ps behind the grid of the other three phases, which the model bench picks up in its phase-dependent pulses.
 
-| Row | Clean figure | Limit |
-|---|---|---|
-| model_eye_width | 0 UI, missed | at least 0.22 UI |
-| model_short_eye_width | 0.315 UI at the worst seed, met | at least 0.22 UI |
+| Figure at ss, worst of eight seeds | Clean | Patched | Row |
+|---|---|---|---|
+| eye_width_1e12_ui, long channel | 0.227 UI (code 31) | 0 UI (best code 24) | model_eye_width, at least 0.22 UI, missed |
+| short_eye_width_1e12_ui | 0.594 UI (code 0) | 0.083 UI (best code 16) | model_short_eye_width, at least 0.22 UI, missed |
+| model_eye_height_mv, long channel at nominal timing | 155.1 mV | 64.9 mV | |
 
-The long-channel eye at ss is closed before any slip, as in the lane, so no fault can turn model_eye_width from met to missed. Until that eye opens, model_short_eye_width is the row a model fault can aim at. To see what such a slip must do, we moved the edge of phase 1 earlier in the nominal parameter file of that run and reran the model alone. The short-channel eye at 1e-12 then narrows from 0.545 UI to 0.364, 0.25 and 0.144 UI for 6, 10 and 15 ps, so a slip must move one phase by about 10 ps on top of the seeds' own offsets. One candidate is an rz_flop clocked from the ck4 port instead of its local buffered net (ck4_90 in place of ck4_90_l in spice/serializer.sp), which moves that phase by up to one clkbuf delay (14.7 ps at ss). It has not been run, because one model run at ss takes 41 minutes.
+The clean column is the model bench of `make presets` on commit f207b5a (3,527 CPU s), and the patched one is `signoff sim signoff/toggletx.toml model --corner ss` on a copy of the same commit with the patch applied and the cells remade (3,860 CPU s, 42 minutes of wall time beside other simulations). Both come from the model on the schematic characterisation, with the codes that the RTL found on the corner's tables (101/95, bcal 17/12). The short channel closes below its row as well, so the slip is caught by both rows and not by a thin margin.
+
+We first tried an rz_flop clocked from the serialiser's ck4_180 input instead of its buffered ck4_180_l, which moves that phase by one clkbuf delay. The pad then carried 57 of 105 PRBS7 bits wrong. About half the bits wrong is what a toggling serialiser does when it loses toggles, because every bit after a lost toggle is inverted, but we did not trace which toggles were lost. The model bench stops on a pad pattern that wrong, so the row was not measured at all (`signoff sim signoff/toggletx.toml model --corner ss` on a copy with that slip, commit f207b5a). A fault should move the row's figure, so that slip was not planted.
+
+The fourth fault of the specification belongs to the layout and comes with the flow.
