@@ -8,7 +8,7 @@ Every fault of the project is a slip that a designer could plausibly make, kept 
 | latch_pass_gate_nmos | tests/faults/latch_pass_gate_nmos.patch | `make cells` | latch_crossing_skew, toggle_gen_tb at tt, ss and ff |
 | toggle_push_rvt | tests/faults/toggle_push_rvt.patch | `make cells` | model_eye_width, model bench at ss |
 
-In a clean clone, `signoff run signoff/toggletx.toml --only faults -j 2` planted the first two faults and found both caught, in 340 s of wall time and 536 CPU s with the clean run of both rows. The third was run as two model benches, clean and patched, as given in its section, and by CI as a whole.
+In a clean clone, `signoff run signoff/toggletx.toml --only faults -j 2` planted the first two faults and found both caught, in 340 s of wall time and 536 CPU s with the clean run of both rows. The third was run as two model benches, clean and patched, as given in its section.
 
 We aim the circuit faults at short block benches where we can, because a fault reruns its row at every corner of that row and a lane row would cost three lane runs. The fault that must move a row of the model reruns the model bench at ss, its only corner, which adds about 20 to 45 minutes to a CI run after the spec group.
 
