@@ -314,6 +314,8 @@ let rising[4] = 1
 let k = 0
 while k < 5
   let window_start = starts[k] + main_source_s - 25e-12
+  let width_p = -1
+  let width_n = -1
   if rising[k] = 1
     let level = push_half
   else
@@ -357,10 +359,101 @@ while k < 5
   let on_all[k+5] = on_n[k]
   let k = k + 1
 end
-let boost_on_min_ps = vecmin(on_all)
-let boost_on_max_ps = vecmax(on_all)
-print boost_on_min_ps
-print boost_on_max_ps
+if vecmin(on_all) > 0
+  let boost_on_min_ps = vecmin(on_all)
+  let boost_on_max_ps = vecmax(on_all)
+  print boost_on_min_ps
+  print boost_on_max_ps
+else
+  echo boost current on-time not measured in every window
+end
+
+* On-time of the bit-4 switch gates at VDD/2, which the lane reads. Each toggle turns on
+* the push gate (low) of one cell and the pull gate (high) of the other. Bits 20 to 22
+* alternate, so the opposite toggle ends them.
+let gate_starts = vector(6)
+let gate_starts[0] = 570e-12
+let gate_starts[1] = 1070e-12
+let gate_starts[2] = 1320e-12
+let gate_starts[3] = 1570e-12
+let gate_starts[4] = 1632.5e-12
+let gate_starts[5] = 1695e-12
+let from_tp = vector(6)
+let from_tp[0] = 1
+let from_tp[1] = 0
+let from_tp[2] = 1
+let from_tp[3] = 0
+let from_tp[4] = 1
+let from_tp[5] = 0
+let gate_p = vector(6)
+let gate_n = vector(6)
+let k = 0
+while k < 6
+  let gate_from = gate_starts[k]
+  let gate_width_p = -1
+  let gate_width_n = -1
+  if from_tp[k] = 1
+    meas tran gate_width_p trig v(xboostp_full.push_switch_gate4) val=$&vmid fall=1 td=$&gate_from targ v(xboostp_full.push_switch_gate4) val=$&vmid rise=1 td=$&gate_from
+    meas tran gate_width_n trig v(xboostn_full.pull_switch_gate4) val=$&vmid rise=1 td=$&gate_from targ v(xboostn_full.pull_switch_gate4) val=$&vmid fall=1 td=$&gate_from
+  else
+    meas tran gate_width_p trig v(xboostp_full.pull_switch_gate4) val=$&vmid rise=1 td=$&gate_from targ v(xboostp_full.pull_switch_gate4) val=$&vmid fall=1 td=$&gate_from
+    meas tran gate_width_n trig v(xboostn_full.push_switch_gate4) val=$&vmid fall=1 td=$&gate_from targ v(xboostn_full.push_switch_gate4) val=$&vmid rise=1 td=$&gate_from
+  end
+  let gate_p[k] = gate_width_p*1e12
+  let gate_n[k] = gate_width_n*1e12
+  let k = k + 1
+end
+let gate_p_push4_ps = gate_p[0]
+let gate_p_pull12_ps = gate_p[1]
+let gate_p_push16_ps = gate_p[2]
+let gate_p_pull20_ps = gate_p[3]
+let gate_p_push21_ps = gate_p[4]
+let gate_p_pull22_ps = gate_p[5]
+let gate_n_pull4_ps = gate_n[0]
+let gate_n_push12_ps = gate_n[1]
+let gate_n_pull16_ps = gate_n[2]
+let gate_n_push20_ps = gate_n[3]
+let gate_n_pull21_ps = gate_n[4]
+let gate_n_push22_ps = gate_n[5]
+print gate_p_push4_ps
+print gate_p_pull12_ps
+print gate_p_push16_ps
+print gate_p_pull20_ps
+print gate_p_push21_ps
+print gate_p_pull22_ps
+print gate_n_pull4_ps
+print gate_n_push12_ps
+print gate_n_pull16_ps
+print gate_n_push20_ps
+print gate_n_pull21_ps
+print gate_n_push22_ps
+let gate_all = vector(12)
+let gate_alternating = vector(6)
+let k = 0
+while k < 6
+  let gate_all[k] = gate_p[k]
+  let gate_all[k+6] = gate_n[k]
+  let k = k + 1
+end
+let gate_alternating[0] = gate_p[3]
+let gate_alternating[1] = gate_p[4]
+let gate_alternating[2] = gate_p[5]
+let gate_alternating[3] = gate_n[3]
+let gate_alternating[4] = gate_n[4]
+let gate_alternating[5] = gate_n[5]
+* a measurement that failed keeps its last value, so each one starts at -1
+if vecmin(gate_all) > 0
+  let gate_on_min_ps = vecmin(gate_all)
+  let gate_on_max_ps = vecmax(gate_all)
+  let gate_alt_min_ps = vecmin(gate_alternating)
+  let gate_alt_max_ps = vecmax(gate_alternating)
+  print gate_on_min_ps
+  print gate_on_max_ps
+  print gate_alt_min_ps
+  print gate_alt_max_ps
+else
+  echo gate on-time not measured in every window
+end
 
 * Gap from the switch gate of the largest bit letting go to the other switch of the same
 * cell turning on, alternating bits 20 to 21 and 21 to 22. Negative is an overlap.
