@@ -39,7 +39,7 @@ The boost bench as configured on main (seeds on the nominal tables), one `signof
 | ff | seed02 | 6.13 | 18 | 0.72 | 13, 0.32 | 5.87, 18, 0.78, 13 (1.05) |
 | ff | seed03 | 6.19 | 30 | 0.57 | 1, 0.02 | 5.77, 22, 0.54, 8 (1.05) |
 
-Code 0 reads -0.13 to -0.14 dB at tt and -0.16 dB at ff on every run. All four boost rows are met at both corners, where boost_max missed at both before. The CPU time is 10 to 20% above the 855 and 959 s of the runs before. The bench decks hold 104 more transistors for the two cells, and the machine was shared with other runs, so only part of that is the cell. The falls that are left are at most 0.32 dB, and on seed02 they sit at every even code, where the bench moves from a rising edge (even codes) to a falling one (odd codes). They come from a difference between the rising and the falling edge of the seed (the push of one cell against the pull of the other), not from the weight of a bit, so no carry stands out any more.
+Code 0 reads -0.13 to -0.14 dB at tt and -0.16 dB at ff on every run. All four boost rows are met at both corners, where boost_max missed at both before. The CPU time is 21% (tt) and 27% (ff) above the 959 and 855 s of the runs before. Each boost cell now holds 218 transistors instead of 166, and the machine ran up to eight ngspice jobs of several users at once, so we have not separated the share of the cell. The falls that are left are at most 0.32 dB, and on seed02 they sit at every even code, where the bench moves from a rising edge (even codes) to a falling one (odd codes). They come from a difference between the rising and the falling edge of the seed (the push of one cell against the pull of the other), not from the weight of a bit, so no carry stands out any more.
 
 ## Switches
 
