@@ -31,3 +31,40 @@ The variants ran as copies of the boost_tb deck with the netlist edited, in ngsp
 D moved the push 3.5 ps earlier at ss with the low passives and lengthened it by the same amount in runs, more than the crossing needs, so we took E.
 
 The cost of E is at ff. The pull on alternating bits reads 66.4 ps there and the push 61 ps, and a pull now overlaps the next push of its cell by 4.5 ps instead of 2.8 ps. The runs were above the 60 ps of the plan at ff before this change (64.4 to 70.9 ps of boost current in boost_tb, and 61.5 to 73.7 ps of switch gate in the ff lane of the committed design), so the ff limit of about 60 ps was not met before and is not met now.
+
+## Results
+
+boost_tb on the schematic of commit ceef73b (unit sources and the changes above), one `signoff sim signoff/toggletx.toml boost_tb --corner C` run at each corner and at the two passive crossings (`--at rscale=X --at cscale=X`). The figures before are those of the cell before, from doc/boost_codes.md and doc/crossed_corners.md. The switch-gate on-times are new figures of the bench (gate_on_min_ps, gate_on_max_ps, gate_alt_min_ps), so at ss the figure before comes from the design baseline above, and at the other corners there is none.
+
+| Corner | boost_code0_db | boost_full_db (rise / fall) | boost_align_ps, before | Push / pull alignment (ps) | Switch gate on (ps), alternating bits | Switch gate on (ps), all | boost_on_min_ps / boost_on_max_ps, before | boost_gap_min_ps, before |
+|---|---|---|---|---|---|---|---|---|
+| tt | -0.15 | 7.62 / 7.61 | -1.1, 0.7 | -0.7 / -1.1 | 62.1 to 67.7 | 62.1 to 74.9 | 51.9 / 77.8, 56.7 / 75.5 | -5.4, -3.4 |
+| ss | -0.18 | 6.76 / 6.75 | 0.6, 2.6 | 0.6 / -0.1 | 59.9 to 65.2 | 59.9 to 75.9 | 56.0 / 78.8, 55.1 / 74.5 | -0.2, 4.6 |
+| ff | -0.17 | 8.32 / 8.32 | -1.2, -0.1 | -1.1 / -1.2 | 60.6 to 66.5 | 60.6 to 69.4 | 52.6 / 72.4, 57.9 / 70.9 | -4.5, -2.8 |
+| ss, passives 0.85 | -0.20 | 7.58 / 7.57 | 1.4, 3.2 | 1.4 / 0.6 | 65.0 to 70.5 | 65.0 to 82.2 | 54.5 / 85.5, 55.6 / 82.3 | -4.3, 0.2 |
+| ff, passives 1.15 | -0.14 | 7.40 / 7.40 | -1.8, -0.8 | -1.8 / -1.6 | 56.3 to 59.7 | 56.3 to 63.0 | 3.4 / 65.9, 4.2 / 64.2 | 2.2, 4.0 |
+
+The boost now lands within 1.8 ps of the data crossing at every corner and at both crossings, and the switch gates stay on at least 59.9 ps at the corners and 56.3 ps at ff with the passives at 1.15, where the toggles are 34.6 ps. boost_on_min_ps, which reads the current of one cell (push minus pull), drops at tt and ff to 51.9 and 52.6 ps. There the pull of the cell still flows when its next push starts, and the sum crosses half its peak early, while the push gate itself is on for 62.3 and 60.7 ps. Full code rises by 0.03 to 0.05 dB at tt and ss.
+
+The overlap of a pull with the next push of its cell grows from 3.4 to 5.4 ps at tt and from 2.8 to 4.5 ps at ff, and the alternating bits at ff now read 60.6 to 66.5 ps of switch gate. The runs at ff were above 60 ps before, so the ff bound of about 60 ps stays missed. This is the first attempt at that bound recorded here. A pull hold that starts earlier at ss only, without the later end at tt and ff, would need a device whose speed follows the corner more than lvt does, and we have not found one in the design runs.
+
+## Lane at ss
+
+One `signoff sim signoff/toggletx.toml lane --corner ss --at wirescale=1 -j 1` run on commit ceef73b, schematic, about 22 minutes of wall time on a machine shared with other runs. The run before is the ss lane on main.
+
+| Figure | Before | Now |
+|---|---|---|
+| bit_errors | 0 | 0 |
+| eye_height_mv | 133.5 | 137.6 |
+| eye_width_ui | 0.802 | 0.822 |
+| boost_on_min_ps / boost_on_max_ps | 55.1 / 79.3 | 62.7 / 83.6 |
+| pad_transition_ratio_db | 4.59 | 4.56 |
+| model_error_pct | 5.87 | 1.84 |
+| cpu_s (transistor lane) | 656 | 693 |
+| model_cpu_s | 466 | 599 |
+
+The shortest on-time in the lane is now 62.7 ps, above the 56 ps it needs, and the eye grows by 4.1 mV and 0.020 UI. The longest on-time grows by 4.3 ps, a run. The lane's CPU time is 5.6% above the run before. Each boost cell holds 218 transistors instead of 166, 104 more in the lane's 2,790 (3.7%), and the cost of a lane run follows its transistor count. The model part took 29% more, on a machine that ran up to eight ngspice jobs at once, and we have not separated the load of the machine from the cell in either figure.
+
+## Short windows at ff with the passives at 1.15
+
+boost_tb at ff with the passives at 1.15 still reads two current windows of 4.8 ps (the first run of the P pad) and 3.4 ps (its second alternating bit), as it read 4.2 and 4.8 ps before, while both switch gates are on for 57.6 and 56.3 ps. We traced them in a design copy of the deck with the pad currents saved (the netlist of commit ceef73b). The peak that sets the half-peak level is 8.30 mA, and it is the kick of the turn-off, when the push switch gate rises and its gate-drain charge goes into the pad. The plateau is only 5.8 to 6.2 mA. Right after the turn-on the current overshoots to 5.4 mA and then dips to 4.0 mA (3.8 mA at bit 21) before it climbs to the plateau, and that dip passes under the 4.15 mA half-peak, so the window closes a few ps after it opens. The boost current is on for the whole gate pulse, so these two windows are a flaw of the current figure at this crossing, not of the cell. The gate figures of the bench do not have it. We have not changed the current measurement.
