@@ -44,3 +44,20 @@ Code 0 reads -0.13 to -0.14 dB at tt and -0.16 dB at ff on every run. All four b
 ## Switches
 
 The switches of a bit are still one instance each, with one draw. A switch drops about 40 mV in triode at a gate overdrive of several hundred mV. By our estimate a 15 mV offset moves that drop by 1 to 2 mV and the current of the bit by 1 to 2%, against tens of percent for one source unit. Neither run above shows a fall at a carry, so we did not split the switches.
+
+## On the final cell
+
+The boost bench ran once more at tt and ff on commit aa1402d, which adds the pull hold and push front changes of doc/notes/boost_pull_hold_ss.md (`signoff sim signoff/toggletx.toml boost --corner C -j 1`, schematic, the logic's codes as above). ss was not run on either commit.
+
+| Corner | Run | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) | Falls, largest (dB) |
+|---|---|---|---|---|---|---|
+| tt | nominal | -0.13 | 6.61 | 31 | 0.37 | 0 |
+| tt | seed01 | -0.13 | 6.94 | 25 | 0.65 | 6, 0.12 |
+| tt | seed02 | -0.14 | 6.18 | 18 | 0.68 | 13, 0.24 |
+| tt | seed03 | -0.14 | 6.36 | 31 | 0.56 | 0 |
+| ff | nominal | -0.16 | 6.50 | 31 | 0.36 | 0 |
+| ff | seed01 | -0.16 | 6.95 | 23 | 0.71 | 8, 0.23 |
+| ff | seed02 | -0.16 | 6.14 | 18 | 0.73 | 13, 0.33 |
+| ff | seed03 | -0.16 | 6.21 | 30 | 0.58 | 1, 0.02 |
+
+The bench rows read boost_code0_db -0.14 dB, boost_max_db 6.18 dB, 18 steps and boost_step_max_db 0.68 dB at tt (1225 CPU s), and -0.16 dB, 6.14 dB, 18 steps and 0.73 dB at ff (1242 CPU s). All four rows are met at both corners.
