@@ -25,23 +25,23 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=cal_en}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
 T {1 fin: static} 60 -10 0 0 0.2 0.2 {}
-C {prim/pfet.sym} 0 150 0 0 {name=Nhead model=pmos_rvt nfin=16}
+C {prim/pfet.sym} 0 150 0 0 {name=Nhead model=pmos_rvt nfin=96}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l9 lab=top}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l10 lab=en_b}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l12 lab=vdd}
-T {16 fins: about 0.5k, under 1% of the ladder, and matched by Nfoot so the taps stay centred} 60 140 0 0 0.2 0.2 {}
-C {prim/nfet.sym} 0 300 0 0 {name=Nfoot model=nmos_rvt nfin=12}
+T {96 fins: about 85 ohm at tt, small enough that its spread over corners and rscale moves a peak tap by under 0.5 mV} 60 140 0 0 0.2 0.2 {}
+C {prim/nfet.sym} 0 300 0 0 {name=Nfoot model=nmos_rvt nfin=72}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l13 lab=bottom}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l14 lab=cal_en}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l16 lab=vss}
-T {12 fins: the same on-resistance as Nhead at tt} 60 290 0 0 0.2 0.2 {}
+T {72 fins: the same on-resistance as Nhead at tt} 60 290 0 0 0.2 0.2 {}
 T {ladder, 80k in all (8.75 uA while calibrating)} 800 -250 0 0 0.3 0.3 {}
-C {prim/res.sym} 800 -100 0 0 {name=Rtop value=13.9k}
+C {prim/res.sym} 800 -100 0 0 {name=Rtop value=14.32k}
 C {devices/lab_pin.sym} 800 -130 0 1 {name=l17 lab=top}
 C {devices/lab_pin.sym} 800 -70 0 1 {name=l18 lab=tap_high}
-T {0.18 of the ladder less the 0.5k of Nhead} 840 -110 0 0 0.2 0.2 {}
+T {0.18 of the ladder less the 85 ohm of Nhead} 840 -110 0 0 0.2 0.2 {}
 C {prim/res.sym} 800 0 0 0 {name=Rhigh value=25.6k}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l19 lab=tap_high}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l20 lab=tap_mid}
@@ -50,10 +50,10 @@ C {prim/res.sym} 800 100 0 0 {name=Rlow value=25.6k}
 C {devices/lab_pin.sym} 800 70 0 1 {name=l21 lab=tap_mid}
 C {devices/lab_pin.sym} 800 130 0 1 {name=l22 lab=tap_low}
 T {0.32, the mirror of Rhigh} 840 90 0 0 0.2 0.2 {}
-C {prim/res.sym} 800 200 0 0 {name=Rbottom value=13.9k}
+C {prim/res.sym} 800 200 0 0 {name=Rbottom value=14.32k}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l23 lab=tap_low}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l24 lab=bottom}
-T {0.18 less the 0.5k of Nfoot} 840 190 0 0 0.2 0.2 {}
+T {0.18 less the 85 ohm of Nfoot} 840 190 0 0 0.2 0.2 {}
 T {tap decoupling} 1600 -250 0 0 0.3 0.3 {}
 C {prim/cap.sym} 1600 -100 0 0 {name=Cdec_high value=0.5p}
 C {devices/lab_pin.sym} 1600 -130 0 1 {name=l25 lab=tap_high}

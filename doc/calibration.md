@@ -65,7 +65,7 @@ Runs: build/crossed/zcal_replica_tb_tt, _ss and _ff, with the whole-fin legs and
 
 ## ref_divider
 
-The divider is an 80k ladder between a PMOS header and an NMOS footer that cal_en turns on. Its taps sit at 0.18, 0.5 and 0.82 of VDD, which are VDD/2 and the full-code peaks VDD/2 ± 2.24a for swing 4/7. The taps depend only on ratios of like resistors, and the two end resistors are each 0.5k short of 0.18 of the ladder to make up for the header and footer. Each tap carries 0.5 pF so that a comparator strobe moves it by under 1 mV.
+The divider is an 80k ladder between a PMOS header and an NMOS footer that cal_en turns on. Its taps sit at 0.18, 0.5 and 0.82 of VDD, which are VDD/2 and the full-code peaks VDD/2 ± 2.24a for swing 4/7. The taps depend only on ratios of like resistors. The header (96 fins) and footer (72 fins) are about 85 ohm each at tt, and the two end resistors are that much short of 0.18 of the ladder to make up for them. The switches do not scale with rscale, so they are kept small against the ladder, and their spread over the corners then moves a peak tap by under 0.5 mV. Each tap carries 0.5 pF so that a comparator strobe moves it by under 1 mV.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -77,17 +77,17 @@ ref_divider_tb loads the taps with two comparators that strobe every 4 ns, one o
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tap_high / VDD | 0.81997 | 0.81844 | 0.82062 |
-| tap_mid / VDD | 0.49994 | 0.49952 | 0.50013 |
-| tap_low / VDD | 0.17988 | 0.18061 | 0.17962 |
-| Largest strobe kick on a tap (mV) | 0.40 | 0.29 | 0.63 |
-| Current while calibrating (uA) | 8.75 | 7.21 | 10.83 |
-| Current with cal_en low (nA) | 4.5 | 8.8 | 4.5 |
-| Lowest cmp_out of the comparator on the high tap, after its first strobe (V) | 0.6998 | 0.6649 | 0.7347 |
-| Highest cmp_out of the comparator on the low tap, after its first strobe (V) | 0.0001 | 0.0001 | 0.0001 |
-| CPU (s) | 13 | 12 | 12 |
+| tap_high / VDD | 0.81999 | 0.81972 | 0.82010 |
+| tap_mid / VDD | 0.50005 | 0.49995 | 0.50007 |
+| tap_low / VDD | 0.18004 | 0.18016 | 0.17999 |
+| Largest strobe kick on a tap (mV) | 0.41 | 0.31 | 0.64 |
+| Current while calibrating (uA) | 8.75 | 7.23 | 10.81 |
+| Current with cal_en low (nA) | 5.7 | 18.8 | 4.9 |
+| Lowest cmp_out of the comparator on the high tap, after its first strobe (V) | 0.6999 | 0.6649 | 0.7347 |
+| Highest cmp_out of the comparator on the low tap, after its first strobe (V) | 0.0002 | 0.0001 | 0.0004 |
+| CPU (s) | 17 | 16 | 17 |
 
-Runs: build/crossed/ref_divider_tb_tt, _ss and _ff, with cal_en and the strobe through 1k and a wire each. The two cmp_out rows show that the comparator's output stays at its rail through four strobes and their resets. At ss and ff the header and footer do not scale with rscale, so the peak taps move by up to 1 mV from their ratio, and by 2.3 mV at ss with the passives at 0.85 (doc/crossed_corners.md).
+Runs: build/rd/k6_tt, _ss and _ff of the bcal worktree, schematic, with cal_en and the strobe through 1k and a wire each. The two cmp_out rows show that the comparator's output stays at its rail through four strobes and their resets. Over the locked corners and the four crossings every tap stays within 0.4 mV of its ratio, the worst being the high tap at ss with the passives at 0.85 (doc/crossed_corners.md). With the earlier 16-fin and 12-fin switches it sat 2.3 mV low there.
 
 ## cal_comparator
 
@@ -213,4 +213,3 @@ Every instance draws its own offsets. A draw depends on the seed name, the devic
 - The bcal DAC is not centred. Its reach runs from 0.8 to 1.3 times the current that the high tap asks for at tt, and at ff the target sits at code 2 or 3 of 31, so a seed with a strong replica at ff can pin the search at code 0. Raising the DAC's base resistor would move the typical code toward the middle.
 - The high-tap trim step is 10.1 to 10.8 mV, so up to that much offset remains after the high trim, against 23 mV between 7 dB and 6 dB of boost. It shares c0n with the mid step, which must stay above 4.5 mV at ss and 0 °C.
 - At ss and 0 °C the mid and low trim reach 71 mV. That covers 3 sigma of the device sweep (65 to 70 mV) and the largest of the ten seeds (66.3 mV), but not 3 sigma of the seeds' own rms (76 mV).
-- At ss with the passives at 0.85 the peak taps sit 2.3 and 1.5 mV toward the middle, because the header and footer do not scale with rscale (doc/crossed_corners.md).

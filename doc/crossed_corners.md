@@ -145,14 +145,14 @@ The first run of cal_comparator_tb at ss and 0 °C failed its need. Its trim ste
 | Comparator trim step at VDD/2 and the low tap | at least 4.4 mV (3 sigma in 15 codes) | 5.63 and 5.74 mV at tt | 4.75 and 4.75 mV at ss cold |
 | Comparator trim step at the high tap | | 10.43 mV at ss | 10.79 mV * at ff high RC |
 | Comparator decision time | inside the strobe (8 ns) | 314 ps at ss | 359 ps at ss cold |
-| Mid tap | VDD/2 | 0.49952 VDD at ss | 0.49936 VDD at ss low RC |
-| Peak taps | 0.82 and 0.18 VDD | 0.81844 and 0.18061 VDD at ss | 0.81651 * and 0.18221 * VDD at ss low RC |
+| Mid tap | VDD/2 | 0.49995 VDD at ss | 0.49991 VDD at ss low RC |
+| Peak taps | 0.82 and 0.18 VDD | 0.81972 and 0.18016 VDD at ss | 0.81940 * and 0.18041 * VDD at ss low RC |
 | Code where rext passes the mid tap | 0 to 127 | 70 at ff, 99 at ss | 72 at ff hot, 97 at ss cold |
 | rext node against the ideal divider at code 81 | | 0.5 mV low at ff | 0.6 mV low at ff high RC |
 
 The zout bench was not run at a crossing. Its impedance depends on the replica, the mid tap and the mid trim, and each of those stays inside its locked span or, for the trim, inside the reach that the seeds need.
 
-The ref_divider_tb and zcal_replica_tb runs were made while the comparator, which loads their taps and nodes, was being resized. Apart from the strobe kick on the taps, their figures are DC levels and codes, which the comparator's gate load does not move. Figures outside the span of the locked corners carry an asterisk.
+The zcal_replica_tb runs were made while the comparator, which loads its nodes, was being resized. Their figures are DC levels and codes, which the comparator's gate load does not move. The tap rows come from the rebuilt divider (see ref_divider_tb below). Figures outside the span of the locked corners carry an asterisk.
 
 ### cal_comparator_tb
 
@@ -175,19 +175,24 @@ Cold at ss the input pairs have their lowest overdrive, so the trim steps and th
 
 ### ref_divider_tb
 
+The divider was rebuilt after the runs above with a 96-fin header and a 72-fin footer (16 and 12 before) and end resistors of 14.32k (13.9k before), so that the switches are about 85 ohm each at tt instead of 0.5k. The table holds the runs of the rebuilt cell at all seven corners (`signoff sim signoff/toggletx.toml ref_divider_tb --corner C --at ... --out build/rd/k6_NAME` in the bcal worktree, schematic, two runs at a time). The error rows give the tap minus its ideal ratio of VDD, in mV.
+
 | Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
 |---|---|---|---|---|---|---|---|
-| tap_high / VDD (tap_high_ratio) | 0.81997 | 0.81844 | 0.82062 | 0.81950 | 0.81950 | 0.81651 | 0.82150 |
-| tap_mid / VDD (tap_mid_ratio) | 0.49994 | 0.49952 | 0.50013 | 0.49981 | 0.49993 | 0.49936 | 0.50012 |
-| tap_low / VDD (tap_low_ratio) | 0.17988 | 0.18061 | 0.17962 | 0.18007 | 0.18037 | 0.18221 | 0.17869 |
-| Largest strobe kick on a tap, mV (kick_*_mv) | 0.40 | 0.29 | 0.63 | 0.27 | 0.56 | 0.41 | 0.43 |
-| Current while calibrating, uA (divider_ua) | 8.75 | 7.21 | 10.83 | 7.23 | 9.77 | 9.70 | 8.03 |
-| Current with cal_en low, nA (disabled_na) | 4.5 | 8.8 | 4.5 | 4.0 | 11.5 | 8.8 | 4.5 |
-| Lowest cmp_out on the high tap, V (out_high_min_v) | 0.6998 | 0.6649 | 0.7347 | 0.6649 | 0.6648 | 0.6649 | 0.7348 |
-| Highest cmp_out on the low tap, V (out_low_max_v) | 0.0001 | 0.0001 | 0.0001 | 0.0000 | 0.0003 | 0.0002 | 0.0001 |
-| CPU (s) | 13 | 12 | 12 | 15 | 14 | 17 | 17 |
+| tap_high / VDD (tap_high_ratio) | 0.81999 | 0.81972 | 0.82010 | 0.81991 | 0.81990 | 0.81940 | 0.82024 |
+| tap_mid / VDD (tap_mid_ratio) | 0.50005 | 0.49995 | 0.50007 | 0.50003 | 0.50001 | 0.49991 | 0.50009 |
+| tap_low / VDD (tap_low_ratio) | 0.18004 | 0.18016 | 0.17999 | 0.18008 | 0.18010 | 0.18041 | 0.17986 |
+| High tap error (mV) | -0.01 | -0.19 | 0.07 | -0.06 | -0.07 | -0.40 | 0.18 |
+| Mid tap error (mV) | 0.03 | -0.03 | 0.05 | 0.02 | 0.01 | -0.06 | 0.07 |
+| Low tap error (mV) | 0.03 | 0.11 | -0.01 | 0.05 | 0.07 | 0.27 | -0.10 |
+| Largest strobe kick on a tap, mV (kick_*_mv) | 0.41 | 0.31 | 0.64 | 0.27 | 0.58 | 0.43 | 0.44 |
+| Current while calibrating, uA (divider_ua) | 8.75 | 7.23 | 10.81 | 7.23 | 9.78 | 9.77 | 8.00 |
+| Current with cal_en low, nA (disabled_na) | 5.7 | 18.8 | 4.9 | 4.2 | 33.5 | 18.8 | 4.9 |
+| Lowest cmp_out on the high tap, V (out_high_min_v) | 0.6999 | 0.6649 | 0.7347 | 0.6649 | 0.6648 | 0.6649 | 0.7348 |
+| Highest cmp_out on the low tap, V (out_low_max_v) | 0.0002 | 0.0001 | 0.0004 | 0.0002 | 0.0003 | 0.0002 | 0.0001 |
+| CPU (s) | 17 | 16 | 17 | 17 | 20 | 20 | 24 |
 
-The header and footer switches do not scale with rscale, and the two end resistors are 0.5k short to make up for them at tt. At ss with the passives at 0.85 the slow switches are a larger part of a smaller ladder, so both peak taps move toward the middle, 2.3 mV at the high tap and 1.5 mV at the low tap. A high tap 2.3 mV low lets the boost calibration stop about 1% short of the full-code peak, about 0.1 dB, and the mid tap moves by only 0.4 mV (0.25% of impedance). We did not change the divider for this. Larger switches would shrink the shift at the cost of more junction on the taps. The current with cal_en low at ff hot (11.5 nA) is leakage and the largest of all runs.
+Every tap now holds its ratio within 0.4 mV at all seven corners. The worst is still ss low RC, where the slow switches are the largest part of the smallest ladder, and the high tap sits 0.40 mV low there. With the old 16-fin and 12-fin switches the same deck on the same comparator read 0.81652 and 0.18222 of VDD there, 2.31 mV and 1.48 mV toward the middle, and 1.12 mV high at ff high RC (runs build/rd/b_NAME). The header and footer sit on the ends of the string, not on a tap, so the strobe kick is unchanged within 2 uV at every corner. The wider switches leak more with cal_en low, up to 33.5 nA at ff hot against 11.5 nA before, which is 22 nW.
 
 ### zcal_replica_tb
 
