@@ -45,6 +45,10 @@ xrep vdd 0 vdd 0 0 vdd vdd vdd 0 0 vdd 0 vdd vdd 0 0 0 vdd 0 vdd
 rrext rext 0 {rext*(1+rextdev)}
 xdiv vdd 0 vdd tap_high tap_mid tap_low ref_divider
 
+* bias lines near their levels to start Newton, which lost the ff operating point from zero
+.nodeset v(veqp)=0.35 v(veqn)=0.35 v(rep_veqp)=0.37 v(rep_veqn)=0.34
+.nodeset v(xbias.vp_a)=0.35 v(xbias.vn_a)=0.35 v(xbias.vp_b)=0.37 v(xbias.vn_b)=0.34
+
 .tran 5p 12n
 
 * live lines keep the live code across the swap, replica lines the search code
