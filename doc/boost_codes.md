@@ -44,7 +44,7 @@ The bit stages are one fin a unit at the NAND2 inputs, and the last inverter dri
 
 ## Bias
 
-boost_bias holds a 1/16 replica of the full-scale source and switch on each side, diode-connected. Its current is set by a resistor DAC, a 1.3 kohm base resistor and five binary branches built on a 15 kohm unit, each with its own switch. The push DAC pulls current from veqp to vss through NMOS switches. The pull DAC feeds veqn from vdd through PMOS switches, so bcal_n is inverted in the cell. Both DACs span about 0.9 to 2.4 times the ideal replica current of 310 uA at tt. The range is this wide because the replica runs in saturation while the pad units run near triode, and at ss that gap grows.
+boost_bias holds a 1/16 replica of the full-scale source and switch on each side, diode-connected. Its current is set by a resistor DAC, a base resistor (3.4 kohm on the push side, 2.6 kohm on the pull side) and five binary branches built on a 15 kohm unit, each with its own switch. The push DAC pulls current from veqp to vss through NMOS switches. The pull DAC feeds veqn from vdd through PMOS switches, so bcal_n is inverted in the cell. At tt the push DAC spans 119 to 645 uA and the pull DAC 147 to 631 uA, about 0.4 to 2.1 times the ideal replica current of 310 uA. The range is this wide because the replica runs in saturation while the pad units run near triode, and at ss that gap grows.
 
 veqp is decoupled to vdd and veqn to vss with 5 pF each (scaled by cscale).
 
@@ -52,10 +52,10 @@ veqp is decoupled to vdd and veqn to vss with 5 pF each (scaled by cscale).
 |---|---|---|
 | bcalp0..bcalp4 | in | push replica current, code 0 lowest |
 | bcaln0..bcaln4 | in | pull replica current, code 0 lowest |
-| veqp | out | push source gate bias, about 0.34 V at tt |
-| veqn | out | pull sink gate bias, about 0.36 V at tt |
+| veqp | out | push source gate bias, about 0.35 V at tt |
+| veqn | out | pull sink gate bias, about 0.35 V at tt |
 
-The DAC's own current moves with rscale while the current that the calibration asks for stays near 370 to 410 uA at every corner, so the target sits at bcal 7/6 at tt, 13/14 at ss and 2/2 at ff. A larger base resistor would centre it (doc/notes/boost_bias_range_corners.md), but that has not been built.
+The DAC's own current moves with rscale while the current that the calibration asks for stays near 360 to 410 uA at every corner. With the 1.3 kohm bases of the first cell the target sat at bcal 7/6 at tt, 13/14 at ss and 2/2 at ff (doc/notes/boost_bias_range_corners.md). The larger bases lower the current at code 0 to 119 uA (push) and 147 uA (pull) at tt, so the tables now put the target at 15/14 at tt, 22/22 at ss and 11/9 at ff, and the logic finds 17/12, 27/21 and 11/8 on them (doc/calibration.md).
 
 ### Idle branch
 
