@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 """boost bench: pre-emphasis of every boost code on the codes that the logic calibrates.
 
-We make the calibration tables of the corner on the nominal netlist, run the RTL's searches on
-them, and drive the real main path and both boost cells at those codes. One transient steps the
-boost code through all 32 values, one transition a code, and reads the transition bit against the
-fourth bit of its run at the UI centre, on the nominal netlist and on a few mismatch seeds.
+Every run (the nominal netlist and a few mismatch seeds) makes its own calibration tables on its
+own netlist, runs the RTL's searches on them, and drives the real main path and both boost cells at
+the codes found, as a die calibrates itself. One transient steps the boost code through all 32
+values, one transition a code, and reads the transition bit against the fourth bit of its run at
+the UI centre.
 """
 
 import math
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +46,9 @@ TOGGLE_EDGE_PS = 15.0
 CROSSING_WINDOW_PS = (20.0, 160.0)
 # the lane's step ceiling, within 0.011 dB of a 1 ps ceiling at tt
 MAX_STEP_PS = 2.0
+# runs at once, each with one ngspice at a time
+WORKERS = 1
+CODE_WIDTHS = (("pcode", 7), ("ncode", 7), ("bcal_p", 5), ("bcal_n", 5))
 
 
 class BoostError(RuntimeError):
@@ -112,7 +117,7 @@ def build_deck(header, cells, vdd, codes, segments):
     The cells and the driver are written into the deck rather than included, so that the
     mismatch draws see every instance.
     """
-    for key, width in (("pcode", 7), ("ncode", 7), ("bcal_p", 5), ("bcal_n", 5)):
+    for key, width in CODE_WIDTHS:
         value = codes.get(key)
         if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 2 ** width:
             raise BoostError(f"{key} must be an integer from 0 to {2 ** width - 1}, found {value!r}")
@@ -335,25 +340,120 @@ def run_ngspice(folder, deck):
         raise BoostError(f"ngspice failed on {folder / 'boost.sp'} (exit {result.returncode}):\n{tail}")
 
 
+def run_netlist(leaves, run, sigvt):
+    """Cells of one run with its draws, for its calibration tables.
+
+    The tables see the calibration cells alone, while the transient deck also holds the driver
+    and the boost cells. Both get the same draws on boost_bias, zcal_replica, ref_divider and
+    cal_comparator, because each is reached once in both and keeps its own name as the scope.
+    """
+    return mismatch.apply(leaves, run, sigvt)
+
+
+def checked_codes(codes, source):
+    """The logic's codes, refused if one is missing or garbled."""
+    for key in [key for key, _ in CODE_WIDTHS] + ["timed_out_steps"]:
+        if key not in codes:
+            raise BoostError(f"logic run on {source} reported no {key}")
+    if not isinstance(codes["timed_out_steps"], list):
+        raise BoostError(f"logic run on {source} gave timed_out_steps as {codes['timed_out_steps']!r}")
+    return codes
+
+
+def expiry(results):
+    """Message naming every run whose calibration expired, or None.
+
+    results maps a run to its codes. An expired step leaves the die in the error state with no
+    live bias, so that run has no boost to measure and the bench fails.
+    """
+    expired = [f"{run} ({', '.join(codes['timed_out_steps'])})" for run, codes in results.items()
+               if codes["timed_out_steps"]]
+    return f"calibration expired on {', '.join(expired)}" if expired else None
+
+
 def calibrated_codes(folder, header, netlist, rext):
+    """Tables and logic codes of one run.
+
+    Every call starts its decks from an operating point of its own netlist. Start values taken
+    from another seed lost the comparator's operating point on seed03 at ff.
+    """
     # imported here, so the measurement tests need neither the kit nor Icarus
     import calibration_tables
     import logic
 
     try:
-        tables = calibration_tables.write(header, netlist, rext, folder / "tables", workers=1)
+        tables = calibration_tables.write(header, netlist, rext, folder / "tables", workers=1, starts={})
     except calibration_tables.TablesError as error:
-        raise BoostError(f"calibration tables: {error}") from None
+        raise BoostError(f"calibration tables in {folder}: {error}") from None
     try:
         codes = logic.run_codes(folder, tables)
     except logic.BenchError as error:
         raise BoostError(f"logic run on {tables}: {error}") from None
-    for key in ("pcode", "ncode", "bcal_p", "bcal_n", "timed_out_steps"):
-        if key not in codes:
-            raise BoostError(f"logic run on {tables} reported no {key}")
+    return checked_codes(codes, tables)
+
+
+def in_parallel(jobs, workers=WORKERS):
+    """Results of the jobs in their order, running at most workers at once.
+
+    Every job is waited for before the first error is raised, so that no ngspice is left running.
+    """
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]
+
+
+def attempt(run, job):
+    """job's result, or the lines that name its error with no figures or codes.
+
+    One run's failure then still lets the others print what they measured.
+    """
+    try:
+        return job()
+    except (BoostError, OSError, ValueError, measure.MeasureError) as error:
+        return [f"{run}: {error}"], None, None
+
+
+def failures(results):
+    """Message naming every run that failed or whose calibration expired, or None.
+
+    results maps a run to its codes, None for a run that failed before its codes were found.
+    """
+    broken = [run for run, codes in results.items() if codes is None]
+    message = [f"failed on {', '.join(broken)}"] if broken else []
+    expired = expiry({run: codes for run, codes in results.items() if codes is not None})
+    message += [expired] if expired else []
+    return "; ".join(message) if message else None
+
+
+def measure_run(run, folder, header, leaves, vdd, sigvt, rext, segments):
+    """Tables, logic and transient of one run: its printed lines, figures and codes.
+
+    A run whose calibration expired gets no transient and None for its figures.
+    """
+    run_folder = folder / run
+    run_folder.mkdir(parents=True, exist_ok=True)
+    netlist = run_folder / "cells.spice"
+    netlist.write_text(run_netlist(leaves, run, sigvt))
+    codes = calibrated_codes(run_folder, header, netlist, rext)
+    lines = [f"{run}_{key} = {codes[key]}" for key, _ in CODE_WIDTHS]
     if codes["timed_out_steps"]:
-        raise BoostError(f"calibration expired in {', '.join(codes['timed_out_steps'])}")
-    return codes
+        lines.append(f"{run}: calibration expired in {', '.join(codes['timed_out_steps'])}")
+        return lines, None, codes
+
+    deck = mismatch.apply(build_deck(header, leaves, vdd, codes, segments), run, sigvt)
+    run_ngspice(run_folder / "transient", deck)
+    delays, table = pads_figures(run_folder / "transient" / "pads.txt", segments)
+
+    lines.append(f"{run}: main delay {delays[True]:.1f} ps rising, {delays[False]:.1f} ps falling")
+    lines += [f"{run}_code{code:02d}_db = {db:.4f}" for code, db in enumerate(table)]
+    figures = run_figures(table)
+    for key, value in figures.items():
+        lines.append(f"{run}_{key} = {value:.4f}" if isinstance(value, float) else f"{run}_{key} = {value}")
+    return lines, figures, codes
 
 
 def environment():
@@ -377,32 +477,28 @@ def main():
             leaves = lane.unique_leaves(Path(env["SIGNOFF_NETLIST"]).read_text())
         except measure.MeasureError as error:
             raise BoostError(str(error)) from None
-        nominal = folder / "cells_nominal.spice"
-        nominal.write_text(leaves)
-
-        codes = calibrated_codes(folder, header, nominal, rext)
-        print(f"pcode = {codes['pcode']}")
-        print(f"ncode = {codes['ncode']}")
-        print(f"bcal_p = {codes['bcal_p']}")
-        print(f"bcal_n = {codes['bcal_n']}")
 
         segments = schedule()
-        figures = {}
-        for run in RUNS:
-            run_folder = folder / run
-            deck = mismatch.apply(build_deck(header, leaves, vdd, codes, segments), run, sigvt)
-            run_ngspice(run_folder, deck)
-            delays, table = pads_figures(run_folder / "pads.txt", segments)
-            print(f"{run}: main delay {delays[True]:.1f} ps rising, {delays[False]:.1f} ps falling")
-            for code, db in enumerate(table):
-                print(f"{run}_code{code:02d}_db = {db:.4f}")
-            figures[run] = run_figures(table)
-            for key, value in figures[run].items():
-                print(f"{run}_{key} = {value:.4f}" if isinstance(value, float) else f"{run}_{key} = {value}")
+        results = in_parallel([
+            lambda run=run: attempt(run, lambda: measure_run(run, folder, header, leaves, vdd, sigvt, rext,
+                                                             segments))
+            for run in RUNS])
     except (BoostError, OSError, ValueError, measure.MeasureError) as error:
         print(f"boost bench: {error}", file=sys.stderr)
         return 1
 
+    figures = {}
+    for run, (lines, figures_of_run, _) in zip(RUNS, results):
+        print("\n".join(lines))
+        figures[run] = figures_of_run
+    failed = failures({run: codes for run, (_, _, codes) in zip(RUNS, results)})
+    if failed:
+        print(f"cpu_s = {measure.cpu_seconds():.1f}")
+        print(f"boost bench: {failed}", file=sys.stderr)
+        return 1
+    nominal_codes = results[0][2]
+    for key, _ in CODE_WIDTHS:
+        print(f"{key} = {nominal_codes[key]}")
     for key, value in worst(figures).items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
     print(f"mismatch_seeds = {len(SEEDS)}")

@@ -231,3 +231,98 @@ def test_pads_figures_reads_a_wrdata_file(tmp_path):
     path.write_text("\n".join(rows[: len(rows) // 2]) + "\n")
     with pytest.raises(BoostError):
         boost.pads_figures(path, segments)
+
+
+BIAS = (".subckt boost_bias vdd vss veqp\nNref veqp veqp vdd vdd pmos_rvt l=20n nfin=4\n.ends\n"
+        ".subckt zcal_replica vdd vss node\nxseg0 vdd node sst_segment\nxseg1 vdd node sst_segment\n.ends\n"
+        ".subckt sst_segment vdd pad\nNleg pad vdd vdd vdd pmos_rvt l=20n nfin=2\n.ends\n")
+
+
+def draws(text, cell):
+    inside = text.split(f".subckt {cell}")[1].split(".ends")[0]
+    return [word for word in inside.split() if word.startswith("delvtrand=")]
+
+
+def test_tables_and_deck_share_the_draws_of_the_bias():
+    segments = boost.schedule()
+    codes = {"pcode": 83, "ncode": 81, "bcal_p": 15, "bcal_n": 13}
+    deck = boost.mismatch.apply(boost.build_deck("header.spice", CELLS + BIAS, 0.7, codes, segments), "seed02", 0.015)
+    tables = boost.run_netlist(CELLS + BIAS, "seed02", 0.015)
+    assert draws(tables, "boost_bias") and draws(tables, "boost_bias") == draws(deck, "boost_bias")
+    leg = "sst_segment__zcal_replica__xseg1"
+    assert draws(tables, leg) and draws(tables, leg) == draws(deck, leg)
+    other = boost.run_netlist(CELLS + BIAS, "seed03", 0.015)
+    assert draws(other, "boost_bias") != draws(tables, "boost_bias")
+    assert boost.run_netlist(CELLS + BIAS, boost.mismatch.NOMINAL, 0.015) == CELLS + BIAS
+
+
+def test_checked_codes_refuses_a_missing_or_garbled_code():
+    good = {"pcode": 85, "ncode": 82, "bcal_p": 7, "bcal_n": 5, "timed_out_steps": []}
+    assert boost.checked_codes(dict(good), "tables") == good
+    with pytest.raises(BoostError):
+        boost.checked_codes({key: value for key, value in good.items() if key != "bcal_n"}, "tables")
+    with pytest.raises(BoostError):
+        boost.checked_codes(dict(good, timed_out_steps="bcal_p"), "tables")
+
+
+def test_expiry_names_every_expired_run():
+    good = {"timed_out_steps": []}
+    assert boost.expiry({"nominal": good, "seed01": good}) is None
+    message = boost.expiry({"nominal": good, "seed01": {"timed_out_steps": ["bcal_p"]},
+                            "seed03": {"timed_out_steps": ["bcal_n"]}})
+    assert "seed01 (bcal_p)" in message and "seed03 (bcal_n)" in message and "nominal" not in message
+
+
+def test_failures_name_a_broken_run_and_an_expired_one():
+    good = {"timed_out_steps": []}
+    assert boost.failures({"nominal": good, "seed01": good}) is None
+    message = boost.failures({"nominal": good, "seed02": None, "seed01": {"timed_out_steps": ["bcal_p"]}})
+    assert "seed02" in message and "seed01 (bcal_p)" in message and "nominal" not in message
+    assert "seed03" in boost.failures({"seed03": None, "nominal": good})
+
+
+def test_attempt_keeps_the_error_of_one_run():
+    def broken():
+        raise BoostError("comparator operating point lost")
+
+    lines, figures, codes = boost.attempt("seed03", broken)
+    assert figures is None and codes is None and "seed03" in lines[0] and "operating point" in lines[0]
+    assert boost.attempt("nominal", lambda: (["ok"], {"a": 1}, {"b": 2})) == (["ok"], {"a": 1}, {"b": 2})
+
+
+def test_in_parallel_keeps_the_order_and_limits_the_workers():
+    import threading
+    import time
+
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def job(value):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.02)
+        with lock:
+            running[0] -= 1
+        return value
+
+    values = [3, 1, 4, 1, 5]
+    assert boost.in_parallel([lambda v=v: job(v) for v in values], workers=2) == values
+    assert most[0] == 2
+
+
+def test_in_parallel_waits_for_every_job_then_fails():
+    finished = []
+
+    def slow():
+        import time
+        time.sleep(0.05)
+        finished.append("slow")
+        return 1
+
+    def broken():
+        raise BoostError("tables failed")
+
+    with pytest.raises(BoostError):
+        boost.in_parallel([broken, slow], workers=2)
+    assert finished == ["slow"]
