@@ -83,7 +83,7 @@ Levels are read on the differential pad voltage half a UI after the data crossin
 
 ## Boost bench over every code
 
-The boost bench (benches/boost.py, `signoff sim signoff/toggletx.toml boost --corner C`) measures every boost code on the codes that the calibration finds. At its corner it writes the calibration tables on the nominal netlist (benches/calibration_tables.py), runs the RTL's searches on them (benches/logic.py with `--codes`), and takes pcode, ncode, bcal_p and bcal_n from the result. A step that expires fails the bench.
+The boost bench (benches/boost.py, `signoff sim signoff/toggletx.toml boost --corner C`) measures every boost code on the codes that the calibration finds. Every run (the nominal netlist and three seeds) writes the calibration tables on its own netlist (benches/calibration_tables.py), runs the RTL's searches on them (benches/logic.py with `--codes`), and takes pcode, ncode, bcal_p and bcal_n from the result, as a die calibrates itself. Each run starts the decks of its tables from an operating point of its own netlist. A step that expires leaves the die with no live bias, so that run gets no transient and the bench fails after printing the other runs.
 
 The deck is the code-31 half of boost_tb at those codes: the same toggle stand-ins and widths, sr_latch, tx_driver, the two boost_cells, boost_bias with the found bcal codes on both branches, and cpad and 50 ohm a pad to a receiver node held by 10 pF. Five PWL sources, each behind 1 kohm with 20 ps edges, step the boost code 125 ps before each toggle, after the last boost has let go. Every code gets one transition followed by a run of four (250 ps), rising and falling in turn, and codes 0 and 31 get both edges. Code 0 comes first, and its two crossings give the main path delay of each edge, so every code is read at the code-0 crossing as in boost_tb. That is 34 transitions in a 9.1 ns transient.
 
@@ -94,16 +94,44 @@ The figure of a code is the transition bit against the fourth bit of its run, on
 | RUN_codeNN_db | pre-emphasis at code NN in one run (nominal, seed01, seed02, seed03) |
 | boost_code0_db | code 0, furthest from 0 dB over the runs |
 | boost_max_db | code 31, lowest over the runs |
-| boost_steps | rising steps from code 0 up to the first step that does not rise, fewest over the runs |
-| boost_step_max_db | largest step of either sign, largest over the runs |
-| pcode, ncode, bcal_p, bcal_n | codes found by the logic |
+| boost_steps | steps of the ladder, the longest chain of codes from 0 to 31 along which the boost rises, fewest over the runs |
+| boost_step_max_db | largest rise between neighbours on the ladder, largest over the runs |
+| boost_falls, boost_fall_max_db | neighbouring codes whose boost does not rise, and the largest such fall, worst over the runs |
+| RUN_pcode and the like, pcode, ncode, bcal_p, bcal_n | codes found by the logic on each run's tables, and on the nominal ones |
 | cpu_s | CPU seconds of the bench, tables and logic included |
 
-The seeds run on the nominal codes and are not calibrated again, so they show how far one die strays from a calibration made on another. The mismatch draws are applied to the whole deck, with the cells and the driver written into it, so that every instance gets its own draws from benches/mismatch.py.
+The mismatch draws are applied to the whole deck, with the cells and the driver written into it, so that every instance gets its own draws from benches/mismatch.py.
 
 The transient uses gear with a 2 ps step ceiling, as the lane does. Against a 1 ps ceiling at tt this moved code 0 by 0.011 dB and code 31 by 0.006 dB, at 123 instead of 222 CPU s a run. The deck runs without KLU (doc/notes/boost_bench_klu.md).
 
-### Results
+### Results with the centred bcal range
+
+These runs are the bench as configured now, with every run calibrated on its own tables, the 3.4k and 2.6k bias bases and the rebuilt reference divider, on the boost cell as it stands on main. They come from one `signoff sim signoff/toggletx.toml boost --corner C -j 1` run at each corner on the schematic (runs build/boost/tt, ss and ff of the bcal worktree), tt and ss together and then ff beside other work, and the bench runs one ngspice at a time. The slowest corner, ff, took 1919 CPU s and 32 minutes, so the bench's minutes are 65. The time of a run is its wall time from the folder dates, which is close to its CPU time because each run is one process at a time.
+
+| Corner | Run | pcode/ncode | bcal_p/bcal_n | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) | Falls, largest (dB) | Time (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | nominal | 85/81 | 17/12 | -0.14 | 6.66 | 31 | 0.38 | 0 | 442 |
+| tt | seed01 | 84/82 | 3/15 | -0.14 | 5.82 | 19 | 0.98 | 12, 1.09 | 469 |
+| tt | seed02 | 82/82 | 17/25 | -0.14 | 7.02 | 19 | 0.94 | 12, 0.80 | 482 |
+| tt | seed03 | 83/82 | 22/20 | -0.14 | 7.01 | 23 | 0.61 | 8, 0.78 | 448 |
+| ss | nominal | 101/95 | 27/21 | -0.15 | 6.74 | 31 | 0.42 | 0 | 455 |
+| ss | seed01 | 100/96 | 11/23 | -0.12 | 6.28 | 20 | 0.95 | 11, 0.64 | 450 |
+| ss | seed02 | 96/96 | expired in bcal_n | | | | | | 263 |
+| ss | seed03 | 99/96 | 29/28 | -0.13 | 6.73 | 23 | 0.52 | 8, 0.48 | 398 |
+| ff | nominal | 72/69 | 11/8 | -0.16 | 6.53 | 31 | 0.37 | 0 | 495 |
+| ff | seed01 | 71/69 | 0/10 | -0.15 | 5.63 | 18 | 1.06 | 13, 1.34 | 463 |
+| ff | seed02 | 69/70 | 10/19 | -0.16 | 6.94 | 18 | 0.82 | 13, 1.05 | 472 |
+| ff | seed03 | 70/69 | 18/14 | -0.16 | 7.14 | 23 | 0.67 | 8, 0.97 | 502 |
+
+| Corner | boost_code0_db | boost_max_db | boost_steps | boost_step_max_db | Falls, largest (dB) | CPU (s) | Result |
+|---|---|---|---|---|---|---|---|
+| tt | -0.14 | 5.82 | 19 | 0.98 | 12, 1.09 | 1814 | boost_max missed, the other three rows met |
+| ss | -0.15 | 6.28 | 20 | 0.95 | 11, 0.64 | 1539 | not measured, seed02 expired (figures over the other three runs) |
+| ff | -0.16 | 5.63 | 18 | 1.06 | 13, 1.34 | 1919 | boost_max and boost_step_size missed, the other two rows met |
+
+Every run at tt and ff now calibrates, and seed01, which ran off the bottom of bcal_p with the 1.3k bases, locks at bcal_p 3 at tt and at 0 at ff. Its full code reads 5.82 dB at tt and 5.63 dB at ff, the lowest of all runs, so boost_max misses at both corners. At ff seed01 also misses boost_step_size, with a rise of 1.06 dB after a fall of 1.34 dB at a carry. The calibration of seed01 takes the push replica of zcal_replica as its reference, and that one device draws +24 mV, so the pad units of the seed end up with less current than the replica says (doc/notes/boost_max_seed_ff.md). At ss the top of the range is now the tight end. The nominal netlist locks at 27/21, seed03 at 29/28, and the bcal_n search of seed02 runs past 31 and expires (doc/notes/boost_bcal_seed_range.md). Over the runs that calibrated, code 0 stays within -0.12 to -0.16 dB, and the largest rise on a ladder is 0.98 dB (seed01 at tt), just under its 1 dB limit, apart from the 1.06 dB of seed01 at ff. The falls all sit at carries and come from the boost cell's DAC, which is being rebuilt of unit devices.
+
+### Results before the draws for each instance
 
 From one `signoff sim signoff/toggletx.toml boost --corner C` run at each corner, on the schematic as now drawn, made before benches/mismatch.py gave each instance its own draws and before the calibration cells were resized. In these runs every device of a definition had one draw, so both boost cells carried the same offsets. Falls are the neighbouring codes whose boost does not rise, which the ladder skips, and the largest of them.
 
@@ -158,9 +186,9 @@ With draws for each instance, the resized calibration cells and their new tables
 
 With a draw for each instance the seeds spread more both ways: seed01 now gains 0.36 dB at tt, and seed02 and seed03 lose 0.6 dB, so boost_max_db misses 6 dB at tt (5.95 dB) as it did at ff before. The ladders are shorter (19 to 23 steps) because the P and N cells now fall at different carries, and the largest step at tt (0.9952 dB on seed01) sits just under its 1 dB limit. At ff the logic leaves bcal_n at 0, the bottom of its DAC, boost_max_db misses on seed02 and seed03 (5.87 and 5.77 dB), and seed01 misses boost_step_size with a rise of 1.08 dB over a fall of 1.34 dB at a carry.
 
-### Results with every seed calibrated on its own tables
+### Trial with every seed on its own tables and the 1.3k bases
 
-We also tried the bench with every run calibrated on its own tables, from its own seeded netlist, in one `signoff sim signoff/toggletx.toml boost --corner C -j 1` run at each corner on the schematic (bench code of commit 1a910f5, which is in the history but not in the bench as configured). The bench in the configuration keeps the nominal tables for its seeds until the bcal range is centred, because with its own tables seed01 runs off the bottom of bcal_p at tt and ff. At tt the bench failed, because the bcal_p step of seed01 expired, so signoff recorded the four boost rows as not measured there. The other three tt runs were measured and are listed below. The tt run printed no CPU time and took about 16 minutes of wall time. The ss run took 1530 CPU s and about 15 minutes, two runs at a time on a shared machine. The ff run stopped when the comparator deck of seed03 lost its operating point (doc/notes/boost_comparator_op_ff.md), and seed01 expired in bcal_p there as well. Its nominal and seed02 rows were read afterwards from their pads.txt with the bench's own functions.
+Before the bcal range was centred we tried the bench with every run calibrated on its own tables, from its own seeded netlist, in one `signoff sim signoff/toggletx.toml boost --corner C -j 1` run at each corner on the schematic (bench code of commit 1a910f5, two runs at a time, with start values shared between the runs). The bench as configured then kept the nominal tables for its seeds. At tt the bench failed, because the bcal_p step of seed01 expired, so signoff recorded the four boost rows as not measured there. The other three tt runs were measured and are listed below. The tt run printed no CPU time and took about 16 minutes of wall time. The ss run took 1530 CPU s and about 15 minutes, two runs at a time on a shared machine. The ff run stopped when the comparator deck of seed03 lost its operating point (doc/notes/boost_comparator_op_ff.md), and seed01 expired in bcal_p there as well. Its nominal and seed02 rows were read afterwards from their pads.txt with the bench's own functions.
 
 | Corner | Run | pcode/ncode | bcal_p/bcal_n | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) | Falls, largest (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -192,7 +220,7 @@ The lane and boost_tb use fixed bcal codes, while the boost bench takes the logi
     python3 benches/boost_sweep.py
     python3 benches/boost_sweep.py --codes 15 13
 
-With the stretched fronts, 15/13 still gave 7.06 dB at tt with the earlier driver legs, within half a code step of the target, so the codes were kept. The table below comes from single `signoff sim signoff/toggletx.toml boost_tb --corner tt|ss|ff` runs of the schematic at those codes, with the driver legs that share one mid net a group and the boost cell as now drawn, and was written by hand.
+With the stretched fronts, 15/13 still gave 7.06 dB at tt with the earlier driver legs, within half a code step of the target, so the codes were kept. The table below comes from single `signoff sim signoff/toggletx.toml boost_tb --corner tt|ss|ff` runs of the schematic at those codes, with the driver legs that share one mid net a group and the boost cell as now drawn, and was written by hand. It was run with the 1.3k bias bases. With the 3.4k and 2.6k bases the same codes carry less current, and one `signoff sim signoff/toggletx.toml boost_tb --corner tt` run (build/btb_tt of the bcal worktree, schematic, boost cell as on main) reads 6.66 dB at full code instead of 7.59 dB (push 6.67 dB, pull 6.61 dB, boost step 0.5 ps after the data crossing). The fixed codes must be chosen again for the new bases.
 
 <!-- results begin -->
 
@@ -217,8 +245,8 @@ boost_tb and boost_bias_tb were run once at four crossings of the specification'
 ## Known limits
 
 - The draws have the same 15 mV sigma whatever the fins, so every bit of a cell has one draw for its whole source, and the carry from code 15 to 16 can fall by about 1 dB (1.14 dB on seed01 at ff in the runs with shared draws).
-- The seeds run on the codes calibrated on the nominal netlist, so boost_max_db holds the replica-to-cell mismatch that a calibration cannot see as well as the part it could.
-- The bcal target is not centred (see Bias), and the idle bias branch stays on.
+- Every run calibrates on its own tables, so boost_max_db holds only the mismatch between the replicas and the pad units, which a calibration cannot see. Seed01 at tt loses 0.84 dB to it against the nominal netlist.
+- The 31 bcal codes are fewer than the spread of the corners and the seeds together needs, so seed02 at ss runs off the top of bcal_n (doc/notes/boost_bcal_seed_range.md). The idle bias branch stays on.
 - boost_tb reads the on-time from the sensed current of one cell, which is the push minus the pull, so on alternating bits it ends where the next push starts to rise. The lane reads the bit-4 switch gate.
 - In runs the boost stays on 64 to 71 ps at ff in boost_tb, above the 60 ps of the plan. Only alternating bits can overlap push and pull, and there the on-time at ff is 58 to 63 ps, with the switch gates of one cell overlapping by 2.8 ps.
 - Each toggle line carries 44 fins of boost-cell inputs, against 8 with the first inverter fronts, which slows the toggle edges in the lane.

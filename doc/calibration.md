@@ -226,6 +226,6 @@ Every instance draws its own offsets. A draw depends on the seed name, the devic
 
 - spice/tx_analog.sp includes spice/calibration.sp itself, so a bench that includes tx_analog.sp by its path needs only the three cells in its netlist. A bench that copies the text of tx_analog.sp into a deck of its own must carry calibration.sp along, and every instance of tx_analog needs the calibration ports.
 - A whole table run costs 215 to 250 CPU s, most of it in the bias sweep. The search branch carries only 1.5 pF, so a 3 ns window per code moved the tt push and pull tables by under 0.5 mV at a third of the bias sweep's cost (build/cal/bcal3).
-- The bcal DAC leaves 4 to 11 codes beyond the nominal target of each corner, while the seeds of the boost bench moved the target by up to 13 codes with the 1.3k bases (doc/boost_codes.md). The unit step follows rscale, which spreads the corners over 13 to 16 codes of the 31.
+- The bcal DAC leaves 4 to 11 codes beyond the nominal target of each corner, while the seeds of the boost bench move the lock by up to 16 codes (bcal_p of seed01 at ss, 11 against 27), and seed02 at ss runs past the top of bcal_n (doc/boost_codes.md, doc/notes/boost_bcal_seed_range.md). The unit step follows rscale, which spreads the corners over 13 to 16 codes of the 31. An 11k unit let every run we tried lock, with three codes to spare.
 - The high-tap trim step is 10.1 to 10.8 mV, so up to that much offset remains after the high trim, against 23 mV between 7 dB and 6 dB of boost. It shares c0n with the mid step, which must stay above 4.5 mV at ss and 0 °C.
 - At ss and 0 °C the mid and low trim reach 71 mV. That covers 3 sigma of the device sweep (65 to 70 mV) and the largest of the ten seeds (66.3 mV), but not 3 sigma of the seeds' own rms (76 mV).

@@ -227,25 +227,26 @@ boost_tb, on the cell as now drawn:
 | On-time (ps) | 56.7 to 75.5 | 55.1 to 74.5 | 57.9 to 70.9 | 57.2 to 72.4 | 56.7 to 75.8 | 55.6 to 82.3 | 4.2 to 64.2 |
 | boost_gap_min_ps | -3.4 | 4.6 | -2.8 | 1.4 | -3.5 | 0.2 | 4.0 |
 
-boost_bias_tb, live codes 15/13 and search codes 6/6:
+boost_bias_tb, live codes 15/13 and search codes 6/6, with the 3.4k push and 2.6k pull bases (runs build/bb/ns_C and build/bb/x_NAME of the bcal worktree, schematic, one run at a time beside one other run):
 
-| Figure | tt | ss | ff | ss cold | ff hot |
+| Figure | tt | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
 |---|---|---|---|---|---|---|---|
-| veqp (mV) | 333.1 | 323.6 | 358.9 | 289.9 | 334.7 | 306.3 | 372.2 |
-| veqn (mV) | 367.5 | 354.9 | 370.1 | 377.9 | 337.6 | 368.5 | 358.2 |
-| rep_veqp at the search code (mV) | 351.6 | 345.2 | 376.5 | 306.8 | 355.3 | 328.8 | 388.8 |
-| veqp / veqn shift across the swap (uV) | 0.4 / -0.3 | 12.9 / -8.3 | 0.0 / -0.0 | 4.8 / -4.2 | 0.1 / -0.0 | 1.4 / -1.0 | 0.2 / -0.1 |
-| veqp / veqn largest excursion (mV) | 1.72 / 1.32 | 1.96 / 1.34 | 1.64 / 1.41 | 1.57 / 1.08 | 1.94 / 1.56 | 2.10 / 1.38 | 1.54 / 1.29 |
-| Replica push node (mV) | 573.6 | 542.3 | 605.2 | 537.6 | 546.6 | 535.0 | 609.6 |
+| veqp (mV) | 350.6 | 345.1 | 375.3 | 306.2 | 354.7 | 330.7 | 386.9 |
+| veqn (mV) | 354.0 | 339.1 | 357.0 | 365.3 | 322.3 | 350.6 | 346.6 |
+| rep_veqp at the search code (mV) | 376.2 | 375.5 | 399.5 | 329.7 | 383.8 | 362.2 | 409.8 |
+| veqp / veqn shift across the swap (uV) | 1.4 / -0.7 | 34.2 / -18.6 | 0.0 / -0.0 | 13.2 / -9.0 | 0.3 / -0.1 | 4.4 / -2.4 | 0.7 / -0.4 |
+| veqp / veqn largest excursion (mV) | 2.49 / 1.82 | 2.88 / 1.92 | 2.38 / 1.90 | 2.29 / 1.51 | 2.86 / 2.17 | 3.05 / 1.99 | 2.27 / 1.75 |
+| Replica push node (mV) | 532.8 | 508.3 | 560.3 | 499.7 | 511.1 | 503.3 | 563.1 |
+| CPU (s) | 65 | 49 | 70 | 82 | 40 | 48 | 68 |
 
-signoff first refused `--at cscale` for boost_bias_tb, because the deck itself never read cscale (only the cells did). Its bias_swap input now comes through {1k*rscale} with a wire load, as the other calibration benches take their logic inputs, and the two passive crossings were then run on the final cells (`signoff sim signoff/toggletx.toml boost_bias_tb --corner ss --at rscale=0.85 --at cscale=0.85` and the ff one with 1.15). The earlier columns were run before that change, which adds 0.15 fF on bias_swap only.
+At the same codes the larger bases give the live branches less current than the 1.3k bases did, so veqp sits 10 to 20 mV higher and the swap moves it by up to 3.05 mV (ss low RC) for a few ns, against 2.10 mV before. The shift that remains 10 ns after the swap is at most 34 uV (ss). The boost_tb columns above were run with the 1.3k bases.
 
 What fails:
 
 - At ss low RC the boost lands 3.2 ps after the data crossing, over the 3 ps budget. The low resistors speed the driver legs and the pad, so the data crosses 2.6 ps sooner than at ss, while the boost path is transistors and wires and moves less. Before the retrim the same run read 4.8 ps.
 - At ff high RC two of the ten on-time windows of boost_tb read 4.2 and 4.8 ps (the first run of the P pad and its second alternating bit), while the others read 58.2 to 64.2 ps and full code reaches 7.38 dB. The boost bench's deck at the same crossing (a design run with the pad currents and the bit-4 switch gates saved, codes 98/95 and bcal 15/13) shows boost currents on for 58.0 to 64.6 ps and switch gates on for 54.1 to 61.4 ps, with no short pulse. We therefore read the two windows as a small current step that crosses half the peak at the window's start, but we have not looked at boost_tb's own waveform.
 
-Everything else stays inside the span of the locked corners or next to it. Code 0 reads -0.14 to -0.20 dB, inside ±0.25 dB. Full code at bcal 15/13 is lowest at ss cold (6.67 dB against 6.71 dB at ss), because veqp sits 34 mV lower there. The swap moves veqp and veqn by under 13 uV at every run, and the largest excursion stays under 2 mV except at ss low RC (2.10 mV on veqp).
+Everything else stays inside the span of the locked corners or next to it. Code 0 reads -0.14 to -0.20 dB, inside ±0.25 dB. Full code at bcal 15/13 is lowest at ss cold (6.67 dB against 6.71 dB at ss), because veqp sits 34 mV lower there. With the 1.3k bases the swap moved veqp and veqn by under 13 uV at every run, and the largest excursion stayed under 2 mV except at ss low RC (2.10 mV on veqp).
 
 Not mended: the ss low RC alignment needs a boost path that follows rscale as the driver does, or 0.2 ps more margin at ss, and the ff high RC windows need a look at the waveform first. The boost cell was not changed again after these runs.
 ## Lane

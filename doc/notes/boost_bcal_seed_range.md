@@ -10,4 +10,20 @@ The push node is set by the push source of zcal_replica (248 fins) against the r
 
 ## Fix
 
-Not built, and the bench in the configuration still calibrates its seeds on the nominal tables, which hides this failure. The bcal_p target already sits low in the DAC at tt (code 7 of 31). A larger base resistor, which lowers the current at code 0, would both centre the target and leave room for a mirror offset of this size (see doc/notes/boost_bias_range_corners.md). Once the range is centred, the bench should calibrate every seed on its own tables and fail on any run that expires, because a die in the error state has no live bias to measure.
+The base resistors of boost_bias are now 3.4k (push) and 2.6k (pull) instead of 1.3k, which lowers the current at code 0 and moves every corner up the range by about eight codes (doc/calibration.md). The boost bench now calibrates every seed on its own tables and fails on a run that expires. At tt seed01 locks at bcal_p 3 with the nominal netlist at 17 (run build/boost/tt of the bcal worktree, schematic). At ff it locks at bcal_p 0, the bottom of the range, against 11 for the nominal netlist (build/boost/ff).
+
+## Still failing: bcal_n of seed02 at ss runs off the top
+
+The same bench at ss (build/boost/ss) failed, because the bcal_n step of seed02 expired. The nominal netlist locks at 27/21 there and seed03 at 29/28, so the top of the range is now as tight at ss as the bottom was at tt and ff. Over the runs so far the seeds move the lock by up to 14 codes down on bcal_p (seed01 at tt, 3 against 17) and at least 11 codes up on bcal_n (seed02 at ss, past 31 against 21), while the nominal targets span 11 to 27 (bcal_p) and 8 to 21 (bcal_n) over the three corners. Thirty-one codes of the present step cannot hold both spreads at once, so moving the base alone cannot fix this.
+
+Note also that the logic lands above the crossing of the tables at ss (27 against 22 on bcal_p), because up to one 10.4 mV trim step of comparator offset remains at the high tap and the push node rises only 1.6 mV a code there.
+
+The range has to grow by about half. A 15k unit gives 17 uA a code at tt, and an 11k unit with a 4.0k push base would span about 100 to 810 uA at tt instead of 119 to 645 uA, at about 0.2 dB of boost a code instead of 0.13 dB. We tried that DAC on the tables and the logic alone, without the boost transient (build/trial of the bcal worktree, design runs with the resistors changed in a copy of the netlist, schematic):
+
+| Corner, run | bcal_p/bcal_n, 15k unit and 3.4k/2.6k bases | bcal_p/bcal_n, 11k unit and 4.0k/2.6k bases |
+|---|---|---|
+| tt seed01 | 3/15 | 3/12 |
+| ss nominal | 27/21 | 22/18 |
+| ss seed02 | expired in bcal_n | 24/28 |
+
+Every one of these runs then locks, but with only three codes to spare at either end, and ff was not tried. A DAC step that does not follow rscale would shrink the spread of the corners instead. Neither is built. The mismatch model gives the 248-fin replica source the same 15 mV sigma as a 1-fin device, so it probably overstates the seed spread of the calibration.

@@ -10,4 +10,4 @@ Not traced. The runs share one set of start values, made on whichever run reache
 
 ## Fix
 
-Not built. A start made on the seed's own netlist is the first thing to try. Because the bench raised on this error, the nominal and seed02 results of the same run were not printed. They were read afterwards from their pads.txt with the bench's own functions.
+Every run of the boost bench now makes its start values on its own netlist: the tables of a run get a fresh set of starts, found by an operating point of that run's seeded cells before its codes and comparator decks. The bench also prints every run that finished before it fails on one that broke or expired, so a lost operating point no longer hides the other runs. In the boost bench at ff with every run on its own starts (build/boost/ff of the bcal worktree, schematic) all four runs, seed03 included, made their tables and calibrated.

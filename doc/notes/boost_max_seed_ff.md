@@ -20,6 +20,10 @@ With main merged (a draw for each instance, new calibration tables) the bench re
 
 2. Every seed calibrated on its own tables (a trial of the boost bench at tt with bench code of commit 1a910f5, schematic, not the bench in the configuration). Seed02 rose from 5.95 to 7.03 dB at full code and seed03 from 5.98 to 6.90 dB, so over the three runs that calibrated boost_max_db is 6.58 dB, set by the nominal netlist. The bench still fails, because the bcal_p search of seed01 expires (doc/notes/boost_bcal_seed_range.md), and signoff records boost_max as not measured. At ss all four runs calibrated and the rows are met, with boost_max_db 6.25 dB on seed01 (bcal_p 1). At ff the run stopped (seed01 expired in bcal_p, and the comparator deck of seed03 lost its operating point). The nominal netlist read 6.47 dB at bcal 3/0 and seed02 6.92 dB at 2/11, so ff has no full figure yet.
 
+3. The bcal range centred (3.4k and 2.6k bases, doc/notes/boost_bcal_seed_range.md) and the boost bench as configured now, with every run calibrated on its own tables (`signoff sim signoff/toggletx.toml boost --corner C -j 1`, runs build/boost/C of the bcal worktree, schematic). At tt every run calibrated, and seed01 locked at bcal_p 3 where it expired before. It reads 5.82 dB at full code, so boost_max_db misses at tt, while the nominal netlist reads 6.66 dB and seed02 and seed03 7.02 and 7.01 dB. At ss the nominal reads 6.74 dB, seed01 6.28 dB and seed03 6.73 dB, and seed02 expired in bcal_n, so signoff records boost_max as not measured there. At ff all four runs calibrated. Seed01 locked at bcal_p 0 and reads 5.63 dB at full code, and seed02 and seed03 read 6.94 and 7.14 dB against 6.53 dB on the nominal netlist.
+
 ## What is left
 
-Either the pad units must carry more current than 16 times the replica, or the calibration must aim above 7 dB at DC. Units 5 to 10% larger than the replica's 1/16 would add about 0.3 to 0.6 dB at the UI centre at every corner, at the cost of a higher full-code current at ff. We have not built either.
+The miss is now one of calibration accuracy, not of range. Each seed calibrates its bias on the push and pull replicas of zcal_replica, one 248-fin source and one 186-fin sink, and the pad units then carry what those replicas say only as far as their own draws agree. The mismatch model gives every device the same 15 mV whatever its fins, so one draw on one replica device moves the full code of the whole die. Seed01 draws +24 mV on the push replica and loses 0.84 dB at tt and 0.90 dB at ff against the nominal netlist, more than the 0.66 dB and 0.53 dB by which the nominal netlist clears 6 dB there. With a sigma that shrinks with the fins the replica would be the best-matched device of the slice.
+
+Two changes would still help under the present model. The calibration could aim above 7 dB at DC by moving the peak taps outward (0.839 and 0.161 of VDD for 7.5 dB), which needs about three more bcal codes at ss, where the range is already full (doc/notes/boost_bcal_seed_range.md). Or the pad units could carry 5 to 10% more than 16 times the replica (boost cell). Neither is built, and the first needs the wider bcal DAC first.
