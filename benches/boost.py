@@ -9,6 +9,7 @@ the UI centre.
 """
 
 import math
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -46,7 +47,7 @@ TOGGLE_EDGE_PS = 15.0
 CROSSING_WINDOW_PS = (20.0, 160.0)
 # the lane's step ceiling, within 0.011 dB of a 1 ps ceiling at tt
 MAX_STEP_PS = 2.0
-# runs at once, each with one ngspice at a time
+# runs at once, each with one ngspice at a time, unless BOOST_WORKERS asks for more
 WORKERS = 1
 CODE_WIDTHS = (("pcode", 7), ("ncode", 7), ("bcal_p", 5), ("bcal_n", 5))
 
@@ -392,6 +393,16 @@ def calibrated_codes(folder, header, netlist, rext):
     return checked_codes(codes, tables)
 
 
+def workers_from(env):
+    """Runs at once from BOOST_WORKERS, WORKERS when it is unset."""
+    text = env.get("BOOST_WORKERS", "").strip()
+    if not text:
+        return WORKERS
+    if not text.isdigit() or int(text) < 1:
+        raise BoostError(f"BOOST_WORKERS must be a whole number from 1, got {text!r}")
+    return int(text)
+
+
 def in_parallel(jobs, workers=WORKERS):
     """Results of the jobs in their order, running at most workers at once.
 
@@ -479,10 +490,11 @@ def main():
             raise BoostError(str(error)) from None
 
         segments = schedule()
+        workers = workers_from(os.environ)
         results = in_parallel([
             lambda run=run: attempt(run, lambda: measure_run(run, folder, header, leaves, vdd, sigvt, rext,
                                                              segments))
-            for run in RUNS])
+            for run in RUNS], workers)
     except (BoostError, OSError, ValueError, measure.MeasureError) as error:
         print(f"boost bench: {error}", file=sys.stderr)
         return 1

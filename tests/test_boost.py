@@ -326,3 +326,12 @@ def test_in_parallel_waits_for_every_job_then_fails():
     with pytest.raises(BoostError):
         boost.in_parallel([broken, slow], workers=2)
     assert finished == ["slow"]
+
+
+def test_workers_from_environment():
+    assert boost.workers_from({}) == boost.WORKERS == 1
+    assert boost.workers_from({"BOOST_WORKERS": " "}) == 1
+    assert boost.workers_from({"BOOST_WORKERS": "4"}) == 4
+    for garbled in ("0", "-2", "two", "1.5"):
+        with pytest.raises(BoostError):
+            boost.workers_from({"BOOST_WORKERS": garbled})
