@@ -44,7 +44,7 @@ The bit stages are one fin a unit at the NAND2 inputs, and the last inverter dri
 
 ## Bias
 
-boost_bias holds a 1/16 replica of the full-scale source and switch on each side, diode-connected. Its current is set by a resistor DAC, a base resistor (3.4 kohm on the push side, 2.6 kohm on the pull side) and five binary branches built on a 15 kohm unit, each with its own switch. The push DAC pulls current from veqp to vss through NMOS switches. The pull DAC feeds veqn from vdd through PMOS switches, so bcal_n is inverted in the cell. At tt the push DAC spans 119 to 645 uA and the pull DAC 147 to 631 uA, about 0.4 to 2.1 times the ideal replica current of 310 uA. The range is this wide because the replica runs in saturation while the pad units run near triode, and at ss that gap grows.
+boost_bias holds a 1/16 replica of the full-scale source and switch on each side, diode-connected. Its current is set by a resistor DAC, a base resistor (6.0 kohm on the push side, 10 kohm on the pull side) and five binary branches built on a 9 kohm unit, each with its own switch. The replica source and sink are each built of 31-fin units in parallel (8 for the 248-fin source, 6 for the 186-fin sink), as are the replicas in zcal_replica, so each unit takes its own offset. The push DAC pulls current from veqp to vss through NMOS switches. The pull DAC feeds veqn from vdd through PMOS switches, so bcal_n is inverted in the cell. At tt the push DAC spans 71 to 824 uA and the pull DAC 42 to 737 uA, about 0.1 to 2.7 times the ideal replica current of 310 uA. The range is this wide because the replica runs in saturation while the pad units run near triode, and at ss that gap grows.
 
 veqp is decoupled to vdd and veqn to vss with 5 pF each (scaled by cscale).
 
@@ -55,7 +55,7 @@ veqp is decoupled to vdd and veqn to vss with 5 pF each (scaled by cscale).
 | veqp | out | push source gate bias, about 0.35 V at tt |
 | veqn | out | pull sink gate bias, about 0.35 V at tt |
 
-The DAC's own current moves with rscale while the current that the calibration asks for stays near 360 to 410 uA at every corner. With the 1.3 kohm bases of the first cell the target sat at bcal 7/6 at tt, 13/14 at ss and 2/2 at ff (doc/notes/boost_bias_range_corners.md). The larger bases lower the current at code 0 to 119 uA (push) and 147 uA (pull) at tt, so the tables now put the target at 15/14 at tt, 22/22 at ss and 11/9 at ff, and the logic finds 17/12, 27/21 and 11/8 on them (doc/calibration.md).
+The DAC's own current moves with rscale while the current that the calibration asks for stays near 360 to 410 uA at every corner. With the 1.3 kohm bases of the first cell the target sat at bcal 7/6 at tt, 13/14 at ss and 2/2 at ff (doc/notes/boost_bias_range_corners.md). With the 9 kohm unit and the 6.0 and 10 kohm bases the push DAC spans 71 to 824 uA and the pull DAC 42 to 737 uA at tt, and the logic finds 12/12 at tt, 20/20 at ss and 9/9 at ff on the nominal tables. Over the seeds of the boost bench the lock spans 7 to 26 on bcal_p and 7 to 20 on bcal_n (doc/calibration.md).
 
 ### Idle branch
 
@@ -102,11 +102,40 @@ The figure of a code is the transition bit against the fourth bit of its run, on
 
 The mismatch draws are applied to the whole deck, with the cells and the driver written into it, so that every instance gets its own draws from benches/mismatch.py.
 
+The four runs go one at a time. `BOOST_WORKERS=4` in the environment runs them side by side, one ngspice each, which takes four cores but a quarter of the wall time.
+
 The transient uses gear with a 2 ps step ceiling, as the lane does. Against a 1 ps ceiling at tt this moved code 0 by 0.011 dB and code 31 by 0.006 dB, at 123 instead of 222 CPU s a run. The deck runs without KLU (doc/notes/boost_bench_klu.md).
+
+### Results with unit replicas and the 9k bcal DAC
+
+These runs are the bench as configured now, with the replicas built of 31-fin units and the bcal DAC on a 9k unit with 6.0k and 10k bases (doc/notes/boost_bcal_seed_range.md), on the boost cell as it stands on main. They come from one `signoff sim signoff/toggletx.toml boost --corner C` run at each corner on the schematic (runs build/boost2/tt, ss and ff of the bcal worktree). tt and ff ran side by side, one ngspice each, and ss ran afterwards with `BOOST_WORKERS=4`. The time of a run is its wall time from the folder dates.
+
+| Corner | Run | pcode/ncode | bcal_p/bcal_n | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) | Falls, largest (dB) | Time (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | nominal | 85/81 | 12/12 | -0.14 | 6.52 | 31 | 0.37 | 0 | 486 |
+| tt | seed01 | 84/82 | 10/10 | -0.14 | 5.90 | 19 | 0.87 | 12, 1.14 | 409 |
+| tt | seed02 | 82/82 | 17/12 | -0.14 | 6.28 | 19 | 0.70 | 12, 0.86 | 377 |
+| tt | seed03 | 83/82 | 12/13 | -0.14 | 6.41 | 23 | 0.57 | 8, 0.83 | 419 |
+| ss | nominal | 101/95 | 20/20 | -0.15 | 6.74 | 31 | 0.42 | 0 | 419 |
+| ss | seed01 | 100/96 | 18/15 | -0.12 | 6.27 | 22 | 0.97 | 9, 0.66 | 400 |
+| ss | seed02 | 96/96 | 26/19 | -0.13 | 6.49 | 22 | 0.81 | 9, 0.44 | 412 |
+| ss | seed03 | 99/96 | 18/20 | -0.13 | 6.46 | 23 | 0.50 | 8, 0.53 | 413 |
+| ff | nominal | 72/69 | 9/9 | -0.16 | 6.52 | 31 | 0.37 | 0 | 497 |
+| ff | seed01 | 71/69 | 7/7 | -0.15 | 5.66 | 17 | 0.90 | 14, 1.38 | 401 |
+| ff | seed02 | 69/70 | 11/9 | -0.16 | 5.98 | 18 | 0.73 | 13, 1.08 | 355 |
+| ff | seed03 | 70/69 | 9/9 | -0.16 | 6.28 | 22 | 0.61 | 8, 1.03 | 429 |
+
+| Corner | boost_code0_db | boost_max_db | boost_steps | boost_step_max_db | Falls, largest (dB) | CPU (s) | Result |
+|---|---|---|---|---|---|---|---|
+| tt | -0.14 | 5.90 | 19 | 0.87 | 12, 1.14 | 1690 | boost_max missed, the other three rows met |
+| ss | -0.15 | 6.27 | 22 | 0.97 | 9, 0.66 | 1635 | all four rows met |
+| ff | -0.16 | 5.66 | 17 | 0.90 | 14, 1.38 | 1680 | boost_max missed, the other three rows met |
+
+Every run at every corner calibrated, and no step expired. bcal_p spans 7 (seed01 at ff) to 26 (seed02 at ss) and bcal_n 7 to 20, so the DAC keeps 5 codes above the highest lock and 7 below the lowest. The seeds now lock within five codes of the nominal netlist at every corner, where seed01 at tt sat 14 codes below it before. The seeds that read near 7 dB before (seed02 and seed03 at tt and ff) did so through their replica offsets, and now read 6.28 to 6.41 dB at tt and 5.98 to 6.28 dB at ff. boost_max still misses at tt (5.90 dB) and ff (5.66 dB), both on seed01. The nominal netlist reads 6.52 dB at both corners, and seed01 loses 0.62 and 0.86 dB against it with a bcal only two codes lower, so the loss is in the pad side, most likely the boost cell's DAC, whose carries fall by up to 1.38 dB on the seeds (doc/notes/boost_max_seed_ff.md). boost_step_size is now met at every corner, with 0.97 dB on seed01 at ss as the largest rise.
 
 ### Results with the centred bcal range
 
-These runs are the bench as configured now, with every run calibrated on its own tables, the 3.4k and 2.6k bias bases and the rebuilt reference divider, on the boost cell as it stands on main. They come from one `signoff sim signoff/toggletx.toml boost --corner C -j 1` run at each corner on the schematic (runs build/boost/tt, ss and ff of the bcal worktree), tt and ss together and then ff beside other work, and the bench runs one ngspice at a time. The slowest corner, ff, took 1919 CPU s and 32 minutes, so the bench's minutes are 65. The time of a run is its wall time from the folder dates, which is close to its CPU time because each run is one process at a time.
+These runs were made with every run calibrated on its own tables, before the replicas were built of units, with the 15k DAC unit, the 3.4k and 2.6k bias bases and the rebuilt reference divider, on the boost cell as it stands on main. They come from one `signoff sim signoff/toggletx.toml boost --corner C -j 1` run at each corner on the schematic (runs build/boost/tt, ss and ff of the bcal worktree), tt and ss together and then ff beside other work, and the bench runs one ngspice at a time. The slowest corner, ff, took 1919 CPU s and 32 minutes. The time of a run is its wall time from the folder dates, which is close to its CPU time because each run is one process at a time.
 
 | Corner | Run | pcode/ncode | bcal_p/bcal_n | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) | Falls, largest (dB) | Time (s) |
 |---|---|---|---|---|---|---|---|---|---|

@@ -143,7 +143,7 @@ The largest offset, 66.3 mV at VDD/2 on seed06, needs 11.8 of the 15 codes above
 
 ## boost_bias
 
-Each side has two identical branches, a and b, each a 1/16 replica of the full-scale boost with its own bcal DAC. The DAC is a base resistor (3.4k on the push side, 2.6k on the pull side) and five binary branches on a 15k unit. bias_swap decides which branch is live. The live branch takes bcal_p (or bcal_n) and drives veqp (or veqn) through a transmission gate, and the other branch takes rep_bcal_p (or rep_bcal_n) and drives rep_veqp (or rep_veqn), which biases the replicas in zcal_replica. When a boost step locks, the logic toggles bias_swap and loads the found code into bcal_p, so the branch that was just calibrated becomes the live one with the same code and no uncalibrated diode sits between the search and the pad. veqp and veqn keep their 5 pF, and each branch node has 1 pF to ride through a swap.
+Each side has two identical branches, a and b, each a 1/16 replica of the full-scale boost with its own bcal DAC. The DAC is a base resistor (6.0k on the push side, 10k on the pull side) and five binary branches on a 9k unit. The replica source and sink of each branch are built of 31-fin units (8 and 6 of them), as are the push and pull replicas of zcal_replica, so that each unit draws its own offset as the fingers of a drawn device would. bias_swap decides which branch is live. The live branch takes bcal_p (or bcal_n) and drives veqp (or veqn) through a transmission gate, and the other branch takes rep_bcal_p (or rep_bcal_n) and drives rep_veqp (or rep_veqn), which biases the replicas in zcal_replica. When a boost step locks, the logic toggles bias_swap and loads the found code into bcal_p, so the branch that was just calibrated becomes the live one with the same code and no uncalibrated diode sits between the search and the pad. veqp and veqn keep their 5 pF, and each branch node has 1 pF to ride through a swap.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -156,34 +156,36 @@ Each side has two identical branches, a and b, each a 1/16 replica of the full-s
 
 The existing port order is kept and the new ports follow it. With the same codes, veqp and veqn match the single-branch cell within 4 uV at tt (operating points in build/cal/bias_check). Both branches stay biased, so the replica current of boost_bias is twice that of the single-branch cell.
 
-The base resistors set where the calibration lands in the range. The current that the high and low taps ask of the replica stays near 360 to 410 uA at every corner, while the DAC's own current follows rscale. With a 1.3k base the targets sat at bcal 7/6 at tt, 13/14 at ss and 2/2 at ff, and a seed with a strong replica could run off the bottom (doc/notes/boost_bias_range_corners.md). The larger bases cut the current at code 0 and leave the unit alone, so every corner moves up by about eight codes. The DAC current of branch a, from its node voltages with a boost cell at full code on veqp and veqn (runs build/bb/dac, schematic):
+The base resistors and the unit set where the calibration lands in the range. The current that the high and low taps ask of the replica stays near 360 to 410 uA at every corner, while the DAC's own current follows rscale. With a 1.3k base and a 15k unit the targets sat at bcal 7/6 at tt, 13/14 at ss and 2/2 at ff, and a seed with a strong replica could run off the bottom (doc/notes/boost_bias_range_corners.md). With 3.4k and 2.6k bases the seeds then ran off the top at ss, because each replica device took one draw whatever its fins (doc/notes/boost_bcal_seed_range.md). The 9k unit gives each code more current, so the corners and the seeds take fewer codes, and the 6.0k and 10k bases move both sides up from the bottom. The DAC current of branch a, from its node voltages with a boost cell at full code on veqp and veqn (runs build/bb/dac9 of the bcal worktree, the deck of build/bb/dac on the new cell, schematic):
 
 | DAC current (uA) | tt | ss | ff |
 |---|---|---|---|
-| Push, code 0 | 119 | 105 | 147 |
-| Push, mean step from code 0 to 31 | 17.0 | 13.5 | 22.1 |
-| Push, code 31 | 645 | 523 | 832 |
-| Pull, code 0 | 147 | 122 | 188 |
-| Pull, mean step from code 0 to 31 | 15.6 | 11.5 | 21.1 |
-| Pull, code 31 | 631 | 479 | 841 |
+| Push, code 0 | 71 | 63 | 87 |
+| Push, code 1 | 102 | 88 | 127 |
+| Push, mean step from code 0 to 31 | 24.3 | 18.8 | 32.0 |
+| Push, code 31 | 824 | 647 | 1080 |
+| Pull, code 0 | 42 | 36 | 53 |
+| Pull, code 1 | 70 | 57 | 91 |
+| Pull, mean step from code 0 to 31 | 22.4 | 16.1 | 30.7 |
+| Pull, code 31 | 737 | 534 | 1006 |
 
-The step falls along the range (20.3 uA for the first push code at tt) because vp drops as the current grows. With the 1.3k bases the same deck gave 283, 243 and 355 uA at push code 0 and 276, 226 and 354 uA at pull code 0.
+The step falls along the range because vp drops as the current grows. With the 15k unit and the 3.4k and 2.6k bases the same deck gave 119 to 645 uA on the push side and 147 to 631 uA on the pull side at tt.
 
 boost_bias_tb holds the live codes at 15/13 and the search codes at 6/6, loads veqp and veqn with a boost cell at full code and rep_veqp and rep_veqn with zcal_replica in the push step at the typical codes, and raises bias_swap at 2 ns. The deck gives the bias lines and the branch nodes start values (doc/notes/boost_bias_tb_op_ff.md).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| veqp before the swap (V) | 0.3506 | 0.3451 | 0.3753 |
-| veqp 10 ns after the swap, change (uV) | 1.4 | 34.2 | 0.0 |
-| Largest veqp excursion during the swap (mV) | 2.49 | 2.88 | 2.38 |
-| veqn before the swap (V) | 0.3540 | 0.3391 | 0.3570 |
-| veqn 10 ns after the swap, change (uV) | -0.7 | -18.6 | -0.0 |
-| Largest veqn excursion during the swap (mV) | 1.82 | 1.92 | 1.90 |
-| rep_veqp before and after (V) | 0.3762, 0.3762 | 0.3755, 0.3755 | 0.3995, 0.3995 |
-| Push replica node at search code 6 (V) | 0.5328 | 0.5083 | 0.5603 |
-| CPU (s) | 65 | 49 | 70 |
+| veqp before the swap (V) | 0.3401 | 0.3343 | 0.3647 |
+| veqp 10 ns after the swap, change (uV) | 1.0 | 34.1 | 0.0 |
+| Largest veqp excursion during the swap (mV) | 3.28 | 3.80 | 3.14 |
+| veqn before the swap (V) | 0.3539 | 0.3362 | 0.3582 |
+| veqn 10 ns after the swap, change (uV) | -1.2 | -34.0 | -0.0 |
+| Largest veqn excursion during the swap (mV) | 2.88 | 3.11 | 2.97 |
+| rep_veqp before and after (V) | 0.3743, 0.3743 | 0.3747, 0.3747 | 0.3972, 0.3972 |
+| Push replica node at search code 6 (V) | 0.5360 | 0.5093 | 0.5647 |
+| Wall time (s) | 70 | 63 | 70 |
 
-Runs: build/bb/ns_tt, ns_ss and ns_ff (`signoff sim signoff/toggletx.toml boost_bias_tb --corner C`), schematic. At 15/13 the live branches now carry less current than with the 1.3k bases, so their diodes are softer and the swap moves veqp by up to 2.9 mV for a few ns instead of 2.0 mV. At the codes that the logic finds the current is close to what the 1.3k bases gave at theirs.
+Runs: build/bb2/tt, ss and ff of the bcal worktree (`signoff sim signoff/toggletx.toml boost_bias_tb --corner C --out build/bb2/C`), schematic, with the unit replicas and the 9k DAC. The codes 15/13 sit above the logic's codes at tt and ff and below them at ss, and the swap moves veqp by up to 3.8 mV for a few ns, against 2.9 mV with the 15k DAC. The earlier runs with the 15k DAC (build/bb/ns_tt, ns_ss and ns_ff) read 0.3506, 0.3451 and 0.3753 V on veqp before the swap.
 
 ## Calibration tables
 
@@ -200,19 +202,19 @@ It runs as a command bench under signoff (`write_tables(env, folder)` or `write(
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Calibrated pcode / ncode | 83 / 81 | 99 / 95 | 70 / 69 |
-| Pull-up and pull-down at those codes (ohm) | 801.1 / 797.1 | 797.2 / 795.4 | 798.0 / 792.3 |
-| First bcal_p whose push node reaches the high tap | 15 | 22 | 11 |
-| First bcal_n whose pull node reaches the low tap | 14 | 22 | 9 |
-| Push node at bcal_p 0 and 31, against the high tap (V) | 0.494, 0.607 (0.574) | 0.467, 0.556 (0.545) | 0.525, 0.656 (0.603) |
-| Pull node at bcal_n 0 and 31, against the low tap (V) | 0.194, 0.089 (0.126) | 0.191, 0.107 (0.120) | 0.192, 0.076 (0.132) |
+| Pull-up and pull-down at those codes (ohm) | 801.1 / 797.1 | 797.2 / 795.3 | 798.0 / 792.3 |
+| First bcal_p whose push node reaches the high tap | 12 | 17 | 9 |
+| First bcal_n whose pull node reaches the low tap | 14 | 21 | 10 |
+| Push node at bcal_p 0 and 31, against the high tap (V) | 0.476, 0.617 (0.574) | 0.452, 0.565 (0.545) | 0.504, 0.665 (0.603) |
+| Pull node at bcal_n 0 and 31, against the low tap (V) | 0.233, 0.083 (0.126) | 0.223, 0.102 (0.120) | 0.241, 0.071 (0.132) |
 | Comparator offset at VDD/2, high and low tap (mV) | 2.06, 3.94, 4.40 | 2.06, 4.40, 4.87 | 1.59, 3.47, 4.40 |
 | Comparator trim step at VDD/2, high and low tap (mV) | 5.63, 10.08, 5.74 | 5.92, 10.43, 6.39 | 5.69, 10.32, 5.98 |
-| Bias sweep CPU (s) | 168 | 165 | 162 |
-| bcal_p / bcal_n found by the logic on these tables | 17 / 12 | 27 / 21 | 11 / 8 |
+| Bias sweep wall time (s) | 209 | 182 | 203 |
+| bcal_p / bcal_n found by the logic on these tables | 12 / 12 | 20 / 20 | 9 / 9 |
 
-Runs: build/cal/tables_tt_nominal, tables_ss_nominal and tables_ff_nominal of the bcal worktree (`python3 benches/calibration_tables.py --corner C --out ... --workers 1`), schematic, with the 3.4k and 2.6k bias bases and the rebuilt divider. The committed tables in tests/cases are these files. The logic row comes from `python3 benches/logic.py --codes` on them. Earlier whole runs took 215 to 250 CPU s, about two thirds of it in the bias sweep. Earlier, the group sum was checked against operating points at tt (build/cal/tables_tt_nominal/opcheck.sp): 829.7 against 829.7 ohm at code 80 and 799.8 against 799.7 ohm at code 83.
+Runs: the nominal tables of the boost bench runs build/boost2/tt, ss and ff of the bcal worktree, which the bench writes with `write` of benches/calibration_tables.py, schematic, with the unit replicas and the 9k DAC. The committed tables in tests/cases are copies of these files. In the previous round the standalone run (`python3 benches/calibration_tables.py --corner C --out ...`) and the bench's nominal tables held the same values at tt. The logic row is the nominal run's codes in the same bench runs. Earlier whole runs took 215 to 250 CPU s, about two thirds of it in the bias sweep. Earlier, the group sum was checked against operating points at tt (build/cal/tables_tt_nominal/opcheck.sp): 829.7 against 829.7 ohm at code 80 and 799.8 against 799.7 ohm at code 83.
 
-The logic stops where the comparator, after its high and low trims, sees the node pass the tap. Up to one trim step of offset is left (10.4 mV at the high tap), and at ss the push node rises by only 1.6 mV a code near its target against 3.5 mV at tt, so there the logic's bcal_p lands five codes above the crossing of the table. Over the three corners the logic's codes then span 11 to 27 for bcal_p and 8 to 21 for bcal_n, which leaves 4 codes above ss and 11 below ff on the push side, and 10 above ss and 8 below ff on the pull side.
+The logic stops where the comparator, after its high and low trims, sees the node pass the tap. Up to one trim step of offset is left (10.4 mV at the high tap), and at ss the push node rises by only about 2 mV a code near its target, so there the logic's bcal_p lands three codes above the crossing of the table. Over the three corners and four runs of the boost bench the logic's codes span 7 to 26 for bcal_p and 7 to 20 for bcal_n, which leaves 5 codes above the highest run (seed02 at ss) and 7 below the lowest (seed01 at ff) on the push side, and 11 above and 7 below on the pull side.
 
 ## Mismatch seeds
 
@@ -226,6 +228,6 @@ Every instance draws its own offsets. A draw depends on the seed name, the devic
 
 - spice/tx_analog.sp includes spice/calibration.sp itself, so a bench that includes tx_analog.sp by its path needs only the three cells in its netlist. A bench that copies the text of tx_analog.sp into a deck of its own must carry calibration.sp along, and every instance of tx_analog needs the calibration ports.
 - A whole table run costs 215 to 250 CPU s, most of it in the bias sweep. The search branch carries only 1.5 pF, so a 3 ns window per code moved the tt push and pull tables by under 0.5 mV at a third of the bias sweep's cost (build/cal/bcal3).
-- The bcal DAC leaves 4 to 11 codes beyond the nominal target of each corner, while the seeds of the boost bench move the lock by up to 16 codes (bcal_p of seed01 at ss, 11 against 27), and seed02 at ss runs past the top of bcal_n (doc/boost_codes.md, doc/notes/boost_bcal_seed_range.md). The unit step follows rscale, which spreads the corners over 13 to 16 codes of the 31. An 11k unit let every run we tried lock, with three codes to spare.
+- The bcal DAC leaves 5 to 7 codes beyond every run of the boost bench on the push side and 7 to 11 on the pull side. The push side is tightest at ss, where one high-tap trim step of comparator offset moves the lock by several codes. The unit step follows rscale, which spreads the corners over 11 codes of the 31.
 - The high-tap trim step is 10.1 to 10.8 mV, so up to that much offset remains after the high trim, against 23 mV between 7 dB and 6 dB of boost. It shares c0n with the mid step, which must stay above 4.5 mV at ss and 0 °C.
 - At ss and 0 °C the mid and low trim reach 71 mV. That covers 3 sigma of the device sweep (65 to 70 mV) and the largest of the ten seeds (66.3 mV), but not 3 sigma of the seeds' own rms (76 mV).

@@ -27,3 +27,17 @@ The range has to grow by about half. A 15k unit gives 17 uA a code at tt, and an
 | ss seed02 | expired in bcal_n | 24/28 |
 
 Every one of these runs then locks, but with only three codes to spare at either end, and ff was not tried. A DAC step that does not follow rscale would shrink the spread of the corners instead. Neither is built. The mismatch model gives the 248-fin replica source the same 15 mV sigma as a 1-fin device, so it probably overstates the seed spread of the calibration.
+
+## Fix: unit replicas and a 9k bcal unit
+
+A large matched device is drawn as many fingers, each with its own offset, so one 15 mV draw for a 248-fin source overstates its offset by about the square root of its units. The push and pull replicas of zcal_replica (Npush_source, 248 fins, and Npull_sink, 186 fins) and the replica sources and sinks of both boost_bias branches (Nrep_source_a/b and Nrep_sink_a/b) are now built of 31-fin units in parallel, 8 on the push side and 6 on the pull side, each its own instance. The total fins are unchanged, so the nominal netlist carries the same currents. A draw is keyed by the device name, so every other device of a seed keeps its offset and only these replicas draw afresh.
+
+The DAC was then chosen with the trial script on the tables and the logic alone, without the boost transient (build/trial of the bcal worktree, design runs with the resistors changed in a copy of the netlist, schematic with the unit replicas):
+
+| Corner, run | 11k unit, 4.0k/2.6k bases | 11k unit, 4.0k/3.4k bases | 9k unit, 6.0k/10k bases |
+|---|---|---|---|
+| ff nominal | 9/6 | | |
+| ff seed01 | 7/4 | | 7/7 |
+| ss seed02 | 29/15 | 29/18 | 26/19 |
+
+With unit replicas seed02 at ss moved from 24/28 to 29/15 on the 11k unit, so its bcal_n spread shrank while bcal_p now sits two codes from the top. What is left at the high end of bcal_p at ss is mostly the comparator, because up to one 10.4 mV trim step of offset remains at the high tap and the push node rises only about 1.6 mV a code there. The 9k unit gives each code about a fifth more current, so the corners and the seeds take fewer codes, and the larger bases move both sides back up from the bottom. The bases are 6.0k on the push side and 10k on the pull side, and the unit is 9k. With this DAC the boost bench calibrated every run at tt, ss and ff (runs build/boost2/tt, ss and ff of the bcal worktree, schematic). The nominal netlist locks at 12/12, 20/20 and 9/9, and over the runs bcal_p spans 7 (seed01 at ff) to 26 (seed02 at ss) and bcal_n 7 to 20, so 5 codes are left at the top of bcal_p and 7 at the bottom of both. The figures are in doc/boost_codes.md.

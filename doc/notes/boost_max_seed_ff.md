@@ -22,8 +22,12 @@ With main merged (a draw for each instance, new calibration tables) the bench re
 
 3. The bcal range centred (3.4k and 2.6k bases, doc/notes/boost_bcal_seed_range.md) and the boost bench as configured now, with every run calibrated on its own tables (`signoff sim signoff/toggletx.toml boost --corner C -j 1`, runs build/boost/C of the bcal worktree, schematic). At tt every run calibrated, and seed01 locked at bcal_p 3 where it expired before. It reads 5.82 dB at full code, so boost_max_db misses at tt, while the nominal netlist reads 6.66 dB and seed02 and seed03 7.02 and 7.01 dB. At ss the nominal reads 6.74 dB, seed01 6.28 dB and seed03 6.73 dB, and seed02 expired in bcal_n, so signoff records boost_max as not measured there. At ff all four runs calibrated. Seed01 locked at bcal_p 0 and reads 5.63 dB at full code, and seed02 and seed03 read 6.94 and 7.14 dB against 6.53 dB on the nominal netlist.
 
+4. The replicas built of 31-fin units, each with its own draw, and the bcal DAC on a 9k unit with 6.0k and 10k bases, so that every run calibrates with codes to spare (doc/notes/boost_bcal_seed_range.md). Same bench, runs build/boost2/tt, ss and ff of the bcal worktree, schematic. Every run at every corner calibrated. At tt seed01 now locks at bcal 10/10 against 12/12 for the nominal netlist, yet reads 5.90 dB at full code, and at ff it locks at 7/7 against 9/9 and reads 5.66 dB. seed02 fell from 7.02 to 6.28 dB at tt and seed03 from 7.01 to 6.41 dB, so the seeds that read above the nominal netlist before did so through their replica offsets. At ss every row is met, with 6.27 dB on seed01 as the lowest full code.
+
 ## What is left
 
-The miss is now one of calibration accuracy, not of range. Each seed calibrates its bias on the push and pull replicas of zcal_replica, one 248-fin source and one 186-fin sink, and the pad units then carry what those replicas say only as far as their own draws agree. The mismatch model gives every device the same 15 mV whatever its fins, so one draw on one replica device moves the full code of the whole die. Seed01 draws +24 mV on the push replica and loses 0.84 dB at tt and 0.90 dB at ff against the nominal netlist, more than the 0.66 dB and 0.53 dB by which the nominal netlist clears 6 dB there. With a sigma that shrinks with the fins the replica would be the best-matched device of the slice.
+With the replicas matched, the calibration lands every seed within two to five codes of the nominal one, and the full code of a seed still falls short by up to 0.62 dB at tt and 0.86 dB at ff. We have not traced that loss, but it most likely sits in the boost cell, because the calibration no longer moves much and the same seeds fall 8 to 14 times at carries, by up to 1.38 dB, where the nominal netlist rises at every code. The boost cell's DAC is being rebuilt of unit devices. The nominal netlist reads only 6.52 dB at full code at tt and ff, so it clears 6 dB by about half a dB. Attempt 3, before the replicas were matched, read as follows.
 
-Two changes would still help under the present model. The calibration could aim above 7 dB at DC by moving the peak taps outward (0.839 and 0.161 of VDD for 7.5 dB), which needs about three more bcal codes at ss, where the range is already full (doc/notes/boost_bcal_seed_range.md). Or the pad units could carry 5 to 10% more than 16 times the replica (boost cell). Neither is built, and the first needs the wider bcal DAC first.
+The miss was then one of calibration accuracy, not of range. Each seed calibrates its bias on the push and pull replicas of zcal_replica, one 248-fin source and one 186-fin sink, and the pad units then carry what those replicas say only as far as their own draws agree. The mismatch model gives every device the same 15 mV whatever its fins, so one draw on one replica device moves the full code of the whole die. Seed01 draws +24 mV on the push replica and loses 0.84 dB at tt and 0.90 dB at ff against the nominal netlist, more than the 0.66 dB and 0.53 dB by which the nominal netlist clears 6 dB there. With a sigma that shrinks with the fins the replica would be the best-matched device of the slice.
+
+Two changes would still help under the present model. The calibration could aim above 7 dB at DC by moving the peak taps outward (0.839 and 0.161 of VDD for 7.5 dB), which needs about three more bcal codes at ss, where the range is already full (doc/notes/boost_bcal_seed_range.md). Or the pad units could carry 5 to 10% more than 16 times the replica (boost cell). Neither is built. The 9k DAC now leaves the room that the first needs (bcal_p of 26 on the highest run at ss, five codes from the top).
