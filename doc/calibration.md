@@ -212,7 +212,7 @@ It runs as a command bench under signoff (`write_tables(env, folder)` or `write(
 | Bias sweep wall time (s) | 209 | 182 | 203 |
 | bcal_p / bcal_n found by the logic on these tables | 12 / 12 | 20 / 20 | 9 / 9 |
 
-Runs: the nominal tables of the boost bench runs build/boost2/tt, ss and ff of the bcal worktree, which the bench writes with `write` of benches/calibration_tables.py, schematic, with the unit replicas and the 9k DAC. The committed tables in tests/cases are copies of these files. In the previous round the standalone run (`python3 benches/calibration_tables.py --corner C --out ...`) and the bench's nominal tables held the same values at tt. The logic row is the nominal run's codes in the same bench runs. Earlier whole runs took 215 to 250 CPU s, about two thirds of it in the bias sweep. Earlier, the group sum was checked against operating points at tt (build/cal/tables_tt_nominal/opcheck.sp): 829.7 against 829.7 ohm at code 80 and 799.8 against 799.7 ohm at code 83.
+Runs: the nominal tables of the boost bench runs build/boost2/tt, ss and ff of the bcal worktree, which the bench writes with `write` of benches/calibration_tables.py, schematic, with the unit replicas and the 9k DAC. The committed tables in tests/cases are copies of these files. The standalone runs (`python3 benches/calibration_tables.py --corner C --out ... --workers 1`, build/cal2 of the bcal worktree) wrote the same values at all three corners. The logic row is the nominal run's codes in the same bench runs. Earlier whole runs took 215 to 250 CPU s, about two thirds of it in the bias sweep. Earlier, the group sum was checked against operating points at tt (build/cal/tables_tt_nominal/opcheck.sp): 829.7 against 829.7 ohm at code 80 and 799.8 against 799.7 ohm at code 83.
 
 The logic stops where the comparator, after its high and low trims, sees the node pass the tap. Up to one trim step of offset is left (10.4 mV at the high tap), and at ss the push node rises by only about 2 mV a code near its target, so there the logic's bcal_p lands three codes above the crossing of the table. Over the three corners and four runs of the boost bench the logic's codes span 7 to 26 for bcal_p and 7 to 20 for bcal_n, which leaves 5 codes above the highest run (seed02 at ss) and 7 below the lowest (seed01 at ff) on the push side, and 11 above and 7 below on the pull side.
 
