@@ -243,16 +243,16 @@ Every run had 0 bit errors. Starting the bias settled doubled the ss lane's eye 
 
 ## Preset sweep
 
-`make presets` runs the model bench at ss and then model/preset_sweep.py on its parameter file, which writes rtl/tx_presets_pkg.sv with the reason for each code in its header. It is a make target and not part of CI. The committed package comes from `make presets` on commit f207b5a (model bench at ss, codes 101/95 and bcal 17/12 from the RTL, 3,527 CPU s, 45 minutes of wall time beside two other simulations), with these worst-seed widths from the model on the schematic characterisation:
+`make presets` runs the model bench at ss and then model/preset_sweep.py on its parameter file, which writes rtl/tx_presets_pkg.sv with the reason for each code in its header. It is a make target and not part of CI. The committed package comes from the same two steps on commit cd9c63f, the boost cell of unit sources with its lvt pull hold (`signoff sim signoff/toggletx.toml model --corner ss`, codes 101/95 and bcal 17/12 from the RTL, 3,380 CPU s, then model/preset_sweep.py on its parameter file). These are the worst-seed widths from the model on the schematic characterisation:
 
 | Channel | Worst-seed width at 1e-12 by code 0, 8, 16, 24, 31 (UI) | Preset |
 |---|---|---|
-| long | 0, 0, 0.114, 0.227, 0.227 | 31 |
-| short | 0.594, 0.563, 0.429, 0.341, 0.296 | 0 |
+| long | 0, 0, 0.152, 0.245, 0.225 | 24 |
+| short | 0.617, 0.596, 0.431, 0.336, 0.262 | 0 |
 
-Codes 24 and 31 open the long channel almost equally at the worst seed (0.2270 and 0.2271 UI, seed04 at both), so the preset follows the last digit. The short channel wants no boost at ss, and every code keeps it above the row.
+The bcal DAC and the replica devices were rebuilt after that run. That moves the codes that the RTL finds, not the boost current that they calibrate to, so we did not run the sweep again for it.
 
-The sweep before this one ran on the design before the calibration cells were resized and the boost cell was retrimmed. No code opened the long channel there, and it took code 24 on the lowest BER of its worst seed (PresetShort 8).
+Two earlier sweeps chose other codes. On commit f207b5a, before the unit sources, codes 24 and 31 opened the long channel almost equally (0.2270 and 0.2271 UI at seed04) and the sweep took 31 (PresetShort 0). The first sweep ran before the calibration cells were resized and the boost cell was retrimmed, found no code that opened the long channel, and took code 24 on the lowest BER of its worst seed (PresetShort 8).
 
 ## Long-channel eye width at 1e-12
 
@@ -283,5 +283,5 @@ The model bench ran again in the CI run of commit 7b639ee (`bash .ci/run` on a c
 | model_eye_height_mv, long channel | 155.0 mV | |
 | CPU | 2,977 s | |
 
-The row model_eye_width is met there, by 0.007 UI. We have not separated how much of the change from attempt 3 comes from the retrimmed boost, the new codes and the new draws, and the margin is too thin to rest on. The phase spread at the worst seed remains the item to fix. The preset sweep on this design chose code 31 for the long channel, as the model bench does.
+The row model_eye_width is met there, by 0.007 UI. We have not separated how much of the change from attempt 3 comes from the retrimmed boost, the new codes and the new draws, and the margin is too thin to rest on. The phase spread at the worst seed remains the item to fix. The preset sweep on that design chose code 31 for the long channel, as the model bench did.
 
