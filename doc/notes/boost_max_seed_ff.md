@@ -24,9 +24,11 @@ With main merged (a draw for each instance, new calibration tables) the bench re
 
 4. The replicas built of 31-fin units, each with its own draw, and the bcal DAC on a 9k unit with 6.0k and 10k bases, so that every run calibrates with codes to spare (doc/notes/boost_bcal_seed_range.md). Same bench, runs build/boost2/tt, ss and ff of the bcal worktree, schematic. Every run at every corner calibrated. At tt seed01 now locks at bcal 10/10 against 12/12 for the nominal netlist, yet reads 5.90 dB at full code, and at ff it locks at 7/7 against 9/9 and reads 5.66 dB. seed02 fell from 7.02 to 6.28 dB at tt and seed03 from 7.01 to 6.41 dB, so the seeds that read above the nominal netlist before did so through their replica offsets. At ss every row is met, with 6.27 dB on seed01 as the lowest full code.
 
+5. Attempt 4 together with the boost cell built of unit sources and sinks, one instance and one draw a unit (doc/notes/boost_unit_sources.md). Same bench, `signoff sim signoff/toggletx.toml boost --corner C -j 1` on the merge of both (commit 4573898, schematic). The falls at carries are gone and boost_step_size is met at every corner (0.72, 0.67 and 0.75 dB at tt, ss and ff). seed02 and seed03 rise to 6.53 and 6.77 dB at tt and 6.30 and 6.71 dB at ff, but seed01 reads 5.90 dB at tt and 5.67 dB at ff, the same as in attempt 4 to within 0.01 dB. So the loss of seed01 is neither in its calibration nor in the cell's current sources. What is left in its pad path are the single-instance devices of each bit (the boost switches and their gate drivers), whose draws set how fast and how fully the bit turns on at the UI centre, and we have not traced which of them it is.
+
 ## What is left
 
-With the replicas matched, the calibration lands every seed within two to five codes of the nominal one, and the full code of a seed still falls short by up to 0.62 dB at tt and 0.86 dB at ff. We have not traced that loss, but it most likely sits in the boost cell, because the calibration no longer moves much and the same seeds fall 8 to 14 times at carries, by up to 1.38 dB, where the nominal netlist rises at every code. The boost cell's DAC is being rebuilt of unit devices. The nominal netlist reads only 6.52 dB at full code at tt and ff, so it clears 6 dB by about half a dB. Attempt 3, before the replicas were matched, read as follows.
+With the replicas matched, the calibration lands every seed within two to five codes of the nominal one, and the full code of a seed still falls short by up to 0.62 dB at tt and 0.86 dB at ff. We have not traced that loss, but it most likely sits in the boost cell, because the calibration no longer moves much and the same seeds fall 8 to 14 times at carries, by up to 1.38 dB, where the nominal netlist rises at every code. The boost cell's DAC has since been rebuilt of unit devices (attempt 5), which did not move seed01. The nominal netlist reads only 6.52 dB at full code at tt and ff, so it clears 6 dB by about half a dB. Attempt 3, before the replicas were matched, read as follows.
 
 The miss was then one of calibration accuracy, not of range. Each seed calibrates its bias on the push and pull replicas of zcal_replica, one 248-fin source and one 186-fin sink, and the pad units then carry what those replicas say only as far as their own draws agree. The mismatch model gives every device the same 15 mV whatever its fins, so one draw on one replica device moves the full code of the whole die. Seed01 draws +24 mV on the push replica and loses 0.84 dB at tt and 0.90 dB at ff against the nominal netlist, more than the 0.66 dB and 0.53 dB by which the nominal netlist clears 6 dB there. With a sigma that shrinks with the fins the replica would be the best-matched device of the slice.
 
