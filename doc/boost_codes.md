@@ -28,9 +28,9 @@ The pull side has the same pull_delay and pull_hold = NOR2(pull_delay, tpush), w
 |---|---|---|---|
 | push_delay | 2 fins lvt | 2 + 2 fins in series | rise sets the stretch |
 | push_hold | 1 fin on push_delay, 1 fin on tpull | 5 + 5 lvt fins in series | high within a 28 ps toggle at ss |
-| push_front | 2 fins on tpush, 3 on push_hold | 6 + 6 fins in series | toggle and hold set the turn-on |
-| pull_delay | 2 fins | 2 + 2 fins in series | rise sets the stretch |
-| pull_hold | 1 fin on pull_delay, 1 fin on tpush | 3 + 3 fins in series | |
+| push_front | 2 fins on tpush, 4 on push_hold | 6 + 6 fins in series | toggle and hold set the turn-on |
+| pull_delay | 2 fins lvt | 2 + 2 fins in series | rise sets the stretch, lvt fall so the pull turns on in time at ss |
+| pull_hold | 1 fin on pull_delay, 1 fin on tpush | 3 rvt + 3 lvt fins in series | |
 | pull_front0 | 1 fin on tpull, 2 on pull_hold | 4 + 4 fins in series | 1 fin: slow fall, stands for the latch path to sp |
 | pull_front1 | 3 fins on pull_front0, 1 sram fin on tpush | 8 + 8 fins in series | tpush ends the pull boost, later at ss |
 
@@ -106,9 +106,36 @@ The four runs go one at a time. `BOOST_WORKERS=4` in the environment runs them s
 
 The transient uses gear with a 2 ps step ceiling, as the lane does. Against a 1 ps ceiling at tt this moved code 0 by 0.011 dB and code 31 by 0.006 dB, at 123 instead of 222 CPU s a run. The deck runs without KLU (doc/notes/boost_bench_klu.md).
 
+### Results on the boost cell of unit sources
+
+These runs are the bench as configured now on the merged design (commit 4573898): the boost cell with every bit's source and sink built of unit devices and the lvt pull hold (doc/notes/boost_unit_sources.md, doc/notes/boost_pull_hold_ss.md), the replicas of 31-fin units and the 9k bcal DAC. They come from one `signoff sim signoff/toggletx.toml boost --corner C -j 1` run at each corner on the schematic, with `BOOST_WORKERS=2`, the three corners side by side.
+
+| Corner | Run | pcode/ncode | bcal_p/bcal_n | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | nominal | 85/81 | 12/12 | -0.14 | 6.55 | 31 | 0.37 |
+| tt | seed01 | 84/82 | 10/10 | -0.14 | 5.90 | 25 | 0.58 |
+| tt | seed02 | 82/82 | 17/12 | -0.14 | 6.53 | 18 | 0.72 |
+| tt | seed03 | 83/82 | 12/13 | -0.14 | 6.77 | 31 | 0.61 |
+| ss | nominal | 101/95 | 20/20 | -0.15 | 6.79 | 31 | 0.42 |
+| ss | seed01 | 100/96 | 18/15 | -0.12 | 6.28 | 29 | 0.50 |
+| ss | seed02 | 96/96 | 26/19 | -0.13 | 6.66 | 20 | 0.67 |
+| ss | seed03 | 99/96 | 18/20 | -0.13 | 6.75 | 31 | 0.57 |
+| ff | nominal | 72/69 | 9/9 | -0.16 | 6.54 | 31 | 0.37 |
+| ff | seed01 | 71/69 | 7/7 | -0.15 | 5.67 | 22 | 0.61 |
+| ff | seed02 | 69/70 | 11/9 | -0.16 | 6.30 | 17 | 0.75 |
+| ff | seed03 | 70/69 | 9/9 | -0.16 | 6.71 | 30 | 0.64 |
+
+| Corner | boost_code0_db | boost_max_db | boost_steps | boost_step_max_db | Falls, largest (dB) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | -0.14 | 5.90 | 18 | 0.72 | 13, 0.26 | 1,874 |
+| ss | -0.15 | 6.28 | 20 | 0.67 | 11, 0.11 | 1,763 |
+| ff | -0.16 | 5.67 | 17 | 0.75 | 14, 0.37 | 1,819 |
+
+boost_zero, boost_steps and boost_step_size are met at every corner, and boost_max at ss. The falls left are under 0.4 dB and none sits at a carry. seed01 reads 5.90 dB at tt and 5.67 dB at ff, within 0.01 dB of the same runs on the cell before the unit sources, so its loss is neither in its calibration nor in the cell's current sources (doc/notes/boost_max_seed_ff.md).
+
 ### Results with unit replicas and the 9k bcal DAC
 
-These runs are the bench as configured now, with the replicas built of 31-fin units and the bcal DAC on a 9k unit with 6.0k and 10k bases (doc/notes/boost_bcal_seed_range.md), on the boost cell as it stands on main. They come from one `signoff sim signoff/toggletx.toml boost --corner C` run at each corner on the schematic (runs build/boost2/tt, ss and ff of the bcal worktree). tt and ff ran side by side, one ngspice each, and ss ran afterwards with `BOOST_WORKERS=4`. The time of a run is its wall time from the folder dates.
+These runs are the bench as configured now, with the replicas built of 31-fin units and the bcal DAC on a 9k unit with 6.0k and 10k bases (doc/notes/boost_bcal_seed_range.md), on the boost cell before its unit sources. They come from one `signoff sim signoff/toggletx.toml boost --corner C` run at each corner on the schematic (runs build/boost2/tt, ss and ff of the bcal worktree). tt and ff ran side by side, one ngspice each, and ss ran afterwards with `BOOST_WORKERS=4`. The time of a run is its wall time from the folder dates.
 
 | Corner | Run | pcode/ncode | bcal_p/bcal_n | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) | Falls, largest (dB) | Time (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -273,9 +300,9 @@ boost_tb and boost_bias_tb were run once at four crossings of the specification'
 
 ## Known limits
 
-- The draws have the same 15 mV sigma whatever the fins, so every bit of a cell has one draw for its whole source, and the carry from code 15 to 16 can fall by about 1 dB (1.14 dB on seed01 at ff in the runs with shared draws).
-- Every run calibrates on its own tables, so boost_max_db holds only the mismatch between the replicas and the pad units, which a calibration cannot see. Seed01 at tt loses 0.84 dB to it against the nominal netlist.
-- The 31 bcal codes are fewer than the spread of the corners and the seeds together needs, so seed02 at ss runs off the top of bcal_n (doc/notes/boost_bcal_seed_range.md). The idle bias branch stays on.
+- The draws have the same 15 mV sigma whatever the fins. The sources, sinks and replicas are therefore built of unit devices, but the boost switches and their gate drivers are one instance a bit.
+- Every run calibrates on its own tables, so boost_max_db holds only what a calibration cannot see. Seed01 loses 0.65 dB at tt and 0.87 dB at ff against the nominal netlist, and the loss is not traced.
+- The idle bias branch stays on.
 - boost_tb reads the on-time from the sensed current of one cell, which is the push minus the pull, so on alternating bits it ends where the next push starts to rise. The lane reads the bit-4 switch gate.
-- In runs the boost stays on 64 to 71 ps at ff in boost_tb, above the 60 ps of the plan. Only alternating bits can overlap push and pull, and there the on-time at ff is 58 to 63 ps, with the switch gates of one cell overlapping by 2.8 ps.
+- The bit-4 switch gates stay on 60.6 to 69.4 ps at ff in boost_tb, above the 60 ps of the plan, and on alternating bits a pull overlaps the next push of its cell by 4.5 ps at ff and 5.4 ps at tt (doc/notes/boost_pull_hold_ss.md).
 - Each toggle line carries 44 fins of boost-cell inputs, against 8 with the first inverter fronts, which slows the toggle edges in the lane.
