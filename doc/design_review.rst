@@ -27,9 +27,9 @@ item stands on the pending list.
      - Boost is calibrated at its operating point: the push and pull
        replicas in zcal_replica drive a 1/16 pad replica against the
        full-code peak taps of ref_divider. 31 units designed for 7 dB.
-     - boost bench on the logic's codes at every corner: 6.58, 6.67 and
-       6.47 dB nominal, 5.95, 6.08 and 5.77 dB at the worst seed, so
-       boost_max stays on the pending list
+     - boost bench with every run calibrated on its own tables at every
+       corner: 6.55, 6.79 and 6.54 dB nominal, 5.90, 6.28 and 5.67 dB at
+       the worst seed (seed01), so boost_max stays on the pending list
    * - 2
      - Boost calibration signal under the comparator offset: 17 mV on rext
        against 21 mV rms offset, so the step times out on many dice.
@@ -136,7 +136,7 @@ item stands on the pending list.
        main path and land within 3 ps of the data crossing.
      - boost_tb prints DC and UI-centre levels at every corner
        (doc/notes/main_path_settling.md); boost bench on the logic's codes,
-       boost_zero -0.14 to -0.18 dB
+       boost_zero -0.14 to -0.16 dB
    * - R5
      - A replica branch whose code is copied to the live bias leaves an
        uncalibrated diode pair, 17 to 25% of live current on a seed.
