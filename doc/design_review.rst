@@ -53,8 +53,8 @@ item stands on the pending list.
      - blocks model_agreement
      - The model superposes its pulse response over the same PRBS7 bits
        with the lane's own checker (model/link.py, lane_eye).
-     - the lane prints model_error_pct on the logic's codes: 2.6, 5.9 and
-       1.6% at tt, ss and ff
+     - the lane prints model_error_pct on the logic's codes: 1.9, 1.4 and
+       1.5% at tt, ss and ff
    * - 5
      - With d launched on the rising edge of ck2 the 8:4 handoff has no
        working phase at ss (-7 ps).
@@ -149,9 +149,9 @@ item stands on the pending list.
      - The timing budget could not meet the model's eye-width row.
      - blocks model_eye_width
      - Budget cut to 10 ps at the worst seed.
-     - model bench at ss with seeds: 0.227 UI at the worst seed on the
+     - model bench at ss with seeds: 0.241 UI at the worst seed on the
        committed design, with seeds that spread the pad edges by up to
-       about 12 ps; the lane's pad edge spread is 0.6 ps at tt and 1.3 ps
+       about 12 ps before the boost cell's unit sources; the lane's pad edge spread is 0.7 ps at tt and 1.3 ps
        at ss
    * - R7
      - A toggle widened toward a UI cannot keep a positive gap, while toggles
