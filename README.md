@@ -50,7 +50,7 @@ Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-C
 | Long-channel eye width at 1e-12 at its best boost code, worst of 8 seeds | 0.241 UI at ss (code 24, seed04) | at least 0.22 UI | model, ss | model on the schematic characterisation |
 | Long-channel PRBS eye height over the lane's 128 bits, boost code 0 / 8 / 16 / 24 / 31 | 6.9 / 59.7 / 107.2 / 132.3 / 143.3 mV at ss (bcal 14/13 from the logic) | | model, ss | model on the schematic characterisation |
 
-The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The 1e-12 widths and jitter and noise figures at ss come from the model bench of the CI run of commit 25af055 (`signoff run`, 3,313 CPU s), with the codes that the RTL found on the corner's own tables (pcode/ncode 101/95, bcal 20/20). The long channel opens at 1e-12 at code 24 with 0.241 UI at the worst of the eight mismatch seeds (seed04), 0.021 UI above its row, because the seeds spread the four phases' pad edges by up to about 12 ps against the 10 ps budget, as measured before the boost cell's unit sources (doc/notes/model_eye_width_seeds.md). The PRBS eye heights by boost code come from the model bench run before the calibration cells were resized (pcode/ncode 99/96, bcal 14/13). The lane runs on the codes that the RTL's loops find on the corner's calibration tables, with PresetLong as its boost code, and compares its eye with the model's PRBS eye over the same bits. Every deck, the lane included, starts the boost bias nodes at their operating point, because from power-up their decoupling charges over several ns at ss (doc/notes/model_lane_gap.md). Every block bench, and the lane on the fixed typical codes, was also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff). The comparator was resized after its trim step fell short at ss and 0 C, and the reference divider after its peak taps moved with the passives. What stays open there is listed under corners.crossed on the pending list (doc/crossed_corners.md).
+The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The 1e-12 widths and jitter and noise figures at ss come from the model bench of the CI run of commit 25af055 (`signoff run`, 3,313 CPU s), with the codes that the RTL found on the corner's own tables (pcode/ncode 101/95, bcal 20/20). The long channel opens at 1e-12 at code 24 with 0.241 UI at the worst of the eight mismatch seeds (seed04), 0.021 UI above its row, because the seeds spread the four phases' pad edges by up to about 12 ps against the 10 ps budget, as measured before the boost cell's unit sources (doc/notes/model_eye_width_seeds.md). The PRBS eye heights by boost code come from the model bench run before the calibration cells were resized (pcode/ncode 99/96, bcal 14/13). The lane runs on the codes that the RTL's loops find on the corner's calibration tables, with PresetLong as its boost code, and compares its eye with the model's PRBS eye over the same bits. Every deck, the lane included, starts the boost bias nodes at their operating point, because from power-up their decoupling charges over several ns at ss (doc/notes/model_lane_gap.md). Every block bench was also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff), and so was the calibrated lane on commit 27d8b2c, which carried its 128 bits without error at each with eyes of 133.2 to 147.3 mV and 0.824 to 0.865 UI. The comparator was resized after its trim step fell short at ss and 0 C, and the reference divider after its peak taps moved with the passives. What stays open there is listed under corners.crossed on the pending list (doc/crossed_corners.md).
 
 ## Ports of the analog top
 

@@ -266,4 +266,27 @@ We also ran the whole transistor lane once at each of the four crossings, with `
 | Spread of the four phase edges at the pad (ps) | 1.5 | 1.5 | 2.1 | 0.9 |
 | CPU (s) | 547 | 558 | 534 | 605 |
 
-Every crossing carries the 128 bits without error, and the eye stays well above 30 mV and 0.35 UI. The slow crossing at 0 C has the smallest eye of all, smaller than the locked ss corner (78.6 mV at the same fixed codes), because the typical codes leave the slow driver weak while the cold boost gives only 4.0 dB on the pad. With calibration the replica would pick codes near 97/93 there (zcal_replica_tb above) and bcal would follow the cold boost bias, so this run is a lower bound of the calibrated slice. We did not rerun the crossings on the calibrated lane.
+Every crossing carries the 128 bits without error, and the eye stays well above 30 mV and 0.35 UI. The slow crossing at 0 C has the smallest eye of all, smaller than the locked ss corner (78.6 mV at the same fixed codes), because the typical codes leave the slow driver weak while the cold boost gives only 4.0 dB on the pad. With calibration the replica would pick codes near 97/93 there (zcal_replica_tb above) and bcal would follow the cold boost bias, so this run is a lower bound of the calibrated slice.
+
+## Calibrated lane
+
+The lane was run again at the four crossings on commit 27d8b2c, as CI runs it at the locked corners. Each run writes the crossing's own calibration tables from transistor runs of the calibration cells, runs the RTL's searches on them in Icarus, takes boost code PresetLong (24) and runs one pulse deck for the model, so it reads the calibrated slice there. The command was `signoff sim signoff/toggletx.toml lane --corner C --at ... --at wirescale=1 -j 1`, four runs side by side on an 8-core machine with four other ngspice jobs beside them, schematic netlists. The locked corners come from the CI run of commit 25af055.
+
+| Figure | ss | ff | ss cold | ff hot | ss low RC | ff high RC |
+|---|---|---|---|---|---|---|
+| pcode, ncode from the RTL | 101, 95 | 72, 69 | 98, 94 | 74, 71 | 79, 74 | 94, 91 |
+| bcal_p, bcal_n from the RTL | 20, 20 | 9, 9 | 18, 19 | 9, 10 | 15, 17 | 12, 11 |
+| Bits checked, errors | 128, 0 | 128, 0 | 128, 0 | 128, 0 | 128, 0 | 128, 0 |
+| Eye height (mV) | 139.7 | 148.7 | 136.3 | 133.2 | 139.9 | 147.3 |
+| Eye width (UI) | 0.826 | 0.869 | 0.824 | 0.861 | 0.838 | 0.865 |
+| Latency (ns) | 0.97 | 1.04 | 0.979 | 1.034 | 1.006 | 1.026 |
+| model_error_pct | 1.4 | 1.5 | 5.1 | 1.6 | 1.2 | 1.8 |
+| Handoff setup / hold (ps) | 22.4 / 27.5 | 41.1 / 16.6 | 25.5 / 26.6 | 36.3 / 19.3 | 25.3 / 25.9 | 39.7 / 17.4 |
+| Toggle gap (ps) | 20.6 | 12.4 | 19.5 | 15.0 | 19.6 | 12.9 |
+| Toggle width (ps) | 33.6 to 41.5 | 48.0 to 49.7 | 35.7 to 42.5 | 43.9 to 47.1 | 35.7 to 42.4 | 47.3 to 49.2 |
+| Boost on-time (ps) | 62.8 to 83.6 | 63.3 to 75.8 | 62.9 to 82.6 | 63.8 to 77.9 | 63.3 to 82.3 | 63.6 to 76.3 |
+| Pad transition-bit ratio (dB) | 4.6 | 4.1 | 4.5 | 4.0 | 4.5 | 4.0 |
+| Spread of the four phase edges at the pad (ps) | 1.3 | 0.6 | 1.1 | 0.9 | 1.1 | 0.6 |
+| Transistor lane CPU (s) | 668 | 755 | 607 | 614 | 586 | 649 |
+
+With its own codes the slice carries the 128 bits without error at every crossing, and every eye lies within 16 mV and 0.05 UI of the locked corners. The cold slow run, the smallest eye on the fixed codes (55.9 mV), now reads 136.3 mV, because the replica picks 98/94 there and bcal follows the cold bias. The fast hot run has the lowest eye height (133.2 mV), since its supply is the low one while its codes are those of a fast process. The boost stays on at least 62.9 ps at every crossing, and the model agrees with the lane within 5.1% (ss cold). Every budgeted figure of the lane stays inside or next to the span of the locked corners, so no crossing is added to the configuration.
