@@ -159,7 +159,7 @@ def build_deck(header, cells, vdd, codes, segments):
         "xboostp vdd vss tp tn veqp veqn b0 b1 b2 b3 b4 txp boost_cell",
         "xboostn vdd vss tn tp veqp veqn b0 b1 b2 b3 b4 txn boost_cell",
         f"xbias vdd vss {bcal_p} {bcal_n}",
-        f"+ veqp veqn {bcal_p} {bcal_n} vss rep_veqp rep_veqn boost_bias",
+        f"+ veqp veqn {bcal_p} {bcal_n} vss rep_veqp rep_veqn vss boost_bias",
         "cw_veqp veqp 0 {cwire*wirescale*cscale}",
         "cw_veqn veqn 0 {cwire*wirescale*cscale}",
         "",

@@ -211,7 +211,7 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
               f"rrext_pull rext_pull 0 {rext:g}",
               "xdiv vdd 0 vdd tap_high tap_mid tap_low ref_divider",
               "xbias vdd 0 0 0 0 0 0 0 0 0 0 0 veqp_live veqn_live c0 c1 c2 c3 c4 c0 c1 c2 c3 c4 0",
-              "+ veqp veqn boost_bias",
+              "+ veqp veqn vdd boost_bias",
               f".tran 1p {32 * window}n 0 50p"]
     for code in range(32):
         at = (code + 1) * window * 1000 - 1

@@ -432,7 +432,7 @@ def bias_point(env, codes, folder=None):
              f".include {env['SIGNOFF_HEADER']}", f".include {netlist}", "",
              ".subckt bias_point vdd vss",
              f"xbias vdd vss {tie(codes['bcal_p'], 5)} {tie(codes['bcal_n'], 5)} veqp veqn",
-             f"+ {tie(0, 5)} {tie(0, 5)} vss rep_veqp rep_veqn boost_bias",
+             f"+ {tie(0, 5)} {tie(0, 5)} vss rep_veqp rep_veqn vss boost_bias",
              ".ends", "",
              "vdd vdd 0 {vdd}", "vvss vss 0 0", "xtx_bias vdd vss bias_point", "",
              ".option rshunt=1e9", ".control", "op", f"print {probes}", "echo bias_op_done", ".endc", ".end"]

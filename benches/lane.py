@@ -169,7 +169,8 @@ def build_deck(env, settings, sent, word_times, t_stop):
         return " ".join("vdd" if (value >> b) & 1 else "vss" for b in range(width))
 
     # The calibration level is idle with cal_en low and touches no data-path net, so the
-    # lane runs the data path alone. The idle bias branch keeps its switches on veqp and veqn.
+    # lane runs the data path alone. The idle bias branch is off with cal_en low but keeps its
+    # switches on veqp and veqn.
     lines.append("* data path of the slice with the calibrated codes")
     lines.append(f"xtx vdd vss {d} ck2 ck2b ck4_0 ck4_90 ck4_180 ck4_270")
     lines.append(f"+ {tie(codes['pcode'], 7)}")
@@ -177,7 +178,7 @@ def build_deck(env, settings, sent, word_times, t_stop):
     lines.append(f"+ {tie(codes['boost'], 5)}")
     lines.append(f"+ {tie(codes['bcal_p'], 5)} {tie(codes['bcal_n'], 5)}")
     lines.append("+ txp txn")
-    lines.append(f"+ {tie(0, 5)} {tie(0, 5)} vss rep_veqp rep_veqn tx_datapath")
+    lines.append(f"+ {tie(0, 5)} {tie(0, 5)} vss rep_veqp rep_veqn vss tx_datapath")
 
     lines += [
         "* pads, channel and bench receiver",

@@ -297,6 +297,10 @@ module tx_cal_seq
   assign searching_d = is_search(state_d);
   assign step_d      = step_of(state_d);
 
+  // cal_en stays high through StDriverEn, one clock after bias_swap toggles. boost_bias powers
+  // a bias branch while it is live or cal_en is high, so the branch going live stays powered
+  // whatever the skew between the two lines, and the one going idle stays powered until its
+  // switches have left veqp and veqn.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q      <= StIdle;
@@ -327,7 +331,7 @@ module tx_cal_seq
       done_q       <= done_d;
       timed_out_q  <= timed_out_d;
       driver_en_q  <= driver_en_d;
-      cal_en_q     <= (state_d == StPowerUp) || searching_d;
+      cal_en_q     <= (state_d == StPowerUp) || searching_d || (state_d == StDriverEn);
       cal_step_q   <= searching_d ? step_d : StepIdle;
       cmp_clk_q    <= searching_d && (phase_d >= 4'(StrobeRise)) && (phase_d < 4'(StrobeFall));
     end

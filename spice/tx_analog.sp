@@ -21,7 +21,7 @@ xdp vdd vss d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4_0 ck4_90 ck4_180 ck4_270
 + bcalp0 bcalp1 bcalp2 bcalp3 bcalp4 bcaln0 bcaln1 bcaln2 bcaln3 bcaln4
 + txp txn
 + rep_bcalp0 rep_bcalp1 rep_bcalp2 rep_bcalp3 rep_bcalp4 rep_bcaln0 rep_bcaln1 rep_bcaln2 rep_bcaln3 rep_bcaln4
-+ bias_swap rep_veqp rep_veqn tx_datapath
++ bias_swap rep_veqp rep_veqn cal_en tx_datapath
 
 * calibration: replicas, reference taps and comparator
 xcal vdd vss cal_en cal_step0 cal_step1 cal_step2

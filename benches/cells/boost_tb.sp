@@ -97,7 +97,7 @@ xdriver_zero vdd vss sp_zero sn_zero pcode0 pcode1 pcode2 pcode3 pcode4 pcode5 p
 xboostp_zero vdd vss tp_zero tn_zero veqp_zero veqn_zero vss vss vss vss vss padp_zero boost_cell
 xboostn_zero vdd vss tn_zero tp_zero veqp_zero veqn_zero vss vss vss vss vss padn_zero boost_cell
 xbias_zero vdd vss bcalp0 bcalp1 bcalp2 bcalp3 bcalp4 bcaln0 bcaln1 bcaln2 bcaln3 bcaln4
-+ veqp_zero veqn_zero bcalp0 bcalp1 bcalp2 bcalp3 bcalp4 bcaln0 bcaln1 bcaln2 bcaln3 bcaln4 vss rep_veqp_zero rep_veqn_zero boost_bias
++ veqp_zero veqn_zero bcalp0 bcalp1 bcalp2 bcalp3 bcalp4 bcaln0 bcaln1 bcaln2 bcaln3 bcaln4 vss rep_veqp_zero rep_veqn_zero vss boost_bias
 cw_veqp_zero veqp_zero 0 {cwire*wirescale*cscale}
 cw_veqn_zero veqn_zero 0 {cwire*wirescale*cscale}
 
@@ -138,7 +138,7 @@ xdriver_full vdd vss sp_full sn_full pcode0 pcode1 pcode2 pcode3 pcode4 pcode5 p
 xboostp_full vdd vss tp_full tn_full veqp_full veqn_full boost0 boost1 boost2 boost3 boost4 padp_full boost_cell
 xboostn_full vdd vss tn_full tp_full veqp_full veqn_full boost0 boost1 boost2 boost3 boost4 padn_full boost_cell
 xbias_full vdd vss bcalp0 bcalp1 bcalp2 bcalp3 bcalp4 bcaln0 bcaln1 bcaln2 bcaln3 bcaln4
-+ veqp_full veqn_full bcalp0 bcalp1 bcalp2 bcalp3 bcalp4 bcaln0 bcaln1 bcaln2 bcaln3 bcaln4 vss rep_veqp_full rep_veqn_full boost_bias
++ veqp_full veqn_full bcalp0 bcalp1 bcalp2 bcalp3 bcalp4 bcaln0 bcaln1 bcaln2 bcaln3 bcaln4 vss rep_veqp_full rep_veqn_full vss boost_bias
 cw_veqp_full veqp_full 0 {cwire*wirescale*cscale}
 cw_veqn_full veqn_full 0 {cwire*wirescale*cscale}
 

@@ -169,6 +169,8 @@ async def restart_under_traffic(dut):
         if swapped:
             swaps += 1
             assert old["cal_step_o"] == h.BCAL_N, "branch swap outside the lock of bcal_n"
+            # the idle bias branch is powered by cal_en, which must outlast the swap
+            assert old["cal_en_o"] and new["cal_en_o"], "cal_en low at the branch swap"
     assert swaps == 1, f"{swaps} branch swaps in one calibration"
     for name, key in (("pcode_o", "pcode"), ("ncode_o", "ncode"),
                       ("bcal_p_o", "bcal_p"), ("bcal_n_o", "bcal_n")):
