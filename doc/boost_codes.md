@@ -54,12 +54,21 @@ veqp is decoupled to vdd and veqn to vss with 5 pF each (scaled by cscale).
 | bcaln0..bcaln4 | in | pull replica current, code 0 lowest |
 | veqp | out | push source gate bias, about 0.35 V at tt |
 | veqn | out | pull sink gate bias, about 0.35 V at tt |
+| cal_en | in | high: the branch that is not live is powered too |
 
 The DAC's own current moves with rscale while the current that the calibration asks for stays near 360 to 410 uA at every corner. With the 1.3 kohm bases of the first cell the target sat at bcal 7/6 at tt, 13/14 at ss and 2/2 at ff (doc/notes/boost_bias_range_corners.md). With the 9 kohm unit and the 6.0 and 10 kohm bases the push DAC spans 71 to 824 uA and the pull DAC 42 to 737 uA at tt, and the logic finds 12/12 at tt, 20/20 at ss and 9/9 at ff on the nominal tables. Over the seeds of the boost bench the lock spans 7 to 26 on bcal_p and 7 to 20 on bcal_n (doc/calibration.md).
 
 ### Idle branch
 
-Each side has two branches (a and b), and bias_swap picks the live one. The other biases the replica in zcal_replica and is used only in the two boost steps of a calibration, yet it stays biased all the time. At the tt codes of the logic (7/5) a branch pair draws about 385 uA on the push side and 360 uA on the pull side, about 0.5 mW at 0.7 V, so the idle pair costs more than the 0.2 mW replica line of the energy budget on its own. Powering it down between calibrations takes three things. The logic must hold rep_bcal_p and rep_bcal_n at 0 outside the boost steps, which leaves only the base resistor. A switch in series with each base resistor (an NMOS foot on the push side, a PMOS head on the pull side, 4 devices in all) must open unless the branch is live or a new search_en input is high, which takes an inverter and two OR gates of bias_swap and search_en. The logic must raise search_en about 10 ns before step 4 and drop it when bcal_n locks. Only the switches and gates would sit in boost_bias, but the change also needs a port on tx_analog and new states and cases in tx_digital, so it has not been built.
+Each side has two branches (a and b), and bias_swap picks the live one. The other biases the replica in zcal_replica and is needed only in the two boost steps of a calibration, so it is powered only while cal_en is high. The sequencer holds cal_en high from the start of a calibration, through the 256 word clocks of power-up and every step, until one word clock after the branch swap at the lock of bcal_n. In mission mode cal_en is low and only the live branch draws current.
+
+The power switches are the branch's own replica switches, which used to be tied on. Nrep_push_switch (93-fin slvt PMOS) takes its gate from off_a = NOR(swap_b, cal_en) and Nrep_pull_switch (62-fin slvt NMOS) from its complement on_a, and branch b has the same pair on NOR(bias_swap, cal_en). A live branch's switches therefore sit on the same rails as before, driven by a gate output instead of a tie, and its current and veqp and veqn are those of the old cell. When a branch goes off, its push switch opens and the DAC pulls vp to vss, and its pull switch opens and vn rises to vdd, so neither the source nor the sink has a path left. We did not use a foot under the DAC or a head over it, because such a device would carry the whole branch current (about 1.1 mA at ff at the bench codes) and move the live bias by its on-resistance.
+
+The off branch keeps its transmission gates and its 1 pF, so it loads veqp and veqn with the same devices and capacitance as before. Its node now sits near a rail instead of near the live line, and its off gates leak a little more into veqp and veqn. In boost_bias_tb this moves veqp by -12 uV and veqn by +15 uV at tt, and by -93 uV and +209 uV at ss, 21 ns after cal_en falls (schematic). At ss the lines settle at -97 uV and +232 uV. The bench figures are in Calibration cells, section boost_bias, and the design note Powering down the idle boost bias branch gives the boost bench on the new cell.
+
+After a calibration both branches of a side hold the live code, so an idle branch left powered draws as much as the live one: 841 uA at tt at the bench codes 15/13, and about 0.75 mA (0.52 mW) at the logic's tt codes 12/12 by the DAC steps. That alone is more than the 0.2 mW replica line of the energy budget. With cal_en low the off branch draws under 1 uA at tt and ff and about 4 uA at ss (runs build/replica_power/runs/bb_tt, bb_ss and bb_ff, schematic).
+
+When cal_en rises again, the off branch comes back within 0.1 mV on rep_veqp and rep_veqn in 5 ns at ss. The first strobe of the bcal_p step comes at least 392 word clocks (392 ns) after cal_en rises: 256 of power-up, 64 each for the mid and high trims at their shortest, with the code override skipping pcode and ncode, and 8 before the first strobe.
 
 ## Bench
 

@@ -153,8 +153,9 @@ Each side has two identical branches, a and b, each a 1/16 replica of the full-s
 | rep_bcalp0 to rep_bcalp4, rep_bcaln0 to rep_bcaln4 | in | search codes of the branches that are not live |
 | bias_swap | in | low: branch a live, high: branch b live |
 | rep_veqp, rep_veqn | out | bias of the push and pull replicas |
+| cal_en | in | high: the branch that is not live is powered too |
 
-The existing port order is kept and the new ports follow it. With the same codes, veqp and veqn match the single-branch cell within 4 uV at tt (operating points in build/cal/bias_check). Both branches stay biased, so the replica current of boost_bias is twice that of the single-branch cell.
+The existing port order is kept and the new ports follow it. With the same codes, veqp and veqn match the single-branch cell within 4 uV at tt (operating points in build/cal/bias_check). The branch that is not live is powered only while cal_en is high, so in mission mode boost_bias draws the current of one branch, as the single-branch cell did. Its own replica switches are the power switches (Boost cell, bias and fixed bcal codes, section Idle branch).
 
 The base resistors and the unit set where the calibration lands in the range. The current that the high and low taps ask of the replica stays near 360 to 410 uA at every corner, while the DAC's own current follows rscale. With a 1.3k base and a 15k unit the targets sat at bcal 7/6 at tt, 13/14 at ss and 2/2 at ff, and a seed with a strong replica could run off the bottom (doc/notes/boost_bias_range_corners.md). With 3.4k and 2.6k bases the seeds then ran off the top at ss, because each replica device took one draw whatever its fins (doc/notes/boost_bcal_seed_range.md). The 9k unit gives each code more current, so the corners and the seeds take fewer codes, and the 6.0k and 10k bases move both sides up from the bottom. The DAC current of branch a, from its node voltages with a boost cell at full code on veqp and veqn (runs build/bb/dac9 of the bcal worktree, the deck of build/bb/dac on the new cell, schematic):
 
@@ -171,21 +172,26 @@ The base resistors and the unit set where the calibration lands in the range. Th
 
 The step falls along the range because vp drops as the current grows. With the 15k unit and the 3.4k and 2.6k bases the same deck gave 119 to 645 uA on the push side and 147 to 631 uA on the pull side at tt.
 
-boost_bias_tb holds the live codes at 15/13 and the search codes at 6/6, loads veqp and veqn with a boost cell at full code and rep_veqp and rep_veqn with zcal_replica in the push step at the typical codes, and raises bias_swap at 2 ns. The deck gives the bias lines and the branch nodes start values (doc/notes/boost_bias_tb_op_ff.md).
+boost_bias_tb holds the live codes at 15/13 and the search codes at 6/6, loads veqp and veqn with a boost cell at full code and rep_veqp and rep_veqn with zcal_replica in the push step at the typical codes, and raises bias_swap at 2 ns. cal_en, which also powers that zcal_replica, falls 1 ns after the swap, as the sequencer drops it, and rises again at 24 ns. boost_bias has a supply of its own, and each branch's current is read from the voltages across its resistors. The deck gives the bias lines and the branch nodes start values (doc/notes/boost_bias_tb_op_ff.md).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | veqp before the swap (V) | 0.3401 | 0.3343 | 0.3647 |
-| veqp 10 ns after the swap, change (uV) | 1.0 | 34.1 | 0.0 |
-| Largest veqp excursion during the swap (mV) | 3.28 | 3.80 | 3.14 |
+| veqp 10 ns after the swap, with cal_en low, change (uV) | -6.0 | 6.1 | -4.0 |
+| Largest veqp excursion during the swap (mV) | 3.29 | 3.81 | 3.15 |
 | veqn before the swap (V) | 0.3539 | 0.3362 | 0.3582 |
-| veqn 10 ns after the swap, change (uV) | -1.2 | -34.0 | -0.0 |
-| Largest veqn excursion during the swap (mV) | 2.88 | 3.11 | 2.97 |
-| rep_veqp before and after (V) | 0.3743, 0.3743 | 0.3747, 0.3747 | 0.3972, 0.3972 |
+| veqn 10 ns after the swap, with cal_en low, change (uV) | 4.7 | 4.0 | 2.7 |
+| Largest veqn excursion during the swap (mV) | 2.89 | 3.13 | 2.99 |
+| veqp and veqn 21 ns after cal_en falls, against both branches powered (uV) | -12, +15 | -93, +209 | -6, +5 |
+| rep_veqp before the swap and after cal_en rises again (V) | 0.3743, 0.3743 | 0.3747, 0.3747 | 0.3972, 0.3972 |
+| rep_veqp and rep_veqn 5 ns after cal_en rises, from final (mV) | -0.0002, +0.0002 | -0.065, +0.079 | -0.00001, +0.0000002 |
 | Push replica node at search code 6 (V) | 0.5360 | 0.5093 | 0.5647 |
-| Wall time (s) | 70 | 63 | 70 |
+| boost_bias supply, both branches powered (uA) | 1287 | 1005 | 1690 |
+| boost_bias supply with cal_en low (uA) | 841 | 656 | 1108 |
+| Branch that is not live, with cal_en low (uA) | 0.57 | 4.30 | 0.22 |
+| Wall time (s) | 152 | 198 | 206 |
 
-Runs: build/bb2/tt, ss and ff of the bcal worktree (`signoff sim signoff/toggletx.toml boost_bias_tb --corner C --out build/bb2/C`), schematic, with the unit replicas and the 9k DAC. The codes 15/13 sit above the logic's codes at tt and ff and below them at ss, and the swap moves veqp by up to 3.8 mV for a few ns, against 2.9 mV with the 15k DAC. The earlier runs with the 15k DAC (build/bb/ns_tt, ns_ss and ns_ff) read 0.3506, 0.3451 and 0.3753 V on veqp before the swap.
+Runs: build/replica_power/runs/bb_tt, bb_ss and bb_ff (`signoff sim signoff/toggletx.toml boost_bias_tb --corner C`), schematic, with the unit replicas, the 9k DAC and the powered-down idle branch. The codes 15/13 sit above the logic's codes at tt and ff and below them at ss, and the swap moves veqp by up to 3.8 mV for a few ns, against 2.9 mV with the 15k DAC. The same deck on the cell with both branches always powered read the same veqp and veqn before the swap to within 1 uV and excursions within 0.03 mV of these (build/replica_power/runs/main_bb_tt, _ss and _ff). The off branch's node sits near a rail, so its off transmission gates leak a little into the live lines, and at ss these settle at -97 uV and +232 uV (the design note Powering down the idle boost bias branch).
 
 ## Calibration tables
 

@@ -16,7 +16,7 @@ After a start (CTRL.start) the sequencer raises cal_en, waits 256 word clocks fo
 | low trim | 5 | both on the low peak tap | trim | up | TRIM.low |
 | bcal_n | 6 | pull replica node, low peak tap | rep_bcal_n | up | TRIM.bcal_p and TRIM.bcal_n (bcal_p_o, bcal_n_o), bias_swap toggles |
 
-Each search starts from the code that is live at the start of its step, so a restart on a warm part usually locks within a few strobes. cmp_trim carries the trim under search during a trim step, and otherwise the trim of the tap in use (mid for the impedance steps, high for bcal_p and low for bcal_n). After bcal_n the sequencer enables the driver and reports ready, and cal_en falls. Outside the steps cal_step is 7, which the replica takes as idle.
+Each search starts from the code that is live at the start of its step, so a restart on a warm part usually locks within a few strobes. cmp_trim carries the trim under search during a trim step, and otherwise the trim of the tap in use (mid for the impedance steps, high for bcal_p and low for bcal_n). After bcal_n the sequencer enables the driver and reports ready, and cal_en falls with ready, one word clock after the branch swap. Outside the steps cal_step is 7, which the replica takes as idle.
 
 As an example, the hand-written typical table (tests/cases/logic_replica_typical.json) puts its pull-up replica at 800 ohm for rep_pcode 80. After reset the pcode step climbs one code a strobe from 64 to 81, turns at 81, 80 and 81 again, and locks on 81 after 20 strobes, so pcode_o takes 81. The ideal code for the trim that the mid step found is 80.
 
@@ -36,7 +36,9 @@ With CTRL.override set, the pcode and ncode steps are skipped and marked done, a
 
 A start from the ready (or error) state runs the whole sequence again while the driver keeps sending. The searches only move the replica codes and the trim under search. pcode_o and ncode_o change once each, in the cycle where their own step locks, and bcal_p_o and bcal_n_o change together when bcal_n locks. Each takes exactly the code that its search ended on.
 
-The boost bias has two identical branches a side. The live branch is set from bcal_p (or bcal_n) and the other from rep_bcal_p (or rep_bcal_n), and bias_swap tells boost_bias which branch is live. One bias_swap serves both sides, so we swap only once, when bcal_n locks. In that cycle bias_swap toggles, bcal_p takes the code that its own step left on rep_bcal_p, and bcal_n takes the code just found, so the branches that were just searched become live with the codes they were searched at. Both branches of a side then hold the same code until the next search. A swap at the lock of bcal_p would have made the n side's unsearched branch live for the two steps in between (doc/notes/bias_swap_shared.md).
+The boost bias has two identical branches a side. The live branch is set from bcal_p (or bcal_n) and the other from rep_bcal_p (or rep_bcal_n), and bias_swap tells boost_bias which branch is live. The branch that is not live is powered only while cal_en is high. One bias_swap serves both sides, so we swap only once, when bcal_n locks. In that cycle bias_swap toggles, bcal_p takes the code that its own step left on rep_bcal_p, and bcal_n takes the code just found, so the branches that were just searched become live with the codes they were searched at. Both branches of a side then hold the same code until the next search. A swap at the lock of bcal_p would have made the n side's unsearched branch live for the two steps in between (doc/notes/bias_swap_shared.md).
+
+cal_en stays high for the one word clock of the driver-enable state after the swap. If it fell on the same edge as bias_swap toggles, a little skew between the two lines at boost_bias would leave the branch going live unpowered for that skew, and its node would start to drop while it takes over veqp and veqn. The branch going idle also stays powered until its switches have left the live lines. The restart case checks that cal_en is high in the word clocks on both sides of the swap.
 
 ## PRBS7
 
@@ -57,7 +59,7 @@ The checker compares loopback_i with its own copy of the sequence. The first wor
 | reg_addr_i, reg_we_i, reg_wdata_i | in | 3, 1, 32 | register write, taken on the rising edge of wclk_o |
 | reg_rdata_o | out | 32 | register at reg_addr_i, one word clock later |
 | cmp_out_i | in | 1 | comparator decision, asynchronous |
-| cal_en_o | out | 1 | calibration blocks powered |
+| cal_en_o | out | 1 | calibration blocks and the idle boost bias branch powered |
 | cal_step_o | out | 3 | step in progress, as in the step table |
 | rep_pcode_o, rep_ncode_o | out | 7 | replica search codes |
 | rep_bcal_p_o, rep_bcal_n_o | out | 5 | search codes of the bias branches that are not live |
@@ -102,7 +104,7 @@ The `logic` bench (`signoff sim signoff/toggletx.toml logic --corner tt`, or `ma
 | unreachable_after_reset, 4 cases | pull-up, pull-down, push and pull replicas that cannot reach their tap: only that step's time-out flag, error, its live code and the boost bias at their reset values, no branch swap, 200 strobes, driver not enabled |
 | unreachable_on_restart | a calibrated part restarted with an unreachable pull-up: the driver and live bias keep their codes and the driver stays enabled |
 | override_then_boost | ZCODE 97/101 on the slow table: no impedance strobe, every boost strobe runs with the replica at ZCODE, boost codes within resolution |
-| restart_under_traffic | calibrated on the typical table, restarted on the slow one under PRBS: pcode and ncode change once at their own lock, bcal_p and bcal_n once at the swap, each to its searched code, and no PRBS error |
+| restart_under_traffic | calibrated on the typical table, restarted on the slow one under PRBS: pcode and ncode change once at their own lock, bcal_p and bcal_n once at the swap, each to its searched code, cal_en high on both sides of the swap, and no PRBS error |
 | channel_presets | reset values equal to the package, boost_o follows the channel and new presets |
 | prbs_errors | 8 injected bit errors counted as 8, clear on write, saturation at 65,535 |
 | register_access | reset values, read-back of three patterns with unused bits at 0, STATUS read-only, start self-clearing and starting the sequencer |
