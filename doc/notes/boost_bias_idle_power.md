@@ -68,3 +68,14 @@ The boost bench ties cal_en low in its deck, as in mission mode, so the branch t
 | boost_step_size | 0.725 dB | at most 1.0 dB | met |
 
 Run: build/replica_power/runs/boost_tt (`signoff sim signoff/toggletx.toml boost --corner tt -j 1`), schematic, 1,854 CPU s.
+
+At ss, where the off branch moves the live lines the most, the same bench finds the same codes on every run, and code 31 reads up to 0.01 dB higher than in the boost document. That is the direction in which the lower veqp and the higher veqn move both boost currents.
+
+| Run | pcode/ncode | bcal_p/bcal_n | Code 0 (dB) | Code 31 (dB) | Steps | Largest step (dB) |
+|---|---|---|---|---|---|---|
+| nominal | 101/95 | 20/20 | -0.15 | 6.79 | 31 | 0.43 |
+| seed01 | 100/96 | 18/15 | -0.12 | 6.29 | 29 | 0.50 |
+| seed02 | 96/96 | 26/19 | -0.13 | 6.67 | 20 | 0.68 |
+| seed03 | 99/96 | 18/20 | -0.13 | 6.76 | 31 | 0.57 |
+
+boost_zero (-0.155 dB), boost_max (6.291 dB against 6.28 dB), boost_steps (20) and boost_step_size (0.676 dB against 0.67 dB) are met. Run: build/replica_power/runs/boost_ss (`signoff sim signoff/toggletx.toml boost --corner ss -j 1`), schematic, 1,571 CPU s.
