@@ -111,24 +111,22 @@ The `logic` bench (`signoff sim signoff/toggletx.toml logic --corner tt`, or `ma
 
 The three corners use the nominal tables of the calibration cells (tests/cases/calibration_tables_tt.json, _ss.json and _ff.json), which benches/calibration_tables.py writes from schematic runs. The unit tests of benches/logic.py calibrate on hand-written tables instead (tests/cases/logic_replica_typical.json, logic_replica_slow.json and logic_replica_fast.json, made by tests/logic/make_replica_tables.py), whose right codes are known and do not move when the cells change. They include the typical one with every offset at +63 and -63 mV, which its 4.3 mV trim step covers.
 
-Results of `signoff sim signoff/toggletx.toml logic --corner tt --out build/logic/sim_cells` (RTL simulation in Icarus 13 with cocotb 2.1.0 on the tables of the cells, 26 CPU seconds):
+Results of `signoff sim signoff/toggletx.toml logic -j 1` on the branch that powers the idle bias branch down (merged as commit 25c1371), RTL simulation in Icarus 13 with cocotb 2.1.0 on the tables of the cells:
 
 | Figure | Value | Limit |
 |---|---|---|
 | tests | 22 | at least 8 |
-| failures | 6 | 0 |
+| failures | 0 | 0 |
 | cal_timeout_flagged | 5 | at least 1 |
 | reset_unknown_outputs | 0 | 0 |
 
-The six failures are the +3 and -3 sigma cases at every corner. Each ends with the mid trim expired (STATUS 0x1002), because the comparator's trim does not reach 63 mV (see below). Every other case passes.
-
-With the nominal offsets of the tables, the loops found these codes (`python3 benches/logic.py --codes`):
+With the nominal offsets of the committed tables, the loops find these codes (`python3 benches/logic.py --codes tests/cases/calibration_tables_C.json` on commit 25c1371). The right codes are those whose replica resistance in the table lies nearest 800 ohm The loops' codes lie up to two codes above them, and we have not traced that difference.
 
 | Corner | pcode | ncode | Right pcode, ncode of the table | bcal_p | bcal_n | Trims mid, high, low | Strobes |
 |---|---|---|---|---|---|---|---|
-| tt | 84 | 82 | 83, 81 | 6 | 5 | 17, 17, 17 | 83 |
-| ss | 100 | 96 | 98, 95 | 14 | 11 | 18, 17, 17 | 100 |
-| ff | 71 | 70 | 70, 69 | 2 | 0 | 17, 17, 17 | 67 |
+| tt | 85 | 81 | 83, 81 | 12 | 12 | 17, 17, 17 | 70 |
+| ss | 101 | 95 | 99, 94 | 20 | 20 | 17, 17, 17 | 100 |
+| ff | 72 | 69 | 70, 68 | 9 | 9 | 17, 17, 17 | 51 |
 
 The generic synthesis maps tx_digital onto 1,358 Yosys cells, 233 of them flip-flops and no latch.
 
