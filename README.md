@@ -66,7 +66,7 @@ tx_analog (spice/tx_analog.sp) holds the data path and the calibration level (sp
 | boost0 to boost4 | in | boost code, static |
 | bcalp0 to bcalp4, bcaln0 to bcaln4 | in | live boost bias codes |
 | txp, txn | out | pads; cpad is placed by the bench |
-| cal_en | in | high while calibrating; low turns off every replica leg and the divider |
+| cal_en | in | high while calibrating; low turns off every replica leg, the divider and the idle branch of the boost bias |
 | cal_step0 to cal_step2 | in | calibration step (doc/calibration.md), 7 is idle |
 | rep_pcode0 to rep_pcode6, rep_ncode0 to rep_ncode6 | in | search codes of the replica |
 | cmp_clk | in | comparator strobe |
