@@ -143,8 +143,10 @@ item stands on the pending list.
      - blocks boost_max on seeds
      - Two identical bias branches a side that swap at lock (bias_swap),
        with slvt select gates so the live lines settle within a nanosecond.
-     - boost_bias_tb (veqp moves 0.08 mV at the swap); logic bench restart
-       case; lane at every corner
+       The idle branch is powered only while cal_en is high.
+     - boost_bias_tb (veqp moves 0.08 mV at the swap, idle branch 0.2 to
+       4.3 uA with cal_en low); logic bench restart case, with cal_en high
+       on both sides of the swap; lane at every corner
    * - R6
      - The timing budget could not meet the model's eye-width row.
      - blocks model_eye_width
