@@ -295,10 +295,9 @@ if abs(align[3]) > abs(boost_align_ps)
 end
 print boost_align_ps
 
-* On-time: the current above half its peak. Runs end by the stretch alone (bits 4, 12
-* and 16), the alternating bits 20 and 21 are ended by the opposite toggle.
-let on_p = vector(5)
-let on_n = vector(5)
+* On-time: the current above half its plateau. Runs end by the stretch alone (bits 4, 12
+* and 16), the alternating bits 20 and 21 are ended by the opposite toggle. Windows 0 to 4
+* are the P pad and 5 to 9 the N pad.
 let starts = vector(5)
 let starts[0] = 550e-12
 let starts[1] = 1050e-12
@@ -311,59 +310,132 @@ let rising[1] = 0
 let rising[2] = 1
 let rising[3] = 0
 let rising[4] = 1
+
+* The plateau is the median current while the bit-4 switch gate of that side is on. At ff
+* with the passives high the turn-off kick of the push switch peaks 40% above the plateau,
+* and the dip after the turn-on falls under half that peak, so the peak cannot set the level.
+let gate_on = vector(10)
+let gate_off = vector(10)
+let polarity = vector(10)
 let k = 0
 while k < 5
-  let window_start = starts[k] + main_source_s - 25e-12
-  let width_p = -1
-  let width_n = -1
+  let gate_from = starts[k] + 20e-12
+  let edge_on_p = -1
+  let edge_off_p = -1
+  let edge_on_n = -1
+  let edge_off_n = -1
   if rising[k] = 1
-    let level = push_half
+    meas tran edge_on_p when v(xboostp_full.push_switch_gate4)=$&vmid fall=1 td=$&gate_from
+    meas tran edge_off_p when v(xboostp_full.push_switch_gate4)=$&vmid rise=1 td=$&gate_from
+    meas tran edge_on_n when v(xboostn_full.pull_switch_gate4)=$&vmid rise=1 td=$&gate_from
+    meas tran edge_off_n when v(xboostn_full.pull_switch_gate4)=$&vmid fall=1 td=$&gate_from
   else
-    let level = pull_low
+    meas tran edge_on_p when v(xboostp_full.pull_switch_gate4)=$&vmid rise=1 td=$&gate_from
+    meas tran edge_off_p when v(xboostp_full.pull_switch_gate4)=$&vmid fall=1 td=$&gate_from
+    meas tran edge_on_n when v(xboostn_full.push_switch_gate4)=$&vmid fall=1 td=$&gate_from
+    meas tran edge_off_n when v(xboostn_full.push_switch_gate4)=$&vmid rise=1 td=$&gate_from
   end
-  if rising[k] = 1
-    meas tran width_p trig i(visensep_full) val=$&level rise=1 td=$&window_start targ i(visensep_full) val=$&level fall=1 td=$&window_start
-    meas tran width_n trig i(visensen_full) val=$&pull_half rise=1 td=$&window_start targ i(visensen_full) val=$&pull_half fall=1 td=$&window_start
-  else
-    meas tran width_p trig i(visensep_full) val=$&level fall=1 td=$&window_start targ i(visensep_full) val=$&level rise=1 td=$&window_start
-    meas tran width_n trig i(visensen_full) val=$&push_low fall=1 td=$&window_start targ i(visensen_full) val=$&push_low rise=1 td=$&window_start
-  end
-  let on_p[k] = width_p*1e12
-  let on_n[k] = width_n*1e12
+  let gate_on[k] = edge_on_p
+  let gate_off[k] = edge_off_p
+  let gate_on[k+5] = edge_on_n
+  let gate_off[k+5] = edge_off_n
+  let polarity[k] = 2*rising[k] - 1
+  let polarity[k+5] = 2*rising[k] - 1
   let k = k + 1
 end
-let on_p_run4_ps = on_p[0]
-print on_p_run4_ps
-let on_p_run12_ps = on_p[1]
-print on_p_run12_ps
-let on_p_run16_ps = on_p[2]
-print on_p_run16_ps
-let on_p_alt20_ps = on_p[3]
-print on_p_alt20_ps
-let on_p_alt21_ps = on_p[4]
-print on_p_alt21_ps
-let on_n_run4_ps = on_n[0]
-print on_n_run4_ps
-let on_n_run12_ps = on_n[1]
-print on_n_run12_ps
-let on_n_run16_ps = on_n[2]
-print on_n_run16_ps
-let on_n_alt20_ps = on_n[3]
-print on_n_alt20_ps
-let on_n_alt21_ps = on_n[4]
-print on_n_alt21_ps
+
+* median by bisection on the share of samples above a level, at a uniform time step
+set tran_plot = $curplot
+linearize visensep_full#branch visensen_full#branch
+set uniform_plot = $curplot
+let step = time[1] - time[0]
+let plateau = vector(10)
+let k = 0
+while k < 10
+  let on_at = {$tran_plot}.gate_on[$&k]
+  let off_at = {$tran_plot}.gate_off[$&k]
+  let first = ceil((on_at - time[0])/step)
+  let last = floor((off_at - time[0])/step)
+  let plateau[k] = -1
+  if on_at > 0 and first + 4 < last and last < length(time)
+    if k < 5
+      let on_current = i(visensep_full)[$&first,$&last]
+    else
+      let on_current = i(visensen_full)[$&first,$&last]
+    end
+    let on_current = on_current*{$tran_plot}.polarity[$&k]
+    let low = vecmin(on_current)
+    let high = vecmax(on_current)
+    let pass = 0
+    while pass < 40
+      let level = (low + high)/2
+      if mean(on_current gt level) > 0.5
+        let low = level
+      else
+        let high = level
+      end
+      let pass = pass + 1
+    end
+    let plateau[k] = (low + high)/2
+  end
+  let k = k + 1
+end
+setplot $tran_plot
+let plateau = {$uniform_plot}.plateau
+
+* A window whose plateau was not found keeps -1, and so does a crossing that failed.
 let on_all = vector(10)
 let k = 0
-while k < 5
-  let on_all[k] = on_p[k]
-  let on_all[k+5] = on_n[k]
+while k < 10
+  let window_start = starts[k - 5*floor(k/5)] + main_source_s - 25e-12
+  let level = polarity[k]*plateau[k]/2
+  let width = -1
+  if plateau[k] > 0
+    if k < 5 and polarity[k] > 0
+      meas tran width trig i(visensep_full) val=$&level rise=1 td=$&window_start targ i(visensep_full) val=$&level fall=1 td=$&window_start
+    end
+    if k < 5 and polarity[k] < 0
+      meas tran width trig i(visensep_full) val=$&level fall=1 td=$&window_start targ i(visensep_full) val=$&level rise=1 td=$&window_start
+    end
+    if k >= 5 and polarity[k] > 0
+      meas tran width trig i(visensen_full) val=$&level rise=1 td=$&window_start targ i(visensen_full) val=$&level fall=1 td=$&window_start
+    end
+    if k >= 5 and polarity[k] < 0
+      meas tran width trig i(visensen_full) val=$&level fall=1 td=$&window_start targ i(visensen_full) val=$&level rise=1 td=$&window_start
+    end
+  end
+  let on_all[k] = width*1e12
   let k = k + 1
 end
+let on_p_run4_ps = on_all[0]
+print on_p_run4_ps
+let on_p_run12_ps = on_all[1]
+print on_p_run12_ps
+let on_p_run16_ps = on_all[2]
+print on_p_run16_ps
+let on_p_alt20_ps = on_all[3]
+print on_p_alt20_ps
+let on_p_alt21_ps = on_all[4]
+print on_p_alt21_ps
+let on_n_run4_ps = on_all[5]
+print on_n_run4_ps
+let on_n_run12_ps = on_all[6]
+print on_n_run12_ps
+let on_n_run16_ps = on_all[7]
+print on_n_run16_ps
+let on_n_alt20_ps = on_all[8]
+print on_n_alt20_ps
+let on_n_alt21_ps = on_all[9]
+print on_n_alt21_ps
 if vecmin(on_all) > 0
   let boost_on_min_ps = vecmin(on_all)
   let boost_on_max_ps = vecmax(on_all)
+  let plateau_min_ma = vecmin(plateau)*1e3
+  let plateau_max_ma = vecmax(plateau)*1e3
   print boost_on_min_ps
   print boost_on_max_ps
+  print plateau_min_ma
+  print plateau_max_ma
 else
   echo boost current on-time not measured in every window
 end
