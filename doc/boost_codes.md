@@ -77,8 +77,10 @@ Levels are read on the differential pad voltage half a UI after the data crossin
 | push_full_db, pull_full_db | the same on the P pad alone against the receiver common node, rising and falling |
 | push_delay_ps, pull_delay_ps | tp at the cell input to the boost current of the P pad (N pad) crossing half its peak |
 | boost_align_ps | boost step minus data crossing, the worst of push and pull on both edges |
-| on_p_run4_ps and the like | time the P pad (N pad) boost current stays above half its peak, for the toggles of bits 4, 12 and 16 (runs) and 20 and 21 (alternating) |
+| on_p_run4_ps and the like | time the P pad (N pad) boost current stays above half its plateau, for the toggles of bits 4, 12 and 16 (runs) and 20 and 21 (alternating) |
 | boost_on_min_ps, boost_on_max_ps | shortest and longest of those ten |
+| plateau_min_ma, plateau_max_ma | lowest and highest plateau of those ten, the median current while the bit-4 switch gate of that side is on |
+| gate_on_min_ps, gate_on_max_ps, gate_alt_min_ps | bit-4 switch gates of both cells at VDD/2, shortest and longest over bits 4 to 22 and shortest over the alternating bits 20 to 22 |
 | boost_gap_min_ps | from one switch gate of bit 4 letting go to the other one of the same cell turning on, bits 20 to 22 (a negative gap is an overlap) |
 
 ## Boost bench over every code
@@ -290,7 +292,7 @@ bcal_p = 15, bcal_n = 13
 
 <!-- results end -->
 
-The fourth bit of a run equals the DC level at every corner, so the stretch does not leak into the next bits. In runs the boost current stays on 23 to 40 ps longer than its toggle. On alternating bits the opposite toggle ends the boost, so the on-time there stays near a UI instead of growing with the stretch. The on-time here is the sensed current of one boost cell above half its peak, and that current is the push minus the pull of the cell. On alternating bits the push of the next bit starts to pull that sum down before the pull has let go, so the current reads shorter than the switch gate, which the lane reads.
+The fourth bit of a run equals the DC level at every corner, so the stretch does not leak into the next bits. In runs the boost current stays on 23 to 40 ps longer than its toggle. On alternating bits the opposite toggle ends the boost, so the on-time there stays near a UI instead of growing with the stretch. The on-time in this table is the sensed current of one boost cell above half its peak (boost_tb now reads half its plateau, see Bench), and that current is the push minus the pull of the cell. On alternating bits the push of the next bit starts to pull that sum down before the pull has let go, so the current reads shorter than the switch gate, which the lane reads.
 
 Before this change (the same runs with the all-rvt bit stages) the boost landed 6.3, 11.5 and 3.7 ps after the data crossing, and full code read 7.47, 6.37 and 8.25 dB. The earlier boost adds 0.12 dB at tt, 0.34 dB at ss and 0.06 dB at ff at full code.
 
@@ -303,6 +305,6 @@ boost_tb and boost_bias_tb were run once at four crossings of the specification'
 - The draws have the same 15 mV sigma whatever the fins. The sources, sinks and replicas are therefore built of unit devices, but the boost switches and their gate drivers are one instance a bit.
 - Every run calibrates on its own tables, so boost_max_db holds only what a calibration cannot see. Seed01 loses 0.65 dB at tt and 0.87 dB at ff against the nominal netlist, and the loss is not traced.
 - The idle bias branch stays on.
-- boost_tb reads the on-time from the sensed current of one cell, which is the push minus the pull, so on alternating bits it ends where the next push starts to rise. The lane reads the bit-4 switch gate.
-- The bit-4 switch gates stay on 60.6 to 69.4 ps at ff in boost_tb, above the 60 ps of the plan, and on alternating bits a pull overlaps the next push of its cell by 4.5 ps at ff and 5.4 ps at tt (doc/notes/boost_pull_hold_ss.md).
+- boost_tb reads the on-time from the sensed current of one cell, which is the push minus the pull, so on alternating bits it ends where the next push starts to rise. The lane reads the bit-4 switch gate. The current level is half the plateau, because at ff with the passives at 1.15 the turn-off kick of the push switch sets a peak above the plateau (doc/notes/boost_on_time_ff.md).
+- The bit-4 switch gates stay on 60.5 to 69.2 ps at ff in boost_tb, above the 60 ps of the plan, and on alternating bits a pull overlaps the next push of its cell by 4.2 ps at ff and 5.0 ps at tt. Three attempts at the ff bound are recorded, and the lane toggles at ff are too wide for any stretch we tried (doc/notes/boost_on_time_ff.md).
 - Each toggle line carries 44 fins of boost-cell inputs, against 8 with the first inverter fronts, which slows the toggle edges in the lane.
