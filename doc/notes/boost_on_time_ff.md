@@ -56,6 +56,23 @@ At the three corners the gates stay on 57.7 to 64.1 ps, at least 56 ps at ss on 
 
 The lane has the same problem. Its toggles at ff are 48 to 50 ps, and from those we expect attempt 3 to hold the gates 64 to 68 ps at ff, over the bound by the 6 to 8 ps that the toggles add, with the alternating bits no longer cut at a UI. We did not keep attempt 3 (commit 5f6c764 restores the cell of commit 4f15ca9). It shows that the ff bound is met in boost_tb only by letting every bit follow its toggle, which the wider toggles of the lane and of the crossings then undo.
 
+## Lane at ss on attempt 3
+
+One `signoff sim signoff/toggletx.toml lane --corner ss --at wirescale=1 -j 1` run on the schematic of commit e249e56 (run build/boost_on/runs/kept/lane_ss), about 21 minutes of wall time. The figures before are those of the ss lane in doc/notes/boost_pull_hold_ss.md, on commit ceef73b, whose bias differs from this one.
+
+| Figure | Before | Attempt 3 |
+|---|---|---|
+| bit_errors | 0 | 0 |
+| eye_height_mv | 137.6 | 143.8 |
+| eye_width_ui | 0.822 | 0.825 |
+| toggle_width_min_ps, max | | 33.9, 41.6 |
+| boost_on_min_ps / boost_on_max_ps | 62.7 / 83.6 | 56.0 (55.97) / 73.8 |
+| pad_transition_ratio_db | 4.56 | 4.68 |
+| model_error_pct | 1.84 | 2.99 |
+| cpu_s (transistor lane) | 693 | 712 |
+
+Every lane row is met, and the eye is open as before. The shortest gate in the lane is 55.97 ps, just under 56 ps, on a 33.9 ps toggle, so attempt 3 would need about 0.1 ps more stretch at ss, which the ff corner of boost_tb (59.9 ps) still leaves room for.
+
 ## Current windows at ff with the passives at 1.15
 
 boost_tb also reads how long the boost current of each pad stays on (boost_on_min_ps, boost_on_max_ps). It took its level at half the peak current, and at ff with the passives at 1.15 the peak is the kick of the push switch turning off (8.1 mA against a plateau of 5.3 to 5.7 mA). The dip after the turn-on falls under that level, so on the cell of commit 4f15ca9 six of the ten windows read 3.4 to 6.0 ps while the gates were on 56.3 to 62.7 ps (run build/boost_on/runs/base_ff115, schematic, with the deck of commit 4f15ca9).
