@@ -22,7 +22,7 @@ Alternating bits are ended by the opposite toggle, through the hold (push_hold_d
 
 ## Attempts
 
-The attempts ran as copies of the boost_tb deck of runs ss and ff with the boost_cell netlist edited, in ngspice without signoff (build/boost_on/design, schematic). Two ff copies of attempt 2b found no operating point, so the ff copies of attempt 3 start from that of run ff, set as .nodeset. Attempt 1 is the lvt pull hold in doc/notes/boost_pull_hold_ss.md, which is the cell of commit 4f15ca9.
+The attempts ran as copies of the boost_tb deck of runs ss and ff with the boost_cell netlist edited, in ngspice without signoff (build/boost_on/design, schematic). Two ff copies of attempt 2b found no operating point, so the ff copies of attempt 3 start from that of run ff, set as .nodeset. Attempt 1 is the lvt pull hold in doc/notes/boost_pull_hold_ss.md, which is the cell of commit 4f15ca9, and its rows come from runs ss and ff.
 
 | Attempt | Change | Corner | Push, runs | Pull, runs | Push, alternating | Pull, alternating | boost_align_ps | boost_gap_min_ps |
 |---|---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Attempt 3 went into the schematic (commit e249e56) and was run through signoff, 
 
 At the three corners the gates stay on 57.7 to 64.1 ps, at least 56 ps at ss on every bit and under 60 ps at ff, the boost lands within 0.94 ps of the data crossing, and full code moves by 0.02 dB at most. The crossings are worse, though. At ff with the passives at 1.15 the gates drop from 56.3 to 50.6 ps. boost_tb picks its toggle stand-in by rscale, so this crossing has the 34 ps toggles of ss with the stretch of ff, and a stretch of 16 to 18 ps at ff cannot make such a run reach 56 ps. A stretch long enough for it (21.4 ps) puts the ff corner over 60 ps, so no cell whose on-time is its toggle plus a stretch meets both. At ss with the passives at 0.85 the toggles are 41 ps, every bit now lasts its toggle plus the stretch of ss, and a pull overlaps the next push of its cell by 6.3 ps. The bit-22 gate windows of the bench then open inside the bit-20 pulse of the same gate, so the gate figures are not read there.
 
-The lane has the same problem. Its toggles at ff are 48 to 50 ps, and from those we expect attempt 3 to hold the gates 64 to 68 ps at ff, over the bound by the 6 to 8 ps that the toggles add, with the alternating bits no longer cut at a UI. We did not keep attempt 3 (commit 5f6c764 restores the cell of commit 4f15ca9). It shows that the ff bound is met in boost_tb only by letting every bit follow its toggle, which the wider toggles of the lane and of the crossings then undo.
+The lane has the same problem. Its toggles at ff are 48 to 50 ps, and from those we expect attempt 3 to hold the gates 64 to 68 ps at ff, over the bound by the 6 to 8 ps that the toggles add, with the alternating bits no longer cut at a UI. We did not keep attempt 3 (commit 5f6c764 restores the cell of commit 4f15ca9). Its 57.7 to 59.9 ps at ff (run build/boost_on/runs/kept/ff) is the best figure of the three attempts, but it is met in boost_tb only by letting every bit follow its toggle, which the wider toggles of the lane and of the crossings then undo.
 
 ## Lane at ss on attempt 3
 
@@ -88,3 +88,9 @@ The level is now half the plateau, and the plateau of a window is the median cur
 | ss, passives 0.85 (ss_p085) | 3.51 to 4.74 | 51.5 / 85.4 |
 
 These runs are on the cell of commit 4f15ca9. The 51.5 ps at ss with the passives at 0.85 is the alternating pull of the N pad, and it is short because the push of the same cell still flows for 4.2 ps when it starts, so the sensed current (push minus pull) rises late. Its gate is on 65.8 ps.
+
+## Open
+
+- The ff bound stays missed on the cell of main (60.5 to 69.2 ps in boost_tb at ff). A cell that meets it in the lane needs an on-time that does not follow the toggle width, or a stretch whose ss/ff ratio is about 2.2.
+- boost_tb takes its toggle stand-in from rscale, so ff with the passives at 1.15 runs with the 34 ps toggles of ss. The lane at that crossing has not been run on the calibrated codes, so we do not know its toggles there.
+- The gate windows of boost_tb for bits 20 to 22 start at fixed times, and a gate pulse longer than about 65 ps on bit 20 leaves bit 22 unread, as at ss with the passives at 0.85 on attempt 3.
