@@ -163,7 +163,10 @@ item stands on the pending list.
        after the toggle through a slow copy of it, and the opposite toggle
        clears the hold, so push and pull hand over on alternating bits.
      - lane prints boost_on_min_ps, boost_on_max_ps, toggle_gap_ps and
-       pad_transition_ratio_db at every corner; boost_tb on-time
+       pad_transition_ratio_db at every corner (62.8 ps or more at every
+       corner and crossing); boost_tb gate and current on-times. The ceiling
+       of about 60 ps at ff is missed (63.3 to 75.8 ps in the ff lane) after
+       three recorded attempts, so boost.on_time stays on the pending list
    * - R8
      - Under override the boost steps run on an uncalibrated replica.
      - breaks override mode
