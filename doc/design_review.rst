@@ -151,7 +151,7 @@ item stands on the pending list.
      - The timing budget could not meet the model's eye-width row.
      - blocks model_eye_width
      - Budget cut to 10 ps at the worst seed.
-     - model bench at ss with seeds: 0.241 UI at the worst seed on the
+     - model bench at ss with seeds: 0.240 UI at the worst seed on the
        committed design, with seeds that spread the pad edges by up to
        about 12 ps before the boost cell's unit sources; the lane's pad edge spread is 0.7 ps at tt and 1.3 ps
        at ss

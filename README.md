@@ -12,7 +12,7 @@ word[15:0] -> ser16to8 (RTL on kit cells) -d[7:0]-> 4 x mux2_latched (ck2)
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread, or from the model built on such simulations where the Source column says so. Nothing analog is laid out yet. The lane figures come from the lane runs of the CI run of commit 25af055 (`bash .ci/run` on a clean clone, `signoff run` whole), with the codes that the RTL's loops found on each corner's own tables and boost code PresetLong (24). The eyes in doc/plots/eye_lane_tt.png and doc/plots/eye_lane_ss.png are of an earlier design (commit 6fd4253) and were not redrawn. The boost figures come from `signoff sim signoff/toggletx.toml boost --corner tt|ss|ff` on commit 4573898, with every run calibrated on its own tables. The block figures come from the block benches named in the Run column (`signoff sim signoff/toggletx.toml NAME --corner ...`), as written up in the documents of doc/.
+Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread, or from the model built on such simulations where the Source column says so. Nothing analog is laid out yet. The lane, boost, zout and model figures come from the CI run of commit 5973f71 (`bash .ci/run` on a clean clone, `signoff run` whole), the lanes with the codes that the RTL's loops found on each corner's own tables and boost code PresetLong (24). The eyes in doc/plots/eye_lane_tt.png and doc/plots/eye_lane_ss.png are of an earlier design (commit 6fd4253) and were not redrawn. The boost bench calibrates every run on its own tables. The block figures come from the block benches named in the Run column (`signoff sim signoff/toggletx.toml NAME --corner ...`), as written up in the documents of doc/.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
@@ -22,22 +22,22 @@ Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-C
 | Bit errors, long channel | 0 at tt, ss and ff | 0 | lane | schematic |
 | Eye height at the receiver, differential | 141 mV at tt, 140 mV at ss, 149 mV at ff | at least 30 mV at ss | lane | schematic |
 | Eye width at the receiver | 0.85 UI at tt, 0.83 UI at ss, 0.87 UI at ff | at least 0.35 UI at ss | lane | schematic |
-| Eye height and width with every wire load doubled | 123.5 mV and 0.71 UI at ss, latency 0.99 ns | at least 30 mV, 0.35 UI, at most 3.5 ns (stretch) | lane, ss, wirescale 2 | schematic |
-| Model against the lane on eye height (model_error_pct) | 1.9% at tt, 1.4% at ss, 1.5% at ff (0.8% at ss with doubled wires) | at most 20% | lane | model on the schematic characterisation against the schematic |
+| Eye height and width with every wire load doubled | 123.7 mV and 0.71 UI at ss, latency 0.99 ns | at least 30 mV, 0.35 UI, at most 3.5 ns (stretch) | lane, ss, wirescale 2 | schematic |
+| Model against the lane on eye height (model_error_pct) | 2.9% at tt, 1.7% at ss, 2.1% at ff (0.7% at ss with doubled wires) | at most 20% | lane | model on the schematic characterisation against the schematic |
 | Latency, word-clock edge to the pad crossing of the word's first bit | 1.02 ns at tt, 0.97 ns at ss, 1.04 ns at ff | at most 3.5 ns at ss (stretch 2.5 ns) | lane | schematic, with ser16to8 on kit cells |
-| Transition bit against the fourth bit of a run of four at the pad, boost code 24 | 4.1 dB at tt, 4.6 dB at ss, 4.1 dB at ff | | lane | schematic |
+| Transition bit against the fourth bit of a run of four at the pad, boost code 24 | 4.2 dB at tt, 4.7 dB at ss, 4.1 dB at ff | | lane | schematic |
 | Boost switch on-time of the largest bit, shortest to longest | 63.6 to 78.9 ps at tt, 62.8 to 83.6 ps at ss, 63.3 to 75.8 ps at ff (51.8 to 87.8 ps at ss with doubled wires) | at least 56 ps, under about 60 ps at ff (plan) | lane | schematic |
 | Toggle width, shortest to longest | 43.5 to 46.9 ps at tt, 33.6 to 41.5 ps at ss, 48.0 to 49.7 ps at ff | | lane | schematic |
 | Gap from one toggle's end to the other's start (negative is an overlap) | 15.1 ps at tt, 20.6 ps at ss, 12.4 ps at ff | positive | lane | schematic |
-| Spread of the four phases' pad crossings from the UI grid | 0.7 ps at tt, 1.3 ps at ss, 0.6 ps at ff | | lane | schematic, nominal devices |
+| Spread of the four phases' pad crossings from the UI grid | 0.7 ps at tt, 1.3 ps at ss, 0.7 ps at ff | | lane | schematic, nominal devices |
 | Worst setup / hold of the 8:4 to RZ handoff | 34.3 / 20.8 ps at tt, 22.4 / 27.5 ps at ss, 41.1 / 16.6 ps at ff | | lane | schematic |
 | S_P to S_N crossing skew, worst | -1.2 ps at tt, -1.6 ps at ss, 1.0 ps at ff | 3 ps budget | lane | schematic |
 | S_P to S_N crossing skew in the toggle bench (row latch_crossing_skew) | 0.11 ps at tt, 0.37 ps at ss, 0.32 ps at ff | at most 3 ps | toggle_gen_tb | schematic |
 | Largest excursion of the RZ rail that must stay low | 3.9 mV at tt, 3.5 mV at ss, 4.2 mV at ff | | lane | schematic |
 | Output impedance at the sweep's codes | 50.0 / 50.1 ohm at tt (83/81) | 45 to 55 ohm after calibration | driver_tb | schematic, codes set by hand |
-| Output impedance after calibration, 10 mismatch seeds, both pads and states | 49.01 to 51.11 ohm at tt, 48.52 to 50.50 at tt -1%, 49.09 to 51.12 at tt +1%, 48.72 to 51.02 at ss, 48.25 to 50.49 at ss -1%, 49.21 to 51.55 at ss +1%, 48.60 to 50.45 at ff, 48.03 to 50.25 at ff -1%, 49.29 to 51.19 at ff +1% (rextdev); all 90 seed runs reached ready | 45 to 55 ohm | zout, CI run of commit 25af055 (doc/zout.md) | schematic, codes from the RTL on each seed's transistor tables |
+| Output impedance after calibration, 10 mismatch seeds, both pads and states | 49.01 to 51.11 ohm at tt, 48.52 to 50.50 at tt -1%, 49.09 to 51.12 at tt +1%, 48.72 to 51.02 at ss, 48.25 to 50.49 at ss -1%, 49.21 to 51.55 at ss +1%, 48.60 to 50.45 at ff, 48.03 to 50.25 at ff -1%, 49.29 to 51.19 at ff +1% (rextdev); all 90 seed runs reached ready | 45 to 55 ohm | zout, CI run of commit 5973f71 (doc/zout.md) | schematic, codes from the RTL on each seed's transistor tables |
 | Pre-emphasis at boost code 0, worst of nominal and 3 seeds | -0.14 dB at tt, -0.15 dB at ss, -0.16 dB at ff | -0.25 to 0.25 dB | boost | schematic, each run on the logic's codes from its own tables |
-| Pre-emphasis at code 31, worst of nominal and 3 seeds | 5.90 dB at tt, 6.28 dB at ss, 5.67 dB at ff, all on seed01 (nominal 6.55, 6.79, 6.54 dB) | at least 6 dB | boost | schematic, each run on the logic's codes from its own tables |
+| Pre-emphasis at code 31, worst of nominal and 3 seeds | 5.91 dB at tt, 6.29 dB at ss, 5.67 dB at ff, all on seed01 (nominal 6.55, 6.79, 6.54 dB) | at least 6 dB | boost | schematic, each run on the logic's codes from its own tables |
 | Monotonic boost steps, fewest (longest ladder of rising codes) | 18 at tt, 20 at ss, 17 at ff | at least 8 | boost | schematic |
 | Largest boost step along that ladder | 0.72 dB at tt, 0.67 dB at ss, 0.75 dB at ff | at most 1.0 dB | boost | schematic |
 | Pre-emphasis at full code, bcal 15/13 | 7.62 dB at tt, 6.76 dB at ss, 8.32 dB at ff, with the bcal DAC before its 9k unit | | boost_tb | schematic, toggles as narrow as the lane's |
@@ -48,10 +48,10 @@ Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-C
 | Reference taps | within 0.40 mV of 0.18, 0.5 and 0.82 of VDD at tt, ss, ff and the four crossings | | ref_divider_tb | schematic |
 | Logic bench: tests, failures, unreachable replicas flagged, unknown outputs after reset | 22, 0, 5, 0 | at least 8, 0, at least 1, 0 | logic | RTL in Icarus and cocotb on the calibration cells' tables |
 | Short-channel eye width at 1e-12 at its best boost code, worst of 8 seeds | 0.618 UI at ss (code 0, seed04) | at least 0.22 UI | model, ss | model on the schematic characterisation |
-| Long-channel eye width at 1e-12 at its best boost code, worst of 8 seeds | 0.241 UI at ss (code 24, seed04) | at least 0.22 UI | model, ss | model on the schematic characterisation |
+| Long-channel eye width at 1e-12 at its best boost code, worst of 8 seeds | 0.240 UI at ss (code 24, seed04) | at least 0.22 UI | model, ss | model on the schematic characterisation |
 | Long-channel PRBS eye height over the lane's 128 bits, boost code 0 / 8 / 16 / 24 / 31 | 6.9 / 59.7 / 107.2 / 132.3 / 143.3 mV at ss (bcal 14/13 from the logic) | | model, ss | model on the schematic characterisation |
 
-The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The 1e-12 widths and jitter and noise figures at ss come from the model bench of the CI run of commit 25af055 (`signoff run`, 3,313 CPU s), with the codes that the RTL found on the corner's own tables (pcode/ncode 101/95, bcal 20/20). The long channel opens at 1e-12 at code 24 with 0.241 UI at the worst of the eight mismatch seeds (seed04), 0.021 UI above its row, because the seeds spread the four phases' pad edges by up to about 12 ps against the 10 ps budget, as measured before the boost cell's unit sources (doc/notes/model_eye_width_seeds.md). The PRBS eye heights by boost code come from the model bench run before the calibration cells were resized (pcode/ncode 99/96, bcal 14/13). The lane runs on the codes that the RTL's loops find on the corner's calibration tables, with PresetLong as its boost code, and compares its eye with the model's PRBS eye over the same bits. Every deck, the lane included, starts the boost bias nodes at their operating point, because from power-up their decoupling charges over several ns at ss (doc/notes/model_lane_gap.md). Every block bench was also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff), and so was the calibrated lane on commit 4f15ca9, which carried its 128 bits without error at each with eyes of 133.2 to 147.3 mV and 0.824 to 0.865 UI. The comparator was resized after its trim step fell short at ss and 0 C, and the reference divider after its peak taps moved with the passives. Every block and the calibrated lane work at every crossing, and the only figure left open there is the overlap of a pull with the next push, listed under boost.on_time on the pending list (doc/crossed_corners.md).
+The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The 1e-12 widths and jitter and noise figures at ss come from the model bench of the CI run of commit 5973f71 (`signoff run`, 3,514 CPU s), with the codes that the RTL found on the corner's own tables (pcode/ncode 101/95, bcal 20/20). The long channel opens at 1e-12 at code 24 with 0.240 UI at the worst of the eight mismatch seeds (seed04), 0.020 UI above its row, because the seeds spread the four phases' pad edges by up to about 12 ps against the 10 ps budget, as measured before the boost cell's unit sources (doc/notes/model_eye_width_seeds.md). The PRBS eye heights by boost code come from the model bench run before the calibration cells were resized (pcode/ncode 99/96, bcal 14/13). The lane runs on the codes that the RTL's loops find on the corner's calibration tables, with PresetLong as its boost code, and compares its eye with the model's PRBS eye over the same bits. Every deck, the lane included, starts the boost bias nodes at their operating point, because from power-up their decoupling charges over several ns at ss (doc/notes/model_lane_gap.md). Every block bench was also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff), and so was the calibrated lane on commit 4f15ca9, which carried its 128 bits without error at each with eyes of 133.2 to 147.3 mV and 0.824 to 0.865 UI. The comparator was resized after its trim step fell short at ss and 0 C, and the reference divider after its peak taps moved with the passives. Every block and the calibrated lane work at every crossing, and the only figure left open there is the overlap of a pull with the next push, listed under boost.on_time on the pending list (doc/crossed_corners.md).
 
 ## Ports of the analog top
 
@@ -91,7 +91,7 @@ The lane finds its own codes. It writes the corner's calibration tables from tra
 | ss | 101, 95 | 20, 20 | 24 |
 | ff | 72, 69 | 9, 9 | 24 |
 
-These are the codes of the lane runs in the CI run of commit 25af055. swing is fixed at 4/7 in the driver. PresetLong is 24 and PresetShort is 0, from the preset sweep on the boost cell of unit sources (doc/model.md): code 24 gives the widest long-channel eye at 1e-12 at the worst of the eight seeds, and code 0 the widest short-channel one.
+These are the codes of the lane runs in the CI run of commit 5973f71. swing is fixed at 4/7 in the driver. PresetLong is 24 and PresetShort is 0, from the preset sweep on the boost cell of unit sources (doc/model.md): code 24 gives the widest long-channel eye at 1e-12 at the worst of the eight seeds, and code 0 the widest short-channel one.
 
 ## Tools the project needs
 
@@ -120,17 +120,19 @@ The pending list (signoff/pending, printed at the end of every CI run) holds eve
 
 The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock, runs on KLU, leaves out the calibration level, which is idle with cal_en low (it runs tx_datapath), and takes its bench clocks from smooth sources that set no breakpoints. Started together with the first lane at tt on one machine it took 606 against 1,097 CPU s (0.55), or 3.02 against 4.35 CPU s a simulated bit (0.69), and in a second pair 719 against 1,265 CPU s (0.57, or 0.72 a bit), short of the one half aimed for (doc/notes/lane_cost.md).
 
-CPU seconds of each bench in the CI run of commit 25af055 (`bash .ci/run` on a clean clone with an empty HOME, on an 8-core machine), against its limit in the configuration:
+CPU seconds of each bench in the CI run of commit 5973f71 (`bash .ci/run` on a clean clone with an empty HOME, on an 8-core machine), against its limit in the configuration:
 
 | Bench | CPU s a run | Limit (minutes) |
 |---|---|---|
-| lane, transistor part | 668 to 755 (tt, ss, ff, ss with doubled wires) | 60 |
-| lane, tables and pulse deck for the model | 497 to 527 | (same run) |
-| model, ss | 3,313 | 140 |
-| boost, every run on its own tables | 1,619 to 1,809 a corner | 65 |
-| zout, nine runs | 342 to 448 | 16 |
+| lane, transistor part | 600 (ss with doubled wires) to 840 (ff) | 60 |
+| lane, tables and pulse deck for the model | 494 to 573 | (same run) |
+| model, ss | 3,514 | 140 |
+| boost, every run on its own tables | 1,596 to 1,801 a corner | 65 |
+| zout, nine runs | 410 to 567 | 20 |
+| toggle_gen_tb (row latch_crossing_skew) | 58 to 64 | |
+| logic | 18 s of wall time | 5 |
 
-The limits are at least twice the slowest run measured. The boost bench runs its four calibrations one at a time and took 32 minutes of wall time at ff outside CI. In that CI run the spec group of `signoff run` took 2,955 s and ended OPEN on the rows of the pending list only. Its machine was shut down while the faults group ran, so that run gives no whole CI time and no fault verdict.
+The limits are at least twice the slowest run measured. The zout limit was 16 minutes in that run and was raised to 20 after its slowest run took 9.5 minutes there. The boost bench runs its four calibrations one at a time and took 32 minutes of wall time at ff outside CI. A fault runs its row in a copy of the project, and the model fault reruns the model bench at ss, which took 44 minutes in `signoff run --only faults` beside other work, against the 60 minutes that signoff gives a fault run by default. The configuration therefore sets patience to 2, which doubles every time-out. CI_WALL_SENTENCE
 
 ## Layout of the repository
 

@@ -274,13 +274,13 @@ The model is linear. Its pulses are the best linear fit over random data, and th
 
 ## On the committed design
 
-The model bench ran again in the CI run of commit 25af055 (`bash .ci/run` on a clean clone, `signoff run` whole), on the boost cell of unit sources with its lvt pull hold, the replicas of unit devices and the 9k bcal DAC. Its codes from the RTL are pcode/ncode 101/95 and bcal 20/20 at ss.
+The model bench ran again in the CI run of commit 5973f71 (`bash .ci/run` on a clean clone, `signoff run` whole), on the boost cell of unit sources with its lvt pull hold, the replicas of unit devices, the 9k bcal DAC and the idle bias branch powered down. Its codes from the RTL are pcode/ncode 101/95 and bcal 20/20 at ss.
 
 | Figure | Value | Row |
 |---|---|---|
-| eye_width_1e12_ui, long channel, worst seed | 0.241 UI at code 24 (seed04 worst) | at least 0.22 UI |
+| eye_width_1e12_ui, long channel, worst seed | 0.240 UI at code 24 (seed04 worst) | at least 0.22 UI |
 | short_eye_width_1e12_ui, worst seed | 0.618 UI at code 0 (seed04 worst) | at least 0.22 UI |
-| model_eye_height_mv, long channel | 141.7 mV | |
-| CPU | 3,313 s | |
+| model_eye_height_mv, long channel | 142.8 mV | |
+| CPU | 3,514 s | |
 
-The row model_eye_width is met by 0.021 UI. On commit f207b5a, before the unit sources and the pull hold, the same bench read 0.227 UI at code 31, in the CI run of commit 7b639ee (2,977 CPU s) and in `make presets` (3,527 CPU s). The phase spread at the worst seed remains the item to fix (doc/notes/model_eye_width_seeds.md).
+The row model_eye_width is met by 0.020 UI. The CI run of commit 25af055, before the idle branch was powered down, read 0.241 UI in 3,313 CPU s. On commit f207b5a, before the unit sources and the pull hold, the same bench read 0.227 UI at code 31, in the CI run of commit 7b639ee (2,977 CPU s) and in `make presets` (3,527 CPU s). The phase spread at the worst seed remains the item to fix (doc/notes/model_eye_width_seeds.md).
