@@ -103,17 +103,21 @@ xdiv vdd 0 vdd tap_high tap_mid tap_low ref_divider
 .meas tran supply_live_ua find par('-1e6*i(vddbias)') at=23.9n
 .meas tran supply_cal_ua find par('-1e6*i(vddbias)') at=39.9n
 
+* branch current through its base and DAC resistors, which carry all of it at DC
+.func push_branch_ua(vp, d0, d1, d2, d3, d4) {1e6*(vp/6.0k+(vp-d0)/9k+(vp-d1)/4.5k+(vp-d2)/2.25k+(vp-d3)/1.125k+(vp-d4)/0.5625k)/rscale}
+.func pull_branch_ua(vn, d0, d1, d2, d3, d4) {1e6*((vdd-vn)/10k+(d0-vn)/9k+(d1-vn)/4.5k+(d2-vn)/2.25k+(d3-vn)/1.125k+(d4-vn)/0.5625k)/rscale}
+
 * idle branch through its resistors, which carry all of its current at DC: b powered before
 * the swap, a with cal_en low, a powered again
-.meas tran idle_push_on_ua find par('1e6*(v(xbias.vp_b)/6.0k+(v(xbias.vp_b)-v(xbias.dacp0_b))/9k+(v(xbias.vp_b)-v(xbias.dacp1_b))/4.5k+(v(xbias.vp_b)-v(xbias.dacp2_b))/2.25k+(v(xbias.vp_b)-v(xbias.dacp3_b))/1.125k+(v(xbias.vp_b)-v(xbias.dacp4_b))/0.5625k)/rscale') at=1.9n
-.meas tran idle_pull_on_ua find par('1e6*((v(vdd_bias)-v(xbias.vn_b))/10k+(v(xbias.dacn0_b)-v(xbias.vn_b))/9k+(v(xbias.dacn1_b)-v(xbias.vn_b))/4.5k+(v(xbias.dacn2_b)-v(xbias.vn_b))/2.25k+(v(xbias.dacn3_b)-v(xbias.vn_b))/1.125k+(v(xbias.dacn4_b)-v(xbias.vn_b))/0.5625k)/rscale') at=1.9n
-.meas tran idle_push_off_ua find par('1e6*(v(xbias.vp_a)/6.0k+(v(xbias.vp_a)-v(xbias.dacp0_a))/9k+(v(xbias.vp_a)-v(xbias.dacp1_a))/4.5k+(v(xbias.vp_a)-v(xbias.dacp2_a))/2.25k+(v(xbias.vp_a)-v(xbias.dacp3_a))/1.125k+(v(xbias.vp_a)-v(xbias.dacp4_a))/0.5625k)/rscale') at=23.9n
-.meas tran idle_pull_off_ua find par('1e6*((v(vdd_bias)-v(xbias.vn_a))/10k+(v(xbias.dacn0_a)-v(xbias.vn_a))/9k+(v(xbias.dacn1_a)-v(xbias.vn_a))/4.5k+(v(xbias.dacn2_a)-v(xbias.vn_a))/2.25k+(v(xbias.dacn3_a)-v(xbias.vn_a))/1.125k+(v(xbias.dacn4_a)-v(xbias.vn_a))/0.5625k)/rscale') at=23.9n
-.meas tran idle_push_again_ua find par('1e6*(v(xbias.vp_a)/6.0k+(v(xbias.vp_a)-v(xbias.dacp0_a))/9k+(v(xbias.vp_a)-v(xbias.dacp1_a))/4.5k+(v(xbias.vp_a)-v(xbias.dacp2_a))/2.25k+(v(xbias.vp_a)-v(xbias.dacp3_a))/1.125k+(v(xbias.vp_a)-v(xbias.dacp4_a))/0.5625k)/rscale') at=39.9n
-.meas tran idle_pull_again_ua find par('1e6*((v(vdd_bias)-v(xbias.vn_a))/10k+(v(xbias.dacn0_a)-v(xbias.vn_a))/9k+(v(xbias.dacn1_a)-v(xbias.vn_a))/4.5k+(v(xbias.dacn2_a)-v(xbias.vn_a))/2.25k+(v(xbias.dacn3_a)-v(xbias.vn_a))/1.125k+(v(xbias.dacn4_a)-v(xbias.vn_a))/0.5625k)/rscale') at=39.9n
+.meas tran idle_push_on_ua find par('push_branch_ua(v(xbias.vp_b),v(xbias.dacp0_b),v(xbias.dacp1_b),v(xbias.dacp2_b),v(xbias.dacp3_b),v(xbias.dacp4_b))') at=1.9n
+.meas tran idle_pull_on_ua find par('pull_branch_ua(v(xbias.vn_b),v(xbias.dacn0_b),v(xbias.dacn1_b),v(xbias.dacn2_b),v(xbias.dacn3_b),v(xbias.dacn4_b))') at=1.9n
+.meas tran idle_push_off_ua find par('push_branch_ua(v(xbias.vp_a),v(xbias.dacp0_a),v(xbias.dacp1_a),v(xbias.dacp2_a),v(xbias.dacp3_a),v(xbias.dacp4_a))') at=23.9n
+.meas tran idle_pull_off_ua find par('pull_branch_ua(v(xbias.vn_a),v(xbias.dacn0_a),v(xbias.dacn1_a),v(xbias.dacn2_a),v(xbias.dacn3_a),v(xbias.dacn4_a))') at=23.9n
+.meas tran idle_push_again_ua find par('push_branch_ua(v(xbias.vp_a),v(xbias.dacp0_a),v(xbias.dacp1_a),v(xbias.dacp2_a),v(xbias.dacp3_a),v(xbias.dacp4_a))') at=39.9n
+.meas tran idle_pull_again_ua find par('pull_branch_ua(v(xbias.vn_a),v(xbias.dacn0_a),v(xbias.dacn1_a),v(xbias.dacn2_a),v(xbias.dacn3_a),v(xbias.dacn4_a))') at=39.9n
 * live branch b after the swap, as an idle branch draws once both hold the live codes
-.meas tran live_push_ua find par('1e6*(v(xbias.vp_b)/6.0k+(v(xbias.vp_b)-v(xbias.dacp0_b))/9k+(v(xbias.vp_b)-v(xbias.dacp1_b))/4.5k+(v(xbias.vp_b)-v(xbias.dacp2_b))/2.25k+(v(xbias.vp_b)-v(xbias.dacp3_b))/1.125k+(v(xbias.vp_b)-v(xbias.dacp4_b))/0.5625k)/rscale') at=23.9n
-.meas tran live_pull_ua find par('1e6*((v(vdd_bias)-v(xbias.vn_b))/10k+(v(xbias.dacn0_b)-v(xbias.vn_b))/9k+(v(xbias.dacn1_b)-v(xbias.vn_b))/4.5k+(v(xbias.dacn2_b)-v(xbias.vn_b))/2.25k+(v(xbias.dacn3_b)-v(xbias.vn_b))/1.125k+(v(xbias.dacn4_b)-v(xbias.vn_b))/0.5625k)/rscale') at=23.9n
+.meas tran live_push_ua find par('push_branch_ua(v(xbias.vp_b),v(xbias.dacp0_b),v(xbias.dacp1_b),v(xbias.dacp2_b),v(xbias.dacp3_b),v(xbias.dacp4_b))') at=23.9n
+.meas tran live_pull_ua find par('pull_branch_ua(v(xbias.vn_b),v(xbias.dacn0_b),v(xbias.dacn1_b),v(xbias.dacn2_b),v(xbias.dacn3_b),v(xbias.dacn4_b))') at=23.9n
 .meas tran idle_on_ua param='idle_push_on_ua+idle_pull_on_ua'
 .meas tran idle_off_ua param='idle_push_off_ua+idle_pull_off_ua'
 
