@@ -313,7 +313,6 @@ boost_tb and boost_bias_tb were run once at four crossings of the specification'
 
 - The draws have the same 15 mV sigma whatever the fins. The sources, sinks and replicas are therefore built of unit devices, but the boost switches and their gate drivers are one instance a bit.
 - Every run calibrates on its own tables, so boost_max_db holds only what a calibration cannot see. Seed01 loses 0.65 dB at tt and 0.87 dB at ff against the nominal netlist, and the loss is not traced.
-- The idle bias branch stays on.
 - boost_tb reads the on-time from the sensed current of one cell, which is the push minus the pull, so on alternating bits it ends where the next push starts to rise. The lane reads the bit-4 switch gate. The current level is half the plateau, because at ff with the passives at 1.15 the turn-off kick of the push switch sets a peak above the plateau (doc/notes/boost_on_time_ff.md).
 - The bit-4 switch gates stay on 60.5 to 69.2 ps at ff in boost_tb, above the 60 ps of the plan, and on alternating bits a pull overlaps the next push of its cell by 4.2 ps at ff and 5.0 ps at tt. Three attempts at the ff bound are recorded, and the lane toggles at ff are too wide for any stretch we tried (doc/notes/boost_on_time_ff.md).
 - Each toggle line carries 44 fins of boost-cell inputs, against 8 with the first inverter fronts, which slows the toggle edges in the lane.

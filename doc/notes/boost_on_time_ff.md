@@ -92,5 +92,5 @@ These runs are on the cell of commit 4f15ca9. The 51.5 ps at ss with the passive
 ## Open
 
 - The ff bound stays missed on the cell of main (60.5 to 69.2 ps in boost_tb at ff). A cell that meets it in the lane needs an on-time that does not follow the toggle width, or a stretch whose ss/ff ratio is about 2.2.
-- boost_tb takes its toggle stand-in from rscale, so ff with the passives at 1.15 runs with the 34 ps toggles of ss. The lane at that crossing has not been run on the calibrated codes, so we do not know its toggles there.
+- boost_tb takes its toggle stand-in from rscale, so ff with the passives at 1.15 runs with the 34 ps toggles of ss. The calibrated lane at that crossing has toggles of 47.3 to 49.2 ps and gates on 63.6 to 76.3 ps (Serialiser blocks at crossed corners, section Calibrated lane), so the 34 ps stand-in is much narrower than the lane's toggles there.
 - The gate windows of boost_tb for bits 20 to 22 start at fixed times, and a gate pulse longer than about 65 ps on bit 20 leaves bit 22 unread, as at ss with the passives at 0.85 on attempt 3.
