@@ -132,7 +132,7 @@ CPU seconds of each bench in the CI run of commit 5973f71 (`bash .ci/run` on a c
 | toggle_gen_tb (row latch_crossing_skew) | 58 to 64 | |
 | logic | 18 s of wall time | 5 |
 
-The limits are at least twice the slowest run measured. The zout limit was 16 minutes in that run and was raised to 20 after its slowest run took 9.5 minutes there. The boost bench runs its four calibrations one at a time and took 32 minutes of wall time at ff outside CI. A fault runs its row in a copy of the project, and the model fault reruns the model bench at ss, which took 44 minutes in `signoff run --only faults` beside other work, against the 60 minutes that signoff gives a fault run by default. The configuration therefore sets patience to 2, which doubles every time-out. The CI run of commit 5973f71 (`bash .ci/run` on a clean clone with an empty HOME, on an 8-core machine) passed in 6,696 s of wall time (1 h 52 min). Its `signoff run` spec group took 3,303 s and ended OPEN on the rows of the pending list only, and its faults group caught all three faults in 3,060 s, the model fault's run taking about 50 minutes. The commits after it raise the zout limit and change documents only, and no whole CI run of them was made.
+The limits are at least twice the slowest run measured. The zout limit was 16 minutes in that run and was raised to 20 after its slowest run took 9.5 minutes there. The boost bench runs its four calibrations one at a time and took 32 minutes of wall time at ff outside CI. A fault runs its row in a copy of the project, and the model fault reruns the model bench at ss, which took 44 minutes in `signoff run --only faults` beside other work, against the 60 minutes that signoff gives a fault run by default. The configuration therefore sets patience to 2, which doubles every time-out. The CI run of commit 5973f71 (`bash .ci/run` on a clean clone with an empty HOME, on an 8-core machine) passed in 6,696 s of wall time (1 h 52 min). Its `signoff run` spec group took 3,303 s and ended OPEN on the rows of the pending list only, and its faults group caught all three faults in 3,060 s, the model fault's run taking about 50 minutes. The commits after it raise the zout limit, write boost_bias_tb's branch current once (a deck no CI row reads, with the same figures at tt) and change documents. `make test` passed on a clean clone of them, and no whole CI run of them was made.
 
 ## Layout of the repository
 
