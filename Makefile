@@ -13,7 +13,7 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc \
 
 CONFIG := signoff/toggletx.toml
 
-.PHONY: all build cells test lane logic presets check clean
+.PHONY: all build cells test lane logic presets margins check clean
 
 all: build
 
@@ -44,6 +44,19 @@ presets: build
 	rm -rf $(PRESET_RUN)
 	signoff sim $(CONFIG) model --corner ss --out $(PRESET_RUN)
 	$(PYTHON) model/preset_sweep.py $(PRESET_RUN)/spec/model/ss/model_ss.json --package rtl/tx_presets_pkg.sv
+
+# Lane at ss against the wire-load scale, four runs side by side. Not part of CI: about 25
+# minutes on 8 cores. A run that fails stays in the table as failed.
+MARGIN_RUN := build/margins
+MARGIN_SCALES := 1 1.5 2 3
+margins: build
+	rm -rf $(MARGIN_RUN)
+	for scale in $(MARGIN_SCALES); do \
+	  signoff sim $(CONFIG) lane --corner ss --at wirescale=$$scale -j 1 --out $(MARGIN_RUN)/$$scale \
+	    > $(MARGIN_RUN).$$scale.log 2>&1 & \
+	done; wait
+	$(PYTHON) benches/margin_scan.py $(addprefix $(MARGIN_RUN)/,$(MARGIN_SCALES)) \
+	  --table doc/margin_scan.md --plot doc/plots/margin_scan.png
 
 # tx_digital: cocotb cases, generic synthesis and the Icarus reset test
 logic:

@@ -47,8 +47,8 @@ TOGGLE_EDGE_PS = 15.0
 CROSSING_WINDOW_PS = (20.0, 160.0)
 # the lane's step ceiling, within 0.011 dB of a 1 ps ceiling at tt
 MAX_STEP_PS = 2.0
-# runs at once, each with one ngspice at a time, unless BOOST_WORKERS asks for more
-WORKERS = 1
+# runs at once, each with one ngspice at a time: half the cores, unless BOOST_WORKERS says
+WORKERS = max(1, min(4, len(os.sched_getaffinity(0)) // 2))
 CODE_WIDTHS = (("pcode", 7), ("ncode", 7), ("bcal_p", 5), ("bcal_n", 5))
 
 

@@ -24,7 +24,7 @@ LEVELS = ("mid", "high", "low")
 # The replica is read at code 0 and at each single group, 400 ps a code, and the other codes
 # are built from those by adding group currents (see codes_deck).
 GROUP_WINDOW_PS = 400
-BCAL_WINDOW_NS = 10
+BCAL_WINDOW_NS = 4
 
 
 class TablesError(RuntimeError):
@@ -191,8 +191,11 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
     The push copy runs step 4 and the pull copy step 6, both at the calibrated codes, each with
     rext on its pin as in the chip. One boost_bias takes the code under search on both sides of
     the branch that is not live (b, with bias_swap low), whose outputs bias the replicas.
-    A code is held for BCAL_WINDOW_NS, well past the settling of the search branch (1 pF on its
-    node, 0.5 pF on rep_veqp). Operating points needed gmin stepping and cost more.
+    A code is held for BCAL_WINDOW_NS while the search branch settles (1 pF on its node, 0.5 pF
+    on rep_veqp). Operating points needed gmin stepping and cost more. Each code starts from the settled node of the one before, so the slow first step (code 0 to 1,
+    time constant about 1.3 ns at ss) decides the window. Against 10 ns windows and a 50 ps step
+    ceiling, 4 ns and 200 ps read the nodes to 0.43 mV at code 1 and 0.04 mV from code 4 on at ss,
+    and to 0.05 mV at tt and ff, for a third of the CPU time.
     """
     pbits = " ".join("vdd" if pcode >> k & 1 else "0" for k in range(7))
     nbits = " ".join("vdd" if ncode >> k & 1 else "0" for k in range(7))
@@ -212,7 +215,7 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
               "xdiv vdd 0 vdd tap_high tap_mid tap_low ref_divider",
               "xbias vdd 0 0 0 0 0 0 0 0 0 0 0 veqp_live veqn_live c0 c1 c2 c3 c4 c0 c1 c2 c3 c4 0",
               "+ veqp veqn vdd boost_bias",
-              f".tran 1p {32 * window}n 0 50p"]
+              f".tran 1p {32 * window}n 0 200p"]
     for code in range(32):
         at = (code + 1) * window * 1000 - 1
         lines.append(f".meas tran push{code} find v(node_push) at={at:g}p")

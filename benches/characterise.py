@@ -28,7 +28,10 @@ BOOST_CODES = (0, 8, 16, 24, 31)
 PHASE_SEEDS = tuple(mismatch.SEEDS[:8])
 PHASE_SEED_CORNERS = ("ss",)
 PHASE_BITS = 48
-WORKERS = 2
+# Slice decks at once: every seed deck side by side where the machine has the cores, two on a
+# two-core machine. signoff counts the model bench as one job, so on a busy machine its decks
+# share the cores with the other benches.
+WORKERS = max(2, min(len(PHASE_SEEDS) + 1, len(os.sched_getaffinity(0))))
 
 # levels above the leaf cells, in the order they are written into a slice deck
 SLICE_LEVELS = ("spice/serializer.sp", "spice/driver.sp", "spice/tx_datapath.sp", "spice/calibration.sp",

@@ -7,6 +7,7 @@ import resource
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -220,17 +221,18 @@ def build_deck(env, settings, sent, word_times, t_stop):
 def run_ngspice(folder, deck):
     measure.write_spiceinit(folder)
     (folder / "lane.sp").write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    # the deck's own user time, as the pulse deck runs beside it
     with open(folder / "lane.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
     text = (folder / "lane.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or "lane_transient_done" not in text or errors:
+    if code != 0 or "lane_transient_done" not in text or errors:
         tail = "\n".join(text.splitlines()[-15:])
-        raise MeasureError(f"ngspice did not finish the lane (exit {result.returncode}):\n{tail}")
-    return cpu
+        raise MeasureError(f"ngspice did not finish the lane (exit {code}):\n{tail}")
+    return usage.ru_utime
 
 
 def eye_plot(path, time, diff, t_first, corner, result):
@@ -369,13 +371,16 @@ def main():
     deck = with_initial_bias(build_deck(env, settings, sent, word_times, t_stop),
                              characterise.initial_bias(bias, "xtx", vdd))
 
-    # one ngspice at a time, so that a lane and another bench can share two cores
-    cpu = run_ngspice(folder, deck)
-    try:
-        params, _, _, residuals = characterise.nominal_parameters(model_env, tables, driver_codes,
-                                                                  (codes["boost"],), model_folder, None, bias)
-    except model_errors as error:
-        raise MeasureError(f"model: {error}") from None
+    # the lane deck and the model's pulse deck side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lane_run = pool.submit(run_ngspice, folder, deck)
+        model_run = pool.submit(characterise.nominal_parameters, model_env, tables, driver_codes,
+                                (codes["boost"],), model_folder, None, bias)
+        cpu = lane_run.result()
+        try:
+            params, _, _, residuals = model_run.result()
+        except model_errors as error:
+            raise MeasureError(f"model: {error}") from None
 
     data = measure.read_wrdata(folder / "lane.txt", ["time"] + list(PROBES.values()))
     time = data["time"]

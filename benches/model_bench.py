@@ -18,7 +18,7 @@ def main():
     env = characterise.environment()
     folder = Path(env["SIGNOFF_DIR"]).resolve()
     params, codes, _ = characterise.characterise(env, folder=folder)
-    figures = link.model_figures(params)
+    figures = link.model_figures(params, workers=characterise.WORKERS)
     missing = [name for name in FIGURES if isinstance(figures.get(name), bool)
                or not isinstance(figures.get(name), (int, float)) or not math.isfinite(figures[name])]
     if missing:

@@ -5,6 +5,7 @@ import json
 import math
 import sys
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -578,16 +579,35 @@ def channel_eye(params, channel, boost_code, target=TARGET_BER, **options):
             "lowest_ber": float(eye["ber"].min())}
 
 
-def best_boost_code(params, channel, target=TARGET_BER, **options):
-    """Boost code with the widest worst-seed eye at target.
+def widest(eyes):
+    """Boost code of the widest worst-seed eye among {code: channel_eye}.
 
     Codes of equal width, closed ones above all, go to the one with the lowest
-    BER at its best sampling point, and then to the lower code. Returns the
-    code and every code's width.
+    BER at its best sampling point, and then to the lower code.
     """
+    return max(eyes, key=lambda code: (eyes[code]["width_ui"], -eyes[code]["lowest_ber"], -code))
+
+
+def best_boost_code(params, channel, target=TARGET_BER, **options):
+    """Boost code with the widest worst-seed eye at target, and every code's width."""
     eyes = {code: channel_eye(params, channel, code, target, **options) for code in sorted(params["pulses"])}
-    best = max(eyes, key=lambda code: (eyes[code]["width_ui"], -eyes[code]["lowest_ber"], -code))
-    return best, {code: eye["width_ui"] for code, eye in eyes.items()}
+    return widest(eyes), {code: eye["width_ui"] for code, eye in eyes.items()}
+
+
+def channel_eye_job(job):
+    return channel_eye(*job)
+
+
+def channel_eyes(params, pairs, target=TARGET_BER, workers=1):
+    """channel_eye of each (channel, boost code) pair, in that many processes at once."""
+    pairs = list(pairs)
+    jobs = [(params, channel, code, target) for channel, code in pairs]
+    if workers > 1 and len(jobs) > 1:
+        with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+            eyes = list(pool.map(channel_eye_job, jobs))
+    else:
+        eyes = [channel_eye_job(job) for job in jobs]
+    return dict(zip(pairs, eyes))
 
 
 def lane_eye(params, channel, boost_code):
@@ -596,14 +616,23 @@ def lane_eye(params, channel, boost_code):
     return prbs_eye(time, pulse)
 
 
-def model_figures(params, boost_long=None, boost_short=None, target=TARGET_BER):
-    """Figures of the model bench: 1e-12 widths of both channels and what the eye assumed."""
-    if boost_long is None:
-        boost_long, _ = best_boost_code(params, "long", target)
-    if boost_short is None:
-        boost_short, _ = best_boost_code(params, "short", target)
-    long = channel_eye(params, "long", boost_long, target)
-    short = channel_eye(params, "short", boost_short, target)
+def model_figures(params, boost_long=None, boost_short=None, target=TARGET_BER, workers=1):
+    """Figures of the model bench: 1e-12 widths of both channels and what the eye assumed.
+
+    A channel without its boost code given takes its best code. The eyes of every code
+    are worked out once, in up to workers processes.
+    """
+    codes = sorted(params["pulses"])
+    chosen = {"long": boost_long, "short": boost_short}
+    pairs = [(channel, code) for channel, fixed in chosen.items()
+             for code in (codes if fixed is None else [fixed])]
+    eyes = channel_eyes(params, pairs, target, workers)
+    for channel, fixed in chosen.items():
+        if fixed is None:
+            chosen[channel] = widest({code: eyes[channel, code] for code in codes})
+    boost_long, boost_short = chosen["long"], chosen["short"]
+    long = eyes["long", boost_long]
+    short = eyes["short", boost_short]
     return {
         "eye_width_1e12_ui": long["width_ui"],
         "short_eye_width_1e12_ui": short["width_ui"],

@@ -329,8 +329,10 @@ def test_in_parallel_waits_for_every_job_then_fails():
 
 
 def test_workers_from_environment():
-    assert boost.workers_from({}) == boost.WORKERS == 1
-    assert boost.workers_from({"BOOST_WORKERS": " "}) == 1
+    assert boost.workers_from({}) == boost.WORKERS
+    assert 1 <= boost.WORKERS <= 4
+    assert boost.workers_from({"BOOST_WORKERS": " "}) == boost.WORKERS
+    assert boost.workers_from({"BOOST_WORKERS": "1"}) == 1
     assert boost.workers_from({"BOOST_WORKERS": "4"}) == 4
     for garbled in ("0", "-2", "two", "1.5"):
         with pytest.raises(BoostError):

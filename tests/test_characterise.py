@@ -361,7 +361,7 @@ def bench_stubs(monkeypatch, tmp_path, figures=None):
     monkeypatch.setattr(characterise, "environment", lambda: corner_env(tmp_path))
     monkeypatch.setattr(characterise, "characterise", lambda env, folder: (params, CODES, {}))
     if figures is not None:
-        monkeypatch.setattr(link, "model_figures", lambda params: figures)
+        monkeypatch.setattr(link, "model_figures", lambda params, workers=1: figures)
     return model_bench
 
 

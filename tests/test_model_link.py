@@ -478,3 +478,14 @@ def test_statistical_eye_matches_monte_carlo():
                                                          left=0.0, right=0.0)
     errors = np.mean(np.sign(v) != bits[m])
     assert errors == pytest.approx(eye["ber"][cell], abs=4 * np.sqrt(eye["ber"][cell] / len(m)))
+
+
+def test_model_figures_in_processes_equal_one_process():
+    params = link.load_parameters(CASE)
+    alone = link.model_figures(params)
+    shared = link.model_figures(params, workers=2)
+    for name in ("eye_width_1e12_ui", "short_eye_width_1e12_ui", "long_boost_code", "short_boost_code",
+                 "long_worst_seed", "short_worst_seed", "model_eye_height_mv"):
+        assert shared[name] == alone[name], name
+    assert alone["long_boost_code"] == link.best_boost_code(params, "long")[0]
+    assert alone["short_boost_code"] == link.best_boost_code(params, "short")[0]

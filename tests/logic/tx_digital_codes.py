@@ -1,5 +1,6 @@
 """One calibration of tx_digital on the tables in LOGIC_TABLES; the codes go to LOGIC_CODES."""
 
+import dataclasses
 import json
 import os
 
@@ -21,5 +22,6 @@ async def codes_on_tables(dut):
     codes["timed_out_steps"] = [name for step, name in enumerate(h.STEPS)
                                 if status >> (h.TIMEOUT_SHIFT + step) & 1]
     codes["strobes"] = len(bench.strobes)
+    codes["trace"] = [dataclasses.asdict(strobe) for strobe in bench.strobes]
     with open(os.environ["LOGIC_CODES"], "w") as handle:
         json.dump(codes, handle, indent=1)
