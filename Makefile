@@ -13,7 +13,7 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc \
 
 CONFIG := signoff/toggletx.toml
 
-.PHONY: all build cells test lane logic presets margins check clean
+.PHONY: all build cells test lane logic presets margins plots check clean
 
 all: build
 
@@ -57,6 +57,19 @@ margins: build
 	done; wait
 	$(PYTHON) benches/margin_scan.py $(addprefix $(MARGIN_RUN)/,$(MARGIN_SCALES)) \
 	  --table doc/margin_scan.md --plot doc/plots/margin_scan.png
+
+# Datasheet plots from a whole signoff run (RUN) and the margin scan. The calibration trace
+# is the RTL's bring-up on the committed ss tables.
+RUN ?= build/signoff/toggletx
+TRACE_RUN := build/trace
+plots: build
+	cd model && $(PYTHON) plot_channel.py
+	cp $(RUN)/spec/lane/ss/eye.png doc/plots/eye_lane_ss.png
+	cp $(RUN)/spec/model/ss/bathtub.png doc/plots/bathtub_model_ss.png
+	SIGNOFF_DIR=$(abspath $(TRACE_RUN)) $(PYTHON) benches/logic.py --codes tests/cases/calibration_tables_ss.json
+	$(PYTHON) model/plot_calibration.py $(TRACE_RUN)/codes/codes.json doc/plots/calibration_trace_ss.png \
+	  --title "tx_digital bring-up on the ss calibration tables"
+	$(PYTHON) benches/margin_scan.py $(addprefix $(MARGIN_RUN)/,$(MARGIN_SCALES)) --plot doc/plots/margin_scan.png
 
 # tx_digital: cocotb cases, generic synthesis and the Icarus reset test
 logic:

@@ -30,20 +30,30 @@ def test_figures_and_order_of_runs(tmp_path):
     lane_run(tmp_path, "ss_wirescale_2.0", LOG.replace("140.346", "123.7"))
     lane_run(tmp_path, "ss_wirescale_1.0", LOG)
     lane_run(tmp_path, "tt_wirescale_1.0", LOG.replace("140.346", "141.3"))
-    runs = margin_scan.collect([tmp_path])
+    runs, sources = margin_scan.collect([tmp_path])
     assert runs[("ss", 2.0)]["eye_height_mv"] == pytest.approx(123.7)
     assert runs[("ss", 1.0)]["sp_sn_skew_ps"] == pytest.approx(-1.57368)
-    rows = margin_scan.table(runs, "here").splitlines()[4:]
+    rows = margin_scan.table(runs, sources).splitlines()[4:]
     assert [row.split("|")[1:3] for row in rows] == [[" tt ", " 1 "], [" ss ", " 1 "], [" ss ", " 2 "]]
     assert "| 123.7 | 0.827 | 0.97 |" in rows[2]
+    assert rows[2].endswith(f"| {tmp_path} |")
+
+
+def test_corner_alone_is_its_own_scale_and_a_repeat_fails(tmp_path):
+    lane_run(tmp_path / "ci", "ss", LOG)
+    runs, _ = margin_scan.collect([tmp_path / "ci"])
+    assert runs[("ss", 1.0)]["eye_height_mv"] == pytest.approx(140.346)
+    lane_run(tmp_path / "again", "ss_wirescale_1.0", LOG)
+    with pytest.raises(ScanError):
+        margin_scan.collect([tmp_path / "ci", tmp_path / "again"])
 
 
 def test_missing_log_or_eye_is_a_failed_run(tmp_path):
     lane_run(tmp_path, "ss_wirescale_3.0", None)
     lane_run(tmp_path, "ss_wirescale_1.5", "cpu_s = 5\n")
-    runs = margin_scan.collect([tmp_path])
+    runs, sources = margin_scan.collect([tmp_path])
     assert runs == {("ss", 3.0): None, ("ss", 1.5): None}
-    assert margin_scan.table(runs, "here").count("run failed") == 2
+    assert margin_scan.table(runs, sources).count("run failed") == 2
 
 
 def test_garbled_value_or_folder_fails(tmp_path):

@@ -83,8 +83,8 @@ The registers are 32 bits wide at word addresses 0 to 7. Unused bits read 0 and 
 | 1 | STATUS | read | [0] ready, [1] error, [2] busy, [3] driver enabled, [10:4] done flag of each step, [18:12] time-out flag of each step | 0 |
 | 2 | ZCODE | write, read | [6:0] pcode, [14:8] ncode | 64, 64 |
 | 3 | TRIM | write, read | [4:0] mid trim, [9:5] high trim, [14:10] low trim, [19:15] bcal_p, [24:20] bcal_n, [27:25] swing | 16, 16, 16, 16, 16, 4 |
-| 4 | PRESET_LONG | write, read | [4:0] boost code for the long channel | 31 |
-| 5 | PRESET_SHORT | write, read | [4:0] boost code for the short channel | 10 |
+| 4 | PRESET_LONG | write, read | [4:0] boost code for the long channel | PresetLong (24) |
+| 5 | PRESET_SHORT | write, read | [4:0] boost code for the short channel | PresetShort (0) |
 | 6 | TIMEOUT | write, read | [7:0] limit of each step in strobes | 200 |
 | 7 | PRBS_ERRORS | read, write clears | [15:0] checker errors, saturating | 0 |
 

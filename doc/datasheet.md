@@ -1,0 +1,153 @@
+# toggletx datasheet
+
+toggletx is a 16 Gb/s NRZ transmitter slice for the ASAP7 predictive FinFET kit at 0.7 V. It takes a 16-bit word at 1 GHz and drives a 50 ohm differential pad pair. The serialiser works by toggling: four quarter-rate bits become return-to-zero pulses on quadrature 4 GHz clocks, a toggle generator turns each pair of adjacent bits into a one-UI pulse on T_P or T_N, and an SR latch holds the full-rate bit. The same toggles switch a push/pull current into the pads for the transition bit, which gives 2-tap pre-emphasis with no second serialiser. The slice calibrates its own driver impedance, comparator offsets and boost bias with its own logic.
+
+Every figure below says where it comes from. "Schematic" means an ngspice transient or ac run of the xschem schematics on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread. "Model" means the link model in Python built on such runs. Nothing analog is laid out, and no figure comes from an extracted layout.
+
+## Features
+
+- 16 Gb/s NRZ from 16-bit words at 1 GHz, 2 GHz and quadrature 4 GHz clocks
+- Segmented source-series-terminated driver, 7-bit pull-up and pull-down codes, 50 ohm after calibration
+- 2-tap current-boost pre-emphasis, 5-bit code, driven by the serialiser's own toggles
+- On-chip calibration against an external 800 ohm resistor: comparator trims at three levels, driver codes, and boost bias codes on a spare bias branch that takes over at lock
+- Restart under traffic without disturbing the live driver codes and bias
+- Boost presets for a long (14.25 dB at 8 GHz) and a short (4.25 dB) channel
+- PRBS7 generator and checker, register block of eight 32-bit registers
+
+## Block diagram
+
+```
+word[15:0] -> ser16to8 (RTL on kit cells) -d[7:0]-> 4 x mux2_latched (ck2)
+  -q[3:0]-> 4 x rz_flop (ck4 0/90/180/270) -rz_p, rz_n-> toggle_gen -T_P, T_N-> sr_latch -S_P, S_N->
+  4 x predriver -> sst_segment groups (P and N pads) -> pads (cpad) -> channel
+                          T_P, T_N -> 2 x boost_cell (push/pull) --------^
+  boost_bias (two branches a side, bcal codes) -VEQP, VEQN-> boost_cell
+  calibration level: zcal_replica, ref_divider, cal_comparator <-> tx_digital (sequencer, searches)
+```
+
+## Pins of tx_analog
+
+| Pin | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | 0.7 V |
+| d0 to d7 | in | half-words from ser16to8, launched on the falling edge of ck2 |
+| ck2, ck2b | in | 2 GHz clock, differential |
+| ck4_0, ck4_90, ck4_180, ck4_270 | in | quadrature 4 GHz clocks |
+| pcode0 to pcode6, ncode0 to ncode6 | in | pull-up and pull-down leg enables, static |
+| boost0 to boost4 | in | boost code, static |
+| bcalp0 to bcalp4, bcaln0 to bcaln4 | in | live boost bias codes |
+| txp, txn | out | pads |
+| cal_en | in | high while calibrating; low turns off every replica leg, the divider and the idle bias branch |
+| cal_step0 to cal_step2 | in | calibration step, 7 is idle |
+| rep_pcode0 to rep_pcode6, rep_ncode0 to rep_ncode6 | in | search codes of the replica |
+| cmp_clk | in | comparator strobe |
+| cmp_out | out | comparator decision, held between strobes |
+| cmp_trim0 to cmp_trim4 | in | comparator offset trim, 16 is the zero |
+| rep_bcalp0 to rep_bcalp4, rep_bcaln0 to rep_bcaln4 | in | bias codes of the branches that are not live |
+| bias_swap | in | which bias branch is live |
+| rext | inout | external 800 ohm reference to ground |
+
+## Pins of tx_digital
+
+| Pin | Direction | Width | Use |
+|---|---|---|---|
+| ck2_i | in | 1 | 2 GHz clock |
+| rst_ni | in | 1 | asynchronous reset, active low |
+| word_i | in | 16 | core word, launched on the rising edge of wclk_o |
+| loopback_i | in | 16 | word for the PRBS checker, sampled on wclk_o |
+| wclk_o | out | 1 | word clock, ck2 divided by two |
+| d_o | out | 8 | half-words to the 8:4 mux, launched on the falling edge of ck2 |
+| reg_addr_i, reg_we_i, reg_wdata_i | in | 3, 1, 32 | register write, taken on the rising edge of wclk_o |
+| reg_rdata_o | out | 32 | register at reg_addr_i, one word clock later |
+| cmp_out_i | in | 1 | comparator decision, asynchronous |
+| cal_en_o | out | 1 | calibration blocks and the idle bias branch powered |
+| cal_step_o | out | 3 | step in progress |
+| rep_pcode_o, rep_ncode_o | out | 7 | replica search codes |
+| rep_bcal_p_o, rep_bcal_n_o | out | 5 | search codes of the bias branches that are not live |
+| bias_swap_o | out | 1 | live bias branch of both sides |
+| cmp_clk_o | out | 1 | comparator strobe |
+| cmp_trim_o | out | 5 | comparator offset trim |
+| pcode_o, ncode_o | out | 7 | driver codes |
+| swing_o | out | 3 | swing setting (the driver is built for 4/7 only) |
+| boost_o | out | 5 | boost code of the selected channel |
+| bcal_p_o, bcal_n_o | out | 5 | live boost bias codes |
+
+## Registers
+
+| Address | Register | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | write, read | [0] start (write 1, reads 0), [1] channel (0 long, 1 short), [2] PRBS enable, [3] checker enable, [4] code override | 0 |
+| 1 | STATUS | read | [0] ready, [1] error, [2] busy, [3] driver enabled, [10:4] done flag of each step, [18:12] time-out flag of each step | 0 |
+| 2 | ZCODE | write, read | [6:0] pcode, [14:8] ncode | 64, 64 |
+| 3 | TRIM | write, read | [4:0] mid trim, [9:5] high trim, [14:10] low trim, [19:15] bcal_p, [24:20] bcal_n, [27:25] swing | 16, 16, 16, 16, 16, 4 |
+| 4 | PRESET_LONG | write, read | [4:0] boost code for the long channel | PresetLong (24) |
+| 5 | PRESET_SHORT | write, read | [4:0] boost code for the short channel | PresetShort (0) |
+| 6 | TIMEOUT | write, read | [7:0] limit of each step in strobes | 200 |
+| 7 | PRBS_ERRORS | read, write clears | [15:0] checker errors, saturating | 0 |
+
+The bring-up sequence and the searches are described in doc/logic.md and doc/calibration.md.
+
+## Electrical characteristics
+
+Corners: tt at 0.70 V and 25 C, ss at 0.665 V and 100 C with the passives at 1.15, ff at 0.735 V and 0 C with the passives at 0.85. The lane runs the whole data path on transistors, ser16to8 on kit cells included, through the pads and the long channel into a 50 ohm bench receiver, on the codes that the RTL's loops find on the corner's own calibration tables.
+
+| Parameter | Min | Typ (tt) | Max | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Eye height at the receiver, long channel, differential | 140.3 mV (ss) | 141.3 mV | 148.7 mV (ff) | at least 30 mV at ss | lane | schematic |
+| Eye width at the receiver, long channel | 0.827 UI (ss) | 0.854 UI | 0.869 UI (ff) | at least 0.35 UI at ss | lane | schematic |
+| Bit errors over 128 compared PRBS7 bits | 0 | 0 | 0 | 0 | lane | schematic |
+| Latency, word-clock edge to the pad crossing of the word's first bit | 0.97 ns (ss) | 1.02 ns | 1.04 ns (ff) | at most 3.5 ns at ss | lane | schematic |
+| Output impedance after calibration, 10 mismatch seeds, both pads and states, rext within 1% | 48.03 ohm | | 51.55 ohm | 45 to 55 ohm | zout | schematic |
+| Pre-emphasis at boost code 0 | -0.16 dB (ff) | -0.14 dB | -0.14 dB (tt) | -0.25 to 0.25 dB | boost | schematic |
+| Pre-emphasis at code 31, worst of nominal and 3 seeds | 5.67 dB (ff) | 5.91 dB | 6.29 dB (ss) | at least 6 dB | boost | schematic |
+| Monotonic boost steps, fewest | 17 (ff) | 18 | 20 (ss) | at least 8 | boost | schematic |
+| Largest boost step | 0.67 dB (ss) | 0.72 dB | 0.75 dB (ff) | at most 1.0 dB | boost | schematic |
+| Energy a bit at boost code 31, long channel | | 0.581 pJ | | at most 0.7 pJ at tt | energy | schematic |
+| Differential return loss, 0.1 to 8 GHz, worst | | 9.79 dB | | at least 10 dB (stretch) | rloss | schematic |
+| Long-channel eye width at 1e-12, worst of 8 seeds | 0.240 UI (ss) | | | at least 0.22 UI at ss | model | model |
+| Short-channel eye width at 1e-12, worst of 8 seeds | 0.618 UI (ss) | | | at least 0.22 UI at ss | model | model |
+| Model against the lane on eye height | 1.7% (ss) | 2.9% | | at most 20% | lane | model against schematic |
+| S_P to S_N crossing skew, toggle bench | 0.11 ps (tt) | 0.11 ps | 0.37 ps (ss) | at most 3 ps | toggle_gen_tb | schematic |
+
+The lane, zout, boost and model figures come from the CI run of commit 5973f71, whose circuits are those of this release. The energy and return-loss figures come from `signoff sim` runs at tt of commit 08598ee. The lane carries 200 simulated bits, 128 of them compared, at each corner. Such a short run shows only that those bits arrived and proves no error rate. The 1e-12 eye widths are estimates of the model, which assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver and takes the four phases' edge offsets of eight mismatch seeds from transistor runs at ss.
+
+The missed rows are on the pending list with their records: boost code 31 reads 5.91 dB at tt and 5.67 dB at ff on one mismatch seed (doc/notes/boost_max_seed_ff.md), and the return loss at 8 GHz is 0.2 dB short of its stretch goal.
+
+## Energy
+
+The energy bench runs the transistor slice at tt, boost code 31, on the codes that the logic finds, into the long channel, and integrates every supply of the slice over 64 PRBS7 bits after one word of settling. The bench clocks and the word-launch latches are on supplies of their own and are left out. Every block sits behind its own 0 V source, so the budget below is measured, block by block, in the same run (energy, tt, commit 08598ee, schematic). model/power_budget.py makes the table from the run's energy.json and checks that the blocks add up to the supply.
+
+| Block | fJ/bit | uW | Share |
+|---|---|---|---|
+| SST driver legs and shunt legs | 262.7 | 4203 | 45.3% |
+| predrivers | 47.7 | 763 | 8.2% |
+| boost current sources | 151.3 | 2421 | 26.1% |
+| boost switch drive | 63.3 | 1013 | 10.9% |
+| boost bias replica | 34.8 | 557 | 6.0% |
+| serialiser (8:4 muxes, RZ flops, toggle, latch) | 9.4 | 151 | 1.6% |
+| local clock buffers | 1.7 | 27 | 0.3% |
+| ser16to8 (kit cells) | 9.7 | 155 | 1.7% |
+| Sum of the blocks | 580.5 | 9289 | |
+| Slice supply, measured | 580.5 | 9289 | |
+
+With every wire load doubled the slice takes 0.588 pJ a bit (9.41 mW). The pull current of the boost flows from the pad into vss, so it is paid by the driver's pull-up legs and shows in the first row. The clock buffers' own share is small because the bench clock sources drive the buffer inputs, and that power is left out with the bench clocks.
+
+## Margins
+
+Each lane prints its margins besides the eye. The table gives them at the corner's own wire load and with every local wire load doubled (wirescale 2), which stands for the layout that is not drawn. The runs at tt and ff with doubled wires ran once, outside CI.
+
+MARGIN_TABLE
+
+The margin scan (`make margins`) runs the lane at ss for wire scales 1, 1.5, 2 and 3 and plots eye height and width against the scale (doc/plots/margin_scan.png, table in doc/margin_scan.md).
+
+## Plots
+
+`make plots` draws them from a whole signoff run (RUN, by default build/signoff/toggletx) and the margin scan.
+
+| Plot | What it shows |
+|---|---|
+| doc/plots/channel_loss.png | insertion loss of both channels, from an ngspice ac run of the channel models |
+| doc/plots/eye_lane_ss.png | the transistor eye at the receiver at ss, 128 bits of the lane |
+| doc/plots/bathtub_model_ss.png | the bathtubs of the model's statistical eyes at ss, both channels at their presets and worst seeds |
+| doc/plots/calibration_trace_ss.png | the code under search at every comparator strobe of tx_digital's bring-up on the ss tables |
+| doc/plots/margin_scan.png | eye height and width of the lane at ss against the wire-load scale |
