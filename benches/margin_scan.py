@@ -73,7 +73,13 @@ def collect(folders):
             sources[key] = str(folder)
             log = run / "command.log"
             figures = read_figures(log) if log.is_file() else {}
-            runs[key] = figures if all(name in figures for name, _, _ in COLUMNS[:2]) else None
+            if all(name in figures for name, _, _ in COLUMNS[:2]):
+                runs[key] = figures
+            else:
+                # the bench's last line says why it stopped
+                lines = log.read_text().splitlines() if log.is_file() else []
+                runs[key] = None
+                sources[key] += f" ({lines[-1].strip() if lines else 'no command log'})"
     return runs, sources
 
 
@@ -108,6 +114,12 @@ def plot(runs, corner, path):
     right.plot(scales, [f["eye_width_ui"] for _, f in points], "s--", color="tab:red")
     right.set_ylabel("eye width (UI)", color="tab:red")
     right.axhline(0.35, color="tab:red", linestyle=":", linewidth=1)
+    left.set_ylim(0, 1.2 * max(f["eye_height_mv"] for _, f in points))
+    right.set_ylim(0, 1.0)
+    # a run that stopped is marked on the axis
+    for scale in sorted(scale for (name, scale), figures in runs.items() if name == corner and figures is None):
+        left.plot([scale], [0], "kx", markersize=8, clip_on=False)
+        left.annotate("failed", (scale, 0), textcoords="offset points", xytext=(-34, 8), fontsize=8)
     left.set_title(f"lane at {corner}, long channel, schematic", fontsize=9)
     fig.tight_layout()
     fig.savefig(path)

@@ -173,3 +173,21 @@ item stands on the pending list.
      - Under override the logic loads ZCODE into rep_pcode and rep_ncode
        before the high trim.
      - logic bench case override then boost; fault override_replica_codes
+   * - R9
+     - Return loss at 8 GHz. The pad capacitance alone leaves about 14.6 dB
+       against a 100 ohm port, the driver legs bring it to 12.9 dB, and the
+       switch drains of both boost cells at full code to 9.8 dB.
+     - misses the stretch row return_loss
+     - None yet. The boost switches are sized for the boost current at the
+       transition peak, and a smaller drain would need a larger gate
+       overdrive than the switch drive gives at ss.
+     - rloss bench at tt (9.79 dB at 8 GHz); listed on the pending list as
+       return_loss.stretch
+   * - R10
+     - Energy against the plan's budget. The boost current sources take
+       2.42 mW where the plan had 1.3 mW, and the bias replica 0.56 mW where
+       it had 0.2 mW.
+     - none: 0.581 pJ a bit against the 0.7 pJ row
+     - The budget is measured block by block in the energy bench, and
+       model/power_budget.py checks that the blocks add up to the supply.
+     - energy bench at tt and its block table in the datasheet

@@ -54,6 +54,8 @@ def test_missing_log_or_eye_is_a_failed_run(tmp_path):
     runs, sources = margin_scan.collect([tmp_path])
     assert runs == {("ss", 3.0): None, ("ss", 1.5): None}
     assert margin_scan.table(runs, sources).count("run failed") == 2
+    assert sources[("ss", 3.0)].endswith("(no command log)")
+    assert sources[("ss", 1.5)].endswith("(cpu_s = 5)")
 
 
 def test_garbled_value_or_folder_fails(tmp_path):

@@ -106,7 +106,7 @@ On a fresh machine two commands do all the set-up:
 | `bash .ci/run` | installs the packages and runs `make check`: builds every leaf netlist with xschem, synthesises ser16to8 onto ASAP7 cells, runs the unit tests, the Icarus bench of ser16to8 and the logic's cocotb cases, runs `signoff run signoff/toggletx.toml` whole and prints the pending list |
 | `make lane` | the main job: builds what it needs and runs the transistor lane at typical through `signoff sim`, printing bits checked, bit errors, eye height and width, latency, boost on-time, pad transition ratio and CPU time, and writing doc/plots/eye_lane_tt.png |
 
-Other targets: `make cells`, `make rtl`, `make rtl-test`, `make rtl-bench` (ser16to8 on transistors through `signoff sim` at tt, ss and ff), `make logic` (cocotb cases, Icarus reset test and a generic synthesis of tx_digital), `make test`. A bench runs with `signoff sim signoff/toggletx.toml NAME --corner tt`, where NAME is one of clkbuf_tb, mux2_latched_tb, rz_flop_tb, toggle_gen_tb, sr_latch_tb, driver_tb, boost_tb, zcal_replica_tb, cal_comparator_tb, ref_divider_tb, boost_bias_tb, ser16to8_tb, channel, lane, model, zout, boost and logic. The model bench characterises the slice at a corner into the link model and prints its figures (doc/model.md). `python3 benches/calibration_tables.py --corner tt --out FILE` writes one corner's calibration tables, and `python3 benches/logic.py --codes FILE` runs the RTL's calibration on them.
+Other targets: `make cells`, `make rtl`, `make rtl-test`, `make rtl-bench` (ser16to8 on transistors through `signoff sim` at tt, ss and ff), `make logic` (cocotb cases, Icarus reset test and a generic synthesis of tx_digital), `make test`, `make margins` (the lane at ss for wire scales 1, 1.5, 2 and 3, not in CI, about 30 minutes on 8 cores) and `make plots` (the datasheet's plots from a whole signoff run). A bench runs with `signoff sim signoff/toggletx.toml NAME --corner tt`, where NAME is one of clkbuf_tb, mux2_latched_tb, rz_flop_tb, toggle_gen_tb, sr_latch_tb, driver_tb, boost_tb, zcal_replica_tb, cal_comparator_tb, ref_divider_tb, boost_bias_tb, ser16to8_tb, channel, lane, model, zout, boost, energy, rloss and logic. The model bench characterises the slice at a corner into the link model and prints its figures (doc/model.md). `python3 benches/calibration_tables.py --corner tt --out FILE` writes one corner's calibration tables, and `python3 benches/logic.py --codes FILE` runs the RTL's calibration on them.
 
 ## Pending
 
@@ -141,9 +141,9 @@ The limits are at least twice the slowest run measured. The zout limit was 16 mi
 | cells/ | xschem leaf schematics and the primitive symbols (prim/) |
 | spice/ | levels above the leaves, calibration level, channels, word launch |
 | rtl/ | SystemVerilog of tx_digital and ser16to8 |
-| benches/ | ngspice decks, the lane, model, logic and zout benches, the calibration tables generator, mismatch seeds, sweeps and the measurement code |
-| model/ | link model, calibration tables reader, channel analysis and plots (doc/model.md) |
+| benches/ | ngspice decks, the lane, model, logic, zout, boost and energy benches, the calibration tables generator, mismatch seeds, sweeps, the margin scan and the measurement code |
+| model/ | link model, calibration tables reader, power budget, channel analysis and plots (doc/model.md) |
 | flow/ | synthesis of ser16to8 and its conversion to a transistor netlist |
 | tests/ | unit tests, the cocotb bench (logic/), the Icarus benches, cases/ and planted faults (faults/) |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, block documents, code sweeps, design notes and plots |
+| doc/ | datasheet, design review, block documents, code sweeps, design notes and plots |
