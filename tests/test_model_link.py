@@ -480,12 +480,23 @@ def test_statistical_eye_matches_monte_carlo():
     assert errors == pytest.approx(eye["ber"][cell], abs=4 * np.sqrt(eye["ber"][cell] / len(m)))
 
 
-def test_model_figures_in_processes_equal_one_process():
-    params = link.load_parameters(CASE)
+def test_model_figures_in_processes_equal_one_process(monkeypatch):
+    # cheap stand-in eyes, unequal in both channels and in both orders of the codes
+    widths = {("long", 0): 0.10, ("long", 8): 0.30, ("long", 31): 0.25,
+              ("short", 0): 0.60, ("short", 8): 0.55, ("short", 31): 0.20}
+
+    def eye(params, channel, code, target=link.TARGET_BER, **options):
+        return {"seed": f"{channel}{code}", "eye": {"code": code}, "widths": {}, "width_ui": widths[channel, code],
+                "lowest_ber": 1e-20}
+
+    monkeypatch.setattr(link, "channel_eye", eye)
+    monkeypatch.setattr(link, "lane_eye", lambda params, channel, code: {"eye_height_mv": float(code)})
+    params = {"pulses": {31: None, 0: None, 8: None}, "rjrms_s": 0.5e-12, "vnoise_v": 1e-3}
     alone = link.model_figures(params)
     shared = link.model_figures(params, workers=2)
+    assert (alone["long_boost_code"], alone["short_boost_code"]) == (8, 0)
+    assert alone["long_worst_seed"] == "long8" and alone["model_eye_height_mv"] == 8.0
     for name in ("eye_width_1e12_ui", "short_eye_width_1e12_ui", "long_boost_code", "short_boost_code",
                  "long_worst_seed", "short_worst_seed", "model_eye_height_mv"):
         assert shared[name] == alone[name], name
-    assert alone["long_boost_code"] == link.best_boost_code(params, "long")[0]
-    assert alone["short_boost_code"] == link.best_boost_code(params, "short")[0]
+    assert link.model_figures(params, boost_long=31)["eye_width_1e12_ui"] == 0.25

@@ -12,7 +12,7 @@ word[15:0] -> ser16to8 (RTL on kit cells) -d[7:0]-> 4 x mux2_latched (ck2)
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread, or from the model built on such simulations where the Source column says so. Nothing analog is laid out yet. The lane, boost, zout and model figures come from the CI run of commit 5973f71 (`bash .ci/run` on a clean clone, `signoff run` whole), the lanes with the codes that the RTL's loops found on each corner's own tables and boost code PresetLong (24). The eyes in doc/plots/eye_lane_tt.png and doc/plots/eye_lane_ss.png are of an earlier design (commit 6fd4253) and were not redrawn. The boost bench calibrates every run on its own tables. The block figures come from the block benches named in the Run column (`signoff sim signoff/toggletx.toml NAME --corner ...`), as written up in the documents of doc/.
+Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread, or from the model built on such simulations where the Source column says so. Nothing analog is laid out yet. The lane, boost, zout, model, energy and return-loss figures come from the CI run of commit b62fd5a (`bash .ci/run` on a clean clone, `signoff run` whole), the lanes with the codes that the RTL's loops found on each corner's own tables and boost code PresetLong (24). Every lane, boost, zout and model figure of that run equals that of the CI run of commit 5973f71 to the printed digit, because the circuits did not change between them. The eyes in doc/plots/eye_lane_tt.png and doc/plots/eye_lane_ss.png are from the run of commit b62fd5a. The boost bench calibrates every run on its own tables. The block figures come from the block benches named in the Run column (`signoff sim signoff/toggletx.toml NAME --corner ...`), as written up in the documents of doc/.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-C
 | S_P to S_N crossing skew in the toggle bench (row latch_crossing_skew) | 0.11 ps at tt, 0.37 ps at ss, 0.32 ps at ff | at most 3 ps | toggle_gen_tb | schematic |
 | Largest excursion of the RZ rail that must stay low | 3.9 mV at tt, 3.5 mV at ss, 4.2 mV at ff | | lane | schematic |
 | Output impedance at the sweep's codes | 50.0 / 50.1 ohm at tt (83/81) | 45 to 55 ohm after calibration | driver_tb | schematic, codes set by hand |
-| Output impedance after calibration, 10 mismatch seeds, both pads and states | 49.01 to 51.11 ohm at tt, 48.52 to 50.50 at tt -1%, 49.09 to 51.12 at tt +1%, 48.72 to 51.02 at ss, 48.25 to 50.49 at ss -1%, 49.21 to 51.55 at ss +1%, 48.60 to 50.45 at ff, 48.03 to 50.25 at ff -1%, 49.29 to 51.19 at ff +1% (rextdev); all 90 seed runs reached ready | 45 to 55 ohm | zout, CI run of commit 5973f71 (doc/zout.md) | schematic, codes from the RTL on each seed's transistor tables |
+| Output impedance after calibration, 10 mismatch seeds, both pads and states | 49.01 to 51.11 ohm at tt, 48.52 to 50.50 at tt -1%, 49.09 to 51.12 at tt +1%, 48.72 to 51.02 at ss, 48.25 to 50.49 at ss -1%, 49.21 to 51.55 at ss +1%, 48.60 to 50.45 at ff, 48.03 to 50.25 at ff -1%, 49.29 to 51.19 at ff +1% (rextdev); all 90 seed runs reached ready | 45 to 55 ohm | zout, CI run of commit b62fd5a (doc/zout.md) | schematic, codes from the RTL on each seed's transistor tables |
 | Pre-emphasis at boost code 0, worst of nominal and 3 seeds | -0.14 dB at tt, -0.15 dB at ss, -0.16 dB at ff | -0.25 to 0.25 dB | boost | schematic, each run on the logic's codes from its own tables |
 | Pre-emphasis at code 31, worst of nominal and 3 seeds | 5.91 dB at tt, 6.29 dB at ss, 5.67 dB at ff, all on seed01 (nominal 6.55, 6.79, 6.54 dB) | at least 6 dB | boost | schematic, each run on the logic's codes from its own tables |
 | Monotonic boost steps, fewest (longest ladder of rising codes) | 18 at tt, 20 at ss, 17 at ff | at least 8 | boost | schematic |
@@ -49,9 +49,26 @@ Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-C
 | Logic bench: tests, failures, unreachable replicas flagged, unknown outputs after reset | 22, 0, 5, 0 | at least 8, 0, at least 1, 0 | logic | RTL in Icarus and cocotb on the calibration cells' tables |
 | Short-channel eye width at 1e-12 at its best boost code, worst of 8 seeds | 0.618 UI at ss (code 0, seed04) | at least 0.22 UI | model, ss | model on the schematic characterisation |
 | Long-channel eye width at 1e-12 at its best boost code, worst of 8 seeds | 0.240 UI at ss (code 24, seed04) | at least 0.22 UI | model, ss | model on the schematic characterisation |
+| Energy a bit at boost code 31, long channel, every supply of the slice but the bench clocks and word launch | 0.581 pJ (9.29 mW) at tt, 0.588 pJ with every wire load doubled | at most 0.7 pJ at tt | energy, tt, CI run of commit b62fd5a | schematic, block by block in the datasheet |
+| Differential return loss of the pads into 100 ohm, 0.1 to 8 GHz, worst | 9.79 dB at tt (at 8 GHz), 27.2 dB at 1 GHz | at least 10 dB (stretch) | rloss, tt, CI run of commit b62fd5a | schematic, driver at the tt codes, both boost cells on the pads |
 | Long-channel PRBS eye height over the lane's 128 bits, boost code 0 / 8 / 16 / 24 / 31 | 6.9 / 59.7 / 107.2 / 132.3 / 143.3 mV at ss (bcal 14/13 from the logic) | | model, ss | model on the schematic characterisation |
 
-The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The 1e-12 widths and jitter and noise figures at ss come from the model bench of the CI run of commit 5973f71 (`signoff run`, 3,514 CPU s), with the codes that the RTL found on the corner's own tables (pcode/ncode 101/95, bcal 20/20). The long channel opens at 1e-12 at code 24 with 0.240 UI at the worst of the eight mismatch seeds (seed04), 0.020 UI above its row, because the seeds spread the four phases' pad edges by up to about 12 ps against the 10 ps budget, as measured before the boost cell's unit sources (doc/notes/model_eye_width_seeds.md). The PRBS eye heights by boost code come from the model bench run before the calibration cells were resized (pcode/ncode 99/96, bcal 14/13). The lane runs on the codes that the RTL's loops find on the corner's calibration tables, with PresetLong as its boost code, and compares its eye with the model's PRBS eye over the same bits. Every deck, the lane included, starts the boost bias nodes at their operating point, because from power-up their decoupling charges over several ns at ss (doc/notes/model_lane_gap.md). Every block bench was also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff), and so was the calibrated lane on commit 4f15ca9, which carried its 128 bits without error at each with eyes of 133.2 to 147.3 mV and 0.824 to 0.865 UI. The comparator was resized after its trim step fell short at ss and 0 C, and the reference divider after its peak taps moved with the passives. Every block and the calibrated lane work at every crossing, and the only figure left open there is the overlap of a pull with the next push, listed under boost.on_time on the pending list (doc/crossed_corners.md).
+The lane is a short transistor run of 200 simulated bits (12.56 ns), 128 of them compared: it shows that those bits arrived, not any error rate. The model's statistical eye assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver, and its 1e-12 widths are estimates from the model, not counts. The 1e-12 widths and jitter and noise figures at ss come from the model bench of the CI run of commit b62fd5a (`signoff run`, 4,637 CPU s with its decks side by side on a loaded machine), with the codes that the RTL found on the corner's own tables (pcode/ncode 101/95, bcal 20/20). The long channel opens at 1e-12 at code 24 with 0.240 UI at the worst of the eight mismatch seeds (seed04), 0.020 UI above its row, because the seeds spread the four phases' pad edges by up to about 12 ps against the 10 ps budget, as measured before the boost cell's unit sources (doc/notes/model_eye_width_seeds.md). The PRBS eye heights by boost code come from the model bench run before the calibration cells were resized (pcode/ncode 99/96, bcal 14/13). The lane runs on the codes that the RTL's loops find on the corner's calibration tables, with PresetLong as its boost code, and compares its eye with the model's PRBS eye over the same bits. Every deck, the lane included, starts the boost bias nodes at their operating point, because from power-up their decoupling charges over several ns at ss (doc/notes/model_lane_gap.md). Every block bench was also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff), and so was the calibrated lane on commit 4f15ca9, which carried its 128 bits without error at each with eyes of 133.2 to 147.3 mV and 0.824 to 0.865 UI. The comparator was resized after its trim step fell short at ss and 0 C, and the reference divider after its peak taps moved with the passives. Every block and the calibrated lane work at every crossing, and the only figure left open there is the overlap of a pull with the next push, listed under boost.on_time on the pending list (doc/crossed_corners.md).
+
+## Margins with doubled wires
+
+No analog block is drawn, so every local net carrying twice its estimated wire load (wirescale 2) stands for the layout. The lane prints these margins at every corner, at the corner's own wire load in CI and with doubled wires at ss in CI and at tt and ff once outside it. Every figure is from the schematic.
+
+| Corner | Wire scale | Eye height (mV) | Eye width (UI) | Latency (ns) | 8:4 setup (ps) | 8:4 hold (ps) | Toggle gap (ps) | Boost on-time, min (ps) | Boost on-time, max (ps) | S_P/S_N skew (ps) | Pad transition ratio (dB) | Bit errors | Run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 141.3 | 0.854 | 1.02 | 34.3 | 20.8 | 15.1 | 63.7 | 78.9 | -1.22 | 4.16 | 0 | CI run of b62fd5a |
+| tt | 2 | 138.7 | 0.833 | 1.03 | 28.1 | 24.4 | 17.1 | 64.2 | 81.9 | 1.35 | 4.10 | 0 | lane tt wirescale 2, commit 08598ee |
+| ss | 1 | 140.3 | 0.827 | 0.97 | 22.4 | 27.5 | 20.6 | 62.8 | 83.6 | -1.57 | 4.67 | 0 | CI run of b62fd5a |
+| ss | 2 | 123.7 | 0.707 | 0.99 | 11.7 | 33.6 | 24.5 | 51.8 | 87.8 | -1.84 | 4.47 | 0 | CI run of b62fd5a |
+| ff | 1 | 148.7 | 0.869 | 1.04 | 41.1 | 16.6 | 12.4 | 63.3 | 75.8 | 1.05 | 4.07 | 0 | CI run of b62fd5a |
+| ff | 2 | 143.7 | 0.856 | 1.05 | 37.5 | 18.7 | 13.6 | 63.9 | 77.3 | 1.08 | 3.90 | 0 | lane ff wirescale 2, commit 08598ee |
+
+At ss the doubled wires cost 17 mV and 0.12 UI of eye and shorten the boost on-time of the largest bit to 51.8 ps, and the 8:4 setup to 11.7 ps. The margin scan (`make margins`, doc/margin_scan.md and doc/plots/margin_scan.png) ran the lane at ss for wire scales 1, 1.5, 2 and 3 on commit 08598ee: 140.3, 138.1 and 123.7 mV of eye at 1, 1.5 and 2, and at 3 the run stopped because its pulse deck found 8 of 105 bits wrong at the pad.
 
 ## Ports of the analog top
 
@@ -91,7 +108,7 @@ The lane finds its own codes. It writes the corner's calibration tables from tra
 | ss | 101, 95 | 20, 20 | 24 |
 | ff | 72, 69 | 9, 9 | 24 |
 
-These are the codes of the lane runs in the CI run of commit 5973f71. swing is fixed at 4/7 in the driver. PresetLong is 24 and PresetShort is 0, from the preset sweep on the boost cell of unit sources (doc/model.md): code 24 gives the widest long-channel eye at 1e-12 at the worst of the eight seeds, and code 0 the widest short-channel one.
+These are the codes of the lane runs in the CI run of commit b62fd5a. swing is fixed at 4/7 in the driver. PresetLong is 24 and PresetShort is 0, from the preset sweep on the boost cell of unit sources (doc/model.md): code 24 gives the widest long-channel eye at 1e-12 at the worst of the eight seeds, and code 0 the widest short-channel one.
 
 ## Tools the project needs
 
@@ -112,27 +129,31 @@ Other targets: `make cells`, `make rtl`, `make rtl-test`, `make rtl-bench` (ser1
 
 The pending list (signoff/pending, printed at the end of every CI run) holds every row that is not met, with its reason, and the parts of the plan not built yet. In short:
 
-- Met on the schematic: both channel rows, every PRBS row at tt, ss and ff, eye height and width at ss, latency (and the stretch row), model_agreement at tt, ss and ff, model_eye_width and model_short_eye_width at ss, model_jitter, model_noise, output_impedance and output_impedance_seeds at tt, ss and ff and both rext ends, boost_zero, boost_steps and boost_step_size at tt, ss and ff, boost_max at ss, the three rows with doubled wires at ss, the four logic rows and the project row latch_crossing_skew. Three faults of the specification are planted and caught (doc/faults.md): a code-override slip in the sequencer, caught by the logic bench, an NMOS-only pass gate in sr_latch, caught by latch_crossing_skew, and an rvt pull-up in one leg of toggle_gen, caught by model_eye_width.
-- Missed with its figure: boost_max at tt and ff on one mismatch seed (5.90 and 5.67 dB against 6 dB), with five attempts recorded.
-- Not built yet: the energy bench, the OpenROAD flow (nine rows), the return-loss bench (a stretch row), the swing settings other than 4/7 and the layout fault. The lane's cost is 0.69 to 0.72 of the first lane's CPU seconds a simulated bit, against one half (three attempts recorded). The plan's ceiling of about 60 ps on the boost on-time at ff is missed as well (63.3 to 75.8 ps in the ff lane), with three attempts recorded (doc/notes/boost_on_time_ff.md).
+- Met on the schematic: both channel rows, every PRBS row at tt, ss and ff, eye height and width at ss, latency (and the stretch row), model_agreement at tt, ss and ff, model_eye_width and model_short_eye_width at ss, model_jitter, model_noise, output_impedance and output_impedance_seeds at tt, ss and ff and both rext ends, boost_zero, boost_steps and boost_step_size at tt, ss and ff, boost_max at ss, the three rows with doubled wires at ss, energy at tt, the four logic rows and the project row latch_crossing_skew. Three faults of the specification are planted and caught (doc/faults.md): a code-override slip in the sequencer, caught by the logic bench, an NMOS-only pass gate in sr_latch, caught by latch_crossing_skew, and an rvt pull-up in one leg of toggle_gen, caught by model_eye_width.
+- Missed with its figure: boost_max at tt and ff on one mismatch seed (5.90 and 5.67 dB against 6 dB), with five attempts recorded, and the stretch row return_loss at tt (9.79 dB against 10 dB), with no attempt yet (doc/notes/rloss_deck_saved_nothing.md, review case R9).
+- Not built yet: the OpenROAD flow (nine rows), the swing settings other than 4/7 and the layout fault. The lane's cost is 0.69 to 0.72 of the first lane's CPU seconds a simulated bit, against one half (three attempts recorded). The plan's ceiling of about 60 ps on the boost on-time at ff is missed as well (63.3 to 75.8 ps in the ff lane), with three attempts recorded (doc/notes/boost_on_time_ff.md).
 
 ## Run time
 
 The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock, runs on KLU, leaves out the calibration level, which is idle with cal_en low (it runs tx_datapath), and takes its bench clocks from smooth sources that set no breakpoints. Started together with the first lane at tt on one machine it took 606 against 1,097 CPU s (0.55), or 3.02 against 4.35 CPU s a simulated bit (0.69), and in a second pair 719 against 1,265 CPU s (0.57, or 0.72 a bit), short of the one half aimed for (doc/notes/lane_cost.md).
 
-CPU seconds of each bench in the CI run of commit 5973f71 (`bash .ci/run` on a clean clone with an empty HOME, on an 8-core machine), against its limit in the configuration:
+CPU seconds and wall time of each bench in the CI run of commit b62fd5a (`bash .ci/run` on a clean clone with an empty HOME, on an 8-core machine), against its limit in the configuration. signoff ran eight benches at once, and the lane, model and boost benches run several ngspice each, so up to about 20 simulations shared the 8 cores and the CPU seconds are those of a loaded machine.
 
-| Bench | CPU s a run | Limit (minutes) |
-|---|---|---|
-| lane, transistor part | 600 (ss with doubled wires) to 840 (ff) | 60 |
-| lane, tables and pulse deck for the model | 494 to 573 | (same run) |
-| model, ss | 3,514 | 140 |
-| boost, every run on its own tables | 1,596 to 1,801 a corner | 65 |
-| zout, nine runs | 410 to 567 | 20 |
-| toggle_gen_tb (row latch_crossing_skew) | 58 to 64 | |
-| logic | 18 s of wall time | 5 |
+| Bench | CPU s a run | Wall time a run | Limit (minutes) |
+|---|---|---|---|
+| lane, transistor deck | 745 (ss) to 889 (ff) | 1,071 to 1,442 s, with the pulse deck beside it | 60 |
+| lane, tables and pulse deck for the model | 466 to 514 | (same run) | |
+| model, ss | 4,637 | 1,609 s | 140 |
+| boost, every run on its own tables | 1,483 to 1,612 a corner | 864 to 903 s | 65 |
+| zout, nine runs | 450 to 552 | 571 to 750 s | 26 |
+| energy, tt | 938 | 816 s | 40 |
+| rloss, tt | | 106 s | |
+| toggle_gen_tb (row latch_crossing_skew) | | 116 to 159 s | |
+| logic | | 31 s | 5 |
 
-The limits are at least twice the slowest run measured. The zout limit was 16 minutes in that run and was raised to 20 after its slowest run took 9.5 minutes there. The boost bench runs its four calibrations one at a time and took 32 minutes of wall time at ff outside CI. A fault runs its row in a copy of the project, and the model fault reruns the model bench at ss, which took 44 minutes in `signoff run --only faults` beside other work, against the 60 minutes that signoff gives a fault run by default. The configuration therefore sets patience to 2, which doubles every time-out. The CI run of commit 5973f71 (`bash .ci/run` on a clean clone with an empty HOME, on an 8-core machine) passed in 6,696 s of wall time (1 h 52 min). Its `signoff run` spec group took 3,303 s and ended OPEN on the rows of the pending list only, and its faults group caught all three faults in 3,060 s, the model fault's run taking about 50 minutes. The commits after it raise the zout limit, write boost_bias_tb's branch current once (a deck no CI row reads, with the same figures at tt) and change documents. `make test` passed on a clean clone of them, and no whole CI run of them was made.
+The limits are at least twice the slowest run measured, and the zout limit was raised from 20 to 26 minutes after this run. A fault runs its row in a copy of the project, and the model fault reruns the model bench at ss, which took 1,130 s in this run. It took 44 minutes when the model ran its decks two at a time, against the 60 minutes that signoff gives a fault run by default, so the configuration sets patience to 2, which doubles every time-out.
+
+The CI run of commit b62fd5a passed in 4,393 s of wall time (73 min) and 25,522 CPU s, against the specification's aim of 30 minutes, which stays open on the pending list as ci.wall_time. The build and the unit tests took about 420 s, the `signoff run` spec group 2,842 s, ending OPEN on the rows of the pending list only, and the faults group 1,131 s, catching all three faults. The CI run of commit 5973f71 had taken 6,696 s, and the next submission did not finish within the 7,200 s that CI is given. The difference comes from a shorter bias-code deck in the calibration tables and from running the decks of the model, lane and boost benches side by side (doc/notes/ci_wall_time.md). The commits after b62fd5a change documents, the generated plots, the zout and other limits' comments, and one unit test, which now checks the model's worker processes on stand-in eyes in 0.1 s instead of 200 s of statistical eyes. `make test` passed on a clean clone of the last of them, and no whole CI run of them was made.
 
 ## Layout of the repository
 

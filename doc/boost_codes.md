@@ -113,7 +113,7 @@ The figure of a code is the transition bit against the fourth bit of its run, on
 
 The mismatch draws are applied to the whole deck, with the cells and the driver written into it, so that every instance gets its own draws from benches/mismatch.py.
 
-The four runs go one at a time. `BOOST_WORKERS=4` in the environment runs them side by side, one ngspice each, which takes four cores but a quarter of the wall time.
+The four runs go side by side on half the machine's cores, four on 8 cores and one at a time on 2, with one ngspice each. `BOOST_WORKERS=N` in the environment sets the number.
 
 The transient uses gear with a 2 ps step ceiling, as the lane does. Against a 1 ps ceiling at tt this moved code 0 by 0.011 dB and code 31 by 0.006 dB, at 123 instead of 222 CPU s a run. The deck runs without KLU (doc/notes/boost_bench_klu.md).
 

@@ -109,36 +109,45 @@ Corners: tt at 0.70 V and 25 C, ss at 0.665 V and 100 C with the passives at 1.1
 | Model against the lane on eye height | 1.7% (ss) | 2.9% | | at most 20% | lane | model against schematic |
 | S_P to S_N crossing skew, toggle bench | 0.11 ps (tt) | 0.11 ps | 0.37 ps (ss) | at most 3 ps | toggle_gen_tb | schematic |
 
-The lane, zout, boost and model figures come from the CI run of commit 5973f71, whose circuits are those of this release. The energy and return-loss figures come from `signoff sim` runs at tt of commit 08598ee. The lane carries 200 simulated bits, 128 of them compared, at each corner. Such a short run shows only that those bits arrived and proves no error rate. The 1e-12 eye widths are estimates of the model, which assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver and takes the four phases' edge offsets of eight mismatch seeds from transistor runs at ss.
+Every figure of the table comes from the CI run of commit b62fd5a (`bash .ci/run` on a clean clone, `signoff run` whole). The lane carries 200 simulated bits, 128 of them compared, at each corner. Such a short run shows only that those bits arrived and proves no error rate. The 1e-12 eye widths are estimates of the model, which assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver and takes the four phases' edge offsets of eight mismatch seeds from transistor runs at ss.
 
 The missed rows are on the pending list with their records: boost code 31 reads 5.91 dB at tt and 5.67 dB at ff on one mismatch seed (doc/notes/boost_max_seed_ff.md), and the return loss at 8 GHz is 0.2 dB short of its stretch goal.
 
 ## Energy
 
-The energy bench runs the transistor slice at tt, boost code 31, on the codes that the logic finds, into the long channel, and integrates every supply of the slice over 64 PRBS7 bits after one word of settling. The bench clocks and the word-launch latches are on supplies of their own and are left out. Every block sits behind its own 0 V source, so the budget below is measured, block by block, in the same run (energy, tt, commit 08598ee, schematic). model/power_budget.py makes the table from the run's energy.json and checks that the blocks add up to the supply.
+The energy bench runs the transistor slice at tt, boost code 31, on the codes that the logic finds, into the long channel, and integrates every supply of the slice over 64 PRBS7 bits after one word of settling. The bench clocks and the word-launch latches are on supplies of their own and are left out. Every block sits behind its own 0 V source, so the budget below is measured, block by block, in the same run (energy, tt, CI run of commit b62fd5a, schematic). model/power_budget.py makes the table from the run's energy.json and checks that the blocks add up to the supply.
 
-| Block | fJ/bit | uW | Share |
-|---|---|---|---|
-| SST driver legs and shunt legs | 262.7 | 4203 | 45.3% |
-| predrivers | 47.7 | 763 | 8.2% |
-| boost current sources | 151.3 | 2421 | 26.1% |
-| boost switch drive | 63.3 | 1013 | 10.9% |
-| boost bias replica | 34.8 | 557 | 6.0% |
-| serialiser (8:4 muxes, RZ flops, toggle, latch) | 9.4 | 151 | 1.6% |
-| local clock buffers | 1.7 | 27 | 0.3% |
-| ser16to8 (kit cells) | 9.7 | 155 | 1.7% |
-| Sum of the blocks | 580.5 | 9289 | |
-| Slice supply, measured | 580.5 | 9289 | |
+| Block | fJ/bit | uW | Share | Plan (uW) |
+|---|---|---|---|---|
+| SST driver legs and shunt legs | 262.7 | 4203 | 45.3% | 4100 |
+| predrivers | 47.7 | 763 | 8.2% | 400 |
+| boost current sources | 151.3 | 2421 | 26.1% | 1300 |
+| boost switch drive | 63.3 | 1013 | 10.9% | 1000 |
+| boost bias replica | 34.8 | 557 | 6.0% | 200 |
+| serialiser (8:4 muxes, RZ flops, toggle, latch) | 9.4 | 151 | 1.6% | 600 |
+| local clock buffers | 1.7 | 27 | 0.3% | 800 |
+| ser16to8 (kit cells) | 9.7 | 155 | 1.7% | 500 |
+| Sum of the blocks | 580.5 | 9289 | | 8900 |
+| Slice supply, measured | 580.5 | 9289 | | |
 
-With every wire load doubled the slice takes 0.588 pJ a bit (9.41 mW). The pull current of the boost flows from the pad into vss, so it is paid by the driver's pull-up legs and shows in the first row. The clock buffers' own share is small because the bench clock sources drive the buffer inputs, and that power is left out with the bench clocks.
+The plan's column is its energy budget. The boost sources take nearly twice their budget and the bias replica nearly three times, while the serialiser and the clock buffers take far less, because the plan counted the clock load that the bench clocks now carry. With every wire load doubled the slice takes 0.588 pJ a bit (9.41 mW). The pull current of the boost flows from the pad into vss, so it is paid by the driver's pull-up legs and shows in the first row. The clock buffers' own share is small because the bench clock sources drive the buffer inputs, and that power is left out with the bench clocks.
 
 ## Margins
 
 Each lane prints its margins besides the eye. The table gives them at the corner's own wire load and with every local wire load doubled (wirescale 2), which stands for the layout that is not drawn. The runs at tt and ff with doubled wires ran once, outside CI.
 
-MARGIN_TABLE
+| Corner | Wire scale | Eye height (mV) | Eye width (UI) | Latency (ns) | 8:4 setup (ps) | 8:4 hold (ps) | Toggle gap (ps) | Boost on-time, min (ps) | Boost on-time, max (ps) | S_P/S_N skew (ps) | Pad transition ratio (dB) | Bit errors | Run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 141.3 | 0.854 | 1.02 | 34.3 | 20.8 | 15.1 | 63.7 | 78.9 | -1.22 | 4.16 | 0 | CI run of b62fd5a |
+| tt | 2 | 138.7 | 0.833 | 1.03 | 28.1 | 24.4 | 17.1 | 64.2 | 81.9 | 1.35 | 4.10 | 0 | lane tt wirescale 2, commit 08598ee |
+| ss | 1 | 140.3 | 0.827 | 0.97 | 22.4 | 27.5 | 20.6 | 62.8 | 83.6 | -1.57 | 4.67 | 0 | CI run of b62fd5a |
+| ss | 2 | 123.7 | 0.707 | 0.99 | 11.7 | 33.6 | 24.5 | 51.8 | 87.8 | -1.84 | 4.47 | 0 | CI run of b62fd5a |
+| ff | 1 | 148.7 | 0.869 | 1.04 | 41.1 | 16.6 | 12.4 | 63.3 | 75.8 | 1.05 | 4.07 | 0 | CI run of b62fd5a |
+| ff | 2 | 143.7 | 0.856 | 1.05 | 37.5 | 18.7 | 13.6 | 63.9 | 77.3 | 1.08 | 3.90 | 0 | lane ff wirescale 2, commit 08598ee |
 
-The margin scan (`make margins`) runs the lane at ss for wire scales 1, 1.5, 2 and 3 and plots eye height and width against the scale (doc/plots/margin_scan.png, table in doc/margin_scan.md).
+The table was made by benches/margin_scan.py from those runs, all on the schematic. At ss the doubled wires cost 17 mV and 0.12 UI of eye, and they shorten the boost on-time of the largest bit to 51.8 ps and the 8:4 setup to 11.7 ps. At tt and ff they cost under 5 mV. The lane at ss with three times the wire load did not finish: its pulse deck for the model found 8 of 105 bits wrong at the pad, so 3x is past the slice's margin at the slow corner (doc/margin_scan.md).
+
+The margin scan (`make margins`) runs the lane at ss for wire scales 1, 1.5, 2 and 3 and plots eye height and width against the scale (doc/plots/margin_scan.png, table in doc/margin_scan.md, runs of commit 08598ee on the schematic).
 
 ## Plots
 

@@ -10,7 +10,7 @@ Every fault of the project is a slip that a designer could plausibly make, kept 
 
 In a clean clone, `signoff run signoff/toggletx.toml --only faults -j 2` planted the first two faults and found both caught, in 340 s of wall time and 536 CPU s with the clean run of both rows. The third was run as two model benches, clean and patched, as given in its section.
 
-We aim the circuit faults at short block benches where we can, because a fault reruns its row at every corner of that row and a lane row would cost three lane runs. The fault that must move a row of the model reruns the model bench at ss, its only corner, which adds about 20 to 45 minutes to a CI run after the spec group.
+We aim the circuit faults at short block benches where we can, because a fault reruns its row at every corner of that row and a lane row would cost three lane runs. The fault that must move a row of the model reruns the model bench at ss, its only corner, which adds 19 minutes to a CI run after the spec group (CI run of commit b62fd5a), with its slice decks side by side.
 
 ## Override without the replica codes
 

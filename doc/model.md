@@ -207,7 +207,7 @@ The ss run above holds 15 decks (five boost codes of 100 bits, one deck without 
 
 ## Model against the lane
 
-The lane bench (benches/lane.py) runs the nominal characterisation of its corner and the transistor lane on the same codes, one ngspice at a time:
+The lane bench (benches/lane.py) runs the nominal characterisation of its corner and the transistor lane on the same codes, with the lane deck and the pulse deck side by side:
 
 1. calibrate gives the tables and the codes that the RTL's loops find on them (pcode, ncode, bcal_p, bcal_n), and the boost code is PresetLong of rtl/tx_presets_pkg.sv.
 2. bias_point gives the boost bias operating point at those codes.

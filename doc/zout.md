@@ -17,7 +17,7 @@ Steps 2 and 4 use one netlist, so the replica, the comparator and the driver com
 
 The impedance depends on the replica tables, the taps and the comparator at the mid tap, and those are simulated for every seed: the code sweep of the replica (which also reads the taps) and a 27-strobe bisection of the comparator at VDD/2 for its offset and trim step.
 
-The boost part is not simulated. The push and pull nodes and the comparator's offset and step at the peak taps come from the committed nominal tables of the corner's process (tests/cases/calibration_tables_tt.json, _ss.json or _ff.json), and every seed's table names that file under `boost_from`. The logic only needs them to run the high trim, bcal_p, low trim and bcal_n steps through to ready. The driver takes pcode and ncode when their own steps lock, before any boost step starts, and no later step moves them, so the boost part cannot change a figure of this bench. If a boost step expired on a borrowed table, the seed line would say so and the impedance would still be that of the found codes. The bias sweep would cost 150 to 300 CPU s a seed.
+The boost part is not simulated. The push and pull nodes and the comparator's offset and step at the peak taps come from the committed nominal tables of the corner's process (tests/cases/calibration_tables_tt.json, _ss.json or _ff.json), and every seed's table names that file under `boost_from`. The logic only needs them to run the high trim, bcal_p, low trim and bcal_n steps through to ready. The driver takes pcode and ncode when their own steps lock, before any boost step starts, and no later step moves them, so the boost part cannot change a figure of this bench. If a boost step expired on a borrowed table, the seed line would say so and the impedance would still be that of the found codes. The bias sweep would add about a minute of CPU time a seed.
 
 The decks start from the node voltages of an operating point of the first seed, given as `.nodeset`. This saves about a thousand Newton iterations in each replica deck and keeps the comparator's operating points from ending in NaN, which stopped the earlier runs. The bisection also never lands on an input difference of exactly zero, where one seed's operating point failed even from the start values (doc/notes/zout_comparator_deck_op.md). The start values only seed Newton, so they cannot change the answer.
 
