@@ -170,7 +170,7 @@ def wirescale_header(text, wirescale):
 
 # Run
 
-def run(folder, deck, t_stop):
+def run(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
     measure.write_spiceinit(folder)
     (folder / "energy.sp").write_text(deck)
@@ -257,7 +257,7 @@ def main():
         jobs.append((run_folder, deck))
 
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        cpu = sum(pool.map(lambda job: run(job[0], job[1], t_stop), jobs))
+        cpu = sum(pool.map(lambda job: run(*job), jobs))
     results = {wirescale: figures_of(run_folder, probes, sent, vdd, t_begin, t_end)
                for wirescale, (run_folder, _) in zip(WIRESCALES, jobs)}
     (folder / "energy.json").write_text(json.dumps(
