@@ -130,7 +130,7 @@ The energy bench runs the transistor slice at tt, boost code 31, on the codes th
 | Sum of the blocks | 580.5 | 9289 | | 8900 |
 | Slice supply, measured | 580.5 | 9289 | | |
 
-The plan's column is its energy budget. The boost sources take nearly twice their budget and the bias replica nearly three times, while the serialiser and the clock buffers take far less, because the plan counted the clock load that the bench clocks now carry. With every wire load doubled the slice takes 0.588 pJ a bit (9.41 mW). The pull current of the boost flows from the pad into vss, so it is paid by the driver's pull-up legs and shows in the first row. The clock buffers' own share is small because the bench clock sources drive the buffer inputs, and that power is left out with the bench clocks.
+The plan's column is its energy budget. The boost sources take nearly twice their budget and the bias replica nearly three times, while the serialiser, the clock buffers and ser16to8 take far less than theirs, and the total stays under the row. With every wire load doubled the slice takes 0.588 pJ a bit (9.41 mW). The pull current of the boost flows from the pad into vss, so it is paid by the driver's pull-up legs and shows in the first row. The clock buffers' own share is small because the bench clock sources drive the buffer inputs, and that power is left out with the bench clocks.
 
 ## Margins
 
