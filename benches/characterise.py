@@ -475,16 +475,10 @@ def run_deck(folder, deck, t_stop, names):
     folder.mkdir(parents=True, exist_ok=True)
     measure.write_spiceinit(folder)
     (folder / "slice.sp").write_text(deck)
-    with open(folder / "slice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "slice.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    text = (folder / "slice.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if code != 0 or "slice_transient_done" not in text or errors:
-        tail = "\n".join(text.splitlines()[-15:])
-        raise CharacteriseError(f"ngspice did not finish {folder / 'slice.sp'} (exit {code}):\n{tail}")
+    try:
+        usage = measure.run_batch(folder, "slice", "slice_transient_done")
+    except MeasureError as error:
+        raise CharacteriseError(str(error)) from None
     columns = ["time"] + [f"v(tx{side}_{name})" for name in names for side in "pn"]
     try:
         data = measure.read_wrdata(folder / "pads.txt", columns)

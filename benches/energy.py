@@ -2,9 +2,7 @@
 """energy bench: supply energy of the slice a bit at full boost, block by block, on PRBS7."""
 
 import json
-import os
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -174,16 +172,8 @@ def run(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
     measure.write_spiceinit(folder)
     (folder / "energy.sp").write_text(deck)
-    with open(folder / "energy.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "energy.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    text = (folder / "energy.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if code != 0 or "lane_transient_done" not in text or errors:
-        tail = "\n".join(text.splitlines()[-15:])
-        raise EnergyError(f"ngspice did not finish {folder / 'energy.sp'} (exit {code}):\n{tail}")
+    # the lane deck's done line
+    usage = measure.run_batch(folder, "energy", "lane_transient_done")
     return usage.ru_utime + usage.ru_stime
 
 

@@ -4,7 +4,6 @@
 import math
 import os
 import resource
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -222,17 +221,7 @@ def run_ngspice(folder, deck):
     measure.write_spiceinit(folder)
     (folder / "lane.sp").write_text(deck)
     # the deck's own user time, as the pulse deck runs beside it
-    with open(folder / "lane.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    text = (folder / "lane.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if code != 0 or "lane_transient_done" not in text or errors:
-        tail = "\n".join(text.splitlines()[-15:])
-        raise MeasureError(f"ngspice did not finish the lane (exit {code}):\n{tail}")
-    return usage.ru_utime
+    return measure.run_batch(folder, "lane", "lane_transient_done").ru_utime
 
 
 def eye_plot(path, time, diff, t_first, corner, result):

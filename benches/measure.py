@@ -3,6 +3,7 @@
 import math
 import os
 import resource
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,26 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(
         "set num_threads=1\n"
         f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def run_batch(folder, name, done):
+    """Run ngspice in batch on NAME.sp in folder, with its output in NAME.log.
+
+    Returns the resource usage of that run alone, so that runs side by side are told apart.
+    A non-zero exit, a log without the done line or with an error line fails.
+    """
+    folder = Path(folder)
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if code != 0 or done not in text or errors:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise MeasureError(f"ngspice did not finish {folder / name}.sp (exit {code}):\n{tail}")
+    return usage
 
 
 def signoff_environment(names):

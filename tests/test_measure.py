@@ -332,3 +332,34 @@ def test_cpu_seconds_grows_with_work():
         total += k * k
     assert total > 0
     assert measure.cpu_seconds() > before
+
+
+# batch runs
+
+DONE_DECK = """batch run test
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+echo {marker}
+.endc
+.end
+"""
+
+
+def test_batch_run_returns_its_usage(tmp_path):
+    (tmp_path / "deck.sp").write_text(DONE_DECK.format(marker="deck_done"))
+    usage = measure.run_batch(tmp_path, "deck", "deck_done")
+    assert usage.ru_utime >= 0
+    assert "deck_done" in (tmp_path / "deck.log").read_text()
+
+
+def test_batch_run_without_its_done_line_or_with_an_error_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text(DONE_DECK.format(marker="something_else"))
+    with pytest.raises(MeasureError, match="did not finish"):
+        measure.run_batch(tmp_path, "deck", "deck_done")
+    (tmp_path / "deck.sp").write_text(DONE_DECK.format(marker="deck_done").replace("r1 a 0 1k", "r1 a 0 nosuchvalue"))
+    with pytest.raises(MeasureError):
+        measure.run_batch(tmp_path, "deck", "deck_done")
+    with pytest.raises(MeasureError):
+        measure.run_batch(tmp_path, "missing", "deck_done")
