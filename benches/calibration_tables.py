@@ -192,10 +192,11 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
     rext on its pin as in the chip. One boost_bias takes the code under search on both sides of
     the branch that is not live (b, with bias_swap low), whose outputs bias the replicas.
     A code is held for BCAL_WINDOW_NS while the search branch settles (1 pF on its node, 0.5 pF
-    on rep_veqp). Operating points needed gmin stepping and cost more. Each code starts from the settled node of the one before, so the slow first step (code 0 to 1,
-    time constant about 1.3 ns at ss) decides the window. Against 10 ns windows and a 50 ps step
-    ceiling, 4 ns and 200 ps read the nodes to 0.43 mV at code 1 and 0.04 mV from code 4 on at ss,
-    and to 0.05 mV at tt and ff, for a third of the CPU time.
+    on rep_veqp). Operating points needed gmin stepping and cost more. Each code starts from the
+    settled node of the one before, so the slow first step (code 0 to 1, time constant about
+    1.3 ns at ss) decides the window. Against 10 ns windows and a 50 ps step ceiling, 4 ns and
+    200 ps read the nodes to 0.43 mV at code 1 and 0.04 mV from code 4 on at ss, and to 0.05 mV
+    at tt and ff, for a third of the CPU time.
     """
     pbits = " ".join("vdd" if pcode >> k & 1 else "0" for k in range(7))
     nbits = " ".join("vdd" if ncode >> k & 1 else "0" for k in range(7))

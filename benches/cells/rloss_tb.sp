@@ -11,7 +11,8 @@ Differential return loss of the pad pair, driver holding a one, boost cells idle
 
 vdd vdd 0 {vdd}
 
-* S_P high and S_N low through a stand-in of the sr_latch output stage
+* S_P high and S_N low through a stand-in of the sr_latch output stage. 5 fins, against the
+* latch's 12, because the bench is static and only needs S_P and S_N at the rails.
 vsp_src sp_src 0 0
 vsn_src sn_src 0 {vdd}
 Nsp_up sp sp_src vdd vdd pmos_rvt l=20n nfin=5 asej={7.29e-16*5} adej={7.29e-16*5} psej={5.4e-8*5} pdej={5.4e-8*5}
