@@ -145,13 +145,13 @@ CPU seconds and wall time of each bench in the CI run of commit b62fd5a (`bash .
 | lane, tables and pulse deck for the model | 466 to 514 | (same run) | |
 | model, ss | 4,637 | 1,609 s | 140 |
 | boost, every run on its own tables | 1,483 to 1,612 a corner | 864 to 903 s | 65 |
-| zout, nine runs | 450 to 552 | 571 to 750 s | 26 |
+| zout, nine runs | 450 to 552 | 571 to 750 s | 30 |
 | energy, tt | 938 | 816 s | 40 |
 | rloss, tt | | 106 s | |
 | toggle_gen_tb (row latch_crossing_skew) | | 116 to 159 s | |
 | logic | | 31 s | 5 |
 
-The limits are at least twice the slowest run measured, and the zout limit was raised from 20 to 26 minutes after this run. A fault runs its row in a copy of the project, and the model fault reruns the model bench at ss, which took 1,130 s in this run. It took 44 minutes when the model ran its decks two at a time, against the 60 minutes that signoff gives a fault run by default, so the configuration sets patience to 2, which doubles every time-out.
+The limits are at least twice the slowest run measured in this run and in the second CI run below, where the slowest zout run took 825 s, so the zout limit was raised from 20 to 30 minutes. A fault runs its row in a copy of the project, and the model fault reruns the model bench at ss, which took 1,130 s in this run. It took 44 minutes when the model ran its decks two at a time, against the 60 minutes that signoff gives a fault run by default, so the configuration sets patience to 2, which doubles every time-out.
 
 The CI run of commit b62fd5a passed in 4,393 s of wall time (73 min) and 25,522 CPU s, against the specification's aim of 30 minutes, which stays open on the pending list as ci.wall_time. The build and the unit tests took about 420 s, the `signoff run` spec group 2,842 s, ending OPEN on the rows of the pending list only, and the faults group 1,131 s, catching all three faults. The CI run of commit 5973f71 had taken 6,696 s, and the next submission did not finish within the 7,200 s that CI is given. The difference comes from a shorter bias-code deck in the calibration tables and from running the decks of the model, lane and boost benches side by side (doc/notes/ci_wall_time.md). The commits after b62fd5a change documents, the generated plots, the zout limit and other limits' comments, one unit test, which now checks the model's worker processes on stand-in eyes in 0.1 s instead of statistical eyes, and an unused parameter of the energy bench. `make test` passed on a clean clone of commit 879ef39 (394 tests), and the energy bench ran at tt on commit 206e3c9 with the same figures. A second whole CI run, of commit e333724, passed in 4,577 s (76 min): 3,024 s of spec group, again OPEN on the pending rows only, and 1,158 s of faults group with all three faults caught, so two runs of the same work differed by 4% in wall time. Only the datasheet's energy paragraph changed after it.
 
