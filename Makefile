@@ -56,7 +56,8 @@ margins: build
 	    > $(MARGIN_RUN).$$scale.log 2>&1 & \
 	done; wait
 	$(PYTHON) benches/margin_scan.py $(addprefix $(MARGIN_RUN)/,$(MARGIN_SCALES)) \
-	  --table doc/margin_scan.md --plot doc/plots/margin_scan.png
+	  --table doc/margin_scan.md --plot doc/plots/margin_scan.png \
+	  --about "Transistor lane at ss on the schematic, \`make margins\` on commit $$(git rev-parse --short HEAD)."
 
 # Datasheet plots from a whole signoff run (RUN) and the margin scan. The calibration trace
 # is the RTL's bring-up on the committed ss tables.

@@ -37,6 +37,7 @@ def test_figures_and_order_of_runs(tmp_path):
     assert [row.split("|")[1:3] for row in rows] == [[" tt ", " 1 "], [" ss ", " 1 "], [" ss ", " 2 "]]
     assert "| 123.7 | 0.827 | 0.97 |" in rows[2]
     assert rows[2].endswith(f"| {tmp_path} |")
+    assert margin_scan.table(runs, sources, "Lane runs of one commit.").splitlines()[2] == "Lane runs of one commit."
 
 
 def test_corner_alone_is_its_own_scale_and_a_repeat_fails(tmp_path):
