@@ -68,7 +68,7 @@ No analog block is drawn, so every local net carrying twice its estimated wire l
 | ff | 1 | 148.7 | 0.869 | 1.04 | 41.1 | 16.6 | 12.4 | 63.3 | 75.8 | 1.05 | 4.07 | 0 | CI run of b62fd5a |
 | ff | 2 | 143.7 | 0.856 | 1.05 | 37.5 | 18.7 | 13.6 | 63.9 | 77.3 | 1.08 | 3.90 | 0 | lane ff wirescale 2, commit 08598ee |
 
-At ss the doubled wires cost 17 mV and 0.12 UI of eye and shorten the boost on-time of the largest bit to 51.8 ps, and the 8:4 setup to 11.7 ps. The margin scan (`make margins`, doc/margin_scan.md and doc/plots/margin_scan.png) ran the lane at ss for wire scales 1, 1.5, 2 and 3 on commit 08598ee: 140.3, 138.1 and 123.7 mV of eye at 1, 1.5 and 2, and at 3 the run stopped because its pulse deck found 8 of 105 bits wrong at the pad.
+At ss the doubled wires cost 17 mV and 0.12 UI of eye and shorten the boost on-time of the largest bit to 51.8 ps, and the 8:4 setup to 11.7 ps. The margin scan (`make margins`, doc/margin_scan.md and doc/plots/margin_scan.png) ran the lane at ss for wire scales 1, 1.5, 2 and 3 on commit 08598ee: 140.3, 138.1 and 123.7 mV of eye at 1, 1.5 and 2, and at 3 the run stopped because its pulse deck found 8 of 105 bits wrong at the pad, as the 8:4 handoff's setup fell to 1.0 ps (doc/notes/lane_wires3x_ss.md).
 
 ## Ports of the analog top
 

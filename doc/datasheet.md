@@ -145,7 +145,7 @@ Each lane prints its margins besides the eye. The table gives them at the corner
 | ff | 1 | 148.7 | 0.869 | 1.04 | 41.1 | 16.6 | 12.4 | 63.3 | 75.8 | 1.05 | 4.07 | 0 | CI run of b62fd5a |
 | ff | 2 | 143.7 | 0.856 | 1.05 | 37.5 | 18.7 | 13.6 | 63.9 | 77.3 | 1.08 | 3.90 | 0 | lane ff wirescale 2, commit 08598ee |
 
-The table was made by benches/margin_scan.py from those runs, all on the schematic. At ss the doubled wires cost 17 mV and 0.12 UI of eye, and they shorten the boost on-time of the largest bit to 51.8 ps and the 8:4 setup to 11.7 ps. At tt and ff they cost under 5 mV. The lane at ss with three times the wire load did not finish: its pulse deck for the model found 8 of 105 bits wrong at the pad, so 3x is past the slice's margin at the slow corner (doc/margin_scan.md).
+The table was made by benches/margin_scan.py from those runs, all on the schematic. At ss the doubled wires cost 17 mV and 0.12 UI of eye, and they shorten the boost on-time of the largest bit to 51.8 ps and the 8:4 setup to 11.7 ps. At tt and ff they cost under 5 mV. The lane at ss with three times the wire load did not finish: its pulse deck for the model found 8 of 105 bits wrong at the pad, so 3x is past the slice's margin at the slow corner (doc/margin_scan.md), as the 8:4 handoff's setup fell to 1.0 ps (doc/notes/lane_wires3x_ss.md).
 
 The margin scan (`make margins`) runs the lane at ss for wire scales 1, 1.5, 2 and 3 and plots eye height and width against the scale (doc/plots/margin_scan.png, table in doc/margin_scan.md, runs of commit 08598ee on the schematic).
 
