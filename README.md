@@ -153,7 +153,7 @@ CPU seconds and wall time of each bench in the CI run of commit b62fd5a (`bash .
 
 The limits are at least twice the slowest run measured in this run and in the second CI run below, where the slowest zout run took 825 s, so the zout limit was raised from 20 to 30 minutes. A fault runs its row in a copy of the project, and the model fault reruns the model bench at ss, which took 1,130 s in this run. It took 44 minutes when the model ran its decks two at a time, against the 60 minutes that signoff gives a fault run by default, so the configuration sets patience to 2, which doubles every time-out.
 
-The CI run of commit b62fd5a passed in 4,393 s of wall time (73 min) and 25,522 CPU s, against the specification's aim of 30 minutes, which stays open on the pending list as ci.wall_time. The build and the unit tests took about 420 s, the `signoff run` spec group 2,842 s, ending OPEN on the rows of the pending list only, and the faults group 1,131 s, catching all three faults. The CI run of commit 5973f71 had taken 6,696 s, and the next submission did not finish within the 7,200 s that CI is given. The difference comes from a shorter bias-code deck in the calibration tables and from running the decks of the model, lane and boost benches side by side (doc/notes/ci_wall_time.md). The commits after b62fd5a change documents, the generated plots, the zout limit and other limits' comments, one unit test, which now checks the model's worker processes on stand-in eyes in 0.1 s instead of statistical eyes, and an unused parameter of the energy bench. `make test` passed on a clean clone of commit 879ef39 (394 tests), and the energy bench ran at tt on commit 206e3c9 with the same figures. A second whole CI run, of commit e333724, passed in 4,577 s (76 min): 3,024 s of spec group, again OPEN on the pending rows only, and 1,158 s of faults group with all three faults caught, so two runs of the same work differed by 4% in wall time. Only the datasheet's energy paragraph changed after it.
+The CI run of commit b62fd5a passed in 4,393 s of wall time (73 min) and 25,522 CPU s, against the specification's aim of 30 minutes, which stays open on the pending list as ci.wall_time. The build and the unit tests took about 420 s, the `signoff run` spec group 2,842 s, ending OPEN on the rows of the pending list only, and the faults group 1,131 s, catching all three faults. The CI run of commit 5973f71 had taken 6,696 s, and the next submission did not finish within the 7,200 s that CI is given. The difference comes from a shorter bias-code deck in the calibration tables and from running the decks of the model, lane and boost benches side by side (doc/notes/ci_wall_time.md). The commits after b62fd5a change documents, the generated plots, the zout limit and other limits' comments, one unit test, which now checks the model's worker processes on stand-in eyes in 0.1 s instead of statistical eyes, and an unused parameter of the energy bench. `make test` passed on a clean clone of commit 879ef39 (394 tests), and the energy bench ran at tt on commit 206e3c9 with the same figures. A second whole CI run, of commit e333724, passed in 4,577 s (76 min): 3,024 s of spec group, again OPEN on the pending rows only, and 1,158 s of faults group with all three faults caught, so two runs of the same work differed by 4% in wall time. After it, the ngspice calls of the lane, slice and energy decks became one shared function, the zout limit went to 30 minutes and documents changed. On those commits `make test` passed on a clean clone (396 tests, commit 006ed27), and the lane and the energy bench at tt (commit a7b9545) read the same figures as in the CI runs. No whole CI run of them was made.
 
 ## Layout of the repository
 
