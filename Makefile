@@ -29,8 +29,9 @@ build/cells/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/prim/*.sym)
 
 include flow/rtl.mk
 
+# one worker a core, because the model's eye tests take most of a minute each
 test: build rtl-test
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(shell nproc) tests
 
 # transistor lane at typical, with its eye plot
 lane: build

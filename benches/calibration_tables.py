@@ -335,21 +335,31 @@ def write(header, netlist, rext, folder, corner=None, workers=2, boost_from=None
     levels = LEVELS if boost_from is None else ("mid",)
     borrowed = None if boost_from is None else boost_part(boost_from)
 
+    def replica():
+        log = run_with_start(folder, "codes", lambda start, dump: codes_deck(header, netlist, start, dump), starts)
+        found = values(log, r"(?:up|down)\d+|tap_(?:mid|high|low)")
+        if len(found) != 19:
+            raise TablesError(f"codes deck printed {len(found)} of 19 values")
+        pull_up = by_code([found[f"up{slot}"] for slot in range(8)], vdd)
+        pull_down = by_code([found[f"down{slot}"] for slot in range(8)], vdd)
+        pcode, ncode = calibrated(pull_up, pull_down, rext)
+        bcal_log = None
+        if borrowed is None:
+            bcal_log = ngspice(folder, "bcal", bcal_deck(header, netlist, rext, pcode, ncode))
+        return found, pull_up, pull_down, pcode, ncode, bcal_log
+
+    # the bias-code deck needs the replica's codes, and runs beside the comparator
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        codes_run = pool.submit(run_with_start, folder, "codes",
-                                lambda start, dump: codes_deck(header, netlist, start, dump), starts)
+        replica_run = pool.submit(replica)
         comparator_run = pool.submit(run_with_start, folder, "comparator",
                                      lambda start, dump: comparator_deck(header, netlist, levels, start, dump),
                                      starts)
-        codes_log = codes_run.result()
-        comparator_log = comparator_run.result()
-
-    found = values(codes_log, r"(?:up|down)\d+|tap_(?:mid|high|low)")
-    if len(found) != 19:
-        raise TablesError(f"codes deck printed {len(found)} of 19 values")
-    pull_up = by_code([found[f"up{slot}"] for slot in range(8)], vdd)
-    pull_down = by_code([found[f"down{slot}"] for slot in range(8)], vdd)
-    pcode, ncode = calibrated(pull_up, pull_down, rext)
+        errors = [run.exception() for run in (replica_run, comparator_run)]
+    for error in errors:
+        if error is not None:
+            raise error
+    found, pull_up, pull_down, pcode, ncode, bcal_log = replica_run.result()
+    comparator_log = comparator_run.result()
 
     if "comparator_failed" in comparator_log or "comparator_done" not in comparator_log:
         raise TablesError(f"a comparator transient stopped early, see {folder / 'comparator.log'}")
@@ -360,7 +370,6 @@ def write(header, netlist, rext, folder, corner=None, workers=2, boost_from=None
     step = {level: figures[f"trim_step_{level}_mv"] / 1000 for level in levels}
 
     if borrowed is None:
-        bcal_log = ngspice(folder, "bcal", bcal_deck(header, netlist, rext, pcode, ncode))
         nodes = values(bcal_log, r"(?:push|pull)\d+")
         if len(nodes) != 64:
             raise TablesError(f"bcal deck printed {len(nodes)} of 64 values")

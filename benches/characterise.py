@@ -19,6 +19,7 @@ import lane  # noqa: E402
 import link  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
+import presets  # noqa: E402
 from measure import UI, MeasureError  # noqa: E402
 
 SETTINGS = tomllib.loads((ROOT / "benches" / "lane.toml").read_text())
@@ -28,14 +29,15 @@ BOOST_CODES = (0, 8, 16, 24, 31)
 PHASE_SEEDS = tuple(mismatch.SEEDS[:8])
 PHASE_SEED_CORNERS = ("ss",)
 PHASE_BITS = 48
-# Slice decks at once: every seed deck side by side where the machine has the cores, two on a
-# two-core machine. signoff counts the model bench as one job, so on a busy machine its decks
+# Pulse decks at once: one for each core, two on a two-core machine. The seed decks run beside
+# them, all at once. signoff counts the model bench as one job, so on a busy machine its decks
 # share the cores with the other benches.
 WORKERS = max(2, min(len(PHASE_SEEDS) + 1, len(os.sched_getaffinity(0))))
 
 # levels above the leaf cells, in the order they are written into a slice deck
-SLICE_LEVELS = ("spice/serializer.sp", "spice/driver.sp", "spice/tx_datapath.sp", "spice/calibration.sp",
-                "spice/tx_analog.sp")
+# The calibration level is idle with cal_en low and touches no data-path net, so the decks run the
+# data path alone, as the lane does. That saves a quarter of each deck's CPU time.
+SLICE_LEVELS = ("spice/serializer.sp", "spice/driver.sp", "spice/tx_datapath.sp")
 
 # The pad pulse has died to 0.01 mV of its 330 mV peak 6 UI after its start at tt.
 PULSE_BEFORE_UI = 2
@@ -57,8 +59,6 @@ BIAS_NODES = {
     "veqp": "vdd", "veqn": "vss",
     "xbias.vp_a": "vdd", "xbias.vn_a": "vss", "xbias.vp_b": "vdd", "xbias.vn_b": "vss",
 }
-# tx_datapath inside tx_analog
-DATAPATH = "xdp"
 
 
 class CharacteriseError(RuntimeError):
@@ -309,7 +309,7 @@ def run_length(bits):
 
 
 def slice_copy(name, env, codes, boost, serial, t_stop):
-    """One tx_analog with its own bench sources and pads; node names end in _name.
+    """One tx_datapath with its own bench sources and pads; node names end in _name.
 
     Returns the lines and the time at which serial bit 0 leaves the bench sources.
     """
@@ -339,12 +339,8 @@ def slice_copy(name, env, codes, boost, serial, t_stop):
         f"+ {tie(boost, 5)}",
         f"+ {tie(codes['bcal_p'], 5)} {tie(codes['bcal_n'], 5)}",
         f"+ txp_{name} txn_{name}",
-        # calibration held off, as in the lane
-        "+ vss vss vss vss",
-        f"+ {tie(0, 7)} {tie(0, 7)}",
-        f"+ vss cmp_out_{name} {tie(0, 5)}",
-        f"+ {tie(0, 5)} {tie(0, 5)} vss rext_{name} tx_analog",
-        f"rrext_{name} rext_{name} 0 {{rext*(1+rextdev)}}",
+        # idle bias branch held off, as in the lane
+        f"+ {tie(0, 5)} {tie(0, 5)} vss rep_veqp_{name} rep_veqn_{name} vss tx_datapath",
         f"cpad_txp_{name} txp_{name} 0 {{cpad}}",
         f"cpad_txn_{name} txn_{name} 0 {{cpad}}",
         f"rterm_p_{name} txp_{name} cm_{name} 50",
@@ -392,7 +388,7 @@ def slice_deck(title, env, netlist_file, copies, t_stop, bias):
     # the slice powers up from zero, as in the lane
     lines += ["vdd vdd 0 pwl(0 0 200p {vdd})", "vvss vss 0 0", ""]
     for name, copy in copies.items():
-        lines += copy + [initial_bias(bias, f"xtx_{name}.{DATAPATH}", vdd), ""]
+        lines += copy + [initial_bias(bias, f"xtx_{name}", vdd), ""]
     probes = " ".join(f"v(txp_{name}) v(txn_{name})" for name in copies)
     lines += [
         f".tran {STEP:.6e} {t_stop:.6e} 0 {MAX_STEP_PS}p uic",
@@ -490,9 +486,9 @@ def run_deck(folder, deck, t_stop, names):
     return usage.ru_utime + usage.ru_stime, data["time"], pads
 
 
-def run_decks(jobs):
-    """Run (folder, deck, t_stop, names) jobs, at most WORKERS at a time, in order of the jobs."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+def run_decks(jobs, workers=WORKERS):
+    """Run (folder, deck, t_stop, names) jobs, at most workers at a time, in order of the jobs."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: run_deck(*job), jobs))
 
 
@@ -609,7 +605,9 @@ def pad_pulses(env, codes, boost_codes=BOOST_CODES, folder=None, copies_per_deck
 def phase_offsets(env, codes, boost, seeds=PHASE_SEEDS, bits=PHASE_BITS, folder=None, bias=None):
     """Edge offsets (ps) of the four phases at the pads for each mismatch seed, on PRBS7.
 
-    Every seed starts at the nominal bias point. Returns the offsets by seed and the CPU seconds.
+    Every seed starts at the nominal bias point, and every deck at once, because a last deck
+    left alone would hold the bench for its whole run. Returns the offsets by seed and the CPU
+    seconds.
     """
     folder = work_folder(env, folder, "phases")
     cpu = 0.0
@@ -627,7 +625,7 @@ def phase_offsets(env, codes, boost, seeds=PHASE_SEEDS, bits=PHASE_BITS, folder=
         jobs.append((folder / seed, slice_deck(title, env, netlist, {"pads": lines}, t_stop, bias), t_stop,
                      ["pads"]))
     offsets = {}
-    for seed, (seconds, time, pads) in zip(seeds, run_decks(jobs)):
+    for seed, (seconds, time, pads) in zip(seeds, run_decks(jobs, len(jobs))):
         cpu += seconds
         offsets[seed] = prbs_edge_phases(time, pads["pads"], sent_stream(serial, t_stop), starts[seed])
     return offsets, cpu
@@ -686,19 +684,6 @@ def relative_offsets(measured):
             for seed, values in measured.items() if seed != mismatch.NOMINAL}
 
 
-def seed_boost_code(params):
-    """Boost code for the seed decks: the long channel's best, or its highest PRBS eye where all are closed.
-
-    best_boost_code gives the lowest code when no code opens the 1e-12 eye,
-    but the edges of a boost code that is never used say little.
-    """
-    best, widths = link.best_boost_code(params, "long")
-    if widths[best] > 0:
-        return best
-    heights = {code: link.lane_eye(params, "long", code)["eye_height_mv"] for code in widths}
-    return max(heights, key=lambda code: (heights[code], -code))
-
-
 def nominal_parameters(env, tables, codes, boost_codes, folder, name=None, bias=None):
     """Pad pulses at the codes, channel S21 and the nominal phase offsets, as a parameter file.
 
@@ -730,17 +715,27 @@ def characterise(env, seeds=None, boost_codes=BOOST_CODES, folder=None):
     if seeds is None:
         seeds = PHASE_SEEDS if env["SIGNOFF_CORNER"] in PHASE_SEED_CORNERS else ()
     bias, cpu["bias"] = bias_point(env, codes, folder / "bias")
-    nominal_params, (step, pulses, channels, offsets, nominal), cpu["pulses"], _ = nominal_parameters(
-        env, tables, codes, boost_codes, folder, "nominal.json", bias)
     if not seeds:
+        _, (step, pulses, channels, offsets, _), cpu["pulses"], _ = nominal_parameters(
+            env, tables, codes, boost_codes, folder, "nominal.json", bias)
         params = parameters(env, tables, codes, step, pulses, channels, offsets,
                             folder / f"model_{env['SIGNOFF_CORNER']}.json")
         return params, codes, cpu
 
-    # The seeds count from a deck without mismatch at the same code and pattern.
-    boost = seed_boost_code(nominal_params)
-    measured, cpu["phases"] = phase_offsets(env, codes, boost, (mismatch.NOMINAL,) + tuple(seeds),
-                                            folder=folder / "phases", bias=bias)
+    # The seed decks run at the long channel's preset, the code that the logic sets there, so
+    # they need no pulse and start beside the pulse decks. They count from a deck without
+    # mismatch at the same code and pattern.
+    try:
+        boost = presets.read_presets()["long"]
+    except presets.PresetError as error:
+        raise CharacteriseError(str(error)) from None
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pulse_run = pool.submit(nominal_parameters, env, tables, codes, boost_codes, folder, "nominal.json", bias)
+        phase_run = pool.submit(phase_offsets, env, codes, boost, (mismatch.NOMINAL,) + tuple(seeds),
+                                folder=folder / "phases", bias=bias)
+        _, (step, pulses, channels, offsets, _), cpu["pulses"], _ = pulse_run.result()
+        measured, cpu["phases"] = phase_run.result()
+
     offsets = relative_offsets(measured)
     params = parameters(env, tables, codes, step, pulses, channels, offsets,
                         folder / f"model_{env['SIGNOFF_CORNER']}.json")

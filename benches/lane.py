@@ -295,7 +295,7 @@ def lane_codes(env, folder):
 
     try:
         boost = presets.read_presets()["long"]
-        tables, codes = characterise.calibrate(env, folder / "calibration", workers=1)
+        tables, codes = characterise.calibrate(env, folder / "calibration", workers=2)
     except (characterise.CharacteriseError, presets.PresetError) as error:
         raise MeasureError(f"model: {error}") from None
     return dict(codes, boost=boost), tables

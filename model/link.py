@@ -558,25 +558,38 @@ def eye_width_at_ber(eye, target=TARGET_BER):
     return float((right - left) / eye["ui"]), float(left), float(right)
 
 
-def worst_seed_eye(time, pulse, phase_offsets, rj, noise, target=TARGET_BER, **options):
-    """Statistical eye of every seed's offsets; returns the narrowest at target and all widths.
+def worst_of(eyes, widths):
+    """Seed of the narrowest eye; among closed eyes, the one whose best sampling point has the highest BER."""
+    return min(widths, key=lambda seed: (widths[seed], -eyes[seed]["ber"].min(), seed))
 
-    Among closed eyes the worst is the one whose best sampling point has the highest BER.
-    """
+
+def worst_seed_eye(time, pulse, phase_offsets, rj, noise, target=TARGET_BER, **options):
+    """Statistical eye of every seed's offsets; returns the narrowest at target and all widths."""
     widths, eyes = {}, {}
     for seed, offsets in phase_offsets.items():
         eyes[seed] = statistical_eye(time, pulse, rj, noise, offsets, **options)
         widths[seed] = eye_width_at_ber(eyes[seed], target)[0]
-    worst = min(widths, key=lambda seed: (widths[seed], -eyes[seed]["ber"].min(), seed))
+    worst = worst_of(eyes, widths)
     return worst, eyes[worst], widths
+
+
+def summary(worst, eye, widths):
+    return {"seed": worst, "eye": eye, "widths": widths, "width_ui": widths[worst],
+            "lowest_ber": float(eye["ber"].min())}
 
 
 def channel_eye(params, channel, boost_code, target=TARGET_BER, **options):
     time, pulse = link_phase_pulses(params, channel, boost_code)
-    worst, eye, widths = worst_seed_eye(time, pulse, params["phase_offsets"], params["rjrms_s"],
-                                        params["vnoise_v"], target, **options)
-    return {"seed": worst, "eye": eye, "widths": widths, "width_ui": widths[worst],
-            "lowest_ber": float(eye["ber"].min())}
+    return summary(*worst_seed_eye(time, pulse, params["phase_offsets"], params["rjrms_s"],
+                                   params["vnoise_v"], target, **options))
+
+
+def seed_eye_job(job):
+    """Statistical eye of one seed on one channel and code, and its width at the target."""
+    params, channel, boost_code, seed, target = job
+    time, pulse = link_phase_pulses(params, channel, boost_code)
+    eye = statistical_eye(time, pulse, params["rjrms_s"], params["vnoise_v"], params["phase_offsets"][seed])
+    return eye, eye_width_at_ber(eye, target)[0]
 
 
 def widest(eyes):
@@ -594,20 +607,24 @@ def best_boost_code(params, channel, target=TARGET_BER, **options):
     return widest(eyes), {code: eye["width_ui"] for code, eye in eyes.items()}
 
 
-def channel_eye_job(job):
-    return channel_eye(*job)
-
-
 def channel_eyes(params, pairs, target=TARGET_BER, workers=1):
-    """channel_eye of each (channel, boost code) pair, in that many processes at once."""
+    """channel_eye of each (channel, boost code) pair, one seed a job in that many processes at once.
+
+    An eye costs 4 to 16 s, most on the short channel at high codes, so those jobs go first and no
+    process is left with a whole pair at the end.
+    """
     pairs = list(pairs)
-    jobs = [(params, channel, code, target) for channel, code in pairs]
-    if workers > 1 and len(jobs) > 1:
-        with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-            eyes = list(pool.map(channel_eye_job, jobs))
-    else:
-        eyes = [channel_eye_job(job) for job in jobs]
-    return dict(zip(pairs, eyes))
+    if workers <= 1 or len(pairs) * len(params["phase_offsets"]) <= 1:
+        return {pair: channel_eye(params, *pair, target) for pair in pairs}
+    jobs = [(params, channel, code, seed, target) for channel, code in pairs for seed in params["phase_offsets"]]
+    jobs.sort(key=lambda job: (job[1] == "short", job[2]), reverse=True)
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        results = list(pool.map(seed_eye_job, jobs))
+    eyes, widths = {pair: {} for pair in pairs}, {pair: {} for pair in pairs}
+    for (_, channel, code, seed, _), (eye, width) in zip(jobs, results):
+        eyes[channel, code][seed], widths[channel, code][seed] = eye, width
+    worst = {pair: worst_of(eyes[pair], widths[pair]) for pair in pairs}
+    return {pair: summary(worst[pair], eyes[pair][worst[pair]], widths[pair]) for pair in pairs}
 
 
 def lane_eye(params, channel, boost_code):

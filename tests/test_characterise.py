@@ -11,6 +11,7 @@ import pytest
 import characterise
 import link
 import mismatch
+import presets
 from characterise import STEP, UI, CharacteriseError
 
 CALIBRATION = Path(__file__).parent / "cases" / "model_calibration_tt.json"
@@ -329,14 +330,27 @@ def test_slow_corner_takes_the_seeds_at_the_long_channel_code(monkeypatch, tmp_p
     assert codes == CODES
     assert sorted(params["phase_offsets"]) == list(characterise.PHASE_SEEDS)
     assert len(params["phase_offsets"]) == 8
-    nominal = link.load_parameters(tmp_path / "nominal.json")
-    assert calls["boost"] == characterise.seed_boost_code(nominal)
+    assert (tmp_path / "nominal.json").is_file()
+    assert calls["boost"] == presets.read_presets()["long"]
     # a deck without mismatch comes first, and every seed counts from it
     assert calls["seeds"][0] == "nominal"
     assert params["phase_offsets"]["seed02"] == pytest.approx([0.4e-12, -0.4e-12, 0.0, 0.0])
     assert calls["pulse_bias"] == calls["seed_bias"] == {"veqp": 0.33, "veqn": 0.35}
     assert cpu == {"bias": 0.5, "pulses": 1.0, "phases": 2.0}
     assert (tmp_path / "model_ss.json").is_file()
+
+
+def test_slow_corner_fails_without_a_long_preset(monkeypatch, tmp_path):
+    calls = {}
+    stub_transistors(monkeypatch, calls)
+
+    def broken(path=None):
+        raise presets.PresetError("PresetLong is defined 0 times, expected once")
+
+    monkeypatch.setattr(presets, "read_presets", broken)
+    with pytest.raises(CharacteriseError, match="PresetLong"):
+        characterise.characterise(dict(corner_env(tmp_path), SIGNOFF_CORNER="ss"), folder=tmp_path)
+    assert "boost" not in calls
 
 
 def test_typical_corner_keeps_the_nominal_offsets(monkeypatch, tmp_path):
@@ -385,19 +399,6 @@ def test_model_bench_fails_on_a_missing_figure(monkeypatch, tmp_path):
     model_bench = bench_stubs(monkeypatch, tmp_path, figures)
     with pytest.raises(CharacteriseError, match="eye_width_1e12_ui"):
         model_bench.main()
-
-
-@pytest.mark.parametrize("widths, best", [({0: 0.1, 31: 0.3}, 31), ({0: 0.3, 31: 0.1}, 0)])
-def test_seed_code_is_the_widest_eye(monkeypatch, widths, best):
-    monkeypatch.setattr(link, "best_boost_code", lambda params, channel: (max(widths, key=widths.get), widths))
-    assert characterise.seed_boost_code({}) == best
-
-
-@pytest.mark.parametrize("heights, best", [({0: -10.0, 31: 45.0}, 31), ({0: 45.0, 31: -10.0}, 0)])
-def test_seed_code_of_a_closed_channel_is_the_highest_prbs_eye(monkeypatch, heights, best):
-    monkeypatch.setattr(link, "best_boost_code", lambda params, channel: (0, {0: 0.0, 31: 0.0}))
-    monkeypatch.setattr(link, "lane_eye", lambda params, channel, code: {"eye_height_mv": heights[code]})
-    assert characterise.seed_boost_code({}) == best
 
 
 # Pulse fitted over PRBS

@@ -481,22 +481,29 @@ def test_statistical_eye_matches_monte_carlo():
 
 
 def test_model_figures_in_processes_equal_one_process(monkeypatch):
-    # cheap stand-in eyes, unequal in both channels and in both orders of the codes
-    widths = {("long", 0): 0.10, ("long", 8): 0.30, ("long", 31): 0.25,
-              ("short", 0): 0.60, ("short", 8): 0.55, ("short", 31): 0.20}
+    # cheap stand-in eyes, unequal over channels, codes and seeds, and in both orders of each
+    widths = {("long", 0): (0.10, 0.12), ("long", 8): (0.32, 0.30), ("long", 31): (0.25, 0.27),
+              ("short", 0): (0.60, 0.61), ("short", 8): (0.56, 0.55), ("short", 31): (0.20, 0.22)}
+    seeds = {"seed01": (1.0, 0.0, 0.0, 0.0), "seed02": (0.0, 1.0, 0.0, 0.0)}
 
-    def eye(params, channel, code, target=link.TARGET_BER, **options):
-        return {"seed": f"{channel}{code}", "eye": {"code": code}, "widths": {}, "width_ui": widths[channel, code],
-                "lowest_ber": 1e-20}
+    def eye(time, pulse, rj, noise, offsets, **options):
+        seed = list(seeds.values()).index(tuple(offsets))
+        return {"ber": np.array([1e-20]), "width": widths[time, pulse][seed]}
 
-    monkeypatch.setattr(link, "channel_eye", eye)
+    monkeypatch.setattr(link, "link_phase_pulses", lambda params, channel, code: (channel, code))
+    monkeypatch.setattr(link, "statistical_eye", eye)
+    monkeypatch.setattr(link, "eye_width_at_ber", lambda eye, target=link.TARGET_BER: (eye["width"], 0.0, 0.0))
     monkeypatch.setattr(link, "lane_eye", lambda params, channel, code: {"eye_height_mv": float(code)})
-    params = {"pulses": {31: None, 0: None, 8: None}, "rjrms_s": 0.5e-12, "vnoise_v": 1e-3}
+    params = {"pulses": {31: None, 0: None, 8: None}, "rjrms_s": 0.5e-12, "vnoise_v": 1e-3,
+              "phase_offsets": seeds}
     alone = link.model_figures(params)
     shared = link.model_figures(params, workers=2)
     assert (alone["long_boost_code"], alone["short_boost_code"]) == (8, 0)
-    assert alone["long_worst_seed"] == "long8" and alone["model_eye_height_mv"] == 8.0
+    assert alone["eye_width_1e12_ui"] == 0.30 and alone["short_eye_width_1e12_ui"] == 0.60
+    assert alone["long_worst_seed"] == "seed02" and alone["short_worst_seed"] == "seed01"
+    assert alone["model_eye_height_mv"] == 8.0
     for name in ("eye_width_1e12_ui", "short_eye_width_1e12_ui", "long_boost_code", "short_boost_code",
                  "long_worst_seed", "short_worst_seed", "model_eye_height_mv"):
         assert shared[name] == alone[name], name
     assert link.model_figures(params, boost_long=31)["eye_width_1e12_ui"] == 0.25
+    assert link.model_figures(params, boost_long=31, workers=2)["long_worst_seed"] == "seed01"
