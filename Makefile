@@ -77,8 +77,14 @@ plots: build
 logic:
 	$(PYTHON) benches/logic.py
 
+# signoff counts each bench run as one core and starts the runs in the order of the rows, which
+# puts the lane at doubled wires, one deck of 15 minutes, behind 19 others. Every run of a group
+# starts at once instead, and the benches that run many simulations side by side give way to the
+# lanes' and the energy bench's single decks (measure.give_way).
+SIGNOFF_JOBS := 32
+
 check: test
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 	@echo "signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 

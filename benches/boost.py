@@ -478,6 +478,7 @@ def main():
     import lane
 
     try:
+        measure.give_way(measure.WIDE_NICE)
         env = environment()
         vdd = float(env["SIGNOFF_VDD"])
         sigvt = float(env["SIGNOFF_SIGVT"])

@@ -44,6 +44,20 @@ def run_batch(folder, name, done):
     return usage
 
 
+# Priority of the benches that start many simulations side by side or that are short. Every
+# bench of a signoff run starts at once, and each lane and the energy bench hangs on one deck
+# of 13 minutes or more, so the others give way to those decks on a full machine.
+WIDE_NICE = 10
+SHORT_NICE = 5
+
+
+def give_way(increment):
+    """Lower the priority of this process and of every simulation it starts; returns the new niceness."""
+    if isinstance(increment, bool) or not isinstance(increment, int) or not 0 < increment < 20:
+        raise MeasureError(f"a niceness step must be a whole number from 1 to 19, got {increment!r}")
+    return os.nice(increment)
+
+
 def signoff_environment(names):
     """The variables that signoff sets for a command bench, or MeasureError naming the missing ones."""
     missing = [name for name in names if not os.environ.get(name)]

@@ -326,6 +326,7 @@ def environment():
 
 def main():
     try:
+        measure.give_way(measure.SHORT_NICE)
         env = environment()
         vdd = float(env["SIGNOFF_VDD"])
         sigvt = float(env["SIGNOFF_SIGVT"])

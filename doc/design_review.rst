@@ -6,6 +6,9 @@ specification and the plan. Each finding below was worked as a concrete case,
 fixed in the plan, and is tracked here against the design as built. A second
 reading of the plan added the cases R1 to R3, and a review of its second
 revision, which took in what the first transistor lane showed, added R4 to R8.
+A review of the slice as built added R11 to R13, and a review of the plan's
+third revision, which answers them, added R14 to R18. None of R11 to R18 is
+built yet.
 Where the covering run does not exist yet, the last column says so, and the
 item stands on the pending list.
 
@@ -82,7 +85,8 @@ item stands on the pending list.
      - Offset by bisection, replica tables, loops in Icarus, zout by .op.
        A seed costs 35 to 45 CPU s, with the boost part of the tables taken
        from the corner's nominal tables.
-     - zout bench CPU in doc/zout.md; CI time in the README
+     - zout bench CPU in *Calibrated output impedance*, CI time in
+       *Verification*
    * - 9
      - The energy table missed the boost switch drive.
      - degrades margin
@@ -191,3 +195,105 @@ item stands on the pending list.
      - The budget is measured block by block in the energy bench, and
        model/power_budget.py checks that the blocks add up to the supply.
      - energy bench at tt and its block table in the datasheet
+   * - R11
+     - The model gives each phase one edge offset, the mean of its rising
+       and falling pad crossings, and moves both edges by it. The two edges
+       start in different paths (rz_p and T_P, rz_n and T_N) and split by
+       -2.2 to +1.9 ps in rz_flop_tb on seeds 01 to 05 and -1.8 to +1.1 ps
+       in toggle_gen_tb on seed04. A 2 to 4 ps split costs about as much
+       width, and only 1.25 ps is left above 0.22 UI.
+     - blocks model_eye_width
+     - Eight offsets a seed, a rising and a falling one for each phase, and
+       each bit built from the edges of its own polarity.
+     - unit test with a synthetic split, which must report it and narrow a
+       clean NRZ eye by about 0.064 UI, and the model bench at ss (not
+       built yet)
+   * - R12
+     - The statistical eye moves only the timing of each seed and keeps the
+       nominal pulses. On seed01 at ss the boost bench reads 6.28 dB at code
+       31 against 6.79 dB nominal, about 10.5% less boost current and about
+       0.016 UI of long-channel width at the preset.
+     - blocks model_eye_width
+     - Each seed runs on its own pulses, at the codes that the RTL finds on
+       that seed's own tables (see R17).
+     - model bench at ss printing each seed's width with its own pulses
+       (not built yet)
+   * - R13
+     - The comparator trim reaches 71 mV at ss and 0 C (4.75 mV steps),
+       while the measured offset is 25.3 to 28.3 mV rms, or 76 to 85 mV at
+       3 sigma. Beyond the reach the trim pins at a rail, the step times out
+       after 200 strobes and the sequencer ends in error, so about 1% of
+       dice at cold ss never bring the link up. The logic bench's 3 sigma
+       case uses 21 mV on the locked-corner tables and cannot see it.
+     - breaks bring-up
+     - A trim that reaches at least 4.5 sigma at ss and 0 C (see R15), the
+       logic bench's sigma taken from the measured rms, and a case at 3.5
+       sigma on ss tables at 0 C.
+     - cal_comparator_tb at ss and 0 C printing the reach, and a logic bench
+       case on the cold ss tables that reaches ready (not built yet)
+   * - R14
+     - A draft of the third revision moved the peak taps to 0.839 and 0.161
+       of VDD for a 7.5 dB target. At ss the high tap is then 0.558 V while
+       the replica's push node reaches only 0.565 V at bcal_p 31, and the
+       pull node 0.102 V against a 0.107 V tap, because the replica runs out
+       of headroom (344 uA of 647 uA delivered). Near the tap one code moves
+       the node by 1 to 2 mV, so a seed that locks at 26 today sticks at 31
+       and times out. At ff the target less 0.5 and 0.9 dB leaves 6.1 dB,
+       under the plan's own 6.2 dB.
+     - blocks boost_max, breaks bring-up at ss
+     - The taps stay at 0.82 and 0.18 of VDD (7 dB at DC). The seed's loss
+       on the pad side is removed where it arises, by building each bit's
+       boost switches and gate drivers of unit instances, and the high trim
+       gets a finer step (see R15).
+     - boost bench at every corner, nominal and seeds, on the logic's codes
+       (not built yet)
+   * - R15
+     - One unit capacitor cannot give the trim both the reach and a fine
+       step at the high tap. A high step under 8 mV scales the unit by
+       0.767, and 31 steps then reach 113 mV (4.0 sigma) instead of 127 mV.
+       A range bit for reach alone needs a 10.6 mV step at ss, 6.4% of
+       impedance, which takes the pull-up's error to 10.9%.
+     - degrades margin
+     - Six bits on the present unit, about 147 mV of reach at ss and 0 C,
+       and a range bit that switches in about 0.7 of the unit for the high
+       trim alone.
+     - cal_comparator_tb at ss and 0 C printing the reach and the step at
+       the three taps (not built yet)
+   * - R16
+     - The 48-bit seed decks start PRBS7 at state 0x7F, which gives no
+       rising edge in phases 1 and 3 (falling 1, 2, 2, 6 and rising 6, 0,
+       5, 0 over the four phases). Two of the eight offsets of R11 then have
+       no sample, and one of them is the case of R11 itself.
+     - blocks model_eye_width
+     - The decks' pattern must hold at least three edges of each polarity
+       in each phase, and a fit with fewer fails. State 0x09 does so at no
+       extra cost.
+     - unit test of the fit on a pattern with an empty bin, and the model
+       bench at ss (not built yet)
+   * - R17
+     - Pulses fitted for each seed at the nominal codes with one amplitude
+       would hide R12. A seed's own bcal differs from the nominal by -2 to
+       +6 codes (10 to 20% of the bias), and one amplitude keeps the nominal
+       boost ratio, so a seed at 6.28 dB fits as 0.953 of the nominal pulse
+       and still reads 6.79 dB.
+     - blocks model_eye_width
+     - Each seed gets its own calibration (replica tables and comparator
+       offsets as in the zout bench, 35 to 45 CPU s a seed) and runs its
+       deck at its own codes. The main and boost amplitudes are fitted
+       separately for each phase and polarity.
+     - model bench at ss printing each seed's codes, boost ratio and width
+       (not built yet)
+   * - R18
+     - A 60-minute cap on CI does not make sure that a run lands. Machines
+       of one kind differ in speed by up to 2.4 times, and 2.4 times 60
+       minutes exceeds the 120 minutes that CI is given. With today's
+       structure the floor is about 3,800 s, before the flow, the layout
+       fault and the calibration of each seed are added.
+     - degrades CI time
+     - CI must stay under 60 minutes and should reach 50. The time is saved
+       on the cost of each simulated nanosecond and on idle cores (the
+       faults group uses three of the eight, the unit tests one), never on
+       a row's corners, seeds, bits or codes.
+     - CI wall time of each full run, recorded in *Verification*. Not met
+       yet at the time of writing (73 and 76 minutes in the CI runs of
+       commits b62fd5a and e333724)

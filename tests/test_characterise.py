@@ -367,7 +367,10 @@ def test_typical_corner_keeps_the_nominal_offsets(monkeypatch, tmp_path):
 # The model bench
 
 def bench_stubs(monkeypatch, tmp_path, figures=None):
+    import measure
     import model_bench
+
+    monkeypatch.setattr(measure, "give_way", lambda increment: None)
 
     t = STEP * np.arange(1024) - 2 * UI
     params = characterise.parameters(corner_env(tmp_path), CALIBRATION, CODES, STEP, {31: known_pulse(t)},

@@ -1,5 +1,10 @@
 """Known-answer tests of the lane measurements."""
 
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -363,3 +368,22 @@ def test_batch_run_without_its_done_line_or_with_an_error_fails(tmp_path):
         measure.run_batch(tmp_path, "deck", "deck_done")
     with pytest.raises(MeasureError):
         measure.run_batch(tmp_path, "missing", "deck_done")
+
+
+# Priority
+
+def test_give_way_lowers_the_priority_of_the_process_and_its_children():
+    script = ("import os, subprocess, sys; import measure; before = os.nice(0); measure.give_way(3); "
+              "child = subprocess.run([sys.executable, '-c', 'import os; print(os.nice(0))'], "
+              "capture_output=True, text=True).stdout; print(before, os.nice(0), child)")
+    run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True,
+                         env=dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parents[1] / "benches")))
+    before, after, child = (int(word) for word in run.stdout.split())
+    assert after == min(before + 3, 19)
+    assert child == after
+
+
+@pytest.mark.parametrize("increment", [0, -5, 20, 2.5, True, "10"])
+def test_give_way_refuses_a_step_out_of_range(increment):
+    with pytest.raises(measure.MeasureError, match="niceness step"):
+        measure.give_way(increment)

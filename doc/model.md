@@ -110,11 +110,11 @@ The `model` bench (benches/model_bench.py) fills one corner's parameter file fro
 5. channel_s21 gives the S21 of both ladders.
 6. At ss, one deck without mismatch and one for each of the mismatch seeds seed01 to seed08 give the edge offsets of the four phases. At tt and ff the file carries a zero set under the name nominal, because the pulses already hold the nominal timing.
 
-The seeds run at the boost code that the long channel prefers, and their offsets are applied to the pulses of every code. The bench then writes model_CORNER.json with a copy of the tables beside it, runs model_figures and draws bathtub.png, all in the run folder.
+The seeds run at PresetLong, the code that the logic sets for the long channel, beside the pulse decks, and their offsets are applied to the pulses of every code (design note *Seed decks at the long channel's preset*). The bench then writes model_CORNER.json with a copy of the tables beside it, runs model_figures and draws bathtub.png, all in the run folder.
 
 ### Slice decks
 
-Every deck holds one tx_analog at the found codes, fed as in the lane. The clocks come from bench sources with 15 ps edges through 100 ohm, and d[7:0] from PWL sources through 200 ohm that change 40 ps after each falling edge of ck2, as a launch flop would. Serial bit 8m + j goes out on d[j] in ck2 cycle m. The calibration ports are held off as in the lane (cal_en low, rext to ground through rext). Each pad carries cpad and the pair is terminated in 100 ohm, as at the receiver. The slice powers up from zero and the pattern starts at 1.59 ns, after the pads have settled.
+Every deck holds one tx_datapath at the found codes, fed as in the lane. The calibration level is idle with cal_en low and touches no data-path net, so it is left out, as in the lane. The clocks come from bench sources with 15 ps edges through 100 ohm, and d[7:0] from PWL sources through 200 ohm that change 40 ps after each falling edge of ck2, as a launch flop would. Serial bit 8m + j goes out on d[j] in ck2 cycle m. The idle bias branch is held off as in the lane (cal_en low). Each pad carries cpad and the pair is terminated in 100 ohm, as at the receiver. The slice powers up from zero and the pattern starts at 1.59 ns, after the pads have settled.
 
 The boost bias nodes are the exception. From power-up the 5 pF decoupling of veqp and veqn and the 1 pF of the replica diodes charge from the replica's own current, and at ss the boost at the pad was still growing 8 ns into a deck (doc/notes/model_lane_gap.md). An operating-point deck of boost_bias alone at the same codes (vdd applied, no transient, the branch-select and replica inputs tied as in the lane) therefore gives veqp, veqn and the four diode nodes of boost_bias, and every deck starts them there with an .ic line. At DC the bias drives only gates, so the cell alone gives the slice's values: at ss the two agree within 1 uV, and the operating point of the whole slice took 12 minutes at tt and failed. A node whose capacitor returns to vdd starts a supply below its operating point, because the supply ramp carries it up by that much. The same line goes into the lane. With it the transition bit after a run stays at 400 to 405 mV from the first bit of a pulse deck at ss, where without it it grew from 194 mV to 395 mV over 120 bits.
 
@@ -132,7 +132,7 @@ Each boost code gets its own deck. We measured a shared deck at tt with the lane
 
 ### Edge times of the four phases
 
-Each seed's deck carries 48 bits of PRBS7 from the all-ones seed, and one more deck runs the same pattern without mismatch. Every transistor gets its own delvtrand from benches/mismatch.py with the corner's sigvt. Because mismatch.py draws once for each subcircuit definition, every leaf instance in serializer, tx_driver and tx_analog first gets its own copy of its definition (for example rz_flop__serializer__xrz2). The four clock buffers, muxes and RZ flops, the four predrivers, every driver leg and both boost cells therefore have their own draws. Every bit must arrive at the pad without error, measure.pad_edge_phases gives the mean offset of each phase's crossings, and each seed's offsets count from those of the deck without mismatch.
+Each seed's deck carries 48 bits of PRBS7 from the all-ones seed, and one more deck runs the same pattern without mismatch. Every transistor gets its own delvtrand from benches/mismatch.py with the corner's sigvt. Because mismatch.py draws once for each subcircuit definition, every leaf instance in serializer, tx_driver and tx_datapath first gets its own copy of its definition (for example rz_flop__serializer__xrz2). The four clock buffers, muxes and RZ flops, the four predrivers, every driver leg and both boost cells therefore have their own draws. Every bit must arrive at the pad without error, measure.pad_edge_phases gives the mean offset of each phase's crossings, and each seed's offsets count from those of the deck without mismatch.
 
 ### Printed figures
 
@@ -172,7 +172,7 @@ The worst-seed width of each code on the long channel, and that of each seed at 
 | 24 | 0.570 | 0 | seed06, seed08 | 9.9e-10 |
 | 31 | 0.595 | 0 | seed06, seed08 | 1.0e-8 |
 
-The edge offsets of the four phases over the eight seeds, from the seed decks at code 31 (the long channel's best code at the nominal timing), each counted from the deck without mismatch:
+The edge offsets of the four phases over the eight seeds, from the seed decks of that run at code 31 (then the long channel's best code at the nominal timing), each counted from the deck without mismatch:
 
 | Seed | Phase 0 (ps) | Phase 1 (ps) | Phase 2 (ps) | Phase 3 (ps) | Spread (ps) |
 |---|---|---|---|---|---|
@@ -189,7 +189,7 @@ The long channel is open at the nominal timing (0.595 UI at code 31) and at five
 
 ### Run time
 
-The ss run above holds 15 decks (five boost codes of 100 bits, one deck without mismatch and eight seeds of 48 bits) and took 4,082 CPU s in 69 minutes, one deck at a time on a machine shared with a lane. With two decks at a time, as the bench runs in CI, we expect about 40 minutes (not measured), inside the bench's 80. Most of the cost is the calibration level inside tx_analog, which is idle in these decks. One pulse deck at ss took 239 CPU s with it and 162 s with xcal left out of tx_analog, with pad waveforms within 1.1 uV of each other (an earlier isolated-ones deck, both run side by side). The bench keeps tx_analog whole, as the lane does.
+The ss run above holds 15 decks (five boost codes of 100 bits, one deck without mismatch and eight seeds of 48 bits) and took 4,082 CPU s in 69 minutes, one deck at a time on a machine shared with a lane. With two decks at a time, as the bench runs in CI, we expect about 40 minutes (not measured), inside the bench's 80. Most of the cost was the calibration level inside tx_analog, which is idle in these decks. One pulse deck at ss took 239 CPU s with it and 162 s with xcal left out of tx_analog, with pad waveforms within 1.1 uV of each other (an earlier isolated-ones deck, both run side by side). The decks now hold tx_datapath alone, and the bench runs its five pulse decks and nine seed decks at once, with the statistical eyes one seed to a process. On one machine it took 2,508 CPU s and 10.9 minutes at ss, against 4,925 CPU s and 25.8 minutes before (design note *Seed decks at the long channel's preset*).
 
 ### Functions for the lane
 

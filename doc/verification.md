@@ -1,0 +1,88 @@
+# Verification
+
+The design is verified by `signoff run` on one configuration, signoff/toggletx.toml of kind models, which includes the locked limits and adds the cells, benches and faults. The run has two groups. The spec group holds every row of the limits at its corners, measured by the leaf block benches, the lane, model, boost, zout, energy, rloss and logic benches and the channel bench. The faults group applies each of the three planted faults to a copy of the project and reruns the one row that must catch it (*Planted faults*). The rows run at tt, ss and ff, the mismatch rows on fixed seeds in the zout, boost and model benches, and three rows with every local wire load doubled (wirescale 2) at ss. Nothing analog is laid out, so every figure comes from the schematic or from the model built on it. CI runs `bash .ci/run` on a clean clone, which builds everything and runs `signoff run` whole.
+
+Every deck, the lane included, starts the boost bias nodes at their operating point, because from power-up their decoupling charges over several ns at ss (design note *Model eye a third below the lane at ss*).
+
+## CI runs
+
+| Commit | Wall time | CPU s | Build and unit tests | Spec group | Faults group | Result |
+|---|---|---|---|---|---|---|
+| 5973f71 | 6,696 s | | | 3,303 s | 3,060 s | passed |
+| b62fd5a | 4,393 s (73 min) | 25,522 | about 420 s | 2,842 s, OPEN on the rows of the pending list only | 1,131 s, all three faults caught | passed |
+| e333724 | 4,577 s (76 min) | | | 3,024 s, OPEN on the pending rows only | 1,158 s, all three faults caught | passed |
+
+Each is a whole CI run on an 8-core machine, and that of b62fd5a was `bash .ci/run` on a clean clone with an empty HOME. The group times of commit 5973f71 are from the design note *CI wall time*. The submission that followed 5973f71 did not finish within the 7,200 s that CI is given. The time saved from 5973f71 to b62fd5a comes from a shorter bias-code deck in the calibration tables and from running the decks of the model, lane and boost benches side by side (design note *CI wall time*). Every lane, boost, zout and model figure of the run of b62fd5a equals that of the run of 5973f71 to the printed digit, because the circuits did not change between them. The runs of b62fd5a and e333724 did the same work and differed by 4% in wall time.
+
+In the runs of b62fd5a and e333724 every row outside the pending list was met on the schematic: both channel rows, every PRBS row at tt, ss and ff, eye height and width at ss, latency (and the stretch row), model_agreement at tt, ss and ff, model_eye_width and model_short_eye_width at ss, model_jitter, model_noise, output_impedance and output_impedance_seeds at tt, ss and ff and both rext ends, boost_zero, boost_steps and boost_step_size at tt, ss and ff, boost_max at ss, the three rows with doubled wires at ss, energy at tt, the four logic rows and the project row latch_crossing_skew. Three faults of the specification are planted, and the faults group caught all three:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| override_replica_codes | a code-override slip in the sequencer | logic_failures, logic bench |
+| latch_pass_gate_nmos | an NMOS-only pass gate in sr_latch | latch_crossing_skew, toggle_gen_tb |
+| toggle_push_rvt | an rvt pull-up in one leg of toggle_gen | model_eye_width, model bench at ss |
+
+The rows that were not met are on the pending list with their reasons.
+
+## Commits after each CI run
+
+The commits after b62fd5a change documents, the generated plots, the zout limit and other limits' comments, one unit test and an unused parameter of the energy bench. The unit test now checks the model's worker processes on stand-in eyes in 0.1 s instead of statistical eyes. `make test` passed on a clean clone of commit 879ef39 (394 tests), and the energy bench ran at tt on commit 206e3c9 with the same figures.
+
+After the run of e333724, the ngspice calls of the lane, slice and energy decks became one shared function, the zout limit went to 30 minutes and documents changed. On those commits `make test` passed on a clean clone (396 tests, commit 006ed27), and the lane and the energy bench at tt (commit a7b9545) read the same figures as in the CI runs. No whole CI run of them was made.
+
+## Run time of each bench
+
+The table gives the CPU seconds and wall time of each bench in the CI run of commit b62fd5a, against its limit in the configuration. signoff ran eight benches at once, and the lane, model and boost benches run several ngspice each, so up to about 20 simulations shared the 8 cores and the CPU seconds are those of a loaded machine.
+
+| Bench | CPU s a run | Wall time a run | Limit (minutes) |
+|---|---|---|---|
+| lane, transistor deck | 745 (ss) to 889 (ff) | 1,071 to 1,442 s, with the pulse deck beside it | 60 |
+| lane, tables and pulse deck for the model | 466 to 514 | (same run) | |
+| model, ss | 4,637 | 1,609 s | 140 |
+| boost, every run on its own tables | 1,483 to 1,612 a corner | 864 to 903 s | 65 |
+| zout, nine runs | 450 to 552 | 571 to 750 s | 30 |
+| energy, tt | 938 | 816 s | 40 |
+| rloss, tt | | 106 s | |
+| toggle_gen_tb (row latch_crossing_skew) | | 116 to 159 s | |
+| logic | | 31 s | 5 |
+
+The limits are at least twice the slowest run measured in this run and in the CI run of e333724, where the slowest zout run took 825 s, so the zout limit was raised from 20 to 30 minutes. A fault runs its row in a copy of the project, and the model fault reruns the model bench at ss, which took 1,130 s in the run of b62fd5a. It took 44 minutes when the model ran its decks two at a time, against the 60 minutes that signoff gives a fault run by default, so the configuration sets patience to 2, which doubles every time-out.
+
+## Cost of the lane
+
+The lane simulates 200 bits (12.56 ns), 128 of them compared, with one ngspice thread a corner. It waits for the measured latency instead of the 3.5 ns bound, launches words from kit latches on the word clock and runs on KLU. It leaves out the calibration level, which is idle with cal_en low (it runs tx_datapath), and takes its bench clocks from smooth sources that set no breakpoints.
+
+| Pair, started together at tt on one machine | Lane (CPU s) | First lane (CPU s) | Ratio | Ratio a simulated bit |
+|---|---|---|---|---|
+| first | 606 | 1,097 | 0.55 | 0.69 (3.02 against 4.35 CPU s a bit) |
+| second | 719 | 1,265 | 0.57 | 0.72 |
+
+Both pairs are short of the one half aimed for, which stands on the pending list as lane.cpu_half (design note *Lane run time*).
+
+## Margins with doubled wires
+
+No analog block is drawn, so every local net carrying twice its estimated wire load (wirescale 2) stands for the layout. The lane prints these margins at every corner, at the corner's own wire load in CI and with doubled wires at ss in CI and at tt and ff once outside it. Every figure is from the schematic.
+
+| Corner | Wire scale | Eye height (mV) | Eye width (UI) | Latency (ns) | 8:4 setup (ps) | 8:4 hold (ps) | Toggle gap (ps) | Boost on-time, min (ps) | Boost on-time, max (ps) | S_P/S_N skew (ps) | Pad transition ratio (dB) | Bit errors | Run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 141.3 | 0.854 | 1.02 | 34.3 | 20.8 | 15.1 | 63.7 | 78.9 | -1.22 | 4.16 | 0 | CI run of b62fd5a |
+| tt | 2 | 138.7 | 0.833 | 1.03 | 28.1 | 24.4 | 17.1 | 64.2 | 81.9 | 1.35 | 4.10 | 0 | lane tt wirescale 2, commit 08598ee |
+| ss | 1 | 140.3 | 0.827 | 0.97 | 22.4 | 27.5 | 20.6 | 62.8 | 83.6 | -1.57 | 4.67 | 0 | CI run of b62fd5a |
+| ss | 2 | 123.7 | 0.707 | 0.99 | 11.7 | 33.6 | 24.5 | 51.8 | 87.8 | -1.84 | 4.47 | 0 | CI run of b62fd5a |
+| ff | 1 | 148.7 | 0.869 | 1.04 | 41.1 | 16.6 | 12.4 | 63.3 | 75.8 | 1.05 | 4.07 | 0 | CI run of b62fd5a |
+| ff | 2 | 143.7 | 0.856 | 1.05 | 37.5 | 18.7 | 13.6 | 63.9 | 77.3 | 1.08 | 3.90 | 0 | lane ff wirescale 2, commit 08598ee |
+
+At ss the doubled wires cost 17 mV and 0.12 UI of eye and shorten the boost on-time of the largest bit to 51.8 ps and the 8:4 setup to 11.7 ps. The margin scan (`make margins`, with its generated table in doc/ and doc/plots/margin_scan.png) ran the lane at ss for wire scales 1, 1.5, 2 and 3 on commit 08598ee. It read 140.3, 138.1 and 123.7 mV of eye at 1, 1.5 and 2. At 3 the run stopped because its pulse deck found 8 of 105 bits wrong at the pad, as the 8:4 handoff's setup fell to 1.0 ps (design note *Lane at ss with three times the wire load*).
+
+## Crossed corners
+
+Every block bench was also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff). So was the calibrated lane on commit 4f15ca9, which carried its 128 bits without error at each crossing with eyes of 133.2 to 147.3 mV and 0.824 to 0.865 UI. The comparator was resized after its trim step fell short at ss and 0 C, and the reference divider after its peak taps moved with the passives. Every block and the calibrated lane work at every crossing. The only figure left open there is the overlap of a pull with the next push, listed under boost.on_time on the pending list (*Serialiser blocks at crossed corners*).
+
+## CI run of this revision
+
+The wall time of the CI run of this revision, and the CPU seconds and wall time of each bench in it, are recorded here.
+
+| Bench | CPU s | Wall time | Limit (minutes) |
+|---|---|---|---|
+
+The specification's aim of 30 minutes for CI is not met and stands on the pending list as ci.wall_time. The whole `.ci/run` must stay within 60 minutes on 8 cores, which neither the run of b62fd5a (73 minutes) nor that of e333724 (76 minutes) did.
