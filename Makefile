@@ -14,6 +14,7 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc \
 CONFIG := signoff/toggletx.toml
 
 .PHONY: all build cells test lane logic presets margins plots check clean
+.PHONY: flow flow-plot
 
 all: build
 
@@ -59,6 +60,17 @@ margins: build
 	$(PYTHON) benches/margin_scan.py $(addprefix $(MARGIN_RUN)/,$(MARGIN_SCALES)) \
 	  --table doc/margin_scan.md --plot doc/plots/margin_scan.png \
 	  --about "Transistor lane at ss on the schematic, \`make margins\` on commit $$(git rev-parse --short HEAD)."
+
+# tx_digital through the stock OpenROAD flow, and the picture of the routed block
+FLOW_RUN := build/flowsim
+FLOW_GDS := $(FLOW_RUN)/spec/flow/tt/run/results/asap7/tx_digital/base/6_final.gds
+PYTHON_EXE ?= /opt/eda/bin/python3
+flow:
+	rm -rf $(FLOW_RUN)
+	signoff sim $(CONFIG) flow --corner tt --out $(FLOW_RUN)
+
+flow-plot:
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_GDS) doc/plots/tx_digital_layout.png
 
 # Datasheet plots from a whole signoff run (RUN) and the margin scan. The calibration trace
 # is the RTL's bring-up on the committed ss tables.

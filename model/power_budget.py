@@ -9,6 +9,12 @@ from pathlib import Path
 
 UI_S = 62.5e-12
 
+# Routed tx_digital at tt from OpenROAD in traffic, with random words on word_i and every
+# other input still (flow bench, power_tt_uw). It covers the whole logic, ser16to8
+# included, which the energy bench measures on its own as the ser16to8 block. A PRBS
+# check with random loopback words raises it to 1138 uW (power_tt_prbs_check_uw).
+LOGIC_POWER_UW = 110.7
+
 # supply groups of the energy bench, in the order of the budget table
 BLOCKS = {
     "driver_legs": "SST driver legs and shunt legs",
@@ -45,6 +51,14 @@ def budget(blocks_fj, total_fj):
     rows = [(block, blocks_fj[block], blocks_fj[block] * 1e-15 / UI_S * 1e6, blocks_fj[block] / summed)
             for block in BLOCKS]
     return rows, summed, total_fj - summed
+
+
+def logic_energy_fj(power_uw=LOGIC_POWER_UW):
+    """Energy a bit of tx_digital at 16 Gb/s, from its power in uW."""
+    if not isinstance(power_uw, (int, float)) or isinstance(power_uw, bool) or not math.isfinite(power_uw) \
+            or power_uw < 0:
+        raise BudgetError(f"logic power is {power_uw} uW, not a finite number of at least 0")
+    return power_uw * 1e-6 * UI_S * 1e15
 
 
 def table(rows, summed, gap, total_fj):

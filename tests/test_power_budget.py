@@ -46,3 +46,16 @@ def test_table_lists_every_block_and_the_total():
     for name in power_budget.BLOCKS.values():
         assert name in text
     assert "| Slice supply, measured | 200.0 | 3200 |" in text
+
+
+def test_logic_energy_a_bit():
+    # 1.6 mW at 16 Gb/s is 100 fJ a bit, and 1 mW is 62.5 fJ
+    assert power_budget.logic_energy_fj(1600.0) == pytest.approx(100.0)
+    assert power_budget.logic_energy_fj(1000.0) == pytest.approx(62.5)
+    assert power_budget.logic_energy_fj() == pytest.approx(power_budget.LOGIC_POWER_UW * 0.0625)
+
+
+def test_logic_energy_rejects_a_bad_power():
+    for power in (float("nan"), -1.0, None):
+        with pytest.raises(BudgetError):
+            power_budget.logic_energy_fj(power)

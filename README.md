@@ -132,7 +132,7 @@ tx_analog (spice/tx_analog.sp) holds the data path and the calibration level (sp
 
 tx_digital (rtl/tx_digital.sv) holds ser16to8 and its word-clock divider, the register block, the bring-up sequencer with the calibration searches, the comparator synchroniser and the PRBS7 generator and checker. Its pins and registers are in the datasheet and in *tx_digital*.
 
-ser16to8 (rtl/ser16to8.sv) makes the word clock as ck2 divided by two and captures each word on the ck2 edge half a word clock after the word-clock edge that launched it. The word clock lags ck2 by about 160 ps at tt in the lane and up to 234 ps at ss, because one kit flip-flop drives the whole word-clock net. The lane bench and the ser16to8 bench launch each word from kit latches (DHLx1) that are open while the word clock is high, so the words change only while it is low.
+ser16to8 (rtl/ser16to8.sv) makes the word clock as ck2 divided by two and captures each word a full word clock after the word-clock edge that launched it, on the ck2 edge at which the word clock rises again, because in the routed block the word clock reaches its flops about 320 ps after ck2 at the slow corner. The word clock lags ck2 by about 160 ps at tt in the lane and up to 234 ps at ss, because one kit flip-flop drives the whole word-clock net. The lane bench and the ser16to8 bench launch each word from kit latches (DHLx1) that are open while the word clock is high, so the words change only while it is low.
 
 ## Codes of the lane
 
