@@ -33,6 +33,8 @@ PHASE_BITS = 48
 # them, all at once. signoff counts the model bench as one job, so on a busy machine its decks
 # share the cores with the other benches.
 WORKERS = max(2, min(len(PHASE_SEEDS) + 1, len(os.sched_getaffinity(0))))
+# The seed decks are half as long as the pulse decks, so they take the cores that those leave.
+SEED_NICE = 5
 
 # levels above the leaf cells, in the order they are written into a slice deck
 # The calibration level is idle with cal_en low and touches no data-path net, so the decks run the
@@ -465,14 +467,14 @@ def read_bias(text, code, deck):
     return bias
 
 
-def run_deck(folder, deck, t_stop, names):
+def run_deck(folder, deck, t_stop, names, nice=0):
     """Run one deck in its own folder; returns CPU seconds and the differential pad of each copy."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     measure.write_spiceinit(folder)
     (folder / "slice.sp").write_text(deck)
     try:
-        usage = measure.run_batch(folder, "slice", "slice_transient_done")
+        usage = measure.run_batch(folder, "slice", "slice_transient_done", nice)
     except MeasureError as error:
         raise CharacteriseError(str(error)) from None
     columns = ["time"] + [f"v(tx{side}_{name})" for name in names for side in "pn"]
@@ -486,10 +488,10 @@ def run_deck(folder, deck, t_stop, names):
     return usage.ru_utime + usage.ru_stime, data["time"], pads
 
 
-def run_decks(jobs, workers=WORKERS):
+def run_decks(jobs, workers=WORKERS, nice=0):
     """Run (folder, deck, t_stop, names) jobs, at most workers at a time, in order of the jobs."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: run_deck(*job), jobs))
+        return list(pool.map(lambda job: run_deck(*job, nice=nice), jobs))
 
 
 # Pad pulses
@@ -625,7 +627,7 @@ def phase_offsets(env, codes, boost, seeds=PHASE_SEEDS, bits=PHASE_BITS, folder=
         jobs.append((folder / seed, slice_deck(title, env, netlist, {"pads": lines}, t_stop, bias), t_stop,
                      ["pads"]))
     offsets = {}
-    for seed, (seconds, time, pads) in zip(seeds, run_decks(jobs, len(jobs))):
+    for seed, (seconds, time, pads) in zip(seeds, run_decks(jobs, len(jobs), SEED_NICE)):
         cpu += seconds
         offsets[seed] = prbs_edge_phases(time, pads["pads"], sent_stream(serial, t_stop), starts[seed])
     return offsets, cpu

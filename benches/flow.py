@@ -250,7 +250,7 @@ def cpu_seconds():
 
 
 def main():
-    measure.give_way(measure.SHORT_NICE)
+    measure.give_way(measure.WIDE_NICE)
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
         print(f"missing tool: {', '.join(missing)}", file=sys.stderr)

@@ -24,16 +24,19 @@ def write_spiceinit(folder):
         f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
-def run_batch(folder, name, done):
+def run_batch(folder, name, done, nice=0):
     """Run ngspice in batch on NAME.sp in folder, with its output in NAME.log.
 
-    Returns the resource usage of that run alone, so that runs side by side are told apart.
-    A non-zero exit, a log without the done line or with an error line fails.
+    nice lowers the run's priority below that of its caller. Returns the resource usage of
+    that run alone, so that runs side by side are told apart. A non-zero exit, a log without
+    the done line or with an error line fails.
     """
     folder = Path(folder)
+    command = ["ngspice", "-b", f"{name}.sp"]
+    if nice:
+        command = ["nice", "-n", str(nice)] + command
     with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
+        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     text = (folder / f"{name}.log").read_text(errors="replace")
@@ -44,9 +47,10 @@ def run_batch(folder, name, done):
     return usage
 
 
-# Priority of the benches that start many simulations side by side or that are short. Every
-# bench of a signoff run starts at once, and each lane and the energy bench hangs on one deck
-# of 13 minutes or more, so the others give way to those decks on a full machine.
+# Priority of the benches that start many simulations side by side (and the flow, which
+# must not hold up the model bench in the faults group) or that are short. Every bench of a
+# signoff run starts at once, and each lane and the energy bench hangs on one deck of 13
+# minutes or more, so the others give way to those decks on a full machine.
 WIDE_NICE = 10
 SHORT_NICE = 5
 

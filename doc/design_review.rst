@@ -7,8 +7,8 @@ fixed in the plan, and is tracked here against the design as built. A second
 reading of the plan added the cases R1 to R3, and a review of its second
 revision, which took in what the first transistor lane showed, added R4 to R8.
 A review of the slice as built added R11 to R13, and a review of the plan's
-third revision, which answers them, added R14 to R18. None of R11 to R18 is
-built yet.
+third revision, which answers them, added R14 to R18. R11 to R17 are not
+built yet, and R18 is measured on every whole run.
 Where the covering run does not exist yet, the last column says so, and the
 item stands on the pending list.
 
@@ -294,6 +294,7 @@ item stands on the pending list.
        on the cost of each simulated nanosecond and on idle cores (the
        faults group uses three of the eight, the unit tests one), never on
        a row's corners, seeds, bits or codes.
-     - CI wall time of each full run, recorded in *Verification*. Not met
-       yet at the time of writing (73 and 76 minutes in the CI runs of
-       commits b62fd5a and e333724)
+     - CI wall time of each full run, recorded in *Verification*. The whole
+       run of commit a0c171b, with the flow and its fault in, took 61.9
+       minutes (73 and 76 minutes in the CI runs of commits b62fd5a and
+       e333724), so the bound of 60 minutes is still missed (ci.wall_time)

@@ -359,6 +359,20 @@ def test_batch_run_returns_its_usage(tmp_path):
     assert "deck_done" in (tmp_path / "deck.log").read_text()
 
 
+def test_batch_run_at_a_lower_priority(tmp_path, monkeypatch):
+    # a stand-in simulator that reports the priority it was started at
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\nnice > niceness.txt\necho deck_done\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    (tmp_path / "deck.sp").write_text(DONE_DECK.format(marker="deck_done"))
+    measure.run_batch(tmp_path, "deck", "deck_done", nice=3)
+    assert int((tmp_path / "niceness.txt").read_text()) == min(os.nice(0) + 3, 19)
+    measure.run_batch(tmp_path, "deck", "deck_done")
+    assert int((tmp_path / "niceness.txt").read_text()) == os.nice(0)
+
+
 def test_batch_run_without_its_done_line_or_with_an_error_fails(tmp_path):
     (tmp_path / "deck.sp").write_text(DONE_DECK.format(marker="something_else"))
     with pytest.raises(MeasureError, match="did not finish"):

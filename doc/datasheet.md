@@ -93,10 +93,10 @@ Corners: tt at 0.70 V and 25 C, ss at 0.665 V and 100 C with the passives at 1.1
 
 | Parameter | Min | Typ (tt) | Max | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Eye height at the receiver, long channel, differential | 140.3 mV (ss) | 141.3 mV | 148.7 mV (ff) | at least 30 mV at ss | lane | schematic |
+| Eye height at the receiver, long channel, differential | 140.4 mV (ss) | 141.6 mV | 148.9 mV (ff) | at least 30 mV at ss | lane | schematic |
 | Eye width at the receiver, long channel | 0.827 UI (ss) | 0.854 UI | 0.869 UI (ff) | at least 0.35 UI at ss | lane | schematic |
 | Bit errors over 128 compared PRBS7 bits | 0 | 0 | 0 | 0 | lane | schematic |
-| Latency, word-clock edge to the pad crossing of the word's first bit | 0.97 ns (ss) | 1.02 ns | 1.04 ns (ff) | at most 3.5 ns at ss | lane | schematic |
+| Latency, word-clock edge to the pad crossing of the word's first bit | 1.57 ns (ss) | 1.58 ns | 1.59 ns (ff) | at most 3.5 ns at ss | lane | schematic |
 | Output impedance after calibration, 10 mismatch seeds, both pads and states, rext within 1% | 48.03 ohm | | 51.55 ohm | 45 to 55 ohm | zout | schematic |
 | Pre-emphasis at boost code 0 | -0.16 dB (ff) | -0.14 dB | -0.14 dB (tt) | -0.25 to 0.25 dB | boost | schematic |
 | Pre-emphasis at code 31, worst of nominal and 3 seeds | 5.67 dB (ff) | 5.91 dB | 6.29 dB (ss) | at least 6 dB | boost | schematic |
@@ -104,18 +104,20 @@ Corners: tt at 0.70 V and 25 C, ss at 0.665 V and 100 C with the passives at 1.1
 | Largest boost step | 0.67 dB (ss) | 0.72 dB | 0.75 dB (ff) | at most 1.0 dB | boost | schematic |
 | Energy a bit at boost code 31, long channel | | 0.581 pJ | | at most 0.7 pJ at tt | energy | schematic |
 | Differential return loss, 0.1 to 8 GHz, worst | | 9.79 dB | | at least 10 dB (stretch) | rloss | schematic |
-| Long-channel eye width at 1e-12, worst of 8 seeds | 0.240 UI (ss) | | | at least 0.22 UI at ss | model | model |
-| Short-channel eye width at 1e-12, worst of 8 seeds | 0.618 UI (ss) | | | at least 0.22 UI at ss | model | model |
-| Model against the lane on eye height | 1.7% (ss) | 2.9% | | at most 20% | lane | model against schematic |
+| Long-channel eye width at 1e-12, worst of 8 seeds | 0.252 UI (ss) | | | at least 0.22 UI at ss | model | model |
+| Short-channel eye width at 1e-12, worst of 8 seeds | 0.620 UI (ss) | | | at least 0.22 UI at ss | model | model |
+| Model against the lane on eye height | 1.7% (ss) | 2.7% | 1.9% (ff) | at most 20% | lane | model against schematic |
 | S_P to S_N crossing skew, toggle bench | 0.11 ps (tt) | 0.11 ps | 0.37 ps (ss) | at most 3 ps | toggle_gen_tb | schematic |
+| Routed tx_digital, worst setup slack at slow / fast, 5% derate | 27 ps (slow) | | 128 ps (fast) | at least 0 | flow | layout of the logic |
+| Routed tx_digital, worst hold slack at slow / fast | 11 ps (fast) | | 24 ps (slow) | at least 0 | flow | layout of the logic |
 
-Every figure of the table comes from the CI run of commit b62fd5a (`bash .ci/run` on a clean clone, `signoff run` whole). The lane carries 200 simulated bits, 128 of them compared, at each corner. Such a short run shows only that those bits arrived and proves no error rate. The 1e-12 eye widths are estimates of the model, which assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver and takes the four phases' edge offsets of eight mismatch seeds from transistor runs at ss.
+Every figure of the table comes from the whole run of commit a0c171b (`bash .ci/run` on a clean clone, `signoff run` whole). The lane carries 200 simulated bits, 128 of them compared, at each corner. Such a short run shows only that those bits arrived and proves no error rate. The 1e-12 eye widths are estimates of the model, which assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver and takes the four phases' edge offsets of eight mismatch seeds from transistor runs at ss.
 
 The missed rows are on the pending list with their records: boost code 31 reads 5.91 dB at tt and 5.67 dB at ff on one mismatch seed (doc/notes/boost_max_seed_ff.md), and the return loss at 8 GHz is 0.2 dB short of its stretch goal.
 
 ## Energy
 
-The energy bench runs the transistor slice at tt, boost code 31, on the codes that the logic finds, into the long channel, and integrates every supply of the slice over 64 PRBS7 bits after one word of settling. The bench clocks and the word-launch latches are on supplies of their own and are left out. Every block sits behind its own 0 V source, so the budget below is measured, block by block, in the same run (energy, tt, CI run of commit b62fd5a, schematic). model/power_budget.py makes the table from the run's energy.json and checks that the blocks add up to the supply.
+The energy bench runs the transistor slice at tt, boost code 31, on the codes that the logic finds, into the long channel, and integrates every supply of the slice over 64 PRBS7 bits after one word of settling. The bench clocks and the word-launch latches are on supplies of their own and are left out. Every block sits behind its own 0 V source, so the budget below is measured, block by block, in the same run (energy, tt, CI run of commit b62fd5a, schematic; the whole run of commit a0c171b read 0.5813 pJ a bit against 0.5805). model/power_budget.py makes the table from the run's energy.json and checks that the blocks add up to the supply.
 
 | Block | fJ/bit | uW | Share | Plan (uW) |
 |---|---|---|---|---|
@@ -147,8 +149,12 @@ Each lane prints its margins besides the eye. The table gives them at the corner
 | ss | 2 | 123.7 | 0.707 | 0.99 | 11.7 | 33.6 | 24.5 | 51.8 | 87.8 | -1.84 | 4.47 | 0 | CI run of b62fd5a |
 | ff | 1 | 148.7 | 0.869 | 1.04 | 41.1 | 16.6 | 12.4 | 63.3 | 75.8 | 1.05 | 4.07 | 0 | CI run of b62fd5a |
 | ff | 2 | 143.7 | 0.856 | 1.05 | 37.5 | 18.7 | 13.6 | 63.9 | 77.3 | 1.08 | 3.90 | 0 | lane ff wirescale 2, commit 08598ee |
+| tt | 1 | 141.6 | 0.855 | 1.58 | 34.3 | 20.8 | 15.1 | 64.1 | 78.8 | 1.22 | 4.15 | 0 | whole run of a0c171b |
+| ss | 1 | 140.4 | 0.827 | 1.57 | 22.4 | 27.6 | 20.6 | 62.8 | 83.7 | 1.56 | 4.59 | 0 | whole run of a0c171b |
+| ss | 2 | 123.6 | 0.711 | 1.58 | 11.6 | 33.6 | 24.5 | 52.2 | 87.8 | -1.85 | 4.39 | 0 | whole run of a0c171b |
+| ff | 1 | 148.9 | 0.869 | 1.59 | 41.1 | 16.6 | 12.3 | 64.3 | 75.5 | 1.04 | 4.06 | 0 | whole run of a0c171b |
 
-The table was made by benches/margin_scan.py from those runs, all on the schematic. At ss the doubled wires cost 17 mV and 0.12 UI of eye, and they shorten the boost on-time of the largest bit to 51.8 ps and the 8:4 setup to 11.7 ps. At tt and ff they cost under 5 mV. The lane at ss with three times the wire load did not finish: its pulse deck for the model found 8 of 105 bits wrong at the pad, so 3x is past the slice's margin at the slow corner (doc/margin_scan.md), as the 8:4 handoff's setup fell to 1.0 ps (doc/notes/lane_wires3x_ss.md).
+The rows of commits 08598ee and b62fd5a were made by benches/margin_scan.py from those runs, all on the schematic. The last four come from the whole run of commit a0c171b, in which ser16to8 takes the word a word clock later, so the latency is one ck2 cycle longer and the checked window sits 0.55 ns later, which moves the other figures by up to 1 ps and 0.1 dB. The doubled wires at tt and ff were not run again on that commit. At ss the doubled wires cost 17 mV and 0.12 UI of eye, and they shorten the boost on-time of the largest bit to 51.8 ps and the 8:4 setup to 11.7 ps. At tt and ff they cost under 5 mV. The lane at ss with three times the wire load did not finish: its pulse deck for the model found 8 of 105 bits wrong at the pad, so 3x is past the slice's margin at the slow corner (doc/margin_scan.md), as the 8:4 handoff's setup fell to 1.0 ps (doc/notes/lane_wires3x_ss.md).
 
 The margin scan (`make margins`) runs the lane at ss for wire scales 1, 1.5, 2 and 3 and plots eye height and width against the scale (doc/plots/margin_scan.png, table in doc/margin_scan.md, runs of commit 08598ee on the schematic).
 

@@ -11,7 +11,7 @@ Every fault of the project is a slip that a designer could plausibly make, kept 
 
 In a clean clone, `signoff run signoff/toggletx.toml --only faults -j 2` planted the first two faults and found both caught, in 340 s of wall time and 536 CPU s with the clean run of both rows. The third was run as two model benches, clean and patched, as given in its section.
 
-We aim the circuit faults at short block benches where we can, because a fault reruns its row at every corner of that row and a lane row would cost three lane runs. The fault that must move a row of the model reruns the model bench at ss, its only corner, which adds 19 minutes to a CI run after the spec group (CI run of commit b62fd5a), with its slice decks side by side.
+We aim the circuit faults at short block benches where we can, because a fault reruns its row at every corner of that row and a lane row would cost three lane runs. The fault that must move a row of the model reruns the model bench at ss, its only corner, which adds 12.5 minutes to a CI run after the spec group (whole run of commit a0c171b, 19 minutes in the CI run of commit b62fd5a), with its slice decks side by side. The layout fault reruns the flow beside it (9.7 minutes in the same run).
 
 ## Override without the replica codes
 

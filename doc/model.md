@@ -189,7 +189,7 @@ The long channel is open at the nominal timing (0.595 UI at code 31) and at five
 
 ### Run time
 
-The ss run above holds 15 decks (five boost codes of 100 bits, one deck without mismatch and eight seeds of 48 bits) and took 4,082 CPU s in 69 minutes, one deck at a time on a machine shared with a lane. With two decks at a time, as the bench runs in CI, we expect about 40 minutes (not measured), inside the bench's 80. Most of the cost was the calibration level inside tx_analog, which is idle in these decks. One pulse deck at ss took 239 CPU s with it and 162 s with xcal left out of tx_analog, with pad waveforms within 1.1 uV of each other (an earlier isolated-ones deck, both run side by side). The decks now hold tx_datapath alone, and the bench runs its five pulse decks and nine seed decks at once, with the statistical eyes one seed to a process. On one machine it took 2,508 CPU s and 10.9 minutes at ss, against 4,925 CPU s and 25.8 minutes before (design note *Seed decks at the long channel's preset*).
+The ss run above holds 15 decks (five boost codes of 100 bits, one deck without mismatch and eight seeds of 48 bits) and took 4,082 CPU s in 69 minutes, one deck at a time on a machine shared with a lane. With two decks at a time, as the bench runs in CI, we expect about 40 minutes (not measured), inside the bench's 80. Most of the cost was the calibration level inside tx_analog, which is idle in these decks. One pulse deck at ss took 239 CPU s with it and 162 s with xcal left out of tx_analog, with pad waveforms within 1.1 uV of each other (an earlier isolated-ones deck, both run side by side). The decks now hold tx_datapath alone, and the bench runs its five pulse decks and nine seed decks at once, the shorter seed decks at a lower priority, with the statistical eyes one seed to a process. On one machine it took 2,508 CPU s and 10.9 minutes at ss, against 4,925 CPU s and 25.8 minutes before (design note *Seed decks at the long channel's preset*).
 
 ### Functions for the lane
 

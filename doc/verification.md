@@ -1,6 +1,6 @@
 # Verification
 
-The design is verified by `signoff run` on one configuration, signoff/toggletx.toml of kind models, which includes the locked limits and adds the cells, benches and faults. The run has two groups. The spec group holds every row of the limits at its corners, measured by the leaf block benches, the lane, model, boost, zout, energy, rloss and logic benches and the channel bench. The faults group applies each of the three planted faults to a copy of the project and reruns the one row that must catch it (*Planted faults*). The rows run at tt, ss and ff, the mismatch rows on fixed seeds in the zout, boost and model benches, and three rows with every local wire load doubled (wirescale 2) at ss. Nothing analog is laid out, so every figure comes from the schematic or from the model built on it. CI runs `bash .ci/run` on a clean clone, which builds everything and runs `signoff run` whole.
+The design is verified by `signoff run` on one configuration, signoff/toggletx.toml of kind models, which includes the locked limits and adds the cells, benches and faults. The run has two groups. The spec group holds every row of the limits at its corners, measured by the leaf block benches, the lane, model, boost, zout, energy, rloss, logic and flow benches and the channel bench. The faults group applies each of the four planted faults to a copy of the project and reruns the one row that must catch it (*Planted faults*). The rows run at tt, ss and ff, the mismatch rows on fixed seeds in the zout, boost and model benches, and three rows with every local wire load doubled (wirescale 2) at ss. Nothing analog is laid out, so every figure comes from the schematic or from the model built on it, except the flow's, which come from the routed layout of the logic. CI runs `bash .ci/run` on a clean clone, which builds everything and runs `signoff run` whole.
 
 Every deck, the lane included, starts the boost bias nodes at their operating point, because from power-up their decoupling charges over several ns at ss (design note *Model eye a third below the lane at ss*).
 
@@ -11,6 +11,7 @@ Every deck, the lane included, starts the boost bias nodes at their operating po
 | 5973f71 | 6,696 s | | | 3,303 s | 3,060 s | passed |
 | b62fd5a | 4,393 s (73 min) | 25,522 | about 420 s | 2,842 s, OPEN on the rows of the pending list only | 1,131 s, all three faults caught | passed |
 | e333724 | 4,577 s (76 min) | | | 3,024 s, OPEN on the pending rows only | 1,158 s, all three faults caught | passed |
+| a0c171b | 3,714 s (62 min) | 28,208 | 136 s | 2,825 s, OPEN on boost_max only, the flow in | 754 s, all four faults caught | passed (exit 0), not a landing |
 
 Each is a whole CI run on an 8-core machine, and that of b62fd5a was `bash .ci/run` on a clean clone with an empty HOME. The group times of commit 5973f71 are from the design note *CI wall time*. The submission that followed 5973f71 did not finish within the 7,200 s that CI is given. The time saved from 5973f71 to b62fd5a comes from a shorter bias-code deck in the calibration tables and from running the decks of the model, lane and boost benches side by side (design note *CI wall time*). Every lane, boost, zout and model figure of the run of b62fd5a equals that of the run of 5973f71 to the printed digit, because the circuits did not change between them. The runs of b62fd5a and e333724 did the same work and differed by 4% in wall time.
 
@@ -80,9 +81,22 @@ Every block bench was also run once, outside CI, at four crossings of the specif
 
 ## CI run of this revision
 
-The wall time of the CI run of this revision, and the CPU seconds and wall time of each bench in it, are recorded here.
+The whole `.ci/run` of commit a0c171b ran on a clean clone with an empty HOME and the shared folder beside it, on an 8-core machine with nothing else running. It exited 0 after 3,714 s (61.9 minutes): 136 s of set-up, build and the 427 unit tests, 2,825 s of spec group (34 of 35 items met, the flow's nine rows among them, and only boost_max failing, which is on the pending list) and 754 s of faults group, with all four faults caught. signoff ended in SIGNOFF OPEN. The whole run used 28,200 CPU s (user and system).
 
-| Bench | CPU s | Wall time | Limit (minutes) |
+| Bench | CPU s a run | Wall time a run | Limit (minutes) |
 |---|---|---|---|
+| lane, transistor deck | 834 (ss, doubled wires) to 966 (ff) | 1,451 to 1,603 s, with the pulse deck beside it | 65 |
+| lane, tables and pulse deck for the model | 409 to 448 | (same run) | |
+| energy, tt | 1,064 | 1,075 s | 45 |
+| zout, nine runs | 548 to 601 | 2,073 to 2,162 s | 65 |
+| boost, a corner | 1,734 (ss) to 1,901 (ff) | 2,771 to 2,824 s | 110 |
+| model, ss | 3,542 | 2,782 s | 140 |
+| flow | 1,213 (the flow on four cores) | 2,169 s | 40 |
+| logic | | 51 s | 5 |
+| fault toggle_push_rvt (model bench at ss) | | 753 s | |
+| fault word_clock_divide_by_4 (flow) | | 583 s | |
+| faults latch_pass_gate_nmos and override_replica_codes | | 65 and 23 s | |
 
-The specification's aim of 30 minutes for CI is not met and stands on the pending list as ci.wall_time. The whole `.ci/run` must stay within 60 minutes on 8 cores, which neither the run of b62fd5a (73 minutes) nor that of e333724 (76 minutes) did.
+Every run of a group starts at once (`signoff run -j 32`), and the model, boost, zout and flow benches run at a lower priority than the lanes and the energy bench, so their wall times are long while the lanes run and say little about their cost alone. The limits are at least twice the slowest of this run and the run before it, in which another flow shared the machine (lanes up to 1,959 s, zout up to 2,562 s, boost and model up to 3,314 s).
+
+The whole run took 61.9 minutes, over the 60 minutes that it must stay within on 8 cores so that a machine twice as slow still lands, and over the specification's aim of 30 minutes. Both stand on the pending list as ci.wall_time. The spec group is bound by CPU time, and with about 45 simulations on eight cores each of them runs about a quarter slower than with eight benches at a time (design note *CI wall time*). The faults group is bound by the five pulse decks of the model bench at ss under the fault, about 9 minutes each. After this run the seed decks were put at a lower priority than the pulse decks and the flow at the model bench's priority. The model fault's bench alone then took 10.5 minutes, and no whole run was made of that commit.

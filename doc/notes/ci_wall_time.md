@@ -18,3 +18,23 @@ None of these changes a circuit or a figure of a row: the boost bench at ss read
 ## Result
 
 The whole CI run of commit b62fd5a passed in 4,393 s (73 minutes) on the same kind of 8-core machine: about 420 s of build and unit tests, 2,842 s of spec group and 1,131 s of faults group, with 25,522 CPU s in all. The spec group now holds the energy and return-loss benches as well. It is still bound by CPU time, and it is still more than twice the specification's aim of 30 minutes, so ci.wall_time stays on the pending list. The unit tests took 403 s of that run. One new test among them worked out real statistical eyes in one and in two processes, and took 196 s when it was run alone afterwards on a loaded machine. It now checks the same on stand-in eyes in 0.1 s.
+
+## Second fix
+
+The landed runs kept growing, to 4,509 s for commit 8681901 (540 s of build and unit tests, 2,756 s of spec group, 1,373 s of faults group), and the flow of tx_digital and its fault were still to come. Three things cost the most. The unit tests ran in one process for 344 s. The faults group was one model bench at ss that kept about three of the eight cores busy, because its ninth seed deck ran alone after the other eight and its statistical eyes went to ten processes of very unequal size. And signoff starts the runs in the order of the rows, with eight at a time, so the lane at doubled wires, one deck of about 15 minutes on a free core, started 23 minutes into the spec group, behind 19 other runs.
+
+| Change | Effect |
+|---|---|
+| The unit tests run on every core (pytest-xdist). | 344 s to 116 s |
+| The model bench's decks hold tx_datapath alone, without the idle calibration level, as the lane's do. | a quarter of each deck's CPU time, pads within 0.03 mV |
+| The seed decks run at PresetLong beside the pulse decks, all at once, and the statistical eyes go one seed to a process, the largest first. | model bench at ss 2,508 CPU s and 10.9 minutes against 4,925 CPU s and 25.8 minutes (design note *Seed decks at the long channel's preset*) |
+| The bias-code deck of the calibration tables follows the replica deck beside the comparator, and the lane's tables run on two workers. | a shorter chain ahead of each lane deck |
+| `signoff run -j 32` starts every run of a group at once, and the benches that run many simulations side by side give way to the single decks of the lanes and the energy bench (measure.give_way: nice 10 for model and boost, 5 for zout and, in that run, the flow). | the lane at doubled wires no longer waits |
+
+The model bench's seed code moved the long channel's width at 1e-12 from 0.240 to 0.252 UI, and nothing else moved a figure.
+
+## Result of the second fix
+
+The whole `.ci/run` of commit a0c171b on a clean clone with an empty HOME and the shared folder beside it, on this 8-core machine with nothing else running, took the times in the verification document: 136 s of set-up, build and unit tests, 2,825 s of spec group and the faults group after it. The spec group ran 34 of 35 items met, with the flow in, and is bound by CPU time. Its benches used about 22,100 CPU s. With every run started at once about 45 simulations share the eight cores, and each runs slower than with eight benches at a time: in a run of commit 94e7962 stopped after its lanes and zout runs (eight benches at a time, on a machine shared with a flow), the lane decks used 697 to 762 CPU s, the zout runs 402 to 471 and the energy bench 837, against 835 to 966, 548 to 601 and 1,064 here. The lanes, which used to end the spec group, now end 27 minutes into it, and the group ends on the boost and model benches.
+
+That run took 61.9 minutes, over the 60 minutes that the whole `.ci/run` must stay within, so two more changes of priority followed it. In the faults group the model fault's five pulse decks of 100 bits are the longest chain, and they shared the cores with the nine seed decks of 48 bits and with the layout fault's flow, which ran at a higher priority than the model bench. The seed decks now run 5 steps of niceness below the pulse decks, and the flow bench runs at the model bench's priority. The model bench at ss with the fault toggle_push_rvt applied, alone on the machine after the change, took 10.5 minutes (4,247 CPU s) and still read 0 UI at 1e-12, against 12.5 minutes beside the flow in the faults group of the whole run. No whole run was made after these two changes.
