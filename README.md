@@ -97,7 +97,8 @@ The project is checked by `signoff`, the project's sign-off command, which must 
 - xschem
 - Yosys
 - Icarus Verilog 13
-- OpenROAD and OpenROAD-flow-scripts with the asap7 platform
+- OpenROAD and OpenROAD-flow-scripts with the asap7 platform, under FLOW_HOME
+- KLayout, whose Python module in $PYTHON_EXE draws the routed block for `make flow-plot`
 - the ASAP7 kit under PDK_ROOT
 - the Python packages pinned in requirements.txt, among them cocotb 2.1.0 with find_libpython for the logic bench
 
