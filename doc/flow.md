@@ -75,7 +75,7 @@ The flow runs with NUM_CORES = 4 and the timing sessions on one core each. The m
 | the layout fault in the same `signoff run` | about 16 | 693 s | 1,408 s | 730 s |
 | an earlier run of the layout fault | 35 to 40 | 764 s | 1,535 s | 800 s |
 
-Detailed routing takes about two thirds of the flow's CPU time (706 of 1,022 s in the first run) and global routing another 111 s. The bench's limit is 30 minutes, a little over twice the slowest run.
+Detailed routing takes about two thirds of the flow's CPU time (706 of 1,022 s in the first run) and global routing another 111 s. In the whole run of commit a0c171b the flow bench took 2,169 s in the spec group, where it gives way to the lanes, and the layout fault 583 s in the faults group. The bench's limit is 75 minutes, a little over twice the slowest run.
 
 ## Power
 

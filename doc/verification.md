@@ -85,18 +85,18 @@ The whole `.ci/run` of commit a0c171b ran on a clean clone with an empty HOME an
 
 | Bench | CPU s a run | Wall time a run | Limit (minutes) |
 |---|---|---|---|
-| lane, transistor deck | 834 (ss, doubled wires) to 966 (ff) | 1,451 to 1,603 s, with the pulse deck beside it | 65 |
+| lane, transistor deck | 834 (ss, doubled wires) to 966 (ff) | 1,451 to 1,603 s, with the pulse deck beside it | 70 |
 | lane, tables and pulse deck for the model | 409 to 448 | (same run) | |
 | energy, tt | 1,064 | 1,075 s | 45 |
-| zout, nine runs | 548 to 601 | 2,073 to 2,162 s | 65 |
+| zout, nine runs | 548 to 601 | 2,073 to 2,162 s | 90 |
 | boost, a corner | 1,734 (ss) to 1,901 (ff) | 2,771 to 2,824 s | 110 |
 | model, ss | 3,542 | 2,782 s | 140 |
-| flow | 1,213 (the flow on four cores) | 2,169 s | 40 |
+| flow | 1,213 (the flow on four cores) | 2,169 s | 75 |
 | logic | | 51 s | 5 |
 | fault toggle_push_rvt (model bench at ss) | | 753 s | |
 | fault word_clock_divide_by_4 (flow) | | 583 s | |
 | faults latch_pass_gate_nmos and override_replica_codes | | 65 and 23 s | |
 
-Every run of a group starts at once (`signoff run -j 32`), and the model, boost, zout and flow benches run at a lower priority than the lanes and the energy bench, so their wall times are long while the lanes run and say little about their cost alone. The limits are at least twice the slowest of this run and the run before it, in which another flow shared the machine (lanes up to 1,959 s, zout up to 2,562 s, boost and model up to 3,314 s).
+Every run of a group starts at once (`signoff run -j 32`), and the model, boost, zout and flow benches run at a lower priority than the lanes and the energy bench, so their wall times are long while the lanes run and say little about their cost alone. The limits are at least twice the slowest of this run and the run before it, in which another flow shared the machine (lanes up to 1,959 s, zout up to 2,562 s, boost and model up to 3,314 s), and the limits of these commits were set from them.
 
 The whole run took 61.9 minutes, over the 60 minutes that it must stay within on 8 cores so that a machine twice as slow still lands, and over the specification's aim of 30 minutes. Both stand on the pending list as ci.wall_time. The spec group is bound by CPU time, and with about 45 simulations on eight cores each of them runs about a quarter slower than with eight benches at a time (design note *CI wall time*). The faults group is bound by the five pulse decks of the model bench at ss under the fault, about 9 minutes each. After this run the seed decks were put at a lower priority than the pulse decks and the flow at the model bench's priority. The model fault's bench alone then took 10.5 minutes, and no whole run was made of that commit.
