@@ -89,7 +89,7 @@ The whole `.ci/run` of commit a0c171b ran on a clean clone with an empty HOME an
 | lane, tables and pulse deck for the model | 409 to 448 | (same run) | |
 | energy, tt | 1,064 | 1,075 s | 45 |
 | zout, nine runs | 548 to 601 | 2,073 to 2,162 s | 90 |
-| boost, a corner | 1,734 (ss) to 1,901 (ff) | 2,771 to 2,824 s | 110 |
+| boost, a corner | 1,734 (ss) to 1,901 (ff) | 2,771 to 2,824 s | 115 |
 | model, ss | 3,542 | 2,782 s | 140 |
 | flow | 1,213 (the flow on four cores) | 2,169 s | 75 |
 | logic | | 51 s | 5 |
