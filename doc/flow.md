@@ -19,7 +19,7 @@ Times are in ps and loads in fF, as the asap7 platform's Liberty has them.
 | Clock | Source | Period | Note |
 |---|---|---|---|
 | ck2 | port ck2_i | 500 ps | |
-| wclk | the buffer on the divider flop's inverted output in ser16to8 | 1000 ps | generated, divide by 2 of ck2, inverted at its source |
+| wclk | the AND with rst_ni after the divider flop in ser16to8 | 1000 ps | generated, divide by 2 of ck2, inverted for each inverter passed |
 
 The word clock is defined on the gate after the divider flop, the AND with rst_ni through which ser16to8 sends it out, with any inverters between that gate and wclk_o passed over. On the divider flop's own output pin it crashes the tree builder, and on an inverter it is lost when the flow clones clock inverters at their loads (note Word clock lost in clock tree synthesis).
 
@@ -46,7 +46,7 @@ The flow repairs setup and hold at slow and fast in one session (CORNERS = slow 
 
 ## Results
 
-The flow runs with a fixed seed, so `make flow` and the flow bench in a whole `signoff run` read the same slacks, violations, periods and derate to the printed digit on the same design, as two runs of the earlier design showed.
+Every figure comes from the routed layout of the logic, timed in OpenROAD on its extracted wires. The flow runs with a fixed seed, so `signoff sim signoff/toggletx.toml flow` and the flow bench in the whole run of commit a0c171b read the same slacks, violations, periods, derate and power to the printed digit, as two runs of the earlier design had too.
 
 | Figure | Value | Limit | Row |
 |---|---|---|---|
@@ -70,10 +70,12 @@ The flow runs with NUM_CORES = 4 and the timing sessions on one core each. The m
 
 | Run | Load average | Flow, wall | Flow, CPU | Bench, wall |
 |---|---|---|---|---|
-| `make flow` | about 11 | 488 s | 1,022 s | 510 s |
-| spec group of `signoff run` (the results above) | 35 falling to 8 | 638 s | 1,281 s | 664 s |
+| `make flow`, earlier design | about 11 | 488 s | 1,022 s | 510 s |
+| spec group of a `signoff run` of the flow alone, earlier design | 35 falling to 8 | 638 s | 1,281 s | 664 s |
 | the layout fault in the same `signoff run` | about 16 | 693 s | 1,408 s | 730 s |
 | an earlier run of the layout fault | 35 to 40 | 764 s | 1,535 s | 800 s |
+| `signoff sim` of the flow, beside two lanes and another flow (the results above) | not recorded | 558 s | 1,144 s | |
+| spec group of the whole run of commit a0c171b | 32 to 39 | 2,117 s | 1,213 s | 2,169 s |
 
 Detailed routing takes about two thirds of the flow's CPU time (706 of 1,022 s in the first run) and global routing another 111 s. In the whole run of commit a0c171b the flow bench took 2,169 s in the spec group, where it gives way to the lanes, and the layout fault 583 s in the faults group. The bench's limit is 75 minutes, a little over twice the slowest run.
 
