@@ -5,7 +5,6 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -244,11 +243,6 @@ def time_corner(results_dir, corner, libraries, work):
     return log.read_text(errors="replace")
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     measure.give_way(measure.WIDE_NICE)
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
@@ -266,9 +260,9 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     try:
-        start, cpu_start = time.monotonic(), cpu_seconds()
+        start, cpu_start = time.monotonic(), measure.cpu_seconds()
         run_flow(run_dir, work / "flow.log")
-        wall, cpu = time.monotonic() - start, cpu_seconds() - cpu_start
+        wall, cpu = time.monotonic() - start, measure.cpu_seconds() - cpu_start
 
         libraries = library_files(run_dir, work / "libraries.log")
         results_dir = run_dir / "results" / "asap7" / DESIGN / "base"
