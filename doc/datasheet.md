@@ -133,7 +133,7 @@ The energy bench runs the transistor slice at tt, boost code 31, on the codes th
 | Slice supply, measured | 580.5 | 9289 | | |
 | tx_digital, routed, in traffic (OpenROAD at tt, not in the sum) | 6.9 | 111 | | 300 to 500 |
 
-The last row is the logic beside the slice. It comes from report_power of OpenROAD on the routed tx_digital at tt (flow bench, layout of the logic with its extracted wires), with the SDC's clocks, random words on word_i toggling each bit on half the word-clock cycles and every other input still. It covers ser16to8 too, which the energy bench measures on kit cells in its own row, so it is not added to the sum, and the energy row stays the slice's own measurement. During a PRBS check, with random loopback words, the logic takes 1,138 uW (71 fJ a bit), almost all of it in the checker's XOR trees. The plan's column for it is the plan's estimate for the logic beyond ser16to8.
+The last row is the logic beside the slice. It comes from report_power of OpenROAD on the routed tx_digital at tt (flow bench in the whole run of commit a0c171b, layout of the logic with its extracted wires), with the SDC's clocks, random words on word_i toggling each bit on half the word-clock cycles and every other input still. It covers ser16to8 too, which the energy bench measures on kit cells in its own row, so it is not added to the sum, and the energy row stays the slice's own measurement. During a PRBS check, with random loopback words, the logic takes 1,138 uW (71 fJ a bit), almost all of it in the checker's XOR trees. The plan's column for it is the plan's estimate for the logic beyond ser16to8.
 
 The plan's column is its energy budget. The boost sources take nearly twice their budget and the bias replica nearly three times, while the serialiser, the clock buffers and ser16to8 take far less than theirs, and the total stays under the row. With every wire load doubled the slice takes 0.588 pJ a bit (9.41 mW). The pull current of the boost flows from the pad into vss, so it is paid by the driver's pull-up legs and shows in the first row. The clock buffers' own share is small because the bench clock sources drive the buffer inputs, and that power is left out with the bench clocks.
 
