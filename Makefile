@@ -91,8 +91,8 @@ logic:
 
 # signoff counts each bench run as one core and starts the runs in the order of the rows, which
 # puts the lane at doubled wires, one deck of 15 minutes, behind 19 others. Every run of a group
-# starts at once instead, and the benches that run many simulations side by side give way to the
-# lanes' and the energy bench's single decks (measure.give_way).
+# starts at once instead. Each simulation then waits for one of as many CPU slots as the machine
+# has cores, the lanes' and the energy bench's single decks and the flow first (benches/cpu_slots.py).
 SIGNOFF_JOBS := 32
 
 check: test

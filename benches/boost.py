@@ -22,6 +22,7 @@ for folder in ("benches", "model"):
     if str(ROOT / folder) not in sys.path:
         sys.path.insert(0, str(ROOT / folder))
 
+import cpu_slots  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 
@@ -332,7 +333,7 @@ def run_ngspice(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
     measure.write_spiceinit(folder)
     (folder / "boost.sp").write_text(deck)
-    with open(folder / "boost.log", "w") as log:
+    with cpu_slots.cpu_slot(), open(folder / "boost.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "boost.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "boost.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]

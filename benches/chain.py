@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+import cpu_slots
 import measure
 from measure import UI
 
@@ -64,7 +65,8 @@ echo chain_done
     folder = Path(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "chain.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, capture_output=True, text=True)
+    with cpu_slots.cpu_slot():
+        result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0 or "chain_done" not in output or "Error" in output:
         raise measure.MeasureError(f"ngspice failed on the behavioural chain:\n{output[-1500:]}")

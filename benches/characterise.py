@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
 import link  # noqa: E402
+import cpu_slots  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 import presets  # noqa: E402
@@ -439,7 +440,7 @@ def bias_point(env, codes, folder=None):
              ".option rshunt=1e9", ".control", "op", f"print {probes}", "echo bias_op_done", ".endc", ".end"]
     measure.write_spiceinit(folder)
     (folder / "bias.sp").write_text("\n".join(lines) + "\n")
-    with open(folder / "bias.log", "w") as log:
+    with cpu_slots.cpu_slot(), open(folder / "bias.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "bias.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     text = (folder / "bias.log").read_text(errors="replace")

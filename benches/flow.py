@@ -11,6 +11,7 @@ import sys
 import time
 from pathlib import Path
 
+import cpu_slots
 import measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +23,10 @@ SERIAL_CLOCK = "ck2"
 WORD_CLOCK = "wclk"
 
 # Liberty of each timing corner: the flow's variable and the process in the library names
+# The flow is one chain of single-threaded steps of about ten minutes, so it takes a CPU slot
+# first, beside the lanes, and runs at the wide benches' niceness for its few threaded steps.
+SLOT_RANK = 0
+
 CORNERS = {
     "slow": ("SLOW_LIB_FILES", "SS"),
     "fast": ("FAST_LIB_FILES", "FF"),
@@ -209,7 +214,7 @@ def figures(logs, sdc, route_log):
 # Flow runs
 
 def run_flow(run_dir, log, *targets):
-    with open(log, "w") as handle:
+    with cpu_slots.cpu_slot(SLOT_RANK), open(log, "w") as handle:
         done = subprocess.run([str(RUN_SCRIPT), str(run_dir), *targets], stdout=handle,
                               stderr=subprocess.STDOUT, cwd=ROOT)
     if done.returncode != 0:
@@ -235,7 +240,7 @@ def time_corner(results_dir, corner, libraries, work):
                CORNER_LIB_FILES=" ".join(libraries), CORNER_SDC=str(work / f"timing_{corner}.sdc"))
     if corner == "typical":
         env["POWER_REPORT"] = "1"
-    with open(log, "w") as handle:
+    with cpu_slots.cpu_slot(SLOT_RANK), open(log, "w") as handle:
         done = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
                                str(TIMING_SCRIPT)], stdout=handle, stderr=subprocess.STDOUT, env=env)
     if done.returncode != 0:

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+import cpu_slots
+
 UI = 62.5e-12
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -27,7 +29,8 @@ def write_spiceinit(folder):
 def run_batch(folder, name, done, nice=0):
     """Run ngspice in batch on NAME.sp in folder, with its output in NAME.log.
 
-    nice lowers the run's priority below that of its caller. Returns the resource usage of
+    nice lowers the run's priority below that of its caller, and the run waits for a CPU
+    slot at the rank of its own niceness (cpu_slots). Returns the resource usage of
     that run alone, so that runs side by side are told apart. A non-zero exit, a log without
     the done line or with an error line fails.
     """
@@ -35,7 +38,7 @@ def run_batch(folder, name, done, nice=0):
     command = ["ngspice", "-b", f"{name}.sp"]
     if nice:
         command = ["nice", "-n", str(nice)] + command
-    with open(folder / f"{name}.log", "w") as log:
+    with cpu_slots.cpu_slot(cpu_slots.own_rank(nice)), open(folder / f"{name}.log", "w") as log:
         process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
@@ -47,10 +50,11 @@ def run_batch(folder, name, done, nice=0):
     return usage
 
 
-# Priority of the benches that start many simulations side by side (and the flow, which
-# must not hold up the model bench in the faults group) or that are short. Every bench of a
-# signoff run starts at once, and each lane and the energy bench hangs on one deck of 13
-# minutes or more, so the others give way to those decks on a full machine.
+# Priority of the benches that start many simulations side by side (and the flow, whose
+# routing threads must not hold up the model bench in the faults group) or that are short.
+# Every bench of a signoff run starts at once, and each lane and the energy bench hangs on one
+# deck of 13 minutes or more, so the others give way to those decks: each simulation waits for
+# a CPU slot at the rank of its niceness (cpu_slots), and runs at that niceness.
 WIDE_NICE = 10
 SHORT_NICE = 5
 

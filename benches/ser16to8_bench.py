@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import cpu_slots  # noqa: E402
 import measure  # noqa: E402
 
 DECK = ROOT / "benches/cells/ser16to8_tb.sp"
@@ -54,8 +55,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     measure.write_spiceinit(folder)
     (folder / "ser16to8_tb.sp").write_text(build_deck(os.environ["SIGNOFF_HEADER"]))
-    result = subprocess.run(["ngspice", "-b", "ser16to8_tb.sp"], cwd=folder,
-                            capture_output=True, text=True)
+    with cpu_slots.cpu_slot():
+        result = subprocess.run(["ngspice", "-b", "ser16to8_tb.sp"], cwd=folder,
+                                capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ser16to8_tb.log").write_text(log)
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]

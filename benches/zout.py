@@ -13,6 +13,7 @@ for folder in ("benches", "model"):
         sys.path.insert(0, str(ROOT / folder))
 
 import calibration  # noqa: E402
+import cpu_slots  # noqa: E402
 import measure  # noqa: E402
 import logic  # noqa: E402
 import mismatch  # noqa: E402
@@ -207,7 +208,7 @@ def run_ngspice(folder, name, deck, done_marker):
     folder.mkdir(parents=True, exist_ok=True)
     measure.write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
+    with cpu_slots.cpu_slot(), open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")

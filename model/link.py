@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
+import cpu_slots  # noqa: E402
 import measure  # noqa: E402
 
 UI = measure.UI
@@ -587,8 +588,9 @@ def channel_eye(params, channel, boost_code, target=TARGET_BER, **options):
 def seed_eye_job(job):
     """Statistical eye of one seed on one channel and code, and its width at the target."""
     params, channel, boost_code, seed, target = job
-    time, pulse = link_phase_pulses(params, channel, boost_code)
-    eye = statistical_eye(time, pulse, params["rjrms_s"], params["vnoise_v"], params["phase_offsets"][seed])
+    with cpu_slots.cpu_slot():
+        time, pulse = link_phase_pulses(params, channel, boost_code)
+        eye = statistical_eye(time, pulse, params["rjrms_s"], params["vnoise_v"], params["phase_offsets"][seed])
     return eye, eye_width_at_ber(eye, target)[0]
 
 

@@ -1,9 +1,14 @@
 """Run ngspice decks and turn their wrdata tables into S21 and pulse responses."""
 
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import cpu_slots  # noqa: E402
 
 
 class SpiceError(RuntimeError):
@@ -14,8 +19,9 @@ def run_ngspice(deck, folder, name="run"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True)
+    with cpu_slots.cpu_slot():
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
 
