@@ -15,7 +15,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import cpu_slots  # noqa: E402
 import mismatch  # noqa: E402
+import shared_runs  # noqa: E402
 
 GENERATOR = "benches/calibration_tables.py"
 CELLS = ("zcal_replica", "sst_segment", "ref_divider", "cal_comparator", "boost_bias")
@@ -80,12 +82,23 @@ def spiceinit(folder):
 
 
 def ngspice(folder, name, deck):
+    """Log of the deck run as NAME.sp in folder. A deck that another run of the same signoff run
+    has simulated alike is copied from it (shared_runs: the zout runs at the three ends of rext)."""
     (folder / f"{name}.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
+
+    def simulate():
+        with cpu_slots.cpu_slot():
+            run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        log = run.stdout + run.stderr
+        (folder / f"{name}.log").write_text(log)
+        if run.returncode != 0 or failed(log):
+            raise TablesError(f"ngspice failed on {folder / name}.sp, see {name}.log")
+        return log
+    try:
+        log = shared_runs.run(folder, name, deck, simulate, shared_runs.share_folder())
+    except shared_runs.SharedRunError as error:
+        raise TablesError(f"{folder / name}.sp: {error}") from None
     (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0 or failed(log):
-        raise TablesError(f"ngspice failed on {folder / name}.sp, see {name}.log")
     return log
 
 

@@ -1,0 +1,140 @@
+"""Decks that several runs of one signoff run simulate alike are simulated once.
+
+The zout bench runs each corner at three ends of rext, and each of those runs makes the
+calibration tables of the same ten mismatch seeds. The replica and comparator decks of a seed
+do not hold rext (it enters only the codes that the logic then picks from the tables), so the
+three runs would simulate the same circuit three times. A deck is known by a key made from its
+text with every .include written out in place, without comment lines and without the .param
+lines that nothing reads (such as rextdev). The first run to reach a key simulates the deck
+under a lock and keeps its log and output files in the signoff run's own folder; a run that
+reaches the key later waits on that lock, holding no CPU slot, and takes a copy. The copy goes
+beside a NAME.shared file that names the run that simulated it.
+
+Only runs of one signoff run share: the folder lies in the run's folder, which signoff empties
+at the start of every run, and a bench run outside signoff simulates everything itself.
+"""
+
+import contextlib
+import fcntl
+import hashlib
+import json
+import os
+import re
+import shutil
+from collections import Counter
+from pathlib import Path
+
+
+class SharedRunError(RuntimeError):
+    pass
+
+
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
+PARAM_NAME = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=")
+WRDATA = re.compile(r"^\s*wrdata\s+(\S+)", re.IGNORECASE)
+# a name is a whole run of these characters
+WORD = re.compile(r"[a-z0-9_]+")
+
+
+def share_folder(environ=os.environ):
+    """ROOT/shared_runs for a bench folder ROOT/spec/BENCH/CORNER of a signoff run, else None."""
+    text = environ.get("SIGNOFF_DIR")
+    if not text:
+        return None
+    folder = Path(text).resolve()
+    if len(folder.parents) < 3 or folder.parents[1].name != "spec":
+        return None
+    return folder.parents[2] / "shared_runs"
+
+
+def expand(text, base, depth=0):
+    """text with each .include line replaced by the file's text; a relative path is taken from base."""
+    if depth > 8:
+        raise SharedRunError("includes nested more than eight deep")
+    lines = []
+    for line in text.splitlines():
+        found = INCLUDE.match(line)
+        if not found:
+            lines.append(line)
+            continue
+        path = Path(found.group(1).strip("'\""))
+        path = path if path.is_absolute() else Path(base) / path
+        try:
+            included = path.read_text()
+        except OSError as error:
+            raise SharedRunError(f"cannot read the include {path}: {error}") from None
+        lines.extend(expand(included, path.parent, depth + 1).splitlines())
+    return "\n".join(lines)
+
+
+def significant_lines(text):
+    """Lines that can change a simulation: no comment line, no blank line, no .param line of
+    which no name is read anywhere else (SPICE names have no case)."""
+    lines = [line.rstrip() for line in text.splitlines()]
+    lines = [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    uses = Counter(WORD.findall("\n".join(lines).lower()))
+    kept = []
+    for line in lines:
+        found = PARAM.match(line)
+        if found:
+            names = [name.lower() for name in PARAM_NAME.findall(found.group(1))]
+            if not names:
+                raise SharedRunError(f"a .param line without a name: {line}")
+            own = Counter(WORD.findall(line.lower()))
+            if not any(uses[name] > own[name] for name in names):
+                continue
+        kept.append(line)
+    return kept
+
+
+def deck_key(deck, folder):
+    """Key of a deck about to run in folder: its significant text and the folder's .spiceinit."""
+    folder = Path(folder)
+    init = folder / ".spiceinit"
+    text = expand(deck, folder)
+    if init.is_file():
+        text += "\n.spiceinit\n" + init.read_text()
+    return hashlib.sha256("\n".join(significant_lines(text)).encode()).hexdigest()
+
+
+def outputs_of(deck):
+    """Files that the deck's control block writes with wrdata, by the names it gives them."""
+    return [found.group(1) for line in deck.splitlines() if (found := WRDATA.match(line))]
+
+
+def run(folder, name, deck, simulate, share=None):
+    """The log of NAME.sp in folder, which must already hold the deck; simulate() runs it there
+    and returns its log. With share (a folder) a deck simulated before in the same signoff run is
+    copied from there instead, with its wrdata files; without it, simulate() is just called."""
+    if share is None:
+        return simulate()
+    folder = Path(folder)
+    outputs = outputs_of(deck)
+    for output in outputs:
+        if Path(output).name != output:
+            raise SharedRunError(f"{name}.sp writes {output} outside its folder")
+    key = deck_key(deck, folder)
+    share = Path(share)
+    share.mkdir(parents=True, exist_ok=True)
+    entry = share / key
+    with open(share / f"{key}.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = entry / "record.json"
+        if record.is_file():
+            made = json.loads(record.read_text())
+            for output in outputs:
+                shutil.copyfile(entry / output, folder / output)
+            (folder / f"{name}.shared").write_text(f"simulated in {made['folder']}\n")
+            return made["log"]
+        log = simulate()
+        staging = share / f"{key}.staging"
+        shutil.rmtree(staging, ignore_errors=True)
+        staging.mkdir()
+        for output in outputs:
+            shutil.copyfile(folder / output, staging / output)
+        (staging / "record.json").write_text(json.dumps({"folder": str(folder.resolve()), "log": log}))
+        with contextlib.suppress(FileNotFoundError):
+            shutil.rmtree(entry)
+        os.replace(staging, entry)
+        return log

@@ -21,6 +21,12 @@ The boost part is not simulated. The push and pull nodes and the comparator's of
 
 The decks start from the node voltages of an operating point of the first seed, given as `.nodeset`. This saves about a thousand Newton iterations in each replica deck and keeps the comparator's operating points from ending in NaN, which stopped the earlier runs. The bisection also never lands on an input difference of exactly zero, where one seed's operating point failed even from the start values (doc/notes/zout_comparator_deck_op.md). The start values only seed Newton, so they cannot change the answer.
 
+## Tables shared by the three ends of rext
+
+Every corner runs at rext·(1 − 0.01), rext and rext·(1 + 0.01), and signoff starts the three runs at once. The replica and comparator decks of a seed hold no rext: both replica copies hold their pins at VDD/2, and rext enters only the codes that the logic then picks from the tables. So the three runs of a corner would simulate the same ten pairs of decks. A deck that another run of the same signoff run has already simulated alike is copied from it (benches/shared_runs.py): decks are alike when their text, with each include written out and without comments and the `.param` lines that nothing reads (rextdev), is the same. The run that simulated the deck keeps it; the others get its log and output files, with a NAME.shared file beside them that names that run, and they wait for it without holding a CPU slot. The logic runs and the driver decks, which do hold rext, run in each run.
+
+`signoff sim signoff/toggletx.toml zout --corner tt` (three runs) ran side by side on one machine in a clone of commit 0ee7bcb, without the sharing, and in the tree with it. Both printed the same lines, every figure, code and offset alike. The three runs used 1,773 CPU s without the sharing and 873 s with it (0.49 of the cost), in 599 and 588 s of wall time, because the tables of each seed still take the same time and the other two runs wait for them.
+
 ## Measurement
 
 tx_driver is held with S_P high (txp high, txn low) and then with S_P low, through 100 ohm sources. Each pad drives 50 ohm into a far-end source at VDD/2, where a terminated receiver would hold it, so the pad sits at its own data level (about 0.45 V high and 0.25 V low at tt). A two-point `.dc` sweep moves the far end to VDD/2 - 10 mV and VDD/2 + 10 mV, and the output resistance is

@@ -38,3 +38,14 @@ The model bench's seed code moved the long channel's width at 1e-12 from 0.240 t
 The whole `.ci/run` of commit a0c171b on a clean clone with an empty HOME and the shared folder beside it, on this 8-core machine with nothing else running, took the times in the verification document: 136 s of set-up, build and unit tests, 2,825 s of spec group and the faults group after it. The spec group ran 34 of 35 items met, with the flow in, and is bound by CPU time. Its benches used about 22,100 CPU s. With every run started at once about 45 simulations share the eight cores, and each runs slower than with eight benches at a time: in a run of commit 94e7962 stopped after its lanes and zout runs (eight benches at a time, on a machine shared with a flow), the lane decks used 697 to 762 CPU s, the zout runs 402 to 471 and the energy bench 837, against 835 to 966, 548 to 601 and 1,064 here. The lanes, which used to end the spec group, now end 27 minutes into it, and the group ends on the boost and model benches.
 
 That run took 61.9 minutes, over the 60 minutes that the whole `.ci/run` must stay within, so two more changes of priority followed it. In the faults group the model fault's five pulse decks of 100 bits are the longest chain, and they shared the cores with the nine seed decks of 48 bits and with the layout fault's flow, which ran at a higher priority than the model bench. The seed decks now run 5 steps of niceness below the pulse decks, and the flow bench runs at the model bench's priority. The model bench at ss with the fault toggle_push_rvt applied, alone on the machine after the change, took 10.5 minutes (4,247 CPU s) and still read 0 UI at 1e-12, against 12.5 minutes beside the flow in the faults group of the whole run. No whole run was made after these two changes.
+
+## Third fix
+
+The CI run that followed the submission of commit 0ee7bcb passed in 3,653 s (60.9 minutes), still over the 60 minutes. The second fix had taken the oversubscription of the cores for the main cost, but a side-by-side test does not bear that out. Eight copies of one seed deck of the model bench at ss (the 48-bit tx_datapath deck of seed05) ran at once on the 8 cores and used 166.7 CPU s each on average; 32 copies at once, right after, used 172.0 s each, 3.2% more. The lane and zout figures of the run of commit 94e7962 quoted above came from another run on a machine shared with a flow, and they do not show what the oversubscription costs. The spec group is bound by the CPU time of what it simulates, so the time had to come out of the simulations themselves.
+
+| Change | Effect |
+|---|---|
+| The three zout runs of a corner, at the two ends and the middle of rext, simulate each seed's replica and comparator decks once between them (benches/shared_runs.py; the zout document, *Tables shared by the three ends of rext*). The decks hold no rext, and a deck is shared only when its text with every include written out, less comments and unread `.param` lines, is the same. | zout at tt, three runs side by side with the old bench on one machine: 873 against 1,773 CPU s, every printed line alike; about 2,600 CPU s less in the spec group |
+| Every simulation of the command benches, the model's statistical eyes and the flow waits for one of as many CPU slots as the machine has cores (benches/cpu_slots.py). A waiting run takes a free slot only while no run of a lower rank waits; the rank is the simulation's niceness, so the lanes and the energy bench go first, then zout, then the model's pulse decks and the boost bench, then the model's seed decks. The flow takes its slot at rank 0 and keeps the niceness of the wide benches for its few threaded steps, since it is one chain of about ten minutes. | at most one simulation a core: the 3.2% above, and the model fault's pulse decks no longer share the cores with its seed decks in the faults group |
+
+The model bench at ss alone with the slots took 9.9 minutes and 3,496 CPU s (eye width 0.2517 UI, as before): 94 s of calibration tables, 416 s of the fourteen slice decks eight at a time, the five pulse decks first, and 81 s of statistical eyes.
