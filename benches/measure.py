@@ -54,9 +54,14 @@ def run_batch(folder, name, done, nice=0):
 # routing threads must not hold up the model bench in the faults group) or that are short.
 # Every bench of a signoff run starts at once, and each lane and the energy bench hangs on one
 # deck of 13 minutes or more, so the others give way to those decks: each simulation waits for
-# a CPU slot at the rank of its niceness (cpu_slots), and runs at that niceness.
+# a CPU slot at the rank of its niceness (cpu_slots), and runs at that niceness. The model
+# bench's pulse decks are the longest chain of the rest (about 10 minutes from its tables to
+# its eyes on a free machine), so they rank with zout, ahead of the boost bench; its seed decks
+# rank with the boost bench. At 10 the model ended the spec group of a whole run 190 s after the
+# last boost run, with its tables started 29 minutes in.
 WIDE_NICE = 10
 SHORT_NICE = 5
+MODEL_NICE = SHORT_NICE
 
 
 def give_way(increment):

@@ -15,7 +15,7 @@ FIGURES = ("eye_width_1e12_ui", "short_eye_width_1e12_ui", "rj_ps_rms", "noise_m
 
 
 def main():
-    measure.give_way(measure.WIDE_NICE)
+    measure.give_way(measure.MODEL_NICE)
     env = characterise.environment()
     folder = Path(env["SIGNOFF_DIR"]).resolve()
     params, codes, _ = characterise.characterise(env, folder=folder)

@@ -3,9 +3,11 @@
 The zout bench runs each corner at three ends of rext, and each of those runs makes the
 calibration tables of the same ten mismatch seeds. The replica and comparator decks of a seed
 do not hold rext (it enters only the codes that the logic then picks from the tables), so the
-three runs would simulate the same circuit three times. A deck is known by a key made from its
-text with every .include written out in place, without comment lines and without the .param
-lines that nothing reads (such as rextdev). The first run to reach a key simulates the deck
+three runs would simulate the same circuit three times. The lane, energy, model and boost benches
+each make the nominal tables of their corner on netlists that differ only in cells that the
+table decks do not instantiate. A deck is known by a key made from its text with every .include
+written out in place, without comment lines, without the subcircuits that nothing instantiates
+and without the .param lines that nothing reads (such as rextdev). The first run to reach a key simulates the deck
 under a lock and keeps its log and output files in the signoff run's own folder; a run that
 reaches the key later waits on that lock, holding no CPU slot, and takes a copy. The copy goes
 beside a NAME.shared file that names the run that simulated it.
@@ -69,10 +71,19 @@ def expand(text, base, depth=0):
 
 
 def significant_lines(text):
-    """Lines that can change a simulation: no comment line, no blank line, no .param line of
-    which no name is read anywhere else (SPICE names have no case)."""
-    lines = [line.rstrip() for line in text.splitlines()]
-    lines = [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    """Lines that can change a simulation: no comment or blank line, continuation lines joined,
+    no subcircuit that nothing instantiates, and no .param line of which no name is read
+    anywhere else (SPICE names have no case)."""
+    lines = []
+    for line in text.splitlines():
+        line = line.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    lines = used_subcircuits(lines)
     uses = Counter(WORD.findall("\n".join(lines).lower()))
     kept = []
     for line in lines:
@@ -85,6 +96,57 @@ def significant_lines(text):
             if not any(uses[name] > own[name] for name in names):
                 continue
         kept.append(line)
+    return kept
+
+
+def _instance_of(line):
+    """Subcircuit name of an X instance line: its last word that is no parameter."""
+    words = line.split()
+    if "params:" in (word.lower() for word in words):
+        words = words[:[word.lower() for word in words].index("params:")]
+    words = [word for word in words[1:] if "=" not in word]
+    if not words:
+        raise SharedRunError(f"an instance without a subcircuit: {line}")
+    return words[-1].lower()
+
+
+def used_subcircuits(lines):
+    """lines without the .subckt blocks that no instance reaches from the top level. Nested
+    definitions keep every block, since their names are local."""
+    top, blocks, current = [], {}, None
+    for line in lines:
+        head = line.split()[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                return lines
+            # a name defined twice keeps the instances of both definitions
+            current = line.split()[1].lower()
+            blocks.setdefault(current, []).append(line)
+        elif current is not None:
+            blocks[current].append(line)
+            if head == ".ends":
+                current = None
+        else:
+            top.append(line)
+    if current is not None:
+        raise SharedRunError(f"subcircuit {current} has no .ends")
+    wanted = [_instance_of(line) for line in top if line[0] in "xX"]
+    used = set()
+    while wanted:
+        name = wanted.pop()
+        if name in used or name not in blocks:
+            continue
+        used.add(name)
+        wanted += [_instance_of(line) for line in blocks[name] if line[0] in "xX"]
+    kept, keep = [], True
+    for line in lines:
+        head = line.split()[0].lower()
+        if head == ".subckt":
+            keep = line.split()[1].lower() in used
+        if keep:
+            kept.append(line)
+        if head == ".ends":
+            keep = True
     return kept
 
 

@@ -161,3 +161,41 @@ def test_an_output_outside_the_folder_fails(tmp_path):
     run.mkdir()
     with pytest.raises(SharedRunError):
         shared_runs.run(run, "codes", "t\nwrdata ../x.txt all\n", lambda: "", tmp_path / "shared")
+
+
+NETLIST = """.subckt leg a b
+r1 a b {rleg}
+.ends leg
+.subckt replica a b
+xleg a b leg
++ rleg=2k
+.ends replica
+"""
+
+
+def keyed(tmp_path, name, netlist):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "cells.spice").write_text(netlist)
+    return shared_runs.deck_key("t\n.include cells.spice\nxrep vdd 0 replica\nvdd vdd 0 0.7\n.end\n", folder)
+
+
+def test_an_unused_subcircuit_leaves_the_key(tmp_path):
+    unused = ".subckt clkbuf a y\nr9 a y 1k\n.ends clkbuf\n"
+    assert keyed(tmp_path, "a", NETLIST) == keyed(tmp_path, "b", unused + NETLIST)
+
+
+@pytest.mark.parametrize("old, new", [("{rleg}", "{2*rleg}"), ("rleg=2k", "rleg=3k")])
+def test_a_change_in_a_reached_subcircuit_moves_the_key(tmp_path, old, new):
+    # leg is reached only through replica, and its parameter only through the continuation line
+    assert keyed(tmp_path, "a", NETLIST) != keyed(tmp_path, "b", NETLIST.replace(old, new))
+
+
+def test_both_definitions_of_a_name_are_followed(tmp_path):
+    twice = NETLIST + ".subckt replica a b\nxother a b other\n.ends replica\n.subckt other a b\nr1 a b 5k\n.ends other\n"
+    assert keyed(tmp_path, "a", twice) != keyed(tmp_path, "b", twice.replace("r1 a b 5k", "r1 a b 6k"))
+
+
+def test_a_subcircuit_without_ends_fails(tmp_path):
+    with pytest.raises(SharedRunError):
+        keyed(tmp_path, "a", ".subckt leg a b\nr1 a b 1k\n")

@@ -45,7 +45,7 @@ The CI run that followed the submission of commit 0ee7bcb passed in 3,653 s (60.
 
 | Change | Effect |
 |---|---|
-| The three zout runs of a corner, at the two ends and the middle of rext, simulate each seed's replica and comparator decks once between them (benches/shared_runs.py; the zout document, *Tables shared by the three ends of rext*). The decks hold no rext, and a deck is shared only when its text with every include written out, less comments and unread `.param` lines, is the same. | zout at tt, three runs side by side with the old bench on one machine: 873 against 1,773 CPU s, every printed line alike; about 2,600 CPU s less in the spec group |
-| Every simulation of the command benches, the model's statistical eyes and the flow waits for one of as many CPU slots as the machine has cores (benches/cpu_slots.py). A waiting run takes a free slot only while no run of a lower rank waits; the rank is the simulation's niceness, so the lanes and the energy bench go first, then zout, then the model's pulse decks and the boost bench, then the model's seed decks. The flow takes its slot at rank 0 and keeps the niceness of the wide benches for its few threaded steps, since it is one chain of about ten minutes. | at most one simulation a core: the 3.2% above, and the model fault's pulse decks no longer share the cores with its seed decks in the faults group |
+| The three zout runs of a corner, at the two ends and the middle of rext, simulate each seed's replica and comparator decks once between them (benches/shared_runs.py; the zout document, *Tables shared by the three ends of rext*). The decks hold no rext, and a deck is shared only when its text with every include written out, less comments, unread `.param` lines and subcircuits that nothing instantiates, is the same. The same rule shares the replica and comparator decks of a corner's nominal tables between the lane, the energy, model and boost benches, and those of seed01 to seed03 between the boost and zout benches. | zout at tt, three runs side by side with the old bench on one machine: 873 against 1,773 CPU s, every printed line alike; about 2,600 CPU s less in the spec group |
+| Every simulation of the command benches, the model's statistical eyes and the flow waits for one of as many CPU slots as the machine has cores (benches/cpu_slots.py). A waiting run takes a free slot only while no run of a lower rank waits; the rank is the simulation's niceness, so the lanes and the energy bench go first, then zout and the model's pulse decks, then the boost bench and the model's seed decks. The flow takes its slot at rank 0 and keeps the niceness of the wide benches for its few threaded steps, since it is one chain of about ten minutes. | at most one simulation a core: the 3.2% above, and the model fault's pulse decks no longer share the cores with its seed decks in the faults group |
 
 The model bench at ss alone with the slots took 9.9 minutes and 3,496 CPU s (eye width 0.2517 UI, as before): 94 s of calibration tables, 416 s of the fourteen slice decks eight at a time, the five pulse decks first, and 81 s of statistical eyes.
