@@ -12,7 +12,7 @@ word[15:0] -> ser16to8 (RTL on kit cells) -d[7:0]-> 4 x mux2_latched (ck2)
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread, or from the model built on such simulations where the Source column says so. Nothing analog is laid out yet. The lane, boost, zout, model, energy, return-loss and flow figures come from the whole run of commit a0c171b (`bash .ci/run` on a clean clone, `signoff run` whole). Each of them equals that of the CI run of commit b62fd5a to the printed digit except the latencies, which grew by a ck2 cycle because ser16to8 now takes the word a word clock late, the long channel's model width, whose seed decks now run at PresetLong, and the lane margins, whose checked window moved with the latency. The lanes ran on the codes that the RTL's loops found on each corner's own tables, with boost code PresetLong (24), and the boost bench calibrates every run on its own tables. The eyes in doc/plots/eye_lane_tt.png and doc/plots/eye_lane_ss.png are from the same run. The block figures come from the block benches named in the Run column (`signoff sim signoff/toggletx.toml NAME --corner ...`), as written up in the block documents of doc/.
+Every figure below is from a schematic simulation in ngspice on the ASAP7 BSIM-CMG models, with junction areas, a wire load of cwire on every local net and the corner's resistor and capacitor spread, or from the model built on such simulations where the Source column says so. Nothing analog is laid out yet. The lane, boost, zout, model, energy, return-loss and flow figures come from the whole run of commit a0c171b (`bash .ci/run` on a clean clone, `signoff run` whole), and the whole runs of commits 24c1e16 and facf2cc, which changed only how the benches share the cores and their decks, read all 40 figures of the report alike. Each of them equals that of the CI run of commit b62fd5a to the printed digit except the latencies, which grew by a ck2 cycle because ser16to8 now takes the word a word clock late, the long channel's model width, whose seed decks now run at PresetLong, and the lane margins, whose checked window moved with the latency. The lanes ran on the codes that the RTL's loops found on each corner's own tables, with boost code PresetLong (24), and the boost bench calibrates every run on its own tables. The eyes in doc/plots/eye_lane_tt.png and doc/plots/eye_lane_ss.png are from the same run. The block figures come from the block benches named in the Run column (`signoff sim signoff/toggletx.toml NAME --corner ...`), as written up in the block documents of doc/.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
@@ -110,7 +110,7 @@ Every row that is not met, with its reason, and every part of the plan that is n
 - The stretch row return_loss reads 9.79 dB at tt against 10 dB, with no attempt yet (review case R9).
 - The swing settings other than 4/7 are not built, nor are the fixes of review cases R11 to R17 (the model's edges by polarity and each seed's own pulses and pattern, the comparator's reach at cold ss, full boost on every seed and the phase spread of the toggle path).
 - The plan's ceiling of about 60 ps on the boost on-time at ff and its aim of half the first lane's CPU seconds a simulated bit are missed, with three attempts recorded each.
-- The whole CI run takes over the 60 minutes that it must stay within on 8 cores, and over the specification's aim of 30 minutes (ci.wall_time).
+- The whole CI run takes 54 minutes on 8 cores (commit facf2cc), inside the 60 minutes it must stay within but over the specification's aim of 30 minutes (ci.wall_time).
 
 ## Ports of the analog top
 
@@ -159,7 +159,7 @@ These are the codes of the lane runs in the whole run of commit a0c171b, the sam
 | cells/ | xschem leaf schematics and the primitive symbols (prim/) |
 | spice/ | levels above the leaves, calibration level, channels, word launch |
 | rtl/ | SystemVerilog of tx_digital and ser16to8 |
-| benches/ | ngspice decks, the lane, model, logic, zout, boost and energy benches, the calibration tables generator, mismatch seeds, sweeps, the margin scan and the measurement code |
+| benches/ | ngspice decks, the lane, model, logic, zout, boost and energy benches, the calibration tables generator, mismatch seeds, sweeps, the margin scan, the measurement code, the CPU slots that hold every simulation to one a core, and the sharing of decks that several runs simulate alike |
 | model/ | link model, calibration tables reader, power budget, channel analysis and plots |
 | flow/ | synthesis of ser16to8 and its conversion to a transistor netlist, and the logic's OpenROAD flow |
 | tests/ | unit tests, the cocotb bench (logic/), the Icarus benches, cases/ and planted faults (faults/) |

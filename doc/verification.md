@@ -12,6 +12,9 @@ Every deck, the lane included, starts the boost bias nodes at their operating po
 | b62fd5a | 4,393 s (73 min) | 25,522 | about 420 s | 2,842 s, OPEN on the rows of the pending list only | 1,131 s, all three faults caught | passed |
 | e333724 | 4,577 s (76 min) | | | 3,024 s, OPEN on the pending rows only | 1,158 s, all three faults caught | passed |
 | a0c171b | 3,714 s (62 min) | 28,208 | 136 s | 2,825 s, OPEN on boost_max only, the flow in | 754 s, all four faults caught | passed (exit 0), not a landing |
+| 0ee7bcb | 3,653 s (61 min) | | | | | passed, the CI of its landing |
+| 24c1e16 | 3,531 s (59 min) | | 130 s | 2,703 s, OPEN on boost_max only | 698 s, all four faults caught | passed (exit 0), not a landing |
+| facf2cc | 3,238 s (54 min) | | 134 s | 2,434 s, OPEN on boost_max only | 670 s, all four faults caught | passed (exit 0), not a landing |
 
 Each is a whole CI run on an 8-core machine, and that of b62fd5a was `bash .ci/run` on a clean clone with an empty HOME. The group times of commit 5973f71 are from the design note *CI wall time*. The submission that followed 5973f71 did not finish within the 7,200 s that CI is given. The time saved from 5973f71 to b62fd5a comes from a shorter bias-code deck in the calibration tables and from running the decks of the model, lane and boost benches side by side (design note *CI wall time*). Every lane, boost, zout and model figure of the run of b62fd5a equals that of the run of 5973f71 to the printed digit, because the circuits did not change between them. The runs of b62fd5a and e333724 did the same work and differed by 4% in wall time.
 
@@ -80,6 +83,25 @@ At ss the doubled wires cost 17 mV and 0.12 UI of eye and shorten the boost on-t
 Every block bench was also run once, outside CI, at four crossings of the specification's ranges (ss at 0 C, ff at 100 C and 0.665 V, passives at 0.85 on ss and 1.15 on ff). So was the calibrated lane on commit 4f15ca9, which carried its 128 bits without error at each crossing with eyes of 133.2 to 147.3 mV and 0.824 to 0.865 UI. The comparator was resized after its trim step fell short at ss and 0 C, and the reference divider after its peak taps moved with the passives. Every block and the calibrated lane work at every crossing. The only figure left open there is the overlap of a pull with the next push, listed under boost.on_time on the pending list (*Serialiser blocks at crossed corners*).
 
 ## CI run of this revision
+
+The whole `.ci/run` of commit facf2cc ran on a clean clone with an empty HOME and the shared folder beside it, on an 8-core machine with nothing else running. It exited 0 after 3,238 s (54.0 minutes): 134 s of set-up, build and the 461 unit tests, 2,434 s of spec group (34 of 35 items met, the nine flow rows among them, and only boost_max failing, which is on the pending list) and 670 s of faults group, with all four faults caught. signoff ended in SIGNOFF OPEN. Every one of the 40 figures in its report equals that of the whole run of commit a0c171b, and of the run of commit 24c1e16 between them (3,531 s, with the CPU slots and the zout runs sharing their tables, but before the shared tables followed only the instantiated subcircuits and before the model's pulse decks ranked with zout).
+
+| Bench | CPU s a run | Wall time a run | Limit (minutes) |
+|---|---|---|---|
+| lane, transistor deck | 956 (ss, doubled wires) to 1,104 (ff) | 1,150 to 1,282 s, with the pulse deck beside it | 70 |
+| lane, tables and pulse deck for the model | 351 to 510 | (same run) | |
+| energy, tt | 1,264 | 1,141 s | 45 |
+| zout, nine runs | 191 to 297 | 1,768 to 1,892 s | 90 |
+| boost, a corner | 1,336 (ss) to 1,468 (ff) | 2,371 to 2,433 s | 115 |
+| model, ss | 3,164 | 2,121 s | 140 |
+| flow | 1,320 (the flow on four cores) | 1,396 s | 75 |
+| logic | | 30 s | 5 |
+| fault toggle_push_rvt (model bench at ss) | 3,723 | 667 s | |
+| fault word_clock_divide_by_4 (flow) | 1,022 | 653 s | |
+
+Every run of a group starts at once (`signoff run -j 32`), and every simulation waits for one of eight CPU slots, the lanes', the energy bench's and the flow's first, then zout's and the model's pulse decks, then the boost bench's and the model's seed decks (benches/cpu_slots.py). The wall times of the later ranks therefore hold their wait for a slot. A deck that another run of the same signoff run simulated alike is copied from it (benches/shared_runs.py), which is why the zout, boost and model runs use less CPU time than in the run of a0c171b below while the lanes and the energy bench, which still simulate their own decks, use 5 to 19% more. We take that to come from the eight largest decks running side by side at the start of the group, where before they shared the cores with smaller runs, but it was not measured apart. The benches of the spec group used 18,050 CPU s between them. Each limit is at least twice the slowest wall time of this run and of the runs of 24c1e16 and a0c171b. The run is under the 60 minutes that the whole `.ci/run` must stay within on 8 cores, so that a machine twice as slow still lands, but it is still over the specification's aim of 30 minutes, which stands on the pending list as ci.wall_time.
+
+## CI run of commit a0c171b
 
 The whole `.ci/run` of commit a0c171b ran on a clean clone with an empty HOME and the shared folder beside it, on an 8-core machine with nothing else running. It exited 0 after 3,714 s (61.9 minutes): 136 s of set-up, build and the 427 unit tests, 2,825 s of spec group (34 of 35 items met, the flow's nine rows among them, and only boost_max failing, which is on the pending list) and 754 s of faults group, with all four faults caught. signoff ended in SIGNOFF OPEN. The whole run used 28,200 CPU s (user and system).
 

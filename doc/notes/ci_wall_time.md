@@ -49,3 +49,15 @@ The CI run that followed the submission of commit 0ee7bcb passed in 3,653 s (60.
 | Every simulation of the command benches, the model's statistical eyes and the flow waits for one of as many CPU slots as the machine has cores (benches/cpu_slots.py). A waiting run takes a free slot only while no run of a lower rank waits; the rank is the simulation's niceness, so the lanes and the energy bench go first, then zout and the model's pulse decks, then the boost bench and the model's seed decks. The flow takes its slot at rank 0 and keeps the niceness of the wide benches for its few threaded steps, since it is one chain of about ten minutes. | at most one simulation a core: the 3.2% above, and the model fault's pulse decks no longer share the cores with its seed decks in the faults group |
 
 The model bench at ss alone with the slots took 9.9 minutes and 3,496 CPU s (eye width 0.2517 UI, as before): 94 s of calibration tables, 416 s of the fourteen slice decks eight at a time, the five pulse decks first, and 81 s of statistical eyes.
+
+## Result of the third fix
+
+| Whole `.ci/run`, clean clone, empty HOME | Wall time | Build and unit tests | Spec group | Faults group |
+|---|---|---|---|---|
+| 0ee7bcb (the CI of its landing) | 3,653 s | | | |
+| 24c1e16 (slots, zout tables shared) | 3,531 s | 130 s | 2,703 s | 698 s |
+| facf2cc (shared decks follow only the instantiated subcircuits, model pulse decks at zout's rank) | 3,238 s | 134 s | 2,434 s | 670 s |
+
+In the run of 24c1e16 the model bench still ranked with the boost bench. It waited 29 minutes for its first table deck and ended the spec group 190 s after the last boost run, with four or five of the eight cores idle. The lanes and the energy bench also used 5 to 19% more CPU time a deck than in the run of a0c171b, which the slots did not bring down. Two more changes followed, and the run of facf2cc shows them. First, the key of a shared deck leaves out the subcircuits that the deck does not instantiate, so the nominal tables of a corner are simulated once for the lane, energy, model and boost benches. Second, the model's pulse decks rank with zout. The model bench at ss then used 3,164 CPU s and the boost bench 1,336 to 1,468 s a corner, and the spec group ended on the boost bench. All 40 figures of the report are the same in the three whole runs of a0c171b, 24c1e16 and facf2cc.
+
+The spec group is still bound by the CPU time of its simulations: the benches used 18,050 CPU s in 2,434 s on eight cores. The faults group is bound by the model fault's bench at ss, 667 s beside the layout fault's flow. The whole run is under the 60 minutes, but it is still almost twice the specification's aim of 30 minutes.
