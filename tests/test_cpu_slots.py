@@ -27,6 +27,18 @@ def waiter(folder, rank, order, started):
     return thread
 
 
+def start_taker(folder):
+    """A thread that takes the only slot of folder at rank 0, and the event it sets once in."""
+    got = threading.Event()
+
+    def body():
+        with cpu_slot(0, folder, count=1, poll=POLL):
+            got.set()
+    thread = threading.Thread(target=body)
+    thread.start()
+    return got, thread
+
+
 def wait_for_marks(folder, count):
     for _ in range(500):
         if len(list(folder.glob("wait-*"))) == count:
@@ -126,13 +138,7 @@ def test_the_slot_is_freed_when_the_block_raises(tmp_path):
     with pytest.raises(ValueError):
         with cpu_slot(0, tmp_path, count=1, poll=POLL):
             raise ValueError("simulation failed")
-    done = threading.Event()
-
-    def body():
-        with cpu_slot(0, tmp_path, count=1, poll=POLL):
-            done.set()
-    thread = threading.Thread(target=body)
-    thread.start()
+    done, thread = start_taker(tmp_path)
     assert done.wait(5)
     thread.join(5)
 
@@ -148,13 +154,7 @@ def test_a_killed_holder_frees_its_slot(tmp_path):
         stdout=subprocess.PIPE, text=True)
     try:
         assert holder.stdout.readline().strip() == "held"
-        got = threading.Event()
-
-        def body():
-            with cpu_slot(0, tmp_path, count=1, poll=POLL):
-                got.set()
-        thread = threading.Thread(target=body)
-        thread.start()
+        got, thread = start_taker(tmp_path)
         assert not got.wait(0.3)
     finally:
         holder.kill()
