@@ -1,10 +1,12 @@
 """CPU slots: at most one simulation a core on the whole machine, the lowest rank first.
 
 signoff starts every run of a group at once, and the benches between them start about 45
-simulations. On eight cores each of those runs about a fifth slower than with one a core
-(the design note *CI wall time*), so every simulator run of a bench holds one of as many
-slots as the machine has cores. A slot is a file locked with flock: the kernel frees it
-when its holder ends, however it ends, so a crashed bench leaves no slot taken.
+simulations. Left to the kernel, those share the cores in turn, and the lanes' long decks end
+late behind the wide benches' many short ones; 32 copies of one deck on eight cores cost only
+3.2% more CPU time a copy than eight (the design note *CI wall time*), so the slots are for
+the order, not for the cost. Every simulator run of a bench holds one of as many slots as the
+machine has cores. A slot is a file locked with flock: the kernel frees it when its holder
+ends, however it ends, so a crashed bench leaves no slot taken.
 
 A run that waits marks itself with a locked file named by its rank, and takes a free slot
 only while no live run of a lower rank waits, so the lanes' long decks go first and the

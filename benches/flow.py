@@ -22,11 +22,11 @@ DESIGN = "tx_digital"
 SERIAL_CLOCK = "ck2"
 WORD_CLOCK = "wclk"
 
-# Liberty of each timing corner: the flow's variable and the process in the library names
 # The flow is one chain of single-threaded steps of about ten minutes, so it takes a CPU slot
 # first, beside the lanes, and runs at the wide benches' niceness for its few threaded steps.
 SLOT_RANK = 0
 
+# Liberty of each timing corner: the flow's variable and the process in the library names
 CORNERS = {
     "slow": ("SLOW_LIB_FILES", "SS"),
     "fast": ("FAST_LIB_FILES", "FF"),

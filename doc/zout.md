@@ -23,9 +23,9 @@ The decks start from the node voltages of an operating point of the first seed, 
 
 ## Tables shared by the three ends of rext
 
-Every corner runs at rext·(1 − 0.01), rext and rext·(1 + 0.01), and signoff starts the three runs at once. The replica and comparator decks of a seed hold no rext: both replica copies hold their pins at VDD/2, and rext enters only the codes that the logic then picks from the tables. So the three runs of a corner would simulate the same ten pairs of decks. A deck that another run of the same signoff run has already simulated alike is copied from it (benches/shared_runs.py): decks are alike when their text, with each include written out and without comments and the `.param` lines that nothing reads (rextdev), is the same. The run that simulated the deck keeps it; the others get its log and output files, with a NAME.shared file beside them that names that run, and they wait for it without holding a CPU slot. The logic runs and the driver decks, which do hold rext, run in each run.
+Every corner runs at rext·(1 − 0.01), rext and rext·(1 + 0.01), and signoff starts the three runs at once. The replica and comparator decks of a seed hold no rext: both replica copies hold their pins at VDD/2, and rext enters only the codes that the logic then picks from the tables. So the three runs of a corner would simulate the same ten pairs of decks. A deck that another run of the same signoff run has already simulated alike is copied from it (benches/shared_runs.py): decks are alike when their text, with each include written out and without comments, the subcircuits that nothing instantiates and the `.param` lines that nothing reads (rextdev), is the same. The run that simulated the deck keeps it; the others get its log and output files, with a NAME.shared file beside them that names that run, and they wait for it without holding a CPU slot. The logic runs and the driver decks, which do hold rext, run in each run.
 
-`signoff sim signoff/toggletx.toml zout --corner tt` (three runs) ran side by side on one machine in a clone of commit 0ee7bcb, without the sharing, and in the tree with it. Both printed the same lines, every figure, code and offset alike. The three runs used 1,773 CPU s without the sharing and 873 s with it (0.49 of the cost), in 599 and 588 s of wall time, because the tables of each seed still take the same time and the other two runs wait for them.
+`signoff sim signoff/toggletx.toml zout --corner tt` (three runs) ran side by side on one machine, on the schematic, in a clone of commit 0ee7bcb without the sharing and in the tree of commit 24c1e16 with it. Both printed the same lines, every figure, code and offset alike. The three runs used 1,773 CPU s without the sharing and 873 s with it (0.49 of the cost), in 599 and 588 s of wall time, because the tables of each seed still take the same time and the other two runs wait for them.
 
 ## Measurement
 
