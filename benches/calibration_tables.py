@@ -82,8 +82,9 @@ def spiceinit(folder):
 
 
 def ngspice(folder, name, deck):
-    """Log of the deck run as NAME.sp in folder. A deck that another run of the same signoff run
-    has simulated alike is copied from it (shared_runs: the zout runs at the three ends of rext)."""
+    """Log of the deck run as NAME.sp in folder, also left in NAME.log. A deck that another run of
+    the same signoff run has simulated alike is copied from it (shared_runs: the zout runs at the
+    three ends of rext, and the nominal tables that several benches make at one corner)."""
     (folder / f"{name}.sp").write_text(deck)
 
     def simulate():
@@ -95,11 +96,9 @@ def ngspice(folder, name, deck):
             raise TablesError(f"ngspice failed on {folder / name}.sp, see {name}.log")
         return log
     try:
-        log = shared_runs.run(folder, name, deck, simulate, shared_runs.share_folder())
+        return shared_runs.run(folder, name, deck, simulate, shared_runs.share_folder())
     except shared_runs.SharedRunError as error:
         raise TablesError(f"{folder / name}.sp: {error}") from None
-    (folder / f"{name}.log").write_text(log)
-    return log
 
 
 def failed(log):

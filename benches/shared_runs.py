@@ -7,10 +7,10 @@ three runs would simulate the same circuit three times. The lane, energy, model 
 each make the nominal tables of their corner on netlists that differ only in cells that the
 table decks do not instantiate. A deck is known by a key made from its text with every .include
 written out in place, without comment lines, without the subcircuits that nothing instantiates
-and without the .param lines that nothing reads (such as rextdev). The first run to reach a key simulates the deck
-under a lock and keeps its log and output files in the signoff run's own folder; a run that
-reaches the key later waits on that lock, holding no CPU slot, and takes a copy. The copy goes
-beside a NAME.shared file that names the run that simulated it.
+and without the .param lines that nothing reads (such as rextdev). The first run to reach a key
+simulates the deck under a lock and keeps its log and output files in the signoff run's own
+folder; a run that reaches the key later waits on that lock, holding no CPU slot, and takes a
+copy. The copy goes beside a NAME.shared file that names the run that simulated it.
 
 Only runs of one signoff run share: the folder lies in the run's folder, which signoff empties
 at the start of every run, and a bench run outside signoff simulates everything itself.
@@ -166,13 +166,14 @@ def outputs_of(deck):
 
 
 def run(folder, name, deck, simulate, share=None):
-    """The log of NAME.sp in folder, which must already hold the deck; simulate() runs it there
-    and returns its log. With share (a folder) a deck simulated before in the same signoff run is
-    copied from there instead, with its wrdata files; without it, simulate() is just called."""
+    """The log of NAME.sp in folder, which must already hold the deck; simulate() runs it there,
+    leaves its log in NAME.log and returns it. With share (a folder) a deck simulated before in
+    the same signoff run is copied from there instead, NAME.log and its wrdata files with it;
+    without it, simulate() is just called."""
     if share is None:
         return simulate()
     folder = Path(folder)
-    outputs = outputs_of(deck)
+    outputs = outputs_of(deck) + [f"{name}.log"]
     for output in outputs:
         if Path(output).name != output:
             raise SharedRunError(f"{name}.sp writes {output} outside its folder")
@@ -188,14 +189,14 @@ def run(folder, name, deck, simulate, share=None):
             for output in outputs:
                 shutil.copyfile(entry / output, folder / output)
             (folder / f"{name}.shared").write_text(f"simulated in {made['folder']}\n")
-            return made["log"]
+            return (folder / f"{name}.log").read_text()
         log = simulate()
         staging = share / f"{key}.staging"
         shutil.rmtree(staging, ignore_errors=True)
         staging.mkdir()
         for output in outputs:
             shutil.copyfile(folder / output, staging / output)
-        (staging / "record.json").write_text(json.dumps({"folder": str(folder.resolve()), "log": log}))
+        (staging / "record.json").write_text(json.dumps({"folder": str(folder.resolve())}))
         with contextlib.suppress(FileNotFoundError):
             shutil.rmtree(entry)
         os.replace(staging, entry)

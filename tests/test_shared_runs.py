@@ -41,6 +41,7 @@ def simulator(folder, calls, text="up0 = 1.5e-05"):
     def simulate():
         calls.append(folder)
         (folder / "dump.txt").write_text(f"dump of {folder.name}\n")
+        (folder / "codes.log").write_text(text)
         return text
     return simulate
 
@@ -96,6 +97,7 @@ def test_second_run_copies_the_first(tmp_path):
     assert calls == [runs[0]]
     assert logs == ["up0 = 1.5e-05", "up0 = 1.5e-05"]
     assert (runs[1] / "dump.txt").read_text() == "dump of tt\n"
+    assert (runs[1] / "codes.log").read_text() == "up0 = 1.5e-05"
     assert str(runs[0].resolve()) in (runs[1] / "codes.shared").read_text()
     assert not (runs[0] / "codes.shared").exists()
 
