@@ -1,5 +1,6 @@
 """CPU slots: one holder a slot, the lowest waiting rank first, and no slot left by a dead run."""
 
+import fcntl
 import subprocess
 import sys
 import threading
@@ -90,26 +91,18 @@ def test_lowest_waiting_rank_goes_first(tmp_path, ranks):
 
 
 def test_a_newcomer_waits_behind_a_lower_rank(tmp_path):
-    # a free slot is not taken past a waiting run of a lower rank
+    # a free slot is not taken while a live run of a lower rank waits
+    mark = open(tmp_path / "wait-00-1-1", "w")
+    fcntl.flock(mark, fcntl.LOCK_EX)
     order = []
-    holder = threading.Event()
-    release = threading.Event()
-
-    def hold():
-        with cpu_slot(0, tmp_path, count=1, poll=POLL):
-            holder.set()
-            release.wait(10)
-    first = threading.Thread(target=hold)
-    first.start()
-    assert holder.wait(5)
-    low = waiter(tmp_path, 3, order, threading.Event())
-    wait_for_marks(tmp_path, 1)
-    high = waiter(tmp_path, 20, order, threading.Event())
-    wait_for_marks(tmp_path, 2)
-    release.set()
-    for thread in (first, low, high):
-        thread.join(10)
-    assert order == [3, 20]
+    try:
+        late = waiter(tmp_path, 10, order, threading.Event())
+        time.sleep(0.3)
+        assert order == []
+    finally:
+        mark.close()
+    late.join(5)
+    assert order == [10]
 
 
 def test_a_stale_mark_holds_nobody_up(tmp_path):
