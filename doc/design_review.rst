@@ -295,7 +295,8 @@ item stands on the pending list.
        faults group uses three of the eight, the unit tests one), never on
        a row's corners, seeds, bits or codes.
      - CI wall time of each full run, recorded in *Verification*. The whole
-       run of commit facf2cc, with the flow and its fault in, took 54.0
-       minutes on a clean clone (61.9 for commit a0c171b, 73 and 76 in the
-       CI runs of commits b62fd5a and e333724), inside the bound of 60
-       minutes but short of 50 and of the aim of 30 (ci.wall_time)
+       runs of commits facf2cc and 7e275c8, with the flow and its fault in,
+       took 54.0 and 51.6 minutes on a clean clone (61.9 for a0c171b, 73
+       and 76 in the CI runs of commits b62fd5a and e333724), inside the
+       bound of 60 minutes but short of 50 and of the aim of 30
+       (ci.wall_time)

@@ -110,7 +110,7 @@ Every row that is not met, with its reason, and every part of the plan that is n
 - The stretch row return_loss reads 9.79 dB at tt against 10 dB, with no attempt yet (review case R9).
 - The swing settings other than 4/7 are not built, nor are the fixes of review cases R11 to R17 (the model's edges by polarity and each seed's own pulses and pattern, the comparator's reach at cold ss, full boost on every seed and the phase spread of the toggle path).
 - The plan's ceiling of about 60 ps on the boost on-time at ff and its aim of half the first lane's CPU seconds a simulated bit are missed, with three attempts recorded each.
-- The whole CI run takes 54 minutes on 8 cores (commit facf2cc), inside the 60 minutes it must stay within but over the specification's aim of 30 minutes (ci.wall_time).
+- The whole CI run takes 52 to 54 minutes on 8 cores (commits facf2cc and 7e275c8), inside the 60 minutes it must stay within but over the specification's aim of 30 minutes (ci.wall_time).
 
 ## Ports of the analog top
 

@@ -15,6 +15,7 @@ Every deck, the lane included, starts the boost bias nodes at their operating po
 | 0ee7bcb | 3,653 s (61 min) | | | | | passed, the CI of its landing |
 | 24c1e16 | 3,531 s (59 min) | | 130 s | 2,703 s, OPEN on boost_max only | 698 s, all four faults caught | passed (exit 0), not a landing |
 | facf2cc | 3,238 s (54 min) | | 134 s | 2,434 s, OPEN on boost_max only | 670 s, all four faults caught | passed (exit 0), not a landing |
+| 7e275c8 | 3,095 s (52 min) | | 124 s | 2,247 s, OPEN on boost_max only | 724 s, all four faults caught | passed (exit 0), not a landing |
 
 Each is a whole CI run on an 8-core machine, and that of b62fd5a was `bash .ci/run` on a clean clone with an empty HOME. The group times of commit 5973f71 are from the design note *CI wall time*. The submission that followed 5973f71 did not finish within the 7,200 s that CI is given. The time saved from 5973f71 to b62fd5a comes from a shorter bias-code deck in the calibration tables and from running the decks of the model, lane and boost benches side by side (design note *CI wall time*). Every lane, boost, zout and model figure of the run of b62fd5a equals that of the run of 5973f71 to the printed digit, because the circuits did not change between them. The runs of b62fd5a and e333724 did the same work and differed by 4% in wall time.
 
@@ -100,6 +101,8 @@ The whole `.ci/run` of commit facf2cc ran on a clean clone with an empty HOME an
 | fault word_clock_divide_by_4 (flow) | 1,022 | 653 s | |
 
 Every run of a group starts at once (`signoff run -j 32`), and every simulation waits for one of eight CPU slots, the lanes', the energy bench's and the flow's first, then zout's and the model's pulse decks, then the boost bench's and the model's seed decks (benches/cpu_slots.py). The wall times of the later ranks therefore hold their wait for a slot. A deck that another run of the same signoff run simulated alike is copied from it (benches/shared_runs.py), which is why the zout, boost and model runs use less CPU time than in the run of a0c171b below while the lanes and the energy bench, which still simulate their own decks, use 5 to 19% more. We take that to come from the eight largest decks running side by side at the start of the group, where before they shared the cores with smaller runs, but it was not measured apart. The benches of the spec group used 18,050 CPU s between them. Each limit is at least twice the slowest wall time of this run and of the runs of 24c1e16 and a0c171b. The run is under the 60 minutes that the whole `.ci/run` must stay within on 8 cores, so that a machine twice as slow still lands, but it is still over the specification's aim of 30 minutes, which stands on the pending list as ci.wall_time.
+
+The whole `.ci/run` of commit 7e275c8, after that run, changed only comments, documents, tests and where a shared deck keeps its log. It ran the same way and exited 0 after 3,095 s (51.6 minutes): 124 s of set-up, build and unit tests, 2,247 s of spec group (34 of 35 items met, only boost_max failing) and 724 s of faults group (all four caught), in SIGNOFF OPEN, with the same 40 figures. Its benches used less CPU time a run than those of facf2cc (lanes 816 to 944 CPU s a transistor deck, energy 1,042 s, model 3,085 s, boost 1,212 to 1,494 s a corner), so the spread between two runs of the same work on this machine is about a tenth. The final commit after it changes one unit test, and `make test` passed on a clean clone of it (461 tests).
 
 ## CI run of commit a0c171b
 
