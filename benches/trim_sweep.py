@@ -94,6 +94,7 @@ def figures(offsets, zero=calibration_tables.TRIM_ZERO):
         "step_min_mv": min(steps),
         "step_max_mv": max(steps),
         "step_min_code": steps.index(min(steps)),
+        "step_max_code": steps.index(max(steps)),
         "monotonic": int(all(step > 0 for step in steps)),
     }
 

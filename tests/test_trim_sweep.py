@@ -35,6 +35,17 @@ def test_a_step_the_wrong_way_is_found():
     assert result["step_min_code"] == 40
 
 
+@pytest.mark.parametrize("large, small", [(0, 62), (62, 0)])
+def test_largest_step_names_its_code_at_either_end(large, small):
+    offsets = linear()
+    offsets[:large + 1] = [value + 2.0 for value in offsets[:large + 1]]
+    offsets[:small + 1] = [value + 0.5 for value in offsets[:small + 1]]
+    result = trim_sweep.figures(offsets)
+    assert result["step_max_code"] == large
+    assert result["step_max_mv"] == pytest.approx(5.0)
+    assert result["step_min_code"] not in (large, small)
+
+
 def test_growing_steps_toward_the_ends():
     offsets = [40 * ((32 - code) / 32) ** 3 + 3 * (32 - code) for code in range(64)]
     result = trim_sweep.figures(offsets)
