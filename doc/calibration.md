@@ -99,7 +99,7 @@ The trim puts binary-weighted capacitors on the integrating nodes. In each stage
 
 The offset that a code buys follows the ratio of the two nodes' capacitance. Every bit sits on one node or the other, so near code 32 each node carries about 32 C0 and one code moves the offset by only 3.2 to 3.7 mV at VDD/2. Toward the ends the ratio grows quickly and so does the step. At ss and 0 °C and VDD/2, for example, code 63 sits 9.6 mV below code 62 while code 33 sits 3.2 mV below code 32, so much of the reach is made in the last codes, where few dice land. The NMOS input pair is slvt. With an lvt pair and nodes this large, the NMOS stage fell behind the PMOS stage at VDD/2 at ss and 0 °C, and the trim stopped at 110 mV there (design note *Six-bit comparator trim: reach at ss and 0 °C, a flat carry, and lost operating points*).
 
-cmp_range switches 12 fF onto both NMOS integrating nodes. That scales the NMOS stage's step by about 0.78 (a fine unit of 0.78 C0) and its reach with it, and leaves the PMOS stage alone. 18 fF would have given about 0.67, but the reach at the high tap at ss and 0 °C would then have fallen near the 127 mV it must keep. The logic sets cmp_range while it searches the high trim and while that trim is applied in the bcal_p step, and never at VDD/2 or the low tap.
+cmp_range switches 12 fF onto both NMOS integrating nodes. That scales the NMOS stage's step by about 0.78 (a fine unit of 0.78 C0) and its reach with it, and leaves the PMOS stage alone. 18 fF would have given about 0.67, but on an earlier cell it left only 126 mV of reach at the high tap at ss and 0 °C, under the 130.3 mV that the trim must keep. The logic sets cmp_range while it searches the high trim and while that trim is applied in the bcal_p step, and never at VDD/2 or the low tap.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -110,7 +110,7 @@ cmp_range switches 12 fF onto both NMOS integrating nodes. That scales the NMOS 
 | cmp_range | in | high: fine trim unit, for the high trim |
 | cmp_out | out | 1 when inp is above inn, held until the next strobe |
 
-cal_comparator_tb drives the inputs through the tap impedance (13k and 0.5 pF), strobes once per run with 20 ps edges, and bisects the input-referred offset. Near the zero code the bisection takes 10 steps from -120 to +120.1 mV (0.23 mV), and at codes 0 and 63 it takes 11 steps from -400 to +400.1 mV (0.39 mV). No step falls on exactly zero, where the operating point failed at tt. Every operating point starts from start values of the precharged state (`.nodeset`), and every strobe runs on to 1.5 ns, past its falling edge, so that the transient ends precharged, close to the operating point of the next one (design note *Six-bit comparator trim: reach at ss and 0 °C, a flat carry, and lost operating points*). At VDD/2, at the high tap with cmp_range set and at the low tap, the bench finds the offset at code 32, the step from codes 30 and 34, the reach from code 32 to code 0 (up) and to code 63 (down), and the decision time from the strobe edge to the latch outputs half a supply apart, 4 mV past the threshold. It also gives the high tap on the normal unit for reference, and the offset at 0.15 and 0.85 of VDD. reach_min_mv is the smallest of the six reaches, which the project row comparator_trim_reach holds to at least 127 mV (4.5 times the 28.3 mV rms of the seeds below), and trim_step_high_mv is held under 8 mV, both at the locked corners and at ss and 0 °C. The figures are nominal.
+cal_comparator_tb drives the inputs through the tap impedance (13k and 0.5 pF), strobes once per run with 20 ps edges, and bisects the input-referred offset. Near the zero code the bisection takes 10 steps from -120 to +120.1 mV (0.23 mV), and at codes 0 and 63 it takes 11 steps from -400 to +400.1 mV (0.39 mV). No step falls on exactly zero, where the operating point failed at tt. Every operating point starts from start values of the precharged state (`.nodeset`), and every strobe runs on to 1.5 ns, past its falling edge, so that the transient ends precharged, close to the operating point of the next one (design note *Six-bit comparator trim: reach at ss and 0 °C, a flat carry, and lost operating points*). At VDD/2, at the high tap with cmp_range set and at the low tap, the bench finds the offset at code 32, the step from codes 30 and 34, the reach from code 32 to code 0 (up) and to code 63 (down), and the decision time from the strobe edge to the latch outputs half a supply apart, 4 mV past the threshold. It also gives the high tap on the normal unit for reference, and the offset at 0.15 and 0.85 of VDD. reach_min_mv is the smallest of the six reaches, which the project row comparator_trim_reach holds to at least 130.3 mV (4.5 times the 28.94 mV rms of the seeds below), and trim_step_high_mv is held under 8 mV, both at the locked corners and at ss and 0 °C. The figures are nominal.
 
 | Figure | tt | ss | ff | ss, 0 °C |
 |---|---|---|---|---|
@@ -144,22 +144,27 @@ benches/trim_sweep.py bisects the offset at every one of the 64 codes of one lev
 
 Runs: build/runs/sweep3_C_LEVEL (`python3 benches/trim_sweep.py --corner C --level LEVEL --range R --out ...`, and `--corner ss --temp 0`), schematic, cell of commit 878a084, 246 to 347 CPU s each for the ten that were timed. The smallest steps sit within seven codes of code 32 and the largest at the ends of the range. No sweep lost an operating point in their 6,000 or so strobes. A search locks on one of the two codes that straddle the offset, so up to one local step of offset remains: 3.7 mV at VDD/2 for a die near the zero (2.1% of impedance at 1.75 mV per percent) and more for one far from it.
 
-On the five-bit cell, the ten mismatch seeds at tt, at all three levels, gave the following (trim 16, run build/cal/seeds/tt, 367 CPU s, schematic):
+The high-tap row was run again on the present cell (`python3 benches/trim_sweep.py --corner C --level high --range 1 --out build/i21/sweep_high_C` and `--corner ss --temp 0`, commit cab54c3, schematic, 235 to 369 CPU s each) and gave the same smallest and largest steps. The high trim therefore leaves up to 6.95 mV of offset, the step from code 0 to code 1 at ss, where a die with about -170 mV of offset would lock. The largest step lies between codes 0 and 1 at tt, ss and ff (6.49, 6.95 and 6.80 mV), and at ss and 0 °C the steps from codes 0, 1 and 62 are all 5.70 mV. Between adjacent codes next to code 32 the step is 4.14 to 5.39 mV, a little more than the bench's trim_step_high_mv, which averages four codes. Each offset of the sweep is bisected to about 0.2 mV.
 
-| Seed | Offset at VDD/2 (mV) | Offset at the high tap (mV) | Offset at the low tap (mV) | Steps at VDD/2, high, low (mV) |
-|---|---|---|---|---|
-| seed01 | 12.8 | 15.7 | 20.8 | 4.69, 10.43, 5.80 |
-| seed02 | -1.7 | 0.2 | 2.1 | 5.92, 10.73, 5.45 |
-| seed03 | -9.2 | -9.2 | 6.7 | 5.28, 9.79, 5.98 |
-| seed04 | 24.1 | 27.4 | 45.7 | 5.10, 9.73, 6.45 |
-| seed05 | -21.4 | -32.6 | 32.1 | 5.16, 9.61, 5.28 |
-| seed06 | 66.3 | 69.6 | 43.8 | 5.63, 10.32, 5.69 |
-| seed07 | 13.8 | 16.6 | 15.2 | 5.16, 9.91, 6.04 |
-| seed08 | -19.5 | -18.1 | -27.5 | 4.87, 9.91, 5.98 |
-| seed09 | 2.5 | 4.9 | 35.4 | 5.92, 9.97, 6.04 |
-| seed10 | 12.4 | 17.5 | -16.2 | 5.39, 10.90, 5.63 |
+The offset that the reach row must cover comes from the ten mismatch seeds of benches/mismatch.py. benches/comparator_seeds.py bisects each seed's offset at code 32 with the comparator deck of the calibration tables, at VDD/2, at the high tap with cmp_range set and at the low tap, and prints each seed and the rms per level and corner. Offsets in mV, each cell at tt, ss, ff and ss at 0 °C:
 
-The rms over those seeds is 25.3, 28.1 and 28.3 mV at the three levels, and ten seeds estimate a sigma only to about ±25%. 4.5 times the largest, 127 mV, is the reach the project row asks for. On the six-bit cell the zout runs at tt bisected the same seeds at VDD/2 (run build/runs/zout_tt, *Calibrated output impedance*): 8.3, -2.5, -7.9, 27.7, -14.5, 63.1, 11.1, -22.2, 8.7 and 0.3 mV, 24.1 mV rms. The largest, seed06, locks at code 50, 18 of the 31 codes above the zero.
+| Seed | VDD/2 | High tap, fine unit | Low tap |
+|---|---|---|---|
+| seed01 | 8.3, 7.8, 8.5, 11.3 | 10.9, 10.1, 11.1, 11.1 | 9.9, 9.9, 11.5, 8.7 |
+| seed02 | -2.5, 0.5, -2.3, -2.7 | -2.3, -2.5, -2.0, -2.5 | -2.7, -3.9, -2.5, -3.0 |
+| seed03 | -7.9, -0.6, -8.1, -12.6 | -14.5, -14.2, -14.9, -14.5 | 3.6, 4.8, 3.6, 3.3 |
+| seed04 | 27.7, 34.1, 27.3, 20.5 | 23.0, 23.5, 22.8, 22.8 | 43.4, 45.6, 42.7, 42.7 |
+| seed05 | -14.5, -2.5, -14.5, -25.0 | -41.0, -41.2, -41.0, -40.7 | 28.2, 28.4, 28.4, 27.5 |
+| seed06 | 63.1, 54.0, 62.7, 66.2 | 69.2, 69.7, 69.0, 69.0 | 40.2, 41.8, 40.2, 39.0 |
+| seed07 | 11.1, 11.1, 10.9, 12.0 | 12.3, 13.0, 11.8, 12.3 | 13.4, 15.1, 13.2, 12.3 |
+| seed08 | -22.2, -27.1, -22.2, -19.2 | -22.0, -22.0, -22.2, -22.0 | -28.5, -29.7, -28.8, -27.8 |
+| seed09 | 8.7, 18.1, 9.0, 0.5 | -3.4, -2.3, -4.4, -3.2 | 35.0, 32.9, 34.3, 37.3 |
+| seed10 | 0.3, -10.2, 0.1, 10.4 | 17.2, 17.2, 17.4, 17.2 | -18.9, -20.8, -19.4, -17.8 |
+| rms | 24.1, 23.3, 23.9, 25.2 | 28.8, 28.9, 28.7, 28.7 | 26.4, 27.2, 26.4, 26.1 |
+
+Run: `python3 benches/comparator_seeds.py --corners tt ss ff sscold --workers 6 --out build/i21/seeds`, commit bf476d7 on the cell of commit 878a084, schematic, 2,364 CPU s and 11 minutes for the 40 seeds. The deck of ff seed01 failed once and passed with its window moved, as the tables' deck allows. Between corners a seed's offset moves by at most 2.1 mV at the high tap and 4.5 mV at the low tap, but by up to 22.5 mV at VDD/2, where both input stages conduct (seed05, -2.5 mV at ss and -25.0 mV at ss and 0 °C). The tt column at VDD/2 is the one the zout runs bisected (run build/runs/zout_tt, *Calibrated output impedance*), and there the largest, seed06, locks at code 50, 18 of the 31 codes above the zero.
+
+The largest rms, 28.94 mV at the high tap at ss, is the sigma that the reach rows rest on, for every level. Ten seeds estimate a sigma only to about ±25%, so it may lie anywhere from about 22 to 36 mV. The rows ask for 4.5 times it, 130.2 mV rounded up to 130.3 mV, at the locked corners and at ss and 0 °C. The cell reaches at least 137.2 mV, at VDD/2 toward code 63 at ss and 0 °C (`signoff sim signoff/toggletx.toml cal_comparator_tb --corner ss --at temp=0 --out build/i21/cmp_sscold`, commit f87d6e0, schematic, 141 CPU s), which is 4.7 sigma. At the locked corners it reaches 146.6 to 163.8 mV (table above). The five-bit cell's seeds had given 25.3, 28.1 and 28.3 mV at tt and the rows 127 mV.
 
 ## boost_bias
 
@@ -243,7 +248,7 @@ It runs as a command bench under signoff (`write_tables(env, folder)` or `write(
 
 Runs: the committed tables, written by the standalone commands above with `--workers 2` on the cell of commit 878a084 (build/cal/tables_tt_nominal, _ss, _ff and _sscold, committed as cb84fe0), schematic, with the unit replicas and the 9k DAC. Only the comparator figures and the new key changed against the five-bit cell's tables, and the push and pull nodes by under 0.2%. The logic row comes from the boost bench runs build/boost2/tt, ss and ff of the bcal worktree, on the five-bit cell. About two thirds of a run's CPU time is the bias sweep. Earlier, the group sum was checked against operating points at tt (build/cal/tables_tt_nominal/opcheck.sp): 829.7 against 829.7 ohm at code 80 and 799.8 against 799.7 ohm at code 83.
 
-The logic stops where the comparator, after its high and low trims, sees the node pass the tap. Up to one trim step of offset is left (5.1 mV at the high tap on the fine unit near its zero, 10.4 mV on the five-bit cell), and at ss the push node rises by only about 2 mV a code near its target, so there the logic's bcal_p lands three codes above the crossing of the table. Over the three corners and four runs of the boost bench the logic's codes span 7 to 26 for bcal_p and 7 to 20 for bcal_n, which leaves 5 codes above the highest run (seed02 at ss) and 7 below the lowest (seed01 at ff) on the push side, and 11 above and 7 below on the pull side.
+The logic stops where the comparator, after its high and low trims, sees the node pass the tap. Up to one trim step of offset is left (at the high tap on the fine unit 4.1 to 5.4 mV near its zero and up to 6.95 mV at the end of the range, 10.4 mV near the zero on the five-bit cell), and at ss the push node rises by only about 2 mV a code near its target, so there the logic's bcal_p lands three codes above the crossing of the table. Over the three corners and four runs of the boost bench the logic's codes span 7 to 26 for bcal_p and 7 to 20 for bcal_n, which leaves 5 codes above the highest run (seed02 at ss) and 7 below the lowest (seed01 at ff) on the push side, and 11 above and 7 below on the pull side.
 
 ## Mismatch seeds
 

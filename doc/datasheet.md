@@ -136,7 +136,7 @@ The boost bench calibrates the nominal netlist and each of its three mismatch se
 | ff | seed02 | 70/70 | 8/9 | -0.16 | 6.37 | 18 | 0.77 | 13, 0.38 |
 | ff | seed03 | 69/69 | 8/9 | -0.16 | 6.27 | 30 | 0.59 | 1, 0.02 |
 
-Full code keeps the row's 6 dB on every run, 6.10 dB at worst (seed01 at ff). The plan asks 6.2 dB of every seed, which holds at tt and ss but not on seed01 at ff, where the seed's 31-unit boost replicas cost one bias code of about 0.2 dB on each side (pending as boost.seed_margin). The high trim now leaves at most one fine step of offset (4.3 to 5.1 mV). On the nominal netlist it ends on the side of the offset that lowers the push target, where the five-bit trim ended on the other side, so full code there reads 6.36, 6.54 and 6.28 dB at tt, ss and ff, 0.19 to 0.26 dB under the five-bit trim's 6.55, 6.79 and 6.54 dB.
+Full code keeps the row's 6 dB on every run, 6.10 dB at worst (seed01 at ff). The plan asks 6.2 dB of every seed, which holds at tt and ss but not on seed01 at ff, where the seed's 31-unit boost replicas cost one bias code of about 0.2 dB on each side (pending as boost.seed_margin). The high trim now leaves up to one fine step of offset, 4.1 to 5.4 mV between adjacent codes near its zero and at most 6.95 mV at the end of its range, between codes 0 and 1 at ss (`python3 benches/trim_sweep.py --level high --range 1` at tt, ss, ff and ss at 0 °C, commit cab54c3, schematic). On the nominal netlist it ends on the side of the offset that lowers the push target, where the five-bit trim ended on the other side, so full code there reads 6.36, 6.54 and 6.28 dB at tt, ss and ff, 0.19 to 0.26 dB under the five-bit trim's 6.55, 6.79 and 6.54 dB.
 
 ## Energy
 

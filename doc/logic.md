@@ -115,7 +115,7 @@ The `logic` bench (`signoff sim signoff/toggletx.toml logic --corner tt`, or `ma
 | prbs_errors | 8 injected bit errors counted as 8, clear on write, saturation at 65,535 |
 | register_access | reset values, read-back of three patterns with unused bits at 0, STATUS read-only, start self-clearing and starting the sequencer |
 
-The offset sigma is 28.3 mV. The ten mismatch seeds of the comparator gave an offset rms of 25.3, 28.1 and 28.3 mV at VDD/2, the high tap and the low tap (Calibration cells, section cal_comparator). We use the largest on every level, because ten seeds pin a sigma down only to about 25% and the levels differ by less than that.
+The offset sigma is 28.3 mV. The ten mismatch seeds of the five-bit comparator gave an offset rms of 25.3, 28.1 and 28.3 mV at VDD/2, the high tap and the low tap at tt. We use the largest on every level, because ten seeds pin a sigma down only to about 25% and the levels differ by less than that. On the six-bit cell the same seeds give at most 28.94 mV, at the high tap at ss (Calibration cells, section cal_comparator), 2% above the bench's sigma.
 
 The three corners use the nominal tables of the calibration cells (tests/cases/calibration_tables_tt.json, _ss.json and _ff.json), which benches/calibration_tables.py writes from schematic runs. The cold cases use tests/cases/calibration_tables_sscold.json, where the trim steps are the smallest of any corner. benches/calibration_tables.py writes it from a run of the cells at ss and 0 °C (`--corner ss --temp 0 --name sscold`, schematic), with steps of 3.22 mV at VDD/2, 4.28 mV at the high tap on the fine unit and 5.16 mV at the low tap. A case whose table file is missing fails.
 
