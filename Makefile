@@ -34,10 +34,17 @@ include flow/rtl.mk
 test: build rtl-test
 	$(PYTHON) -m pytest -q -n $(shell nproc) tests
 
-# transistor lane at typical, with its eye plot
+# Transistor lane at typical, with its eye plot. signoff sim judges every lane row at the corner
+# and wire load given here in place of the row's own, so it would call the ss rows and the rows
+# with doubled wires met on this run's figures. We print the bench's own figures instead, and the
+# whole output only when the run fails. Without --at it would also run the lane with doubled wires.
+LANE_RUN := build/signoff/toggletx.sim.lane
+LANE_POINT := $(LANE_RUN)/spec/lane/tt_wirescale_1.0
 lane: build
-	signoff sim $(CONFIG) lane --corner tt --at wirescale=1
-	cp build/signoff/toggletx.sim.lane/spec/lane/tt_wirescale_1.0/eye.png doc/plots/eye_lane_tt.png
+	signoff sim $(CONFIG) lane --corner tt --at wirescale=1 > build/lane.log 2>&1 || { cat build/lane.log; exit 1; }
+	@echo "Lane at tt, wire load 1x, schematic ($(LANE_POINT)/command.log):"
+	@grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $(LANE_POINT)/command.log
+	cp $(LANE_POINT)/eye.png doc/plots/eye_lane_tt.png
 
 # Boost presets from the model's statistical eye at ss, written into the RTL. Not part of CI:
 # the model bench at ss takes about 40 minutes.
