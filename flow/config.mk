@@ -15,9 +15,8 @@ export SDC_FILE         = $(FLOW_DIR)/tx_digital.sdc
 # missed setup at slow by 550 ps.
 export ADDER_MAP_FILE   =
 
-# Low-threshold cells. The slow corner's word paths missed setup by 324 ps on
-# regular-threshold cells and by 117 ps on these, before ser16to8 took the word a
-# word clock later.
+# Low-threshold cells. ser16to8 takes each word half a word clock after its launch,
+# and on regular-threshold cells the word paths into it missed setup at slow by 106 ps.
 export ASAP7_USE_VT     = LVT
 
 export CORE_UTILIZATION = 40

@@ -1,12 +1,11 @@
 // 16:8 serialiser and word clock divider on ck2.
 //
 // wclk_o is ck2 divided by two, and the core launches one word on each of its
-// rising edges. We capture the word a full word clock later, on the ck2 edge at
-// which wclk_o rises again, because in the routed block the word clock reaches
-// its flops some 320 ps after ck2 at the slow corner and half a word clock left
-// the word paths too little time. d_o then carries word[7:0] for one ck2 cycle
-// and word[15:8] for the next, launched on the falling edge of ck2 for the 8:4
-// mux.
+// rising edges. We capture the word one ck2 cycle later, on the ck2 edge at which
+// the word clock falls, so the core has 500 ps and the word paths are ordinary
+// single-cycle paths. This relies on the routed block giving the word clock its own
+// tree. d_o then carries word[7:0] for one ck2 cycle and word[15:8] for the next,
+// launched on the falling edge of ck2 for the 8:4 mux.
 
 module ser16to8 (
   input  logic        ck2_i,
@@ -16,25 +15,27 @@ module ser16to8 (
   output logic        wclk_o
 );
 
-  logic        wclk_q;
+  logic        wclk_n_q;
   logic        high_q;
-  logic        armed_q;
+  logic        take_q;
   logic [15:0] word_q;
   logic [7:0]  half_d;
   logic [7:0]  d_q;
 
-  // Word clock
+  // Word clock, held inverted. The kit's flops have only an inverted output, so the
+  // gate after this one takes that output directly and no inverter adds to the word
+  // clock's delay behind ck2.
   always_ff @(posedge ck2_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      wclk_q <= 1'b0;
+      wclk_n_q <= 1'b1;
     end else begin
-      wclk_q <= ~wclk_q;
+      wclk_n_q <= ~wclk_n_q;
     end
   end
 
-  // high_q always equals wclk_q. The half-word select has only half a ck2 cycle,
-  // so it gets its own lightly loaded copy instead of the wclk_o net. It is high
-  // in the ck2 cycle after a capture, when the low half goes out.
+  // high_q always equals the word clock. The half-word select has only half a ck2 cycle,
+  // so it gets its own lightly loaded copy instead of the wclk_o net. It is low in
+  // the ck2 cycle after a capture, when the low half goes out.
   always_ff @(posedge ck2_i or negedge rst_ni) begin
     if (!rst_ni) begin
       high_q <= 1'b0;
@@ -43,27 +44,28 @@ module ser16to8 (
     end
   end
 
-  // The first capture edge after reset follows no launch, so capture waits for
-  // the first rise of the word clock.
+  // take_q is a third copy of the word clock for the 16 capture enables. On the
+  // divider they would load the word clock's own source and make it later still.
   always_ff @(posedge ck2_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      armed_q <= 1'b0;
-    end else if (high_q) begin
-      armed_q <= 1'b1;
+      take_q <= 1'b0;
+    end else begin
+      take_q <= ~take_q;
     end
   end
 
-  // Word capture, two ck2 edges after the word clock rose
+  // Word capture, one ck2 edge after the word clock rose. The first edge after
+  // reset finds take_q low, so no word is taken before the first launch.
   always_ff @(posedge ck2_i or negedge rst_ni) begin
     if (!rst_ni) begin
       word_q <= '0;
-    end else if (!high_q && armed_q) begin
+    end else if (take_q) begin
       word_q <= word_i;
     end
   end
 
   // Half-word select
-  assign half_d = high_q ? word_q[7:0] : word_q[15:8];
+  assign half_d = high_q ? word_q[15:8] : word_q[7:0];
 
   // Falling-edge launch
   always_ff @(negedge ck2_i or negedge rst_ni) begin
@@ -75,9 +77,9 @@ module ser16to8 (
   end
 
   // The word clock leaves through a gate, so that the layout flow has a pin after the
-  // divider flop to define it on that clock tree synthesis keeps. wclk_q is low in reset
-  // anyway.
+  // divider flop to define it on that clock tree synthesis keeps. The word clock is low
+  // in reset anyway.
   assign d_o    = d_q;
-  assign wclk_o = wclk_q & rst_ni;
+  assign wclk_o = ~wclk_n_q & rst_ni;
 
 endmodule

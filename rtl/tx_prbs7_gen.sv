@@ -9,19 +9,21 @@ module tx_prbs7_gen
   output logic [15:0] word_o
 );
 
-  logic [6:0]  state_q;
-  logic [15:0] word;
+  localparam logic [15:0] FirstWord = prbs7_next(7'h7f);
 
-  assign word = prbs7_next(state_q);
+  // The whole word is held in flops, and the next one is made from its last seven
+  // bits. The word then leaves from flops, because ser16to8 takes it half a word
+  // clock after the launch and the next-word XORs do not fit in front of it.
+  logic [15:0] word_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q <= 7'h7f;
+      word_q <= FirstWord;
     end else if (en_i) begin
-      state_q <= word[15:9];
+      word_q <= prbs7_next(word_q[15:9]);
     end
   end
 
-  assign word_o = word;
+  assign word_o = word_q;
 
 endmodule

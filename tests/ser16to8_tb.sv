@@ -4,8 +4,8 @@
 module ser16to8_tb;
 
   localparam int unsigned HalfPeriod = 250;
-  localparam int unsigned LowHalfDelay = 5 * HalfPeriod;
-  localparam int unsigned HighHalfDelay = 7 * HalfPeriod;
+  localparam int unsigned LowHalfDelay = 3 * HalfPeriod;
+  localparam int unsigned HighHalfDelay = 5 * HalfPeriod;
   localparam int unsigned NumWords = 40;
 
   logic        ck2;
