@@ -21,6 +21,9 @@ TOOLS = ("make", "openroad", "yosys", "klayout")
 DESIGN = "tx_digital"
 SERIAL_CLOCK = "ck2"
 WORD_CLOCK = "wclk"
+WORD_FLOPS = "word_q"
+CAPTURE_CHECKS = {"setup": "max", "hold": "min"}
+LIMIT_CHECKS = ("max_slew", "max_capacitance", "max_fanout")
 
 # The flow is one chain of single-threaded steps of about ten minutes, so it takes a CPU slot
 # first, beside the lanes, and runs at the wide benches' niceness for its few threaded steps.
@@ -155,6 +158,92 @@ def derate_pct(sdc):
     return round(100.0 * min(margins), 6)
 
 
+def word_capture(text):
+    """Capture edge of the worst word path from the word clock into word_q, for setup and hold.
+
+    Each edge is in seconds after the word-clock edge that launched the path, as the
+    constraints time it, from the report_checks of flow/word_capture.tcl.
+    """
+    unit = time_unit(text)
+    edges = {}
+    for check, delay in CAPTURE_CHECKS.items():
+        starts = [match.end() for match in re.finditer(rf"^word capture {check}\s*$", text, re.MULTILINE)]
+        if len(starts) != 1:
+            raise FlowError(f"expected one word capture {check} report, found {len(starts)}")
+        section = text[starts[0]:]
+        end = re.search(r"^\s*\S+\s+slack \((MET|VIOLATED)\)\s*$", section, re.MULTILINE)
+        if not end:
+            raise FlowError(f"word capture {check} report has no complete path")
+        section = section[:end.end()]
+        if re.search(r"^(word capture|violators) ", section, re.MULTILINE):
+            raise FlowError(f"word capture {check} report is cut short")
+        path_type = re.findall(r"^Path Type: (\S+)\s*$", section, re.MULTILINE)
+        if path_type != [delay]:
+            raise FlowError(f"word capture {check} report is of path type {path_type}, expected {delay}")
+        endpoint = re.findall(r"^Endpoint: (\S+)", section, re.MULTILINE)
+        if len(endpoint) != 1 or WORD_FLOPS not in endpoint[0]:
+            raise FlowError(f"word capture {check} path ends at {endpoint}, not at a {WORD_FLOPS} flop")
+        clocks = re.findall(rf"^\s*{NUMBER}\s+({NUMBER})\s+clock (\S+) \((rise|fall) edge\)\s*$",
+                            section, re.MULTILINE)
+        if len(clocks) != 2:
+            raise FlowError(f"word capture {check} path has {len(clocks)} clock edges, expected 2")
+        (launch, launch_clock, launch_edge), (capture, capture_clock, capture_edge) = clocks
+        if (launch_clock, launch_edge) != (WORD_CLOCK, "rise"):
+            raise FlowError(f"word capture {check} path starts on {launch_clock} {launch_edge}")
+        if (capture_clock, capture_edge) != (SERIAL_CLOCK, "rise"):
+            raise FlowError(f"word capture {check} path is captured on {capture_clock} {capture_edge}")
+        edges[check] = (float(capture) - float(launch)) * unit
+    return edges
+
+
+def limit_violators(text, check):
+    """Pins over the limit of one check of report_check_types, between its fence and its count.
+
+    Returns (pin, limit, value, slack) for each violator. The rows must add up to the count
+    that closes the fence, and a line that is neither header nor row fails.
+    """
+    starts = [match.end() for match in re.finditer(rf"^violators {check}\s*$", text, re.MULTILINE)]
+    if len(starts) != 1:
+        raise FlowError(f"expected one list of {check} violators, found {len(starts)}")
+    section = text[starts[0]:]
+    count = re.search(rf"^violator count {check} (\S+)\s*$", section, re.MULTILINE)
+    if not count:
+        raise FlowError(f"the list of {check} violators has no count")
+    try:
+        expected = int(count.group(1))
+    except ValueError:
+        raise FlowError(f"the count of {check} violators is {count.group(1)}, not a number") from None
+    title = check.replace("_", " ")
+    rows = []
+    for line in section[:count.start()].splitlines():
+        stripped = line.strip()
+        if not stripped or stripped == title or re.fullmatch(r"-+", stripped):
+            continue
+        if re.fullmatch(r"Pin\s+Limit\s+\S+\s+Slack", stripped):
+            continue
+        row = re.fullmatch(rf"(\S+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) \(VIOLATED\)", stripped)
+        if not row:
+            raise FlowError(f"unread line in the {check} violators: {line}")
+        rows.append((row.group(1), float(row.group(2)), float(row.group(3)), float(row.group(4))))
+    if len(rows) != expected:
+        raise FlowError(f"{len(rows)} {check} violators listed, the count says {expected}")
+    return rows
+
+
+def fanout_limit(sdc):
+    """Fanout limit on the whole design, from write_sdc; a design without one fails."""
+    found = re.findall(rf"^set_max_fanout\s+(\S+)\s+\[current_design\]\s*$", sdc, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"expected one fanout limit on the design, found {len(found)}, so the fanout check sees nothing")
+    try:
+        limit = float(found[0])
+    except ValueError:
+        raise FlowError(f"fanout limit is {found[0]}, not a number") from None
+    if not math.isfinite(limit) or limit < 1:
+        raise FlowError(f"fanout limit is {found[0]}")
+    return limit
+
+
 def total_power(text, case):
     """Total power in watts of one case of report_power, the one after the line 'power CASE'."""
     starts = [match.end() for match in re.finditer(rf"^power {case}\s*$", text, re.MULTILINE)]
@@ -206,6 +295,15 @@ def figures(logs, sdc, route_log):
             raise FlowError(f"clock {clock} is not defined")
         result[f"{name}_clock_period_ns"] = periods[clock] * 1e9
     result["derate_pct"] = derate_pct(sdc)
+    result["max_fanout_limit"] = fanout_limit(sdc)
+    for corner in ("slow", "fast"):
+        for check in LIMIT_CHECKS:
+            result[f"{check}_violators_{corner}"] = len(limit_violators(logs[corner], check))
+    captures = {corner: word_capture(logs[corner]) for corner in ("slow", "fast")}
+    if captures["slow"] != captures["fast"]:
+        raise FlowError(f"the word capture edge differs between corners: {captures}")
+    for check, edge in captures["slow"].items():
+        result[f"word_capture_{check}_ps"] = edge * 1e12
     result["power_tt_uw"] = total_power(logs["typical"], "traffic") * 1e6
     result["power_tt_prbs_check_uw"] = total_power(logs["typical"], "prbs_check") * 1e6
     return result

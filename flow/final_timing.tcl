@@ -21,6 +21,16 @@ report_worst_slack -min -digits 3
 report_checks -path_delay max -group_path_count 1 -format end
 report_checks -path_delay min -group_path_count 1 -format end
 
+source [file join [file dirname [info script]] word_capture.tcl]
+
+# Slew, capacitance and fanout
+# A check with no violator prints nothing, so each list is fenced and closed by its count.
+foreach check {max_slew max_capacitance max_fanout} {
+  puts "violators $check"
+  report_check_types -$check -violators -digits 3 -no_line_splits
+  puts "violator count $check [sta::${check}_violation_count]"
+}
+
 # Constraints as read, for the derate
 write_sdc -no_timestamp $::env(CORNER_SDC)
 

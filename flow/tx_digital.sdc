@@ -65,7 +65,13 @@ set_input_delay -clock ck2 -min 0 [get_ports rst_ni]
 set_false_path -from [get_ports rst_ni] -to [get_clocks wclk]
 
 # Word capture
-# ser16to8 takes each word two ck2 cycles after the word-clock edge that launched it, through
-# the enable of its word_q flops, which are the only ck2 loads of the word clock's paths.
-set_multicycle_path -setup 2 -from [get_clocks wclk] -to [get_clocks ck2]
-set_multicycle_path -hold 1 -from [get_clocks wclk] -to [get_clocks ck2]
+# ser16to8 takes each word on the ck2 edge after the word-clock edge that launched it, so the
+# paths from wclk into its word_q flops are ordinary single-cycle paths and carry no
+# exception. A capture a full word clock late would take -setup -end 2 with -hold -end 1,
+# because -hold without -end counts on wclk and checks hold 500 ps before the launch.
+
+# Fanout
+# The kit's Liberty sets no fanout limit, and without one the repair leaves any fanout and
+# the fanout check has nothing to report. 32 of the kit's inputs (0.4 to 0.9 fF each) and
+# their wire across this block stay inside the 46 fF its x1 drivers are characterised to.
+set_max_fanout 32 [current_design]
