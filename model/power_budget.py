@@ -10,10 +10,11 @@ from pathlib import Path
 UI_S = 62.5e-12
 
 # Routed tx_digital at tt from OpenROAD in traffic, with random words on word_i and every
-# other input still (flow bench, power_tt_uw). It covers the whole logic, ser16to8
-# included, which the energy bench measures on its own as the ser16to8 block. A PRBS
-# check with random loopback words raises it to 1138 uW (power_tt_prbs_check_uw).
-LOGIC_POWER_UW = 110.7
+# other input still (flow bench, power_tt_uw, of the run the flow document names). It covers
+# the whole logic, ser16to8 included, which the energy bench measures on its own as the
+# ser16to8 block. A PRBS check with random loopback words raises it to 1133 uW
+# (power_tt_prbs_check_uw).
+LOGIC_POWER_UW = 105.0
 
 # supply groups of the energy bench, in the order of the budget table
 BLOCKS = {

@@ -55,6 +55,12 @@ def test_logic_energy_a_bit():
     assert power_budget.logic_energy_fj() == pytest.approx(power_budget.LOGIC_POWER_UW * 0.0625)
 
 
+def test_logic_power_is_the_routed_block_of_the_flow_run():
+    # 105.0 uW in traffic, 6.56 fJ a bit
+    assert power_budget.LOGIC_POWER_UW == 105.0
+    assert power_budget.logic_energy_fj() == pytest.approx(6.5625)
+
+
 def test_logic_energy_rejects_a_bad_power():
     for power in (float("nan"), -1.0, None):
         with pytest.raises(BudgetError):
