@@ -7,7 +7,7 @@ Every fault of the project is a slip that a designer could plausibly make, kept 
 | override_replica_codes | tests/faults/override_replica_codes.patch | nothing (the logic bench compiles the RTL itself) | logic_failures, logic bench at tt |
 | latch_pass_gate_nmos | tests/faults/latch_pass_gate_nmos.patch | `make cells` | latch_crossing_skew, toggle_gen_tb at tt, ss and ff |
 | toggle_push_rvt | tests/faults/toggle_push_rvt.patch | `make cells` | model_eye_width, model bench at ss |
-| word_clock_divide_by_4 | tests/faults/word_clock_divide_by_4.patch | nothing (the flow bench runs the whole flow) | flow_word_clock, flow bench |
+| word_clock_without_tree | tests/faults/word_clock_without_tree.patch | nothing (the flow bench runs the whole flow) | flow_slew_slow, flow bench |
 
 In a clean clone, `signoff run signoff/toggletx.toml --only faults -j 2` planted the first two faults and found both caught, in 340 s of wall time and 536 CPU s with the clean run of both rows. The third was run as two model benches, clean and patched, as given in its section.
 
@@ -64,19 +64,20 @@ The clean column is the model bench of `make presets` on commit f207b5a (3,527 C
 
 We first tried an rz_flop clocked from the serialiser's ck4_180 input instead of its buffered ck4_180_l, which moves that phase by one clkbuf delay. The pad then carried 57 of 105 PRBS7 bits wrong. About half the bits wrong is what a toggling serialiser does when it loses toggles, because every bit after a lost toggle is inverted, but we did not trace which toggles were lost. The model bench stops on a pad pattern that wrong, so the row was not measured at all (`signoff sim signoff/toggletx.toml model --corner ss` on a copy with that slip, commit f207b5a). A fault should move the row's figure, so that slip was not planted.
 
-## Word clock divided by four in the constraints
+## Word clock without its own tree
 
-The layout fault is a slip in the constraints of tx_digital's flow (flow/tx_digital.sdc). The word clock is a generated clock, ck2 divided by two. The patch writes `-divide_by 4`, which is an easy slip to make because the word clock is a quarter of the slice's 4 GHz clocks. The flow then times every path between word-clock flops against 2 ns instead of 1 ns, so repair would leave alone any path too slow for the real clock, and nothing in the flow's own logs points at the slip.
+The layout fault is a slip in the flow's configuration (flow/config.mk). The word clock gets its own tree only through a hook that runs before tree synthesis (PRE_CTS_TCL, flow/word_clock_tree.tcl), because tree synthesis traces only ck2 from its port and passes over the word clock's net (note Word clock without a tree in the routed block). The patch leaves that hook out. It is an easy line to drop, because the flow runs to the end without it and routes cleanly. The gate that makes the word clock, an AND2x2, then drives all 224 word-clock flops and the port buffer on one net.
 
-The flow bench catches it in flow_word_clock, because it reads the word clock's period back from the OpenROAD session that times the routed block, not from the configuration.
+The flow bench catches it in the violator rows. At slow the net's 225 pins see slews of 871 to 876 ps, where the kit's tables end at 320 ps, and the AND2x2 drives 139 fF against its 92 fF limit and 225 loads against the fanout limit of 32. The word paths into the half-word capture then miss setup at both corners, but the slack is read off tables far past their last slew, which is why the violator rows are the ones that count.
 
 | Figure | Clean | Patched | Row |
 |---|---|---|---|
-| word_clock_period_ns | 1.0 | 2.0 | flow_word_clock, at most 1.0 ns, missed |
-| serial_clock_period_ns | 0.5 | 0.5 | flow_serial_clock, met |
-| setup_slack_slow_ns | -0.117 | -0.118 | flow_setup_slow, missed on both |
-| setup_slack_fast_ns | 0.080 | 0.080 | flow_setup_fast, met on both |
+| max_slew_violators_slow | 0 | 225 | flow_slew_slow, at most 0, missed |
+| max_slew_violators_fast | 0 | 225 (461 to 476 ps) | flow_slew_fast, missed |
+| max_capacitance_violators_slow and fast | 0 | 1 (the AND2x2) | flow_capacitance_slow and fast, missed |
+| max_fanout_violators_slow and fast | 0 | 1 (the AND2x2) | flow_fanout_slow and fast, missed |
+| setup_slack_slow_ns | 0.023 | -0.387 | flow_setup_slow, missed |
+| setup_slack_fast_ns | 0.090 | -0.046 | flow_setup_fast, missed |
+| hold_slack_slow_ns and fast | 0.041 and 0.021 | 0.037 and 0.021 | met on both |
 
-The slacks hardly move, which is why the slip is easy to miss. The paths between word-clock flops meet 1 ns in the clean run (19 ps at slow at worst), so today the wrong period hides no failure, but it would hide the next one. These figures are from the design before ser16to8 took its word a word clock later, when setup at slow still missed on both sides. The design with the later capture was caught in the faults group of the whole run recorded in the verification document.
-
-Both columns come from one `signoff run --only spec,faults -j 1` on a configuration that held only the flow bench and this fault, so the clean column is that run's spec group and the patched one its fault run. signoff printed `PASS faults 1 of 1 items passed, 730 s`, with the item `word_clock_divide_by_4: caught by spec:flow_word_clock: 2 ns (at most 1) at tt`. The patched flow took 693 s of wall time and 1,408 CPU s on four cores beside other simulations. In a whole CI run the spec group has run the flow bench already, so the fault adds one flow run to the faults group.
+The clean column is `signoff sim signoff/toggletx.toml flow --corner tt --out build/flow_final` on commit da79b10 (layout). The patched one is the same command in a worktree of the same commit with the patch applied (474 s of flow wall time and 832 CPU s, beside the clean flow and a lane at ss on the 8-core machine). The fault names flow_slew_slow, and every violator row misses as well. It was not yet run through signoff's own fault group.

@@ -46,7 +46,7 @@ cal_en stays high for the one word clock of the driver-enable state after the sw
 
 ## PRBS7
 
-The generator makes 16 bits of x^7 + x^6 + 1 per word clock, bit 0 first, starting from all ones after reset. With CTRL.prbs set the generator feeds ser16to8 in place of word_i. Words reach ser16to8 only after the sequencer has enabled the driver (before that the word is all zeros), and the driver stays enabled through any later restart.
+The generator makes 16 bits of x^7 + x^6 + 1 per word clock, bit 0 first, starting from all ones after reset. It holds the whole word in flops and makes the next word from the last seven bits of the present one, so the word leaves from flops, as ser16to8's half-word capture needs (note Next-word XORs in front of the half-word capture). With CTRL.prbs set the generator feeds ser16to8 in place of word_i. Words reach ser16to8 only after the sequencer has enabled the driver (before that the word is all zeros), and the driver stays enabled through any later restart.
 
 The checker compares loopback_i with its own copy of the sequence. The first word after CTRL.check is set seeds that copy with its last seven bits, and from then on the copy runs free, so each wrong bit counts once and does not spoil the bits after it. The seed word must be a clean PRBS word, so the checker is enabled a few words after the generator. PRBS_ERRORS saturates at 65,535 and is cleared by any write.
 

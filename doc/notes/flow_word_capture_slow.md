@@ -13,3 +13,5 @@ The lane does not show it, because its word clock has no tree. There one kit flo
 ## Fix
 
 ser16to8 now captures the word a full word clock after its launch, on the ck2 edge at which the word clock rises again, and the half-word select follows, so word[7:0] still leaves first. The word paths get 1,000 ps instead of 500 ps, and the latency grows by one ck2 cycle. A flop holds off the first capture after reset until the word clock has risen once, because that edge follows no launch and would pass the core's word from before the reset. The Icarus bench of ser16to8 checks the new order on the RTL and on the synthesised netlist (low half 1,250 ps and high half 1,750 ps after the launch edge).
+
+The word clock later got its own tree (note Word clock without a tree in the routed block), and ser16to8 went back to the half-word capture on that block once its enables and divider were off the word clock's source path and the PRBS7 generator's word came from flops (notes Capture enables on the word clock's divider and Next-word XORs in front of the half-word capture).
