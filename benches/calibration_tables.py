@@ -17,7 +17,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import cpu_slots  # noqa: E402
 import mismatch  # noqa: E402
-import shared_runs  # noqa: E402
 
 GENERATOR = "benches/calibration_tables.py"
 CELLS = ("zcal_replica", "sst_segment", "ref_divider", "cal_comparator", "boost_bias")
@@ -29,6 +28,11 @@ TRIM_STEP_CODES = (30, 34)
 # one strobe of the cal_comparator bench, read at its end, precharged again
 STROBE_RUN = "tran 5p 1.5n"
 STROBE_END_S = 1.499e-9
+# The tables' strobe is the bench's 1 ns strobe from 50 ps and read 0.11 ns after its falling
+# edge, on the bench's 5 ps step. A coarser step lost transients at ff.
+TABLE_CLOCK = "vclk clk_src 0 pulse(0 {vdd} 0.05n 20p 20p 1n 10n)"
+TABLE_STROBE_RUN = "tran 5p 1.2n"
+TABLE_STROBE_END_S = 1.199e-9
 # A comparator deck that fails runs once more with its bisection window moved by this much, a
 # twentieth of its 0.23 mV resolution, so that no strobe repeats an input that failed.
 WINDOW_SHIFT_V = 13e-6
@@ -38,7 +42,9 @@ BISECTION_HI_V = 0.1201
 # The replica is read at code 0 and at each single group, 400 ps a code, and the other codes
 # are built from those by adding group currents (see codes_deck).
 GROUP_WINDOW_PS = 400
+GROUP_STEP_PS = 20
 BCAL_WINDOW_NS = 4
+BCAL_STEP_PS = 200
 
 
 class TablesError(RuntimeError):
@@ -96,23 +102,15 @@ def spiceinit(folder):
 
 
 def ngspice(folder, name, deck):
-    """Log of the deck run as NAME.sp in folder, also left in NAME.log. A deck that another run of
-    the same signoff run has simulated alike is copied from it (shared_runs: the zout runs at the
-    three ends of rext, and the nominal tables that several benches make at one corner)."""
+    """Log of the deck run as NAME.sp in folder, also left in NAME.log."""
     (folder / f"{name}.sp").write_text(deck)
-
-    def simulate():
-        with cpu_slots.cpu_slot():
-            run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-        log = run.stdout + run.stderr
-        (folder / f"{name}.log").write_text(log)
-        if run.returncode != 0 or failed(log):
-            raise TablesError(f"ngspice failed on {folder / name}.sp, see {name}.log")
-        return log
-    try:
-        return shared_runs.run(folder, name, deck, simulate, shared_runs.share_folder())
-    except shared_runs.SharedRunError as error:
-        raise TablesError(f"{folder / name}.sp: {error}") from None
+    with cpu_slots.cpu_slot():
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0 or failed(log):
+        raise TablesError(f"ngspice failed on {folder / name}.sp, see {name}.log")
+    return log
 
 
 def failed(log):
@@ -139,6 +137,11 @@ def codes_deck(header, netlist, start=None, dump=None):
     because the leg mid-nodes settle slowly, and a window long enough for all codes costs 25 ns.
     Group g is on in window g + 1 and rises 30 ps after the previous group has fallen.
     The taps are read at the end, with the divider loaded by both copies.
+
+    The trapezoidal rule rings in the current of the forcing sources, so a 5 ps step was needed
+    and still left up to 0.02% in a group current at the end of its window. Gear integration
+    does not ring, reads the operating point within 0.003% on a 20 ps step and needs 0.4 of the
+    time points.
     """
     window = GROUP_WINDOW_PS
     lines = ["zcal_replica group currents", f".include {header}", f".include {netlist}"]
@@ -157,7 +160,7 @@ def codes_deck(header, netlist, start=None, dump=None):
               "xdiv vdd 0 vdd tap_high tap_mid tap_low ref_divider"]
     if dump:
         return "\n".join(lines + control(dump) + [".end"]) + "\n"
-    lines.append(f".tran 1p {8 * window}p 0 5p")
+    lines += [".option method=gear", f".tran 1p {8 * window}p 0 {GROUP_STEP_PS}p"]
     for slot in range(8):
         at = (slot + 1) * window - 1
         lines.append(f".meas tran up{slot} find i(vforce_up) at={at}p")
@@ -222,7 +225,8 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
     settled node of the one before, so the slow first step (code 0 to 1, time constant about
     1.3 ns at ss) decides the window. Against 10 ns windows and a 50 ps step ceiling, 4 ns and
     200 ps read the nodes to 0.43 mV at code 1 and 0.04 mV from code 4 on at ss, and to 0.05 mV
-    at tt and ff, for a third of the CPU time.
+    at tt and ff, for a third of the CPU time. KLU and Gear integration move no node by more than
+    0.02 mV and save about a quarter, most of it in the operating point at code 0.
     """
     pbits = " ".join("vdd" if pcode >> k & 1 else "0" for k in range(7))
     nbits = " ".join("vdd" if ncode >> k & 1 else "0" for k in range(7))
@@ -242,7 +246,8 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
               "xdiv vdd 0 vdd tap_high tap_mid tap_low ref_divider",
               "xbias vdd 0 0 0 0 0 0 0 0 0 0 0 veqp_live veqn_live c0 c1 c2 c3 c4 c0 c1 c2 c3 c4 0",
               "+ veqp veqn vdd boost_bias",
-              f".tran 1p {32 * window}n 0 200p"]
+              ".option klu method=gear",
+              f".tran 1p {32 * window}n 0 {BCAL_STEP_PS}p"]
     for code in range(32):
         at = (code + 1) * window * 1000 - 1
         lines.append(f".meas tran push{code} find v(node_push) at={at:g}p")
@@ -254,21 +259,60 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
 LEVEL_FRACTION = {"mid": 0.5, "high": 0.82, "low": 0.18}
 # the logic trims and applies the high trim on the fine unit
 LEVEL_RANGE = {"mid": 0, "high": 1, "low": 0}
+# Codes 30 and 34 are bisected on the zero code's grid, in a window of this many of its cells
+# below or above the zero code's flip, where two steps land with room to spare at every corner.
+STEP_WINDOW_CELLS = {"mid": 64, "high": 64, "low": 128}
+ZERO_STEPS = 10
+
+
+def bisection(lines, steps):
+    """Control lines that halve lo to hi steps times, one strobe each. The comparator decides 1
+    when diff + offset > 0, so the flip lies between lo (0) and hi (1)."""
+    lines += ["let n = 0",
+              f"while n < {steps}",
+              "  let mid = (lo + hi) / 2",
+              "  alter vdiff dc = $&mid",
+              # a transient that leaves no plot leaves this value, never the last decision
+              "  let decision = 10",
+              f"  {TABLE_STROBE_RUN}",
+              "  if length(time) < 2",
+              "    echo comparator_failed",
+              "  end",
+              f"  if time[length(time) - 1] < {TABLE_STROBE_END_S}",
+              "    echo comparator_failed",
+              "  end",
+              "  let decision = v(out)[length(time) - 1] - v(vdd)[length(time) - 1] / 2",
+              "  if abs(decision) > 1", "    echo comparator_failed", "  end",
+              "  if decision > 0", "    let hi = mid", "  else", "    let lo = mid", "  end",
+              "  destroy",
+              "  let n = n + 1",
+              "  let strobes = strobes + 1",
+              "end"]
 
 
 def comparator_deck(header, netlist, levels=LEVELS, start=None, dump=None, shift=0.0):
     """Offset at the zero code and trim step at each level, on the circuit of the cal_comparator bench.
 
-    The bisection runs ten strobes over -120 to +120.1 mV (0.23 mV), one transient each. No step
-    falls on exactly zero, where the operating point of some seeds fails on equal inputs even from
-    good start values (ff seed05, doc/notes/zout_comparator_deck_op.md). The comparator decides 1
+    The zero code is bisected in ten strobes over -120 to +120.1 mV (0.23 mV), one transient each.
+    No strobe falls on exactly zero, where the operating point of some seeds fails on equal inputs
+    even from good start values (doc/notes/zout_comparator_deck_op.md). The comparator decides 1
     when diff + offset > 0, so the offset is minus the diff where the decision flips. The step
     comes from the offsets two codes either side of the zero, and the high level runs with
     cmp_range set, as the logic trims it. A transient that stops short of its end prints
     comparator_failed, so a lost operating point can never pass as a decision.
+
+    A higher code lowers the offset, so code 30 flips below the zero code's flip and code 34
+    above it. Each is bisected on the same grid in a window of STEP_WINDOW_CELLS cells that ends
+    at that flip, which finds the cell that the whole window would find in fewer strobes. A
+    bisection that never left one edge of its window prints window_missed and runs over the
+    whole window again.
     """
     bench = (ROOT / "benches" / "cells" / "cal_comparator_tb.sp").read_text()
     circuit = bench.split("\n.control")[0].splitlines()[1:]
+    clocks = [index for index, line in enumerate(circuit) if line.startswith("vclk ")]
+    if len(clocks) != 1:
+        raise TablesError(f"the cal_comparator bench has {len(clocks)} vclk lines, not one")
+    circuit[clocks[0]] = TABLE_CLOCK
     lines = ["cal_comparator offsets and trim steps", f".include {header}", f".include {netlist}"]
     if start:
         # the start values replace the bench's own, which only seed the first operating point
@@ -278,34 +322,34 @@ def comparator_deck(header, netlist, levels=LEVELS, start=None, dump=None, shift
     if dump:
         return "\n".join(lines + control(dump) + [".end"]) + "\n"
     below, above = TRIM_STEP_CODES
-    names = ["lo", "hi", "mid", "n", "decision", "step"] + [f"offset_{code}" for code in (TRIM_ZERO, below, above)]
+    names = (["lo", "hi", "mid", "n", "decision", "step", "strobes", "edge", "flip_lo", "flip_hi"]
+             + [f"offset_{code}" for code in (TRIM_ZERO, below, above)])
     # every vector the loop keeps is made before the first analysis, or it would belong to that plot
     lines += [".control"] + [f"let {name} = 0" for name in names]
+    whole = (f"let lo = {BISECTION_LO_V + shift:.7g}", f"let hi = {BISECTION_HI_V + shift:.7g}")
+    cell = (BISECTION_HI_V - BISECTION_LO_V) / 2 ** ZERO_STEPS
     for level in levels:
-        lines += [f"alter vlevel dc = {LEVEL_FRACTION[level]}", f"alter vrange dc = {LEVEL_RANGE[level]}"]
-        for trim in (TRIM_ZERO, below, above):
-            lines += [f"alter vtrim dc = {trim}", f"let lo = {BISECTION_LO_V + shift:.7g}",
-                      f"let hi = {BISECTION_HI_V + shift:.7g}", "let n = 0",
-                      "while n < 10",
-                      "  let mid = (lo + hi) / 2",
-                      "  alter vdiff dc = $&mid",
-                      f"  {STROBE_RUN}",
-                      "  if length(time) < 2",
-                      "    echo comparator_failed",
-                      "  end",
-                      f"  if time[length(time) - 1] < {STROBE_END_S}",
-                      "    echo comparator_failed",
-                      "  end",
-                      "  let decision = v(out)[length(time) - 1] - v(vdd)[length(time) - 1] / 2",
-                      "  if decision > 0", "    let hi = mid", "  else", "    let lo = mid", "  end",
-                      "  destroy",
-                      "  let n = n + 1",
-                      "end",
-                      f"let offset_{trim} = -500 * (lo + hi)"]
+        lines += [f"alter vlevel dc = {LEVEL_FRACTION[level]}", f"alter vrange dc = {LEVEL_RANGE[level]}",
+                  f"alter vtrim dc = {TRIM_ZERO}", *whole]
+        bisection(lines, ZERO_STEPS)
+        lines += [f"let offset_{TRIM_ZERO} = -500 * (lo + hi)", "let flip_lo = lo", "let flip_hi = hi"]
+        cells = STEP_WINDOW_CELLS[level]
+        width = f"{cells * cell:.9g}"
+        for trim, edges in ((below, ("flip_hi - " + width, "flip_hi")),
+                            (above, ("flip_lo", "flip_lo + " + width))):
+            lines += [f"alter vtrim dc = {trim}", f"let lo = {edges[0]}", f"let hi = {edges[1]}"]
+            bisection(lines, cells.bit_length() - 1)
+            # a flip on either edge may lie outside the window
+            lines += ["let edge = 0",
+                      f"if lo < {edges[0]} + {cell / 10:.3g}", "  let edge = 1", "end",
+                      f"if hi > {edges[1]} - {cell / 10:.3g}", "  let edge = 1", "end",
+                      "if edge > 0", f"  echo window_missed_{level}_{trim}", f"  {whole[0]}", f"  {whole[1]}"]
+            bisection(lines, ZERO_STEPS)
+            lines += ["end", f"let offset_{trim} = -500 * (lo + hi)"]
         lines += [f"let step = (offset_{below} - offset_{above}) / {above - below}",
                   f'echo "offset_{level}_mv = $&offset_{TRIM_ZERO}"',
                   f'echo "trim_step_{level}_mv = $&step"']
-    lines += ["echo comparator_done", ".endc", ".end"]
+    lines += ['echo "comparator_strobes = $&strobes"', "echo comparator_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -298,9 +298,9 @@ def tables_for_seed(header, netlist, rext, folder, boost_from, starts):
     # imported here, so the measurement tests need neither the kit nor the calibration cells
     import calibration_tables
 
-    # one simulator at a time, so that signoff's -j is the number of ngspice runs
+    # the replica and comparator decks side by side, each in a CPU slot of its own
     try:
-        return calibration_tables.write(header, netlist, rext, folder, workers=1, boost_from=boost_from,
+        return calibration_tables.write(header, netlist, rext, folder, workers=2, boost_from=boost_from,
                                         starts=starts)
     except calibration_tables.TablesError as error:
         raise ZoutError(f"calibration tables in {folder}: {error}") from None

@@ -1,6 +1,7 @@
 """Tests of the calibration table generator's own arithmetic and of the committed tables."""
 
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -149,7 +150,8 @@ def test_boost_part_of_another_trim_fails(tmp_path, zero):
 def test_comparator_deck_bisects_only_the_levels_asked_for():
     deck = tables.comparator_deck("h.spice", "n.spice", levels=("mid",))
     assert deck.count("alter vlevel dc = 0.5") == 1 and "alter vlevel dc = 0.82" not in deck
-    assert deck.count("tran 5p 1.5n") == 3
+    # the zero code, and codes 30 and 34 each in its window and over the whole window again
+    assert deck.count(tables.TABLE_STROBE_RUN) == 5
     assert "offset_mid_mv" in deck and "offset_high_mv" not in deck
     assert "comparator_failed" in deck
     full = tables.comparator_deck("h.spice", "n.spice")
@@ -246,3 +248,188 @@ def test_comparator_deck_that_fails_twice_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "ngspice", fake_ngspice)
     with pytest.raises(tables.TablesError, match="comparator_again"):
         tables.run_comparator(tmp_path, "h.spice", "n.spice", ("mid",), {"comparator": tmp_path / "s.inc"})
+
+
+# The comparator deck's control block on a model comparator
+
+def control_block(deck):
+    body = deck.split("\n.control\n")[1].split("\n.endc")[0]
+    return [line.strip() for line in body.splitlines() if line.strip()]
+
+
+def parse_block(lines, index=0):
+    """Statements up to the matching end or else, as (kind, text, body, other) tuples."""
+    block = []
+    while index < len(lines):
+        line = lines[index]
+        word = line.split()[0]
+        if word in ("end", "else"):
+            return block, index
+        if word in ("while", "if"):
+            body, index = parse_block(lines, index + 1)
+            other = []
+            if lines[index] == "else":
+                other, index = parse_block(lines, index + 1)
+            block.append((word, line[len(word):].strip(), body, other))
+        else:
+            block.append(("line", line, None, None))
+        index += 1
+    return block, index
+
+
+class ModelComparator:
+    """Runs the deck's control lines; a strobe decides 1 when diff + offset(level, trim) > 0.
+
+    offsets maps a level fraction to a function of the trim code. fail_at names strobes (counted
+    from 1) whose transient stops early.
+    """
+
+    def __init__(self, offsets, vdd=0.7, fail_at=()):
+        self.offsets, self.vdd, self.fail_at = offsets, vdd, set(fail_at)
+        self.sources = {"vlevel": 0.5, "vrange": 0, "vtrim": 32, "vdiff": 0.0}
+        self.names, self.echoes, self.strobes, self.plot = {}, [], 0, None
+
+    def value(self, text):
+        text = text.replace("$&", "")
+        text = re.sub(r"length\(time\)", "len(time)", text)
+        text = text.replace("v(out)", "out").replace("v(vdd)", "vdd")
+        names = dict(self.names, abs=abs, len=len)
+        if self.plot is not None:
+            names.update(self.plot)
+        return eval(text, {"__builtins__": {}}, names)
+
+    def strobe(self, line):
+        self.strobes += 1
+        end = float(re.search(r"tran \S+ (\S+)n", line).group(1)) * 1e-9
+        if self.strobes in self.fail_at:
+            self.plot = {"time": [0.0, end / 3], "out": [0.0, 0.0], "vdd": [self.vdd, self.vdd]}
+            return
+        offset = self.offsets[self.sources["vlevel"]](round(self.sources["vtrim"]))
+        out = self.vdd if self.sources["vdiff"] + offset > 0 else 0.0
+        self.plot = {"time": [0.0, end], "out": [0.0, out], "vdd": [self.vdd, self.vdd]}
+
+    def run(self, block):
+        for kind, text, body, other in block:
+            if kind == "while":
+                while self.value(text):
+                    self.run(body)
+            elif kind == "if":
+                self.run(body if self.value(text) else other)
+            elif text.startswith("let "):
+                name, expression = text[4:].split("=", 1)
+                self.names[name.strip()] = self.value(expression)
+            elif text.startswith("alter "):
+                source, expression = re.match(r"alter (\w+) dc = (.+)", text).groups()
+                self.sources[source] = self.value(expression)
+            elif text.startswith("tran "):
+                self.strobe(text)
+            elif text == "destroy":
+                self.plot = None
+            elif text.startswith("echo "):
+                message = text[5:].strip('"')
+                self.echoes.append(re.sub(r"\$&(\w+)", lambda m: repr(float(self.names[m.group(1)])), message))
+            else:
+                raise AssertionError(f"no model for the control line {text!r}")
+
+    def figures(self, deck):
+        self.run(parse_block(control_block(deck))[0])
+        return tables.values("\n".join(self.echoes), r"\w+")
+
+
+def linear_trim(offset_mv, step_mv):
+    """Offset in volts of a trim that falls by step_mv a code from offset_mv at code 32."""
+    return lambda code: 1e-3 * (offset_mv - step_mv * (code - 32))
+
+
+CELL_MV = 1000 * (tables.BISECTION_HI_V - tables.BISECTION_LO_V) / 2 ** tables.ZERO_STEPS
+FRACTIONS = {level: tables.LEVEL_FRACTION[level] for level in tables.LEVELS}
+
+
+def test_model_comparator_offsets_and_steps_are_read_back():
+    known = {"mid": (12.4, 3.63), "high": (-27.0, 4.92), "low": (41.3, 6.57)}
+    model = ModelComparator({FRACTIONS[level]: linear_trim(*known[level]) for level in known})
+    figures = model.figures(tables.comparator_deck("h.spice", "n.spice"))
+    for level, (offset, step) in known.items():
+        assert figures[f"offset_{level}_mv"] == pytest.approx(offset, abs=CELL_MV / 2)
+        assert figures[f"trim_step_{level}_mv"] == pytest.approx(step, abs=CELL_MV / 4)
+    assert "comparator_done" in model.echoes
+    assert not [line for line in model.echoes if "failed" in line or "missed" in line]
+    # ten strobes at the zero code, then 6, 6 and 7, 7 in the windows
+    assert figures["comparator_strobes"] == model.strobes == 10 * 3 + 2 * (6 + 6 + 7)
+
+
+@pytest.mark.parametrize("offset, step", [(0.03, 3.2), (-63.1, 3.7), (66.3, 7.2), (-5.0, 0.4), (100.0, 5.0)])
+def test_windows_find_the_cell_of_the_whole_bisection(offset, step):
+    """Codes 30 and 34 flip in the cell that ten strobes over the whole window would find."""
+    def whole(level_offset):
+        lo, hi = tables.BISECTION_LO_V, tables.BISECTION_HI_V
+        for _ in range(tables.ZERO_STEPS):
+            mid = (lo + hi) / 2
+            lo, hi = (lo, mid) if mid + level_offset > 0 else (mid, hi)
+        return -500 * (lo + hi)
+
+    trim = linear_trim(offset, step)
+    model = ModelComparator({0.5: trim})
+    figures = model.figures(tables.comparator_deck("h.spice", "n.spice", levels=("mid",)))
+    assert figures["offset_mid_mv"] == pytest.approx(whole(trim(32)), abs=1e-9)
+    assert figures["trim_step_mid_mv"] == pytest.approx((whole(trim(30)) - whole(trim(34))) / 4, abs=1e-9)
+
+
+def test_a_flip_past_its_window_is_bisected_again_over_the_whole_window():
+    # two steps of 9 mV pass the 15 mV window of the mid level
+    model = ModelComparator({0.5: linear_trim(2.0, 9.0)})
+    figures = model.figures(tables.comparator_deck("h.spice", "n.spice", levels=("mid",)))
+    assert figures["trim_step_mid_mv"] == pytest.approx(9.0, abs=CELL_MV / 4)
+    assert [line for line in model.echoes if "missed" in line] == ["window_missed_mid_30", "window_missed_mid_34"]
+    assert model.strobes == 10 + 2 * (6 + 10)
+
+
+def test_a_trim_that_moves_the_wrong_way_is_still_read():
+    model = ModelComparator({0.5: linear_trim(-8.0, -3.6)})
+    figures = model.figures(tables.comparator_deck("h.spice", "n.spice", levels=("mid",)))
+    assert figures["offset_mid_mv"] == pytest.approx(-8.0, abs=CELL_MV / 2)
+    assert figures["trim_step_mid_mv"] == pytest.approx(-3.6, abs=CELL_MV / 4)
+
+
+def test_a_short_transient_is_flagged():
+    model = ModelComparator({0.5: linear_trim(5.0, 3.6)}, fail_at=(14,))
+    model.figures(tables.comparator_deck("h.spice", "n.spice", levels=("mid",)))
+    assert model.echoes.count("comparator_failed") == 1
+
+
+def test_a_transient_that_leaves_no_plot_is_flagged():
+    deck = tables.comparator_deck("h.spice", "n.spice", levels=("mid",))
+    lines = control_block(deck)
+    sentinel = lines.index("let decision = 10")
+    assert lines[sentinel + 1].startswith("tran ")
+    check = lines.index("if abs(decision) > 1")
+    assert lines[check + 1] == "echo comparator_failed"
+    assert sentinel < lines.index(tables.TABLE_STROBE_RUN) < check
+
+
+def test_tables_strobe_keeps_the_bench_circuit_but_its_clock():
+    deck = tables.comparator_deck("h.spice", "n.spice", levels=("mid",))
+    bench = (tables.ROOT / "benches" / "cells" / "cal_comparator_tb.sp").read_text()
+    assert tables.TABLE_CLOCK in deck and "0.2n 20p 20p 1n 10n" not in deck
+    # the strobe stays 1 ns wide with 20 ps edges, and the run ends after its falling edge
+    assert re.search(r"pulse\(0 \{vdd\} \S+ 20p 20p 1n 10n\)", bench)
+    assert "20p 20p 1n 10n" in tables.TABLE_CLOCK
+    assert tables.TABLE_STROBE_END_S > 0.05e-9 + 1.04e-9
+    for line in ("rinp srcp inp 13k", "cinp inp 0 0.5p", "rclk clk_src clk 1k"):
+        assert line in bench and line in deck
+
+
+def test_a_bench_without_one_clock_fails(monkeypatch, tmp_path):
+    bench = tmp_path / "benches" / "cells"
+    bench.mkdir(parents=True)
+    (bench / "cal_comparator_tb.sp").write_text("title\nvdd vdd 0 {vdd}\n.control\n.endc\n.end\n")
+    monkeypatch.setattr(tables, "ROOT", tmp_path)
+    with pytest.raises(tables.TablesError, match="vclk"):
+        tables.comparator_deck("h.spice", "n.spice")
+
+
+def test_replica_decks_take_gear_and_their_step():
+    codes = tables.codes_deck("h.spice", "n.spice", start="start.inc")
+    assert ".option method=gear\n.tran 1p 3200p 0 20p\n" in codes
+    bcal = tables.bcal_deck("h.spice", "n.spice", 800, 83, 81)
+    assert ".option klu method=gear\n.tran 1p 128n 0 200p\n" in bcal
