@@ -430,6 +430,6 @@ def test_a_bench_without_one_clock_fails(monkeypatch, tmp_path):
 
 def test_replica_decks_take_gear_and_their_step():
     codes = tables.codes_deck("h.spice", "n.spice", start="start.inc")
-    assert ".option method=gear\n.tran 1p 3200p 0 20p\n" in codes
+    assert ".option method=gear\n.tran 1p 3200p 0 50p\n" in codes
     bcal = tables.bcal_deck("h.spice", "n.spice", 800, 83, 81)
     assert ".option klu method=gear\n.tran 1p 128n 0 200p\n" in bcal
