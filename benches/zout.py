@@ -179,8 +179,8 @@ def driver_deck(header, netlist, vdd, pcode, ncode, state, nodeset=None):
     return "\n".join(lines) + "\n"
 
 
-def nodeset_lines(text):
-    """.nodeset lines from a wrdata dump of one operating point, for the next seed's start.
+def solution_values(text):
+    """Node voltages of the driver and the pads in a wrdata dump of one operating point.
 
     Without a start the predriver chains need dynamic gmin stepping, about 4 s a point. We keep
     only the nets of the driver and the pads, never the internal nodes of the kit devices.
@@ -191,16 +191,70 @@ def nodeset_lines(text):
     names, values = rows[0].split(), rows[1].split()
     if len(names) != len(values) or len(names) % 2:
         raise ZoutError("operating point dump is garbled")
-    lines = []
-    seen = set()
+    found = {}
     for name, value in zip(names[1::2], values[1::2]):
-        if "#" in name or name in seen or not (name.startswith("xdriver.") or name in PADS):
+        if "#" in name or name in found or not (name.startswith("xdriver.") or name in PADS):
             continue
-        seen.add(name)
-        lines.append(f".nodeset v({name})={float(value):.6g}")
-    if not lines:
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ZoutError(f"operating point dump holds {value!r} for {name}") from None
+    if not found:
         raise ZoutError("operating point dump holds no driver net")
-    return "\n".join(lines) + "\n"
+    return found
+
+
+def nodeset_text(values):
+    return "".join(f".nodeset v({name})={value:.6g}\n" for name, value in values.items())
+
+
+def nodeset_lines(text):
+    """.nodeset lines from a wrdata dump of one operating point."""
+    return nodeset_text(solution_values(text))
+
+
+NUMBERED = re.compile(r"^(.*?)(\d+)$")
+
+
+def bit_net(net):
+    """(code bit, pattern) of a driver net, whose last numbered name part is its bit (xdriver.gpp3,
+    xdriver.xdtxp3.mid, xdriver.xhold.force_stack3), or (None, net) for a net of no bit (txp)."""
+    parts = net.split(".")
+    for index in range(len(parts) - 1, -1, -1):
+        found = NUMBERED.match(parts[index])
+        if found:
+            pattern = ".".join(parts[:index] + [found.group(1) + "{}"] + parts[index + 1:])
+            return int(found.group(2)), pattern
+    return None, net
+
+
+def start_values(values, codes, new_codes):
+    """Start values at new_codes (pcode, ncode) from a solution at codes.
+
+    A start from a seed at other codes leaves the predriver chains of the changed bits on the
+    wrong rails, and the operating point then takes gmin stepping as if it had no start. The nets
+    of a bit take their own values where the bit's pcode and ncode bits are unchanged, and
+    otherwise those of the same net of the nearest bit that held the new pair of bits. A net
+    whose pair no bit held is left out.
+    """
+    def pair(pair_codes, bit):
+        return tuple(code >> bit & 1 for code in pair_codes)
+
+    donors = {}
+    for net, value in values.items():
+        bit, pattern = bit_net(net)
+        if bit is not None:
+            donors.setdefault((pair(codes, bit), pattern), {})[bit] = value
+    start = {}
+    for net, value in values.items():
+        bit, pattern = bit_net(net)
+        if bit is None or pair(new_codes, bit) == pair(codes, bit):
+            start[net] = value
+            continue
+        held = donors.get((pair(new_codes, bit), pattern))
+        if held:
+            start[net] = held[min(held, key=lambda other: (abs(other - bit), other))]
+    return start
 
 
 def run_ngspice(folder, name, deck, done_marker):
@@ -220,15 +274,19 @@ def run_ngspice(folder, name, deck, done_marker):
 
 
 def measure_driver(header, netlist, vdd, folder, pcode, ncode, starts):
-    """zout of both pads in both states; starts maps a state to a .nodeset file and is updated."""
+    """zout of both pads in both states. starts maps a state to the solution of the seed before
+    and its codes, and is updated."""
     points = {}
     for state in STATES:
-        deck = driver_deck(header, netlist, vdd, pcode, ncode, state, starts.get(state))
+        start = None
+        if state in starts:
+            values, codes = starts[state]
+            start = folder / f"start_{state}.inc"
+            start.write_text(nodeset_text(start_values(values, codes, (pcode, ncode))))
+        deck = driver_deck(header, netlist, vdd, pcode, ncode, state, start)
         text = run_ngspice(folder, f"driver_{state}", deck, "driver_op_done")
         points.update(parse_points(text, (state,)))
-        start = folder / f"nodeset_{state}.inc"
-        start.write_text(nodeset_lines((folder / f"solution_{state}.txt").read_text()))
-        starts[state] = start
+        starts[state] = (solution_values((folder / f"solution_{state}.txt").read_text()), (pcode, ncode))
     return impedances(points, vdd)
 
 
