@@ -228,30 +228,34 @@ def bit_net(net):
     return None, net
 
 
-def start_values(values, codes, new_codes):
-    """Start values at new_codes (pcode, ncode) from a solution at codes.
+def start_values(solutions, codes):
+    """Start values at codes (pcode, ncode) from solutions, a list of (values, codes) of the seeds
+    before, the latest last.
 
     A start from a seed at other codes leaves the predriver chains of the changed bits on the
-    wrong rails, and the operating point then takes gmin stepping as if it had no start. The nets
-    of a bit take their own values where the bit's pcode and ncode bits are unchanged, and
-    otherwise those of the same net of the nearest bit that held the new pair of bits. A net
-    whose pair no bit held is left out.
+    wrong rails, and the operating point then takes gmin stepping as if it had no start. So the
+    nets of a bit take the values of the same net of the nearest bit that held the same pair of
+    pcode and ncode bits, in the latest solution that has one: their own values where the pair
+    did not change. A net whose pair no bit held is left out.
     """
     def pair(pair_codes, bit):
         return tuple(code >> bit & 1 for code in pair_codes)
 
+    if not solutions:
+        return {}
     donors = {}
-    for net, value in values.items():
-        bit, pattern = bit_net(net)
-        if bit is not None:
-            donors.setdefault((pair(codes, bit), pattern), {})[bit] = value
+    for values, held in reversed(solutions):
+        for net, value in values.items():
+            bit, pattern = bit_net(net)
+            if bit is not None:
+                donors.setdefault((pair(held, bit), pattern), {}).setdefault(bit, value)
     start = {}
-    for net, value in values.items():
+    for net, value in solutions[-1][0].items():
         bit, pattern = bit_net(net)
-        if bit is None or pair(new_codes, bit) == pair(codes, bit):
+        if bit is None:
             start[net] = value
             continue
-        held = donors.get((pair(new_codes, bit), pattern))
+        held = donors.get((pair(codes, bit), pattern))
         if held:
             start[net] = held[min(held, key=lambda other: (abs(other - bit), other))]
     return start
@@ -274,19 +278,19 @@ def run_ngspice(folder, name, deck, done_marker):
 
 
 def measure_driver(header, netlist, vdd, folder, pcode, ncode, starts):
-    """zout of both pads in both states. starts maps a state to the solution of the seed before
-    and its codes, and is updated."""
+    """zout of both pads in both states. starts maps a state to the solutions of the seeds before
+    and their codes, and is updated."""
     points = {}
     for state in STATES:
+        solutions = starts.setdefault(state, [])
         start = None
-        if state in starts:
-            values, codes = starts[state]
+        if solutions:
             start = folder / f"start_{state}.inc"
-            start.write_text(nodeset_text(start_values(values, codes, (pcode, ncode))))
+            start.write_text(nodeset_text(start_values(solutions, (pcode, ncode))))
         deck = driver_deck(header, netlist, vdd, pcode, ncode, state, start)
         text = run_ngspice(folder, f"driver_{state}", deck, "driver_op_done")
         points.update(parse_points(text, (state,)))
-        starts[state] = (solution_values((folder / f"solution_{state}.txt").read_text()), (pcode, ncode))
+        solutions.append((solution_values((folder / f"solution_{state}.txt").read_text()), (pcode, ncode)))
     return impedances(points, vdd)
 
 

@@ -184,25 +184,39 @@ def test_start_values_move_the_nets_of_changed_bits():
     # pcode 0b101 and ncode 0b001 put the pairs (1, 1), (0, 0) and (1, 0) on bits 0 to 2
     values = {"txp": 0.445, "xdriver.gpp0": 0.70, "xdriver.gpp1": 0.01, "xdriver.gpp2": 0.69,
               "xdriver.xdtxp0.mid": 0.45, "xdriver.xdtxp1.mid": 0.67, "xdriver.xdtxp2.mid": 0.46}
-    start = zout.start_values(values, (0b101, 0b001), (0b011, 0b001))
+    start = zout.start_values([(values, (0b101, 0b001))], (0b011, 0b001))
     # bit 0 keeps its pair; bit 1 takes (1, 0) from bit 2, and bit 2 takes (0, 0) from bit 1
     assert start == {"txp": 0.445, "xdriver.gpp0": 0.70, "xdriver.gpp1": 0.69, "xdriver.gpp2": 0.01,
                      "xdriver.xdtxp0.mid": 0.45, "xdriver.xdtxp1.mid": 0.46, "xdriver.xdtxp2.mid": 0.67}
-    assert zout.start_values(values, (0b101, 0b001), (0b101, 0b001)) == values
+    assert zout.start_values([(values, (0b101, 0b001))], (0b101, 0b001)) == values
+    assert zout.start_values([], (0b101, 0b001)) == {}
 
 
 def test_start_values_take_the_nearest_bit_and_leave_out_an_unheld_pair():
     values = {f"xdriver.gpp{bit}": 0.1 * bit for bit in range(7)}
     # pcode 0b1000001: bits 0 and 6 hold (1, 0), the others (0, 0)
     for bit, donor in ((1, 0), (5, 6)):
-        start = zout.start_values(values, (0b1000001, 0), (0b1000001 | 1 << bit, 0))
+        start = zout.start_values([(values, (0b1000001, 0))], (0b1000001 | 1 << bit, 0))
         assert start[f"xdriver.gpp{bit}"] == pytest.approx(0.1 * donor)
     # no bit held (1, 1), so a bit that moves there has no start
-    start = zout.start_values(values, (0b1000001, 0), (0b1000001, 0b0001000 | 0b1000001))
+    start = zout.start_values([(values, (0b1000001, 0))], (0b1000001, 0b1001001))
     assert "xdriver.gpp3" not in start and start["xdriver.gpp2"] == pytest.approx(0.2)
 
 
-def test_each_seed_starts_from_the_seed_before_at_its_own_codes(tmp_path, monkeypatch):
+def test_start_values_reach_back_to_an_older_seed_and_prefer_the_latest():
+    older = {"txp": 0.40, "xdriver.gpp0": 0.11, "xdriver.gpp1": 0.12}
+    latest = {"txp": 0.44, "xdriver.gpp0": 0.21, "xdriver.gpp1": 0.22}
+    # the older seed held (1, 1) on bit 0, the latest holds (0, 0) on both bits
+    solutions = [(older, (0b01, 0b01)), (latest, (0b00, 0b00))]
+    start = zout.start_values(solutions, (0b11, 0b11))
+    assert start == {"txp": 0.44, "xdriver.gpp0": 0.11, "xdriver.gpp1": 0.11}
+    # where both held the pair on a bit, the latest one's value is taken, in either order
+    assert zout.start_values(solutions, (0b00, 0b00)) == {"txp": 0.44, "xdriver.gpp0": 0.21, "xdriver.gpp1": 0.22}
+    assert zout.start_values(solutions[::-1], (0b00, 0b00)) == {"txp": 0.40, "xdriver.gpp0": 0.21,
+                                                                 "xdriver.gpp1": 0.12}
+
+
+def test_each_seed_starts_from_the_seeds_before_at_its_own_codes(tmp_path, monkeypatch):
     decks = []
 
     def fake_ngspice(folder, name, deck, marker):
@@ -219,9 +233,10 @@ def test_each_seed_starts_from_the_seed_before_at_its_own_codes(tmp_path, monkey
         folder.mkdir()
     zout.measure_driver("h", "n", VDD, first, 0b01, 0, starts)
     assert not any("start_" in deck for deck in decks)
-    assert starts["high"] == ({"txp": 0.44, "xdriver.gpp0": 0.7, "xdriver.gpp1": 0.0}, (0b01, 0))
+    assert starts["high"] == [({"txp": 0.44, "xdriver.gpp0": 0.7, "xdriver.gpp1": 0.0}, (0b01, 0))]
     zout.measure_driver("h", "n", VDD, second, 0b10, 0, starts)
     assert f".include {second / 'start_high.inc'}" in decks[2]
+    assert len(starts["high"]) == 2 and len(starts["low"]) == 2
     # bit 0 and bit 1 swap their pairs between the two seeds
     assert (second / "start_high.inc").read_text().splitlines() == [
         ".nodeset v(txp)=0.44", ".nodeset v(xdriver.gpp0)=0", ".nodeset v(xdriver.gpp1)=0.7"]
