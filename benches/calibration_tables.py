@@ -147,7 +147,8 @@ def codes_deck(header, netlist, start=None, dump=None):
     lines = ["zcal_replica group currents", f".include {header}", f".include {netlist}"]
     if start:
         lines.append(f".include {start}")
-    lines.append("vdd vdd 0 {vdd}")
+    # KLU takes the operating point without start values in about 0.8 of the iterations
+    lines += [".option klu", "vdd vdd 0 {vdd}"]
     for group in range(7):
         start = (group + 1) * window + 30
         lines.append(f"vcode{group} c{group} 0 pulse(0 {{vdd}} {start}p 5p 5p {window - 35}p 1)")
@@ -259,9 +260,12 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
 LEVEL_FRACTION = {"mid": 0.5, "high": 0.82, "low": 0.18}
 # the logic trims and applies the high trim on the fine unit
 LEVEL_RANGE = {"mid": 0, "high": 1, "low": 0}
-# Codes 30 and 34 are bisected on the zero code's grid, in a window of this many of its cells
-# below or above the zero code's flip, where two steps land with room to spare at every corner.
-STEP_WINDOW_CELLS = {"mid": 64, "high": 64, "low": 128}
+# Code 30 is bisected on the zero code's grid in a window centred two steps below the zero
+# code's flip, as (two steps, width) in cells of 0.23 mV. The two steps are those of the
+# nominal cell at tt, and the windows hold every seed and corner we ran with 3 mV to spare.
+STEP_WINDOWS = {"mid": (31, 32), "high": (41, 32), "low": (56, 64)}
+# code 34 in a window centred as far above the zero code's flip as code 30 fell below it
+MIRROR_WINDOW_CELLS = 32
 ZERO_STEPS = 10
 
 
@@ -301,11 +305,11 @@ def comparator_deck(header, netlist, levels=LEVELS, start=None, dump=None, shift
     cmp_range set, as the logic trims it. A transient that stops short of its end prints
     comparator_failed, so a lost operating point can never pass as a decision.
 
-    A higher code lowers the offset, so code 30 flips below the zero code's flip and code 34
-    above it. Each is bisected on the same grid in a window of STEP_WINDOW_CELLS cells that ends
-    at that flip, which finds the cell that the whole window would find in fewer strobes. A
-    bisection that never left one edge of its window prints window_missed and runs over the
-    whole window again.
+    A higher code lowers the offset, so code 30 flips about two steps below the zero code's flip
+    and code 34 about as far above it. Each is bisected on the same grid in a window around that
+    place (STEP_WINDOWS, MIRROR_WINDOW_CELLS), which finds the cell that the whole window would
+    find in fewer strobes. A bisection that never left one edge of its window prints
+    window_missed and runs over the whole window again.
     """
     bench = (ROOT / "benches" / "cells" / "cal_comparator_tb.sp").read_text()
     circuit = bench.split("\n.control")[0].splitlines()[1:]
@@ -322,8 +326,8 @@ def comparator_deck(header, netlist, levels=LEVELS, start=None, dump=None, shift
     if dump:
         return "\n".join(lines + control(dump) + [".end"]) + "\n"
     below, above = TRIM_STEP_CODES
-    names = (["lo", "hi", "mid", "n", "decision", "step", "strobes", "edge", "flip_lo", "flip_hi"]
-             + [f"offset_{code}" for code in (TRIM_ZERO, below, above)])
+    names = (["lo", "hi", "mid", "n", "decision", "step", "strobes", "edge", "edge_lo", "edge_hi",
+              "flip_lo", "flip_hi", "fall"] + [f"offset_{code}" for code in (TRIM_ZERO, below, above)])
     # every vector the loop keeps is made before the first analysis, or it would belong to that plot
     lines += [".control"] + [f"let {name} = 0" for name in names]
     whole = (f"let lo = {BISECTION_LO_V + shift:.7g}", f"let hi = {BISECTION_HI_V + shift:.7g}")
@@ -333,19 +337,23 @@ def comparator_deck(header, netlist, levels=LEVELS, start=None, dump=None, shift
                   f"alter vtrim dc = {TRIM_ZERO}", *whole]
         bisection(lines, ZERO_STEPS)
         lines += [f"let offset_{TRIM_ZERO} = -500 * (lo + hi)", "let flip_lo = lo", "let flip_hi = hi"]
-        cells = STEP_WINDOW_CELLS[level]
-        width = f"{cells * cell:.9g}"
-        for trim, edges in ((below, ("flip_hi - " + width, "flip_hi")),
-                            (above, ("flip_lo", "flip_lo + " + width))):
-            lines += [f"alter vtrim dc = {trim}", f"let lo = {edges[0]}", f"let hi = {edges[1]}"]
+        steps, width = STEP_WINDOWS[level]
+        # the edges lie on the grid, so every digit of them is printed
+        windows = ((below, width, f"let edge_lo = flip_lo - {(steps + width // 2) * cell!r}"),
+                   (above, MIRROR_WINDOW_CELLS, f"let edge_lo = flip_lo + fall - {MIRROR_WINDOW_CELLS // 2 * cell!r}"))
+        for trim, cells, low_edge in windows:
+            lines += [f"alter vtrim dc = {trim}", low_edge, f"let edge_hi = edge_lo + {cells * cell!r}",
+                      "let lo = edge_lo", "let hi = edge_hi"]
             bisection(lines, cells.bit_length() - 1)
             # a flip on either edge may lie outside the window
             lines += ["let edge = 0",
-                      f"if lo < {edges[0]} + {cell / 10:.3g}", "  let edge = 1", "end",
-                      f"if hi > {edges[1]} - {cell / 10:.3g}", "  let edge = 1", "end",
+                      f"if lo < edge_lo + {cell / 10:.3g}", "  let edge = 1", "end",
+                      f"if hi > edge_hi - {cell / 10:.3g}", "  let edge = 1", "end",
                       "if edge > 0", f"  echo window_missed_{level}_{trim}", f"  {whole[0]}", f"  {whole[1]}"]
             bisection(lines, ZERO_STEPS)
             lines += ["end", f"let offset_{trim} = -500 * (lo + hi)"]
+            if trim == below:
+                lines.append("let fall = flip_lo - lo")
         lines += [f"let step = (offset_{below} - offset_{above}) / {above - below}",
                   f'echo "offset_{level}_mv = $&offset_{TRIM_ZERO}"',
                   f'echo "trim_step_{level}_mv = $&step"']

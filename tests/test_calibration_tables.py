@@ -354,8 +354,8 @@ def test_model_comparator_offsets_and_steps_are_read_back():
         assert figures[f"trim_step_{level}_mv"] == pytest.approx(step, abs=CELL_MV / 4)
     assert "comparator_done" in model.echoes
     assert not [line for line in model.echoes if "failed" in line or "missed" in line]
-    # ten strobes at the zero code, then 6, 6 and 7, 7 in the windows
-    assert figures["comparator_strobes"] == model.strobes == 10 * 3 + 2 * (6 + 6 + 7)
+    # ten strobes at the zero code, then five in each window but six for code 30 at the low tap
+    assert figures["comparator_strobes"] == model.strobes == 10 * 3 + 5 + 5 + 5 + 5 + 6 + 5
 
 
 @pytest.mark.parametrize("offset, step", [(0.03, 3.2), (-63.1, 3.7), (66.3, 7.2), (-5.0, 0.4), (100.0, 5.0)])
@@ -376,12 +376,24 @@ def test_windows_find_the_cell_of_the_whole_bisection(offset, step):
 
 
 def test_a_flip_past_its_window_is_bisected_again_over_the_whole_window():
-    # two steps of 9 mV pass the 15 mV window of the mid level
+    # two steps of 9 mV pass the window of code 30, which ends 11 mV below the zero code's flip,
+    # and code 34 then lands where code 30 fell
     model = ModelComparator({0.5: linear_trim(2.0, 9.0)})
     figures = model.figures(tables.comparator_deck("h.spice", "n.spice", levels=("mid",)))
     assert figures["trim_step_mid_mv"] == pytest.approx(9.0, abs=CELL_MV / 4)
-    assert [line for line in model.echoes if "missed" in line] == ["window_missed_mid_30", "window_missed_mid_34"]
-    assert model.strobes == 10 + 2 * (6 + 10)
+    assert [line for line in model.echoes if "missed" in line] == ["window_missed_mid_30"]
+    assert model.strobes == 10 + 5 + 10 + 5
+
+
+def test_code_34_far_from_the_mirror_of_code_30_is_bisected_again():
+    def uneven(code):
+        # 3.6 mV a code below the zero code and 9 mV above it
+        return 1e-3 * (4.0 + (3.6 * (32 - code) if code < 32 else -9.0 * (code - 32)))
+
+    model = ModelComparator({0.5: uneven})
+    figures = model.figures(tables.comparator_deck("h.spice", "n.spice", levels=("mid",)))
+    assert figures["trim_step_mid_mv"] == pytest.approx((7.2 + 18.0) / 4, abs=CELL_MV / 4)
+    assert [line for line in model.echoes if "missed" in line] == ["window_missed_mid_34"]
 
 
 def test_a_trim_that_moves_the_wrong_way_is_still_read():
@@ -431,5 +443,6 @@ def test_a_bench_without_one_clock_fails(monkeypatch, tmp_path):
 def test_replica_decks_take_gear_and_their_step():
     codes = tables.codes_deck("h.spice", "n.spice", start="start.inc")
     assert ".option method=gear\n.tran 1p 3200p 0 50p\n" in codes
+    assert ".option klu\n" in codes and ".option klu\n" in tables.codes_deck("h.spice", "n.spice", dump="op.txt")
     bcal = tables.bcal_deck("h.spice", "n.spice", 800, 83, 81)
     assert ".option klu method=gear\n.tran 1p 128n 0 200p\n" in bcal
