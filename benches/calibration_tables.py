@@ -262,10 +262,12 @@ LEVEL_FRACTION = {"mid": 0.5, "high": 0.82, "low": 0.18}
 LEVEL_RANGE = {"mid": 0, "high": 1, "low": 0}
 # Code 30 is bisected on the zero code's grid in a window centred two steps below the zero
 # code's flip, as (two steps, width) in cells of 0.23 mV. The two steps are those of the
-# nominal cell at tt, and the windows hold every seed and corner we ran with 3 mV to spare.
-STEP_WINDOWS = {"mid": (31, 32), "high": (41, 32), "low": (56, 64)}
-# code 34 in a window centred as far above the zero code's flip as code 30 fell below it
-MIRROR_WINDOW_CELLS = 32
+# nominal tables at tt, and the windows hold those of every seed and corner we ran with at
+# least 2.4 mV to spare.
+STEP_WINDOWS = {"mid": (31, 32), "high": (42, 32), "low": (51, 64)}
+# Code 34 is bisected in a window of this many cells centred as far above the zero code's flip
+# as code 30 fell below it. At the low tap seed01 came 4 mV off that mirror at every corner.
+MIRROR_WINDOW_CELLS = {"mid": 32, "high": 32, "low": 64}
 ZERO_STEPS = 10
 
 
@@ -340,7 +342,8 @@ def comparator_deck(header, netlist, levels=LEVELS, start=None, dump=None, shift
         steps, width = STEP_WINDOWS[level]
         # the edges lie on the grid, so every digit of them is printed
         windows = ((below, width, f"let edge_lo = flip_lo - {(steps + width // 2) * cell!r}"),
-                   (above, MIRROR_WINDOW_CELLS, f"let edge_lo = flip_lo + fall - {MIRROR_WINDOW_CELLS // 2 * cell!r}"))
+                   (above, MIRROR_WINDOW_CELLS[level],
+                    f"let edge_lo = flip_lo + fall - {MIRROR_WINDOW_CELLS[level] // 2 * cell!r}"))
         for trim, cells, low_edge in windows:
             lines += [f"alter vtrim dc = {trim}", low_edge, f"let edge_hi = edge_lo + {cells * cell!r}",
                       "let lo = edge_lo", "let hi = edge_hi"]
