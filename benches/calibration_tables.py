@@ -39,8 +39,8 @@ WINDOW_SHIFT_V = 13e-6
 BISECTION_LO_V = -0.12
 BISECTION_HI_V = 0.1201
 
-# The replica is read at code 0 and at each single group, 400 ps a code, and the other codes
-# are built from those by adding group currents (see codes_deck).
+# The replica is read at code 0 and as its groups come on one by one, 400 ps a step, and every
+# code is built from the change that each group makes (see codes_deck).
 GROUP_WINDOW_PS = 400
 GROUP_STEP_PS = 50
 BCAL_WINDOW_NS = 4
@@ -129,19 +129,21 @@ def values(log, pattern):
 # Decks
 
 def codes_deck(header, netlist, start=None, dump=None):
-    """Replica current of the rext pull-up set and the pull-down set at code 0 and each single group.
+    """Replica current of the rext pull-up set and the pull-down set as their groups come on.
 
     Both copies hold their pins at VDD/2, so every group passes its own current into a fixed node
     and the current at any code is the code-0 current plus the change of each group it enables.
     A sweep of all 128 codes was still up to 2% short of its final value 30 ps after a carry,
     because the leg mid-nodes settle slowly, and a window long enough for all codes costs 25 ns.
-    Group g is on in window g + 1 and rises 30 ps after the previous group has fallen.
-    The taps are read at the end, with the divider loaded by both copies.
+    Window 0 holds code 0, and group g comes on 30 ps into window g + 1 and stays on, so window k
+    holds code 2^k - 1. The taps are read at the end, with the divider loaded by both copies.
 
     The trapezoidal rule rings in the current of the forcing sources, so it needed a 5 ps step and
-    still left the table up to 0.055% off the operating points of the replica. Gear integration
+    still left the table up to 0.043% off the operating points of the replica. Gear integration
     does not ring, and on a 50 ps step it reads the table within 0.001% of them from code 60 up.
-    A coarser step is no cheaper, because the truncation error then sets the step.
+    A coarser step is no cheaper, because the truncation error then sets the step, and the time
+    points gather after the edges of the code sources. Groups that stay on need one edge a window
+    where each group alone needed two, and three quarters of the time points.
     """
     window = GROUP_WINDOW_PS
     lines = ["zcal_replica group currents", f".include {header}", f".include {netlist}"]
@@ -150,8 +152,8 @@ def codes_deck(header, netlist, start=None, dump=None):
     # KLU takes the operating point without start values in about 0.8 of the iterations
     lines += [".option klu", "vdd vdd 0 {vdd}"]
     for group in range(7):
-        start = (group + 1) * window + 30
-        lines.append(f"vcode{group} c{group} 0 pulse(0 {{vdd}} {start}p 5p 5p {window - 35}p 1)")
+        rise = (group + 1) * window + 30
+        lines.append(f"vcode{group} c{group} 0 pwl(0 0 {rise}p 0 {rise + 5}p {{vdd}})")
     lines += ["xup vdd 0 vdd vdd 0 0 c0 c1 c2 c3 c4 c5 c6 0 0 0 0 0 0 0",
               "+ vdd 0 tap_high tap_mid tap_low node_up inp_up inn_up open_up zcal_replica",
               "vforce_up node_up 0 {vdd/2}",
@@ -204,14 +206,15 @@ def nodeset_lines(text):
 
 
 def by_code(currents, vdd):
-    """Resistance at every code from the code-0 current and the current of each group alone.
+    """Resistance at every code from the currents at codes 2^k - 1 for k from 0 to 7, where groups
+    0 to k - 1 are on.
 
     The currents keep their signs, because the leakage of the disabled legs at code 0 can flow
     the other way. At code 0 the table holds that leakage as a resistance.
     """
     sign = 1.0 if currents[7] > 0 else -1.0
     base = sign * currents[0]
-    steps = [sign * currents[group + 1] - base for group in range(7)]
+    steps = [sign * (currents[group + 1] - currents[group]) for group in range(7)]
     return [vdd / 2 / abs(base + sum(steps[g] for g in range(7) if code >> g & 1)) for code in range(128)]
 
 

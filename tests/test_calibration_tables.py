@@ -86,19 +86,25 @@ def test_committed_tables_follow_the_interface(corner):
 
 
 def test_codes_add_group_currents():
+    # reading k holds groups 0 to k - 1, code 2^k - 1, and group g adds 2^g units
     unit = -1e-6
-    currents = [-0.01e-6] + [unit * 2 ** group - 0.01e-6 for group in range(7)]
+    currents = [unit * (2 ** k - 1) - 0.01e-6 for k in range(8)]
     ohms = tables.by_code(currents, 0.7)
     assert ohms[1] == pytest.approx(0.35 / (1e-6 + 0.01e-6))
     assert ohms[80] == pytest.approx(0.35 / (80e-6 + 0.01e-6))
     assert ohms[127] == pytest.approx(0.35 / (127e-6 + 0.01e-6))
     assert ohms[0] == pytest.approx(0.35 / 0.01e-6)
+    # a group that adds a different current moves exactly the codes that enable it
+    currents = [current - (0.5e-6 if k > 4 else 0) for k, current in enumerate(currents)]
+    ohms = tables.by_code(currents, 0.7)
+    assert ohms[16] == pytest.approx(0.35 / (16.5e-6 + 0.01e-6))
+    assert ohms[15] == pytest.approx(0.35 / (15e-6 + 0.01e-6))
 
 
 def test_leakage_of_the_other_sign_is_kept():
-    currents = [1e-8] + [-1e-6 * 2 ** group for group in range(7)]
+    currents = [1e-8 - 1e-6 * (2 ** k - 1) for k in range(8)]
     ohms = tables.by_code(currents, 0.7)
-    assert ohms[3] == pytest.approx(0.35 / (3e-6 + 1e-8))
+    assert ohms[3] == pytest.approx(0.35 / (3e-6 - 1e-8))
     assert ohms[0] == pytest.approx(0.35 / 1e-8)
 
 
@@ -443,6 +449,11 @@ def test_a_bench_without_one_clock_fails(monkeypatch, tmp_path):
 def test_replica_decks_take_gear_and_their_step():
     codes = tables.codes_deck("h.spice", "n.spice", start="start.inc")
     assert ".option method=gear\n.tran 1p 3200p 0 50p\n" in codes
+    # group g comes on 30 ps into window g + 1 and stays on
+    sources = [line for line in codes.splitlines() if line.startswith("vcode")]
+    assert sources[0] == "vcode0 c0 0 pwl(0 0 430p 0 435p {vdd})"
+    assert sources[6] == "vcode6 c6 0 pwl(0 0 2830p 0 2835p {vdd})"
+    assert ".meas tran up7 find i(vforce_up) at=3199p" in codes and ".meas tran down0 find i(vforce_down) at=399p" in codes
     assert ".option klu\n" in codes and ".option klu\n" in tables.codes_deck("h.spice", "n.spice", dump="op.txt")
     bcal = tables.bcal_deck("h.spice", "n.spice", 800, 83, 81)
     assert ".option klu method=gear\n.tran 1p 128n 0 200p\n" in bcal
