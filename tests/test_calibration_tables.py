@@ -283,15 +283,20 @@ def parse_block(lines, index=0):
     return block, index
 
 
+class MissingVector(Exception):
+    pass
+
+
 class ModelComparator:
     """Runs the deck's control lines; a strobe decides 1 when diff + offset(level, trim) > 0.
 
     offsets maps a level fraction to a function of the trim code. fail_at names strobes (counted
-    from 1) whose transient stops early.
+    from 1) whose transient stops early, and lost_at those that leave no plot at all. As in
+    ngspice, a line that reads a vector of a missing plot does nothing, and so does such an if.
     """
 
-    def __init__(self, offsets, vdd=0.7, fail_at=()):
-        self.offsets, self.vdd, self.fail_at = offsets, vdd, set(fail_at)
+    def __init__(self, offsets, vdd=0.7, fail_at=(), lost_at=()):
+        self.offsets, self.vdd, self.fail_at, self.lost_at = offsets, vdd, set(fail_at), set(lost_at)
         self.sources = {"vlevel": 0.5, "vrange": 0, "vtrim": 32, "vdiff": 0.0}
         self.names, self.echoes, self.strobes, self.plot = {}, [], 0, None
 
@@ -302,11 +307,17 @@ class ModelComparator:
         names = dict(self.names, abs=abs, len=len)
         if self.plot is not None:
             names.update(self.plot)
-        return eval(text, {"__builtins__": {}}, names)
+        try:
+            return eval(text, {"__builtins__": {}}, names)
+        except NameError:
+            raise MissingVector(text) from None
 
     def strobe(self, line):
         self.strobes += 1
         end = float(re.search(r"tran \S+ (\S+)n", line).group(1)) * 1e-9
+        if self.strobes in self.lost_at:
+            self.plot = None
+            return
         if self.strobes in self.fail_at:
             self.plot = {"time": [0.0, end / 3], "out": [0.0, 0.0], "vdd": [self.vdd, self.vdd]}
             return
@@ -320,10 +331,16 @@ class ModelComparator:
                 while self.value(text):
                     self.run(body)
             elif kind == "if":
-                self.run(body if self.value(text) else other)
+                try:
+                    self.run(body if self.value(text) else other)
+                except MissingVector:
+                    continue
             elif text.startswith("let "):
                 name, expression = text[4:].split("=", 1)
-                self.names[name.strip()] = self.value(expression)
+                try:
+                    self.names[name.strip()] = self.value(expression)
+                except MissingVector:
+                    continue
             elif text.startswith("alter "):
                 source, expression = re.match(r"alter (\w+) dc = (.+)", text).groups()
                 self.sources[source] = self.value(expression)
@@ -415,7 +432,13 @@ def test_a_short_transient_is_flagged():
     assert model.echoes.count("comparator_failed") == 1
 
 
-def test_a_transient_that_leaves_no_plot_is_flagged():
+def test_a_strobe_that_leaves_no_plot_is_flagged_and_not_read():
+    model = ModelComparator({0.5: linear_trim(5.0, 3.6)}, lost_at=(14,))
+    model.figures(tables.comparator_deck("h.spice", "n.spice", levels=("mid",)))
+    assert model.echoes.count("comparator_failed") == 1
+
+
+def test_the_stale_decision_check_comes_around_every_strobe():
     deck = tables.comparator_deck("h.spice", "n.spice", levels=("mid",))
     lines = control_block(deck)
     sentinel = lines.index("let decision = 10")

@@ -15,17 +15,17 @@ Steps 2 and 4 use one netlist, so the replica, the comparator and the driver com
 
 ## What the tables of a seed hold
 
-The impedance depends on the replica tables, the taps and the comparator at the mid tap, and those are simulated for every seed: the code sweep of the replica (which also reads the taps) and a 27-strobe bisection of the comparator at VDD/2 for its offset and trim step.
+The impedance depends on the replica tables, the taps and the comparator at the mid tap, and those are simulated for every seed: the code sweep of the replica (which also reads the taps) and a bisection of the comparator at VDD/2 for its offset and trim step in 20 strobes (the calibration document, *Calibration tables*).
 
-The boost part is not simulated. The push and pull nodes and the comparator's offset and step at the peak taps come from the committed nominal tables of the corner's process (tests/cases/calibration_tables_tt.json, _ss.json or _ff.json), and every seed's table names that file under `boost_from`. The logic only needs them to run the high trim, bcal_p, low trim and bcal_n steps through to ready. The driver takes pcode and ncode when their own steps lock, before any boost step starts, and no later step moves them, so the boost part cannot change a figure of this bench. If a boost step expired on a borrowed table, the seed line would say so and the impedance would still be that of the found codes. The bias sweep would add about a minute of CPU time a seed.
+The boost part is not simulated. The push and pull nodes and the comparator's offset and step at the peak taps come from the committed nominal tables of the corner's process (tests/cases/calibration_tables_tt.json, _ss.json or _ff.json), and every seed's table names that file under `boost_from`. The logic only needs them to run the high trim, bcal_p, low trim and bcal_n steps through to ready. The driver takes pcode and ncode when their own steps lock, before any boost step starts, and no later step moves them, so the boost part cannot change a figure of this bench. If a boost step expired on a borrowed table, the seed line would say so and the impedance would still be that of the found codes. The bias sweep would add about 25 CPU s a seed.
 
-The decks start from the node voltages of an operating point of the first seed, given as `.nodeset`. This saves about a thousand Newton iterations in each replica deck and keeps the comparator's operating points from ending in NaN, which stopped the earlier runs. The bisection also never lands on an input difference of exactly zero, where one seed's operating point failed even from the start values (doc/notes/zout_comparator_deck_op.md). The start values only seed Newton, so they cannot change the answer.
+The replica and comparator decks start from the node voltages of an operating point of the first seed, given as `.nodeset`. This saves about a thousand Newton iterations in each replica deck and keeps the comparator's operating points from ending in NaN, which stopped the earlier runs. The bisection also never lands on an input difference of exactly zero, where one seed's operating point failed even from the start values (doc/notes/zout_comparator_deck_op.md). The two decks of a seed run side by side, each in a CPU slot of its own.
 
-## Tables shared by the three ends of rext
+The driver decks start from the solutions of the seeds before. A solution at other codes leaves the predriver chains of every changed bit on the wrong rails, and such a start took dynamic gmin stepping as if there were none (3 to 5 CPU s a deck). So the nets of each bit, told by the last number in their names (xdriver.gpp3, xdriver.xdtxp3.mid), take the values of the same net of the nearest bit that held the same pair of pcode and ncode bits, in the latest seed that had one. Seed01 at tt (84/81) already holds all four pairs, and every later seed then converged without gmin stepping in about 0.15 CPU s a deck. The start values only seed Newton, so they cannot change the answer: a start composed this way read the pads within 1e-11 V of a run without it.
 
-Every corner runs at rext·(1 − 0.01), rext and rext·(1 + 0.01), and signoff starts the three runs at once. The replica and comparator decks of a seed hold no rext: both replica copies hold their pins at VDD/2, and rext enters only the codes that the logic then picks from the tables. So the three runs of a corner would simulate the same ten pairs of decks. A deck that another run of the same signoff run has already simulated alike is copied from it (benches/shared_runs.py): decks are alike when their text, with each include written out and without comments, the subcircuits that nothing instantiates and the `.param` lines that nothing reads (rextdev), is the same. The run that simulated the deck keeps it; the others get its log and output files, with a NAME.shared file beside them that names that run, and they wait for it without holding a CPU slot. The logic runs and the driver decks, which do hold rext, run in each run.
+## Three runs a corner
 
-`signoff sim signoff/toggletx.toml zout --corner tt` (three runs) ran side by side on one machine, on the schematic, in a clone of commit 0ee7bcb without the sharing and in the tree of commit 24c1e16 with it. Both printed the same lines, every figure, code and offset alike. The three runs used 1,773 CPU s without the sharing and 873 s with it (0.49 of the cost), in 599 and 588 s of wall time, because the tables of each seed still take the same time and the other two runs wait for them.
+Every corner runs at rext·(1 − 0.01), rext and rext·(1 + 0.01), and signoff starts the three runs at once. Each run simulates the tables of its ten seeds itself, although the replica and comparator decks hold no rext (both replica copies hold their pins at VDD/2, and rext enters only the codes that the logic then picks from the tables). A run alone and the same run inside a whole signoff run therefore measure the same thing. Before commit 5949cb3 the three runs took these decks from one another, which the design review found to break the rule that every run simulates what it measures (R21). The decks were made cheaper instead (design note *Calibration tables without shared runs*).
 
 ## Measurement
 
@@ -112,8 +112,10 @@ On the six-bit comparator (cell of commit 878a084 and its tables, commit cb84fe0
 
 The three runs of a corner ran side by side, in 476 s of wall time at tt and 424 s at ss. The mid trim step is 3.6 and 3.7 mV there, so no seed kept more than 3.6 mV of offset after the mid trim (seed09 and seed10 at tt), and seed06, with 63.1 mV at tt and 54.0 mV at ss, locked at code 50 and 46.
 
+With every run simulating its own tables (commit a85b662, `signoff sim signoff/toggletx.toml zout --corner tt`, build/i21/zout_tt, schematic), the runs at tt read 49.01 to 50.52 ohm at rext, 48.44 to 50.04 ohm at -1% and 49.09 to 51.14 ohm at +1%, and all 30 seed runs reached ready with no expired step. Against the bench of commit cab54c3 run beside it, which read the ranges of the whole run of commit 037a41c, only seed03 (at rext and +1%) and seed06 (+1%) moved, to one ncode higher, because the replica tables now read the operating points to 0.001% where they were about 0.02% off before, and on those seeds that was enough to move the ncode search by one code. The same logic run on tables built from operating points of the two seeds' replicas finds the new codes (build/i21/opcheck).
+
 ## Run cost
 
-cpu_s counts every ngspice and Icarus child, and the wall time is from the same runs, each with one other run of ours beside it on a shared 8-core machine. A seed takes 15 to 20 s in the replica deck, 10 to 16 s in the comparator bisection, 1 to 2 s in Icarus and 8 to 12 s in the two driver decks. The first seed adds the two operating points that give the start values.
+cpu_s counts every ngspice and Icarus child. In the runs at tt of commit a85b662 (`signoff sim signoff/toggletx.toml zout --corner tt`, the three runs side by side, with the bench of commit cab54c3 running beside them, schematic), a seed took about 3.4 CPU s in the replica deck, 7.3 s in the comparator bisection, 0.4 s in the two driver decks and 1.2 s in Icarus and the bench itself. The first seed adds about 10 CPU s of operating points for the start values. The three runs used 387 CPU s together, 127 to 131 s each, in 95 s of wall time. The comparison with the shared decks of commit cab54c3 is in the design note *Calibration tables without shared runs*.
 
-The six runs that CI makes cost 2,346 CPU s together, against the plan's 200 s a run. The replica deck cannot be made a `.dc` sweep: Newton does not converge at its points and every point falls back to gmin stepping, 50 s for eight points at tt against 20 s for the transient (build/x/dc). The bench entry in signoff/toggletx.toml allows 16 minutes, twice the slowest run.
+The replica deck cannot be made a `.dc` sweep: Newton does not converge at its points and every point falls back to gmin stepping, 50 s for eight points at tt against 20 s for the transient of that time (build/x/dc). The bench entry in signoff/toggletx.toml allows 90 minutes, over twice the 42.7 minutes of the slowest run in the whole run of commit 39f3953, where zout gives way to the lanes.

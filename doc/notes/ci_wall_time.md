@@ -45,7 +45,7 @@ The CI run that followed the submission of commit 0ee7bcb passed in 3,653 s (60.
 
 | Change | Effect |
 |---|---|
-| The three zout runs of a corner, at the two ends and the middle of rext, simulate each seed's replica and comparator decks once between them (benches/shared_runs.py; the zout document, *Tables shared by the three ends of rext*). The decks hold no rext, and a deck is shared only when its text with every include written out, less comments, unread `.param` lines and subcircuits that nothing instantiates, is the same. The same rule shares the replica and comparator decks of a corner's nominal tables between the lane, the energy, model and boost benches, and those of seed01 to seed03 between the boost and zout benches. | zout at tt, three runs side by side with the old bench on one machine: 873 against 1,773 CPU s, every printed line alike; about 2,600 CPU s less in the spec group |
+| The three zout runs of a corner, at the two ends and the middle of rext, simulated each seed's replica and comparator decks once between them, through a folder of the signoff run. The decks hold no rext, and a deck was shared only when its text with every include written out, less comments, unread `.param` lines and subcircuits that nothing instantiates, was the same. The same rule shared the replica and comparator decks of a corner's nominal tables between the lane, the energy, model and boost benches, and those of seed01 to seed03 between the boost and zout benches. The fourth fix withdrew this. | zout at tt, three runs side by side with the old bench on one machine: 873 against 1,773 CPU s, every printed line alike; about 2,600 CPU s less in the spec group |
 | Every simulation of the command benches, the model's statistical eyes and the flow waits for one of as many CPU slots as the machine has cores (benches/cpu_slots.py). A waiting run takes a free slot only while no run of a lower rank waits; the rank is the simulation's niceness, so the lanes and the energy bench go first, then zout and the model's pulse decks, then the boost bench and the model's seed decks. The flow takes its slot at rank 0 and keeps the niceness of the wide benches for its few threaded steps, since it is one chain of about ten minutes. | at most one simulation a core: the 3.2% above, and the model fault's pulse decks no longer share the cores with its seed decks in the faults group |
 
 The model bench at ss alone with the slots took 9.9 minutes and 3,496 CPU s (eye width 0.2517 UI, as before): 94 s of calibration tables, 416 s of the fourteen slice decks eight at a time, the five pulse decks first, and 81 s of statistical eyes.
@@ -63,3 +63,7 @@ The model bench at ss alone with the slots took 9.9 minutes and 3,496 CPU s (eye
 In the run of 24c1e16 the model bench still ranked with the boost bench. It waited 29 minutes for its first table deck and ended the spec group 190 s after the last boost run, with four or five of the eight cores idle. The lanes and the energy bench also used 5 to 19% more CPU time a deck than in the run of a0c171b, which the slots did not bring down. Two more changes followed, and the run of facf2cc shows them. First, the key of a shared deck leaves out the subcircuits that the deck does not instantiate, so the nominal tables of a corner are simulated once for the lane, energy, model and boost benches. Second, the model's pulse decks rank with zout. The model bench at ss then used 3,164 CPU s and the boost bench 1,336 to 1,468 s a corner, and the spec group ended on the boost bench. All 40 figures of the report are the same in the three whole runs of a0c171b, 24c1e16 and facf2cc.
 
 The spec group is still bound by the CPU time of its simulations: the benches used 18,050 CPU s in 2,434 s on eight cores. The faults group is bound by the model fault's bench at ss, 667 s beside the layout fault's flow. The whole run is under the 60 minutes, but it is still almost twice the specification's aim of 30 minutes.
+
+## Fourth fix
+
+Sharing decks between runs broke the rule that every run simulates what it measures (R21 of the design review), so it was withdrawn after the run of commit 037a41c. Every run now simulates each deck it reads, and the decks were made cheaper inside the benches to pay for it: the replica deck on Gear integration with its groups coming on one by one, the bias deck on KLU, the comparator's strobes shorter and its steps bisected in windows beside the zero code's flip, and zout's driver decks started from solutions at their own codes (design note *Calibration tables without shared runs*). Side by side with the decks of commit cab54c3 a table set costs 0.58 of its CPU time, and the zout bench at tt, three runs, 1.04 of its CPU time in 0.36 of its wall time. From those runs the spec group is estimated at about 90 CPU s less than before. No whole run has been made since.
