@@ -230,7 +230,8 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
     1.3 ns at ss) decides the window. Against 10 ns windows and a 50 ps step ceiling, 4 ns and
     200 ps read the nodes to 0.43 mV at code 1 and 0.04 mV from code 4 on at ss, and to 0.05 mV
     at tt and ff, for a third of the CPU time. KLU and Gear integration move no node by more than
-    0.02 mV and save about a quarter, most of it in the operating point at code 0.
+    0.021 mV and save about 30% of the CPU time, in the operating point at code 0 and in the
+    sweep alike.
     """
     pbits = " ".join("vdd" if pcode >> k & 1 else "0" for k in range(7))
     nbits = " ".join("vdd" if ncode >> k & 1 else "0" for k in range(7))
@@ -265,12 +266,14 @@ LEVEL_FRACTION = {"mid": 0.5, "high": 0.82, "low": 0.18}
 LEVEL_RANGE = {"mid": 0, "high": 1, "low": 0}
 # Code 30 is bisected on the zero code's grid in a window centred two steps below the zero
 # code's flip, as (two steps, width) in cells of 0.23 mV. The two steps are those of the
-# nominal tables at tt, and the windows hold those of every seed and corner we ran with at
-# least 2.4 mV to spare.
-STEP_WINDOWS = {"mid": (31, 32), "high": (42, 32), "low": (51, 64)}
+# nominal tables at tt. On the nominal netlist and ten seeds at tt, ss and ff, code 30 fell
+# 6.6 to 9.6 mV at the mid tap, 8.4 to 12.2 mV at the high tap and 9.6 to 19.2 mV at the low
+# tap, at least 1.4 mV inside its window.
+STEP_WINDOWS = {"mid": (31, 32), "high": (42, 32), "low": (51, 128)}
 # Code 34 is bisected in a window of this many cells centred as far above the zero code's flip
-# as code 30 fell below it. At the low tap seed01 came 4 mV off that mirror at every corner.
-MIRROR_WINDOW_CELLS = {"mid": 32, "high": 32, "low": 64}
+# as code 30 fell below it. In the same runs it rose up to 2.1 mV less than that at the mid and
+# high taps and up to 6.8 mV less at the low tap (seed01 at ss).
+MIRROR_WINDOW_CELLS = {"mid": 32, "high": 32, "low": 128}
 ZERO_STEPS = 10
 
 

@@ -377,8 +377,8 @@ def test_model_comparator_offsets_and_steps_are_read_back():
         assert figures[f"trim_step_{level}_mv"] == pytest.approx(step, abs=CELL_MV / 4)
     assert "comparator_done" in model.echoes
     assert not [line for line in model.echoes if "failed" in line or "missed" in line]
-    # ten strobes at the zero code, then five in each window but six in both at the low tap
-    assert figures["comparator_strobes"] == model.strobes == 10 * 3 + 5 + 5 + 5 + 5 + 6 + 6
+    # ten strobes at the zero code, then five in each window but seven in both at the low tap
+    assert figures["comparator_strobes"] == model.strobes == 10 * 3 + 5 + 5 + 5 + 5 + 7 + 7
 
 
 @pytest.mark.parametrize("offset, step", [(0.03, 3.2), (-63.1, 3.7), (66.3, 7.2), (-5.0, 0.4), (100.0, 5.0)])
