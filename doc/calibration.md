@@ -225,13 +225,13 @@ Every run that reads tables simulates all of their decks itself. Nearly all of a
 |---|---|---|---|
 | replica | code 0, then the groups coming on one by one, 400 ps each | Gear, 50 ps, KLU | about 160 at ff |
 | bias | the 32 bias codes, 4 ns each | Gear, 200 ps, KLU | about 980 at ss |
-| comparator | each level's zero code over the whole window, then codes 30 and 34 in windows beside its flip | trapezoidal, 5 ps, as the bench | 260 a strobe, 20 to 22 strobes a level |
+| comparator | each level's zero code over the whole window, then codes 30 and 34 in windows beside its flip | trapezoidal, 5 ps, as the bench | 260 a strobe, 20 to 24 strobes a level |
 
 The replica deck holds its node with a voltage source, and the trapezoidal rule rang in that source's current. It needed a 5 ps step and still read the tables up to 0.043% off the operating points of the replica from code 60 up. Gear integration does not ring, and on a 50 ps step it reads them within 0.001% (operating points at ff, nominal and seed01, and at tt, run build/i21/opcheck). A coarser step is no cheaper, because the truncation error then sets the step, and shorter windows are no cheaper either, because the time points gather behind the edges of the code sources. The groups therefore come on one by one and stay on, one edge a window, and each group's change is the difference of two windows. Where the old and the new tables picked different codes at rext·(1 ± 0.01), the two codes lay within 0.051% of a tie and the new tables picked the operating points' code.
 
 The bias deck moved its nodes by at most 0.021 mV under KLU and Gear integration. Its operating point at code 0 has no start values and took 901 Newton iterations under KLU against 1,410 before, at ss.
 
-The comparator keeps the bench's 5 ps step, because a 10 ps step lost transients at ff (design note *Comparator strobes on a coarser step*). Its strobe is the bench's, 1 ns with 20 ps edges through 1k, but it rises at 50 ps instead of 200 ps and the run ends at 1.2 ns, 0.11 ns after the falling edge. A higher code lowers the offset, so code 30 flips about two steps below the zero code's flip and code 34 about as far above it. Code 30 is bisected on the same 0.23 mV grid in a window of 32 cells (64 at the low tap) centred two steps of the nominal tables at tt below the zero code's flip, and code 34 in a window of as many cells centred as far above it as code 30 fell. On a monotonic comparator this finds the same cell as ten strobes over the whole window. A flip on either edge of its window is bisected again over the whole window, and the deck prints window_missed. A level takes 20 strobes (22 at the low tap) instead of 30. Each strobe still starts from an operating point of its own, which costs 9 ms against 0.58 s for the old strobe at ss. Several strobes in one transient would save little of that, and every level of such a staircase would have to settle through the 13k and 0.5 pF at the inputs, a time constant of 6.5 ns. A transient that ends early or leaves no plot prints comparator_failed, and so does a decision that was not read from the strobe just run.
+The comparator keeps the bench's 5 ps step, because a 10 ps step lost transients at ff (design note *Comparator strobes on a coarser step*). Its strobe is the bench's, 1 ns with 20 ps edges through 1k, but it rises at 50 ps instead of 200 ps and the run ends at 1.2 ns, 0.11 ns after the falling edge. A higher code lowers the offset, so code 30 flips about two steps below the zero code's flip and code 34 about as far above it. Code 30 is bisected on the same 0.23 mV grid in a window of 32 cells (128 at the low tap) centred two steps of the nominal tables at tt below the zero code's flip, and code 34 in a window of as many cells centred as far above it as code 30 fell. Over the nominal netlist and ten seeds at each corner every flip lay at least 1.4 mV inside its window, and the low tap's windows are wider because its trim is the least even: on seed01 at ss code 30 fell 19.2 mV and code 34 rose 12.4 mV. On a monotonic comparator this finds the same cell as ten strobes over the whole window. A flip on either edge of its window is bisected again over the whole window, and the deck prints window_missed. A level takes 20 strobes (24 at the low tap) instead of 30. Each strobe still starts from an operating point of its own, which costs 9 ms against 0.58 s for the old strobe at ss. Several strobes in one transient would save little of that, and every level of such a staircase would have to settle through the 13k and 0.5 pF at the inputs, a time constant of 6.5 ns. A transient that ends early or leaves no plot prints comparator_failed, and so does a decision that was not read from the strobe just run.
 
 The cost of the decks against those of commit cab54c3, measured side by side, is in the design note *Calibration tables without shared runs*.
 
@@ -254,10 +254,10 @@ It runs as a command bench under signoff (`write_tables(env, folder)` or `write(
 | Pull node at bcal_n 0 and 31, against the low tap (V) | 0.233, 0.083 (0.126) | 0.223, 0.102 (0.120) | 0.241, 0.071 (0.132) | 0.224, 0.094 (0.120) |
 | Comparator offset at VDD/2, high and low tap (mV) | -0.17, -0.40, 1.24 | -0.17, -0.17, 1.01 | -0.17, -0.40, 1.24 | -0.17, -0.17, 1.47 |
 | Comparator trim step at VDD/2, high (fine unit) and low tap (mV) | 3.63, 4.92, 5.98 | 3.69, 4.92, 6.57 | 3.63, 5.10, 6.10 | 3.22, 4.28, 5.16 |
-| Whole run, CPU (s) | 59 | 48 | 58 | 58 |
+| Whole run, CPU (s) | 54 | 47 | 57 | 61 |
 | bcal_p / bcal_n found by the logic on the five-bit cell's tables | 12 / 12 | 20 / 20 | 9 / 9 | |
 
-Runs: the committed tables, written by the standalone commands above with `--workers 2` by the generator of commit 7ea521f on the cell of commit 878a084 (build/cal/tables_tt_nominal, _ss, _ff and _sscold of that tree, committed as a85b662), schematic, with the unit replicas and the 9k DAC. They ran beside the generator of commit cab54c3, ten runs of each at once, so the wall times say nothing and are left out. Against the tables of commit cab54c3 only the replica tables (by up to 0.043% from code 60 up) and the push and pull nodes (by up to 0.012 mV) moved. Against the five-bit cell's tables the comparator figures and the new key had changed, and the push and pull nodes by under 0.2%. The logic row comes from the boost bench runs build/boost2/tt, ss and ff of the bcal worktree, on the five-bit cell. About 45% of a run's CPU time is the bias sweep. Earlier, the group sum was checked against operating points at tt (build/cal/tables_tt_nominal/opcheck.sp): 829.7 against 829.7 ohm at code 80 and 799.8 against 799.7 ohm at code 83.
+Runs: the committed tables, written by the standalone commands above with `--workers 2` by the generator of commit 7ea521f on the cell of commit 878a084 (committed as a85b662), schematic, with the unit replicas and the 9k DAC. The generator of commit aeb0917 writes the same files byte for byte (build/cal/tables_tt_nominal, _ss, _ff and _sscold of that tree), and the CPU row is from those runs. They ran beside the generator of commit cab54c3, ten runs of each at once, so the wall times say nothing and are left out. Against the tables of commit cab54c3 only the replica tables (by up to 0.043% from code 60 up) and the push and pull nodes (by up to 0.012 mV) moved. Against the five-bit cell's tables the comparator figures and the new key had changed, and the push and pull nodes by under 0.2%. The logic row comes from the boost bench runs build/boost2/tt, ss and ff of the bcal worktree, on the five-bit cell. About 45% of a run's CPU time is the bias sweep. Earlier, the group sum was checked against operating points at tt (build/cal/tables_tt_nominal/opcheck.sp): 829.7 against 829.7 ohm at code 80 and 799.8 against 799.7 ohm at code 83.
 
 The logic stops where the comparator, after its high and low trims, sees the node pass the tap. Up to one trim step of offset is left (5.1 mV at the high tap on the fine unit near its zero, 10.4 mV on the five-bit cell), and at ss the push node rises by only about 2 mV a code near its target, so there the logic's bcal_p lands three codes above the crossing of the table. Over the three corners and four runs of the boost bench the logic's codes span 7 to 26 for bcal_p and 7 to 20 for bcal_n, which leaves 5 codes above the highest run (seed02 at ss) and 7 below the lowest (seed01 at ff) on the push side, and 11 above and 7 below on the pull side.
 
@@ -272,7 +272,7 @@ Every instance draws its own offsets. A draw depends on the seed name, the devic
 ## Open points
 
 - spice/tx_analog.sp includes spice/calibration.sp itself, so a bench that includes tx_analog.sp by its path needs only the three cells in its netlist. A bench that copies the text of tx_analog.sp into a deck of its own must carry calibration.sp along, and every instance of tx_analog needs the calibration ports.
-- A whole table run costs 45 to 65 CPU s, about 45% of it in the bias sweep. The search branch carries only 1.5 pF, so a 3 ns window per code moved the tt push and pull tables by under 0.5 mV at a third of the bias sweep's cost (build/cal/bcal3), but the nodes at code 1 already read 0.43 mV short at ss with 4 ns.
+- A whole table run costs 47 to 62 CPU s, about 45% of it in the bias sweep. The search branch carries only 1.5 pF, so a 3 ns window per code moved the tt push and pull tables by under 0.5 mV at a third of the bias sweep's cost (build/cal/bcal3), but the nodes at code 1 already read 0.43 mV short at ss with 4 ns.
 - The bcal DAC leaves 5 to 7 codes beyond every run of the boost bench on the push side and 7 to 11 on the pull side. The push side is tightest at ss, where one high-tap trim step of comparator offset moves the lock by several codes. The unit step follows rscale, which spreads the corners over 11 codes of the 31.
 - The trim step grows toward the ends of the code range, at VDD/2 to three to four and a half times its size at code 32. A die whose offset lies far from zero therefore keeps a larger residual after its trim than the step at code 32 suggests, and the tables, which hold one step a level, understate it there.
 - The decision at VDD/2 takes up to 713 ps at ss and 0 °C, 4 mV past the threshold, against 1.02 ns from the strobe edge to its falling edge in the bench and in the tables' deck.

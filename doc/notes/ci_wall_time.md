@@ -66,4 +66,4 @@ The spec group is still bound by the CPU time of its simulations: the benches us
 
 ## Fourth fix
 
-Sharing decks between runs broke the rule that every run simulates what it measures (R21 of the design review), so it was withdrawn after the run of commit 037a41c. Every run now simulates each deck it reads, and the decks were made cheaper inside the benches to pay for it: the replica deck on Gear integration with its groups coming on one by one, the bias deck on KLU, the comparator's strobes shorter and its steps bisected in windows beside the zero code's flip, and zout's driver decks started from solutions at their own codes (design note *Calibration tables without shared runs*). Side by side with the decks of commit cab54c3 a table set costs 0.58 of its CPU time, and the zout bench at tt, three runs, 1.04 of its CPU time in 0.36 of its wall time. From those runs the spec group is estimated at about 90 CPU s less than before. No whole run has been made since.
+Sharing decks between runs broke the rule that every run simulates what it measures (R21 of the design review), so it was withdrawn after the run of commit 037a41c. Every run now simulates each deck it reads, and the decks were made cheaper inside the benches to pay for it: the replica deck on Gear integration with its groups coming on one by one, the bias deck on KLU, the comparator's strobes shorter and its steps bisected in windows beside the zero code's flip, and zout's driver decks started from solutions at their own codes (design note *Calibration tables without shared runs*). Side by side with the decks of commit cab54c3 a table set costs 0.60 of its CPU time, the zout bench at tt, three runs, 1.04 of its CPU time in 0.36 of its wall time, and the boost bench at ff 0.81 of its CPU time. From those runs the spec group is estimated at about 60 CPU s less than before, within the spread between two whole runs of the same work. No whole run has been made since.
