@@ -24,7 +24,7 @@ The operating point of a strobe took 9 ms against 0.58 s for its transient, beca
 | Comparator strobe from 50 ps, read at 1.2 ns, on the bench's 5 ps step | 260 time points a strobe instead of 320, decisions unchanged |
 | Codes 30 and 34 bisected in windows around the place two nominal steps from the zero code's flip, with the whole window again if a flip lands on an edge | 64 strobes for the three levels instead of 90, 20 for the mid tap alone instead of 30 |
 | zout: each driver deck starts from the seeds before, with the nets of every changed code bit taken from a bit that held the same pair of pcode and ncode bits | 0.15 CPU s a driver deck instead of 2 to 5 s of gmin stepping, pads within 1e-11 V |
-| zout: the replica and comparator decks of a seed run side by side | a zout run takes about a third of its wall time |
+| zout: the replica and comparator decks of a seed run side by side | with the rest, the three zout runs at tt end in 0.36 of their wall time |
 
 The calibration document (*Calibration tables*) and the zout document (*What the tables of a seed hold*) describe the decks as they are now. These were tried and not kept:
 
@@ -52,7 +52,7 @@ The table generator of commit cab54c3 ran beside that of commit aeb0917, each pa
 | ss, 0 °C, nominal | 5.4 / 3.3 | 10.2 / 3.8 | 36.1 / 24.0 | 35.0 / 29.3 | 87.5 / 61.3 | 0.70 |
 | All ten | 47.5 / 33.2 | 106.8 / 34.2 | 406.2 / 224.8 | 357.6 / 254.7 | 926.7 / 555.7 | 0.60 |
 
-The ratios are 0.70, 0.32, 0.55, 0.71 and 0.60 in the order of the columns. On ff seed01 the old comparator deck lost an operating point, as in the whole run of commit fa15816, and ran again with its window moved by 13 uV (40.1 CPU s of its 83.7). Without that second run the old comparator decks used 366 CPU s and the whole runs 887 CPU s, ratios of 0.61 and 0.63. The machine was shared with other users' runs, so the CPU seconds of one deck move by up to a half between repeats. Four earlier repeats of the same ten pairs, on earlier states of the decks, gave whole-run ratios of 0.58 to 0.66.
+The ratios are 0.70, 0.32, 0.55, 0.71 and 0.60 in the order of the columns. On ff seed01 the old comparator deck lost an operating point, as in the whole run of commit fa15816, and ran again with its window moved by 13 uV (40.1 CPU s of its 83.7). Without that second run the old comparator decks used 366 CPU s and the whole runs 887 CPU s, ratios of 0.61 and 0.63. The machine was shared with other users' runs, so the CPU seconds of one deck move by up to a half between repeats. Five earlier repeats of the same ten pairs, on earlier states of the decks, gave whole-run ratios of 0.58 to 0.66.
 
 Every figure of the tables was compared:
 
