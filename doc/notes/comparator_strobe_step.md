@@ -12,4 +12,4 @@ The step collapses during the regeneration of the latch, and once before the str
 
 ## Fix
 
-The strobes keep the bench's 5 ps ceiling. The deck instead simulates less of each strobe: the strobe rises at 50 ps instead of 200 ps and the run ends at 1.2 ns, 0.11 ns after the falling edge, and codes 30 and 34 are bisected in a window around the zero code's flip (the design note *Calibration tables without shared runs*). On the twelve netlists above every offset and step was the same as in the old deck.
+The strobes keep the bench's 5 ps ceiling. The deck instead simulates less of each strobe: the strobe rises at 50 ps instead of 200 ps and the run ends at 1.2 ns, 0.11 ns after the falling edge, and codes 30 and 34 are bisected in a window around the zero code's flip (the design note *Calibration tables without shared runs*). On the twelve netlists above the shorter strobe read every offset and step as the old deck did.
