@@ -17,7 +17,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import cpu_slots  # noqa: E402
 import mismatch  # noqa: E402
-import shared_runs  # noqa: E402
 
 GENERATOR = "benches/calibration_tables.py"
 CELLS = ("zcal_replica", "sst_segment", "ref_divider", "cal_comparator", "boost_bias")
@@ -29,16 +28,23 @@ TRIM_STEP_CODES = (30, 34)
 # one strobe of the cal_comparator bench, read at its end, precharged again
 STROBE_RUN = "tran 5p 1.5n"
 STROBE_END_S = 1.499e-9
+# The tables' strobe is the bench's 1 ns strobe from 50 ps and read 0.11 ns after its falling
+# edge, on the bench's 5 ps step. A coarser step lost transients at ff.
+TABLE_CLOCK = "vclk clk_src 0 pulse(0 {vdd} 0.05n 20p 20p 1n 10n)"
+TABLE_STROBE_RUN = "tran 5p 1.2n"
+TABLE_STROBE_END_S = 1.199e-9
 # A comparator deck that fails runs once more with its bisection window moved by this much, a
 # twentieth of its 0.23 mV resolution, so that no strobe repeats an input that failed.
 WINDOW_SHIFT_V = 13e-6
 BISECTION_LO_V = -0.12
 BISECTION_HI_V = 0.1201
 
-# The replica is read at code 0 and at each single group, 400 ps a code, and the other codes
-# are built from those by adding group currents (see codes_deck).
+# The replica is read at code 0 and as its groups come on one by one, 400 ps a step, and every
+# code is built from the change that each group makes (see codes_deck).
 GROUP_WINDOW_PS = 400
+GROUP_STEP_PS = 50
 BCAL_WINDOW_NS = 4
+BCAL_STEP_PS = 200
 
 
 class TablesError(RuntimeError):
@@ -96,23 +102,15 @@ def spiceinit(folder):
 
 
 def ngspice(folder, name, deck):
-    """Log of the deck run as NAME.sp in folder, also left in NAME.log. A deck that another run of
-    the same signoff run has simulated alike is copied from it (shared_runs: the zout runs at the
-    three ends of rext, and the nominal tables that several benches make at one corner)."""
+    """Log of the deck run as NAME.sp in folder, also left in NAME.log."""
     (folder / f"{name}.sp").write_text(deck)
-
-    def simulate():
-        with cpu_slots.cpu_slot():
-            run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-        log = run.stdout + run.stderr
-        (folder / f"{name}.log").write_text(log)
-        if run.returncode != 0 or failed(log):
-            raise TablesError(f"ngspice failed on {folder / name}.sp, see {name}.log")
-        return log
-    try:
-        return shared_runs.run(folder, name, deck, simulate, shared_runs.share_folder())
-    except shared_runs.SharedRunError as error:
-        raise TablesError(f"{folder / name}.sp: {error}") from None
+    with cpu_slots.cpu_slot():
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0 or failed(log):
+        raise TablesError(f"ngspice failed on {folder / name}.sp, see {name}.log")
+    return log
 
 
 def failed(log):
@@ -131,23 +129,31 @@ def values(log, pattern):
 # Decks
 
 def codes_deck(header, netlist, start=None, dump=None):
-    """Replica current of the rext pull-up set and the pull-down set at code 0 and each single group.
+    """Replica current of the rext pull-up set and the pull-down set as their groups come on.
 
     Both copies hold their pins at VDD/2, so every group passes its own current into a fixed node
     and the current at any code is the code-0 current plus the change of each group it enables.
     A sweep of all 128 codes was still up to 2% short of its final value 30 ps after a carry,
     because the leg mid-nodes settle slowly, and a window long enough for all codes costs 25 ns.
-    Group g is on in window g + 1 and rises 30 ps after the previous group has fallen.
-    The taps are read at the end, with the divider loaded by both copies.
+    Window 0 holds code 0, and group g comes on 30 ps into window g + 1 and stays on, so window k
+    holds code 2^k - 1. The taps are read at the end, with the divider loaded by both copies.
+
+    The trapezoidal rule rings in the current of the forcing sources, so it needed a 5 ps step and
+    still left the table up to 0.043% off the operating points of the replica. Gear integration
+    does not ring, and on a 50 ps step it reads the table within 0.001% of them from code 60 up.
+    A coarser step is no cheaper, because the truncation error then sets the step, and the time
+    points gather after the edges of the code sources. Groups that stay on need one edge a window
+    where each group alone needed two, and three quarters of the time points.
     """
     window = GROUP_WINDOW_PS
     lines = ["zcal_replica group currents", f".include {header}", f".include {netlist}"]
     if start:
         lines.append(f".include {start}")
-    lines.append("vdd vdd 0 {vdd}")
+    # KLU takes the operating point without start values in about 0.8 of the iterations
+    lines += [".option klu", "vdd vdd 0 {vdd}"]
     for group in range(7):
-        start = (group + 1) * window + 30
-        lines.append(f"vcode{group} c{group} 0 pulse(0 {{vdd}} {start}p 5p 5p {window - 35}p 1)")
+        rise = (group + 1) * window + 30
+        lines.append(f"vcode{group} c{group} 0 pwl(0 0 {rise}p 0 {rise + 5}p {{vdd}})")
     lines += ["xup vdd 0 vdd vdd 0 0 c0 c1 c2 c3 c4 c5 c6 0 0 0 0 0 0 0",
               "+ vdd 0 tap_high tap_mid tap_low node_up inp_up inn_up open_up zcal_replica",
               "vforce_up node_up 0 {vdd/2}",
@@ -157,7 +163,7 @@ def codes_deck(header, netlist, start=None, dump=None):
               "xdiv vdd 0 vdd tap_high tap_mid tap_low ref_divider"]
     if dump:
         return "\n".join(lines + control(dump) + [".end"]) + "\n"
-    lines.append(f".tran 1p {8 * window}p 0 5p")
+    lines += [".option method=gear", f".tran 1p {8 * window}p 0 {GROUP_STEP_PS}p"]
     for slot in range(8):
         at = (slot + 1) * window - 1
         lines.append(f".meas tran up{slot} find i(vforce_up) at={at}p")
@@ -200,14 +206,15 @@ def nodeset_lines(text):
 
 
 def by_code(currents, vdd):
-    """Resistance at every code from the code-0 current and the current of each group alone.
+    """Resistance at every code from the currents at codes 2^k - 1 for k from 0 to 7, where groups
+    0 to k - 1 are on.
 
     The currents keep their signs, because the leakage of the disabled legs at code 0 can flow
     the other way. At code 0 the table holds that leakage as a resistance.
     """
     sign = 1.0 if currents[7] > 0 else -1.0
     base = sign * currents[0]
-    steps = [sign * currents[group + 1] - base for group in range(7)]
+    steps = [sign * (currents[group + 1] - currents[group]) for group in range(7)]
     return [vdd / 2 / abs(base + sum(steps[g] for g in range(7) if code >> g & 1)) for code in range(128)]
 
 
@@ -222,7 +229,9 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
     settled node of the one before, so the slow first step (code 0 to 1, time constant about
     1.3 ns at ss) decides the window. Against 10 ns windows and a 50 ps step ceiling, 4 ns and
     200 ps read the nodes to 0.43 mV at code 1 and 0.04 mV from code 4 on at ss, and to 0.05 mV
-    at tt and ff, for a third of the CPU time.
+    at tt and ff, for a third of the CPU time. KLU and Gear integration move no node by more than
+    0.021 mV and save about 30% of the CPU time, in the operating point at code 0 and in the
+    sweep alike.
     """
     pbits = " ".join("vdd" if pcode >> k & 1 else "0" for k in range(7))
     nbits = " ".join("vdd" if ncode >> k & 1 else "0" for k in range(7))
@@ -242,7 +251,8 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
               "xdiv vdd 0 vdd tap_high tap_mid tap_low ref_divider",
               "xbias vdd 0 0 0 0 0 0 0 0 0 0 0 veqp_live veqn_live c0 c1 c2 c3 c4 c0 c1 c2 c3 c4 0",
               "+ veqp veqn vdd boost_bias",
-              f".tran 1p {32 * window}n 0 200p"]
+              ".option klu method=gear",
+              f".tran 1p {32 * window}n 0 {BCAL_STEP_PS}p"]
     for code in range(32):
         at = (code + 1) * window * 1000 - 1
         lines.append(f".meas tran push{code} find v(node_push) at={at:g}p")
@@ -254,21 +264,67 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
 LEVEL_FRACTION = {"mid": 0.5, "high": 0.82, "low": 0.18}
 # the logic trims and applies the high trim on the fine unit
 LEVEL_RANGE = {"mid": 0, "high": 1, "low": 0}
+# Code 30 is bisected on the zero code's grid in a window centred two steps below the zero
+# code's flip, as (two steps, width) in cells of 0.23 mV. The two steps are those of the
+# nominal tables at tt. On the nominal netlist and ten seeds at tt, ss and ff, code 30 fell
+# 6.6 to 9.6 mV at the mid tap, 8.4 to 12.2 mV at the high tap and 9.6 to 19.2 mV at the low
+# tap, at least 1.4 mV inside its window.
+STEP_WINDOWS = {"mid": (31, 32), "high": (42, 32), "low": (51, 128)}
+# Code 34 is bisected in a window of this many cells centred as far above the zero code's flip
+# as code 30 fell below it. In the same runs it rose up to 2.1 mV less than that at the mid and
+# high taps and up to 6.8 mV less at the low tap (seed01 at ss).
+MIRROR_WINDOW_CELLS = {"mid": 32, "high": 32, "low": 128}
+ZERO_STEPS = 10
+
+
+def bisection(lines, steps):
+    """Control lines that halve lo to hi steps times, one strobe each. The comparator decides 1
+    when diff + offset > 0, so the flip lies between lo (0) and hi (1)."""
+    lines += ["let n = 0",
+              f"while n < {steps}",
+              "  let mid = (lo + hi) / 2",
+              "  alter vdiff dc = $&mid",
+              # a transient that leaves no plot leaves this value, never the last decision
+              "  let decision = 10",
+              f"  {TABLE_STROBE_RUN}",
+              "  if length(time) < 2",
+              "    echo comparator_failed",
+              "  end",
+              f"  if time[length(time) - 1] < {TABLE_STROBE_END_S}",
+              "    echo comparator_failed",
+              "  end",
+              "  let decision = v(out)[length(time) - 1] - v(vdd)[length(time) - 1] / 2",
+              "  if abs(decision) > 1", "    echo comparator_failed", "  end",
+              "  if decision > 0", "    let hi = mid", "  else", "    let lo = mid", "  end",
+              "  destroy",
+              "  let n = n + 1",
+              "  let strobes = strobes + 1",
+              "end"]
 
 
 def comparator_deck(header, netlist, levels=LEVELS, start=None, dump=None, shift=0.0):
     """Offset at the zero code and trim step at each level, on the circuit of the cal_comparator bench.
 
-    The bisection runs ten strobes over -120 to +120.1 mV (0.23 mV), one transient each. No step
-    falls on exactly zero, where the operating point of some seeds fails on equal inputs even from
-    good start values (ff seed05, doc/notes/zout_comparator_deck_op.md). The comparator decides 1
+    The zero code is bisected in ten strobes over -120 to +120.1 mV (0.23 mV), one transient each.
+    No strobe falls on exactly zero, where the operating point of some seeds fails on equal inputs
+    even from good start values (doc/notes/zout_comparator_deck_op.md). The comparator decides 1
     when diff + offset > 0, so the offset is minus the diff where the decision flips. The step
     comes from the offsets two codes either side of the zero, and the high level runs with
     cmp_range set, as the logic trims it. A transient that stops short of its end prints
     comparator_failed, so a lost operating point can never pass as a decision.
+
+    A higher code lowers the offset, so code 30 flips about two steps below the zero code's flip
+    and code 34 about as far above it. Each is bisected on the same grid in a window around that
+    place (STEP_WINDOWS, MIRROR_WINDOW_CELLS), which finds the cell that the whole window would
+    find in fewer strobes. A bisection that never left one edge of its window prints
+    window_missed and runs over the whole window again.
     """
     bench = (ROOT / "benches" / "cells" / "cal_comparator_tb.sp").read_text()
     circuit = bench.split("\n.control")[0].splitlines()[1:]
+    clocks = [index for index, line in enumerate(circuit) if line.startswith("vclk ")]
+    if len(clocks) != 1:
+        raise TablesError(f"the cal_comparator bench has {len(clocks)} vclk lines, not one")
+    circuit[clocks[0]] = TABLE_CLOCK
     lines = ["cal_comparator offsets and trim steps", f".include {header}", f".include {netlist}"]
     if start:
         # the start values replace the bench's own, which only seed the first operating point
@@ -278,34 +334,39 @@ def comparator_deck(header, netlist, levels=LEVELS, start=None, dump=None, shift
     if dump:
         return "\n".join(lines + control(dump) + [".end"]) + "\n"
     below, above = TRIM_STEP_CODES
-    names = ["lo", "hi", "mid", "n", "decision", "step"] + [f"offset_{code}" for code in (TRIM_ZERO, below, above)]
+    names = (["lo", "hi", "mid", "n", "decision", "step", "strobes", "edge", "edge_lo", "edge_hi",
+              "flip_lo", "flip_hi", "fall"] + [f"offset_{code}" for code in (TRIM_ZERO, below, above)])
     # every vector the loop keeps is made before the first analysis, or it would belong to that plot
     lines += [".control"] + [f"let {name} = 0" for name in names]
+    whole = (f"let lo = {BISECTION_LO_V + shift:.7g}", f"let hi = {BISECTION_HI_V + shift:.7g}")
+    cell = (BISECTION_HI_V - BISECTION_LO_V) / 2 ** ZERO_STEPS
     for level in levels:
-        lines += [f"alter vlevel dc = {LEVEL_FRACTION[level]}", f"alter vrange dc = {LEVEL_RANGE[level]}"]
-        for trim in (TRIM_ZERO, below, above):
-            lines += [f"alter vtrim dc = {trim}", f"let lo = {BISECTION_LO_V + shift:.7g}",
-                      f"let hi = {BISECTION_HI_V + shift:.7g}", "let n = 0",
-                      "while n < 10",
-                      "  let mid = (lo + hi) / 2",
-                      "  alter vdiff dc = $&mid",
-                      f"  {STROBE_RUN}",
-                      "  if length(time) < 2",
-                      "    echo comparator_failed",
-                      "  end",
-                      f"  if time[length(time) - 1] < {STROBE_END_S}",
-                      "    echo comparator_failed",
-                      "  end",
-                      "  let decision = v(out)[length(time) - 1] - v(vdd)[length(time) - 1] / 2",
-                      "  if decision > 0", "    let hi = mid", "  else", "    let lo = mid", "  end",
-                      "  destroy",
-                      "  let n = n + 1",
-                      "end",
-                      f"let offset_{trim} = -500 * (lo + hi)"]
+        lines += [f"alter vlevel dc = {LEVEL_FRACTION[level]}", f"alter vrange dc = {LEVEL_RANGE[level]}",
+                  f"alter vtrim dc = {TRIM_ZERO}", *whole]
+        bisection(lines, ZERO_STEPS)
+        lines += [f"let offset_{TRIM_ZERO} = -500 * (lo + hi)", "let flip_lo = lo", "let flip_hi = hi"]
+        steps, width = STEP_WINDOWS[level]
+        # the edges lie on the grid, so every digit of them is printed
+        windows = ((below, width, f"let edge_lo = flip_lo - {(steps + width // 2) * cell!r}"),
+                   (above, MIRROR_WINDOW_CELLS[level],
+                    f"let edge_lo = flip_lo + fall - {MIRROR_WINDOW_CELLS[level] // 2 * cell!r}"))
+        for trim, cells, low_edge in windows:
+            lines += [f"alter vtrim dc = {trim}", low_edge, f"let edge_hi = edge_lo + {cells * cell!r}",
+                      "let lo = edge_lo", "let hi = edge_hi"]
+            bisection(lines, cells.bit_length() - 1)
+            # a flip on either edge may lie outside the window
+            lines += ["let edge = 0",
+                      f"if lo < edge_lo + {cell / 10:.3g}", "  let edge = 1", "end",
+                      f"if hi > edge_hi - {cell / 10:.3g}", "  let edge = 1", "end",
+                      "if edge > 0", f"  echo window_missed_{level}_{trim}", f"  {whole[0]}", f"  {whole[1]}"]
+            bisection(lines, ZERO_STEPS)
+            lines += ["end", f"let offset_{trim} = -500 * (lo + hi)"]
+            if trim == below:
+                lines.append("let fall = flip_lo - lo")
         lines += [f"let step = (offset_{below} - offset_{above}) / {above - below}",
                   f'echo "offset_{level}_mv = $&offset_{TRIM_ZERO}"',
                   f'echo "trim_step_{level}_mv = $&step"']
-    lines += ["echo comparator_done", ".endc", ".end"]
+    lines += ['echo "comparator_strobes = $&strobes"', "echo comparator_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
