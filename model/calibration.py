@@ -27,6 +27,16 @@ TABLE_KEYS = {
     "comparator_trim_zero": ("code", TRIM_CODES),
 }
 
+# Optional curve of the trim, the offset at every code of each level, with a record of the run
+# that measured it. The logic trims the high tap on the fine unit (cmp_range high) and the other
+# levels on the normal one, so a curve swept on another unit is the wrong curve.
+CURVE_KEY = "comparator_trim_offset_v"
+CURVE_RUN_KEY = "comparator_trim_offset_run"
+CURVE_RANGE = {"mid": 0, "high": 1, "low": 0}
+# The curve's mean step over the four codes around the zero must agree with the table's step
+# within this fraction. The two come from separate decks on the same circuit.
+CURVE_STEP_TOLERANCE = 0.15
+
 
 class TableError(ValueError):
     pass
@@ -102,8 +112,51 @@ def load_tables(path):
         if np.any(tables[key] <= 0):
             index = int(np.flatnonzero(tables[key] <= 0)[0])
             raise TableError(f"{path}: key {key!r} has a resistance that is not positive at code {index}")
+    curve = _curve(path, raw, tables)
+    if curve is not None:
+        tables[CURVE_KEY] = curve
     tables["path"] = str(path)
     return tables
+
+
+def _curve(path, raw, tables):
+    """The table's trim curve by level as arrays in V, or None when the table has none."""
+    if CURVE_KEY not in raw and CURVE_RUN_KEY not in raw:
+        return None
+
+    def fail(key, reason):
+        raise TableError(f"{path}: key {key!r} {reason}")
+
+    for key in (CURVE_KEY, CURVE_RUN_KEY):
+        if key not in raw:
+            other = CURVE_RUN_KEY if key == CURVE_KEY else CURVE_KEY
+            fail(key, f"is missing, though {other!r} is there")
+    run = raw[CURVE_RUN_KEY]
+    if not isinstance(run, dict) or not isinstance(run.get("generator"), str) or not run["generator"]:
+        fail(CURVE_RUN_KEY, "must be an object naming its generator")
+    if run.get("cmp_range") != CURVE_RANGE:
+        fail(CURVE_RUN_KEY, f"must give cmp_range {CURVE_RANGE}, found {run.get('cmp_range')!r}")
+
+    value = raw[CURVE_KEY]
+    if not isinstance(value, dict) or sorted(value) != sorted(LEVELS):
+        found = sorted(value) if isinstance(value, dict) else value
+        fail(CURVE_KEY, f"must be an object with exactly the levels {', '.join(LEVELS)}, found {found!r}")
+    zero = tables["comparator_trim_zero"]
+    near = (max(zero - 2, 0), min(zero + 2, TRIM_CODES - 1))
+    curve = {}
+    for level in LEVELS:
+        offsets = _checked(path, f"{CURVE_KEY}.{level}", value[level], "list", TRIM_CODES)
+        rising = np.flatnonzero(np.diff(offsets) >= 0)
+        if rising.size:
+            fail(f"{CURVE_KEY}.{level}", f"must fall with every code, but code {rising[0] + 1} "
+                 f"is not below code {rising[0]}")
+        step = (offsets[near[0]] - offsets[near[1]]) / (near[1] - near[0])
+        table_step = tables["comparator_trim_step_v"][level]
+        if abs(step - table_step) > CURVE_STEP_TOLERANCE * abs(table_step):
+            fail(f"{CURVE_KEY}.{level}", f"steps {1000 * step:.3f} mV a code around the zero, "
+                 f"against {1000 * table_step:.3f} mV in 'comparator_trim_step_v'")
+        curve[level] = offsets
+    return curve
 
 
 def _code(code, count, name):
@@ -144,13 +197,21 @@ def tap_v(tables, level):
 # Comparator
 
 def comparator_offset_v(tables, trim, level):
-    """Input-referred offset left at a trim code, counted from the table's trim zero."""
+    """Input-referred offset left at a trim code, counted from the table's trim zero.
+
+    With a trim curve the offset moves by the curve's change from the zero code, and without
+    one by the table's step a code.
+    """
     if level not in LEVELS:
         raise ValueError(f"comparator level must be one of {', '.join(LEVELS)}, found {level!r}")
     trim = _code(trim, TRIM_CODES, "cmp_trim")
     offset = tables["comparator_offset_v"][level]
+    zero = tables["comparator_trim_zero"]
+    if CURVE_KEY in tables:
+        curve = tables[CURVE_KEY][level]
+        return offset + float(curve[trim] - curve[zero])
     step = tables["comparator_trim_step_v"][level]
-    return offset - (trim - tables["comparator_trim_zero"]) * step
+    return offset - (trim - zero) * step
 
 
 def comparator(tables, v_inp, v_inn, trim, level):

@@ -154,3 +154,105 @@ def test_not_an_object(tmp_path):
     path.write_text("[1, 2, 3]")
     with pytest.raises(TableError, match="list.json.*JSON object"):
         calibration.load_tables(path)
+
+
+# Trim curve: the offset at every code of each level, as the cell's steps grow toward the ends
+
+STEPS = {"mid": 0.004, "high": 0.005, "low": 0.003}
+RUN = {"generator": "benches/trim_sweep.py", "corner": "tt", "temp": 25,
+       "cmp_range": {"mid": 0, "high": 1, "low": 0}}
+
+
+def grown(step, code, scale=1.0):
+    # 2 uV times the cube of the distance from 32 on top of the step, so the ends step harder
+    return scale * (-step * (code - 32) - 2e-6 * (code - 32) ** 3)
+
+
+def with_curve(raw, scale=1.0):
+    raw["comparator_trim_offset_v"] = {level: [grown(step, code, scale) for code in range(64)]
+                                       for level, step in STEPS.items()}
+    raw["comparator_trim_offset_run"] = json.loads(json.dumps(RUN))
+
+
+def test_table_without_curve_keeps_one_step(tables):
+    assert calibration.CURVE_KEY not in tables
+    assert calibration.comparator_offset_v(tables, 0, "mid") == pytest.approx(0.004 + 32 * 0.004)
+
+
+def test_curve_gives_its_offsets(tmp_path):
+    tables = calibration.load_tables(write(tmp_path, with_curve))
+    # mid: 4 mV at the zero code, then the curve's change from code 32
+    assert calibration.comparator_offset_v(tables, 32, "mid") == pytest.approx(0.004)
+    assert calibration.comparator_offset_v(tables, 33, "mid") == pytest.approx(-2e-6, abs=1e-12)
+    assert calibration.comparator_offset_v(tables, 0, "mid") == pytest.approx(0.004 + 0.128 + 0.065536)
+    assert calibration.comparator_offset_v(tables, 63, "mid") == pytest.approx(0.004 - 0.124 - 0.059582)
+    # high: -6 mV at the zero, 5 mV a code near it
+    assert calibration.comparator_offset_v(tables, 30, "high") == pytest.approx(-0.006 + 0.010 + 16e-6)
+    assert calibration.comparator(tables, 0.5 - 0.19, 0.5, 0, "mid") == 1
+    assert calibration.comparator(tables, 0.5 - 0.20, 0.5, 0, "mid") == 0
+
+
+def test_curve_reaches_past_one_step(tmp_path):
+    tables = calibration.load_tables(write(tmp_path, with_curve))
+    one_step = calibration.load_tables(CASE)
+    for trim in (0, 63):
+        curved = calibration.comparator_offset_v(tables, trim, "low")
+        flat = calibration.comparator_offset_v(one_step, trim, "low")
+        assert abs(curved - 0.008) > abs(flat - 0.008) + 0.05
+
+
+def test_curve_follows_the_table_zero(tmp_path):
+    def change(raw):
+        with_curve(raw)
+        raw["comparator_trim_zero"] = 33
+    tables = calibration.load_tables(write(tmp_path, change))
+    assert calibration.comparator_offset_v(tables, 33, "mid") == pytest.approx(0.004)
+    assert calibration.comparator_offset_v(tables, 32, "mid") == pytest.approx(0.004 + 0.004 + 2e-6)
+
+
+def curve_change(change):
+    def apply(raw):
+        with_curve(raw)
+        change(raw)
+    return apply
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda raw: raw.pop("comparator_trim_offset_run"), "'comparator_trim_offset_run' is missing"),
+    (lambda raw: raw.pop("comparator_trim_offset_v"), "'comparator_trim_offset_v' is missing"),
+    (lambda raw: raw["comparator_trim_offset_v"].pop("low"), "'comparator_trim_offset_v' must be an object"),
+    (lambda raw: raw["comparator_trim_offset_v"].update(top=[0.0] * 64),
+     "'comparator_trim_offset_v' must be an object with exactly the levels mid, high, low"),
+    (lambda raw: raw.update(comparator_trim_offset_v=[0.0] * 64), "'comparator_trim_offset_v' must be an object"),
+    (lambda raw: raw["comparator_trim_offset_v"]["high"].pop(), "'comparator_trim_offset_v.high' holds 63"),
+    (lambda raw: raw["comparator_trim_offset_v"]["mid"].__setitem__(7, "0.1"),
+     r"'comparator_trim_offset_v.mid'.*index 7"),
+    (lambda raw: raw["comparator_trim_offset_v"]["low"].__setitem__(9, None),
+     r"'comparator_trim_offset_v.low'.*index 9"),
+    (lambda raw: raw["comparator_trim_offset_run"].pop("generator"), "'comparator_trim_offset_run' must be an object naming"),
+    (lambda raw: raw["comparator_trim_offset_run"]["cmp_range"].update(high=0),
+     "'comparator_trim_offset_run' must give cmp_range"),
+])
+def test_bad_curve(tmp_path, change, message):
+    with pytest.raises(TableError, match=f"tables.json: key {message}"):
+        calibration.load_tables(write(tmp_path, curve_change(change)))
+
+
+def test_curve_of_the_wrong_sign_fails(tmp_path):
+    with pytest.raises(TableError, match=r"'comparator_trim_offset_v.mid' must fall with every code, "
+                                         r"but code 1 is not below code 0"):
+        calibration.load_tables(write(tmp_path, lambda raw: with_curve(raw, -1.0)))
+
+
+def test_curve_with_one_step_the_wrong_way_fails(tmp_path):
+    def change(raw):
+        curve = raw["comparator_trim_offset_v"]["low"]
+        curve[40], curve[41] = curve[41], curve[40]
+    with pytest.raises(TableError, match=r"'comparator_trim_offset_v.low'.*code 41 is not below code 40"):
+        calibration.load_tables(write(tmp_path, curve_change(change)))
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, 1000.0])
+def test_curve_of_another_size_than_the_step_fails(tmp_path, scale):
+    with pytest.raises(TableError, match=r"'comparator_trim_offset_v.mid' steps .* mV a code around the zero"):
+        calibration.load_tables(write(tmp_path, lambda raw: with_curve(raw, scale)))
