@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+import calibration
 import calibration_tables as tables
 
 CASES = Path(__file__).parent / "cases"
@@ -84,6 +85,17 @@ def test_committed_tables_follow_the_interface(corner):
         assert abs(data["comparator_offset_v"][level]) < 0.02
     assert 700 < data["pull_up_ohm"][data["replica_codes"]["pcode"]] < 900
 
+
+
+# Only the cold table carries the trim's measured curve, since only its cases reach past one step
+@pytest.mark.parametrize("corner, curve", [("tt", False), ("ss", False), ("ff", False), ("sscold", True)])
+def test_committed_tables_read_with_their_curve(corner, curve):
+    read = calibration.load_tables(CASES / f"calibration_tables_{corner}.json")
+    assert (calibration.CURVE_KEY in read) == curve
+    if curve:
+        data = json.loads((CASES / f"calibration_tables_{corner}.json").read_text())
+        assert data["comparator_trim_offset_run"]["generator"] == "benches/trim_sweep.py"
+        assert (data["comparator_trim_offset_run"]["corner"], data["comparator_trim_offset_run"]["temp"]) == ("ss", 0)
 
 def test_codes_add_group_currents():
     # reading k holds groups 0 to k - 1, code 2^k - 1, and group g adds 2^g units

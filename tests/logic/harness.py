@@ -37,9 +37,10 @@ TIMEOUT_DEFAULT = 200
 TRIM_FIELDS = {"trim_mid": (0, 6), "trim_high": (6, 6), "trim_low": (12, 6),
                "bcal_p": (18, 5), "bcal_n": (23, 5), "swing": (28, 3)}
 
-# We take the largest of the seeds' offset rms at the three levels (28.3 mV at the low tap) on
-# every level, because ten seeds pin a sigma down only to about 25% and the levels differ by less.
-SIGMA_OFFSET_V = 0.0283
+# We take the largest of the seeds' offset rms over the three levels and the corners tt, ss, ff and
+# ss at 0 C (28.94 mV, high tap at ss) on every level, because ten seeds pin a sigma down only to
+# about 25% and the levels differ by less.
+SIGMA_OFFSET_V = 0.02894
 
 CK2_PS = 500
 CMP_DELAY_PS = 150

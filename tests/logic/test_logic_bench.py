@@ -145,11 +145,11 @@ def offset_table(folder, offset_v):
     return raw, table
 
 
-# Offsets of 3.5 sigma (28.3 mV rms) calibrate out on the typical table's 4.3 mV step, where
+# Offsets of 3.5 sigma (28.94 mV rms) calibrate out on the typical table's 4.3 mV step, where
 # five bits would have reached only 65 mV
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
-@pytest.mark.parametrize("offset_v", [0.099, -0.099])
+@pytest.mark.parametrize("offset_v", [0.1013, -0.1013])
 def test_codes_with_offset_past_five_bits(tmp_path, offset_v):
     raw, table = offset_table(tmp_path, offset_v)
     codes = logic.run_codes(tmp_path / "run", table)
