@@ -264,6 +264,21 @@ It runs as a command bench under signoff (`write_tables(env, folder)` or `write(
 
 Runs: the committed tables, written by the standalone commands above with `--workers 2` by the generator of commit 7ea521f on the cell of commit 878a084 (committed as a85b662), schematic, with the unit replicas and the 9k DAC. The generator of commit aeb0917 writes the same files byte for byte (build/cal/tables_tt_nominal, _ss, _ff and _sscold of that tree), and the CPU row is from those runs. They ran beside the generator of commit cab54c3, ten runs of each at once, so the wall times say nothing and are left out. Against the tables of commit cab54c3 only the replica tables (by up to 0.043% from code 60 up) and the push and pull nodes (by up to 0.012 mV) moved. Against the five-bit cell's tables the comparator figures and the new key had changed, and the push and pull nodes by under 0.2%. The logic row comes from the boost bench runs build/boost2/tt, ss and ff of the bcal worktree, on the five-bit cell. About 45% of a run's CPU time is the bias sweep. Earlier, the group sum was checked against operating points at tt (build/cal/tables_tt_nominal/opcheck.sp): 829.7 against 829.7 ohm at code 80 and 799.8 against 799.7 ohm at code 83.
 
+The cold table also carries the trim's measured curve, because the logic bench's 3.5 sigma cases there reach past what one step a level covers (Logic, section Verification). benches/trim_sweep.py sweeps every level on the nominal netlist on the unit that the logic trims it on (mid and low on the normal unit, high with cmp_range set) and writes the offsets into the finished table as `comparator_trim_offset_v`, 64 values in V a level. Beside it, `comparator_trim_offset_run` names the generator, corner, temperature and cmp_range of each level, while `generator` still names benches/calibration_tables.py for the rest. The file is replaced only if the table reads back in model/calibration.py with its curve, which asks for 64 finite values at each of the three levels, an offset that falls with every code, and a mean step from code 30 to code 34 within 15% of the table's own step. A table with its curve is therefore written in two steps:
+
+    python3 benches/calibration_tables.py --corner ss --temp 0 --name sscold --out tests/cases/calibration_tables_sscold.json
+    python3 benches/trim_sweep.py --corner ss --temp 0 --table tests/cases/calibration_tables_sscold.json --out build/cal/sweep_sscold
+
+| Figure of the cold table's curve | VDD/2 | High tap, fine unit | Low tap |
+|---|---|---|---|
+| Offset at code 32, sweep and table (mV) | -0.09, -0.17 | -0.21, -0.17 | 1.44, 1.47 |
+| Mean step from code 30 to code 34, sweep and table (mV) | 3.24, 3.22 | 4.26, 4.28 | 5.12, 5.16 |
+| Reach from code 32 to code 0 and to code 63 (mV) | 149.4, 137.3 | 148.1, 142.0 | 170.3, 163.0 |
+| Same with the table's step, 32 and 31 steps (mV) | 103.2, 99.9 | 136.9, 132.7 | 165.1, 159.9 |
+| CPU (s) | 204 | 199 | 191 |
+
+Runs: build/i21logic/tables_sscold_head.json and build/i21logic/sweep_sscold, the two commands above with those paths on commit f09673a, schematic, cell of commit 878a084. The generator wrote the committed table byte for byte before the curve was added (59 CPU s). The three sweeps ran at once and took 3.4 minutes, and none lost an operating point. Their reaches agree with cal_comparator_tb at ss and 0 °C (section cal_comparator) within 0.3 mV. The tt, ss and ff tables carry no curve, because their 3 sigma cases sit at least 25.8 mV inside the reach of one step (31 steps of 3.63 mV at VDD/2 at tt and ff).
+
 The logic stops where the comparator, after its high and low trims, sees the node pass the tap. Up to one trim step of offset is left (at the high tap on the fine unit 4.1 to 5.4 mV near its zero and up to 6.95 mV at the end of the range, 10.4 mV near the zero on the five-bit cell), and at ss the push node rises by only about 2 mV a code near its target, so there the logic's bcal_p lands three codes above the crossing of the table. Over the three corners and four runs of the boost bench the logic's codes span 7 to 26 for bcal_p and 7 to 20 for bcal_n, which leaves 5 codes above the highest run (seed02 at ss) and 7 below the lowest (seed01 at ff) on the push side, and 11 above and 7 below on the pull side.
 
 ## Mismatch seeds
@@ -279,5 +294,5 @@ Every instance draws its own offsets. A draw depends on the seed name, the devic
 - spice/tx_analog.sp includes spice/calibration.sp itself, so a bench that includes tx_analog.sp by its path needs only the three cells in its netlist. A bench that copies the text of tx_analog.sp into a deck of its own must carry calibration.sp along, and every instance of tx_analog needs the calibration ports.
 - A whole table run costs 47 to 62 CPU s, about 45% of it in the bias sweep. The search branch carries only 1.5 pF, so a 3 ns window per code moved the tt push and pull tables by under 0.5 mV at a third of the bias sweep's cost (build/cal/bcal3), but the nodes at code 1 already read 0.43 mV short at ss with 4 ns.
 - The bcal DAC leaves 5 to 7 codes beyond every run of the boost bench on the push side and 7 to 11 on the pull side. The push side is tightest at ss, where one high-tap trim step of comparator offset moves the lock by several codes. The unit step follows rscale, which spreads the corners over 11 codes of the 31.
-- The trim step grows toward the ends of the code range, at VDD/2 to three to four and a half times its size at code 32. A die whose offset lies far from zero therefore keeps a larger residual after its trim than the step at code 32 suggests, and the tables, which hold one step a level, understate it there.
+- The trim step grows toward the ends of the code range, at VDD/2 to three to four and a half times its size at code 32. A die whose offset lies far from zero therefore keeps a larger residual after its trim than the step at code 32 suggests, and the tt, ss and ff tables, which hold one step a level, understate it there. Only the cold table carries the measured curve.
 - The decision at VDD/2 takes up to 713 ps at ss and 0 °C, 4 mV past the threshold, against 1.02 ns from the strobe edge to its falling edge in the bench and in the tables' deck.

@@ -105,8 +105,8 @@ The `logic` bench (`signoff sim signoff/toggletx.toml logic --corner tt`, or `ma
 
 | Case | What it checks |
 |---|---|
-| corner_calibration, 9 cases | tt, ss and ff tables, each with its nominal comparator offsets and with every offset at +3 and -3 sigma (plus and minus 84.9 mV): all codes within resolution, bias branches swapped once, driver enabled |
-| cold_calibration, 2 cases | ss tables at 0 °C with every offset at +3.5 and -3.5 sigma (plus and minus 99.1 mV): the same checks |
+| corner_calibration, 9 cases | tt, ss and ff tables, each with its nominal comparator offsets and with every offset at +3 and -3 sigma (plus and minus 86.8 mV): all codes within resolution, bias branches swapped once, driver enabled |
+| cold_calibration, 2 cases | ss tables at 0 °C with every offset at +3.5 and -3.5 sigma (plus and minus 101.3 mV): the same checks |
 | unreachable_after_reset, 4 cases | pull-up, pull-down, push and pull replicas that cannot reach their tap: only that step's time-out flag, error, its live code and the boost bias at their reset values, no branch swap, 200 strobes, driver not enabled |
 | unreachable_on_restart | a calibrated part restarted with an unreachable pull-up: the driver and live bias keep their codes and the driver stays enabled |
 | override_then_boost | ZCODE 97/101 on the slow table: no impedance strobe, every boost strobe runs with the replica at ZCODE, boost codes within resolution |
@@ -115,13 +115,15 @@ The `logic` bench (`signoff sim signoff/toggletx.toml logic --corner tt`, or `ma
 | prbs_errors | 8 injected bit errors counted as 8, clear on write, saturation at 65,535 |
 | register_access | reset values, read-back of three patterns with unused bits at 0, STATUS read-only, start self-clearing and starting the sequencer |
 
-The offset sigma is 28.3 mV. The ten mismatch seeds of the five-bit comparator gave an offset rms of 25.3, 28.1 and 28.3 mV at VDD/2, the high tap and the low tap at tt. We use the largest on every level, because ten seeds pin a sigma down only to about 25% and the levels differ by less than that. On the six-bit cell the same seeds give at most 28.94 mV, at the high tap at ss (Calibration cells, section cal_comparator), 2% above the bench's sigma.
+The offset sigma is 28.94 mV. The ten mismatch seeds of the six-bit comparator give an offset rms of 23.3 to 25.2 mV at VDD/2, 28.7 to 28.9 mV at the high tap and 26.1 to 27.2 mV at the low tap over tt, ss, ff and ss at 0 °C, and the largest is 28.94 mV at the high tap at ss (Calibration cells, section cal_comparator). We use it on every level and at every corner, because ten seeds pin a sigma down only to about 25% and the levels differ by less than that. The five-bit cell's seeds had given 28.3 mV, at the low tap at tt.
 
 The three corners use the nominal tables of the calibration cells (tests/cases/calibration_tables_tt.json, _ss.json and _ff.json), which benches/calibration_tables.py writes from schematic runs. The cold cases use tests/cases/calibration_tables_sscold.json, where the trim steps are the smallest of any corner. benches/calibration_tables.py writes it from a run of the cells at ss and 0 °C (`--corner ss --temp 0 --name sscold`, schematic), with steps of 3.22 mV at VDD/2, 4.28 mV at the high tap on the fine unit and 5.16 mV at the low tap. A case whose table file is missing fails.
 
-The unit tests of benches/logic.py calibrate on hand-written tables instead (tests/cases/logic_replica_typical.json, logic_replica_slow.json and logic_replica_fast.json, made by tests/logic/make_replica_tables.py), whose right codes are known and do not move when the cells change. They include the typical one with every offset at +99 and -99 mV, past the 65 mV that five bits reached at its 4.3 mV step, and at +200 and -200 mV, past the 133 mV of six bits. There the trim must pin at 63 or 0 and the mid trim step must expire after 200 strobes with the live trim left at 32.
+The cold table also carries the trim's measured curve, the offset at each of the 64 codes of every level, which benches/trim_sweep.py adds to it from the nominal netlist at ss and 0 °C (Calibration cells, section Calibration tables). With a curve the model takes the table's offset at code 32 and moves it by the curve's change from code 32 to the trim code. Without one it moves the offset by the table's step for every code, as it does on the tt, ss and ff tables. Their cases at 3 sigma (86.8 mV) sit well inside that one-step reach, which is 31 steps of 3.63 mV, 112.7 mV, at its smallest (VDD/2 at tt and ff), so a curve there would not change what the cases test. On the cold table one step reaches only 31 x 3.224 mV, 99.9 mV, at VDD/2, short of 3.5 sigma, and the +3.5 sigma case timed out in the mid trim step until the table had its curve (design note *One-step trim model at ss and 0 °C*). A hand-written or other table without a curve still reads as before.
 
-Results of `signoff sim signoff/toggletx.toml logic --corner tt -j 1` on commit fd12069 (22 CPU s), RTL simulation in Icarus 13 with cocotb 2.1.0 on the tables of the cells:
+The unit tests of benches/logic.py calibrate on hand-written tables instead (tests/cases/logic_replica_typical.json, logic_replica_slow.json and logic_replica_fast.json, made by tests/logic/make_replica_tables.py), whose right codes are known and do not move when the cells change. They include the typical one with every offset at +101.3 and -101.3 mV (3.5 sigma), past the 65 mV that five bits reached at its 4.3 mV step, and at +200 and -200 mV, past the 133 mV of six bits. There the trim must pin at 63 or 0 and the mid trim step must expire after 200 strobes with the live trim left at 32.
+
+Results of `signoff sim signoff/toggletx.toml logic --corner tt -j 1` on commit 171da8f (10 CPU s), RTL simulation in Icarus 13 with cocotb 2.1.0 on the tables of the cells:
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -130,16 +132,23 @@ Results of `signoff sim signoff/toggletx.toml logic --corner tt -j 1` on commit 
 | cal_timeout_flagged | 5 | at least 1 |
 | reset_unknown_outputs | 0 | 0 |
 
-With the nominal offsets of the committed tables, the loops find these codes (`python3 benches/logic.py --codes tests/cases/calibration_tables_C.json` on commit a6d4d70, RTL in Icarus on tables from the schematic). The right codes are those whose replica resistance in the table lies nearest 800 ohm. The loops' codes lie up to two codes from them, because the mid trim leaves up to one step of offset.
+With the nominal offsets of the committed tables, the loops find these codes (`python3 benches/logic.py --codes tests/cases/calibration_tables_C.json` on commit 171da8f, RTL in Icarus on tables from the schematic, the cold one with its trim curve). The right codes are those whose replica resistance in the table lies nearest 800 ohm. The loops' codes lie up to two codes from them, because the mid trim leaves up to one step of offset.
 
 | Corner | pcode | ncode | Right pcode, ncode of the table | bcal_p | bcal_n | Trims mid, high, low | Strobes |
 |---|---|---|---|---|---|---|---|
 | tt | 82 | 82 | 83, 81 | 10 | 12 | 31, 31, 33 | 70 |
 | ss | 97 | 96 | 99, 95 | 15 | 19 | 31, 31, 33 | 93 |
 | ff | 69 | 69 | 70, 69 | 8 | 8 | 31, 31, 33 | 50 |
-| ss, 0 °C | 95 | 94 | | 15 | 18 | 31, 31, 33 | 88 |
+| ss, 0 °C | 95 | 94 | | 14 | 18 | 31, 31, 33 | 89 |
 
-On the cold table with every offset at +3.5 sigma the trims lock on 63, 56 and 52, and at -3.5 sigma on 1, 8 and 12, and both calibrations reach ready (runs of the same command on copies of the table with the offsets changed). The mid trim sits at the end of the model's reach, as the paragraph on the reach explains.
+On the cold table the bcal_p of 14 is one code below the 15 that one step a level gave (commit a6d4d70), because the curve puts 4.29 mV of offset at high trim 31 where the step put 4.11 mV. With every offset at +3.5 or -3.5 sigma the loops lock on these trims and reach ready (the same command on copies of the table with the offsets changed, build/i21logic/codes_plus35 and codes_minus35). The residual is the model's offset left at the locked code.
+
+| Offset | Trims mid, high, low | Residual mid, high, low (mV) | pcode, ncode | bcal_p, bcal_n | Strobes |
+|---|---|---|---|---|---|
+| +101.3 mV | 59, 56, 53 | -4.26, -4.18, -1.29 | 99, 94 | 18, 19 | 163 |
+| -101.3 mV | 5, 8, 11 | +4.41, +4.49, +2.07 | 94, 94 | 14, 20 | 159 |
+
+Each trim is one of the two codes that straddle its offset, and the other would have left 1.60, 0.74 and 4.10 mV at +3.5 sigma and -1.60, -0.27 and -3.17 mV at -3.5 sigma. The mid trim keeps 4 codes (36 mV) in hand at +3.5 sigma and 5 codes (48 mV) at -3.5 sigma. With one step a level the same table gave an expired mid trim at +3.5 sigma, and at -3.5 sigma a mid trim locked on code 0, its last code, where 32 steps reach 103.2 mV (build/i21logic/codes_plus35_onestep and codes_minus35_onestep).
 
 The generic synthesis maps tx_digital onto 1,400 Yosys cells, 242 of them flip-flops and no latch (the logic run above).
 
@@ -151,6 +160,8 @@ The generic synthesis maps tx_digital onto 1,400 Yosys cells, 242 of them flip-f
 
 A search locks on whichever of the two straddling codes it visits last, so the residual error of a loop is up to one whole step, not half a step. For the mid trim this leaves up to 3.7 mV of offset on the schematic near the zero code (one step of the six-bit cell at ss, 2.1% of impedance at 1.75 mV per percent), where the impedance budget of the plan allows 1.1%. On the hand-written fast table, for example, the mid trim locked on 36 with -4.2 mV left where 35 would have left 0.1 mV, and pcode came out at 69 against 67 for an ideal trim. The zout bench shows what this costs on transistors.
 
-The trim reaches 31 steps above its zero and 32 below. The cell's steps grow toward the ends of the range, and at ss and 0 °C it reaches at least 137.2 mV (4.8 sigma, cal_comparator_tb in the whole run of commit 037a41c, schematic). The tables hold one step a level, taken around the zero code, so the logic's model reaches less: 31 steps of 3.22 mV, 99.8 mV, at VDD/2 on the cold table. The +3.5 sigma cold case (99.1 mV) therefore locks its mid trim on 63, the last code, in the model, where the cell would still have about 37 mV in hand. An offset past the reach pins the trim at 63 or 0, the search never turns, and the step ends in a flagged time-out as before.
+The trim reaches 31 codes above its zero and 32 below. The cell's steps grow toward the ends of the range, and at ss and 0 °C it reaches at least 137.2 mV (4.7 sigma, toward code 63 at VDD/2, Calibration cells, section cal_comparator). The cold table's curve carries that reach, 137.3 mV at VDD/2 in its own sweep. The tt, ss and ff tables hold one step a level, taken around the zero code, so there the model reaches less than the cell (112.7 to 114.5 mV at VDD/2) and locks a die far from zero further out than the cell would. On the cold table, for example, 86.8 mV at VDD/2 takes 24 codes of the curve against 27 of its step. That moves the trim codes of the 3 sigma cases but not what they check. An offset past the reach pins the trim at 63 or 0, the search never turns, and the step ends in a flagged time-out as before.
+
+The curve is measured on the nominal netlist only. The cases move the offset at code 32 and keep the nominal curve, so the steps of a die with that offset, which differ a little from the nominal ones, are not modelled.
 
 The right boost codes of the cells' tables sit low in the 0 to 31 range (bcal_p 6, 2 and bcal_n 5, 0 at tt and ff), where the plan puts the ideal current near 1/1.6 of full code. At ff the pull side locks on code 0, one code from a replica that cannot reach its tap.
