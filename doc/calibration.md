@@ -247,7 +247,8 @@ It runs as a command bench under signoff (`write_tables(env, folder)` or `write(
 `--seed seed03` applies that mismatch seed first, and `--temp 0 --name sscold` runs at another temperature under another name. The committed tables tests/cases/calibration_tables_tt.json, _ss.json and _ff.json are nominal, and so is _sscold.json, written at ss and 0 °C for the logic bench's 3.5 sigma case:
 
     python3 benches/calibration_tables.py --corner ss --temp 0 --name sscold --out tests/cases/calibration_tables_sscold.json
- The zout bench calls `write` with `boost_from`, which skips the bias sweep and the comparator at the peak taps and takes those parts from another table (doc/zout.md).
+
+The zout bench calls `write` with `boost_from`, which skips the bias sweep and the comparator at the peak taps and takes those parts from another table (*Calibrated output impedance*).
 
 | Figure | tt | ss | ff | ss, 0 °C |
 |---|---|---|---|---|
