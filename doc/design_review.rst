@@ -228,9 +228,12 @@ item stands on the pending list.
        case uses 21 mV on the locked-corner tables and cannot see it.
      - breaks bring-up
      - A six-bit trim (see R15) whose smallest reach is 137.2 mV at ss and
-       0 C and 146.6 to 163.8 mV at the locked corners, against 127 mV (4.5
-       sigma). The logic bench takes 28.3 mV as its sigma, and its case at
-       +3.5 and -3.5 sigma on the cold ss tables reaches ready.
+       0 C and 146.6 to 163.8 mV at the locked corners, against 130.3 mV
+       (4.5 sigma of 28.94 mV, the largest rms of the six-bit cell's ten
+       seeds at every level and corner, high tap at ss). The logic bench
+       takes 28.94 mV as its sigma. Its cases at +3.5 and -3.5 sigma
+       (101.3 mV) on the cold ss table, which carries the trim's measured
+       curve, reach ready with the mid trim on 59 and 5.
      - cal_comparator_tb at every corner and at ss and 0 C (project rows
        comparator_trim_reach and comparator_trim_reach_cold), and the logic
        bench's cold_calibration case on tables written at ss and 0 C
@@ -264,9 +267,10 @@ item stands on the pending list.
      - degrades margin
      - Six bits with their zero at 32, an slvt NMOS pair and units of 1.2
        and 0.5 fF, and a range bit (cmp_range) that scales the NMOS stage's
-       step by 0.78 for the high trim alone. The high step is 4.3 to 5.1 mV
-       and the step at VDD/2 3.2 to 3.7 mV, both under those of the
-       five-bit cell.
+       step by 0.78 for the high trim alone. The high step is 4.1 to 5.4 mV
+       next to the zero code and at most 6.95 mV over the whole range
+       (codes 0 and 1 at ss), and the step at VDD/2 3.2 to 3.7 mV, both
+       under those of the five-bit cell.
      - cal_comparator_tb at every corner and at ss and 0 C printing the
        reach and the step at the three taps (project rows
        comparator_high_trim_step and comparator_high_trim_step_cold)
