@@ -7,9 +7,13 @@ fixed in the plan, and is tracked here against the design as built. A second
 reading of the plan added the cases R1 to R3, and a review of its second
 revision, which took in what the first transistor lane showed, added R4 to R8.
 A review of the slice as built added R11 to R13, and a review of the plan's
-third revision, which answers them, added R14 to R18. R13 and R15 are
-built, R14 is built with its own cause found (see its row), R11, R12, R16
-and R17 are not built yet, and R18 is measured on every whole run.
+third revision, which answers them, added R14 to R18. A second review of
+the slice as built added R19 to R22, and a review of the plan's fourth
+revision added R23 to R29. R13, R15 and R19 to R22 are built, with R29,
+R14 is built with its own cause found (see its row), R11, R12, R16 and R17
+are not built yet, and R18 is measured on every whole run. R23 to R28
+concern the on-chip clock generator, which is not built yet, and are not
+listed here.
 Where the covering run does not exist yet, the last column says so, and the
 item stands on the pending list.
 
@@ -314,3 +318,75 @@ item stands on the pending list.
        took 48.8 minutes on a clean clone (51.6 and 54.0 for 7e275c8 and
        facf2cc, 61.9 for a0c171b), inside the bound of 60 minutes and under
        50, but short of the aim of 30 (ci.wall_time)
+   * - R19
+     - The word capture's hold multicycle was counted on the launch clock.
+       ``set_multicycle_path -hold 1`` from the word clock to ck2, without
+       -end, put the hold check on the ck2 edge 500 ps before the launching
+       edge. An OpenSTA case on the kit's LVT cells read 585 ps of hold
+       slack as written and 85 ps with the check at the launching edge, so
+       the flow's hold repair never saw a real violation on those paths.
+     - hides a fault from sign-off
+     - The constraints follow the RTL's capture (see R29). The word is now
+       taken one ck2 cycle after its launch, so the word paths are
+       single-cycle and carry no multicycle, and hold is checked at the
+       launching edge.
+     - flow bench at slow and fast (flow_hold_slow, flow_hold_fast: 41.4
+       and 20.7 ps), which prints the capture edge it times (setup 500 ps,
+       hold 0 ps after the launch), in the whole run of commit c62ff88
+   * - R20
+     - The flow's rows could not see a clock net without a tree. An earlier
+       routed block had one AND2 driving 215 word-clock flops with 380 to
+       730 ps slews, past the 320 ps where the kit's tables end, and met
+       every row by chance. The layout fault changed -divide_by in the SDC
+       and was caught only by reading back the period the SDC typed.
+     - hides a fault from sign-off
+     - The final timing at slow and fast reports the max slew, max
+       capacitance and max fanout violators, and six project rows hold
+       their counts at zero. The Liberty has no fanout limit, so the SDC
+       sets one of 32. The layout fault is now the word clock left without
+       its tree (the tree hook left out of the flow).
+     - flow bench (flow_slew_slow, flow_slew_fast, flow_capacitance_slow,
+       flow_capacitance_fast, flow_fanout_slow, flow_fanout_fast, all 0),
+       and the fault word_clock_without_tree, caught by flow_slew_slow with
+       225 pins at slow, in the whole run of commit c62ff88
+   * - R21
+     - Runs shared simulated results. Calibration-table decks went through
+       a folder of the signoff run keyed by their text, so the zout runs at
+       both rext ends took their seeds' tables from another run, and the
+       lane, energy, model and boost benches took each other's nominal
+       tables. A row then rested on another run's simulation.
+     - breaks a sign-off rule
+     - The sharing is removed, and every run simulates each deck it reads.
+       The decks were made cheaper inside the benches instead: a table set
+       costs 0.60 of its former CPU time, measured side by side (design
+       note *Calibration tables without shared runs*).
+     - every bench; the whole run of commit c62ff88 took 26.3 minutes and
+       11,376 CPU s on a clean clone, against 29.8 minutes for commit
+       cab54c3 with the shared decks on the same kind of machine
+       (*Verification*)
+   * - R22
+     - The capture a full word clock late, and the low-threshold cells,
+       were chosen on a block whose word clock had no tree, and the later
+       capture cost 0.55 ns of latency (1.02 to 1.58 ns at tt).
+     - degrades margin
+     - ser16to8 again takes each word one ck2 cycle after its launch, on
+       the treed block. Regular-threshold cells miss setup at slow by
+       106 ps on this block, so the low-threshold cells stay, and the
+       treed block meets setup at slow by 22.8 ps (design note *Half-word
+       capture on regular-threshold cells*).
+     - flow bench at slow and fast, and the lane's latency rows: 1.09 ns
+       at tt, ss and ff and 1.10 ns at ss with doubled wires, in the whole
+       run of commit c62ff88
+   * - R29
+     - ``-hold -end 1`` is right only with ``-setup -end 2``, for a capture
+       a full word clock late. With the half-word capture of R22 it would
+       move hold back to -500 ps again, and a leftover ``-setup 2`` would
+       add 500 ps of false setup slack to the paths that decide which
+       capture stays.
+     - hides a fault from sign-off
+     - The constraints follow the RTL's capture: single-cycle word paths
+       with no multicycle for the half-word capture. The flow bench prints
+       the capture edge it times.
+     - unit test of the capture edge, which finds the RTL's capture in
+       Icarus and the timed edges in OpenSTA on the synthesised logic and
+       fails on the leftover multicycle, applied as a patch to a copy

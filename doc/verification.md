@@ -18,6 +18,8 @@ Every deck, the lane included, starts the boost bias nodes at their operating po
 | 7e275c8 | 3,095 s (52 min) | | 124 s | 2,247 s, OPEN on boost_max only | 724 s, all four faults caught | passed (exit 0), not a landing |
 | fa15816 | stopped in the faults group | | | 38 of 39 items, the boost rows at ff not measured (a comparator deck lost its operating point) | not finished | failed, fixed in 1c02cfc |
 | 037a41c | 2,930 s (49 min) | 21,037 | 112 s | 2,256 s, 39 of 39 items | 562 s, all four faults caught | passed (exit 0), SIGNOFF PASS |
+| cab54c3 | 1,785 s (30 min), on a faster machine | | | 1,334 s, 39 of 39 items | 370 s, all four faults caught | passed (exit 0), SIGNOFF PASS |
+| c62ff88 | 1,579 s (26 min), on the machine of cab54c3 | 11,376 | about 66 s | 1,151 s, 45 of 45 items | 362 s, all four faults caught | passed (exit 0), SIGNOFF PASS |
 
 Each is a whole CI run on an 8-core machine, and that of b62fd5a was `bash .ci/run` on a clean clone with an empty HOME. The group times of commit 5973f71 are from the design note *CI wall time*. The submission that followed 5973f71 did not finish within the 7,200 s that CI is given. The time saved from 5973f71 to b62fd5a comes from a shorter bias-code deck in the calibration tables and from running the decks of the model, lane and boost benches side by side (design note *CI wall time*). Every lane, boost, zout and model figure of the run of b62fd5a equals that of the run of 5973f71 to the printed digit, because the circuits did not change between them. The runs of b62fd5a and e333724 did the same work and differed by 4% in wall time.
 
@@ -89,6 +91,31 @@ Every block bench was also run once, outside CI, at four crossings of the specif
 
 ## CI run of this revision
 
+The whole `.ci/run` of commit c62ff88 ran on a clean clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) with the shared folder beside it, on an 8-core machine with nothing else running. It exited 0 after 1,579 s (26.3 minutes) and used 11,376 CPU s (user and system, /usr/bin/time over the whole run): about 66 s of set-up, build and the 638 unit tests, 1,151 s of spec group (45 of 45 items met) and 362 s of faults group (all four caught), and ended in SIGNOFF PASS. The 45 items take in six new project rows that hold the routed logic's max slew, max capacitance and max fanout violators at zero at slow and fast. The layout fault is now the word clock left without its own tree, caught by flow_slew_slow with 225 pins over the Liberty's max transition at slow. In this run every bench simulated each deck it read, and no run took a result from another. The figures of the README and the datasheet come from this run.
+
+The same machine ran a clean clone of commit cab54c3, whose runs still shared their calibration decks, in 1,785 s. Earlier trees took 1.6 to 1.8 times as long on other 8-core machines of the same kind (commits 037a41c, 7e275c8 and facf2cc below, 48.8 to 54.0 minutes, where cab54c3 took 29.8 here), so the lane's CPU time a simulated bit is given beside each run to compare machines. Here it was 1.80 to 2.13 CPU s, against about 4 on the slower machines.
+
+| Bench | CPU s a run | Wall time a run | Limit (minutes) |
+|---|---|---|---|
+| lane, transistor deck (200 simulated bits) | 371 (ss), 363 (ss, doubled wires), 402 (tt), 429 (ff): 1.86, 1.80, 1.99, 2.13 CPU s a bit | 478 to 597 s, with the pulse deck beside it | 70 |
+| lane, tables and pulse deck for the model | 168 to 198 | (same run) | |
+| energy, tt | 460 | 338 s | 45 |
+| zout, nine runs, each on its own tables | 114 to 152 | 686 to 766 s | 90 |
+| boost, a corner, four calibrated runs | 645 (ss) to 686 (ff) | 1,118 to 1,151 s | 115 |
+| model, ss | 1,574 | 1,022 s | 140 |
+| flow | 613 (as the bench counts it) | 685 s | 75 |
+| cal_comparator_tb, four runs | | 110 to 141 s | |
+| toggle_gen_tb, three runs | | 61 to 70 s | |
+| rloss, tt | | 53 s | |
+| logic | | 18 s | 5 |
+| fault toggle_push_rvt (model bench at ss) | 1,815 | 317 s | |
+| fault word_clock_without_tree (flow) | 564 (as the bench counts it) | 361 s | |
+| faults latch_pass_gate_nmos and override_replica_codes | | 26 and 9 s | |
+
+The CPU seconds are those that each command bench prints for its own simulations. The flow bench counts only the flow's make and its child processes, which OpenROAD's threaded steps can exceed. The wall times come from the first and last file of each run's folder, and those of the later ranks hold their wait for a CPU slot: the boost bench ranks last and ends the spec group. Every limit is more than twice the slowest wall time of this run and of the runs below.
+
+## CI run of commit 037a41c
+
 The whole `.ci/run` of commit 037a41c ran on a clean clone with an empty HOME and the shared folder beside it, on an 8-core machine, with one extra boost run of a single seed beside it for about 10 minutes on one core (to check the fix below). It exited 0 after 2,930 s (48.8 minutes): 112 s of set-up, build and the 507 unit tests, 2,256 s of spec group (39 of 39 items met) and 562 s of faults group (all four caught), and ended in SIGNOFF PASS. The 39 items take in the four project rows of the comparator trim (reach and high-tap step, at the locked corners and at ss and 0 C) and every row of the limits, boost_max among them for the first time (6.34, 6.54 and 6.10 dB at tt, ss and ff). The run used 21,037 CPU s in all (user and system).
 
 The run before it, of commit fa15816, met 38 of the 39 items. The boost bench at ff stopped, because the comparator deck of seed01's tables lost two of its 90 strobes (design note *Comparator deck lost at ff on one seed of the boost bench*), so the four boost rows were not measured at ff. It was stopped in its faults group. Commit 1c02cfc runs such a deck once more with its window moved by 13 uV, and in the run of 037a41c that deck ran again once, on the same seed, and the boost bench at ff finished. Every other figure of the two runs is equal to the printed digit.
@@ -123,7 +150,7 @@ The whole `.ci/run` of commit facf2cc ran on a clean clone with an empty HOME an
 | fault toggle_push_rvt (model bench at ss) | 3,723 | 667 s | |
 | fault word_clock_divide_by_4 (flow) | 1,022 | 653 s | |
 
-Every run of a group starts at once (`signoff run -j 32`), and every simulation waits for one of eight CPU slots, the lanes', the energy bench's and the flow's first, then zout's and the model's pulse decks, then the boost bench's and the model's seed decks (benches/cpu_slots.py). The wall times of the later ranks therefore hold their wait for a slot. A deck that another run of the same signoff run simulated alike is copied from it (benches/shared_runs.py), which is why the zout, boost and model runs use less CPU time than in the run of a0c171b below while the lanes and the energy bench, which still simulate their own decks, use 5 to 19% more. We take that to come from the eight largest decks running side by side at the start of the group, where before they shared the cores with smaller runs, but it was not measured apart. The benches of the spec group used 18,050 CPU s between them. Each limit is at least twice the slowest wall time of this run and of the runs of 24c1e16 and a0c171b. The run is under the 60 minutes that the whole `.ci/run` must stay within on 8 cores, so that a machine twice as slow still lands, but it is still over the specification's aim of 30 minutes, which stands on the pending list as ci.wall_time.
+Every run of a group starts at once (`signoff run -j 32`), and every simulation waits for one of eight CPU slots, the lanes', the energy bench's and the flow's first, then zout's and the model's pulse decks, then the boost bench's and the model's seed decks (benches/cpu_slots.py). The wall times of the later ranks therefore hold their wait for a slot. A deck that another run of the same signoff run had simulated alike was copied from it (a sharing that was removed after the run of commit 037a41c, review case R21), which is why the zout, boost and model runs use less CPU time than in the run of a0c171b below while the lanes and the energy bench, which still simulate their own decks, use 5 to 19% more. We take that to come from the eight largest decks running side by side at the start of the group, where before they shared the cores with smaller runs, but it was not measured apart. The benches of the spec group used 18,050 CPU s between them. Each limit is at least twice the slowest wall time of this run and of the runs of 24c1e16 and a0c171b. The run is under the 60 minutes that the whole `.ci/run` must stay within on 8 cores, so that a machine twice as slow still lands, but it is still over the specification's aim of 30 minutes, which stands on the pending list as ci.wall_time.
 
 The whole `.ci/run` of commit 7e275c8, after that run, changed only comments, documents, tests and where a shared deck keeps its log. It ran the same way and exited 0 after 3,095 s (51.6 minutes): 124 s of set-up, build and unit tests, 2,247 s of spec group (34 of 35 items met, only boost_max failing) and 724 s of faults group (all four caught), in SIGNOFF OPEN, with the same 40 figures. Its benches used less CPU time a run than those of facf2cc (lanes 816 to 944 CPU s a transistor deck, energy 1,042 s, model 3,085 s, boost 1,212 to 1,494 s a corner), so the spread between two runs of the same work on this machine is about a tenth. The final commit after it changes one unit test, and `make test` passed on a clean clone of it (461 tests).
 

@@ -66,4 +66,10 @@ The spec group is still bound by the CPU time of its simulations: the benches us
 
 ## Fourth fix
 
-Sharing decks between runs broke the rule that every run simulates what it measures (R21 of the design review), so it was withdrawn after the run of commit 037a41c. Every run now simulates each deck it reads, and the decks were made cheaper inside the benches to pay for it: the replica deck on Gear integration with its groups coming on one by one, the bias deck on KLU, the comparator's strobes shorter and its steps bisected in windows beside the zero code's flip, and zout's driver decks started from solutions at their own codes (design note *Calibration tables without shared runs*). Side by side with the decks of commit cab54c3 a table set costs 0.60 of its CPU time, the zout bench at tt, three runs, 1.04 of its CPU time in 0.36 of its wall time, and the boost bench at ff 0.81 of its CPU time. From those runs the spec group is estimated at about 60 CPU s less than before, within the spread between two whole runs of the same work. No whole run has been made since.
+Sharing decks between runs broke the rule that every run simulates what it measures (R21 of the design review), so it was withdrawn after the run of commit 037a41c. Every run now simulates each deck it reads, and the decks were made cheaper inside the benches to pay for it: the replica deck on Gear integration with its groups coming on one by one, the bias deck on KLU, the comparator's strobes shorter and its steps bisected in windows beside the zero code's flip, and zout's driver decks started from solutions at their own codes (design note *Calibration tables without shared runs*). Side by side with the decks of commit cab54c3 a table set costs 0.60 of its CPU time, the zout bench at tt, three runs, 1.04 of its CPU time in 0.36 of its wall time, and the boost bench at ff 0.81 of its CPU time. From those runs the spec group was estimated at about 60 CPU s less than before, within the spread between two whole runs of the same work.
+
+## Result of the fourth fix
+
+The whole `.ci/run` of commit c62ff88, on a clean clone with an empty HOME and the shared folder beside it, on an 8-core machine with nothing else running, exited 0 after 1,579 s (26.3 minutes) with SIGNOFF PASS. It used 11,376 CPU s (user and system): about 66 s of set-up, build and the 638 unit tests, 1,151 s of spec group and 362 s of faults group. A clean clone of commit cab54c3, with the shared decks, took 1,785 s on the same kind of machine (1,334 s of spec group and 370 s of faults group). The runs that share nothing take less time than the shared ones did. We put that on the cheaper decks, but the two trees differ in more than the decks, so the saving was not measured apart. The spec group's benches used about 8,900 CPU s on 8 cores, so it is still bound by their CPU time. Its last runs to end are the boost bench's, which rank last for the CPU slots. The faults group is bound by the layout fault's flow (361 s) and the model fault's bench at ss (317 s).
+
+The same trees took 1.6 to 1.8 times as long on the slower machines of this kind (commits 037a41c, 7e275c8 and facf2cc, 48.8 to 54.0 minutes, where cab54c3 took 29.8 here). At that ratio this run would take 43 to 48 minutes there, inside the 60 minutes that CI must stay within and under 50, but over the specification's aim of 30, which stands on the pending list as ci.wall_time.
