@@ -95,38 +95,38 @@ Corners: tt at 0.70 V and 25 C, ss at 0.665 V and 100 C with the passives at 1.1
 
 | Parameter | Min | Typ (tt) | Max | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Eye height at the receiver, long channel, differential | 133.4 mV (ss) | 134.9 mV | 140.5 mV (ff) | at least 30 mV at ss | lane | schematic |
-| Eye width at the receiver, long channel | 0.819 UI (ss) | 0.844 UI | 0.859 UI (ff) | at least 0.35 UI at ss | lane | schematic |
+| Eye height at the receiver, long channel, differential | 133.3 mV (ss) | 134.7 mV | 140.3 mV (ff) | at least 30 mV at ss | lane | schematic |
+| Eye width at the receiver, long channel | 0.820 UI (ss) | 0.845 UI | 0.859 UI (ff) | at least 0.35 UI at ss | lane | schematic |
 | Bit errors over 128 compared PRBS7 bits | 0 | 0 | 0 | 0 | lane | schematic |
-| Latency, word-clock edge to the pad crossing of the word's first bit | 1.57 ns (ss) | 1.58 ns | 1.59 ns (ff) | at most 3.5 ns at ss | lane | schematic |
+| Latency, word-clock edge to the pad crossing of the word's first bit | 1.09 ns (ss) | 1.09 ns | 1.09 ns (ff) | at most 3.5 ns at ss | lane | schematic |
 | Output impedance after calibration, 10 mismatch seeds, both pads and states, rext within 1% | 48.07 ohm | | 51.30 ohm | 45 to 55 ohm | zout | schematic |
-| Pre-emphasis at boost code 0 | -0.20 dB (ss) | -0.15 dB | -0.15 dB (tt) | -0.25 to 0.25 dB | boost | schematic |
+| Pre-emphasis at boost code 0 | -0.20 dB (ss) | -0.14 dB | -0.14 dB (tt) | -0.25 to 0.25 dB | boost | schematic |
 | Pre-emphasis at code 31, worst of nominal and 3 seeds | 6.10 dB (ff) | 6.34 dB | 6.54 dB (ss) | at least 6 dB | boost | schematic |
 | Monotonic boost steps, fewest | 18 (tt, ff) | 18 | 20 (ss) | at least 8 | boost | schematic |
 | Largest boost step | 0.69 dB (ss) | 0.74 dB | 0.77 dB (ff) | at most 1.0 dB | boost | schematic |
-| Energy a bit at boost code 31, long channel | | 0.570 pJ | | at most 0.7 pJ at tt | energy | schematic |
+| Energy a bit at boost code 31, long channel | | 0.569 pJ | | at most 0.7 pJ at tt | energy | schematic |
 | Differential return loss, 0.1 to 8 GHz, worst | | 9.79 dB | | at least 10 dB (stretch) | rloss | schematic |
 | Long-channel eye width at 1e-12, worst of 8 seeds | 0.252 UI (ss) | | | at least 0.22 UI at ss | model | model |
 | Short-channel eye width at 1e-12, worst of 8 seeds | 0.614 UI (ss) | | | at least 0.22 UI at ss | model | model |
-| Model against the lane on eye height | 2.3% (ff) | 3.5% | 2.6% (ss) | at most 20% | lane | model against schematic |
+| Model against the lane on eye height | 2.4% (ff) | 3.6% | 2.7% (ss) | at most 20% | lane | model against schematic |
 | S_P to S_N crossing skew, toggle bench | 0.11 ps (tt) | 0.11 ps | 0.37 ps (ss) | at most 3 ps | toggle_gen_tb | schematic |
-| Routed tx_digital, worst setup slack at slow / fast, 5% derate | 22 ps (slow) | | 68 ps (fast) | at least 0 | flow | layout of the logic |
-| Routed tx_digital, worst hold slack at slow / fast | 20 ps (fast) | | 42 ps (slow) | at least 0 | flow | layout of the logic |
+| Routed tx_digital, worst setup slack at slow / fast, 5% derate | 23 ps (slow) | | 90 ps (fast) | at least 0 | flow | layout of the logic |
+| Routed tx_digital, worst hold slack at slow / fast | 21 ps (fast) | | 41 ps (slow) | at least 0 | flow | layout of the logic |
 
-Every figure of the table comes from the whole run of commit 037a41c (`bash .ci/run` on a clean clone, `signoff run` whole). The lane carries 200 simulated bits, 128 of them compared, at each corner. Such a short run shows only that those bits arrived and proves no error rate. The 1e-12 eye widths are estimates of the model, which assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver and takes the four phases' edge offsets of eight mismatch seeds from transistor runs at ss.
+Every figure of the table comes from the whole run of commit c62ff88 (`bash .ci/run` on a clean clone, `signoff run` whole). The lane carries 200 simulated bits, 128 of them compared, at each corner. Such a short run shows only that those bits arrived and proves no error rate. The 1e-12 eye widths are estimates of the model, which assumes 0.5 ps rms random jitter and 1 mV rms noise at the receiver and takes the four phases' edge offsets of eight mismatch seeds from transistor runs at ss.
 
 The return loss at 8 GHz, the one missed row, is 0.2 dB short of its stretch goal and stands on the pending list with its record.
 
 ## Boost on every seed
 
-The boost bench calibrates the nominal netlist and each of its three mismatch seeds on its own tables, with the codes that the logic finds, and drives the pads from the bias branch that those tables searched. Each run then steps the boost code from 0 to 31 on the data edges and reads the differential pad level half a UI after each crossing (whole run of commit 037a41c, schematic).
+The boost bench calibrates the nominal netlist and each of its three mismatch seeds on its own tables, with the codes that the logic finds, and drives the pads from the bias branch that those tables searched. Each run then steps the boost code from 0 to 31 on the data edges and reads the differential pad level half a UI after each crossing (whole run of commit c62ff88, schematic).
 
 | Corner | Run | pcode/ncode | bcal_p/bcal_n | Code 0 (dB) | Code 31 (dB) | Monotonic steps | Largest step (dB) | Falls, largest (dB) |
 |---|---|---|---|---|---|---|---|---|
 | tt | nominal | 82/82 | 10/12 | -0.14 | 6.36 | 31 | 0.35 | 0, 0.00 |
 | tt | seed01 | 84/81 | 11/9 | -0.14 | 6.34 | 25 | 0.61 | 6, 0.18 |
 | tt | seed02 | 83/82 | 12/13 | -0.14 | 6.64 | 18 | 0.74 | 13, 0.29 |
-| tt | seed03 | 82/81 | 11/13 | -0.15 | 6.47 | 31 | 0.57 | 0, 0.00 |
+| tt | seed03 | 82/82 | 12/13 | -0.14 | 6.57 | 31 | 0.58 | 0, 0.00 |
 | ss | nominal | 97/96 | 15/19 | -0.12 | 6.54 | 31 | 0.38 | 0, 0.00 |
 | ss | seed01 | 99/95 | 19/14 | -0.16 | 6.58 | 29 | 0.53 | 2, 0.02 |
 | ss | seed02 | 101/96 | 18/22 | -0.12 | 6.73 | 20 | 0.69 | 11, 0.11 |
@@ -140,25 +140,25 @@ Full code keeps the row's 6 dB on every run, 6.10 dB at worst (seed01 at ff). Th
 
 ## Energy
 
-The energy bench runs the transistor slice at tt, boost code 31, on the codes that the logic finds, into the long channel, and integrates every supply of the slice over 64 PRBS7 bits after one word of settling. The bench clocks and the word-launch latches are on supplies of their own and are left out. Every block sits behind its own 0 V source, so the budget below is measured, block by block, in the same run (energy, tt, whole run of commit 037a41c, schematic). model/power_budget.py makes the table from the run's energy.json and checks that the blocks add up to the supply.
+The energy bench runs the transistor slice at tt, boost code 31, on the codes that the logic finds, into the long channel, and integrates every supply of the slice over 64 PRBS7 bits after one word of settling. The bench clocks and the word-launch latches are on supplies of their own and are left out. Every block sits behind its own 0 V source, so the budget below is measured, block by block, in the same run (energy, tt, whole run of commit c62ff88, schematic). model/power_budget.py makes the table from the run's energy.json and checks that the blocks add up to the supply.
 
 | Block | fJ/bit | uW | Share | Plan (uW) |
 |---|---|---|---|---|
-| SST driver legs and shunt legs | 267.2 | 4275 | 46.9% | 4100 |
+| SST driver legs and shunt legs | 266.5 | 4264 | 46.8% | 4100 |
 | predrivers | 46.8 | 749 | 8.2% | 400 |
-| boost current sources | 139.8 | 2237 | 24.5% | 1300 |
+| boost current sources | 140.0 | 2241 | 24.6% | 1300 |
 | boost switch drive | 62.7 | 1003 | 11.0% | 1000 |
-| boost bias replica | 32.5 | 520 | 5.7% | 200 |
+| boost bias replica | 32.6 | 522 | 5.7% | 200 |
 | serialiser (8:4 muxes, RZ flops, toggle, latch) | 9.4 | 151 | 1.7% | 600 |
 | local clock buffers | 1.7 | 27 | 0.3% | 800 |
-| ser16to8 (kit cells) | 9.8 | 156 | 1.7% | 500 |
-| Sum of the blocks | 569.9 | 9119 | | 8900 |
-| Slice supply, measured | 570.0 | 9119 | | |
-| tx_digital, routed, in traffic (OpenROAD at tt, not in the sum) | 7.1 | 113 | | 300 to 500 |
+| ser16to8 (kit cells) | 9.7 | 155 | 1.7% | 500 |
+| Sum of the blocks | 569.4 | 9111 | | 8900 |
+| Slice supply, measured | 569.4 | 9111 | | |
+| tx_digital, routed, in traffic (OpenROAD at tt, not in the sum) | 6.6 | 105 | | 300 to 500 |
 
-The last row is the logic beside the slice. It comes from report_power of OpenROAD on the routed tx_digital at tt (flow bench in the whole run of commit 037a41c, layout of the logic with its extracted wires), with the SDC's clocks, random words on word_i toggling each bit on half the word-clock cycles and every other input still. It covers ser16to8 too, which the energy bench measures on kit cells in its own row, so it is not added to the sum, and the energy row stays the slice's own measurement. During a PRBS check, with random loopback words, the logic takes 1,050 uW (66 fJ a bit), almost all of it in the checker's XOR trees. The plan's column for it is the plan's estimate for the logic beyond ser16to8.
+The last row is the logic beside the slice. It comes from report_power of OpenROAD on the routed tx_digital at tt (flow bench in the whole run of commit c62ff88, layout of the logic with its extracted wires), with the SDC's clocks, random words on word_i toggling each bit on half the word-clock cycles and every other input still. It covers ser16to8 too, which the energy bench measures on kit cells in its own row, so it is not added to the sum, and the energy row stays the slice's own measurement. During a PRBS check, with random loopback words, the logic takes 1,133 uW (71 fJ a bit), almost all of it in the checker's XOR trees. The plan's column for it is the plan's estimate for the logic beyond ser16to8.
 
-The plan's column is its energy budget. The boost sources take nearly twice their budget and the bias replica nearly three times, while the serialiser, the clock buffers and ser16to8 take far less than theirs, and the total stays under the row. With every wire load doubled the slice takes 0.577 pJ a bit. The slice takes 0.011 pJ a bit less than in the whole run of commit a0c171b (0.581 pJ), because the six-bit comparator trim lands the nominal bias two codes lower at tt (bcal_p 10 against 12), which takes 184 uW off the boost sources. The pull current of the boost flows from the pad into vss, so it is paid by the driver's pull-up legs and shows in the first row. The clock buffers' own share is small because the bench clock sources drive the buffer inputs, and that power is left out with the bench clocks.
+The plan's column is its energy budget. The boost sources take nearly twice their budget and the bias replica nearly three times, while the serialiser, the clock buffers and ser16to8 take far less than theirs, and the total stays under the row. With every wire load doubled the slice takes 0.576 pJ a bit. The slice takes 0.012 pJ a bit less than in the whole run of commit a0c171b (0.581 pJ), because the six-bit comparator trim lands the nominal bias two codes lower at tt (bcal_p 10 against 12), which takes 180 uW off the boost sources (2,421 uW in the CI run of commit b62fd5a). The pull current of the boost flows from the pad into vss, so it is paid by the driver's pull-up legs and shows in the first row. The clock buffers' own share is small because the bench clock sources drive the buffer inputs, and that power is left out with the bench clocks.
 
 ## Margins
 
@@ -180,8 +180,12 @@ Each lane prints its margins besides the eye. The table gives them at the corner
 | ss | 1 | 133.4 | 0.819 | 1.57 | 22.4 | 27.6 | 20.6 | 62.9 | 83.7 | 1.72 | 4.30 | 0 | whole run of 037a41c |
 | ss | 2 | 117.6 | 0.705 | 1.58 | 11.6 | 33.6 | 24.5 | 52.1 | 87.7 | -1.85 | 4.19 | 0 | whole run of 037a41c |
 | ff | 1 | 140.5 | 0.859 | 1.59 | 41.1 | 16.6 | 12.3 | 64.1 | 75.5 | -1.01 | 3.79 | 0 | whole run of 037a41c |
+| tt | 1 | 134.7 | 0.845 | 1.09 | 34.2 | 20.8 | 15.1 | 63.5 | 79.0 | -1.26 | 3.95 | 0 | whole run of c62ff88 |
+| ss | 1 | 133.3 | 0.820 | 1.09 | 22.4 | 27.6 | 20.6 | 62.8 | 83.6 | -1.73 | 4.31 | 0 | whole run of c62ff88 |
+| ss | 2 | 124.3 | 0.716 | 1.10 | 11.6 | 33.6 | 24.5 | 52.3 | 87.7 | -1.90 | 4.28 | 0 | whole run of c62ff88 |
+| ff | 1 | 140.3 | 0.859 | 1.09 | 41.1 | 16.6 | 12.3 | 63.2 | 75.7 | -1.00 | 3.79 | 0 | whole run of c62ff88 |
 
-The rows of commits 08598ee and b62fd5a were made by benches/margin_scan.py from those runs, all on the schematic. The last four come from the whole run of commit a0c171b, in which ser16to8 takes the word a word clock later, so the latency is one ck2 cycle longer and the checked window sits 0.55 ns later, which moves the other figures by up to 1 ps and 0.1 dB. The four rows of commit 037a41c run on the six-bit comparator trim, which lands the driver codes up to four codes away from those of a0c171b (82/82 against 85/81 at tt, 97/96 against 101/95 at ss), so the eye is 6 to 8 mV smaller at each corner, while the timing figures stay within 0.2 ps of theirs (the S_P/S_N skew in magnitude). The doubled wires at tt and ff were not run again on that commit. At ss the doubled wires cost 17 mV and 0.12 UI of eye, and they shorten the boost on-time of the largest bit to 51.8 ps and the 8:4 setup to 11.7 ps. At tt and ff they cost under 5 mV. The lane at ss with three times the wire load did not finish: its pulse deck for the model found 8 of 105 bits wrong at the pad, so 3x is past the slice's margin at the slow corner (doc/margin_scan.md), as the 8:4 handoff's setup fell to 1.0 ps (doc/notes/lane_wires3x_ss.md).
+The rows of commits 08598ee and b62fd5a were made by benches/margin_scan.py from those runs, all on the schematic. The four rows of commit a0c171b come from its whole run, in which ser16to8 takes the word a word clock later, so the latency is one ck2 cycle longer and the checked window sits 0.55 ns later, which moves the other figures by up to 1 ps and 0.1 dB. The four rows of commit 037a41c run on the six-bit comparator trim, which lands the driver codes up to four codes away from those of a0c171b (82/82 against 85/81 at tt, 97/96 against 101/95 at ss), so the eye is 6 to 8 mV smaller at each corner, while the timing figures stay within 0.2 ps of theirs (the S_P/S_N skew in magnitude). In the whole run of commit c62ff88, ser16to8 takes each word one ck2 cycle after its launch and the checked window follows, so the latency is 0.48 to 0.50 ns shorter than in the run of 037a41c. With the corner's own wires the other figures stay within 0.2 mV, 0.001 UI, 0.9 ps and 0.01 dB of that run. The doubled wires at tt and ff were not run again on the later commits. At ss the doubled wires cost 16 to 17 mV and 0.11 to 0.12 UI of eye up to commit 037a41c but only 9.0 mV and 0.10 UI in the run of c62ff88, and in every run they shorten the boost on-time of the largest bit to about 52 ps and the 8:4 setup to 11.6 to 11.7 ps. At tt and ff they cost under 5 mV. The lane at ss with three times the wire load did not finish: its pulse deck for the model found 8 of 105 bits wrong at the pad, so 3x is past the slice's margin at the slow corner (doc/margin_scan.md), as the 8:4 handoff's setup fell to 1.0 ps (doc/notes/lane_wires3x_ss.md).
 
 The margin scan (`make margins`) runs the lane at ss for wire scales 1, 1.5, 2 and 3 and plots eye height and width against the scale (doc/plots/margin_scan.png, table in doc/margin_scan.md, runs of commit 08598ee on the schematic).
 
