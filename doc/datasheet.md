@@ -185,7 +185,7 @@ Each lane prints its margins besides the eye. The table gives them at the corner
 | ss | 2 | 124.3 | 0.716 | 1.10 | 11.6 | 33.6 | 24.5 | 52.3 | 87.7 | -1.90 | 4.28 | 0 | whole run of c62ff88 |
 | ff | 1 | 140.3 | 0.859 | 1.09 | 41.1 | 16.6 | 12.3 | 63.2 | 75.7 | -1.00 | 3.79 | 0 | whole run of c62ff88 |
 
-The rows of commits 08598ee and b62fd5a were made by benches/margin_scan.py from those runs, all on the schematic. The four rows of commit a0c171b come from its whole run, in which ser16to8 takes the word a word clock later, so the latency is one ck2 cycle longer and the checked window sits 0.55 ns later, which moves the other figures by up to 1 ps and 0.1 dB. The four rows of commit 037a41c run on the six-bit comparator trim, which lands the driver codes up to four codes away from those of a0c171b (82/82 against 85/81 at tt, 97/96 against 101/95 at ss), so the eye is 6 to 8 mV smaller at each corner, while the timing figures stay within 0.2 ps of theirs (the S_P/S_N skew in magnitude). In the whole run of commit c62ff88, ser16to8 takes each word one ck2 cycle after its launch and the checked window follows, so the latency is 0.48 to 0.50 ns shorter than in the run of 037a41c. With the corner's own wires the other figures stay within 0.2 mV, 0.001 UI, 0.9 ps and 0.01 dB of that run. The doubled wires at tt and ff were not run again on the later commits. At ss the doubled wires cost 16 to 17 mV and 0.11 to 0.12 UI of eye up to commit 037a41c but only 9.0 mV and 0.10 UI in the run of c62ff88, and in every run they shorten the boost on-time of the largest bit to about 52 ps and the 8:4 setup to 11.6 to 11.7 ps. At tt and ff they cost under 5 mV. The lane at ss with three times the wire load did not finish: its pulse deck for the model found 8 of 105 bits wrong at the pad, so 3x is past the slice's margin at the slow corner (doc/margin_scan.md), as the 8:4 handoff's setup fell to 1.0 ps (doc/notes/lane_wires3x_ss.md).
+The rows of commits 08598ee and b62fd5a were made by benches/margin_scan.py from those runs, all on the schematic. The four rows of commit a0c171b come from its whole run, in which ser16to8 takes the word a word clock later, so the latency is one ck2 cycle longer and the checked window sits 0.55 ns later, which moves the other figures by up to 1 ps and 0.1 dB. The four rows of commit 037a41c run on the six-bit comparator trim, which lands the driver codes up to four codes away from those of a0c171b (82/82 against 85/81 at tt, 97/96 against 101/95 at ss), so the eye is 6 to 8 mV smaller at each corner, while the timing figures stay within 0.2 ps of theirs (the S_P/S_N skew in magnitude). In the whole run of commit c62ff88, ser16to8 takes each word one ck2 cycle after its launch and the checked window follows, so the latency is 0.48 to 0.50 ns shorter than in the run of 037a41c. With the corner's own wires the other figures stay within 0.2 mV, 0.001 UI, 0.9 ps and 0.01 dB of that run. The doubled wires at tt and ff were not run again on the later commits. At ss the doubled wires cost 16 to 17 mV and 0.11 to 0.12 UI of eye up to commit 037a41c but only 9.0 mV and 0.10 UI in the run of c62ff88. Its 124.3 mV and 0.716 UI are close to the 123.7 mV and 0.707 UI of the CI run of b62fd5a, which also took the word one ck2 cycle after its launch, so the later window of the runs between cost about 6 mV there. We did not trace that further. In every run the doubled wires shorten the boost on-time of the largest bit to about 52 ps and the 8:4 setup to 11.6 to 11.7 ps. At tt and ff they cost under 5 mV. The lane at ss with three times the wire load did not finish: its pulse deck for the model found 8 of 105 bits wrong at the pad, so 3x is past the slice's margin at the slow corner (doc/margin_scan.md), as the 8:4 handoff's setup fell to 1.0 ps (doc/notes/lane_wires3x_ss.md).
 
 The margin scan (`make margins`) runs the lane at ss for wire scales 1, 1.5, 2 and 3 and plots eye height and width against the scale (doc/plots/margin_scan.png, table in doc/margin_scan.md, runs of commit 08598ee on the schematic).
 
