@@ -41,6 +41,8 @@ After the run of e333724, the ngspice calls of the lane, slice and energy decks 
 
 After the run of 037a41c the documents took that run's figures, and commit a6d4d70 made the boost bench and boost_tb's seed step use measure's count reader and batch runner in place of their own copies. On a clean clone of commit 6d52efd `make test` passed (508 tests), the boost bench at tt read the same figures as in the whole run (boost_max_db 6.3438 dB, 18 steps, 0.7437 dB), and boost_tb at ss read the same seed on-times as before (48.90 ps at worst, seed06), all on the schematic. The whole CI was not run again on those commits.
 
+After the run of commit c62ff88 only documents and the datasheet's plots changed: the README, this document, the datasheet, the review table, the pending list and a design note took that run's figures, and the eye and bathtub plots were copied from its run folder. `make test` passed on a clean clone of commit 0d011b4 (638 tests), and `signoff validate` and `signoff lock` passed. The whole CI was not run again on those commits.
+
 ## Run time of each bench
 
 The table gives the CPU seconds and wall time of each bench in the CI run of commit b62fd5a, against its limit in the configuration. signoff ran eight benches at once, and the lane, model and boost benches run several ngspice each, so up to about 20 simulations shared the 8 cores and the CPU seconds are those of a loaded machine.
