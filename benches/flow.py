@@ -158,6 +158,14 @@ def derate_pct(sdc):
     return round(100.0 * min(margins), 6)
 
 
+def section_after(text, heading, what):
+    """The text after the one line that reads heading; none or several fail."""
+    starts = [match.end() for match in re.finditer(rf"^{heading}\s*$", text, re.MULTILINE)]
+    if len(starts) != 1:
+        raise FlowError(f"expected one {what}, found {len(starts)}")
+    return text[starts[0]:]
+
+
 def word_capture(text):
     """Capture edge of the worst word path from the word clock into word_q, for setup and hold.
 
@@ -167,10 +175,7 @@ def word_capture(text):
     unit = time_unit(text)
     edges = {}
     for check, delay in CAPTURE_CHECKS.items():
-        starts = [match.end() for match in re.finditer(rf"^word capture {check}\s*$", text, re.MULTILINE)]
-        if len(starts) != 1:
-            raise FlowError(f"expected one word capture {check} report, found {len(starts)}")
-        section = text[starts[0]:]
+        section = section_after(text, f"word capture {check}", f"word capture {check} report")
         end = re.search(r"^\s*\S+\s+slack \((MET|VIOLATED)\)\s*$", section, re.MULTILINE)
         if not end:
             raise FlowError(f"word capture {check} report has no complete path")
@@ -202,10 +207,7 @@ def limit_violators(text, check):
     Returns (pin, limit, value, slack) for each violator. The rows must add up to the count
     that closes the fence, and a line that is neither header nor row fails.
     """
-    starts = [match.end() for match in re.finditer(rf"^violators {check}\s*$", text, re.MULTILINE)]
-    if len(starts) != 1:
-        raise FlowError(f"expected one list of {check} violators, found {len(starts)}")
-    section = text[starts[0]:]
+    section = section_after(text, f"violators {check}", f"list of {check} violators")
     count = re.search(rf"^violator count {check} (\S+)\s*$", section, re.MULTILINE)
     if not count:
         raise FlowError(f"the list of {check} violators has no count")
@@ -246,10 +248,7 @@ def fanout_limit(sdc):
 
 def total_power(text, case):
     """Total power in watts of one case of report_power, the one after the line 'power CASE'."""
-    starts = [match.end() for match in re.finditer(rf"^power {case}\s*$", text, re.MULTILINE)]
-    if len(starts) != 1:
-        raise FlowError(f"expected one power report for {case}, found {len(starts)}")
-    section = text[starts[0]:]
+    section = section_after(text, f"power {case}", f"power report for {case}")
     following = re.search(r"^power \S+\s*$", section, re.MULTILINE)
     if following:
         section = section[:following.start()]
