@@ -13,8 +13,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+for folder in ("benches", "model"):
+    if str(ROOT / folder) not in sys.path:
+        sys.path.insert(0, str(ROOT / folder))
 
+import calibration  # noqa: E402
 import cpu_slots  # noqa: E402
 import mismatch  # noqa: E402
 
@@ -62,14 +65,19 @@ def corner_of(header_text):
     return model.group(1).lower(), float(vdd.group(1))
 
 
-def standalone_header(corner, folder, temp=None):
-    """The header that signoff writes for a corner, from the locked limits, at another temperature
-    if temp is given (as `signoff sim --at temp=T` does)."""
+def corner_row(corner):
+    """The corner's row of the locked limits."""
     limits = tomllib.loads((ROOT / "signoff" / "toggletx.limits.toml").read_text())
     rows = [row for row in limits["corner"] if row["name"] == corner]
     if not rows:
         raise TablesError(f"no corner {corner!r} in the limits")
-    row = rows[0]
+    return rows[0]
+
+
+def standalone_header(corner, folder, temp=None):
+    """The header that signoff writes for a corner, from the locked limits, at another temperature
+    if temp is given (as `signoff sim --at temp=T` does)."""
+    row = corner_row(corner)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
     model = pdk / "models" / "ngspice" / f"7nm_{row['process'].upper()}.pm"
     if not model.exists():
@@ -263,7 +271,7 @@ def bcal_deck(header, netlist, rext, pcode, ncode):
 
 LEVEL_FRACTION = {"mid": 0.5, "high": 0.82, "low": 0.18}
 # the logic trims and applies the high trim on the fine unit
-LEVEL_RANGE = {"mid": 0, "high": 1, "low": 0}
+LEVEL_RANGE = calibration.CURVE_RANGE
 # Code 30 is bisected on the zero code's grid in a window centred two steps below the zero
 # code's flip, as (two steps, width) in cells of 0.23 mV. The two steps are those of the
 # nominal tables at tt. On the nominal netlist and ten seeds at tt, ss and ff, code 30 fell
@@ -564,9 +572,7 @@ def main(argv=None):
             folder = ROOT / "build" / "cal" / f"tables_{name}_{args.seed}"
             folder.mkdir(parents=True, exist_ok=True)
             header, rext = standalone_header(args.corner, folder, args.temp)
-            limits = tomllib.loads((ROOT / "signoff" / "toggletx.limits.toml").read_text())
-            sigvt = [row for row in limits["corner"] if row["name"] == args.corner][0]["params"]["sigvt"]
-            netlist = standalone_netlist(folder, args.seed, sigvt)
+            netlist = standalone_netlist(folder, args.seed, corner_row(args.corner)["params"]["sigvt"])
             path = write(header, netlist, rext, folder, name, args.workers)
             Path(args.out).write_text(path.read_text())
         else:

@@ -6,7 +6,6 @@ import json
 import math
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -57,8 +56,7 @@ def measure(condition, seed, folder):
     folder.mkdir(parents=True, exist_ok=True)
     calibration_tables.spiceinit(folder)
     header, _ = calibration_tables.standalone_header(corner, folder, temp)
-    limits = tomllib.loads((ROOT / "signoff" / "toggletx.limits.toml").read_text())
-    sigvt = [row for row in limits["corner"] if row["name"] == corner][0]["params"]["sigvt"]
+    sigvt = calibration_tables.corner_row(corner)["params"]["sigvt"]
     netlist = calibration_tables.standalone_netlist(folder, seed, sigvt)
     log = calibration_tables.run_comparator(folder, header, netlist, LEVELS, {})
     return parse(log)

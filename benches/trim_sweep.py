@@ -7,7 +7,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -170,11 +169,10 @@ def add_curve(table, part):
 
 
 def corner_temp(corner):
-    limits = tomllib.loads((ROOT / "signoff" / "toggletx.limits.toml").read_text())
-    rows = [row for row in limits["corner"] if row["name"] == corner]
-    if not rows:
-        raise SweepError(f"no corner {corner!r} in the limits")
-    return rows[0]["temp"]
+    try:
+        return calibration_tables.corner_row(corner)["temp"]
+    except calibration_tables.TablesError as error:
+        raise SweepError(str(error)) from None
 
 
 def sweep_table(corner, temp, folder, table, workers=3):
