@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first half-word capture on the treed block missed setup at slow on the word paths into word_q, by 329 ps on regular-threshold cells and by 113 ps on low-threshold ones (flow bench, `signoff sim signoff/toggletx.toml flow --corner tt`, layout). In both runs the worst path ran from the PRBS7 generator's state through its next-word XORs and the word mux to word_q.
+The first half-word capture on the treed block missed setup at slow on the word paths into word_q, by 329 ps on regular-threshold cells and by 113 ps on low-threshold ones (flow bench on uncommitted trees between commits cab54c3 and 9cbb622, `signoff sim signoff/toggletx.toml flow --corner tt`, layout). In both runs the worst path ran from the PRBS7 generator's state through its next-word XORs and the word mux to word_q.
 
 ## Cause
 
