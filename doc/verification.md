@@ -20,6 +20,7 @@ Every deck, the lane included, starts the boost bias nodes at their operating po
 | 037a41c | 2,930 s (49 min) | 21,037 | 112 s | 2,256 s, 39 of 39 items | 562 s, all four faults caught | passed (exit 0), SIGNOFF PASS |
 | cab54c3 | 1,785 s (30 min), on a faster machine | | | 1,334 s, 39 of 39 items | 370 s, all four faults caught | passed (exit 0), SIGNOFF PASS |
 | c62ff88 | 1,579 s (26 min), on the machine of cab54c3 | 11,376 | about 66 s | 1,151 s, 45 of 45 items | 362 s, all four faults caught | passed (exit 0), SIGNOFF PASS |
+| a7df164 | 1,715 s (29 min), on the same machine | 12,149 | about 80 s | 1,257 s, 45 of 45 items | 378 s, all four faults caught | passed (exit 0), SIGNOFF PASS, figures as c62ff88 |
 
 Each is a whole CI run on an 8-core machine, and that of b62fd5a was `bash .ci/run` on a clean clone with an empty HOME. The group times of commit 5973f71 are from the design note *CI wall time*. The submission that followed 5973f71 did not finish within the 7,200 s that CI is given. The time saved from 5973f71 to b62fd5a comes from a shorter bias-code deck in the calibration tables and from running the decks of the model, lane and boost benches side by side (design note *CI wall time*). Every lane, boost, zout and model figure of the run of b62fd5a equals that of the run of 5973f71 to the printed digit, because the circuits did not change between them. The runs of b62fd5a and e333724 did the same work and differed by 4% in wall time.
 
@@ -41,7 +42,7 @@ After the run of e333724, the ngspice calls of the lane, slice and energy decks 
 
 After the run of 037a41c the documents took that run's figures, and commit a6d4d70 made the boost bench and boost_tb's seed step use measure's count reader and batch runner in place of their own copies. On a clean clone of commit 6d52efd `make test` passed (508 tests), the boost bench at tt read the same figures as in the whole run (boost_max_db 6.3438 dB, 18 steps, 0.7437 dB), and boost_tb at ss read the same seed on-times as before (48.90 ps at worst, seed06), all on the schematic. The whole CI was not run again on those commits.
 
-After the run of commit c62ff88 only documents and the datasheet's plots changed: the README, this document, the datasheet, the review table, the pending list and a design note took that run's figures, and the eye and bathtub plots were copied from its run folder. `make test` passed on a clean clone of commit 0d011b4 (638 tests), and `signoff validate` and `signoff lock` passed. The whole CI was not run again on those commits.
+After the run of commit c62ff88 the README, this document, the datasheet, the review table, the pending list and a design note took that run's figures, and the eye and bathtub plots were copied from its run folder. Two commits then made the flow bench's report readers share one section reader, and the calibration tables, the comparator seed script and the trim sweep share one reader of a corner's limits row, with the levels' cmp_range stated once. Neither changed behaviour: the table generator's comparator, replica and bias decks and its standalone header came out byte for byte as before. The whole `.ci/run` of the final commit a7df164 then ran on a clean clone in the same way, exited 0 after 1,715 s with 12,149 CPU s (1,257 s of spec group, 45 of 45 items, and 378 s of faults group, all four caught), and ended in SIGNOFF PASS with every row figure equal to that of the run of c62ff88.
 
 ## Run time of each bench
 
