@@ -2,11 +2,11 @@
 
 ## What failed
 
-The boost switch gates must stay on for at least 56 ps (0.9 UI) on every mismatch seed at ss (doc/notes/boost_on_time_seeds.md). We tried to replace each bit's four-stage chain (gate, force, buffer, drive) with one chain shared by all bits, ending in one gated stage a bit. No version of it reached the schematic, so every figure below comes from edited boost_cell netlists in design decks outside signoff, on commit 19a63dd, and none is a schematic figure.
+The boost switch gates must stay on for at least 56 ps (0.9 UI) on every mismatch seed at ss (note Boost on-time under 0.9 UI on the seeds at ss). Each bit of the cell of main repeats four single-instance stages (gate, force, buffer, drive) between the shared front and its switch gate, and on the seeds those take the bits down to 48.9 ps. We replaced them with one chain per side shared by all bits, ending in one gated stage a bit. The shared chain holds every bit at 56 ps over the seeds at ss, but the version that does (v5b) lands the boost early and overlaps the pulses of a cell more than main does, so it is not kept.
 
 ## Topology tried
 
-push_front drives three inverters (push_chain_a, push_chain_b, push_pulse), and each bit ends in a NAND2 of push_pulse and b_k that drives push_switch_gateK. pull_front1 drives three inverters to pull_pulse, and each bit ends in a NOR2 of pull_pulse and pull_disableK, a static inverse of b_k. A cleared bit holds its switch off through the enable device of its last stage. The shared inverters are built of 8 parallel unit instances a device. Every front device of n fins is split into n 1-fin instances, so the nominal circuit of those is unchanged, and each 1-fin front device becomes a stack of two positions of 2 (or 3) parallel 1-fin instances. Each bit's last stage is one instance a device, sized 2^k times a unit (push 4 lvt up, 6 + 6 rvt down in series; pull 6 + 6 lvt up in series, 2 lvt down).
+push_front drives three inverters (push_chain_a, push_chain_b, push_pulse), and each bit ends in a NAND2 of push_pulse and b_k that drives push_switch_gateK. pull_front1 drives three inverters to pull_pulse, and each bit ends in a NOR2 of pull_pulse and pull_disableK, a 1-fin static inverse of b_k. A cleared bit holds its switch off through the 1-fin enable device of its last stage. The shared inverters are built of 8 to 15 parallel unit instances a device. Every front device of n fins is split into n 1-fin instances, so the nominal circuit of those is unchanged, and each 1-fin front device becomes a stack of two positions of 2 (or 3) parallel 1-fin instances. Each bit's last stage is one instance a device, sized 2^k times a unit (push 4 lvt up, 6 + 6 rvt down in series, pull 6 + 6 lvt up in series, 2 lvt down), and from v5a on bit 0 has the devices of bit 1. Each bit keeps 10 devices besides its two switches, in place of 24, but the unit fronts and chains add more than that, so the cell has 324 to 328 devices against 218.
 
 ## Decks
 
@@ -29,6 +29,20 @@ On-times are switch-gate widths at VDD/2 in ps. "Runs" is the first push pulse, 
 
 v1 in the seed deck (build/design/runs/v1) already brings the bits together: at ss every bit reads within 0.2 ps of bit 4 on the nominal netlist (63.9 to 64.0 ps against 55.1 to 59.8 ps on main), because no bit net but the switch gate is left with its own wire load. Its push turned on 7 ps early and stayed on 11 ps too long, and at ff its push runs read 70.5 to 70.8 ps against 63.7 on main, so it was not kept. v3a is the closest to main at ss and at ff (reduced deck at ff, push on 597.5 against 598.1, pull on 599.5 against 598.3, largest gate 68.3 ps against 67.0 ps).
 
+The figures below are the shortest switch-gate pulse of any bit over both cells at ss and the longest at ff and tt, reduced deck (build/design/micro/NAME).
+
+| Attempt | Change | ss, shortest (ps) | tt, shortest (ps) | ff, longest (ps) |
+|---|---|---|---|---|
+| main | cell of main | 55.6 | 60.4 | 67.0 |
+| v3b | v3a, push_chain_c pull-up 24 fins | 54.7 | | 66.0 |
+| v4a | v3a with 16-draw series-parallel front devices of the same strength | 44.9 | | no operating point |
+| v5a | v3a, push_chain_c pull-up 15 units of 2 fins, bit 0 as bit 1, the sram clear of pull_front1 three positions of 2 | 57.7 | | 67.6 |
+| v5c | v5a with the clear as two 1-fin devices in series | 59.3 | | 67.6 |
+| v5b | v5c with push_hold_down_a as two positions of 2 | 59.3 | 63.5 | 67.3 |
+| v6a | v5b with the clears of v3a and the push_chain_b pull-down 8 units of 6 fins | 55.9 | 60.5 | |
+
+The v4a fronts put four times the gate load on tpush and tpull and on the slow delay nets, which delayed the pull past the next toggle, so stacks of units were not taken further. A 1 UI pulse is ended by the opposite toggle through push_hold_down_a and pull_front1_down_b, so weakening those two lengthens the shortest pulses at ss without moving the runs that set the longest pulse at ff. v5b was therefore put into the schematic.
+
 ## Seeds on v3a
 
 Reduced deck at ss, the shortest pulse of each bit over both cells (build/design/micro/v3a):
@@ -42,6 +56,52 @@ Reduced deck at ss, the shortest pulse of each bit over both cells (build/design
 
 The spread between bits is still up to 7 ps within a seed. On seed04 the push of bit 0 on the P pad's cell turns on 3.9 ps late and loses 5 ps, and its turn-on NMOS (push_drive0_down_a) has drawn -41 mV. Bit 4 of the same cell loses 3.8 ps with +50 mV on its turn-off PMOS. With the draws of the last stages set to zero, seed02 reads 58.2 to 58.9 ps on the push of every bit, while the fronts or the shared chain set to zero move it by 0.5 ps at most (build/design/micro/v3a_trace/seed02). One last-stage device moves its bit by about 0.9 ps for 15 mV, and more for a weak draw, so a single instance a device cannot hold 56 ps over the seeds.
 
-## Open
+## v5b in boost_tb
 
-The last stage of each bit should be built of about four parallel unit instances on its pulse-gated devices (the enable devices can stay single), with bit 0 sized above its share, which halves its sigma. The pull side needs about 1 ps earlier turn-on (push_chain_c of the pull side) before the alignment and the push-to-pull gap at ss can be read. Neither has been run, the change is not in the schematic, and no CPU ratio against the cell of main has been measured.
+v5b is commit 5c25e2b. It was run with `BOOST_TB_SEED_WORKERS=2 signoff sim signoff/toggletx.toml boost_tb --corner ss --out build/v5b_ss` and the same command at tt and ff (runs build/v5b_tt and build/v5b_ff, schematic). The main figures are those of runs build/i15/base, base_tt and base_ff on main.
+
+| Corner | Figure | Main | v5b |
+|---|---|---|---|
+| ss | gate_on_seeds_min_ps | 48.90 | 56.97 |
+| ss | boost_align_ps | 0.49 | -1.33 |
+| ss | boost_full_db | 6.03 | 6.06 |
+| ss | boost_gap_min_ps | 0.25 | -2.81 |
+| ss | boost_on_min_ps | 56.63 | 55.68 |
+| tt | boost_align_ps | -1.20 | -2.00 |
+| tt | boost_full_db | 6.99 | 7.00 |
+| tt | boost_gap_min_ps | -5.02 | -8.93 |
+| tt | gate_on_min_ps / gate_on_max_ps | 62.02 / 74.62 | 64.80 / 73.91 |
+| tt | boost_on_min_ps | 58.00 | 53.63 |
+| ff | boost_align_ps | -1.18 | -1.90 |
+| ff | boost_full_db | 7.84 | 7.84 |
+| ff | boost_gap_min_ps | -4.23 | -7.17 |
+| ff | gate_on_min_ps / gate_on_max_ps | 60.49 / 69.16 | 62.96 / 68.52 |
+| ff | boost_on_min_ps | 58.54 | 54.54 |
+
+On the seeds at ss every bit now stays on at least 56.97 ps (bit 1 of seed02):
+
+| Seed | seed01 | seed02 | seed03 | seed04 | seed05 | seed06 | seed07 | seed08 |
+|---|---|---|---|---|---|---|---|---|
+| gate_on_SEED_min_ps | 59.05 | 56.97 | 58.06 | 58.22 | 59.70 | 63.17 | 58.89 | 60.85 |
+
+By bit the worst seeds read 58.03, 56.97, 59.05, 59.70 and 59.27 ps for bits 0 to 4. On the nominal netlist at ss the bits read 61.17, 62.72, 62.80, 62.84 and 62.86 ps (`python3 benches/boost_trace.py --on-time build/v5b_ss/spec/boost_tb/ss --seed nominal --out build/v5b_trace nominal=none`), so bit 0 is within 1.7 ps of bit 4 where main had it 4.7 ps short. The last stages still spread the bits of a seed by up to 6 ps, as the trace of v3a found, but the later cuts give them the margin.
+
+The boost_tb ss deck took 285.6 CPU s with v5b and 286.5 CPU s with the cell of main, run side by side as plain ngspice copies of the decks of runs build/v5b_ss and build/i15/base started together (build/design/cost), a ratio of 1.00. The bit stages that were removed are offset by the unit devices of the fronts and chains, and the rest of the deck sets its time.
+
+v5b is not kept. The boost lands early, with boost_align_ps at -1.33, -2.00 and -1.90 ps at ss, tt and ff, and the push lands 0.6 to 0.9 ps ahead of the pull at every corner where main had them within 0.5 ps. boost_gap_min_ps is 3 to 4 ps worse at every corner, because the later cuts lengthen the 1 UI pulses at tt and ff as well as at ss (gate_on_min_ps 64.80 against 62.02 ps at tt). boost_on_min_ps falls at every corner, to 53.63 ps at tt. The lane and the boost bench were not run on it.
+
+## v6a in boost_tb
+
+v6a (commit 3eb5322) puts back the clears of v3a and slows the push_chain_b fall to move the push later. It was run as v5b (runs build/v6a_ss, build/v6a_tt and build/v6a_ff, schematic).
+
+| Corner | boost_align_ps | boost_full_db | boost_gap_min_ps | gate_on_min_ps / gate_on_max_ps | boost_on_min_ps |
+|---|---|---|---|---|---|
+| ss | -0.52 | 6.04 | 2.83 | 57.45 / 74.33 | 56.55 |
+| tt | -1.04 | 6.99 | -4.78 | 61.06 / 73.98 | 58.71 |
+| ff | -1.18 | 7.83 | -4.05 | 60.65 / 68.60 | 59.45 |
+
+Every figure of the three corners is as good as main or better, and the longest gate at ff is 0.56 ps shorter. The seeds fail, though. Seed01 reads 53.8 ps (push of bit 2) and seed02 51.5 ps (push of bit 1), against 59.05 and 56.97 ps on v5b.
+
+## Why neither is kept
+
+Both cuts set the 1 UI pulse at every corner. From v6a to v5b they gain 5.5 ps on the worst bit of seed02 at ss and lose 4.1 ps of boost_gap_min_ps at tt, so a cut between the two that keeps 56 ps on the seeds would still leave the gap at tt about 3 ps worse than on main. With one chain per side the shared chain and the fronts are no longer what spreads the seeds, and the single-instance last stages of each bit still move a bit by up to 6 ps within a seed. Building the pulse-gated devices of each bit's last stage of about four parallel units, as the trace of v3a suggests, would take that spread down and let the cuts of v6a stand. In the reduced deck (build/design/micro/v7), v6a with every pulse-gated last-stage device as 4 parallel units reads the push of seed02 at 53.2 to 55.4 ps against 51.5 to 55.0 ps in run build/v6a_ss, so the bits of a seed come within 2.2 ps of each other but the seed as a whole is still 3 ps short, and that part comes from the fronts and the shared chain. It was not put into the schematic. The cell of main is restored by reverting commits 3eb5322 and 5c25e2b.
