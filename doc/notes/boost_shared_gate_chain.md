@@ -100,7 +100,11 @@ v6a (commit 3eb5322) puts back the clears of v3a and slows the push_chain_b fall
 | tt | -1.04 | 6.99 | -4.78 | 61.06 / 73.98 | 58.71 |
 | ff | -1.18 | 7.83 | -4.05 | 60.65 / 68.60 | 59.45 |
 
-Every figure of the three corners is as good as main or better, and the longest gate at ff is 0.56 ps shorter. The seeds fail, though. Seed01 reads 53.8 ps (push of bit 2) and seed02 51.5 ps (push of bit 1), against 59.05 and 56.97 ps on v5b.
+Every figure of the three corners is as good as main or better, and the longest gate at ff is 0.56 ps shorter. On the nominal netlist at ss the bits read 57.59, 57.21, 57.35, 57.42 and 57.45 ps (`python3 benches/boost_trace.py --on-time build/v6a_ss/spec/boost_tb/ss --seed nominal --out build/v6a_trace nominal=none`). The seeds fail, though. Only seed06 holds 56 ps, and gate_on_seeds_min_ps is 51.54 ps (push of bit 1 on seed02) against 56.97 ps on v5b:
+
+| Seed | seed01 | seed02 | seed03 | seed04 | seed05 | seed06 | seed07 | seed08 |
+|---|---|---|---|---|---|---|---|---|
+| gate_on_SEED_min_ps | 53.76 | 51.54 | 54.71 | 53.47 | 54.30 | 59.17 | 55.34 | 55.17 |
 
 ## Why neither is kept
 
