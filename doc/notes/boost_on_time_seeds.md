@@ -40,6 +40,18 @@ On seed06, whose shortest pulse is bit 0 of the N pad's push (48.9 ps), the draw
 
 With every draw of both cells at zero, seed02 reads within 1 ps of the nominal netlist, so the loss of the seeds is in the cells. Neither the shared fronts nor the bit stages alone account for it, and the drive stage does not matter. The gate, force and buffer stages (300 instances, most of them 1 to 16 fins at low overdrive at ss) and the fronts each move a bit by up to 8 ps.
 
+## Attempts
+
+Three attempts were run on the schematic through boost_tb at tt, ss and ff, and none is kept, so the cell is the one of commit 19a63dd.
+
+| Attempt | Commit | Worst seed at ss (ps) | Why it was not kept |
+|---|---|---|---|
+| Small bits' stages sized for their wire load, timing devices and fronts of unit instances (v6_5) | 104d3a9 | 57.37 | boost_gap_min_ps -1.55 ps at ss against 0.25, 70.1 ps at ff against 69.2, boost 1.28 ps late at ss |
+| One shared gate chain a side, each bit gated in its last stage, weaker opposite-toggle cuts (v5b) | 5c25e2b | 56.97 | boost 1.3 to 2.0 ps early, gap 3 to 4 ps worse at every corner |
+| The same chain with the cuts of main's strength (v6a) | 3eb5322 | 51.54 | seeds missed, every corner figure as good as main |
+
+The notes on the stage sizing and on the shared gate chain give every variant with its runs. The shared chain with each bit's last stage of four unit instances and the weaker cuts (a design deck outside signoff, the cell netlist written by a script and run in the seed deck of run build/i15/base) reads 55.75 ps at worst (seed02, bit 1) and 59.6 to 59.8 ps on the nominal netlist. It was not put into the schematic.
+
 ## Open
 
-No fix is built. A sizing that lengthens the alternating push at ss also lengthens it at ff, where boost_tb already reads 60.5 to 69.2 ps against the plan's 60 ps (doc/notes/boost_on_time_ff.md). The seeds need about 7 ps more at ss with the nominal spread left as it is, so the fix must make the pulse less sensitive to the bit stages rather than longer. Two steps would go that way. Bit 0's push buffer pull-up (and the small bits' in proportion to their wire loads) can be sized so that every bit compresses its pulse as bit 4 does, which takes back the 5 ps of the nominal netlist. The stages that set the width can be built of unit instances with their own draws and moved to lvt, so that a 15 mV draw moves less current, and bit 0, which has only one unit, can then be sized above one fin. Both change the turn-on alignment at every corner, so boost_tb at tt, ss and ff and the lane at ss must follow each step.
+The same opposite-toggle cuts set the shortest pulse at ss and the overlap of push and pull at tt and ff, so every cut that holds 56 ps on the seeds costs the gap elsewhere. A cut whose delay grows more toward ss than toward tt, or last stages and fronts whose draws average further without loading tpush and tpull, are the next steps. The row stays pending with 57.37 ps as its best figure on a cell not kept.
