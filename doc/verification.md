@@ -178,3 +178,7 @@ The whole `.ci/run` of commit a0c171b ran on a clean clone with an empty HOME an
 Every run of a group starts at once (`signoff run -j 32`), and the model, boost, zout and flow benches run at a lower priority than the lanes and the energy bench, so their wall times are long while the lanes run and say little about their cost alone. The limits are at least twice the slowest of this run and the run before it, in which another flow shared the machine (lanes up to 1,959 s, zout up to 2,562 s, boost and model up to 3,314 s), and the limits of these commits were set from them.
 
 The whole run took 61.9 minutes, over the 60 minutes that it must stay within on 8 cores so that a machine twice as slow still lands, and over the specification's aim of 30 minutes. Both stand on the pending list as ci.wall_time. The spec group is bound by CPU time. This section first put part of that on the oversubscription of the cores, with about 45 simulations on eight, but a later side-by-side test of one deck, 8 and 32 copies at once, found only 3.2% more CPU time a copy (design note *CI wall time*, third fix). The faults group is bound by the five pulse decks of the model bench at ss under the fault, about 9 minutes each. After this run the seed decks were put at a lower priority than the pulse decks and the flow at the model bench's priority. The model fault's bench alone then took 10.5 minutes, and no whole run was made of that commit.
+
+## Whole run of commit 4c18bd9
+
+`bash .ci/run` on a clean clone with an empty HOME ended in SIGNOFF PASS (spec 45 of 45 in 2,079 s, faults 4 of 4 in 770 s) after 2,973 s of wall time and 22,141 CPU s (user and sys, /usr/bin/time). The circuits are those of commit 19a63dd, so only the time changed: the same tree took 1,715 s and 12,149 CPU s here before. No other job ran on the machine during the run, and we have not found why it used 1.8 times the CPU time.
