@@ -109,3 +109,5 @@ Every figure of the three corners is as good as main or better, and the longest 
 ## Why neither is kept
 
 Both cuts set the 1 UI pulse at every corner. From v6a to v5b they gain 5.5 ps on the worst bit of seed02 at ss and lose 4.1 ps of boost_gap_min_ps at tt, so a cut between the two that keeps 56 ps on the seeds would still leave the gap at tt about 3 ps worse than on main. With one chain per side the shared chain and the fronts are no longer what spreads the seeds, and the single-instance last stages of each bit still move a bit by up to 6 ps within a seed. Building the pulse-gated devices of each bit's last stage of about four parallel units, as the trace of v3a suggests, would take that spread down and let the cuts of v6a stand. In the reduced deck (build/design/micro/v7), v6a with every pulse-gated last-stage device as 4 parallel units reads the push of seed02 at 53.2 to 55.4 ps against 51.5 to 55.0 ps in run build/v6a_ss, so the bits of a seed come within 2.2 ps of each other but the seed as a whole is still 3 ps short, and that part comes from the fronts and the shared chain. It was not put into the schematic. The cell of main is restored by reverting commits 3eb5322 and 5c25e2b.
+
+The run folders named here were in a worktree that has since been removed, so the figures stand in this note only. Both schematic attempts can be run again from their commits.

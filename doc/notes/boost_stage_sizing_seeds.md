@@ -108,3 +108,5 @@ v6_5 meets the on-time at ss on every seed (57.37 ps at worst) and on the nomina
 - With this topology the shortest alternating pull at ss and the longest pull at ff are set by the same pull_front0_down_a fall, and every stack we tried for it moves the ss end two to three times as much as the ff end. Four branches of four in series was not tried.
 - The pull turn-on of an alternating bit is set by one slow 1-fin fall. Moving that delay into a stage with many unit draws, as the lvt push bit stages of v2 would do for the push, was not run on the pull side.
 - The boost_tb windows of bits 20 to 22 cannot read an alternating pull over about 65 ps, which any fix that lengthens it at ss will meet.
+
+The run folders named here were in a worktree that has since been removed, so the figures stand in this note only. Every schematic attempt can be run again from its commit.
