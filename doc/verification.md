@@ -182,3 +182,7 @@ The whole run took 61.9 minutes, over the 60 minutes that it must stay within on
 ## Whole run of commit 4c18bd9
 
 `bash .ci/run` on a clean clone with an empty HOME ended in SIGNOFF PASS (spec 45 of 45 in 2,079 s, faults 4 of 4 in 770 s) after 2,973 s of wall time and 22,141 CPU s (user and sys, /usr/bin/time). The circuits are those of commit 19a63dd, so only the time changed: the same tree took 1,715 s and 12,149 CPU s here before. No other simulation of the project ran beside it, and we have not found why it used 1.8 times the CPU time. At 49.6 minutes it is inside the 60 minutes but far over the specification's aim of 30 (ci.wall_time on the pending list).
+
+## Whole run of commit c6e5ecf
+
+`bash .ci/run` on a clean clone with an empty HOME ended in SIGNOFF PASS (spec 45 of 45 in 2,242 s, faults 4 of 4 in 732 s) after 3,143 s of wall time and 22,449 CPU s (user and sys, /usr/bin/time). The commit changes documents only, so the circuits are still those of commit 19a63dd. At 52.4 minutes it is inside the 60 minutes and over the specification's aim of 30 (ci.wall_time on the pending list).
