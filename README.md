@@ -122,7 +122,7 @@ tx_analog (spice/tx_analog.sp) holds the data path and the calibration level (sp
 | vdd, vss | supply | 0.7 V |
 | d0 to d7 | in | half-words from ser16to8, launched on the falling edge of ck2 |
 | ck2, ck2b | in | 2 GHz clock, differential |
-| ck4_0, ck4_90, ck4_180, ck4_270 | in | quadrature 4 GHz clocks, each one UI after the one before. ck4_0 must rise 60 ps (about one UI) after ck2 rises, as the lane bench drives it (mid-swing to mid-swing at the sources, every clock from a source behind 100 ohm with edges of 15 ps from 10 to 90%). The worst setup and hold of the 8:4 to RZ handoff under *Results* are the margin around that phase: an earlier ck4 spends the setup and a later one the hold, at worst 22.4 ps of setup at ss and 16.6 ps of hold at ff, and 11.6 ps of setup at ss with doubled wires (whole run of commit c62ff88, schematic, and *Margins* in the datasheet). With ck4_0 aligned to ck2, the 8:4 handoff takes the wrong half-word and bits are lost. |
+| ck4_0, ck4_90, ck4_180, ck4_270 | in | quadrature 4 GHz clocks, each one UI after the one before. ck4_0 must rise 60 ps (about one UI) after ck2 rises, as the lane bench drives it (mid-swing to mid-swing at the sources, every clock from a source behind 100 ohm with edges of 15 ps from 10 to 90%). The worst setup and hold of the 8:4 to RZ handoff under *Results*, and with doubled wires under *Margins* in the datasheet, are the margin around that phase: an earlier ck4 spends the setup and a later one the hold. With ck4_0 aligned to ck2, the 8:4 handoff takes the wrong half-word and bits are lost. |
 | pcode0 to pcode6, ncode0 to ncode6 | in | pull-up and pull-down leg enables, static |
 | boost0 to boost4 | in | boost code, static |
 | bcalp0 to bcalp4, bcaln0 to bcaln4 | in | live boost bias codes |
