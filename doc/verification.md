@@ -186,3 +186,7 @@ The whole run took 61.9 minutes, over the 60 minutes that it must stay within on
 ## Whole run of commit c6e5ecf
 
 `bash .ci/run` on a clean clone in /tmp with an empty HOME ended in SIGNOFF PASS (spec 45 of 45 in 2,242 s, faults 4 of 4 in 732 s). The clone had no locked limits beside it, so the lock check printed that nothing was compared. The run took 3,143 s of wall time and 22,449 CPU s (user and sys, /usr/bin/time). The commit changes documents only, so the circuits are still those of commit 19a63dd. At 52.4 minutes it is inside the 60 minutes and over the specification's aim of 30 (ci.wall_time on the pending list).
+
+## Whole run of commit 34cd272
+
+`bash .ci/run` on a clean clone beside the locked limits, with an empty HOME, ended in SIGNOFF PASS (lock 2 of 2, spec 45 of 45 in 2,016 s, faults 4 of 4 in 739 s) after 2,872 s of wall time and 20,694 CPU s (user and sys, /usr/bin/time). Since commit c6e5ecf only documents and the pending list changed, so the circuits are still those of commit 19a63dd. At 47.9 minutes it is inside the 60 minutes and over the specification's aim of 30 (ci.wall_time on the pending list).
